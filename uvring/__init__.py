@@ -1,0 +1,2 @@
+"""uvring: C-element cells for IHP SG13G2."""
+__version__ = "0.1.0"

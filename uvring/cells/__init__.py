@@ -1,0 +1,12 @@
+"""The uvring cells, one module a cell. CELLS maps a cell's name to its module."""
+from __future__ import annotations
+
+from importlib import import_module
+
+NAMES = ["uv_c2_1"]
+
+
+def get(name: str):
+    if name not in NAMES:
+        raise KeyError(name)
+    return import_module(f"{__name__}.{name}")

@@ -1,0 +1,53 @@
+"""Verilog models of the uvring cells: a sequential UDP that holds state, wrapped in a module
+with the cell's pins (no supply pins, as the kit's sg13g2_stdcell.v).
+
+The `specify` block comes with Liberty (architecture section 4: delays are written from the
+committed lib/*.lib), so this first model has none.
+"""
+from __future__ import annotations
+
+# The C2 table: Q follows A and B when they agree and holds when they differ. With one input
+# unknown, Q still holds where the known input agrees with the state (A = 0 and Q = 0 keep 0
+# whatever B is); every other unknown gives x.
+C2_TABLE = [
+    ("0 0", "?", "0"),
+    ("1 1", "?", "1"),
+    ("0 1", "?", "-"),
+    ("1 0", "?", "-"),
+    ("0 x", "0", "0"),
+    ("x 0", "0", "0"),
+    ("1 x", "1", "1"),
+    ("x 1", "1", "1"),
+]
+
+FUNCTIONS = {"C2": (["A", "B"], C2_TABLE)}
+
+
+def udp_model(cell: str, function: str, output: str, header: list[str]) -> str:
+    inputs, table = FUNCTIONS[function]
+    udp = f"{cell}_udp"
+    lines = [f"// {h}" if h else "//" for h in header]
+    lines += [
+        "`timescale 1ns/10ps",
+        "",
+        f"primitive {udp} ({output}, {', '.join(inputs)});",
+        f"  output {output};",
+        f"  reg {output};",
+        f"  input {', '.join(inputs)};",
+        "  table",
+        f"  // {' '.join(inputs)} : {output} : {output}+",
+    ]
+    for ins, state, nxt in table:
+        lines.append(f"     {ins} : {state} : {nxt} ;")
+    lines += [
+        "  endtable",
+        "endprimitive",
+        "",
+        f"module {cell} ({', '.join(inputs)}, {output});",
+        f"  input {', '.join(inputs)};",
+        f"  output {output};",
+        f"  {udp} u0 ({output}, {', '.join(inputs)});",
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines)
