@@ -37,7 +37,7 @@ def views(name: str, build: Path) -> str:
     for sub in ("cdl", "lef", "verilog", "mag", "gds", "work"):
         (build / sub).mkdir(parents=True, exist_ok=True)
     (build / "cdl" / f"{name}.cdl").write_text(
-        cdl(name, mod.PORTS, mod.DIRECTIONS, mod.DEVICES, header(name)))
+        cdl(name, mod.PORTS, mod.DIRECTIONS, mod.DEVICES, header(name) + [f"Form: {mod.FORM}."]))
     (build / "lef" / f"{name}.lef").write_text(lef(cell, mod.DEVICES, header(name)))
     outputs = [p for p in signal if mod.DIRECTIONS[p] == "O"]
     (build / "verilog" / f"{name}.v").write_text(

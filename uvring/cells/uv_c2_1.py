@@ -2,7 +2,7 @@
 
 Form: the conventional static C-element credited to Sutherland ("Micropipelines"), as drawn in
 Shams, Ebergen and Elmasry, "Modeling and comparing CMOS implementations of the C-element"
-(the conventional implementation) and in Sparsoe and Furber, "Principles of Asynchronous
+(the conventional implementation) and in Sparsø and Furber, "Principles of Asynchronous
 Circuit Design", chapter 2; blocks as RTO-C section IV, Figure 7(a):
   block (0) the inverted function: A and B in series to X, in both networks;
   block (1) the output inverter X -> Q, sized as the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um);
@@ -42,6 +42,9 @@ from .. import kit
 
 NAME = "uv_c2_1"
 FUNCTION = "C2"
+FORM = ('conventional (Sutherland) C-element: Shams, Ebergen and Elmasry, "Modeling and '
+        'comparing CMOS implementations of the C-element"; Sparsø and Furber, "Principles of '
+        'Asynchronous Circuit Design", chapter 2; blocks as RTO-C section IV, Figure 7(a)')
 PORTS = ["A", "B", "Q", "VDD", "VSS"]
 DIRECTIONS = {"A": "I", "B": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 SITES = 8
