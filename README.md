@@ -36,8 +36,10 @@ Ten more cells of the plan (reset, set, register bits, other forms, x2, C3, asym
 listed as not built in signoff/pending under brief:cell:..., with their locked area goals under
 uvring:goals:....
 
-uv_c2_1 beside the kit gates it replaces: the smallest kit-gate C2 found in the plan's search,
-nand2(nand2(A, B), o21ai(A, B, Q)), covers 23.59 um2; uv_c2_1 covers 14.5152 um2 (0.62 of it).
+Area beside the kit gates it replaces: the smallest kit-gate C2 named in the plan,
+nand2(nand2(A, B), o21ai(A, B, Q)), covers 2 x 7.2576 + 9.072 = 23.5872 um2 (sizes of
+sg13g2_nand2_1 and sg13g2_o21ai_1 in the kit's LEF); uv_c2_1 covers 14.5152 um2, 0.62 of it.
+Delay, power and sizing for equal edges come with the characteriser (signoff/pending).
 
 ## Layout of the repository
 
@@ -51,4 +53,18 @@ nand2(nand2(A, B), o21ai(A, B, Q)), covers 23.59 um2; uv_c2_1 covers 14.5152 um2
 
 ## Runs
 
-<!-- filled from the CI runs below -->
+CI on a clean clone with an empty HOME, pinned to two cores, at commit e737e0b:
+
+    git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+
+| stage | wall time, 2 cores |
+|---|---|
+| installs (venv, pinned klayout and pytest) | 6 s |
+| pytest (25 tests) | 2 s |
+| cells (uv_c2_1: Magic, KLayout, access points) | 1 s |
+| signoff run, whole (drc 16 s, abutment 19 s, logic 10 s, in parallel) | 22 s |
+| **total** | **31 s** |
+
+Verdict of that run: `SIGNOFF OPEN`: drc, lvs, abutment, lef, original, pex, logic, lock,
+rebuilt and faults (node_x_cut caught by lvs) pass; routed, liberty, arcs, the four binding
+spec rows and the area goals of the ten undrawn cells stand in signoff/pending.

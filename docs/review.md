@@ -12,8 +12,9 @@ pending list, fault node_x_cut, klayout pinned, CI script.
   the README; uvring/cells/uv_c2_1.py; tests/faults/node_x_cut.patch;
   tests/test_cli.py; the second review.
 - Run for this table: only the arithmetic of section 2 (Python, outside the repository).
-  Not run for it: `signoff run`, .ci/run, pytest. The verdict quoted is step 1's run of
-  `signoff run signoff/uvring.toml`: SIGNOFF OPEN; drc, lvs, abutment, lef, original, pex,
+  Not run for it: `signoff run`, .ci/run, pytest. The verdict and stage times quoted are those
+  of .ci/run on a clean clone pinned to two cores, commit e737e0b (the README, Runs), whose
+  `signoff run signoff/uvring.toml` gave: SIGNOFF OPEN; drc, lvs, abutment, lef, original, pex,
   logic, lock, rebuilt and faults pass; routed, liberty, arcs, spec and the goals of undrawn
   cells stand in signoff/pending.
 - "covered" means the named check, test or run exists and covers the whole finding; "part"
@@ -26,9 +27,9 @@ pending list, fault node_x_cut, klayout pinned, CI script.
 |---|---|---|---|
 | R1 | Stage 0 resets to a valid word while the DIMS minterm C2s behind it have none: a minterm that powers up at 1 sends illegal codes round the ring, and the ring cannot idle. | Reset puts every register to the spacer; stage 0 takes the token from a TOKEN pin merged into its rails (kit OR2 in RTZ, AND2 in RTO); the specification's row code_errors, max 0 words. | not yet: stage-0 cells with step 2 (brief:cell:uv_c2r_1, brief:cell:uv_c2s_1), rings with step 5 (brief:block:uv_ringtop), bench with step 6 (brief:bench:ring, uvring:spec:code_errors). As planned, code_errors would see only 0000: section 2, case 1 (brief:ring:xor_map). |
 | R2 | worst_stage by longest mean period picks noise: in a closed ring every stage has the same period. | Sum the four causal latencies of each neighbouring pair's handshake; tests on traces of a timed ring model, slow stage first and last. | not yet: comes with step 6 (brief:study:worst_stage). The fix as written ties every pair (section 2, case 2); the rule in that row replaces it. |
-| R3 | The 2-core budget filled the requirements' 60-minute CI limit exactly, with no installs, datasheets or N sweep in it. | Whole CI <= 45 min on 2 cores with installs counted; each stage measured on 2 cores by the step that makes it possible; N sweep outside CI. | part: stage lines `== stage installs` (.ci/run), `== stage pytest`, `== stage cells`, `== stage signoff` (make check), each "N s wall", and `== CI total`. Their 2-core figures go in the README's Runs section, which held none when this table was written. Open: characterisation, block and ring-bench stages (brief:budget:stages, steps 3, 5, 6), the N sweep (brief:study:n_sweep, step 6), the 45-min total. |
+| R3 | The 2-core budget filled the requirements' 60-minute CI limit exactly, with no installs, datasheets or N sweep in it. | Whole CI <= 45 min on 2 cores with installs counted; each stage measured on 2 cores by the step that makes it possible; N sweep outside CI. | part: stage lines `== stage installs` (.ci/run), `== stage pytest`, `== stage cells`, `== stage signoff` (make check), each "N s wall", and `== CI total`. 2-core figures of .ci/run on a clean clone, commit e737e0b (the README, Runs): installs 6 s, pytest 2 s, cells 1 s, signoff 22 s, total 31 s wall. Open: characterisation, block and ring-bench stages (brief:budget:stages, steps 3, 5, 6), the N sweep (brief:study:n_sweep, step 6), the 45-min total. |
 | R4 | Ring leakage had no reachable held state, one VDD served three rings, and the ring bench printed neither rto_cycle_ratio nor idle leakage. | Stage leakage from bench `stage` (extracted cells, held idle or full); bench `ring` prints every locked ring figure. | not yet: bench ring with step 6 (brief:bench:ring, uvring:spec:speedup_rtz, uvring:spec:speedup_rto, uvring:spec:code_errors); benches leak and stage with step 7 (brief:bench:leak, brief:bench:stage). The leakage ratios and rto_cycle_ratio are stretch rows: reported in the study (brief:study:report), never pending. |
-| R5 | Pending rows for stretch rows fail, and the locked area goals of undrawn cells failed from step 1 with no row. | Failing items under signoff's keys; unbuilt parts under brief:; stretch rows never listed. | covered: `signoff run signoff/uvring.toml` (step 1, SIGNOFF OPEN) with signoff/pending: 17 rows under signoff's keys (routed, liberty, arcs, 4 spec rows, the area goals of the 10 undrawn cells), 36 brief: rows, no stretch row; make check prints the list before `== stage signoff`. |
+| R5 | Pending rows for stretch rows fail, and the locked area goals of undrawn cells failed from step 1 with no row. | Failing items under signoff's keys; unbuilt parts under brief:; stretch rows never listed. | covered: `signoff run signoff/uvring.toml` (step 1, SIGNOFF OPEN) with signoff/pending: 17 rows under signoff's keys (routed, liberty, arcs, 4 spec rows, the area goals of the 10 undrawn cells), 37 brief: rows, no stretch row; make check prints the list before `== stage signoff`. |
 | R6 | ORFS's eliminate_dead_logic deletes a cell whose output reaches no port, so the routed check's "uses every row cell" fails. | Every output reaches a port or ring net; ring instances dont_touch; census test on 6_final.v. | not yet: comes with step 5 (brief:block:census, brief:block:uv_ringtop, uvring:routed). |
 | R7 | Views derived from a just-rebuilt Liberty differ when Liberty moves by 1% on another machine, and [[rebuilt]] fails; an unpinned klayout redraws the PNGs. | Derive them from the committed lib/*.lib; PNGs outside [[rebuilt]]; klayout pinned. | part: klayout==0.30.8 in pyproject.toml; signoff check rebuilt on cdl/*.cdl, lef/*.lef, verilog/*.v. Open: Verilog delays from committed Liberty with step 3 (brief:view:verilog_delays); datasheets and PNGs with step 7 (brief:view:datasheets). |
 | R8 | The kit's .spiceinit reads $PDK, another kit on this machine, so with an empty HOME no deck loads the sg13_lv models. | A .spiceinit per run folder with $PDK_ROOT/ihp-sg13g2 paths; a test with PDK=nokit and an empty HOME; a run without models fails. | not yet: comes with step 2 (brief:charz:runner). tests/test_cli.py::test_wrong_kit_writes_nothing covers only the package refusing a $PDK_ROOT without ihp-sg13g2, not $PDK or model loading. |
