@@ -7,12 +7,7 @@ kit's sg13g2_stdcell.lef, which the flow reads before ours.
 from __future__ import annotations
 
 from .netlist import Device
-from .template import Cell
-
-
-def _um(v: int) -> str:
-    s = f"{v / 1000:.3f}".rstrip("0").rstrip(".")
-    return "0" if s in ("-0", "") else s
+from .template import Cell, um as _um
 
 
 def lef(cell: Cell, devices: list[Device], header: list[str]) -> str:

@@ -10,7 +10,7 @@ import subprocess
 from pathlib import Path
 
 from . import kit
-from .template import Cell
+from .template import Cell, um as _um
 
 # Paint order: wells first, then diffusion, then poly over it (Magic composes nfet and pfet),
 # then the contacts, then Metal1. A later paint of a contact type replaces what lies under it.
@@ -31,11 +31,6 @@ proc pin {name x0 y0 x1 y1 dir use} {
     port use $use
 }
 """
-
-
-def _um(v: int) -> str:
-    s = f"{v / 1000:.3f}".rstrip("0").rstrip(".")
-    return s if s not in ("-0", "") else "0"
 
 
 def tcl(cell: Cell, gds_path: Path) -> str:

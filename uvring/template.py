@@ -35,6 +35,12 @@ MAGIC_LAYERS = {
 }
 
 
+def um(v_nm: int) -> str:
+    """A length in nm as um text, shortest form: 3840 -> '3.84', -220 -> '-0.22', 0 -> '0'."""
+    s = f"{v_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
 class TemplateError(ValueError):
     """A cell that the row template refuses."""
 

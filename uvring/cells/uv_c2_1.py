@@ -99,7 +99,7 @@ def layout() -> Cell:
     d2 = (g2 + g3) // 2                                    # 1370
     d4 = (g4 + g5) // 2                                    # 2320
     d5 = (g5 + g6) // 2                                    # 2855
-    d6 = g6 + kit.GAT_A // 2 + kit.CNT_F + H               # 3390
+    d6 = g6 + hg + kit.CNT_F + H                           # 3390
     aR = d6 + H + kit.CNT_C                                # 3540
     s1 = g1 + hg + kit.GAT_D                               # 840: keeper -> function step
     s5 = g5 + 150 + kit.GAT_D                              # 2795: keeper -> inverter step (B pad)
@@ -113,7 +113,7 @@ def layout() -> Cell:
     c.add("pdiff", s5, P_Y0, aR, P_K0)
 
     # --- GatPoly -----------------------------------------------------------------------
-    pb, pt = N_Y0 - kit.GAT_C, P_Y1 + kit.GAT_C            # 220, 3480
+    pb, pt = N_Y0 - kit.GAT_C, P_Y1 + kit.GAT_C            # 300, 3480
     for g in (g1, g2, g3, g5, g6):
         c.add("poly", g - hg, pb, g + hg, pt)
     # g4 (Q) split in two, each half with a pad shifted towards d4
