@@ -1,4 +1,6 @@
-"""The C2 UDP model of uv_c2_1 (uvring.verilog.udp_model), compiled with iverilog and run with vvp."""
+# ----------------------------------------------------------------------------------------
+# test_verilog.py  C2, C2R and C2S models in Icarus Verilog
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import shutil
@@ -6,41 +8,78 @@ import subprocess
 
 import pytest
 
-from uvring.verilog import udp_model
+from uvring.verilog import FUNCTIONS, udp_model
 
-# Each step: label, A, B; the bench prints "label Q" 1 ns after setting A and B.
-STEPS = [
-    ("00", "0", "0", "0"),
-    ("01", "0", "1", "0"),        # holds 0
-    ("11", "1", "1", "1"),
-    ("10", "1", "0", "1"),        # holds 1
-    ("00b", "0", "0", "0"),
-    ("x0_q0", "x", "0", "0"),     # A unknown, B = 0 agrees with Q = 0: holds 0
-    ("11b", "1", "1", "1"),
-    ("10b", "1", "0", "1"),
-    ("x0_q1", "x", "0", "x"),     # A unknown, B = 0 against Q = 1: unknown
-]
+# Steps: label, input values in the function's pin order, Q 1 ns later
+STEPS = {
+    "C2": [
+        ("00", "00", "0"),
+        ("01", "01", "0"),          # holds 0
+        ("11", "11", "1"),
+        ("10", "10", "1"),          # holds 1
+        ("00b", "00", "0"),
+        ("x0_q0", "x0", "0"),       # B = 0 agrees with Q = 0
+        ("11b", "11", "1"),
+        ("10b", "10", "1"),
+        ("x0_q1", "x0", "x"),       # B = 0 against Q = 1
+    ],
+    "C2R": [
+        ("rst_11", "110", "0"),     # reset wins against A = B = 1
+        ("rel_11", "111", "1"),
+        ("hold_10", "101", "1"),
+        ("rst_10", "100", "0"),
+        ("rel_10", "101", "0"),     # released into a hold: stays 0
+        ("set_11", "111", "1"),
+        ("rst_00", "000", "0"),
+        ("x_q0", "01x", "0"),       # RESET_B unknown, C2 holds 0 anyway
+        ("up_11", "111", "1"),
+        ("x_q1", "11x", "x"),       # RESET_B unknown against Q = 1
+    ],
+    "C2S": [
+        ("set_00", "001", "1"),     # set wins against A = B = 0
+        ("rel_00", "000", "0"),
+        ("hold_01", "010", "0"),
+        ("set_01", "011", "1"),
+        ("rel_01", "010", "1"),     # released into a hold: stays 1
+        ("clr_00", "000", "0"),
+        ("set_11", "111", "1"),
+        ("x_q1", "10x", "1"),       # SET unknown, C2 holds 1 anyway
+        ("down_00", "000", "0"),
+        ("x_q0", "00x", "x"),       # SET unknown against Q = 0
+    ],
+}
 
 
-def bench() -> str:
-    lines = ["`timescale 1ns/10ps", "module tb;", "  reg A, B;", "  wire Q;",
-             "  uv_c2_1 dut (.A(A), .B(B), .Q(Q));", "  initial begin"]
-    for label, a, b, _ in STEPS:
-        lines.append(f"    A = 1'b{a}; B = 1'b{b}; #1 $display(\"{label} %b\", Q);")
+def bench(function: str) -> str:
+    pins = FUNCTIONS[function][0]
+    lines = ["`timescale 1ns/10ps", "module tb;", f"  reg {', '.join(pins)};", "  wire Q;",
+             f"  dut dut ({', '.join(f'.{p}({p})' for p in pins)}, .Q(Q));", "  initial begin"]
+    for label, values, _ in STEPS[function]:
+        sets = " ".join(f"{p} = 1'b{v};" for p, v in zip(pins, values))
+        lines.append(f"    {sets} #1 $display(\"{label} %b\", Q);")
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
-def test_c2_udp_truth_table(tmp_path):
+@pytest.mark.parametrize("function", sorted(STEPS))
+def test_udp_truth_table(tmp_path, function):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH: the Verilog model cannot be checked")
-    (tmp_path / "uv_c2_1.v").write_text(udp_model("uv_c2_1", "C2", "Q", ["test_verilog"]))
-    (tmp_path / "tb.v").write_text(bench())
-    comp = subprocess.run(["iverilog", "-o", "tb.vvp", "uv_c2_1.v", "tb.v"], cwd=tmp_path,
+    (tmp_path / "dut.v").write_text(udp_model("dut", function, "Q", ["test_verilog"]))
+    (tmp_path / "tb.v").write_text(bench(function))
+    comp = subprocess.run(["iverilog", "-o", "tb.vvp", "dut.v", "tb.v"], cwd=tmp_path,
                           capture_output=True, text=True, timeout=60)
     assert comp.returncode == 0, comp.stdout + comp.stderr
     sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert sim.returncode == 0, sim.stdout + sim.stderr
     got = dict(l.split() for l in sim.stdout.splitlines() if len(l.split()) == 2)
-    assert got == {label: q for label, _, _, q in STEPS}, sim.stdout
+    assert got == {label: q for label, _, q in STEPS[function]}, sim.stdout
+
+
+def test_reset_and_set_rows_come_first():
+    for function, control, level in (("C2R", "RESET_B", "0"), ("C2S", "SET", "1")):
+        pins, table = FUNCTIONS[function]
+        assert pins[-1] == control
+        first = table[0][0].split()
+        assert first[-1] == level and set(first[:-1]) == {"?"}, table[0]

@@ -55,6 +55,7 @@ M1_A = 160                    # M1.a   min Metal1 width
 M1_B = 180                    # M1.b   min Metal1 space
 M1_C1 = 50                    # M1.c1  Metal1 endcap enclosure of Cont
 M1_D = 90_000                 # M1.d   min Metal1 area, nm^2
+M1_E = 220                    # M1.e   min Metal1 space beside a line wider than 0.3 um, parallel run over 1.0 um
 V1_A = 190                    # V1.a   Via1 width
 V1_C = 10                     # V1.c   min Metal1 enclosure of Via1
 V1_C1 = 50                    # V1.c1  Metal1 endcap enclosure of Via1

@@ -20,7 +20,27 @@ C2_TABLE = [
     ("x 1", "1", "1"),
 ]
 
-FUNCTIONS = {"C2": (["A", "B"], C2_TABLE)}
+# C2 with RESET_B (acts low, Q = 0) and C2 with SET (acts high, Q = 1). The reset and set rows
+# come first; with the control pin unknown, Q holds only where the C2 and the control agree.
+C2R_TABLE = [
+    ("? ? 0", "?", "0"),
+    ("0 0 x", "?", "0"),
+    ("0 ? x", "0", "0"),
+    ("? 0 x", "0", "0"),
+] + [(f"{ins} 1", state, nxt) for ins, state, nxt in C2_TABLE]
+
+C2S_TABLE = [
+    ("? ? 1", "?", "1"),
+    ("1 1 x", "?", "1"),
+    ("1 ? x", "1", "1"),
+    ("? 1 x", "1", "1"),
+] + [(f"{ins} 0", state, nxt) for ins, state, nxt in C2_TABLE]
+
+FUNCTIONS = {
+    "C2": (["A", "B"], C2_TABLE),
+    "C2R": (["A", "B", "RESET_B"], C2R_TABLE),
+    "C2S": (["A", "B", "SET"], C2S_TABLE),
+}
 
 
 def udp_model(cell: str, function: str, output: str, header: list[str]) -> str:

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from importlib import import_module
 
-NAMES = ["uv_c2_1"]
+NAMES = ["uv_c2_1", "uv_c2r_1", "uv_c2s_1"]
 
 
 def get(name: str):
