@@ -3,6 +3,7 @@
 #   make            build the library: every cell's views under build/
 #   make check      the tests: pytest, the build, then `signoff run` whole; prints signoff/pending
 #   make views      copy the built CDL, LEF and Verilog over the committed ones (after a change)
+#   make extracted  the netlists that `signoff extract` writes, which the characteriser reads
 #
 # Each stage of `make check` prints its wall time.
 
@@ -10,11 +11,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 # Central cells first, so that a broken central cell stops the run early.
-CELLS := uv_c2_1
+CELLS := uv_c2_1 uv_c2r_1 uv_c2s_1
 
 VIEWS := cdl lef verilog
 
-.PHONY: all cells check test signoff views clean
+.PHONY: all cells extracted check test signoff views clean
 
 all: cells
 
@@ -28,6 +29,9 @@ define stage
 	@s=$$(date +%s); echo "== stage $(1)"; $(2); rc=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - s )) s wall (exit $$rc)"; exit $$rc
 endef
+
+extracted: cells
+	$(SIGNOFF) extract signoff/uvring.toml $(CELLS)
 
 test:
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)

@@ -2,6 +2,7 @@
 
     python -m uvring list                       the cells
     python -m uvring views CELL [--build DIR]   schematic, layout, abstract and model of a cell
+    python -m uvring charz CELL --corner tt     delay, slew, energy and static power of a cell
 
 `views` writes DIR/cdl, DIR/mag, DIR/gds, DIR/lef and DIR/verilog (default DIR: build), and
 checks the access-point rule on the GDS it wrote. An unknown cell or a $PDK_ROOT without the
@@ -14,7 +15,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import cells, kit, magic
+from . import cells, charz, kit, magic
 from .lef import lef
 from .netlist import cdl
 from .template import AccessError, TemplateError, access_points, finish_gds
@@ -54,6 +55,38 @@ def views(name: str, build: Path) -> str:
     return f"{name}: {cell.sites} sites, {cell.area_um2:.4f} um2; access points {where}"
 
 
+def numbers(text: str) -> list[float]:
+    try:
+        values = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from None
+    if not values or any(v <= 0 for v in values):
+        raise argparse.ArgumentTypeError(f"values must be positive: {text!r}")
+    return values
+
+
+def characterise(args) -> int:
+    if args.cell not in cells.NAMES:
+        print(f"uvring: unknown cell {args.cell!r}; cells: {' '.join(cells.NAMES)}", file=sys.stderr)
+        return 2
+    if args.jobs < 1:
+        print("uvring: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    netlist = args.netlist or Path("build") / "extracted" / f"{args.cell}.spice"
+    try:
+        kit.pdk_root()
+        function = cells.get(args.cell).FUNCTION
+        charz.characterise(args.cell, function, netlist, args.corner, args.transitions, args.loads,
+                           args.jobs, args.build)
+        return 0
+    except kit.KitMissing as exc:
+        print(f"uvring: {exc}", file=sys.stderr)
+        return 2
+    except charz.FAILURES as exc:
+        print(f"uvring: {exc}", file=sys.stderr)
+        return 1
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="uvring", description="uvring cell views")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -61,8 +94,19 @@ def main(argv: list[str] | None = None) -> int:
     v = sub.add_parser("views", help="build a cell's views")
     v.add_argument("cell")
     v.add_argument("--build", default="build", type=Path)
+    c = sub.add_parser("charz", help="characterise a cell at one corner")
+    c.add_argument("cell")
+    c.add_argument("--corner", required=True)
+    c.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
+    c.add_argument("--transitions", type=numbers, default=list(charz.TRANSITIONS_PS),
+                   help="input 20-80%% transitions in ps")
+    c.add_argument("--loads", type=numbers, default=list(charz.LOADS_FF), help="loads in fF")
+    c.add_argument("--jobs", type=int, default=1)
+    c.add_argument("--build", default="build", type=Path)
     args = ap.parse_args(argv)
     try:
+        if args.cmd == "charz":
+            return characterise(args)
         if args.cmd == "list":
             print("\n".join(cells.NAMES))
             return 0

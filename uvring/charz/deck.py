@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------------------
+# deck.py  ngspice decks for one arc and for held states
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .arcs import Arc, Function, side_label
+from .measure import RAMP_SHARE
+from .runner import MODELS, Corner
+
+# ----------------------------------------------------------------------------------------
+# Time plan (ps)
+# ----------------------------------------------------------------------------------------
+STEP_PS   = 2.0               # largest time step of every transient deck
+PERIOD_PS = 1200.0            # from one setup vector to the next, and to the measured edge
+WINDOW_PS = 1600.0            # from the measured edge to the end of the run
+QUIET_PS  = 200.0             # before the edge and before the end: leakage of each state
+
+# A node inside an off stack still drifts through its off device after PERIOD_PS, so the
+# measured delay depends a little on the setup's pace: uv_c2_1, A rise, ss, moved by up to
+# 0.44 ps (0.3%) between 1200 ps and 6 ns a vector.
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class DeckError(ValueError):
+    """A netlist or cell that no deck can be written for."""
+
+
+@dataclass(frozen=True)
+class Point:
+    transition_ps: float      # input 20-80%
+    load_fF: float
+
+    @property
+    def ramp_ps(self) -> float:
+        return self.transition_ps / RAMP_SHARE
+
+
+@dataclass(frozen=True)
+class Plan:
+    edge_s: float             # the measured edge starts
+    stop_s: float             # window end, the run's stop time
+    quiet_s: float
+
+
+# ----------------------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------------------
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Ports of .subckt cell in netlist, continuation lines joined."""
+    if not Path(netlist).is_file():
+        raise DeckError(f"{netlist}: netlist not found")
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == cell.lower():
+            return [f for f in fields[2:] if "=" not in f]
+    raise DeckError(f"{netlist}: no .subckt {cell}")
+
+
+def node(port: str, copy: int) -> str:
+    return f"{port.lower()}_{copy}"
+
+
+def instance(cell: str, ports: list[str], function: Function, copy: int) -> str:
+    nets = []
+    for port in ports:
+        if port == "VSS":
+            nets.append("0")
+        elif port in SUPPLIES or port in function.inputs or port == function.output:
+            nets.append(node(port, copy))
+        else:
+            raise DeckError(f"{cell}: port {port} is neither a supply nor a pin of the function")
+    missing = set(function.inputs + (function.output, "VDD")) - set(ports)
+    if missing:
+        raise DeckError(f"{cell}: ports {' '.join(ports)} lack {' '.join(sorted(missing))}")
+    return f"X{copy} {' '.join(nets)} {cell}"
+
+
+def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
+    return [
+        f"* {cell} {corner.name}: {title}",
+        f"* Written by uvring.charz (python3 -m uvring charz {cell} --corner {corner.name}).",
+        f".lib {MODELS} {corner.section}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+    ]
+
+
+def pwl(sequence: list[dict], pin: str, vdd: float, ramp_ps: float) -> str:
+    points = [(0.0, sequence[0][pin])]
+    for i in range(1, len(sequence)):
+        old, new = sequence[i - 1][pin], sequence[i][pin]
+        if new != old:
+            start = i * PERIOD_PS
+            points += [(start, old), (start + ramp_ps, new)]
+    return "PWL(" + " ".join(f"{t:.10g}p {level * vdd:g}" for t, level in points) + ")"
+
+
+# ----------------------------------------------------------------------------------------
+# Arc deck
+# ----------------------------------------------------------------------------------------
+def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, function: Function,
+             arc: Arc, side: dict, sequence: list[dict], points: list[Point],
+             data: str) -> tuple[str, Plan, list[str]]:
+    """One .tran over every point; the deck, its time plan and the vectors that data holds."""
+    edge_ps = (len(sequence) - 1) * PERIOD_PS
+    plan = Plan(edge_ps * 1e-12, (edge_ps + WINDOW_PS) * 1e-12, QUIET_PS * 1e-12)
+    setup = " / ".join(side_label(v) for v in sequence)
+    lines = header(cell, corner, netlist,
+                   f"{arc.pin} {arc.pin_edge} -> {function.output} {arc.out_edge}, "
+                   f"side {side_label(side) or 'none'}, {len(points)} points")
+    lines += [
+        f"* Vectors, one each {PERIOD_PS:g} ps, the last measured: {setup}",
+        f"* Time step at most {STEP_PS:g} ps (TMAX of the tran line).",
+        "* One copy of the cell a point, each with its own VDD source, inputs and load, in one",
+        "* .tran: each point's supply charge is measured alone, and all points share the setup",
+        "* sequence and one time base, so that one ngspice run serves the whole grid.",
+        "",
+    ]
+    vectors = []
+    for k, point in enumerate(points):
+        lines.append(f"* point {k}: {point.transition_ps:g} ps, {point.load_fF:g} fF")
+        lines.append(f"Vvdd_{k} {node('VDD', k)} 0 {corner.vdd:g}")
+        for pin in function.inputs:
+            lines.append(f"V{node(pin, k)} {node(pin, k)} 0 "
+                         f"{pwl(sequence, pin, corner.vdd, point.ramp_ps)}")
+        lines.append(instance(cell, ports, function, k))
+        lines.append(f"Cload_{k} {node(function.output, k)} 0 {point.load_fF:g}f")
+        lines.append("")
+        vectors += [f"v({node(arc.pin, k)})", f"v({node(function.output, k)})", f"i(vvdd_{k})"]
+    lines += control(vectors, data, f"tran {STEP_PS:g}p {edge_ps + WINDOW_PS:g}p 0 {STEP_PS:g}p")
+    return "\n".join(lines) + "\n", plan, vectors
+
+
+# ----------------------------------------------------------------------------------------
+# Held-state deck
+# ----------------------------------------------------------------------------------------
+def static_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, function: Function,
+                states: list[tuple[dict, int]], data: str) -> tuple[str, list[str]]:
+    """One operating point over every held state; the deck and the vectors that data holds."""
+    lines = header(cell, corner, netlist, f"static power, {len(states)} held states")
+    lines += [
+        "* One copy of the cell a held state, each with its own sources, at a DC operating",
+        "* point: a node between two off devices is charged by leakage currents alone, so a",
+        "* transient would have to run far longer than its edges. Where the inputs leave the",
+        "* output free, .nodeset on the output and on the internal net that holds its inverse",
+        "* picks the stored value (a nodeset on the output alone was seen to settle in the",
+        "* other state). The value found is checked.",
+        "",
+    ]
+    vectors, nodesets = [], []
+    for k, (inputs, q) in enumerate(states):
+        lines.append(f"* state {k}: {side_label(inputs)} {function.output}={q}")
+        lines.append(f"Vvdd_{k} {node('VDD', k)} 0 {corner.vdd:g}")
+        for pin in function.inputs:
+            lines.append(f"V{node(pin, k)} {node(pin, k)} 0 {inputs[pin] * corner.vdd:g}")
+        lines.append(instance(cell, ports, function, k))
+        lines.append("")
+        nodesets.append(f"v({node(function.output, k)})={q * corner.vdd:g}")
+        if function.state_net:
+            nodesets.append(f"v(x{k}.{function.state_net.lower()})={(1 - q) * corner.vdd:g}")
+        vectors += [f"v({node(function.output, k)})", f"i(vvdd_{k})"]
+        vectors += [f"i(v{node(pin, k)})" for pin in function.inputs]
+    lines += [f".nodeset {n}" for n in nodesets]
+    lines.append("")
+    lines += control(vectors, data, "op")
+    return "\n".join(lines) + "\n", vectors
+
+
+def control(vectors: list[str], data: str, analysis: str) -> list[str]:
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "save " + " ".join(vectors),
+        analysis,
+        f"wrdata {data} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
