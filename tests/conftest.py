@@ -1,4 +1,6 @@
-"""Shared by the uvring tests: where the package lives, and how a test runs its command line."""
+# ----------------------------------------------------------------------------------------
+# conftest.py  Repository path and the command-line fixture
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import subprocess

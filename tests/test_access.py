@@ -1,12 +1,6 @@
-"""The access-point rule, uvring.template.access_points, read from GDS.
-
-Small layouts are built here with klayout.db (dbu 0.001 um) and written to tmp_path; the real
-uv_c2_1 is built with `python3 -m uvring views uv_c2_1 --build <tmp>`.
-
-A Via1 landing, by hand from the kit's rules (V1.a 0.19 um cut, V1.c 0.01 um, V1.c1 0.05 um):
-Metal1 0.29 x 0.21 um (endcaps left and right) or 0.21 x 0.29 um (endcaps top and bottom),
-centred on x = 0.48 k, y = 0.42 j um.
-"""
+# ----------------------------------------------------------------------------------------
+# test_access.py  The access-point rule on small GDS cases
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import klayout.db as db
@@ -16,14 +10,16 @@ from uvring.template import GDS, AccessError, access_points
 
 TOP = "uv_case"
 
-# The landing centred on (0.96, 1.68) um, in nm: endcaps on x, then endcaps on y.
+# A Via1 landing by hand from the kit's rules (V1.a 0.19 um cut, V1.c 0.01 um, V1.c1 0.05 um):
+# Metal1 0.29 x 0.21 um with endcaps on x, 0.21 x 0.29 um with endcaps on y. Both are centred
+# on the track point (0.96, 1.68) um, in nm.
 LANDING_X = (960 - 145, 1680 - 105, 960 + 145, 1680 + 105)      # 815 1575 1105 1785
 LANDING_Y = (960 - 105, 1680 - 145, 960 + 105, 1680 + 145)      # 855 1535 1065 1825
 
 
 def write_case(path, pins) -> str:
     """A top cell with, for each (name, box in nm), Metal1 8/0 and pin 8/2 over the box and,
-    where name is not None, its label on 8/25 at the box centre."""
+    where name is not None, its label on 8/25 at the box centre; dbu 0.001 um."""
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(TOP)
@@ -38,14 +34,18 @@ def write_case(path, pins) -> str:
     return str(path)
 
 
-# (a) ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------
+# Landing on the track grid
+# ----------------------------------------------------------------------------------------
 @pytest.mark.parametrize("box", [LANDING_X, LANDING_Y], ids=["endcaps_x", "endcaps_y"])
 def test_landing_on_grid_passes(tmp_path, box):
     gds = write_case(tmp_path / "a.gds", [("A", box)])
     assert access_points(gds, TOP, ["A"]) == {"A": (960, 1680)}
 
 
-# (b) ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------
+# Landing 5 nm off the grid
+# ----------------------------------------------------------------------------------------
 @pytest.mark.parametrize("dx,dy", [(5, 0), (-5, 0), (0, 5), (0, -5)])
 def test_landing_5nm_off_grid_fails(tmp_path, dx, dy):
     x0, y0, x1, y1 = LANDING_X
@@ -54,14 +54,18 @@ def test_landing_5nm_off_grid_fails(tmp_path, dx, dy):
         access_points(gds, TOP, ["A"])
 
 
-# (c) ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------
+# Pin shape without a label
+# ----------------------------------------------------------------------------------------
 def test_pin_shape_without_label_fails(tmp_path):
     gds = write_case(tmp_path / "c.gds", [(None, LANDING_X)])
     with pytest.raises(AccessError, match="pin A: no Metal1 label"):
         access_points(gds, TOP, ["A"])
 
 
-# (d) ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------
+# Pin missing from the layout
+# ----------------------------------------------------------------------------------------
 def test_pin_not_in_layout_fails(tmp_path):
     gds = write_case(tmp_path / "d.gds", [("A", LANDING_X)])
     with pytest.raises(AccessError, match="pin B") as err:
@@ -69,7 +73,9 @@ def test_pin_not_in_layout_fails(tmp_path):
     assert "pin A" not in str(err.value)
 
 
-# (e) ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------
+# Garbled GDS
+# ----------------------------------------------------------------------------------------
 def _garble_tail(raw: bytes) -> bytes:
     return raw[:4] + b"\xff" * (len(raw) - 4)
 
@@ -92,7 +98,9 @@ def test_garbled_file_is_access_error(tmp_path, garble):
         access_points(str(bad), TOP, ["A"])
 
 
-# (f) ---------------------------------------------------------------------------------------
+# ----------------------------------------------------------------------------------------
+# uv_c2_1 as built
+# ----------------------------------------------------------------------------------------
 def test_uv_c2_1_pins_have_access_points(tmp_path, uvring_cli):
     build = tmp_path / "build"
     run = uvring_cli("views", "uv_c2_1", "--build", str(build))

@@ -1,5 +1,6 @@
-"""`python3 -m uvring` run by subprocess from the repository: refusals before anything is written,
-and the cell list."""
+# ----------------------------------------------------------------------------------------
+# test_cli.py  Command-line refusals and the cell list
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os

@@ -1,7 +1,6 @@
-"""Regression: Magic's `load` read a stale CELL.mag left by an earlier build and painted over it,
-so a layout change did not reach the GDS. Here uv_c2_1 is built through uvring.magic.run, then a
-copy without X's Metal1 run from d3 to g6 is built into the same mag folder, and the second GDS
-(Metal1 8/0 read with klayout.db) must have lost that run."""
+# ----------------------------------------------------------------------------------------
+# test_magic.py  Rebuild into the same mag folder drops removed Metal1
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import dataclasses
@@ -22,6 +21,8 @@ def metal1(gds) -> db.Region:
     return db.Region(top.begin_shapes_rec(ly.layer(*GDS["Metal1"]))).merged()
 
 
+# Regression: Magic's `load` read a stale CELL.mag left by an earlier build and painted over
+# it, so a layout change did not reach the GDS.
 def test_second_build_drops_removed_metal1(tmp_path):
     cell = uv_c2_1.layout()
     # X's run from d3 to the inverter's gate g6: the widest Metal1 rectangle on net X.
@@ -29,6 +30,7 @@ def test_second_build_drops_removed_metal1(tmp_path):
     box = db.Region(db.Box(run.x0, run.y0, run.x1, run.y1))
     mag = tmp_path / "mag"
 
+    # uv_c2_1 as drawn, then a copy without that run, both built into the same mag folder
     first = tmp_path / "first.gds"
     magic.run(cell, tmp_path / "work", mag, first)
     assert (box - metal1(first)).is_empty(), "the first build lacks X's run"

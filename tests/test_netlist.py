@@ -1,4 +1,6 @@
-"""The CDL writer on uv_c2_1's hand-entered device list, and the Device checks."""
+# ----------------------------------------------------------------------------------------
+# test_netlist.py  CDL writer on uv_c2_1 and the Device checks
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import pytest

@@ -1,4 +1,6 @@
-"""The row template: widths in whole 0.48 um sites, the 5 nm grid, and the ties of an 8-site cell."""
+# ----------------------------------------------------------------------------------------
+# test_template.py  Whole sites, the 5 nm grid and tie contacts
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import pytest

@@ -1,14 +1,6 @@
-"""IHP SG13G2 numbers that uvring draws with, one constant a rule.
-
-Every length is in nanometres (int). Magic's internal grid on this kit is 5 nm
-(the kit's magicrc: "Put grid on 0.005 pitch"), so every coordinate is a multiple of 5.
-
-Sources, cited per constant:
-  [rules]  SG13G2 layout rules, by rule name (as the kit's KLayout deck
-           libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc names and checks them).
-  [inv_1]  the kit's sg13g2_inv_1, read from libs.ref/sg13g2_stdcell gds and lef.
-  [techlef] the kit's technology LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef).
-"""
+# ----------------------------------------------------------------------------------------
+# kit.py  IHP SG13G2 rule values and row numbers, in nm
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -16,10 +8,24 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
-# --- grid -------------------------------------------------------------------
+# Every length is an int in nm. Sources, cited per constant:
+#   [rules]    SG13G2 layout rules, by rule name, as the kit's KLayout deck sg13g2_maximal
+#              names and checks them
+#   [inv_1]    the kit's sg13g2_inv_1, read from its GDS and LEF in libs.ref/sg13g2_stdcell
+#   [techlef]  the kit's technology LEF, sg13g2_tech.lef
+
+
+# ----------------------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------------------
+# The kit's magicrc puts Magic's grid on 0.005 pitch, so every coordinate is a multiple of
+# 5 nm.
 GRID = 5                      # Magic internal unit on this kit; [rules] grid 0.005 um
 
-# --- row template ([inv_1], [techlef]) ---------------------------------------
+
+# ----------------------------------------------------------------------------------------
+# Row template ([inv_1], [techlef])
+# ----------------------------------------------------------------------------------------
 SITE_W = 480                  # CoreSite 0.48 um wide [inv_1 lef: SITE CoreSite]
 ROW_H = 3780                  # CoreSite 3.78 um tall
 RAIL_HALF = 220               # Metal1 rails 0.44 um, centred on y = 0 and y = ROW_H [inv_1]
@@ -36,7 +42,10 @@ ACT_SIDE = 105                # device Activ at least 0.105 um from the cell sid
 M1_TRACK_Y = 420              # Metal1 pitch 0.42 um, offset 0 [techlef LAYER Metal1]
 M2_TRACK_X = 480              # Metal2 pitch 0.48 um, offset 0 [techlef LAYER Metal2]
 
-# --- layer rules ([rules]) ----------------------------------------------------
+
+# ----------------------------------------------------------------------------------------
+# Layer rules ([rules])
+# ----------------------------------------------------------------------------------------
 ACT_A = 150                   # Act.a  min Activ width
 ACT_B = 210                   # Act.b  min Activ space or notch
 ACT_C = 230                   # Act.c  min Activ drain/source extension
@@ -64,19 +73,28 @@ NW_D = 310                    # NW.d   min NWell space to N+Activ
 PSD_C = 180                   # pSD.c  min pSD enclosure of P+Activ in NWell
 PSD_D = 180                   # pSD.d  min pSD space to N+Activ in PWell
 
-# --- column budget (architecture section 2, finding R10) ---------------------
+
+# ----------------------------------------------------------------------------------------
+# Column budget
+# ----------------------------------------------------------------------------------------
 CONTACTED_PITCH = GAT_A + 2 * CNT_F + CNT_A        # 510: gate, Cont, gate
 SERIES_PITCH = GAT_A + GAT_B                       # 310: two gates, no Cont between
 STRIP_END = CNT_C + CNT_A + CNT_F                  # 340: Activ edge to gate edge
 STRIP_BREAK = ACT_B                                # 210: between two Activ strips
 
-# --- devices ------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------------------
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DEVICES = (NMOS, PMOS)
 L_MIN = GAT_A                 # 0.13 um
 
 
+# ----------------------------------------------------------------------------------------
+# Kit location
+# ----------------------------------------------------------------------------------------
 class KitMissing(RuntimeError):
     """$PDK_ROOT does not hold the ihp-sg13g2 kit."""
 

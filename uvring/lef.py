@@ -1,9 +1,6 @@
-"""The LEF abstract of a uvring cell, written from its drawn geometry.
-
-Every Metal1 rectangle of the cell goes into the abstract: under its pin where its net is a
-port (signal pins, VDD, VSS), else under OBS. The site is the kit's CoreSite, defined in the
-kit's sg13g2_stdcell.lef, which the flow reads before ours.
-"""
+# ----------------------------------------------------------------------------------------
+# lef.py  LEF abstract from a cell's drawn Metal1
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from .netlist import Device
@@ -28,6 +25,7 @@ def lef(cell: Cell, devices: list[Device], header: list[str]) -> str:
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {_um(cell.width)} BY {_um(cell.height)} ;",
         "  SYMMETRY X Y ;",
+        # CoreSite is defined in the kit's sg13g2_stdcell.lef, which the flow reads before ours
         "  SITE CoreSite ;",
     ]
 
@@ -46,6 +44,7 @@ def lef(cell: Cell, devices: list[Device], header: list[str]) -> str:
         lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;",
                   "    SHAPE ABUTMENT ;", "    PORT", "      LAYER Metal1 ;", *rects(name),
                   "    END", f"  END {name}"]
+    # Metal1 of inner nets goes under OBS
     inner = sorted({r.net for r in m1} - set(pins) - {"VDD", "VSS"})
     if inner:
         lines += ["  OBS", "    LAYER Metal1 ;"]

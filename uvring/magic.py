@@ -1,9 +1,6 @@
-"""Magic Tcl for a uvring cell, and the Magic run that turns it into .mag and GDS.
-
-One magic process a cell: `magic -dnull -noconsole -rcfile <kit magicrc> CELL.tcl`.
-The Tcl is short procs named after what they draw, in the kit's units (um), as the kit's own
-generators in libs.tech/magic are written.
-"""
+# ----------------------------------------------------------------------------------------
+# magic.py  Magic Tcl for a cell and the Magic run
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import subprocess
@@ -12,11 +9,15 @@ from pathlib import Path
 from . import kit
 from .template import Cell, um as _um
 
+# ----------------------------------------------------------------------------------------
+# Tcl
+# ----------------------------------------------------------------------------------------
 # Paint order: wells first, then diffusion, then poly over it (Magic composes nfet and pfet),
 # then the contacts, then Metal1. A later paint of a contact type replaces what lies under it.
 ORDER = ["nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "ndiffc", "pdiffc", "psc",
          "nsc", "polycont", "metal1"]
 
+# Procs named after what they draw, lengths in um, as in the kit's own generators
 PROCS = """\
 proc um {v} { return "${v}um" }
 proc rect {layer x0 y0 x1 y1} {
@@ -61,6 +62,9 @@ def tcl(cell: Cell, gds_path: Path) -> str:
     return "\n".join(l for l in lines if l is not None) + "\n"
 
 
+# ----------------------------------------------------------------------------------------
+# Magic run
+# ----------------------------------------------------------------------------------------
 class MagicFailed(RuntimeError):
     pass
 

@@ -1,15 +1,19 @@
-"""Hand-entered device lists and the CDL written from them.
-
-The schematic never comes from the layout: each cell's Python file lists its devices by hand,
-with the block of RTO-C section IV (Figure 7) each belongs to, and this module writes the CDL
-that LVS holds the layout to. Device kinds are the kit's sg13_lv_nmos and sg13_lv_pmos only.
-"""
+# ----------------------------------------------------------------------------------------
+# netlist.py  Hand-entered device lists and their CDL
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 from . import kit
 
+# ----------------------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------------------
+# The schematic is entered by hand in each cell's file and never extracted from the layout,
+# so LVS compares the layout with an independent description. Blocks (0) to (2) are those of
+# "Return-to-One Protocol for Reducing Static Power in C-Elements of QDI Circuits Employing
+# m-of-n Codes", section IV, Figure 7.
 BLOCKS = {
     "0": "block (0), inverted function",
     "1": "block (1), output inverter",
@@ -49,6 +53,9 @@ class Device:
         return "VSS" if self.kind == kit.NMOS else "VDD"
 
 
+# ----------------------------------------------------------------------------------------
+# CDL
+# ----------------------------------------------------------------------------------------
 def _n(v_nm: int) -> str:
     return f"{v_nm / 1000:.2f}u" if v_nm >= 1000 else f"{v_nm:.2f}n"
 

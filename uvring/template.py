@@ -1,34 +1,30 @@
-"""The uvring row template (architecture section 3) and the cell geometry it holds.
-
-A cell is a list of rectangles on Magic's layer names of the ihp-sg13g2 technology (ndiff,
-pdiff, ndiffc, pdiffc, poly, polycont, metal1, psd, nsd, psc, nsc, nwell), each with
-the net it belongs to where that net is drawn in Metal1, and its pins. Coordinates are in nm,
-origin at the cell's lower left, multiples of kit.GRID.
-
-The template draws what every row cell shares: rails, ties with one Cont per site at
-x = 0.24 + 0.48 k, NWell. The pSD bands and prBoundary are added to Magic's GDS by
-finish_gds() (KLayout), because Magic generates implants around devices only.
-"""
+# ----------------------------------------------------------------------------------------
+# template.py  Row template and pin access points
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from . import kit
 
+# ----------------------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------------------
 # GDS layer/datatype pairs used by the KLayout step and the checks ([inv_1]).
 GDS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
     "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "NWell":       (31, 0),
+    "prBoundary":  (189, 4),
 }
 
+# Magic's layer names of the ihp-sg13g2 technology, which the cells draw on
 MAGIC_LAYERS = {
     "ndiff", "pdiff", "ndiffc", "pdiffc", "poly", "polycont", "metal1",
     "psd", "nsd", "psc", "nsc", "nwell",
@@ -41,10 +37,15 @@ def um(v_nm: int) -> str:
     return "0" if s in ("-0", "") else s
 
 
+# ----------------------------------------------------------------------------------------
+# Cell geometry
+# ----------------------------------------------------------------------------------------
 class TemplateError(ValueError):
     """A cell that the row template refuses."""
 
 
+# Coordinates in nm from the cell's lower left corner, on kit.GRID. A rectangle carries its
+# net where that net is drawn in Metal1.
 @dataclass(frozen=True)
 class Rect:
     layer: str
@@ -110,6 +111,9 @@ class Cell:
         return p
 
 
+# ----------------------------------------------------------------------------------------
+# Row template
+# ----------------------------------------------------------------------------------------
 def cell_width_sites(width_nm: int) -> int:
     """Sites for a drawn width; refuses a width that is not a whole number of sites."""
     if width_nm <= 0 or width_nm % kit.SITE_W:
@@ -140,20 +144,6 @@ def row_cell(name: str, width_nm: int) -> Cell:
     return c
 
 
-# --- the access-point rule ------------------------------------------------------------
-
-def landing(x: int, y: int, horizontal_endcap: bool = True) -> tuple[int, int, int, int]:
-    """The Metal1 a Via1 landing at (x, y) needs: the cut plus V1.c on two sides and the
-    V1.c1 endcap on the other two."""
-    h = kit.V1_A // 2
-    ex, ey = (kit.V1_C1, kit.V1_C) if horizontal_endcap else (kit.V1_C, kit.V1_C1)
-    return (x - h - ex, y - h - ey, x + h + ex, y + h + ey)
-
-
-def on_track(x: int, y: int) -> bool:
-    return x % kit.M2_TRACK_X == 0 and y % kit.M1_TRACK_Y == 0
-
-
 def finish_gds(gds_in: str, gds_out: str, cell: Cell) -> None:
     """KLayout step: add the template's pSD bands and prBoundary to Magic's GDS."""
     import klayout.db as db
@@ -167,6 +157,9 @@ def finish_gds(gds_in: str, gds_out: str, cell: Cell) -> None:
     if dbu_nm != 1:
         raise TemplateError(f"{gds_in}: database unit {ly.dbu} um, expected 0.001")
     w = cell.width
+
+    # Magic generates implants only around devices, so the template's full-width pSD bands
+    # are drawn here and merged with Magic's.
     psd = ly.layer(*GDS["pSD"])
     for y0, y1 in (kit.PSD_TIE, kit.PSD_PMOS):
         top.shapes(psd).insert(db.Box(-kit.PSD_X_OVER, y0, w + kit.PSD_X_OVER, y1))
@@ -178,12 +171,27 @@ def finish_gds(gds_in: str, gds_out: str, cell: Cell) -> None:
     ly.write(gds_out)
 
 
+# ----------------------------------------------------------------------------------------
+# Access-point rule
+# ----------------------------------------------------------------------------------------
+def landing(x: int, y: int, horizontal_endcap: bool = True) -> tuple[int, int, int, int]:
+    """The Metal1 a Via1 landing at (x, y) needs: the cut plus V1.c on two sides and the
+    V1.c1 endcap on the other two."""
+    h = kit.V1_A // 2
+    ex, ey = (kit.V1_C1, kit.V1_C) if horizontal_endcap else (kit.V1_C, kit.V1_C1)
+    return (x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+
+def on_track(x: int, y: int) -> bool:
+    return x % kit.M2_TRACK_X == 0 and y % kit.M1_TRACK_Y == 0
+
+
 class AccessError(ValueError):
     """A pin without a Via1 landing on the track grid, without a label, or missing."""
 
 
 def access_points(gds_path: str, cell_name: str, pins: list[str]) -> dict[str, tuple[int, int]]:
-    """The access-point rule of architecture section 3, read from a GDS file.
+    """The access-point rule, read from a GDS file.
 
     Each named pin must have a Metal1 label (8/25) in the top cell, a Metal1 pin shape (8/2)
     under that label, and within that shape and Metal1 (8/0) a Via1 landing (kit.V1_A square,

@@ -1,9 +1,6 @@
-"""Verilog models of the uvring cells: a sequential UDP that holds state, wrapped in a module
-with the cell's pins (no supply pins, as the kit's sg13g2_stdcell.v).
-
-The `specify` block comes with Liberty (architecture section 4: delays are written from the
-committed lib/*.lib), so this first model has none.
-"""
+# ----------------------------------------------------------------------------------------
+# verilog.py  Verilog UDP models of the cells
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 # The C2 table: Q follows A and B when they agree and holds when they differ. With one input
@@ -63,6 +60,8 @@ def udp_model(cell: str, function: str, output: str, header: list[str]) -> str:
         "  endtable",
         "endprimitive",
         "",
+        # Signal pins only, as in the kit's sg13g2_stdcell.v. No specify block is written,
+        # because the delays are to come from the committed Liberty.
         f"module {cell} ({', '.join(inputs)}, {output});",
         f"  input {', '.join(inputs)};",
         f"  output {output};",

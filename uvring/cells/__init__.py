@@ -1,4 +1,6 @@
-"""The uvring cells, one module a cell. CELLS maps a cell's name to its module."""
+# ----------------------------------------------------------------------------------------
+# __init__.py  Cell modules by name
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from importlib import import_module

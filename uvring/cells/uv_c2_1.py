@@ -1,39 +1,6 @@
-"""uv_c2_1: two-input C-element, Q = AB + Q(A + B), x1 drive.
-
-Form: the conventional static C-element credited to Sutherland ("Micropipelines"), as drawn in
-Shams, Ebergen and Elmasry, "Modeling and comparing CMOS implementations of the C-element"
-(the conventional implementation) and in Sparsø and Furber, "Principles of Asynchronous
-Circuit Design", chapter 2; blocks as RTO-C section IV, Figure 7(a):
-  block (0) the inverted function: A and B in series to X, in both networks;
-  block (1) the output inverter X -> Q, sized as the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um);
-  block (2) the state keeper: (A || B) in series with Q, in both networks; it only holds X
-            (when A and B differ), so it never fights block (0) and is drawn narrow (0.30 um).
-Twelve devices, L = 0.13 um.
-
-Euler path, written before drawing (finding R10). Each network's graph (N shown, P is its
-mirror with VDD for VSS, kp for kn, fp for fn):
-    VSS-fn (A), fn-X (B), VSS-kn (A), VSS-kn (B), kn-X (Q), VSS-Q (X, block 1)
-Odd nodes kn and Q, so one path runs from kn to Q, the same gate order in both networks:
-    kn | A | VSS | A | fn | B | X | Q | kn | B | VSS | X | Q
-        g1        g2       g3     g4       g5        g6
-One Activ strip, six gates; diffusion nodes d0..d6; only fn (d2) is left without Cont.
-Width from the column budget (kit.py): strip ends 2 x 0.34, four contacted pitches
-4 x 0.51, one series pitch 0.31, plus gate widths and 0.105 um at each side:
-    0.105 + 0.34 + 0.13 + 4 x 0.51 + 0.31 + 0.34 + 0.105 = 3.37 um  ->  8 sites (3.84 um).
-Drawn: 8 sites. Slack used: the X node d3 is 0.03 um wider than a contacted pitch (so the narrow
-keeper Activ can step down 0.07 um clear of gate g4, Gat.d) and d5 is 0.05 um wider (so the B
-contact on g5 keeps Cnt.e from the inverter's Activ); Activ starts 0.30 um from the left side so
-that the A and Q landings fall on the track grid.
-
-Routing in Metal1 and GatPoly only:
-  - A: gates g1 and g2 joined by a GatPoly bridge in the gap between the networks.
-  - B: a GatPoly run from g3 to g5 through a split in g4; the two halves of g4 (Q) each carry a
-    poly contact and Metal1 joins them over the B run.
-  - X: straight up at d3 between the networks; on the NMOS side a Metal1 run to the
-    inverter's gate g6, under the Q contacts.
-  - kn (kp): from d0 over d1's rail contact, down (up) over the uncontacted d2, under (over) X's
-    Cont at d3, to d4.
-"""
+# ----------------------------------------------------------------------------------------
+# uv_c2_1.py  Two-input C-element, x1 drive
+# ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from ..netlist import Device
@@ -42,13 +9,20 @@ from .. import kit
 
 NAME = "uv_c2_1"
 FUNCTION = "C2"
-FORM = ('conventional (Sutherland) C-element: Shams, Ebergen and Elmasry, "Modeling and '
-        'comparing CMOS implementations of the C-element"; Sparsø and Furber, "Principles of '
-        'Asynchronous Circuit Design", chapter 2; blocks as RTO-C section IV, Figure 7(a)')
+FORM = ('conventional C-element credited to Sutherland ("Micropipelines"), as drawn in Shams, '
+        'Ebergen and Elmasry, "Modeling and comparing CMOS implementations of the C-element", '
+        'and in Sparsø and Furber, "Principles of Asynchronous Circuit Design", chapter 2; '
+        'blocks as "Return-to-One Protocol for Reducing Static Power in C-Elements of QDI '
+        'Circuits Employing m-of-n Codes", section IV, Figure 7(a)')
 PORTS = ["A", "B", "Q", "VDD", "VSS"]
 DIRECTIONS = {"A": "I", "B": "I", "Q": "O", "VDD": "B", "VSS": "B"}
 SITES = 8
 
+# ----------------------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------------------
+# Block (2) only holds X while A and B differ, so it never fights block (0) and is drawn
+# narrow.
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
 W_N0, W_P0 = 740, 1120      # block (0): each series device as block (1)
@@ -69,8 +43,11 @@ DEVICES = [
     Device("MP2Q", P, "X", "Q", "kp", W_K, "2"),
 ]
 
-# Vertical plan (nm). NMOS gates start at 480 (pSD.j: 300 clear of the tie's pSD band, which
-# ends at 180); PMOS gates end at 3300 (pSD.i: 300 inside the pSD band's 3600).
+# ----------------------------------------------------------------------------------------
+# Vertical plan (nm)
+# ----------------------------------------------------------------------------------------
+# NMOS gates start at 480 (pSD.j: 300 clear of the tie's pSD band, which ends at 180) and
+# PMOS gates end at 3300 (pSD.i: 300 inside the pSD band's 3600).
 N_Y0, N_Y1, N_K1 = 480, 1220, 780          # NMOS Activ: bottom, tall top, keeper top
 P_Y1, P_Y0, P_K0 = 3300, 2180, 3000        # PMOS Activ: top, tall bottom, keeper bottom
 C_N = (550, 710)                           # low Cont row in the NMOS strip
@@ -82,6 +59,24 @@ C_P2 = (2730, 2890)                        # second row (X)
 def layout() -> Cell:
     c = row_cell(NAME, SITES * kit.SITE_W)
     H = kit.CNT_A // 2                                     # 80: half a Cont
+
+    # ------------------------------------------------------------------------------------
+    # Euler path and column budget
+    # ------------------------------------------------------------------------------------
+    # Graph of the NMOS network (device gate in brackets); the PMOS graph is its mirror, with
+    # VDD, kp and fp for VSS, kn and fn:
+    #   VSS-fn (A), fn-X (B), VSS-kn (A), VSS-kn (B), kn-X (Q), VSS-Q (X, block 1)
+    # Odd nodes kn and Q, so one path runs from kn to Q, the same gate order in both networks:
+    #   kn | A | VSS | A | fn | B | X | Q | kn | B | VSS | X | Q
+    #       g1        g2       g3     g4       g5        g6
+    # One Activ strip a network, six gates, diffusion nodes d0..d6, only fn (d2) without Cont.
+    # Width from the column budget: strip ends 2 x 0.34, four contacted pitches 4 x 0.51, one
+    # series pitch 0.31, plus gate widths and 0.105 um at each side:
+    #   0.105 + 0.34 + 0.13 + 4 x 0.51 + 0.31 + 0.34 + 0.105 = 3.37 um  ->  8 sites (3.84 um).
+    # Drawn: 8 sites. The X node d3 is 0.03 um wider than a contacted pitch, so that the narrow
+    # keeper Activ can step down 0.07 um clear of g4 (Gat.d), and d5 is 0.05 um wider, so that
+    # the B Cont on g5 keeps Cnt.e from the inverter's Activ. Activ starts 0.30 um from the left
+    # side so that the A and Q landings fall on the track grid.
 
     # Columns (nm): Activ edge, gate centres g1..g6, Cont centres d0..d6.
     a = 300
@@ -104,7 +99,9 @@ def layout() -> Cell:
     s1 = g1 + hg + kit.GAT_D                               # 840: keeper -> function step
     s5 = g5 + 150 + kit.GAT_D                              # 2795: keeper -> inverter step (B pad)
 
-    # --- Activ -----------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # Activ
+    # ------------------------------------------------------------------------------------
     c.add("ndiff", a, N_Y0, aR, N_K1)
     c.add("ndiff", s1, N_K1, s3, N_Y1)
     c.add("ndiff", s5, N_K1, aR, N_Y1)
@@ -112,10 +109,13 @@ def layout() -> Cell:
     c.add("pdiff", s1, P_Y0, s3, P_K0)
     c.add("pdiff", s5, P_Y0, aR, P_K0)
 
-    # --- GatPoly -----------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # GatPoly
+    # ------------------------------------------------------------------------------------
     pb, pt = N_Y0 - kit.GAT_C, P_Y1 + kit.GAT_C            # 300, 3480
     for g in (g1, g2, g3, g5, g6):
         c.add("poly", g - hg, pb, g + hg, pt)
+
     # g4 (Q) split in two, each half with a pad shifted towards d4
     q_lo = (1280, 1440)                                    # Cont on the NMOS half
     q_hi = (2070, 2230)                                    # Cont on the PMOS half
@@ -123,19 +123,24 @@ def layout() -> Cell:
     c.add("poly", g4 - hg, q_lo[0] - kit.CNT_D, g4 + 235, q_lo[1] + kit.CNT_D)
     c.add("poly", g4 - hg, q_hi[0] - kit.CNT_D, g4 + hg, pt)
     c.add("poly", g4 - hg, q_hi[0] - kit.CNT_D, g4 + 235, q_hi[1] + kit.CNT_D)
+
     # A: bridge g1-g2
     a_c = (1600, 1760)
     c.add("poly", g1 - hg, a_c[0] - kit.CNT_D, g2 + hg, a_c[1] + kit.CNT_D)
+
     # B: run g3 -> g5 through the split in g4
     b_run = (1690, 1820)
     c.add("poly", g3 - hg, b_run[0], g5 + hg, b_run[1])
+
     # B pad on g5, and X pad on g6 (shifted towards d5)
     b_c = (2540, 2700)
     c.add("poly", g5 - 150, b_c[0] - kit.CNT_D, g5 + 150, b_c[1] + kit.CNT_D)
     x_c = (1360, 1520)
     c.add("poly", g6 - 235, x_c[0] - kit.CNT_D, g6 + hg, x_c[1] + kit.CNT_D)
 
-    # --- contacts ------------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # Contacts
+    # ------------------------------------------------------------------------------------
     def cut(layer, x, y0):
         c.add(layer, x - H, y0, x + H, y0 + kit.CNT_A)
 
@@ -159,38 +164,48 @@ def layout() -> Cell:
     cut("polycont", g5, b_c[0])                    # B
     cut("polycont", g6 - 85, x_c[0])               # X
 
-    # --- Metal1 -------------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # Metal1
+    # ------------------------------------------------------------------------------------
     m = lambda x0, y0, x1, y1, net: c.add("metal1", x0, y0, x1, y1, net)
     e = kit.M1_C1
+
     # rails' drops
     m(d1 - H - e, 0, d1 + H + e, C_N[1], "VSS")
     m(d5 - H - e, 0, d5 + H + e, C_N[1], "VSS")
     m(d1 - H - e, C_P[0], d1 + H + e, kit.ROW_H, "VDD")
     m(d5 - H - e, C_P[0], d5 + H + e, kit.ROW_H, "VDD")
-    # kn: d0 up, over d1, down at d2, under X, to d4
+
+    # kn: d0 up, over d1's rail Cont, down at d2, under X, to d4
     m(d0 - H, C_N[0] - e, d0 + H, C_N2[1], "kn")
     m(d0 - H, C_N2[0], d2 + H, C_N2[1], "kn")
     m(d2 - H, C_N[0], d2 + H, C_N2[1], "kn")
     m(d2 - H, C_N[0], d4 + H + e, C_N[1], "kn")
+
     # kp: mirror
     m(d0 - H, C_P2[0], d0 + H, C_P[1] + e, "kp")
     m(d0 - H, C_P2[0], d2 + H, C_P2[1], "kp")
     m(d2 - H, C_P2[0], d2 + H, C_P[1], "kp")
     m(d2 - H, C_P[0], d4 + H + e, C_P[1], "kp")
-    # X: column at d3, NMOS run to g6's pad
+
+    # X: column at d3, NMOS run under the Q Cont to g6's pad
     m(d3 - H, C_N2[0], d3 + H, C_P2[1], "X")
     m(d3 - H - e, C_N2[0], d3 + H + e, C_N2[1], "X")
     m(d3 - H - e, C_P2[0], d3 + H + e, C_P2[1], "X")
     m(d3 - H - e, C_N2[0], g6 - 5, C_N2[1], "X")
     m(g6 - 165, C_N2[0], g6 - 5, x_c[1] + e, "X")
-    # Q: the two halves of g4, a run to d6, the output column
+
+    # Q: the two halves of g4 joined over the B run, a run to d6, the output column
     m(g4 + 5, q_lo[0] - e, g4 + 165, q_hi[1] + e, "Q")
     m(g4 + 5, 1750, d6 + H, 1910, "Q")
     m(d6 - H, C_N[0] - e, d6 + H, 2930 + kit.CNT_A + e, "Q")
+
     # A pad
     a_pin = m(815, 1520, 1105, 1840, "A")
+
     # B pad: Cont on g5 and a landing on the grid at (2.88, 2.52)
     b_pin = m(g5 - H - e, 2415, 3025, b_c[1] + e, "B")
+
     # Q landing at (3.36, 2.52)
     q_pin = m(3255, 2375, 3465, 2665, "Q")
 

@@ -1,30 +1,6 @@
 # ----------------------------------------------------------------------------------------
 # uv_c2s_1.py  Two-input C-element with SET, x1 drive
 # ----------------------------------------------------------------------------------------
-"""uv_c2s_1: two-input C-element, Q = AB + Q(A + B) while SET = 0; SET = 1 forces Q = 1.
-
-Form: uv_c2_1 (the conventional C-element credited to Sutherland) made settable as RTO-C
-section IV, Figure 8(b), shows:
-  block (0) the inverted function: A and B in series to X, in both networks;
-  block (1) the output inverter X -> Q, sized as the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um);
-  block (2) the state keeper: (A || B) in series with Q, in both networks, narrow (0.30 um);
-  set       MPS, a PMOS header from VDD to sp, where the PMOS stacks of blocks (0) and (2)
-            start, and MNS, an NMOS from X to VSS beside the pull-downs of blocks (0) and (2).
-With SET = 1 nothing can pull X up and MNS pulls it down, so Q = 1 for every A and B.
-Fourteen devices, L = 0.13 um.
-
-Routing in Metal1, and in GatPoly only for A:
-  - A: a pad left of g1 and a GatPoly bridge g1-g2; landing at (0.48, 1.68).
-  - B: Metal1 from a pad on g3 to a pad on g5, so that g4 (Q) stays whole; landing at
-    (1.92, 1.68).
-  - X: risers from d1 (NMOS), d3 (PMOS) and d5 (NMOS) to one run just under the PMOS strip,
-    which ends on the inverter's gate g7. It passes under the Q pad of g4.
-  - Q: g4's pad level with the lowest PMOS row, a run along it to the output column at d7;
-    landing at (3.84, 1.26).
-  - SET: a pad on g6 above the NMOS strip (Cnt.e), so that the inverter's NMOS Activ starts
-    0.23 um before g7 (Act.c); landing at (3.36, 1.26).
-  - kn, kp and sp stay inside their strips.
-"""
 from __future__ import annotations
 
 from ..netlist import Device
@@ -43,6 +19,8 @@ SITES = 9
 # ----------------------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------------------
+# The PMOS stacks of blocks (0) and (2) start at sp, which MPS ties to VDD while SET is low.
+# While SET is high nothing can pull X up and MNS pulls it down, so Q = 1 for every A and B.
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
 W_N0, W_P0 = 740, 1120      # block (0): each series device as block (1)
@@ -98,7 +76,10 @@ def layout() -> Cell:
     hg = kit.GAT_A // 2                                    # 65: half a gate
     e = kit.M1_C1                                          # 50: Metal1 endcap
 
-    # Euler path, written before drawing (finding R10). Graphs, one edge a device:
+    # ------------------------------------------------------------------------------------
+    # Euler path and column budget
+    # ------------------------------------------------------------------------------------
+    # Graphs, one edge a device:
     #   P: VDD-sp (S), sp-fp (A), fp-X (B), sp-kp (A), sp-kp (B), kp-X (Q), VDD-Q (X)
     #   N: X-VSS (S), X-fn (A), fn-VSS (B), kn-X (A), kn-X (B), VSS-kn (Q), VSS-Q (X)
     # Odd nodes kp and Q (P), kn and Q (N), so each network is one path from the keeper
@@ -140,7 +121,9 @@ def layout() -> Cell:
     d5n = g5 + hg + kit.CNT_F + H                          # 2790: X (N)
     d6 = (g6 + g7) // 2                                    # 3330
 
-    # Gate contacts, each shifted off its gate where a neighbour needs the room
+    # Gate contacts, each shifted off its gate where a neighbour needs the room. The SET pad
+    # sits above the NMOS strip (Cnt.e), so that the inverter's NMOS Activ starts 0.23 um
+    # before g7 (Act.c).
     xb3 = g3 + 85                                          # 1570: B on g3
     xb5 = g5 - 85                                          # 2450: B on g5
     xq4 = g4 + 105                                         # 2130: Q on g4
@@ -151,7 +134,9 @@ def layout() -> Cell:
     s_c = (N_Y1 + kit.CNT_E, N_Y1 + kit.CNT_E + kit.CNT_A)  # SET Cont: 1360, 1520
     x_c = (X_RUN[0] - 85, X_RUN[1] - 85)                   # X Cont: 1880, 2040
 
-    # --- Activ -----------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # Activ
+    # ------------------------------------------------------------------------------------
     c.add("ndiff", a, N_Y0, aR, N_K1)
     c.add("ndiff", s1, N_K1, s3, N_Y1)
     c.add("ndiff", s6, N_K1, aR, N_Y1)
@@ -159,15 +144,20 @@ def layout() -> Cell:
     c.add("pdiff", s1, P_Y0, s3, P_K0)
     c.add("pdiff", s5, P_Y0, aR, P_K0)
 
-    # --- GatPoly -----------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # GatPoly
+    # ------------------------------------------------------------------------------------
     pb, pt = N_Y0 - kit.GAT_C, P_Y1 + kit.GAT_C            # 300, 3480
     for g in (g1, g2, g3, g4, g5, g6, g7):
         c.add("poly", g - hg, pb, g + hg, pt)
+
     pad = lambda x, y0: c.add("poly", x - H - kit.CNT_D, y0 - kit.CNT_D,
                               x + H + kit.CNT_D, y0 + kit.CNT_A + kit.CNT_D)
+
     # A: pad left of g1 and a bridge g1-g2 above the B pad on g3
     pad(480, a_c[0])
     c.add("poly", g1 - hg, 1770, g2 + hg, 1900)
+
     # B, Q, SET and X pads
     pad(xb3, B_RUN[0])
     pad(xb5, B_RUN[0])
@@ -175,7 +165,9 @@ def layout() -> Cell:
     pad(xs6, s_c[0])
     pad(xx7, x_c[0])
 
-    # --- contacts ------------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # Contacts
+    # ------------------------------------------------------------------------------------
     def cut(layer, x, y0):
         c.add(layer, x - H, y0, x + H, y0 + kit.CNT_A)
 
@@ -203,23 +195,32 @@ def layout() -> Cell:
     cut("polycont", xs6, s_c[0])       # SET
     cut("polycont", xx7, x_c[0])       # X, inverter
 
-    # --- Metal1 -------------------------------------------------------------------------
+    # ------------------------------------------------------------------------------------
+    # Metal1
+    # ------------------------------------------------------------------------------------
     m = lambda x0, y0, x1, y1, net: c.add("metal1", x0, y0, x1, y1, net)
+
     # rails' drops
     m(d3 - H - e, 0, d3 + H + e, C_N[1], "VSS")
     m(d6 - H - e, 0, d6 + H + e, C_N[1], "VSS")
     m(d6 - H - e, C_P2[0], d6 + H + e, kit.ROW_H, "VDD")
+
+    # kn, kp and sp stay inside their strips
     # kn: d0 under X at d1, up at d2, over VSS at d3, down to d4
     m(d0 - H - e, C_N[0], d2 + H, C_N[1], "kn")
     m(d2 - H, C_N[0], d2 + H, C_N2[1], "kn")
     m(d2 - H, C_N2[0], d4 + H, C_N2[1], "kn")
     m(d4 - H, C_N[0], d4 + H, C_N2[1], "kn")
     m(d4 - H - e, C_N[0], d4 + H + e, C_N[1], "kn")
+
     # kp: outer row d0 to d4, over sp at d1 and X at d3
     m(d0 - H - e, C_P[0], d4 + H + e, C_P[1], "kp")
+
     # sp: middle row d1 to d5
     m(d1 - H - e, C_P2[0], d5 + H + e, C_P2[1], "sp")
-    # X: risers from d1 (N), d3 (P) and d5 (N) to a run under the P strip, to g7's pad
+
+    # X: risers from d1 (N), d3 (P) and d5 (N) to a run under the P strip and g4's Q pad,
+    # to g7's pad
     m(d1 - H - e, C_N2[0], d1 + H + e, C_N2[1], "X")
     m(d1 - H, C_N2[0], d1 + H, X_RUN[1], "X")
     m(d1 - H, X_RUN[0], xx7 + H, X_RUN[1], "X")
@@ -227,12 +228,16 @@ def layout() -> Cell:
     m(d5n - H - e, C_N[0], d5n + H + e, C_N[1], "X")
     m(d5n - H, C_N[0], d5n + H, X_RUN[1], "X")
     m(xx7 - H, x_c[0] - e, xx7 + H, X_RUN[1], "X")
+
     # Q: g4's pad, a run above X's run, the output column
     m(xq4 - H - e, Q_RUN[0], d7 + H, Q_RUN[1], "Q")
     m(d7 - H, C_N[0] - e, d7 + H, 2930 + kit.CNT_A + e, "Q")
-    # B: g3's pad to g5's pad, and a landing at (1.92, 1.68)
+
+    # B: g3's pad to g5's pad in Metal1, so that g4 (Q) stays whole, and a landing at
+    # (1.92, 1.68)
     m(xb3 - H - e, B_RUN[0], xb5 + H, B_RUN[1], "B")
     m(xb5 - H, B_RUN[0] - e, xb5 + H, B_RUN[1] + e, "B")
+
     # pads with a landing each
     a_pin = m(335, 1520, 625, 1840, "A")
     b_pin = m(1775, B_RUN[0], 2065, 1785, "B")

@@ -2,8 +2,8 @@
 
 C-element cells for IHP SG13G2 (ihp-sg13g2, 1.2 V sg13_lv_nmos and sg13_lv_pmos), drawn to abut
 the kit's sg13g2_stdcell rows, and the Python package that makes every view of them. The plan
-is the project's architecture document; its design review and this project's answers to it are
-in [docs/review.md](docs/review.md).
+is the project's architecture document; the findings of its design reviews, with their severity
+and what covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
@@ -110,7 +110,7 @@ can shrink where the slowest point settles sooner.
     signoff/         uvring.toml (the project's), uvring.limits.toml (the locked copy), pending
     tests/           pytest; tests/cases/ (inputs written here), tests/faults/ (deliberate
                      test bugs as patches)
-    docs/            review.md
+    doc/             design_review.rst (the review table); later study.rst and datasheets/
 
 ## Runs
 
