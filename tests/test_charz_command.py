@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# test_charz_command.py  The charz command on uv_c2_1 at one point
+# test_charz_command.py  The charz command on extracted cells at one point
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -9,27 +9,31 @@ import os
 import subprocess
 import sys
 
+import pytest
 from conftest import REPO
+
+from uvring import kit
+from uvring.charz import characterise_all
 
 # The project's files that `signoff extract` reads, linked into a scratch project so that the
 # extraction writes nothing under the repository's build/.
 LINKED = ("signoff", "cdl", "lef", "verilog", "tests")
 
 
-def extracted(tmp_path) -> str:
+def extracted(tmp_path, cell: str = "uv_c2_1") -> str:
     project = tmp_path / "project"
     project.mkdir()
     for name in LINKED:
         (project / name).symlink_to(REPO / name)
     env = dict(os.environ, PYTHONPATH=str(REPO))
-    views = subprocess.run([sys.executable, "-m", "uvring", "views", "uv_c2_1", "--build", "build"],
+    views = subprocess.run([sys.executable, "-m", "uvring", "views", cell, "--build", "build"],
                            cwd=project, env=env, capture_output=True, text=True, timeout=120)
     assert views.returncode == 0, views.stderr
-    extract = subprocess.run(["signoff", "extract", "signoff/uvring.toml", "uv_c2_1",
+    extract = subprocess.run(["signoff", "extract", "signoff/uvring.toml", cell,
                               "--out", "build/extract_log"],
                              cwd=project, capture_output=True, text=True, timeout=300)
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    netlist = project / "build" / "extracted" / "uv_c2_1.spice"
+    netlist = project / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file()
     return str(netlist)
 
@@ -62,3 +66,79 @@ def test_charz_uv_c2_1_at_one_point(tmp_path, uvring_cli):
     assert len(result["static_power"]) == 6
     for state in result["static_power"]:
         assert 0 < state["vdd_pW"] <= state["all_pW"]
+
+
+def test_charz_uv_c2r_1_pins_and_constraints(tmp_path, uvring_cli):
+    netlist = extracted(tmp_path, "uv_c2r_1")
+    out = tmp_path / "out"
+    run = uvring_cli("charz", "uv_c2r_1", "--corner", "tt", "--netlist", netlist,
+                     "--transitions", "33", "--loads", "2.5", "--jobs", "2", "--build", str(out),
+                     "--parts", "pins,constraints", timeout_s=300)
+    assert run.returncode == 0, run.stderr
+    assert "wall" in run.stdout.splitlines()[-1]
+    result = json.loads((out / "charz" / "uv_c2r_1_tt.json").read_text())
+    assert result["parts"] == ["pins", "constraints"] and "arcs" not in result
+
+    # pin capacitance: a few fF on every input, in a state that the function holds still
+    assert sorted(result["capacitance"]) == ["A", "B", "RESET_B"]
+    for pin, record in result["capacitance"].items():
+        assert 0.5 < record["rise_fF"] < 10 and 0.5 < record["fall_fF"] < 10, pin
+        state = record["state"]
+        assert set(state) == {"A", "B", "RESET_B", "Q"} - {pin}
+
+    # input energy: both edges of every input from every still state, at the grid's transitions
+    edges = {(e["pin"], e["pin_edge"]) for e in result["input_energy"]}
+    assert edges == {(p, e) for p in ("A", "B", "RESET_B") for e in ("rise", "fall")}
+    for entry in result["input_energy"]:
+        (point,) = entry["points"]
+        assert point["transition_ps"] == 33.0 and math.isfinite(point["energy_fJ"])
+        assert entry["load_fF"] == 2.5 and entry["q"] in (0, 1)
+
+    # recovery and removal against each data pin's falling edge, and the reset pulse
+    kinds = sorted((c["kind"], c["related_pin"]) for c in result["constraints"])
+    assert kinds == [("min_pulse_width", "RESET_B"), ("recovery", "A"), ("recovery", "B"),
+                     ("removal", "A"), ("removal", "B")]
+    for record in result["constraints"]:
+        assert record["pin"] == "RESET_B" and record["pin_edge"] in ("rise", "fall")
+        assert 0 < record["resolution_ps"] <= 1.0
+        assert record["value_ps"] >= record["boundary_ps"] + record["resolution_ps"]
+        if record["kind"] == "recovery":
+            assert record["related_edge"] == "fall" and 20 < record["boundary_ps"] < 400
+        if record["kind"] == "min_pulse_width":
+            assert record["level"] == "low" and record["side"] in ({"A": 0, "B": 1}, {"A": 1, "B": 0})
+    by = {(c["kind"], c["related_pin"]): c for c in result["constraints"]}
+    for data in ("A", "B"):
+        assert by["removal", data]["boundary_ps"] == -by["recovery", data]["boundary_ps"]
+
+
+def test_one_pool_for_two_cells_at_two_corners(tmp_path):
+    stdcell = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    lines = []
+    results = characterise_all([("sg13g2_inv_1", "INV", stdcell), ("sg13g2_inv_2", "INV", stdcell)],
+                               ["tt", "ss"], [33.0], [2.5], jobs=2, build=tmp_path,
+                               echo=lines.append, parts=("static",))
+    assert [(r["cell"], r["corner"]["name"]) for r in results] == [
+        ("sg13g2_inv_1", "tt"), ("sg13g2_inv_1", "ss"), ("sg13g2_inv_2", "tt"), ("sg13g2_inv_2", "ss")]
+    for result in results:
+        path = tmp_path / "charz" / f"{result['cell']}_{result['corner']['name']}.json"
+        assert json.loads(path.read_text())["static_power"] == result["static_power"]
+        assert result["workers"] == 2 and result["ngspice_runs"] == 1
+    # both workers' folders hold decks of both cells and corners, named apart
+    decks = sorted(p.name for p in (tmp_path / "charz" / "run").glob("*/*.cir"))
+    assert decks == sorted(f"sg13g2_inv_{d}_{c}_static.cir" for d in (1, 2) for c in ("tt", "ss"))
+    assert lines[-1].startswith("charz: 2 cells at 2 corners, 4 jobs, 4 ngspice runs, wall")
+
+
+@pytest.mark.parametrize("args, message", [
+    (["uv_c2_1", "uv_c2r_1", "--corner", "tt", "--netlist", "x.spice"], "one cell"),
+    (["uv_c2_1", "--corner", "tt,nocorner"], "no corner 'nocorner'"),
+    (["uv_c2_1", "--corner", "tt,tt"], "corner tt named twice"),
+    (["uv_c2_1", "uv_c2_1", "--corner", "tt"], "cell uv_c2_1 named twice"),
+    (["uv_c2_1", "--corner", "tt", "--parts", "arcs,noparts"], "parts noparts unknown"),
+    (["uv_c2_1", "nocell", "--corner", "tt"], "unknown cell 'nocell'"),
+])
+def test_command_refuses_before_any_run(tmp_path, uvring_cli, args, message):
+    out = tmp_path / "out"
+    run = uvring_cli("charz", *args, "--build", str(out))
+    assert run.returncode != 0 and message in run.stderr, run.stderr
+    assert not (out / "charz").exists()

@@ -69,8 +69,9 @@ def test_inverter_delays_against_the_kit_liberty(tmp_path, capsys):
     liberty = (stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
     block = liberty_cell(liberty, "sg13g2_inv_1")
 
+    # an inverter's output moves with every input edge: no still state for its capacitance
     result = characterise("sg13g2_inv_1", "INV", netlist, "tt", [TRANSITION_PS], [LOAD_FF],
-                          jobs=1, build=tmp_path, echo=lambda line: None)
+                          jobs=1, build=tmp_path, echo=lambda line: None, parts=("arcs", "static"))
     ours = {}
     for arc in result["arcs"]:
         point = arc["points"][0]

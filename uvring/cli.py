@@ -39,7 +39,7 @@ def views(name: str, build: Path) -> str:
     (build / "lef" / f"{name}.lef").write_text(lef(cell, mod.DEVICES, header(name)))
     outputs = [p for p in signal if mod.DIRECTIONS[p] == "O"]
     (build / "verilog" / f"{name}.v").write_text(
-        udp_model(name, mod.FUNCTION, outputs[0], header(name)))
+        udp_model(name, mod.FUNCTION, outputs[0], header(name), delays=True))
     work = build / "work" / name
     if work.exists():
         shutil.rmtree(work)
@@ -68,18 +68,24 @@ def numbers(text: str) -> list[float]:
 
 
 def characterise(args) -> int:
-    if args.cell not in cells.NAMES:
-        print(f"uvring: unknown cell {args.cell!r}; cells: {' '.join(cells.NAMES)}", file=sys.stderr)
+    unknown = [cell for cell in args.cell if cell not in cells.NAMES]
+    if unknown:
+        print(f"uvring: unknown cell {unknown[0]!r}; cells: {' '.join(cells.NAMES)}", file=sys.stderr)
         return 2
     if args.jobs < 1:
         print("uvring: --jobs must be at least 1", file=sys.stderr)
         return 2
-    netlist = args.netlist or Path("build") / "extracted" / f"{args.cell}.spice"
+    if args.netlist and len(args.cell) > 1:
+        print("uvring: --netlist names one cell's netlist; give one cell", file=sys.stderr)
+        return 2
+    corners = [c for c in args.corner.split(",") if c]
+    parts = [p for p in args.parts.split(",") if p]
     try:
         kit.pdk_root()
-        function = cells.get(args.cell).FUNCTION
-        charz.characterise(args.cell, function, netlist, args.corner, args.transitions, args.loads,
-                           args.jobs, args.build)
+        named = [(cell, cells.get(cell).FUNCTION,
+                 args.netlist or Path("build") / "extracted" / f"{cell}.spice") for cell in args.cell]
+        charz.characterise_all(named, corners, args.transitions, args.loads, args.jobs, args.build,
+                               parts=parts)
         return 0
     except kit.KitMissing as exc:
         print(f"uvring: {exc}", file=sys.stderr)
@@ -99,14 +105,16 @@ def main(argv: list[str] | None = None) -> int:
     v = sub.add_parser("views", help="build a cell's views")
     v.add_argument("cell")
     v.add_argument("--build", default="build", type=Path)
-    c = sub.add_parser("charz", help="characterise a cell at one corner")
-    c.add_argument("cell")
-    c.add_argument("--corner", required=True)
-    c.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
+    c = sub.add_parser("charz", help="characterise cells at corners in one pool of runs")
+    c.add_argument("cell", nargs="+")
+    c.add_argument("--corner", required=True, help="corners, comma-separated (tt,ss)")
+    c.add_argument("--netlist", type=Path, help="one cell only; default: build/extracted/CELL.spice")
     c.add_argument("--transitions", type=numbers, default=list(charz.TRANSITIONS_PS),
                    help="input 20-80%% transitions in ps")
     c.add_argument("--loads", type=numbers, default=list(charz.LOADS_FF), help="loads in fF")
     c.add_argument("--jobs", type=int, default=1)
+    c.add_argument("--parts", default=",".join(charz.PARTS),
+                   help="comma-separated, default all: " + ",".join(charz.PARTS))
     c.add_argument("--build", default="build", type=Path)
     args = ap.parse_args(argv)
     try:

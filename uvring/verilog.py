@@ -3,6 +3,14 @@
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import sys
+from pathlib import Path
+
+from . import liberty
+
+# The committed Liberty of the typical corner, beside the package
+DELAY_LIBERTY = Path(__file__).resolve().parents[1] / "lib" / "uvring_tt.lib"
+
 # The C2 table: Q follows A and B when they agree and holds when they differ. With one input
 # unknown, Q still holds where the known input agrees with the state (A = 0 and Q = 0 keep 0
 # whatever B is); every other unknown gives x.
@@ -40,12 +48,65 @@ FUNCTIONS = {
 }
 
 
-def udp_model(cell: str, function: str, output: str, header: list[str]) -> str:
+# ----------------------------------------------------------------------------------------
+# Path delays
+# ----------------------------------------------------------------------------------------
+def condition(when: str) -> str:
+    """A Liberty when of the form A&!B as a Verilog condition."""
+    terms = when.split("&")
+    if not all(t.lstrip("!").isidentifier() and t.count("!") <= 1 for t in terms):
+        raise liberty.LibertyError(f"when {when!r} is not a product of pins")
+    return " & ".join(terms)
+
+
+def specify_lines(delays: list[liberty.ModelDelay], output: str) -> list[str]:
+    """One path a timing group: data arcs with rise and fall, clear, preset and release edges."""
+    lines = []
+    for d in delays:
+        rise = None if d.rise_ns is None else f"{d.rise_ns:.5f}"
+        fall = None if d.fall_ns is None else f"{d.fall_ns:.5f}"
+        if d.kind == "combinational" and not d.when:
+            if rise is None or fall is None:
+                raise liberty.LibertyError(f"({d.pin} => {output}) lacks cell_rise or cell_fall")
+            lines.append(f"    ({d.pin} => {output}) = ({rise}, {fall});")
+            continue
+        if d.kind not in ("combinational", "clear", "preset") or (rise is None) == (fall is None):
+            raise liberty.LibertyError(f"{d.kind} arc from {d.pin} needs one output edge")
+        # positive_unate throughout: the related pin moves with the output
+        edge, level, value = ("posedge", "1", rise) if rise is not None else ("negedge", "0", fall)
+        path = f"({edge} {d.pin} => ({output} : 1'b{level})) = {value};"
+        lines.append(f"    if ({condition(d.when)}) {path}" if d.when else f"    {path}")
+    return lines
+
+
+def specify_block(cell: str, output: str, path: Path | None = None) -> list[str]:
+    """The specify block from the committed Liberty; none, with a note, for a cell not in it."""
+    path = DELAY_LIBERTY if path is None else path
+    if not Path(path).is_file():
+        print(f"uvring: note: {path} does not exist; {cell}.v has no specify block", file=sys.stderr)
+        return []
+    library = liberty.read_library(path)
+    if not library.find("cell", cell):
+        print(f"uvring: note: {cell} is not in {path}; {cell}.v has no specify block",
+              file=sys.stderr)
+        return []
+    delays = liberty.model_delays(library, cell, output)
+    return ([f"  // Delays in ns: lib/{Path(path).name} at {liberty.MODEL_TRANSITION_PS:g} ps "
+             f"and {liberty.MODEL_LOAD_FF:g} fF", "  specify"]
+            + specify_lines(delays, output) + ["  endspecify"])
+
+
+# ----------------------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------------------
+def udp_model(cell: str, function: str, output: str, header: list[str],
+              delays: bool = False) -> str:
     inputs, table = FUNCTIONS[function]
     udp = f"{cell}_udp"
     lines = [f"// {h}" if h else "//" for h in header]
     lines += [
-        "`timescale 1ns/10ps",
+        # 1 ps precision, so that the path delays keep their picoseconds
+        "`timescale 1ns/1ps",
         "",
         f"primitive {udp} ({output}, {', '.join(inputs)});",
         f"  output {output};",
@@ -60,13 +121,13 @@ def udp_model(cell: str, function: str, output: str, header: list[str]) -> str:
         "  endtable",
         "endprimitive",
         "",
-        # Signal pins only, as in the kit's sg13g2_stdcell.v. No specify block is written,
-        # because the delays are to come from the committed Liberty.
+        # Signal pins only, as in the kit's sg13g2_stdcell.v
         f"module {cell} ({', '.join(inputs)}, {output});",
         f"  input {', '.join(inputs)};",
         f"  output {output};",
         f"  {udp} u0 ({output}, {', '.join(inputs)});",
-        "endmodule",
-        "",
     ]
+    if delays:
+        lines += specify_block(cell, output)
+    lines += ["endmodule", ""]
     return "\n".join(lines)

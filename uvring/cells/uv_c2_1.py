@@ -4,7 +4,7 @@
 from __future__ import annotations
 
 from ..netlist import Device
-from ..template import Cell, row_cell
+from ..template import Cell, TemplateError, row_cell
 from .. import kit
 
 NAME = "uv_c2_1"
@@ -22,11 +22,13 @@ SITES = 8
 # Schematic
 # ----------------------------------------------------------------------------------------
 # Block (2) only holds X while A and B differ, so it never fights block (0) and is drawn
-# narrow.
+# narrow. Block (0) is sized for equal rise and fall of Q at 33 ps and 10 fF, tt: its PMOS
+# stack as wide as NW.c lets the PMOS Activ reach into the gap, its NMOS stack narrowed to
+# match.
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
-W_N0, W_P0 = 740, 1120      # block (0): each series device as block (1)
-W_K = 300                   # block (2): narrow keeper, N and P
+W_N0, W_P0 = 640, 1240      # block (0): each series device
+W_K = 300                   # block (2): narrow keeper, N and P (least contacted Activ)
 
 DEVICES = [
     Device("MN0A", N, "fn", "A", "VSS", W_N0, "0"),
@@ -47,9 +49,14 @@ DEVICES = [
 # Vertical plan (nm)
 # ----------------------------------------------------------------------------------------
 # NMOS gates start at 480 (pSD.j: 300 clear of the tie's pSD band, which ends at 180) and
-# PMOS gates end at 3300 (pSD.i: 300 inside the pSD band's 3600).
-N_Y0, N_Y1, N_K1 = 480, 1220, 780          # NMOS Activ: bottom, tall top, keeper top
-P_Y1, P_Y0, P_K0 = 3300, 2180, 3000        # PMOS Activ: top, tall bottom, keeper bottom
+# PMOS gates end at 3300 (pSD.i: 300 inside the pSD band's 3600). Block (0)'s PMOS Activ
+# starts at 2060, NW.c inside the NWell's 1750.
+N_Y0, N_K1 = 480, 780                      # NMOS Activ: bottom, keeper top
+N_Y1 = N_Y0 + W_N1                         # 1220: block (1) top
+N_F1 = N_Y0 + W_N0                         # 1120: block (0) top
+P_Y1, P_K0 = 3300, 3000                    # PMOS Activ: top, keeper bottom
+P_Y0 = P_Y1 - W_P1                         # 2180: block (1) bottom
+P_F0 = P_Y1 - W_P0                         # 2060: block (0) bottom
 C_N = (550, 710)                           # low Cont row in the NMOS strip
 C_N2 = (890, 1050)                         # second row (X, Q)
 C_P = (3070, 3230)                         # high Cont row in the PMOS strip
@@ -59,6 +66,8 @@ C_P2 = (2730, 2890)                        # second row (X)
 def layout() -> Cell:
     c = row_cell(NAME, SITES * kit.SITE_W)
     H = kit.CNT_A // 2                                     # 80: half a Cont
+    if N_F1 < C_N2[1] + kit.CNT_C:
+        raise TemplateError(f"{NAME}: block (0) NMOS top {N_F1} leaves X's Cont at d3 unenclosed")
 
     # ------------------------------------------------------------------------------------
     # Euler path and column budget
@@ -103,10 +112,10 @@ def layout() -> Cell:
     # Activ
     # ------------------------------------------------------------------------------------
     c.add("ndiff", a, N_Y0, aR, N_K1)
-    c.add("ndiff", s1, N_K1, s3, N_Y1)
+    c.add("ndiff", s1, N_K1, s3, N_F1)
     c.add("ndiff", s5, N_K1, aR, N_Y1)
     c.add("pdiff", a, P_K0, aR, P_Y1)
-    c.add("pdiff", s1, P_Y0, s3, P_K0)
+    c.add("pdiff", s1, P_F0, s3, P_K0)
     c.add("pdiff", s5, P_Y0, aR, P_K0)
 
     # ------------------------------------------------------------------------------------

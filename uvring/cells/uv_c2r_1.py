@@ -23,12 +23,16 @@ SITES = 9
 # ----------------------------------------------------------------------------------------
 # The NMOS pull-downs of blocks (0) and (2) end at rn, which MNR ties to VSS while RESET_B
 # is high; MPR pulls X up while RESET_B is low, so Q = 0 for every input vector.
+# Sized for equal rise and fall of Q at 33 ps and 10 fF, tt: block (0)'s PMOS stack is as
+# wide as NW.c lets its Activ reach into the gap, and MNR is widened into the gap until the
+# three-high NMOS path matches it. MPR is widened so that the clear is about as fast as a
+# data arc's fall; more width adds X capacitance to every data arc.
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
-W_N0, W_P0 = 740, 1120      # block (0): each series device as block (1)
-W_K = 300                   # block (2): narrow keeper, N and P
-W_NR = 740                  # MNR: series foot, as block (0)
-W_PR = 300                  # MPR: parallel to X, narrow
+W_N0, W_P0 = 740, 1240      # block (0): each series device
+W_K = 300                   # block (2): narrow keeper, N and P (least contacted Activ)
+W_NR = 900                  # MNR: series foot
+W_PR = 740                  # MPR: parallel to X
 
 DEVICES = [
     Device("MN0A", N, "fn", "A", "rn", W_N0, "0"),
@@ -52,12 +56,18 @@ DEVICES = [
 # ----------------------------------------------------------------------------------------
 # NMOS gates start at 480 (pSD.j: 300 clear of the tie's pSD band) and PMOS gates end at
 # 3300 (pSD.i: 300 inside the PMOS pSD band).
-N_Y0, N_Y1 = 480, 1220          # NMOS Activ of blocks (0), (1) and MNR
+N_Y0 = 480                      # NMOS Activ: bottom
+N_Y1 = N_Y0 + W_N1              # 1220: block (1) top
+N_F1 = N_Y0 + W_N0              # 1220: block (0) top
+N_R1 = N_Y0 + W_NR              # 1380: MNR top (1430 at most, Gat.d under the RESET_B pad)
 N_K1 = 780                      # keeper band under A_k: top
 N_K2 = (710, 1010)              # keeper band under Q_k and B_k, raised so rn passes under it
 N_BUMP = 1400                   # X contact bump at d3: top
-P_Y0, P_Y1 = 2180, 3300         # PMOS Activ of blocks (0) and (1)
-P_K = (2660, 2960)              # PMOS keeper and MPR band
+P_Y1 = 3300                     # PMOS Activ: top
+P_Y0 = P_Y1 - W_P1              # 2180: block (1) bottom
+P_F0 = P_Y1 - W_P0              # 2060: block (0) bottom, NW.c inside the NWell
+P_R0 = P_Y1 - W_PR              # 2560: MPR bottom (2350 at least, Gat.d over the B pad)
+P_K = (2660, 2960)              # PMOS keeper band
 
 RN_RUN = (kit.RAIL_HALF + kit.M1_E, kit.RAIL_HALF + kit.M1_E + kit.M1_A)   # rn wire, M1.e clear of the rail
 C_NL = (550, 710)               # NMOS low Cont row (kn, rn at d1, VSS, Q)
@@ -122,8 +132,9 @@ def layout() -> Cell:
     d7 = g7 + hg + kit.CNT_F + H                           # 4065
     aR = d7 + H + kit.CNT_C                                # 4215
     s1 = g1 + hg + kit.GAT_D                               # 1025: keeper -> function step
-    s5 = g5 + hg + kit.GAT_D                               # 2925: keeper -> MNR step (NMOS)
+    s5 = g5 + hg + kit.GAT_D                               # 2925: keeper -> MNR and MPR step
     s6 = g6 + hg + kit.GAT_D                               # 3435: MPR -> inverter step (PMOS)
+    s6n = g6 + hg + kit.ACT_C                              # 3595: MNR -> inverter step (NMOS)
     if aR > SITES * kit.SITE_W - kit.ACT_SIDE:
         raise TemplateError(f"{NAME}: Activ ends at {aR} nm, within {kit.ACT_SIDE} nm of the side")
 
@@ -131,12 +142,14 @@ def layout() -> Cell:
     # Activ
     # ------------------------------------------------------------------------------------
     c.add("ndiff", a, N_Y0, s1, N_K1)                      # A_k band
-    c.add("ndiff", s1, N_Y0, s3, N_Y1)                     # block (0)
-    c.add("ndiff", d3 - H - kit.CNT_C, N_Y1, s3, N_BUMP)   # X bump
+    c.add("ndiff", s1, N_Y0, s3, N_F1)                     # block (0)
+    c.add("ndiff", d3 - H - kit.CNT_C, N_F1, s3, N_BUMP)   # X bump
     c.add("ndiff", d3, N_K2[0], aR, N_K2[1])               # Q_k, B_k band
-    c.add("ndiff", s5, N_Y0, aR, N_Y1)                     # MNR, block (1)
-    c.add("pdiff", a, P_K[0], aR, P_K[1])                  # keeper and MPR band
-    c.add("pdiff", s1, P_Y0, s3, P_Y1)                     # block (0)
+    c.add("ndiff", s5, N_Y0, s6n, N_R1)                    # MNR
+    c.add("ndiff", s5, N_Y0, aR, N_Y1)                     # block (1)
+    c.add("pdiff", a, P_K[0], aR, P_K[1])                  # keeper band
+    c.add("pdiff", s1, P_F0, s3, P_Y1)                     # block (0)
+    c.add("pdiff", s5, P_R0, s6, P_Y1)                     # MPR
     c.add("pdiff", s6, P_Y0, aR, P_Y1)                     # block (1)
 
     # ------------------------------------------------------------------------------------

@@ -21,12 +21,17 @@ SITES = 9
 # ----------------------------------------------------------------------------------------
 # The PMOS stacks of blocks (0) and (2) start at sp, which MPS ties to VDD while SET is low.
 # While SET is high nothing can pull X up and MNS pulls it down, so Q = 1 for every A and B.
+# Sized for equal rise and fall of Q at 33 ps and 10 fF, tt: the three-high PMOS path is as
+# wide as the row allows (block (0) to NW.c, MPS at block (1)'s width because the X pad on
+# g7 stops its Activ), and block (0)'s NMOS stack is narrowed to match it. MNS is widened
+# so that the preset is faster than every data arc; more width adds X capacitance to every
+# data arc.
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
-W_N0, W_P0 = 740, 1120      # block (0): each series device as block (1)
-W_K = 300                   # block (2): narrow keeper, N and P
-W_PS = 1120                 # set header, in series with block (0)'s PMOS: as W_P0
-W_NS = 300                  # set pull-down, parallel to the stacks: narrow
+W_N0, W_P0 = 480, 1240      # block (0): each series device
+W_K = 300                   # block (2): narrow keeper, N and P (least contacted Activ)
+W_PS = 1120                 # set header, in series with block (0)'s PMOS
+W_NS = 500                  # set pull-down, parallel to the stacks
 
 # Series order (chosen for the common gate order below): the NMOS function stack has A at X,
 # the PMOS one has B at X; the NMOS keeper has (A || B) at X and Q at VSS, the PMOS keeper
@@ -54,8 +59,10 @@ DEVICES = [
 # Vertical plan (nm), as uv_c2_1: NMOS gates start at 480 (pSD.j), PMOS gates end at 3300
 # (pSD.i); keeper Activ at the outer edge of each strip.
 N_Y0, P_Y1 = 480, 3300
-N_Y1, N_K1 = N_Y0 + W_N0, N_Y0 + W_K                  # NMOS Activ: 1220 tall top, 780 keeper top
-P_Y0, P_K0 = P_Y1 - W_P0, P_Y1 - W_K                  # PMOS Activ: 2180 tall bottom, 3000 keeper
+N_Y1, N_K1 = N_Y0 + W_N1, N_Y0 + W_K                  # NMOS Activ: 1220 block (1) top, 780 keeper top
+N_F1, N_S1 = N_Y0 + W_N0, N_Y0 + W_NS                 # 960 block (0) top, 980 MNS top
+P_Y0, P_K0 = P_Y1 - W_P1, P_Y1 - W_K                  # PMOS Activ: 2180 block (1) and MPS bottom, 3000 keeper
+P_F0 = P_Y1 - W_P0                                    # 2060: block (0) bottom, NW.c inside the NWell
 
 # Metal1 rows: two in the NMOS strip, three in the PMOS strip
 C_N = (550, 710)            # kn, VSS, X at d5
@@ -92,18 +99,21 @@ def layout() -> Cell:
     # Width from the column budget (kit.py): strip ends 2 x 0.34, seven gates, five
     # contacted gaps of 0.38, one series gap of 0.18, 0.105 um at each side:
     #   0.105 + 0.34 + 7 x 0.13 + 5 x 0.38 + 0.18 + 0.34 + 0.105 = 3.88 um  ->  9 sites (4.32 um).
-    # Drawn: 9 sites. Slack used: d1, d3 and d5 are 0.03 um wider than a contacted gap each
-    # (their Cont sits on the tall Activ, 0.07 um past a keeper gate, Gat.d), so the Activ
-    # spans 3.76 um; it starts 0.23 um from the left side, so that the A pad at x = 0.48 um
-    # reaches g1, and ends 0.33 um from the right side.
+    # Drawn: 9 sites. Slack used: d3 and d5 are 0.03 um wider than a contacted gap each
+    # (their Cont sits on the tall Activ, 0.07 um past a keeper gate, Gat.d), and d1 is
+    # 0.06 um wider: X's NMOS Cont sits on a tab of Activ taller than block (0), Cnt.c inside
+    # the tab's edge and Gat.d clear of g2, so that block (0)'s NMOS can be narrower than the
+    # Cont row. The Activ spans 3.79 um; it starts 0.20 um from the left side, so that the A
+    # pad at x = 0.48 um reaches g1, and ends 0.33 um from the right side.
 
     # Columns (nm): Activ edges a and aR, gate centres g1..g7, Cont centres d0..d7,
-    # keeper-to-tall Activ steps s1, s3, s5 (both strips) and s6 (NMOS).
-    a = 230
-    g1 = a + kit.STRIP_END + hg                            # 635
-    s1 = g1 + hg + kit.GAT_D                               # 770
-    d1 = s1 + kit.CNT_C + H                                # 920
-    g2 = d1 + H + kit.CNT_F + hg                           # 1175
+    # keeper-to-tall Activ steps s1, s3, s5 (both strips) and s6 (NMOS), the X tab's edge t1.
+    a = 200
+    g1 = a + kit.STRIP_END + hg                            # 605
+    s1 = g1 + hg + kit.GAT_D                               # 740
+    d1 = s1 + kit.CNT_C + H                                # 890
+    t1 = d1 + H + kit.CNT_C                                # 1040: X tab -> block (0) step
+    g2 = t1 + kit.GAT_D + hg                               # 1175
     g3 = g2 + kit.SERIES_PITCH                             # 1485
     d3 = g3 + hg + kit.CNT_F + H                           # 1740
     s3 = d3 + H + kit.CNT_C                                # 1890
@@ -115,7 +125,7 @@ def layout() -> Cell:
     g7 = g6 + kit.CONTACTED_PITCH                          # 3585
     d7 = g7 + hg + kit.CNT_F + H                           # 3840
     aR = d7 + H + kit.CNT_C                                # 3990
-    d0 = a + kit.CNT_C + H                                 # 380
+    d0 = a + kit.CNT_C + H                                 # 350
     d2 = (g2 + g3) // 2                                    # 1330
     d4 = (g4 + g5) // 2                                    # 2280
     d5n = g5 + hg + kit.CNT_F + H                          # 2790: X (N)
@@ -137,12 +147,14 @@ def layout() -> Cell:
     # ------------------------------------------------------------------------------------
     # Activ
     # ------------------------------------------------------------------------------------
-    c.add("ndiff", a, N_Y0, aR, N_K1)
-    c.add("ndiff", s1, N_K1, s3, N_Y1)
-    c.add("ndiff", s6, N_K1, aR, N_Y1)
-    c.add("pdiff", a, P_K0, aR, P_Y1)
-    c.add("pdiff", s1, P_Y0, s3, P_K0)
-    c.add("pdiff", s5, P_Y0, aR, P_K0)
+    c.add("ndiff", a, N_Y0, aR, N_K1)                      # keeper band
+    c.add("ndiff", s1, N_K1, t1, C_N2[1] + kit.CNT_C)      # X tab at d1
+    c.add("ndiff", s1, N_K1, s3, N_F1)                     # block (0)
+    c.add("ndiff", s5, N_K1, s6, N_S1)                     # MNS
+    c.add("ndiff", s6, N_K1, aR, N_Y1)                     # block (1)
+    c.add("pdiff", a, P_K0, aR, P_Y1)                      # keeper band
+    c.add("pdiff", s1, P_F0, s3, P_K0)                     # block (0)
+    c.add("pdiff", s5, P_Y0, aR, P_K0)                     # MPS, block (1)
 
     # ------------------------------------------------------------------------------------
     # GatPoly

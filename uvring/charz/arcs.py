@@ -25,12 +25,37 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Race:
+    pin: str                          # asynchronous pin: recovery and removal
+    pin_edge: str                     # its releasing edge
+    related_pin: str                  # data pin
+    related_edge: str                 # its storing edge
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin}_{self.pin_edge}_{self.related_pin}_{self.related_edge}"
+
+
+@dataclass(frozen=True)
+class Pulse:
+    pin: str                          # pin with a least pulse width
+    level: str                        # high or low
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin}_{self.level}"
+
+
+@dataclass(frozen=True)
 class Function:
     inputs: tuple[str, ...]
     output: str
     next_state: Callable[..., int]    # next_state(q, **inputs) -> new q
     arcs: tuple[Arc, ...]
     state_net: str | None = None      # internal net at the inverse of the output (X)
+    races: tuple[Race, ...] = ()
+    pulses: tuple[Pulse, ...] = ()
+    legal: Callable[..., bool] = lambda **inputs: True
 
 
 def side_label(side: dict) -> str:
@@ -74,12 +99,16 @@ FUNCTIONS: dict[str, Function] = {
         Arc("RESET_B", FALL, FALL,
             ({"A": 1, "B": 1}, {"A": 1, "B": 0}, {"A": 0, "B": 1}), "clear"),
         Arc("RESET_B", RISE, RISE, ({"A": 1, "B": 1},)),
-    ), "X"),
+    ), "X",
+        races=(Race("RESET_B", RISE, "A", FALL), Race("RESET_B", RISE, "B", FALL)),
+        pulses=(Pulse("RESET_B", "low"),)),
     "C2S": Function(("A", "B", "SET"), "Q", c2s, c2_arcs({"SET": 0}) + (
         Arc("SET", RISE, RISE,
             ({"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 0, "B": 1}), "preset"),
         Arc("SET", FALL, FALL, ({"A": 0, "B": 0},)),
-    ), "X"),
+    ), "X",
+        races=(Race("SET", FALL, "A", RISE), Race("SET", FALL, "B", RISE)),
+        pulses=(Pulse("SET", "high"),)),
     "INV": Function(("A",), "Y", inv, (
         Arc("A", RISE, FALL, ({},)),
         Arc("A", FALL, RISE, ({},)),
@@ -95,8 +124,11 @@ class ArcError(ValueError):
 
 
 def vectors(function: Function):
+    """Every legal input vector."""
     for levels in product((0, 1), repeat=len(function.inputs)):
-        yield dict(zip(function.inputs, levels))
+        vector = dict(zip(function.inputs, levels))
+        if function.legal(**vector):
+            yield vector
 
 
 def held_states(function: Function) -> list[tuple[dict, int]]:
@@ -142,3 +174,79 @@ def arc_sequence(function: Function, arc: Arc, side: dict) -> list[dict]:
         raise ArcError(f"{arc.pin} {arc.pin_edge} from {side_label(start)} leaves "
                        f"{function.output} at {old_q}")
     return path + [measured]
+
+
+# ----------------------------------------------------------------------------------------
+# States for pin capacitance, input energy, races and pulses
+# ----------------------------------------------------------------------------------------
+def still_states(function: Function, pin: str) -> list[tuple[dict, int]]:
+    """Side states and stored outputs in which pin may take either level, the output still.
+
+    The side state holds every input but pin; the list follows vectors() with q = 0 first."""
+    found = []
+    for vector in vectors(function):
+        if vector[pin] != 0:
+            continue
+        high = {**vector, pin: 1}
+        if not function.legal(**high):
+            continue
+        side = {name: level for name, level in vector.items() if name != pin}
+        for q in (0, 1):
+            if function.next_state(q, **vector) == q and function.next_state(q, **high) == q:
+                found.append((side, q))
+    return found
+
+
+@dataclass(frozen=True)
+class Start:
+    side: dict                        # the inputs other than the pins that move
+    vector: dict                      # every input before the first edge
+    q: int                            # stored output before the first edge
+    q_pin_first: int                  # output when the pin's edge comes well first
+    q_related_first: int              # output when the related edge comes well first
+
+
+def race_starts(function: Function, race: Race) -> list[Start]:
+    """Held states in which the order of the two edges decides the stored output."""
+    old_pin = 0 if race.pin_edge == RISE else 1
+    old_related = 0 if race.related_edge == RISE else 1
+    found = []
+    for vector in vectors(function):
+        if vector[race.pin] != old_pin or vector[race.related_pin] != old_related:
+            continue
+        pin_moved = {**vector, race.pin: 1 - old_pin}
+        related_moved = {**vector, race.related_pin: 1 - old_related}
+        both = {**pin_moved, race.related_pin: 1 - old_related}
+        if not all(function.legal(**v) for v in (pin_moved, related_moved, both)):
+            continue
+        side = {n: v for n, v in vector.items() if n not in (race.pin, race.related_pin)}
+        for q in (0, 1):
+            if function.next_state(q, **vector) != q:
+                continue
+            first = function.next_state(function.next_state(q, **pin_moved), **both)
+            second = function.next_state(function.next_state(q, **related_moved), **both)
+            if first != second:
+                found.append(Start(side, vector, q, first, second))
+    return found
+
+
+def pulse_starts(function: Function, pulse: Pulse) -> list[tuple[dict, dict, int, int]]:
+    """Held states in which a pulse of the pin changes the stored output for good.
+
+    Each as (side state, input vector, stored output, output after the pulse)."""
+    idle = 0 if pulse.level == "high" else 1
+    found = []
+    for vector in vectors(function):
+        if vector[pulse.pin] != idle:
+            continue
+        active = {**vector, pulse.pin: 1 - idle}
+        if not function.legal(**active):
+            continue
+        side = {n: v for n, v in vector.items() if n != pulse.pin}
+        for q in (0, 1):
+            if function.next_state(q, **vector) != q:
+                continue
+            after = function.next_state(function.next_state(q, **active), **vector)
+            if after != q:
+                found.append((side, vector, q, after))
+    return found

@@ -1,16 +1,19 @@
 # ----------------------------------------------------------------------------------------
-# characteriser.py  One cell's arcs and held states at one corner
+# characteriser.py  Cells at corners over one pool of ngspice runs
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
 import queue
 import subprocess
+import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
-from . import arcs, deck, measure, runner
+from . import arcs, constraints, deck, measure, pins, runner
 from .arcs import Arc, Function, side_label
 from .deck import Point
 
@@ -36,9 +39,10 @@ def job_name(arc: Arc, side: dict) -> str:
     return f"{arc.name}{levels}"
 
 
-def arc_job(folder: Path, cell: str, ports: list[str], netlist: Path, corner: runner.Corner,
-            function: Function, arc: Arc, side: dict, points: list[Point]) -> dict:
-    name = job_name(arc, side)
+def arc_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+            corner: runner.Corner, function: Function, arc: Arc, side: dict,
+            points: list[Point]) -> dict:
+    name = f"{tag}_{job_name(arc, side)}"
     sequence = arcs.arc_sequence(function, arc, side)
     text, plan, vectors = deck.arc_deck(cell, ports, netlist, corner, function, arc, side,
                                         sequence, points, f"{name}.data")
@@ -68,19 +72,20 @@ def arc_job(folder: Path, cell: str, ports: list[str], netlist: Path, corner: ru
             "points": results}
 
 
-def static_job(folder: Path, cell: str, ports: list[str], netlist: Path, corner: runner.Corner,
-               function: Function) -> dict:
+def static_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+               corner: runner.Corner, function: Function) -> dict:
+    name = f"{tag}_static"
     states = arcs.held_states(function)
-    text, vectors = deck.static_deck(cell, ports, netlist, corner, function, states, "static.data")
-    runner.run(folder, "static", text, ["static.data"])
-    data = measure.read_op(folder / "static.data", vectors)
+    text, vectors = deck.static_deck(cell, ports, netlist, corner, function, states, f"{name}.data")
+    runner.run(folder, name, text, [f"{name}.data"])
+    data = measure.read_op(folder / f"{name}.data", vectors)
     width = 2 + len(function.inputs)
     results = []
     for k, (inputs, q) in enumerate(states):
         level, supply, *currents = (data[v] for v in vectors[width * k:width * (k + 1)])
         state = f"{side_label(inputs)} {function.output}={q}"
         if abs(level - q * corner.vdd) > measure.RAIL_PCT / 100 * corner.vdd:
-            raise CharzError(f"{folder}/static.data, state {state}: {function.output} settled "
+            raise CharzError(f"{folder / name}.data, state {state}: {function.output} settled "
                              f"at {level:.3f} V")
         levels = [inputs[pin] * corner.vdd for pin in function.inputs]
         power = measure.static_power(corner.vdd, -supply, [(v, -i) for v, i in zip(levels, currents)])
@@ -88,7 +93,7 @@ def static_job(folder: Path, cell: str, ports: list[str], netlist: Path, corner:
                         "vdd_pW": round(power["vdd"] * 1e12, 4),
                         "all_pW": round(power["all"] * 1e12, 4)})
     mean = measure.mean_static_power([{"vdd": r["vdd_pW"], "all": r["all_pW"]} for r in results])
-    return {"deck": str(folder / "static.cir"), "states": results,
+    return {"deck": str(folder / f"{name}.cir"), "states": results,
             "mean": {"vdd_pW": round(mean["vdd"], 4), "all_pW": round(mean["all"], 4)}}
 
 
@@ -143,89 +148,280 @@ def ngspice_version() -> str:
 
 
 # ----------------------------------------------------------------------------------------
-# One cell at one corner
+# Jobs of one cell at one corner
 # ----------------------------------------------------------------------------------------
-def characterise(cell: str, function_name: str, netlist: Path, corner_name: str,
-                 transitions_ps=TRANSITIONS_PS, loads_fF=LOADS_FF, jobs: int = 1,
-                 build: Path = Path("build"), echo=print) -> dict:
-    began = time.monotonic()
+PARTS = ("arcs", "static", "pins", "constraints")
+
+
+@dataclass
+class Job:
+    group: str                        # arc group, unique in its task
+    runs: int                         # ngspice runs, one after the other
+    cost: float                       # copies times simulated ns, to start the longest first
+    work: Callable[[Path], dict]      # takes the worker's run folder
+
+
+def bind(work: Callable[..., dict], *args) -> Callable[[Path], dict]:
+    return lambda folder: work(folder, *args)
+
+
+@dataclass
+class Task:
+    cell: str
+    function_name: str
+    function: Function
+    netlist: Path
+    corner: runner.Corner
+    transitions_ps: list[float]
+    loads_fF: list[float]
+    parts: tuple[str, ...]
+    jobs: list[Job] = field(default_factory=list)
+    results: dict = field(default_factory=dict)
+    job_s: dict = field(default_factory=dict)
+
+    @property
+    def tag(self) -> str:
+        return f"{self.cell}_{self.corner.name}"
+
+
+def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
+         transitions_ps, loads_fF, parts=PARTS) -> Task:
     if function_name not in arcs.FUNCTIONS:
         raise CharzError(f"{cell}: no arcs for function {function_name!r}; "
                          f"functions: {' '.join(arcs.FUNCTIONS)}")
+    unknown = set(parts) - set(PARTS)
+    if unknown or not parts:
+        raise CharzError(f"parts {' '.join(sorted(unknown)) or '(none)'} unknown; parts: {' '.join(PARTS)}")
     function = arcs.FUNCTIONS[function_name]
-    table = runner.corners()
-    if corner_name not in table:
-        raise CharzError(f"no corner {corner_name!r}; corners: {' '.join(table)}")
-    corner = table[corner_name]
-    files = runner.kit_files()
-    files.check_section(corner.section)
     ports = deck.subckt_ports(netlist, cell)
-    points = [Point(float(t), float(c)) for t in transitions_ps for c in loads_fF]
-    version = ngspice_version()
+    task = Task(cell, function_name, function, Path(netlist), corner,
+                [float(t) for t in transitions_ps], [float(c) for c in loads_fF], tuple(parts))
+    points = [Point(t, c) for t in task.transitions_ps for c in task.loads_fF]
+    common = (task.tag, cell, ports, task.netlist, corner, function)
+    setup_ns = deck.PERIOD_PS / 1e3
 
-    # run folders, one a worker
-    tasks = [(arc, side) for arc in function.arcs for side in arc.sides]
-    workers = max(1, min(jobs, len(tasks) + 1))
-    folders: queue.Queue = queue.Queue()
-    for i in range(workers):
-        folders.put(runner.prepare(build / "charz" / "run" / f"{cell}_{corner.name}_{i}", files))
+    if "arcs" in parts:
+        for arc in function.arcs:
+            for side in arc.sides:
+                length = len(arcs.arc_sequence(function, arc, side))
+                task.jobs.append(Job(f"arc {job_name(arc, side)}", 1,
+                                     len(points) * ((length - 1) * setup_ns + deck.WINDOW_PS / 1e3),
+                                     bind(arc_job, *common, arc, side, points)))
+    if "static" in parts:
+        task.jobs.append(Job("static", 1, len(arcs.held_states(function)) * 0.1,
+                             bind(static_job, *common)))
+    if "pins" in parts:
+        transitions = sorted(set(task.transitions_ps) | {pins.CAPACITANCE_TRANSITION_PS})
+        for pin in function.inputs:
+            if not arcs.still_states(function, pin):
+                raise CharzError(f"{cell}: every held state moves {function.output} when {pin} "
+                                 f"moves, so its pin capacitance has no still state; leave out "
+                                 f"the part pins")
+            copies = 2 * len(arcs.still_states(function, pin)) * len(transitions)
+            task.jobs.append(Job(f"pin {pin}", 1,
+                                 copies * (deck.PERIOD_PS + 2 * pins.WINDOW_PS) / 1e3,
+                                 bind(pins.pin_job, *common, pin, transitions,
+                                         min(task.loads_fF))))
+    if "constraints" in parts:
+        race_ns = 2 * setup_ns + (constraints.RACE_RANGE_PS[1] - constraints.RACE_RANGE_PS[0]
+                                  + constraints.SETTLE_PS) / 1e3
+        pulse_ns = 2 * setup_ns + (constraints.PULSE_RANGE_PS[1] + constraints.SETTLE_PS) / 1e3
+        searched = constraints.ROUNDS * constraints.COPIES
+        for race in function.races:
+            starts = arcs.race_starts(function, race)
+            if not starts:
+                raise CharzError(f"{cell}: {race.name} decides the output from no held state")
+            for start in starts:
+                task.jobs.append(Job(f"race {race.name} {side_label(start.side)}",
+                                     constraints.ROUNDS, searched * race_ns,
+                                     bind(constraints.race_job, *common, race, start)))
+        for pulse in function.pulses:
+            starts = arcs.pulse_starts(function, pulse)
+            if not starts:
+                raise CharzError(f"{cell}: a {pulse.level} pulse of {pulse.pin} changes the "
+                                 f"output from no held state")
+            for start in starts:
+                task.jobs.append(Job(f"pulse {pulse.name} {side_label(start[0])}",
+                                     constraints.ROUNDS, searched * pulse_ns,
+                                     bind(constraints.pulse_job, *common, pulse, start)))
+    return task
 
-    def in_folder(job, *args):
-        folder = folders.get()
-        try:
-            return job(folder, *args)
-        finally:
-            folders.put(folder)
 
-    common = (cell, ports, netlist, corner, function)
-    with ThreadPoolExecutor(workers) as pool:
-        arc_futures = [pool.submit(in_folder, arc_job, *common, arc, side, points)
-                       for arc, side in tasks]
-        static_future = pool.submit(in_folder, static_job, *common)
-        done, pending = wait(arc_futures + [static_future], return_when=FIRST_EXCEPTION)
-        for future in pending:
-            future.cancel()
-        for future in done:
-            if future.exception():
-                raise future.exception()
-
-    # records
-    records = []
-    for arc in function.arcs:
-        by_side = {side_label(side): arc_futures[tasks.index((arc, side))].result()
-                   for side in arc.sides}
-        record = arc_record(function, arc, by_side)
-        records.append(record)
-        echo(summary(cell, corner.name, record))
-    static = static_future.result()
-    echo(f"{cell} {corner.name}  static power, {len(static['states'])} held states: mean "
-         f"{static['mean']['vdd_pW']:.2f} pW from VDD, {static['mean']['all_pW']:.2f} pW from all sources")
-
+# ----------------------------------------------------------------------------------------
+# Records of one cell at one corner
+# ----------------------------------------------------------------------------------------
+def assemble(task: Task, version: str, command: str, echo) -> dict:
+    function, corner, cell = task.function, task.corner, task.cell
+    results = task.results
     result = {
-        "generated_by": f"uvring.charz (python3 -m uvring charz {cell} --corner {corner.name})",
+        "generated_by": f"uvring.charz ({command})",
         "cell":         cell,
-        "function":     function_name,
+        "function":     task.function_name,
         "corner":       {"name": corner.name, "process": corner.process, "vdd_V": corner.vdd,
                          "temp_C": corner.temp, "models": f"{runner.MODELS} {corner.section}"},
-        "netlist":      str(netlist),
+        "netlist":      str(task.netlist),
         "simulator":    version,
         "thresholds":   {"delay_pct": measure.DELAY_PCT, "slew_lower_pct": measure.SLEW_LOW_PCT,
                          "slew_upper_pct": measure.SLEW_HIGH_PCT, "slew_derate": 1.0,
                          "input": "straight ramp, 0-100% in transition / 0.6"},
         "definitions":  {"energy_fJ": ENERGY, "static_power": STATIC},
-        "grid":         {"transitions_ps": list(map(float, transitions_ps)),
-                         "loads_fF": list(map(float, loads_fF))},
+        "grid":         {"transitions_ps": task.transitions_ps, "loads_fF": task.loads_fF},
         "time_step_ps": deck.STEP_PS,
         "setup_period_ps": deck.PERIOD_PS,
         "window_ps":    deck.WINDOW_PS,
-        "arcs":         records,
-        "static_power": static["states"],
-        "static_power_mean": static["mean"],
-        "static_deck":  static["deck"],
+        "parts":        list(task.parts),
     }
+
+    if "arcs" in task.parts:
+        records = []
+        for arc in function.arcs:
+            by_side = {side_label(side): results[f"arc {job_name(arc, side)}"] for side in arc.sides}
+            record = arc_record(function, arc, by_side)
+            records.append(record)
+            echo(summary(cell, corner.name, record))
+        result["arcs"] = records
+
+    if "static" in task.parts:
+        static = results["static"]
+        echo(f"{cell} {corner.name}  static power, {len(static['states'])} held states: mean "
+             f"{static['mean']['vdd_pW']:.2f} pW from VDD, {static['mean']['all_pW']:.2f} pW "
+             f"from all sources")
+        result["static_power"] = static["states"]
+        result["static_power_mean"] = static["mean"]
+        result["static_deck"] = static["deck"]
+
+    if "pins" in task.parts:
+        result["definitions"]["capacitance"] = pins.CAPACITANCE
+        result["definitions"]["input_energy"] = pins.INPUT_ENERGY
+        capacitance, energy, decks = {}, [], {}
+        for pin in function.inputs:
+            run = results[f"pin {pin}"]
+            capacitance[pin] = pins.capacitance_record(function, run)
+            energy += pins.energy_records(function, run, task.transitions_ps)
+            decks[pin] = run["deck"]
+            state = capacitance[pin]["state"]
+            edges = [e for e in energy if e["pin"] == pin]
+            values = [p["energy_fJ"] for e in edges for p in e["points"]]
+            echo(f"{cell} {corner.name}  capacitance of {pin}: rise {capacitance[pin]['rise_fF']:.3f} fF, "
+                 f"fall {capacitance[pin]['fall_fF']:.3f} fF ({side_label(state)}); input energy "
+                 f"{min(values):.3f}..{max(values):.3f} fJ over {len(edges)} still edges")
+        result["capacitance"] = capacitance
+        result["input_energy"] = energy
+        result["pin_decks"] = decks
+
+    if "constraints" in task.parts:
+        result["definitions"]["constraints"] = constraints.DEFINITION
+        records = []
+        for race in function.races:
+            runs = [results[f"race {race.name} {side_label(start.side)}"]
+                    for start in arcs.race_starts(function, race)]
+            records += constraints.race_records(race, runs)
+        for pulse in function.pulses:
+            runs = [results[f"pulse {pulse.name} {side_label(start[0])}"]
+                    for start in arcs.pulse_starts(function, pulse)]
+            records.append(constraints.pulse_record(pulse, runs))
+        for record in records:
+            echo(constraints.summary(cell, corner.name, record))
+        result["constraints"] = records
+    return result
+
+
+# ----------------------------------------------------------------------------------------
+# One pool for every cell and corner
+# ----------------------------------------------------------------------------------------
+def characterise_all(cells: list[tuple[str, str, Path]], corner_names: list[str],
+                     transitions_ps=TRANSITIONS_PS, loads_fF=LOADS_FF, jobs: int = 1,
+                     build: Path = Path("build"), echo=print, parts=PARTS) -> list[dict]:
+    """Every (cell, function, netlist) at every corner, all runs in one job list over jobs
+    workers; one JSON a cell and corner, written as soon as its last job ends."""
+    began = time.monotonic()
+    table = runner.corners()
+    for name in corner_names:
+        if name not in table:
+            raise CharzError(f"no corner {name!r}; corners: {' '.join(table)}")
+    if not cells or not corner_names:
+        raise CharzError("no cell or no corner to characterise")
+    names = [cell for cell, _, _ in cells]
+    for kind, listed in (("cell", names), ("corner", corner_names)):
+        twice = sorted({x for x in listed if listed.count(x) > 1})
+        if twice:
+            raise CharzError(f"{kind} {twice[0]} named twice")
+    files = runner.kit_files()
+    for name in corner_names:
+        files.check_section(table[name].section)
+    tasks = [plan(cell, function, netlist, table[name], transitions_ps, loads_fF, parts)
+             for cell, function, netlist in cells for name in corner_names]
+    version = ngspice_version()
+    command = (f"python3 -m uvring charz {' '.join(c for c, _, _ in cells)} "
+               f"--corner {','.join(corner_names)}")
+
+    # run folders, one a worker
+    queued = sorted(((task, job) for task in tasks for job in task.jobs),
+                    key=lambda pair: -pair[1].cost)
+    workers = max(1, min(jobs, len(queued)))
+    label = f"{'+'.join(c for c, _, _ in cells)}_{'+'.join(corner_names)}"
+    folders: queue.Queue = queue.Queue()
+    for i in range(workers):
+        folders.put(runner.prepare(build / "charz" / "run" / f"{label}_{i}", files))
+
+    lock = threading.Lock()
+
+    def in_folder(task: Task, job: Job):
+        folder = folders.get()
+        start = time.monotonic()
+        try:
+            return job.work(folder)
+        finally:
+            with lock:
+                task.job_s[job.group] = round(time.monotonic() - start, 2)
+            folders.put(folder)
+
+    results = []
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(in_folder, task, job): (task, job) for task, job in queued}
+        remaining = {id(task): len(task.jobs) for task in tasks}
+        waiting = set(futures)
+        while waiting:
+            done, waiting = wait(waiting, return_when=FIRST_EXCEPTION)
+            for future in done:
+                if future.exception():
+                    for other in waiting:
+                        other.cancel()
+                    raise future.exception()
+                task, job = futures[future]
+                task.results[job.group] = future.result()
+                remaining[id(task)] -= 1
+                if remaining[id(task)] == 0:
+                    results.append(finish(task, version, command, build, workers, began, echo))
+
+    runs = sum(job.runs for task in tasks for job in task.jobs)
+    echo(f"charz: {len(cells)} cells at {len(corner_names)} corners, {len(queued)} jobs, "
+         f"{runs} ngspice runs, wall {time.monotonic() - began:.1f} s with {workers} workers")
+    order = {(task.cell, task.corner.name): i for i, task in enumerate(tasks)}
+    return sorted(results, key=lambda r: order[(r["cell"], r["corner"]["name"])])
+
+
+def finish(task: Task, version: str, command: str, build: Path, workers: int, began: float,
+           echo) -> dict:
+    result = assemble(task, version, command, echo)
+    result["jobs"] = len(task.jobs)
+    result["ngspice_runs"] = sum(job.runs for job in task.jobs)
+    result["run_s"] = round(sum(task.job_s.values()), 2)
+    result["job_s"] = dict(sorted(task.job_s.items()))
+    result["workers"] = workers
     result["wall_s"] = round(time.monotonic() - began, 2)
-    out = build / "charz" / f"{cell}_{corner.name}.json"
+    out = build / "charz" / f"{task.cell}_{task.corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
-    echo(f"{cell} {corner.name}  wrote {out}, wall {result['wall_s']:.1f} s with {workers} workers")
+    echo(f"{task.cell} {task.corner.name}  wrote {out}, {result['ngspice_runs']} runs taking "
+         f"{result['run_s']:.1f} s, done {result['wall_s']:.1f} s into the pool")
+    return result
+
+
+def characterise(cell: str, function_name: str, netlist: Path, corner_name: str,
+                 transitions_ps=TRANSITIONS_PS, loads_fF=LOADS_FF, jobs: int = 1,
+                 build: Path = Path("build"), echo=print, parts=PARTS) -> dict:
+    """One cell at one corner."""
+    (result,) = characterise_all([(cell, function_name, Path(netlist))], [corner_name],
+                                 transitions_ps, loads_fF, jobs, build, echo, parts)
     return result

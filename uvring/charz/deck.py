@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# deck.py  ngspice decks for one arc and for held states
+# deck.py  ngspice decks for arcs, held states and copies
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -14,14 +14,18 @@ from .runner import MODELS, Corner
 # ----------------------------------------------------------------------------------------
 # Time plan (ps)
 # ----------------------------------------------------------------------------------------
-STEP_PS   = 2.0               # largest time step of every transient deck
-PERIOD_PS = 1200.0            # from one setup vector to the next, and to the measured edge
+STEP_PS   = 5.0               # largest time step of every transient deck
+PERIOD_PS = 600.0             # from one setup vector to the next, and to the measured edge
 WINDOW_PS = 1600.0            # from the measured edge to the end of the run
 QUIET_PS  = 200.0             # before the edge and before the end: leakage of each state
 
 # A node inside an off stack still drifts through its off device after PERIOD_PS, so the
 # measured delay depends a little on the setup's pace: uv_c2_1, A rise, ss, moved by up to
-# 0.44 ps (0.3%) between 1200 ps and 6 ns a vector.
+# 0.44 ps (0.3%) between 1200 ps and 6 ns a vector. On uv_c2_1 at tt and ss over the whole
+# grid, a 5 ps step and 600 ps a vector against 2 ps and 1200 ps moved delays by up to 0.35 ps
+# (0.12%), slews by up to 0.22 ps and energies by up to 0.45%, at half the run time. The
+# window stays: at 1000 ps the slowest edges at ss still settle in the last QUIET_PS, which
+# took 47% off the energy of B rise at 66 ps and 40 fF.
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -185,3 +189,115 @@ def control(vectors: list[str], data: str, analysis: str) -> list[str]:
         ".endc",
         ".end",
     ]
+
+
+# ----------------------------------------------------------------------------------------
+# Waves of single edges
+# ----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Wave:
+    initial: int                                  # level at time 0
+    edges: tuple[tuple[float, int], ...]          # (time of the 50% point in ps, new level)
+
+
+def wave_pwl(wave: Wave, vdd: float, ramp_ps: float, stop_ps: float) -> str:
+    """PWL of straight ramps through each edge's 50% point.
+
+    Between two edges the wave follows the nearer edge's ramp line, cut at the rails, so a
+    pulse narrower than the ramp becomes a triangle that still crosses 50% at both edges."""
+    level, times = wave.initial, [t for t, _ in wave.edges]
+    for t, new in wave.edges:
+        if new == level:
+            raise DeckError(f"an edge at {t:g} ps to level {new} from level {level}")
+        level = new
+    if any(b <= a for a, b in zip(times, times[1:])) or (times and times[0] - ramp_ps / 2 < 0):
+        raise DeckError(f"edges at {' '.join(f'{t:g}' for t in times)} ps do not ascend from "
+                        f"half a ramp ({ramp_ps / 2:g} ps)")
+    if times and times[-1] + ramp_ps / 2 > stop_ps:
+        raise DeckError(f"an edge at {times[-1]:g} ps ends after the stop time {stop_ps:g} ps")
+
+    def line(k: int, t: float) -> float:
+        middle, new = wave.edges[k]
+        slope = 1 if new else -1
+        return min(1.0, max(0.0, 0.5 + slope * (t - middle) / ramp_ps))
+
+    points = [(0.0, float(wave.initial))]
+    for k, (middle, _) in enumerate(wave.edges):
+        begin = (times[k - 1] + middle) / 2 if k else 0.0
+        end = (middle + times[k + 1]) / 2 if k + 1 < len(times) else stop_ps
+        for t in sorted({begin, max(begin, middle - ramp_ps / 2), min(end, middle + ramp_ps / 2), end}):
+            if t > points[-1][0]:
+                points.append((t, line(k, t)))
+    return "PWL(" + " ".join(f"{t:.10g}p {level * vdd:.10g}" for t, level in points) + ")"
+
+
+def setup_waves(function: Function, sequence: list[dict], slots: int, ramp_ps: float,
+                events: list[tuple[str, float, int]]) -> dict[str, Wave]:
+    """Waves that apply the setup vectors one a period, ending at slot slots - 1, then events.
+
+    The sequence is padded at its start with its first vector, so that copies with setup
+    sequences of different lengths reach their events at one time. Events are (pin, time of
+    the 50% point in ps, new level)."""
+    if len(sequence) > slots:
+        raise DeckError(f"{len(sequence)} setup vectors do not fit {slots} slots")
+    padded = [sequence[0]] * (slots - len(sequence)) + sequence
+    waves = {}
+    for pin in function.inputs:
+        edges = [(i * PERIOD_PS + ramp_ps / 2, padded[i][pin]) for i in range(1, slots)
+                 if padded[i][pin] != padded[i - 1][pin]]
+        for _, when, new in sorted((e for e in events if e[0] == pin), key=lambda e: e[1]):
+            if when < slots * PERIOD_PS:
+                raise DeckError(f"an event of {pin} at {when:g} ps lies in the setup")
+            edges.append((when, new))
+        waves[pin] = Wave(padded[0][pin], tuple(edges))
+    return waves
+
+
+# ----------------------------------------------------------------------------------------
+# Deck of many copies
+# ----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Copy:
+    label: str
+    waves: dict                       # pin -> Wave
+    ramp_ps: float
+    load_fF: float
+
+
+def copies_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, function: Function,
+                copies: list[Copy], stop_ps: float, saves: list[str], data: str, title: str,
+                notes: list[str], stored: list[int] | None = None) -> tuple[str, list[str]]:
+    """One .tran over copies of the cell, each with its own sources and load.
+
+    saves names what each copy gives: "v(PIN)", "i(PIN)" (its source) or "i(VDD)". The deck
+    and the vectors that data holds, copy by copy. stored, where given, is each copy's output
+    at time 0, set by .nodeset on the output and the internal net that holds its inverse."""
+    if stored is not None and len(stored) != len(copies):
+        raise DeckError(f"{len(stored)} stored values for {len(copies)} copies")
+    lines = header(cell, corner, netlist, title)
+    lines += [f"* {line}" for line in notes]
+    lines += [f"* Time step at most {STEP_PS:g} ps (TMAX of the tran line).", ""]
+    vectors = []
+    for k, copy in enumerate(copies):
+        lines.append(f"* copy {k}: {copy.label}")
+        lines.append(f"Vvdd_{k} {node('VDD', k)} 0 {corner.vdd:g}")
+        for pin in function.inputs:
+            lines.append(f"V{node(pin, k)} {node(pin, k)} 0 "
+                         f"{wave_pwl(copy.waves[pin], corner.vdd, copy.ramp_ps, stop_ps)}")
+        lines.append(instance(cell, ports, function, k))
+        lines.append(f"Cload_{k} {node(function.output, k)} 0 {copy.load_fF:g}f")
+        lines.append("")
+        for save in saves:
+            kind, name = save[0], save[2:-1]
+            if kind == "v":
+                vectors.append(f"v({node(name, k)})")
+            elif name == "VDD":
+                vectors.append(f"i(vvdd_{k})")
+            else:
+                vectors.append(f"i(v{node(name, k)})")
+    for k, q in enumerate(stored or []):
+        lines.append(f".nodeset v({node(function.output, k)})={q * corner.vdd:g}")
+        if function.state_net:
+            lines.append(f".nodeset v(x{k}.{function.state_net.lower()})={(1 - q) * corner.vdd:g}")
+    lines += control(vectors, data, f"tran {STEP_PS:g}p {stop_ps:g}p 0 {STEP_PS:g}p")
+    return "\n".join(lines) + "\n", vectors

@@ -14,6 +14,7 @@ SLEW_LOW_PCT  = 20
 SLEW_HIGH_PCT = 80
 RAIL_PCT      = 10            # a settled level lies within 10% of VDD of its rail
 RAMP_SHARE    = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100     # 20-80% share of a straight ramp
+LEAST_PIN_F   = 1e-18         # a pin capacitance under 1 aF is no charge: an open or lost source
 
 RISE, FALL = "rise", "fall"
 
@@ -207,6 +208,47 @@ def mean_static_power(states: list[dict[str, float]]) -> dict[str, float]:
     if not states:
         raise MeasureError("no held states to average")
     return {key: sum(s[key] for s in states) / len(states) for key in states[0]}
+
+
+def charge_over_swing(t: list[float], current: list[float], vdd: float, edge: str,
+                      start: float, cross: float, end: float, quiet: float) -> float:
+    """Pin capacitance in F of one input edge: the charge that its source delivers, over VDD.
+
+    current is the current that the source delivers (A). The static current of each state
+    (mean over quiet seconds before start and before end, as for energy) is taken off, with
+    the input's 50% crossing at cross. A rising input must deliver charge, a falling one take
+    it back."""
+    charge = integral(t, current, start, end)
+    old = mean(t, current, start - quiet, start)
+    new = mean(t, current, end - quiet, end)
+    charge -= old * (cross - start) + new * (end - cross)
+    swing = vdd if edge == RISE else -vdd
+    if not charge / swing > LEAST_PIN_F:
+        raise MeasureError(f"the source of a {edge} input moves {charge * 1e15:.4g} fC, which is "
+                           f"no charge in the edge's direction")
+    return charge / swing
+
+
+def check_still(t: list[float], v: list[float], start: float, end: float, high: bool,
+                vdd: float, what: str):
+    """v stays within RAIL_PCT of VDD of its rail on every sample in [start, end]."""
+    rail = vdd if high else 0.0
+    worst = max((abs(x - rail) for ti, x in zip(t, v) if start <= ti <= end),
+                default=None)
+    if worst is None:
+        raise MeasureError(f"{what}: no sample in {start * 1e9:.4f} .. {end * 1e9:.4f} ns")
+    if worst > RAIL_PCT / 100 * vdd:
+        raise MeasureError(f"{what} moves {worst:.3f} V from {rail:g} V between "
+                           f"{start * 1e9:.4f} and {end * 1e9:.4f} ns")
+
+
+def outcome(level: float, vdd: float) -> int | None:
+    """Stored value of a settled level: 1, 0, or None between the rails' bands."""
+    if level >= (1 - RAIL_PCT / 100) * vdd:
+        return 1
+    if level <= RAIL_PCT / 100 * vdd:
+        return 0
+    return None
 
 
 # ----------------------------------------------------------------------------------------

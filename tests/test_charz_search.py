@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------------------
+# test_charz_search.py  Boundary search on synthetic outcomes
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import pytest
+
+from uvring.charz import constraints, search
+from uvring.charz.search import SearchError
+
+
+def flip_at(value: float, before: int, after: int, calls: list):
+    """Outcome before below value, after at and above it; records each call's offsets."""
+    def simulate(offsets):
+        calls.append(list(offsets))
+        return [after if x >= value else before for x in offsets]
+    return simulate
+
+
+@pytest.mark.parametrize("before, after", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("value", [-63.3, 84.12, 151.8, 499.0])
+def test_flip_found_within_its_resolution_in_three_runs(value, before, after):
+    calls = []
+    found = search.find_boundary(flip_at(value, before, after, calls), -100.0, 500.0,
+                                 rounds=3, copies=9, before=before, after=after)
+    assert len(calls) == 3 and all(len(c) == 9 for c in calls)
+    assert abs(found.boundary - value) <= found.resolution
+    assert found.low < value <= found.high
+    # 600 ps over 8 steps, then 10 and 10 intervals: 0.75 ps
+    assert found.high - found.low == pytest.approx(0.75)
+    assert found.resolution == pytest.approx(0.375)
+
+
+@pytest.mark.parametrize("before, after", [(0, 1), (1, 0)])
+def test_no_flip_in_the_range_fails(before, after):
+    for value in (-200.0, 600.0):
+        with pytest.raises(SearchError, match="no flip"):
+            search.find_boundary(flip_at(value, before, after, []), -100.0, 500.0, 3, 9,
+                                 before, after)
+
+
+def test_a_flip_the_wrong_way_fails():
+    with pytest.raises(SearchError, match="no flip from 0 to 1"):
+        search.find_boundary(flip_at(100.0, 1, 0, []), -100.0, 500.0, 3, 9, 0, 1)
+
+
+def test_undecided_ends_fail_and_undecided_middles_widen_the_bracket():
+    with pytest.raises(SearchError, match="ends give 0 and None"):
+        search.bracket([0.0, 10.0, 20.0], [0, 1, None], 0, 1)
+    assert search.bracket([0.0, 10.0, 20.0, 30.0], [0, None, 1, 1], 0, 1) == (0.0, 20.0)
+    # a trial that falls back after the flip is kept inside the bracket
+    assert search.bracket([0.0, 10.0, 20.0, 30.0, 40.0], [0, 1, 0, 1, 1], 0, 1) == (0.0, 30.0)
+
+
+def test_outcome_counts_and_degenerate_ranges_fail():
+    with pytest.raises(SearchError, match="outcomes for"):
+        search.find_boundary(lambda offsets: [0], 0.0, 100.0, 3, 9, 0, 1)
+    with pytest.raises(SearchError, match="no range"):
+        search.find_boundary(flip_at(5.0, 0, 1, []), 10.0, 10.0, 3, 9, 0, 1)
+    with pytest.raises(SearchError, match="both 1"):
+        search.bracket([0.0, 1.0], [1, 1], 1, 1)
+
+
+def test_stated_value_and_the_worst_side_state():
+    record = constraints.entry("recovery", "RESET_B", "rise", "A", "fall", {"B": 1}, 0, 84.125, 0.375)
+    # working end 84.5 ps plus 10% of 84.125 ps
+    assert record["value_ps"] == pytest.approx(92.9)
+    # 30% short of the value still lies on the failing side of the boundary
+    assert 0.7 * record["value_ps"] < 84.125 - 0.375
+    removal = constraints.entry("removal", "RESET_B", "rise", "A", "fall", {"B": 1}, 0, -84.125, 0.375)
+    assert removal["value_ps"] == pytest.approx(-84.125 + 0.375 + 8.4125, abs=0.05)
+    assert removal["value_ps"] - 0.3 * abs(removal["value_ps"]) < -84.125 - 0.375
+    small = constraints.entry("min_pulse_width", "SET", "rise", "SET", "fall", {"A": 1}, 0, 10.0, 0.5)
+    assert small["value_ps"] == pytest.approx(12.5)                  # the 2 ps floor
+
+    one = {**record, "side": {"B": 1}}
+    two = {**record, "side": {"B": 0}, "value_ps": record["value_ps"] + 0.1}
+    for entries in ([one, two], [two, one]):
+        chosen = constraints.worst(entries)
+        assert chosen["side"] == {"B": 0} and len(chosen["by_side"]) == 2
+    with pytest.raises(constraints.ConstraintError):
+        constraints.worst([])

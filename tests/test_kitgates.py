@@ -1,0 +1,455 @@
+# ----------------------------------------------------------------------------------------
+# test_kitgates.py  Kit-gate C-elements: netlists, truth table, hand figures
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import dataclasses
+import heapq
+import json
+import os
+import re
+from bisect import bisect_right
+from pathlib import Path
+
+import pytest
+
+from conftest import REPO
+from uvring import kitgates
+from uvring.charz import arcs
+from uvring.charz.characteriser import characterise
+
+CASES = REPO / "tests" / "cases" / "kitgates"
+
+# Hand figures within 30% of the simulated ones: loose for a sum of interpolated Liberty
+# tables read at points where the kit's characterisation did not stand, tight enough to catch
+# a factor of 2. A swapped edge is caught where rise and fall differ by more than 30%, and
+# everywhere by requiring the rise-rise, fall-fall pairing to lie closer than the swapped one.
+BOUND = 0.30
+
+
+# ----------------------------------------------------------------------------------------
+# Netlists of the forms
+# ----------------------------------------------------------------------------------------
+def test_forms_take_port_order_from_the_kit(tmp_path):
+    text = kitgates.write_form(kitgates.USERS, tmp_path).read_text()
+    assert ".subckt kitgate_c2_a21oi A B Q VDD VSS" in text
+    assert "XAOI Q NAND_AB X NOR_AB VDD VSS sg13g2_a21oi_1" in text
+    assert f".include {kitgates.stdcell_spice().resolve()}" in text
+    text = kitgates.write_form(kitgates.THREE, tmp_path).read_text()
+    assert "XOAI X A B Q VDD VSS sg13g2_o21ai_1" in text
+    assert "XOUT Q NAND_AB X VDD VSS sg13g2_nand2_1" in text
+
+
+def test_missing_kit_cell_fails_with_a_message(tmp_path):
+    spice = CASES / "no_o21ai.spice"
+    with pytest.raises(kitgates.KitGateError, match=r"no_o21ai\.spice: no \.subckt sg13g2_o21ai_1"):
+        kitgates.write_form(kitgates.THREE, tmp_path, spice)
+    kitgates.write_form(kitgates.USERS, tmp_path, spice)      # every cell that it needs is there
+
+
+def test_garbled_port_line_fails(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match=r"sg13g2_nand2_1 has ports A B VDD VSS"):
+        kitgates.write_form(kitgates.THREE, tmp_path, CASES / "garbled_ports.spice")
+
+
+def test_missing_spice_file_fails(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match="not found"):
+        kitgates.write_form(kitgates.USERS, tmp_path, tmp_path / "absent.spice")
+
+
+def test_areas_from_the_kit_lef(tmp_path):
+    assert kitgates.form_area(kitgates.USERS) == pytest.approx(29.0304, abs=1e-6)
+    assert kitgates.form_area(kitgates.THREE) == pytest.approx(23.5872, abs=1e-6)
+    lef = tmp_path / "one.lef"
+    lef.write_text("MACRO sg13g2_inv_1\n  CLASS CORE ;\nEND sg13g2_inv_1\n")
+    with pytest.raises(kitgates.KitGateError, match="has no SIZE"):
+        kitgates.lef_size(lef, "sg13g2_inv_1")
+    with pytest.raises(kitgates.KitGateError, match="no MACRO sg13g2_nand2_1"):
+        kitgates.lef_size(lef, "sg13g2_nand2_1")
+
+
+# ----------------------------------------------------------------------------------------
+# Truth table
+# ----------------------------------------------------------------------------------------
+def test_walk_makes_every_single_input_change():
+    function = arcs.FUNCTIONS["C2"]
+    every = {((v["A"], v["B"]), q, pin) for v, q in arcs.held_states(function) for pin in "AB"}
+    assert len(every) == 12
+    assert kitgates.walk_edges() == every
+    with pytest.raises(kitgates.KitGateError, match="does not force Q"):
+        kitgates.expected_levels(((0, 1), (1, 1)))
+
+
+def square(levels, vdd, vector_ps=kitgates.TRUTH_PS, offsets=None):
+    """Q at its rails, two samples a vector, with offsets {(step, sample): volts} added."""
+    t, q = [], []
+    for k, level in enumerate(levels):
+        for n, share in enumerate((0.5, 1.0)):
+            t.append((k + share) * vector_ps * 1e-12)
+            q.append(level * vdd + (offsets or {}).get((k, n), 0.0))
+    return [0.0] + t, [levels[0] * vdd] + q
+
+
+def test_judge_at_the_rail_band():
+    vdd, levels = 1.2, kitgates.expected_levels()
+    held = next(k for k in range(1, len(levels)) if levels[k] == levels[k - 1] == 1)
+    band = 0.10 * vdd
+
+    steps, failures = kitgates.judge(*square(levels, vdd), vdd)
+    assert len(steps) == len(kitgates.WALK) and not failures
+
+    # a dip in a held vector: just inside, then just past the band
+    assert not kitgates.judge(*square(levels, vdd, offsets={(held, 0): -0.99 * band}), vdd)[1]
+    failures = kitgates.judge(*square(levels, vdd, offsets={(held, 0): -1.01 * band}), vdd)[1]
+    assert len(failures) == 1 and "left its rail" in failures[0]
+
+    # the level at the end of a vector that sets Q
+    sets = next(k for k in range(1, len(levels)) if levels[k] != levels[k - 1])
+    sign = 1 if levels[sets] == 0 else -1
+    assert not kitgates.judge(*square(levels, vdd, offsets={(sets, 1): sign * 0.99 * band}), vdd)[1]
+    failures = kitgates.judge(*square(levels, vdd, offsets={(sets, 1): sign * 1.01 * band}), vdd)[1]
+    assert len(failures) == 1 and f"step {sets}" in failures[0] and "sets" in failures[0]
+
+    # data that end before the walk
+    t, q = square(levels, vdd)
+    with pytest.raises(kitgates.KitGateError, match="before the walk"):
+        kitgates.judge(t[:-3], q[:-3], vdd)
+
+
+def test_bench_past_its_last_time_fails(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match="runs past"):
+        kitgates.bench("c", kitgates.PORTS, tmp_path / "c.spice", kitgates.corner_of("tt"), "t",
+                       [(0, 0)], 100.0, 55.0, kitgates.LAST_PS + 1, "x.data", ["v(q)"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("form", kitgates.FORMS, ids=lambda f: f.cell)
+def test_truth_table_of_each_form(tmp_path, form, corner):
+    netlist = kitgates.write_form(form, tmp_path)
+    table = kitgates.truth_table(netlist, form.cell, corner, tmp_path / "run")
+    assert table.passed, table.failures
+    assert [s["Q"] for s in table.steps] == kitgates.expected_levels()
+
+
+def test_truth_table_fails_with_b1_tied_low(tmp_path):
+    # o21ai's B1 at VSS makes X = 1 always, so Q = AB: an AND gate that sets but never holds
+    gates = tuple(dataclasses.replace(g, pins={**g.pins, "B1": "VSS"}) if g.cell == "sg13g2_o21ai_1"
+                  else g for g in kitgates.THREE.gates)
+    broken = dataclasses.replace(kitgates.THREE, cell="kitgate_c2_b1_low", gates=gates)
+    netlist = kitgates.write_form(broken, tmp_path)
+    assert "XOAI X A B VSS VDD VSS sg13g2_o21ai_1" in netlist.read_text()
+    table = kitgates.truth_table(netlist, broken.cell, "tt", tmp_path / "run")
+    assert not table.passed
+    assert "holds Q=1" in table.failures[0], table.failures
+
+
+# ----------------------------------------------------------------------------------------
+# Reference and rows
+# ----------------------------------------------------------------------------------------
+def reference_build(tmp_path, result: dict | None) -> Path:
+    build = tmp_path / "build"
+    for folder in ("charz", "extracted", "lef"):
+        (build / folder).mkdir(parents=True)
+    (build / "extracted" / "uv_c2_1.spice").write_text(".subckt uv_c2_1 A B Q VDD VSS\n.ends\n")
+    (build / "lef" / "uv_c2_1.lef").write_text("MACRO uv_c2_1\n  SIZE 3.84 BY 3.78 ;\nEND uv_c2_1\n")
+    if result is not None:
+        (build / "charz" / "uv_c2_1_tt.json").write_text(json.dumps(result))
+    return build
+
+
+def test_reference_missing_stale_or_garbled_fails(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match="uv_c2_1_tt.json not found; run make extracted"):
+        kitgates.reference(reference_build(tmp_path / "a", None), "tt")
+
+    build = reference_build(tmp_path / "b", {"cell": "uv_c2_1", "corner": {"name": "tt"}})
+    netlist = build / "extracted" / "uv_c2_1.spice"
+    stamp = (build / "charz" / "uv_c2_1_tt.json").stat().st_mtime
+    os.utime(netlist, (stamp + 10, stamp + 10))
+    with pytest.raises(kitgates.KitGateError, match="is older than"):
+        kitgates.reference(build, "tt")
+    os.utime(netlist, (stamp - 10, stamp - 10))
+    assert kitgates.reference(build, "tt")[2] == pytest.approx(14.5152)
+
+    build = reference_build(tmp_path / "c", {"cell": "uv_c2s_1", "corner": {"name": "tt"}})
+    with pytest.raises(kitgates.KitGateError, match="holds uv_c2s_1 at tt"):
+        kitgates.reference(build, "tt")
+
+    build = reference_build(tmp_path / "d", None)
+    (build / "charz" / "uv_c2_1_tt.json").write_text('{"cell": "uv_c2_1", ')
+    os.utime(build / "extracted" / "uv_c2_1.spice", (0, 0))
+    with pytest.raises(kitgates.KitGateError, match="not JSON"):
+        kitgates.reference(build, "tt")
+
+
+def test_row_needs_both_a_arcs_and_both_states():
+    point = {"transition_ps": 33.0, "load_fF": 10.0, "delay_ps": 1.0, "slew_ps": 2.0, "energy_fJ": 3.0}
+    other = {**point, "load_fF": 20.0}
+    arc = lambda edge, points: {"pin": "A", "pin_edge": edge, "output_edge": edge, "points": points}
+    state = lambda a, b, q: {"inputs": {"A": a, "B": b}, "Q": q, "vdd_pW": 1.0, "all_pW": 2.0}
+    result = {"cell": "c", "arcs": [arc("rise", [point]), arc("fall", [other, point])],
+              "static_power": [state(0, 0, 0), state(1, 1, 1)]}
+    energy = {"energy_fJ": 4.0}
+    assert kitgates.row(result, 1.0, energy, "r")["delay_fall_ps"] == 1.0
+
+    with pytest.raises(kitgates.KitGateError, match="no arc A -> Q fall"):
+        kitgates.row({**result, "arcs": result["arcs"][:1]}, 1.0, energy, "r")
+    with pytest.raises(kitgates.KitGateError, match="no point at 33 ps, 10 fF"):
+        kitgates.row({**result, "arcs": [arc("rise", [point]), arc("fall", [other])]}, 1.0, energy, "r")
+    with pytest.raises(kitgates.KitGateError, match="no held state A=1 B=1 Q=1"):
+        kitgates.row({**result, "static_power": [state(0, 0, 0)]}, 1.0, energy, "r")
+
+
+# ----------------------------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------------------------
+@dataclasses.dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict
+    groups: list
+
+    def find(self, kind: str, **attrs) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind
+                and all(g.attrs.get(k) == v for k, v in attrs.items())]
+
+
+TOKEN = re.compile(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+')
+
+
+def parse(tokens: list[str], i: int, kind: str, args: list) -> tuple[Group, int]:
+    group = Group(kind, args, {}, [])
+    while tokens[i] != "}":
+        name = tokens[i]
+        if tokens[i + 1] == ":":
+            group.attrs[name] = tokens[i + 2].strip('"')
+            i += 4 if tokens[i + 3] == ";" else 3
+            continue
+        assert tokens[i + 1] == "(", (name, tokens[i + 1])
+        close = tokens.index(")", i)
+        values = [t.strip('"') for t in tokens[i + 2:close] if t != ","]
+        i = close + 1
+        if tokens[i] == "{":
+            child, i = parse(tokens, i + 1, name, values)
+            group.groups.append(child)
+        else:
+            group.attrs[name] = values
+            i += 1 if tokens[i] == ";" else 0
+    return group, i + 1
+
+
+def liberty_cell(text: str, cell: str) -> Group:
+    start = text.index(f"cell ({cell})")
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            break
+        i += 1
+    body = re.sub(r"/\*.*?\*/", " ", text[text.index("{", start) + 1:i + 1].replace("\\\n", " "),
+                  flags=re.DOTALL)
+    group, _ = parse(TOKEN.findall(body), 0, "cell", [cell])
+    return group
+
+
+def holds(expression: str, state: dict) -> bool:
+    python = expression
+    for liberty, word in (("!", " not "), ("*", " and "), ("&", " and "), ("+", " or "), ("|", " or ")):
+        python = python.replace(liberty, word)
+    return bool(eval(python, {"__builtins__": {}}, {k: bool(v) for k, v in state.items()}))
+
+
+def lookup(group: Group, name: str, transition_ns: float, load_pF: float) -> float:
+    """Bilinear interpolation (extrapolation at the edges) in a Liberty table."""
+    table = group.find(name)[0]
+    numbers = lambda strings: [float(x) for s in strings for x in s.split(",")]
+    index_1, index_2 = numbers(table.attrs["index_1"]), numbers(table.attrs["index_2"])
+    rows = [numbers([row]) for row in table.attrs["values"]]
+    i = min(max(bisect_right(index_1, transition_ns) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect_right(index_2, load_pF) - 1, 0), len(index_2) - 2)
+    u = (transition_ns - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (load_pF - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+# ----------------------------------------------------------------------------------------
+# Hand figures from the kit's typical Liberty
+# ----------------------------------------------------------------------------------------
+# Each gate is a kit cell of the form; its output net drives the pins of the form that the
+# net reaches, and Q also drives the 10 fF load. The figures come from a small event model:
+#
+# - State. A held state (A, B, Q) gives every other net by the Liberty `function` of the gate
+#   that drives it, repeated until no net changes; the gate that drives Q must agree.
+# - Edges. An input edge (33 ps) reaches the gates whose pins it drives. A gate whose output
+#   changes is looked up in its timing group for that related pin (the group whose `when`
+#   holds for its other pins, else the group without `when`), at its input transition and its
+#   load: the rise or fall capacitance of every pin that its output net drives, by that net's
+#   edge, plus 10 fF at Q. cell_rise or cell_fall gives the delay, rise_transition or
+#   fall_transition the transition passed on to the next gate; edges run in time order.
+# - Delay and slew. A->Q delay is the time at which Q changes after A's 50% crossing (the sum
+#   of the Liberty delays on its path); the slew is the transition of the last gate's table.
+# - Leakage at inputs 00. The sum over the gates of the leakage_power whose `when` holds for
+#   the gate's pins (output included) in the state A = B = Q = 0; exactly one must hold.
+# - Energy per cycle. B rises, A rises, B falls, A falls, from the state 00. Every output
+#   change adds the gate's internal energy (rise_power or fall_power of its internal_power
+#   group for the related pin, chosen as the timing group is, at its input transition and
+#   load), and every rising net adds C VDD^2 of the pins that it drives; the 10 fF load is
+#   left out, as it is from the simulated figure. Input edges that change no gate output cost
+#   nothing here, because the kit's cells state no input-pin internal power; they are part of
+#   what the bound allows for.
+VDD = 1.2
+LOAD_PF = kitgates.LOAD_FF / 1e3
+TRANSITION_NS = kitgates.TRANSITION_PS / 1e3
+
+
+class Model:
+    def __init__(self, form: kitgates.Form):
+        liberty = (kitgates.stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+        self.form = form
+        self.cells = {cell: liberty_cell(liberty, cell) for cell in form.cells}
+
+    def output(self, gate: kitgates.Gate) -> Group:
+        return self.cells[gate.cell].find("pin", direction="output")[0]
+
+    def function(self, gate: kitgates.Gate, nets: dict) -> int:
+        return int(holds(self.output(gate).attrs["function"],
+                         {pin: nets[net] for pin, net in gate.pins.items() if pin != "Y"}))
+
+    def settle(self, a: int, b: int, q: int) -> dict:
+        nets = {"A": a, "B": b, "Q": q, "VSS": 0, "VDD": 1}
+        for _ in self.form.gates:
+            for gate in self.form.gates:
+                inputs = [net for pin, net in gate.pins.items() if pin != "Y"]
+                if gate.pins["Y"] != "Q" and all(net in nets for net in inputs):
+                    nets[gate.pins["Y"]] = self.function(gate, nets)
+        for gate in self.form.gates:
+            assert self.function(gate, nets) == nets[gate.pins["Y"]], (gate.name, nets)
+        return nets
+
+    def load_pF(self, net: str, edge: str) -> tuple[float, float]:
+        """Pins on net by the edge, and the external load."""
+        pins = 0.0
+        for gate in self.form.gates:
+            for pin, driven in gate.pins.items():
+                if driven == net and pin != "Y":
+                    group = next(g for g in self.cells[gate.cell].groups
+                                 if g.kind == "pin" and g.args == [pin])
+                    pins += float(group.attrs[f"{edge}_capacitance"])
+        return pins, LOAD_PF if net == "Q" else 0.0
+
+    def chosen(self, gate: kitgates.Gate, kind: str, related: str, nets: dict) -> Group:
+        state = {pin: nets[net] for pin, net in gate.pins.items() if pin != "Y"}
+        groups = self.output(gate).find(kind, related_pin=related)
+        fitting = [g for g in groups if "when" in g.attrs and holds(g.attrs["when"], state)]
+        plain = [g for g in groups if "when" not in g.attrs]
+        assert len(fitting) <= 1 and len(plain) == 1, (gate.name, kind, related)
+        return (fitting or plain)[0]
+
+    def edge(self, nets: dict, pin: str, level: int) -> tuple[dict, list[dict]]:
+        """Events that one input edge sets off: net, edge, time and transition, energy."""
+        queue = [(0.0, pin, level, TRANSITION_NS, None)]
+        events = []
+        while queue:
+            time, net, value, transition, cause = heapq.heappop(queue)
+            if nets[net] == value:
+                continue
+            nets = {**nets, net: value}
+            edge = "rise" if value else "fall"
+            pins, external = self.load_pF(net, edge)
+            if cause:
+                events.append({"gate": cause[0], "pin": cause[1], "net": net, "edge": edge,
+                               "time_ns": time, "transition_ns": transition,
+                               "energy_pJ": cause[2], "pins_pF": pins})
+            for gate in self.form.gates:
+                related = [p for p, n in gate.pins.items() if n == net and p != "Y"]
+                if not related:
+                    continue
+                out = self.function(gate, nets)
+                target = gate.pins["Y"]
+                if out == nets[target]:
+                    continue
+                out_edge = "rise" if out else "fall"
+                load = sum(self.load_pF(target, out_edge))
+                timing = self.chosen(gate, "timing", related[0], nets)
+                power = self.chosen(gate, "internal_power", related[0], nets)
+                delay = lookup(timing, f"cell_{out_edge}", transition, load)
+                slew = lookup(timing, f"{out_edge}_transition", transition, load)
+                energy = lookup(power, f"{out_edge}_power", transition, load)
+                heapq.heappush(queue, (time + delay, target, out, slew,
+                                       (gate.name, related[0], energy)))
+        return nets, events
+
+    def arc(self, side_b: int, edge: str) -> dict:
+        """A -> Q with B at side_b: Q's event."""
+        old = 0 if edge == "rise" else 1
+        nets = self.settle(old, side_b, old)
+        _, events = self.edge(nets, "A", 1 - old)
+        return next(e for e in events if e["net"] == "Q")
+
+    def leakage_pW(self, a: int, b: int, q: int) -> float:
+        nets = self.settle(a, b, q)
+        total = 0.0
+        for gate in self.form.gates:
+            state = {pin: nets[net] for pin, net in gate.pins.items()}
+            groups = [g for g in self.cells[gate.cell].groups
+                      if g.kind == "leakage_power" and holds(g.attrs["when"], state)]
+            assert len(groups) == 1, (gate.name, state)
+            total += float(groups[0].attrs["value"])
+        return total
+
+    def cycle_fJ(self) -> float:
+        nets = self.settle(0, 0, 0)
+        energy = 0.0
+        for pin, level in (("B", 1), ("A", 1), ("B", 0), ("A", 0)):
+            nets, events = self.edge(nets, pin, level)
+            for event in events:
+                energy += event["energy_pJ"]
+                if event["edge"] == "rise":
+                    energy += event["pins_pF"] * VDD ** 2
+        assert nets == self.settle(0, 0, 0)
+        return energy * 1e3
+
+
+def compare(name: str, simulated: float, hand: float, unit: str):
+    print(f"  {name}: simulated {simulated:.2f} {unit}, Liberty hand figure {hand:.2f} {unit}, "
+          f"{100 * (simulated / hand - 1):+.1f}%")
+
+
+@pytest.mark.parametrize("form", kitgates.FORMS, ids=lambda f: f.cell)
+def test_hand_figures_against_the_kit_liberty(tmp_path, capsys, form):
+    netlist = kitgates.write_form(form, tmp_path)
+    result = characterise(form.cell, "C2", netlist, "tt", [kitgates.TRANSITION_PS],
+                          [kitgates.LOAD_FF], jobs=2, build=tmp_path, echo=lambda line: None,
+                          parts=kitgates.PARTS)
+    cycle = kitgates.cycle_energy(netlist, form.cell, "tt", tmp_path / "cycle",
+                                  kitgates.held_power(result))
+    figures = kitgates.row(result, kitgates.form_area(form), cycle, "test")
+
+    model = Model(form)
+    hand = {edge: model.arc(1 if edge == "rise" else 0, edge) for edge in ("rise", "fall")}
+    delay = {edge: hand[edge]["time_ns"] * 1e3 for edge in hand}
+    slew = {edge: hand[edge]["transition_ns"] * 1e3 for edge in hand}
+    leak = model.leakage_pW(0, 0, 0)
+    energy = model.cycle_fJ()
+
+    with capsys.disabled():
+        print(f"\n{form.cell} ({form.title}), tt (1.2 V, 25 C), {kitgates.TRANSITION_PS:g} ps, "
+              f"{kitgates.LOAD_FF:g} fF: uvring.charz and uvring.kitgates against hand figures "
+              f"from sg13g2_stdcell_typ_1p20V_25C")
+        for edge in ("rise", "fall"):
+            compare(f"A->Q {edge} delay", figures[f"delay_{edge}_ps"], delay[edge], "ps")
+        for edge in ("rise", "fall"):
+            compare(f"Q {edge} slew", figures[f"slew_{edge}_ps"], slew[edge], "ps")
+        compare("leakage at inputs 00", figures["leak_00_vdd_pW"], leak, "pW")
+        compare("energy per cycle less the load's C V^2", figures["energy_cycle_fJ"], energy, "fJ")
+
+    for kind, hands in (("delay", delay), ("slew", slew)):
+        ours = {edge: figures[f"{kind}_{edge}_ps"] for edge in hands}
+        matched = sum(abs(ours[e] - hands[e]) for e in ("rise", "fall"))
+        swapped = abs(ours["rise"] - hands["fall"]) + abs(ours["fall"] - hands["rise"])
+        assert matched < swapped, (kind, ours, hands)
+        for edge in hands:
+            assert abs(ours[edge] / hands[edge] - 1) <= BOUND, (kind, edge, ours[edge], hands[edge])
+    assert abs(figures["leak_00_vdd_pW"] / leak - 1) <= BOUND, (figures["leak_00_vdd_pW"], leak)
+    assert abs(figures["energy_cycle_fJ"] / energy - 1) <= BOUND, (figures["energy_cycle_fJ"], energy)

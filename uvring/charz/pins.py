@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------------------------
+# pins.py  Pin capacitance and input-edge energy with the output still
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import arcs, deck, measure, runner
+from .arcs import Function, side_label
+from .measure import FALL, RISE
+
+CAPACITANCE_TRANSITION_PS = 33.0
+WINDOW_PS = 800.0             # from the rising input edge to the falling one, and to the end
+
+CAPACITANCE = ("charge that the input's source delivers over the edge, less its static current "
+               "in each state, over VDD; at 33 ps in a held state where the output stays within "
+               "10% of VDD of its rail, the state with the largest rise plus fall kept")
+INPUT_ENERGY = ("VDD times the VDD charge from the input edge to the next edge (or the end), "
+                "less leakage of each state, in a held state where the output stays within 10% "
+                "of VDD of its rail; no load term, because the output does not move. Each state "
+                "starts from its operating point, once with the pin low (rise, then fall) and "
+                "once high (fall, then rise); the order with the larger rise plus fall is kept")
+
+
+class PinError(RuntimeError):
+    """A pin whose capacitance or input energy cannot be measured."""
+
+
+def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+            corner: runner.Corner, function: Function, pin: str, transitions_ps: list[float],
+            load_fF: float) -> dict:
+    """One run: the pin moves both ways in each held state that leaves the output still, at
+    each transition, on copies loaded with load_fF, once from each level."""
+    states = arcs.still_states(function, pin)
+    if not states:
+        raise PinError(f"{cell}: every held state moves {function.output} when {pin} moves, so "
+                       f"its capacitance has no still state to be measured in")
+    start_ps = deck.PERIOD_PS
+    stop_ps = start_ps + 2 * WINDOW_PS
+
+    # Each copy starts at the operating point of its held state, not after setup vectors:
+    # a node that floats in that state (the PMOS stacks behind the set header with SET high)
+    # carries the charge that leakage leaves on it, and the pin's first edge may dump it.
+    copies, where, stored = [], [], []
+    for side, q in states:
+        for initial in (0, 1):
+            for transition in transitions_ps:
+                ramp = transition / measure.RAMP_SHARE
+                events = [(pin, start_ps + ramp / 2, 1 - initial),
+                          (pin, start_ps + WINDOW_PS + ramp / 2, initial)]
+                waves = deck.setup_waves(function, [{**side, pin: initial}], 1, ramp, events)
+                label = (f"{side_label(side)} {function.output}={q}, {pin} from {initial}, "
+                         f"{transition:g} ps")
+                copies.append(deck.Copy(label, waves, ramp, load_fF))
+                where.append((side, q, transition, initial))
+                stored.append(q)
+    name = f"{tag}_{pin}_still"
+    text, vectors = deck.copies_deck(
+        cell, ports, netlist, corner, function, copies, stop_ps,
+        [f"v({pin})", f"i({pin})", "i(VDD)", f"v({function.output})"], f"{name}.data",
+        f"{pin} rises and falls with {function.output} still, {len(copies)} copies",
+        [f"Each copy from its operating point; {pin} moves at {start_ps:g} ps and back "
+         f"falls {WINDOW_PS:g} ps later.",
+         "The input source's charge gives the pin capacitance, the VDD source's the energy."],
+        stored)
+    runner.run(folder, name, text, [f"{name}.data"])
+    results = measure_copies(folder / f"{name}.data", vectors, [c.label for c in copies], where,
+                             corner.vdd, function.output, pin, start_ps)
+    return {"deck": str(folder / f"{name}.cir"), "pin": pin, "load_fF": load_fF,
+            "setup": {f"{side_label(side)} {function.output}={q}": ["operating point"]
+                      for side, q in states},
+            "copies": results}
+
+
+def measure_copies(path: Path, vectors: list[str], labels: list[str], where: list[tuple],
+                   vdd: float, output: str, pin: str, start_ps: float) -> list[dict]:
+    """Energy and capacitance of each copy's first edge at start_ps and second edge WINDOW_PS
+    later, from a data file that holds v(pin), i(pin), i(VDD), v(output) a copy. where holds
+    (side, q, transition) or (side, q, transition, initial level of the pin), default low."""
+    stop_ps = start_ps + 2 * WINDOW_PS
+    data = measure.read_tran(path, vectors, stop_ps * 1e-12)
+    time = data["time"]
+    quiet = deck.QUIET_PS * 1e-12
+    results = []
+    for k, place in enumerate(where):
+        side, q, transition = place[:3]
+        initial = place[3] if len(place) > 3 else 0
+        level, current, supply, out = (data[v] for v in vectors[4 * k:4 * k + 4])
+        current = [-i for i in current]
+        supply = [-i for i in supply]
+        record = {"side": side, "q": q, "transition_ps": transition, "initial": initial}
+        try:
+            measure.check_still(time, out, start_ps * 1e-12 - quiet, stop_ps * 1e-12, bool(q),
+                                vdd, output)
+            first, second = (RISE, FALL) if initial == 0 else (FALL, RISE)
+            for edge, start in ((first, start_ps), (second, start_ps + WINDOW_PS)):
+                begin, end = start * 1e-12, (start + WINDOW_PS) * 1e-12
+                into = measure.crossings(time, level, vdd * measure.DELAY_PCT / 100, edge, begin)
+                if not into or into[0] > end:
+                    raise measure.MeasureError(f"{pin} never crosses {measure.DELAY_PCT}% ({edge})")
+                energy = measure.switching_energy(time, supply, vdd, 0.0, FALL, begin, into[0],
+                                                  end, quiet)
+                charge = measure.charge_over_swing(time, current, vdd, edge, begin, into[0], end, quiet)
+                record[edge] = {"energy_fJ": round(energy["energy"] * 1e15, 5),
+                                "capacitance_fF": round(charge * 1e15, 5)}
+        except measure.MeasureError as exc:
+            raise PinError(f"{path}, copy {k} ({labels[k]}): {exc}") from None
+        results.append(record)
+    return results
+
+
+# ----------------------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------------------
+def capacitance_record(function: Function, run: dict) -> dict:
+    """The pin's capacitance at CAPACITANCE_TRANSITION_PS, from the state with the largest
+    rise plus fall; every state beside it."""
+    rows = [c for c in run["copies"] if c["transition_ps"] == CAPACITANCE_TRANSITION_PS
+            and c.get("initial", 0) == 0]
+    if not rows:
+        raise PinError(f"{run['pin']}: no copy at {CAPACITANCE_TRANSITION_PS:g} ps")
+    by_state = [{"state": {**r["side"], function.output: r["q"]},
+                 "rise_fF": r[RISE]["capacitance_fF"], "fall_fF": r[FALL]["capacitance_fF"]}
+                for r in rows]
+    largest = max(by_state, key=lambda s: s["rise_fF"] + s["fall_fF"])
+    return {"rise_fF": largest["rise_fF"], "fall_fF": largest["fall_fF"],
+            "state": largest["state"], "transition_ps": CAPACITANCE_TRANSITION_PS,
+            "by_state": by_state}
+
+
+def energy_records(function: Function, run: dict, transitions_ps: list[float]) -> list[dict]:
+    """One record for each state and edge, over the grid's transitions; at each transition the
+    order of the two edges with the larger rise plus fall."""
+    records = []
+    states = []
+    for row in run["copies"]:
+        key = (side_label(row["side"]), row["q"])
+        if key not in states:
+            states.append(key)
+    for label, q in states:
+        rows = {}
+        for r in run["copies"]:
+            if side_label(r["side"]) != label or r["q"] != q:
+                continue
+            kept = rows.get(r["transition_ps"])
+            total = r[RISE]["energy_fJ"] + r[FALL]["energy_fJ"]
+            if kept is None or total > kept[RISE]["energy_fJ"] + kept[FALL]["energy_fJ"]:
+                rows[r["transition_ps"]] = r
+        side = next(iter(rows.values()))["side"]
+        for edge in (RISE, FALL):
+            records.append({
+                "pin":      run["pin"],
+                "pin_edge": edge,
+                "side":     side,
+                "q":        q,
+                "load_fF":  run["load_fF"],
+                "points":   [{"transition_ps": t, "energy_fJ": rows[t][edge]["energy_fJ"],
+                              "pin_before": rows[t].get("initial", 0)}
+                             for t in transitions_ps],
+            })
+    return records
