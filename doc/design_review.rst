@@ -16,9 +16,9 @@ the plan's revision 3. A serious finding makes a locked figure or a sign-off che
 unreachable, or breaks CI; a minor one costs time or a study claim. "Covered by" names the
 test, check or run that covers the finding in full, or says "part" and what is still open, or
 "not yet" with the step of the plan's order of work and the key of its row in signoff/pending.
-Runs named here are at commit 87acd8d: ``python3 -m pytest -q tests`` (66 passed) and
-``signoff run signoff/uvring.toml`` (SIGNOFF OPEN), the latter in .ci/run on a clean clone
-pinned to two cores.
+Runs named here are .ci/run on a clean clone pinned to two cores at commit 1dfc090:
+``python3 -m pytest -q tests`` (152 passed), the characterisation stage and ``signoff run
+signoff/uvring.toml`` (SIGNOFF OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -49,9 +49,9 @@ pinned to two cores.
      - serious
      - CI at most 45 min on 2 cores with installs; each stage measured on 2 cores; the sweep
        outside CI.
-     - part: .ci/run and ``make check`` print each stage's wall time; 62 s in all on 2 cores
-       (README, Runs). Open: characterisation, block and ring-bench stages with steps 3, 5
-       and 6 (brief:charz:cost, brief:budget:stages).
+     - part: .ci/run and ``make check`` print each stage's wall time; 273 s in all on 2
+       cores, characterisation 158 s of it (README, Runs). Open: block and ring-bench stages
+       with steps 5 and 6 (brief:budget:stages).
    * - R4
      - Ring leakage had no reachable held state, one VDD served three rings, and the ring bench
        printed neither rto_cycle_ratio nor idle leakage.
@@ -65,7 +65,7 @@ pinned to two cores.
        first step with no row to cover them.
      - serious
      - Failing items under signoff's keys, unbuilt parts under brief:, no stretch row listed.
-     - covered: ``signoff run`` in CI with signoff/pending (15 rows under signoff's keys, the
+     - covered: ``signoff run`` in CI with signoff/pending (13 rows under signoff's keys, the
        rest under brief:, no stretch row); ``make check`` prints the list.
    * - R6
      - The flow's eliminate_dead_logic deletes a cell whose output reaches no port, and the
@@ -78,8 +78,9 @@ pinned to two cores.
        machine, and [[rebuilt]] fails; an unpinned klayout redraws PNGs.
      - serious
      - Derive them from the committed lib/\*.lib; PNGs outside [[rebuilt]]; klayout pinned.
-     - part: klayout==0.30.8 in pyproject.toml; [[rebuilt]] on cdl, lef and verilog. Open:
-       Verilog delays with step 3 (brief:view:verilog_delays), datasheets with step 7
+     - part: specify delays written from the committed lib/uvring_tt.lib and held to its
+       table entries by tests/test_specify.py; [[rebuilt]] on cdl, lef, verilog and lib (1%);
+       klayout==0.30.8 in pyproject.toml. Open: datasheets and PNGs with step 7
        (brief:view:datasheets).
    * - R8
      - The kit's .spiceinit reads $PDK, another kit on this machine, so with an empty HOME no
@@ -96,10 +97,10 @@ pinned to two cores.
      - serious
      - 3 x 5 grid; constraints as scalars; ``legal`` on dual-rail pairs; jobs split; cost
        measured on 2 cores.
-     - part: one ngspice run an arc over the 3 x 5 grid, arcs split over workers; one arc
-       7.7 to 10.1 s on 2 cores, about 15 min for eleven cells before constraints (README,
-       Characterisation). Open: the CI stage and its time with step 3 (brief:charz:cost),
-       ``legal`` with step 4.
+     - part: one ngspice run an arc over the 3 x 5 grid, constraints as scalars at 33 ps,
+       one pool split by cell, corner and arc group; the characterisation stage takes 158 s
+       for three cells on 2 cores, about 12 min scaled to eleven (README, Runs). Open:
+       ``legal`` on the register bits with step 4 (brief:cell:uv_drreg_r_1).
    * - R10
      - The van Berkel network needs two Activ strips (9 sites) against uv_c2_1's 8-site goal;
        other goals lay below their column counts.
@@ -114,8 +115,9 @@ pinned to two cores.
        re-routed in each copy.
      - serious
      - Cells, then Liberty, then one flow run; each fault rebuilds only its cell's views.
-     - part: fault node_x_cut builds uv_c2_1's views only. Open: the order with steps 3 and 5
-       (brief:view:liberty, brief:block:uv_ringtop), fault c2s_wakes_at_0 with step 3.
+     - part: ``make check`` runs cells, then characterisation and Liberty, then signoff;
+       faults node_x_cut and c2s_wakes_at_0 rebuild one cell's views each (signoff faults,
+       2 of 2). Open: the one flow run after Liberty with step 5 (brief:block:uv_ringtop).
    * - R12
      - The kit's default fan-out limit of 8 makes the flow buffer the twin ring's acknowledge
        nets but not the custom rings', biasing the speed-up.

@@ -8,15 +8,24 @@ and what covers each, are in [doc/design_review.rst](doc/design_review.rst).
 ## Commands
 
     make            # build the library: each cell's CDL, GDS, .mag, LEF and Verilog under build/
-    make check      # the tests: pytest, the build, `signoff run signoff/uvring.toml`, signoff/pending
+    make check      # the tests: pytest, the build, characterisation and Liberty, `signoff run
+                    # signoff/uvring.toml`, signoff/pending
 
 `.ci/run` installs what these use (a venv with pyproject.toml's pins, Debian's make and patch
-where missing) and runs `make check`, printing each stage's wall time.
-`make views` copies the built CDL, LEF and Verilog over the committed ones after a change;
-signoff's `rebuilt` check holds them equal. `make extracted` writes build/extracted/CELL.spice
-with `signoff extract`, the netlist that the characteriser reads:
+where missing) and runs `make check`, printing each stage's wall time. The steps of
+`make check` can be run alone:
 
-    python3 -m uvring charz CELL --corner tt --jobs 2    # build/charz/CELL_tt.json
+    make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
+    make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
+    make lib        # build/lib/uvring_tt.lib and uvring_ss.lib from build/charz
+    make views      # copy build/lib, then the CDL, LEF and Verilog built from it, over the committed views
+
+signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
+within 1%. The Verilog models take their specify delays from the committed lib/uvring_tt.lib,
+so a Liberty that moves by 1% leaves them unchanged. One cell or corner can be characterised
+alone:
+
+    python3 -m uvring charz uv_c2r_1 --corner tt --jobs 2
 
 ## Tools it needs
 
@@ -30,13 +39,16 @@ with `signoff extract`, the netlist that the characteriser reads:
   tests, Python 3.11, GNU make and patch.
 - `$PDK_ROOT` holding ihp-sg13g2. The package reads only `$PDK_ROOT/ihp-sg13g2`.
 
-## Cells
+## 1 Cells
+
+The library holds three cells, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog
+model with specify delays.
 
 | cell | function | sites | area | status |
 |---|---|---|---|---|
-| uv_c2_1 | C2, Q = AB + Q(A+B), Sutherland form, 12 devices | 8 | 14.5152 um2 | drawn; drc, lvs, abutment, lef, original, pex, logic pass |
-| uv_c2r_1 | C2 with RESET_B (low: Q = 0), 14 devices, NMOS foot and PMOS pull-up on X | 9 | 16.3296 um2 | drawn; the same checks pass |
-| uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 um2 | drawn; the same checks pass |
+| uv_c2_1 | C2, Q = AB + Q(A+B), Sutherland form, 12 devices | 8 | 14.5152 um2 | drc, lvs, abutment, lef, original, pex, logic, liberty, arcs pass |
+| uv_c2r_1 | C2 with RESET_B (low: Q = 0), 14 devices, NMOS foot and PMOS pull-up on X | 9 | 16.3296 um2 | the same checks pass |
+| uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 um2 | the same checks pass |
 
 The reset and set cells are one site under their locked goal of 10 sites. Each network is one
 Activ strip with seven gates and no break (gate order A, A, B, Q, B, RESET_B or SET, X), 3.88 um
@@ -45,31 +57,66 @@ Eight more cells of the plan (register bits, other forms, x2, C3, asymmetric C2)
 not built in signoff/pending under brief:cell:..., with their locked area goals under
 uvring:goals:....
 
-Area beside the kit gates it replaces: the smallest kit-gate C2 named in the plan,
-nand2(nand2(A, B), o21ai(A, B, Q)), covers 2 x 7.2576 + 9.072 = 23.5872 um2 (sizes of
-sg13g2_nand2_1 and sg13g2_o21ai_1 in the kit's LEF); uv_c2_1 covers 14.5152 um2, 0.62 of it.
-Liberty, sizing for equal edges and the comparison of delay and power with the kit gates come
-with the next step of the plan (signoff/pending).
+## 2 Sizing
 
-## Characterisation
+Blocks (0) and (2) are sized for equal rise and fall of Q at 33 ps input transition and 10 fF,
+tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell. The table gives
+the widths in um and the delays in ps at that point, from `make charz` at commit 1dfc090.
 
-uvring/charz measures one cell at one corner of the specification (tt 1.2 V 25 C, ss 1.08 V
-125 C) on the netlist that `signoff extract` writes, with the kit's models (cornerMOSlv.lib,
-sections mos_tt and mos_ss). The table below lists what it measures.
+| cell | block (0) N | block (0) P | keepers N, P | reset or set devices | corner | A->Q rise | A->Q fall | B->Q rise | B->Q fall |
+|---|---|---|---|---|---|---|---|---|---|
+| uv_c2_1 | 0.64 | 1.24 | 0.30, 0.30 | none | tt | 111.6 | 113.5 | 116.5 | 115.7 |
+| uv_c2_1 | 0.64 | 1.24 | 0.30, 0.30 | none | ss | 173.8 | 175.4 | 181.1 | 178.5 |
+| uv_c2r_1 | 0.74 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | tt | 135.6 | 125.5 | 123.8 | 134.2 |
+| uv_c2r_1 | 0.74 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 213.3 | 194.4 | 195.0 | 208.0 |
+| uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | tt | 147.4 | 162.2 | 161.3 | 147.0 |
+| uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | ss | 234.8 | 252.7 | 257.3 | 231.1 |
+
+In uv_c2_1 each pin's edges meet within 2.6 ps at both corners. In uv_c2r_1 and uv_c2s_1 they
+do not, and the row height is not what stops them: the one gate order that both networks share
+on one strip puts A at the rail end of one network's stack and B at the other's, so one pin is
+slow on the rise and the other on the fall. A width change moves both pins alike, so the
+drawing splits the skew (10.1 ps and 10.4 ps at tt in uv_c2r_1, 14.8 ps and 14.3 ps in
+uv_c2s_1). With the same pin at the rail in both stacks, an estimate made by exchanging gate
+nets in the extracted netlists brings the skew to about 4 ps, which needs a second strip (about 0.5 um more, 10 sites). Block (0)
+PMOS is 1.24 um in every cell, the most that NW.c allows under the NWell edge. The reset and
+set devices are widened so that the clear (RESET_B->Q fall, 126.9 ps at tt) and the preset
+(SET->Q rise, 114.3 ps at tt) are no slower than the data arcs.
+
+## 3 Characterisation
+
+uvring/charz measures the cells at the corners of the specification (tt 1.2 V 25 C, ss 1.08 V
+125 C) on the netlists that `signoff extract` writes, with the kit's models (cornerMOSlv.lib,
+sections mos_tt and mos_ss), on the grid of input transitions 16.5, 33, 66 ps and loads 2.5,
+5, 10, 20, 40 fF. The table below lists what it measures.
 
 | figure | definition |
 |---|---|
 | delay | input 50% to output 50%, the output checked at its old rail before and its new rail after |
 | slew | output 20% to 80%; input transitions are 20-80% times of a straight ramp |
-| energy | supply charge times VDD, less leakage over the window and, for a rising output, the load's C VDD^2 |
+| energy of an arc | supply charge times VDD, less leakage over the window and, for a rising output, the load's C VDD^2 |
+| pin capacitance | the input source's charge over the swing at 33 ps, in the held state with the most |
+| input energy | VDD energy of an input edge that leaves Q still, from the held state's operating point, both orders of the two edges, the larger rise plus fall kept |
+| recovery, removal | boundary of the race between the release of RESET_B (SET) and the storing edge of A or B, at 33 ps and 2.5 fF, stated 10% (at least 2 ps) beyond it |
+| least pulse width | shortest RESET_B low (SET high) pulse that changes the stored Q, stated likewise |
 | static power | DC operating point of each held input state and stored Q, from VDD alone and from all sources |
 
 Each arc (a related pin, its side states, an output edge) is one ngspice run over the whole
 grid: one copy of the cell a grid point, each with its own supply, in one transient with a time
-step of at most 2 ps. Where an arc has several side states (RESET_B and SET from three input
-states), each is run and the slowest kept at each point. Every run folder has its own .spiceinit
-that names the ihp-sg13g2 paths in full, because the kit's own reads $PDK (another kit on this
-machine). One thread a ngspice run, one run folder a worker.
+step of at most 5 ps. On uv_c2_1 the 5 ps step moved delays by at most 0.35 ps and slews by
+0.22 ps against a 2 ps step. Where an arc has several side states (RESET_B and SET from three
+input states), each is run and the slowest kept at each point. Every run folder has its own
+.spiceinit that names the ihp-sg13g2 paths in full, because the kit's own reads $PDK (another
+kit on this machine). One thread a ngspice run, one run folder a worker, one pool of jobs for
+all cells and corners.
+
+Recovery, removal and pulse width at tt from `make charz` at commit 1dfc090, in ps (removal is
+the same race seen from the other side).
+
+| cell | recovery vs A | recovery vs B | removal vs A | removal vs B | least pulse width |
+|---|---|---|---|---|---|
+| uv_c2r_1 | 91.3 | 99.5 | -74.0 | -80.7 | RESET_B low 94.0 |
+| uv_c2s_1 | 122.6 | 130.0 | -99.6 | -105.7 | SET high 78.6 |
 
 Cross-check by a second simulation (tests/test_charz_inverter.py, printed by every pytest run):
 the kit's sg13g2_inv_1 from its SPICE netlist, tt, 33 ps, 10 fF, against the kit's typical
@@ -82,51 +129,85 @@ Liberty interpolated bilinearly, at commit 87acd8d with `python3 -m pytest -q te
 | rise_transition | 46.69 ps | 50.62 ps |
 | fall_transition | 34.59 ps | 39.02 ps |
 
-Cost on two cores (`taskset -c 0,1`), commit 87acd8d, build/extracted from `make extracted`.
-One arc at 15 points is one ngspice run on one thread (`ngspice -b` on the deck A_rise_*.cir
-that `python3 -m uvring charz CELL --corner CORNER --jobs 2` writes, run twice); a whole cell is
-its arc runs and one operating-point run with two workers.
+## 4 Liberty and Verilog
 
-| cell | arc runs | one arc, tt | one arc, ss | whole cell, tt | whole cell, ss |
-|---|---|---|---|---|---|
-| uv_c2_1 | 4 | 7.7 to 8.0 s | 7.7 to 8.9 s | 16.3 s | 15.4 s |
-| uv_c2r_1 | 8 | 8.2 to 10.1 s | 9.4 to 9.8 s | 37.0 s | 39.7 s |
+lib/uvring_tt.lib and lib/uvring_ss.lib are written by uvring/liberty.py from build/charz, with
+the kit's units and thresholds and one 3 x 5 table template. Each cell has a statetable over
+its inputs with the internal node IQ and Q's function IQ. The data arcs A->Q and B->Q are
+positive_unate; RESET_B->Q fall is a clear arc and SET->Q rise a preset arc, each from its
+slowest side state; the releases (RESET_B->Q rise when A&B, SET->Q fall when !A&!B) are
+conditional combinational arcs. RESET_B and SET carry recovery, removal and min_pulse_width.
+Leakage is stated for every held state with `when` (Q named) and counts all sources, the input
+drivers' gate current with VDD's. signoff's liberty and arcs checks pass for the three cells at
+both corners. The liberty check passes a reset or set cell without recovery, removal or pulse
+width, so tests/test_liberty.py requires them. Each verilog/CELL.v holds a specify block with
+the typical Liberty's delays at 33 ps and 10 fF; tests/test_specify.py holds each to its table
+entry.
 
-In the plan's terms: about 9 s a run, two runs at a time on two cores. The eleven cells of the
-first release hold about 100 arc runs a corner (4 for a C2, 8 with reset or set, about 16 for a
-register bit), so 200 runs at two corners cost about 15 min on two cores before pin
-capacitance, recovery, removal and pulse width are added. That is the plan's whole line for
-characterisation, so the next step must cut the run cost: a 5 ps time step halved it on uv_c2_1
-and moved delays by up to 0.18 ps, and the setup vectors (1.2 ns apart) and the 1.6 ns window
-can shrink where the slowest point settles sooner.
+## 5 Beside the kit gates
 
-## Layout of the repository
+Users build C-elements today from kit gates. The two forms of the plan are characterised by the
+same code at the same points from the kit's SPICE netlists, each first checked for the
+C-element truth table in ngspice at tt and ss (19 input vectors). The users' form is Q =
+a21oi(nand2(A, B), inv(Q), nor2(A, B)), four gates; the three-gate form Q = nand2(nand2(A, B),
+o21ai(A, B, Q)). The kit-gate netlists carry no wiring capacitance while uv_c2_1's is extracted
+from its layout, which favours the kit gates. Delays and slews are at 33 ps and 10 fF; energy
+is one whole input cycle from VDD (B rises, A rises, B falls, A falls), less leakage and the
+load's C VDD^2; leakage at 11 is from VDD alone and from all sources. Figures from
+`python3 -m uvring.kitgates --corner tt --jobs 4` (and `--corner ss`) at commit 1dfc090.
+
+| corner | cell | area um2 | A->Q rise ps | A->Q fall ps | slew rise / fall ps | energy per cycle fJ | leakage 00 pW | leakage 11 pW |
+|---|---|---|---|---|---|---|---|---|
+| tt | uv_c2_1 | 14.5152 | 111.6 | 113.5 | 59.3 / 49.8 | 17.40 | 136.3 | 65.7 / 118.0 |
+| tt | users' form | 29.0304 | 165.2 | 126.3 | 139.8 / 62.0 | 42.22 | 265.4 | 289.6 / 390.2 |
+| tt | three-gate form | 23.5872 | 108.4 | 205.3 | 70.4 / 91.2 | 36.38 | 285.7 | 236.1 / 363.8 |
+| ss | uv_c2_1 | 14.5152 | 173.8 | 175.4 | 92.6 / 81.0 | 14.12 | 532.4 | 468.5 / 477.6 |
+| ss | users' form | 29.0304 | 255.2 | 193.7 | 214.2 / 99.0 | 33.93 | 751.8 | 1834.4 / 1852.4 |
+| ss | three-gate form | 23.5872 | 166.6 | 317.5 | 106.9 / 148.0 | 29.32 | 1103.4 | 1675.9 / 1699.4 |
+
+At tt uv_c2_1's slower edge (113.5 ps) is 0.69 of the users' form's (165.2 ps) and 0.55 of the
+three-gate form's (205.3 ps), in 0.50 and 0.62 of their area, with 0.41 and 0.48 of their
+energy per cycle. These figures are not simulated again by signoff, so tests/test_kitgates.py
+compares each kind once with a hand figure from the kit's typical Liberty (the sum of the gate
+delays on the path, the last gate's transition table, the sum of the gates' leakage at 00, C V^2
+of the switched pins plus the gates' internal energy), each within 30%, and prints both.
+
+## 6 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
-                     netlist.py (CDL), lef.py, verilog.py, cli.py, cells/ (one file a cell),
-                     charz/ (runner, arcs, decks, measurements, characteriser)
-    cdl/ lef/ verilog/   committed views, generated (each file says what made it)
+                     netlist.py (CDL), lef.py, verilog.py, liberty.py, kitgates.py, cli.py,
+                     cells/ (one file a cell), charz/ (runner, arcs, decks, measurements,
+                     pins, constraints, characteriser)
+    cdl/ lef/ lib/ verilog/   committed views, generated (each file says what made it)
     signoff/         uvring.toml (the project's), uvring.limits.toml (the locked copy), pending
     tests/           pytest; tests/cases/ (inputs written here), tests/faults/ (deliberate
-                     test bugs as patches)
+                     test bugs as patches: node_x_cut, c2s_wakes_at_0)
     doc/             design_review.rst (the review table); later study.rst and datasheets/
 
-## Runs
+## 7 Runs
 
-CI on a clean clone with an empty HOME, pinned to two cores, at commit 87acd8d:
+CI on a clean clone with an empty HOME, pinned to two cores, at commit 1dfc090:
 
     git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
 | installs (venv, pinned klayout and pytest) | 10 s |
-| pytest (66 tests, ngspice runs of the characteriser among them) | 10 s |
+| pytest (152 tests, ngspice runs of the characteriser and the kit-gate forms among them) | 49 s |
 | cells (three cells: Magic, KLayout, access points) | 3 s |
-| signoff run, whole (drc 22 s, logic 33 s, abutment 35 s, in parallel) | 39 s |
-| **total** | **62 s** |
+| characterisation (extraction, 110 ngspice runs for three cells at two corners, Liberty) | 158 s |
+| signoff run, whole (arcs 41 s, abutment 37 s, logic 31 s, drc 24 s, in parallel) | 53 s |
+| **total** | **273 s** |
 
-Verdict of that run: `SIGNOFF OPEN`: drc, lvs, abutment, lef, original, pex, logic, lock,
-rebuilt and faults (node_x_cut caught by lvs) pass for the three cells; routed, liberty, arcs,
-the four binding spec rows and the area goals of the eight undrawn cells stand in
-signoff/pending.
+Verdict of that run: `SIGNOFF OPEN`: drc, lvs, abutment, lef, original, pex, logic, liberty,
+arcs, lock, rebuilt (Liberty within 1% of the committed files) and faults (node_x_cut caught by
+lvs, c2s_wakes_at_0 caught by logic) pass for the three cells; routed, the four binding spec
+rows and the area goals of the eight undrawn cells stand in signoff/pending.
+
+The characterisation stage costs about 17 s of ngspice time a corner for a C2 (7 runs) and
+70 s for a C2 with reset or set (24 runs: 8 arcs, capacitance and input energy of three pins,
+the held states, and two race searches and two pulse searches of three runs each). Scaled by arc and
+constraint count to the eleven cells of the first release (five plain C2 forms, two C2 and two
+C3 with reset or set, two register bits at about twice a C2 with reset), that is about 725 s a
+corner, 1,450 s for two, or about 12 min on two cores against the plan's 15 min line.
