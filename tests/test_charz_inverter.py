@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
-import re
-from bisect import bisect_right
+import pytest
 
-from uvring import kit
+from uvring import kit, liberty
 from uvring.charz.characteriser import characterise
 
 TRANSITION_PS = 33.0
@@ -30,44 +29,19 @@ BOUND = 0.25
 ENERGY_FACTOR = 1.35
 
 
-def liberty_cell(text: str, cell: str) -> str:
-    start = text.index(f"cell ({cell})")
-    depth, i = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            return text[start:i]
-        i += 1
-
-
-def liberty_table(block: str, name: str) -> tuple[list[float], list[float], list[list[float]]]:
-    body = re.search(rf"{name} \([^)]*\) \{{(.*?)\}}", block, re.DOTALL).group(1)
-    numbers = lambda s: [float(x) for x in s.replace('"', "").replace("\\", "").split(",")]
-    index_1 = numbers(re.search(r"index_1 \(\"([^\"]*)\"\)", body).group(1))
-    index_2 = numbers(re.search(r"index_2 \(\"([^\"]*)\"\)", body).group(1))
-    rows = re.findall(r"\"([^\"]*)\"", re.search(r"values \((.*?)\);", body, re.DOTALL).group(1))
-    return index_1, index_2, [numbers(row) for row in rows]
-
-
-def bilinear(index_1, index_2, values, x, y) -> float:
-    i = min(max(bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
-    j = min(max(bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
-
-
-def test_bilinear_on_a_known_plane():
-    values = [[1.0, 3.0], [5.0, 7.0]]       # 1 + 4 x + 2 y on the unit square
-    assert abs(bilinear([0.0, 1.0], [0.0, 1.0], values, 0.25, 0.5) - 3.0) < 1e-12
-
-
-def test_inverter_delays_against_the_kit_liberty(tmp_path, capsys):
+@pytest.fixture(scope="module")
+def typical() -> liberty.Group:
     stdcell = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell"
-    netlist = stdcell / "spice" / "sg13g2_stdcell.spice"
-    liberty = (stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
-    block = liberty_cell(liberty, "sg13g2_inv_1")
+    return liberty.read_library(stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+
+def test_inverter_delays_against_the_kit_liberty(tmp_path, capsys, typical):
+    netlist = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    cell = typical.find("cell", "sg13g2_inv_1")
+    assert len(cell) == 1
+    output = cell[0].find("pin", "Y")[0]
+    groups = {"timing": output.find("timing"), "internal_power": output.find("internal_power")}
+    assert [len(found) for found in groups.values()] == [1, 1], groups
 
     # an inverter's output moves with every input edge: no still state for its capacitance
     result = characterise("sg13g2_inv_1", "INV", netlist, "tt", [TRANSITION_PS], [LOAD_FF],
@@ -80,10 +54,13 @@ def test_inverter_delays_against_the_kit_liberty(tmp_path, capsys):
 
     # Liberty: ns and pF
     kits = {}
-    for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall"),
-                        ("rise_slew", "rise_transition"), ("fall_slew", "fall_transition"),
-                        ("rise_energy", "rise_power"), ("fall_energy", "fall_power")):
-        kits[edge] = 1e3 * bilinear(*liberty_table(block, table), TRANSITION_PS / 1e3, LOAD_FF / 1e3)
+    for edge, kind, table in (("rise", "timing", "cell_rise"), ("fall", "timing", "cell_fall"),
+                              ("rise_slew", "timing", "rise_transition"),
+                              ("fall_slew", "timing", "fall_transition"),
+                              ("rise_energy", "internal_power", "rise_power"),
+                              ("fall_energy", "internal_power", "fall_power")):
+        kits[edge] = 1e3 * liberty.lookup(groups[kind][0].find(table)[0], TRANSITION_PS / 1e3,
+                                          LOAD_FF / 1e3, f"sg13g2_inv_1 {table}")
 
     with capsys.disabled():
         print(f"\nsg13g2_inv_1, tt (1.2 V, 25 C), {TRANSITION_PS:g} ps, {LOAD_FF:g} fF, "

@@ -7,14 +7,12 @@ import dataclasses
 import heapq
 import json
 import os
-import re
-from bisect import bisect_right
 from pathlib import Path
 
 import pytest
 
 from conftest import REPO
-from uvring import kitgates
+from uvring import kitgates, liberty
 from uvring.charz import arcs
 from uvring.charz.characteriser import characterise
 
@@ -200,77 +198,23 @@ def test_row_needs_both_a_arcs_and_both_states():
 
 
 # ----------------------------------------------------------------------------------------
-# Liberty reader
+# The kit's typical Liberty
 # ----------------------------------------------------------------------------------------
-@dataclasses.dataclass
-class Group:
-    kind: str
-    args: list
-    attrs: dict
-    groups: list
-
-    def find(self, kind: str, **attrs) -> list["Group"]:
-        return [g for g in self.groups if g.kind == kind
-                and all(g.attrs.get(k) == v for k, v in attrs.items())]
-
-
-TOKEN = re.compile(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+')
-
-
-def parse(tokens: list[str], i: int, kind: str, args: list) -> tuple[Group, int]:
-    group = Group(kind, args, {}, [])
-    while tokens[i] != "}":
-        name = tokens[i]
-        if tokens[i + 1] == ":":
-            group.attrs[name] = tokens[i + 2].strip('"')
-            i += 4 if tokens[i + 3] == ";" else 3
-            continue
-        assert tokens[i + 1] == "(", (name, tokens[i + 1])
-        close = tokens.index(")", i)
-        values = [t.strip('"') for t in tokens[i + 2:close] if t != ","]
-        i = close + 1
-        if tokens[i] == "{":
-            child, i = parse(tokens, i + 1, name, values)
-            group.groups.append(child)
-        else:
-            group.attrs[name] = values
-            i += 1 if tokens[i] == ";" else 0
-    return group, i + 1
-
-
-def liberty_cell(text: str, cell: str) -> Group:
-    start = text.index(f"cell ({cell})")
-    depth, i = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            break
-        i += 1
-    body = re.sub(r"/\*.*?\*/", " ", text[text.index("{", start) + 1:i + 1].replace("\\\n", " "),
-                  flags=re.DOTALL)
-    group, _ = parse(TOKEN.findall(body), 0, "cell", [cell])
-    return group
+@pytest.fixture(scope="module")
+def typical() -> liberty.Group:
+    return liberty.read_library(kitgates.stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
 def holds(expression: str, state: dict) -> bool:
     python = expression
-    for liberty, word in (("!", " not "), ("*", " and "), ("&", " and "), ("+", " or "), ("|", " or ")):
-        python = python.replace(liberty, word)
+    for sign, word in (("!", " not "), ("*", " and "), ("&", " and "), ("+", " or "), ("|", " or ")):
+        python = python.replace(sign, word)
     return bool(eval(python, {"__builtins__": {}}, {k: bool(v) for k, v in state.items()}))
 
 
-def lookup(group: Group, name: str, transition_ns: float, load_pF: float) -> float:
-    """Bilinear interpolation (extrapolation at the edges) in a Liberty table."""
-    table = group.find(name)[0]
-    numbers = lambda strings: [float(x) for s in strings for x in s.split(",")]
-    index_1, index_2 = numbers(table.attrs["index_1"]), numbers(table.attrs["index_2"])
-    rows = [numbers([row]) for row in table.attrs["values"]]
-    i = min(max(bisect_right(index_1, transition_ns) - 1, 0), len(index_1) - 2)
-    j = min(max(bisect_right(index_2, load_pF) - 1, 0), len(index_2) - 2)
-    u = (transition_ns - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (load_pF - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+def table_at(group: liberty.Group, name: str, transition_ns: float, load_pF: float) -> float:
+    """The group's table of that name, bilinear within the kit's grid."""
+    return liberty.lookup(group.find(name)[0], transition_ns, load_pF, f"{group.kind} {name}")
 
 
 # ----------------------------------------------------------------------------------------
@@ -304,16 +248,20 @@ TRANSITION_NS = kitgates.TRANSITION_PS / 1e3
 
 
 class Model:
-    def __init__(self, form: kitgates.Form):
-        liberty = (kitgates.stdcell() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    def __init__(self, form: kitgates.Form, library: liberty.Group):
         self.form = form
-        self.cells = {cell: liberty_cell(liberty, cell) for cell in form.cells}
+        self.cells = {}
+        for cell in form.cells:
+            found = library.find("cell", cell)
+            assert len(found) == 1, cell
+            self.cells[cell] = found[0]
 
-    def output(self, gate: kitgates.Gate) -> Group:
-        return self.cells[gate.cell].find("pin", direction="output")[0]
+    def output(self, gate: kitgates.Gate) -> liberty.Group:
+        return [g for g in self.cells[gate.cell].find("pin")
+                if g.simple.get("direction") == "output"][0]
 
     def function(self, gate: kitgates.Gate, nets: dict) -> int:
-        return int(holds(self.output(gate).attrs["function"],
+        return int(holds(self.output(gate).simple["function"],
                          {pin: nets[net] for pin, net in gate.pins.items() if pin != "Y"}))
 
     def settle(self, a: int, b: int, q: int) -> dict:
@@ -333,16 +281,15 @@ class Model:
         for gate in self.form.gates:
             for pin, driven in gate.pins.items():
                 if driven == net and pin != "Y":
-                    group = next(g for g in self.cells[gate.cell].groups
-                                 if g.kind == "pin" and g.args == [pin])
-                    pins += float(group.attrs[f"{edge}_capacitance"])
+                    group = self.cells[gate.cell].find("pin", pin)[0]
+                    pins += float(group.simple[f"{edge}_capacitance"])
         return pins, LOAD_PF if net == "Q" else 0.0
 
-    def chosen(self, gate: kitgates.Gate, kind: str, related: str, nets: dict) -> Group:
+    def chosen(self, gate: kitgates.Gate, kind: str, related: str, nets: dict) -> liberty.Group:
         state = {pin: nets[net] for pin, net in gate.pins.items() if pin != "Y"}
-        groups = self.output(gate).find(kind, related_pin=related)
-        fitting = [g for g in groups if "when" in g.attrs and holds(g.attrs["when"], state)]
-        plain = [g for g in groups if "when" not in g.attrs]
+        groups = [g for g in self.output(gate).find(kind) if g.simple.get("related_pin") == related]
+        fitting = [g for g in groups if "when" in g.simple and holds(g.simple["when"], state)]
+        plain = [g for g in groups if "when" not in g.simple]
         assert len(fitting) <= 1 and len(plain) == 1, (gate.name, kind, related)
         return (fitting or plain)[0]
 
@@ -373,9 +320,9 @@ class Model:
                 load = sum(self.load_pF(target, out_edge))
                 timing = self.chosen(gate, "timing", related[0], nets)
                 power = self.chosen(gate, "internal_power", related[0], nets)
-                delay = lookup(timing, f"cell_{out_edge}", transition, load)
-                slew = lookup(timing, f"{out_edge}_transition", transition, load)
-                energy = lookup(power, f"{out_edge}_power", transition, load)
+                delay = table_at(timing, f"cell_{out_edge}", transition, load)
+                slew = table_at(timing, f"{out_edge}_transition", transition, load)
+                energy = table_at(power, f"{out_edge}_power", transition, load)
                 heapq.heappush(queue, (time + delay, target, out, slew,
                                        (gate.name, related[0], energy)))
         return nets, events
@@ -392,10 +339,10 @@ class Model:
         total = 0.0
         for gate in self.form.gates:
             state = {pin: nets[net] for pin, net in gate.pins.items()}
-            groups = [g for g in self.cells[gate.cell].groups
-                      if g.kind == "leakage_power" and holds(g.attrs["when"], state)]
+            groups = [g for g in self.cells[gate.cell].find("leakage_power")
+                      if holds(g.simple["when"], state)]
             assert len(groups) == 1, (gate.name, state)
-            total += float(groups[0].attrs["value"])
+            total += float(groups[0].simple["value"])
         return total
 
     def cycle_fJ(self) -> float:
@@ -417,7 +364,7 @@ def compare(name: str, simulated: float, hand: float, unit: str):
 
 
 @pytest.mark.parametrize("form", kitgates.FORMS, ids=lambda f: f.cell)
-def test_hand_figures_against_the_kit_liberty(tmp_path, capsys, form):
+def test_hand_figures_against_the_kit_liberty(tmp_path, capsys, typical, form):
     netlist = kitgates.write_form(form, tmp_path)
     result = characterise(form.cell, "C2", netlist, "tt", [kitgates.TRANSITION_PS],
                           [kitgates.LOAD_FF], jobs=2, build=tmp_path, echo=lambda line: None,
@@ -426,7 +373,7 @@ def test_hand_figures_against_the_kit_liberty(tmp_path, capsys, form):
                                   kitgates.held_power(result))
     figures = kitgates.row(result, kitgates.form_area(form), cycle, "test")
 
-    model = Model(form)
+    model = Model(form, typical)
     hand = {edge: model.arc(1 if edge == "rise" else 0, edge) for edge in ("rise", "fall")}
     delay = {edge: hand[edge]["time_ns"] * 1e3 for edge in hand}
     slew = {edge: hand[edge]["transition_ns"] * 1e3 for edge in hand}

@@ -209,6 +209,15 @@ def test_reader_interpolates_and_refuses_outside():
         liberty.lookup(rise, 0.033, 0.0024, "x")
 
 
+def test_lookup_on_a_known_plane():
+    table = liberty.Group("cell_rise", ["plane"], complex={
+        "index_1": [["0.0, 1.0"]],
+        "index_2": [["0.0, 1.0"]],
+        "values":  [["1.0, 3.0", "5.0, 7.0"]],        # 1 + 4 x + 2 y on the unit square
+    })
+    assert abs(liberty.lookup(table, 0.25, 0.5, "plane") - 3.0) < 1e-12
+
+
 @pytest.mark.parametrize("cut, message", [
     (40, r"unreadable text .* \(truncated or garbled\)"),     # inside a string
     (8, r"group \w+ is not closed \(truncated\)"),            # after a whole group

@@ -85,6 +85,16 @@ def instance(cell: str, ports: list[str], function: Function, copy: int) -> str:
     return f"X{copy} {' '.join(nets)} {cell}"
 
 
+def copy_lines(cell: str, ports: list[str], corner: Corner, function: Function, copy: int,
+               title: str, sources: dict[str, str], load_fF: float) -> list[str]:
+    """One copy's supply, input sources (pin -> source text), instance and load."""
+    lines = [f"* {title}", f"Vvdd_{copy} {node('VDD', copy)} 0 {corner.vdd:g}"]
+    lines += [f"V{node(pin, copy)} {node(pin, copy)} 0 {sources[pin]}" for pin in function.inputs]
+    lines += [instance(cell, ports, function, copy),
+              f"Cload_{copy} {node(function.output, copy)} 0 {load_fF:g}f", ""]
+    return lines
+
+
 def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
     return [
         f"* {cell} {corner.name}: {title}",
@@ -129,14 +139,10 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
     ]
     vectors = []
     for k, point in enumerate(points):
-        lines.append(f"* point {k}: {point.transition_ps:g} ps, {point.load_fF:g} fF")
-        lines.append(f"Vvdd_{k} {node('VDD', k)} 0 {corner.vdd:g}")
-        for pin in function.inputs:
-            lines.append(f"V{node(pin, k)} {node(pin, k)} 0 "
-                         f"{pwl(sequence, pin, corner.vdd, point.ramp_ps)}")
-        lines.append(instance(cell, ports, function, k))
-        lines.append(f"Cload_{k} {node(function.output, k)} 0 {point.load_fF:g}f")
-        lines.append("")
+        sources = {pin: pwl(sequence, pin, corner.vdd, point.ramp_ps) for pin in function.inputs}
+        lines += copy_lines(cell, ports, corner, function, k,
+                            f"point {k}: {point.transition_ps:g} ps, {point.load_fF:g} fF",
+                            sources, point.load_fF)
         vectors += [f"v({node(arc.pin, k)})", f"v({node(function.output, k)})", f"i(vvdd_{k})"]
     lines += control(vectors, data, f"tran {STEP_PS:g}p {edge_ps + WINDOW_PS:g}p 0 {STEP_PS:g}p")
     return "\n".join(lines) + "\n", plan, vectors
@@ -279,14 +285,10 @@ def copies_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, func
     lines += [f"* Time step at most {STEP_PS:g} ps (TMAX of the tran line).", ""]
     vectors = []
     for k, copy in enumerate(copies):
-        lines.append(f"* copy {k}: {copy.label}")
-        lines.append(f"Vvdd_{k} {node('VDD', k)} 0 {corner.vdd:g}")
-        for pin in function.inputs:
-            lines.append(f"V{node(pin, k)} {node(pin, k)} 0 "
-                         f"{wave_pwl(copy.waves[pin], corner.vdd, copy.ramp_ps, stop_ps)}")
-        lines.append(instance(cell, ports, function, k))
-        lines.append(f"Cload_{k} {node(function.output, k)} 0 {copy.load_fF:g}f")
-        lines.append("")
+        sources = {pin: wave_pwl(copy.waves[pin], corner.vdd, copy.ramp_ps, stop_ps)
+                   for pin in function.inputs}
+        lines += copy_lines(cell, ports, corner, function, k, f"copy {k}: {copy.label}",
+                            sources, copy.load_fF)
         for save in saves:
             kind, name = save[0], save[2:-1]
             if kind == "v":

@@ -129,6 +129,11 @@ Liberty interpolated bilinearly, at commit 87acd8d with `python3 -m pytest -q te
 | rise_transition | 46.69 ps | 50.62 ps |
 | fall_transition | 34.59 ps | 39.02 ps |
 
+signoff's arcs check bounds input-pin energy loosely, so tests/test_charz_input_energy.py
+compares it with a second simulation written apart from charz (1 ps step, 1 ns windows): the
+three-gate kit C2 at tt, A moving both ways with B = 0 and Q = 0, 33 ps, 2.5 fF, gives 0.547 fJ
+from charz and 0.559 fJ from the second simulation, within the test's 10%.
+
 ## 4 Liberty and Verilog
 
 lib/uvring_tt.lib and lib/uvring_ss.lib are written by uvring/liberty.py from build/charz, with
