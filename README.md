@@ -132,7 +132,8 @@ Liberty interpolated bilinearly, at commit 87acd8d with `python3 -m pytest -q te
 signoff's arcs check bounds input-pin energy loosely, so tests/test_charz_input_energy.py
 compares it with a second simulation written apart from charz (1 ps step, 1 ns windows): the
 three-gate kit C2 at tt, A moving both ways with B = 0 and Q = 0, 33 ps, 2.5 fF, gives 0.547 fJ
-from charz and 0.559 fJ from the second simulation, within the test's 10%.
+from charz and 0.559 fJ from the second simulation, within the test's 10% (commit 804bf8f,
+`python3 -m pytest -q -s tests/test_charz_input_energy.py`).
 
 ## 4 Liberty and Verilog
 
