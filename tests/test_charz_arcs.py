@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from uvring import verilog
-from uvring.charz import arcs, deck
+from uvring.charz import arcs, characteriser, deck
 from uvring.charz.arcs import FALL, FUNCTIONS, RISE
 from uvring.charz.runner import Corner
 
@@ -31,25 +31,153 @@ def test_next_state_agrees_with_the_verilog_tables():
                 assert function.next_state(q, **vector) == expected, (name, ins, q)
 
 
+def test_register_bits_agree_with_the_verilog_rails():
+    # each rail of DRREG_R and DRREG_S against the C2R or C2S table of the lead's model
+    for name, (rail, pins, outputs) in verilog.REGISTERS.items():
+        function = FUNCTIONS[name]
+        assert list(function.inputs) == pins and list(function.outputs) == [o for o, _ in outputs]
+        rail_function = FUNCTIONS[rail]
+        for vector in arcs.vectors(function):
+            for q in arcs.stored_values(function):
+                after = arcs.levels_of(function, function.next_state(q, **vector))
+                for k, (output, ins) in enumerate(outputs):
+                    rail_inputs = dict(zip(rail_function.inputs, (vector[p] for p in ins)))
+                    assert after[output] == rail_function.next_state(q[k], **rail_inputs)
+
+
 @pytest.mark.parametrize("name", sorted(FUNCTIONS))
-def test_every_arc_starts_at_the_old_output_and_ends_at_the_new(name):
+def test_every_arc_starts_at_the_old_outputs_and_ends_at_the_new(name):
+    # from a vector that sets every output, through legal vectors one input apart, to the
+    # arc's start state; the measured edge moves the measured output and leaves the others
+    # as the function says
     function = FUNCTIONS[name]
     for arc in function.arcs:
+        output = function.measured(arc)
         for side in arc.sides:
             sequence = arcs.arc_sequence(function, arc, side)
+            assert all(function.legal(**vector) for vector in sequence)
             first = sequence[0]
-            old = 0 if arc.out_edge == RISE else 1
-            assert function.next_state(0, **first) == function.next_state(1, **first) == old
-            q = old
-            for before, after in zip(sequence, sequence[1:]):
-                assert sum(before[p] != after[p] for p in function.inputs) == 1
+            starts = {function.next_state(q, **first) for q in arcs.stored_values(function)}
+            assert len(starts) == 1
+            q = starts.pop()
+            for k, (before, after) in enumerate(zip(sequence, sequence[1:])):
+                changes = sum(before[p] != after[p] for p in function.inputs)
+                # one input a step, or the start vector held one more period
+                assert changes == 1 or (changes == 0 and k == len(sequence) - 3)
+                old = q
                 q = function.next_state(q, **after)
-                if after is not sequence[-1]:
-                    assert q == old
-            assert q == 1 - old
+            old_levels, new_levels = arcs.levels_of(function, old), arcs.levels_of(function, q)
+            assert old_levels[output] == (0 if arc.out_edge == RISE else 1)
+            assert new_levels[output] == 1 - old_levels[output]
+            assert (old_levels, new_levels) == arcs.arc_levels(function, arc, side)
             measured = sequence[-1]
             assert measured[arc.pin] == (1 if arc.pin_edge == RISE else 0)
-            assert all(measured[p] == level for p, level in side.items())
+            assert all(({**measured, **old_levels})[p] == level for p, level in side.items())
+
+
+@pytest.mark.parametrize("name, illegal", [("DRREG_R", (1, 1)), ("DRREG_S", (0, 0))])
+def test_register_bits_never_apply_an_illegal_vector(name, illegal):
+    function = FUNCTIONS[name]
+    assert len(list(arcs.vectors(function))) == 12
+    applied = []
+    for arc in function.arcs:
+        for side in arc.sides:
+            applied += arcs.arc_sequence(function, arc, side)
+    for race in function.races:
+        for start in arcs.race_starts(function, race):
+            applied += arcs.setup_sequence(function, start.vector, start.q)
+            moved = {race.pin: 1 - start.vector[race.pin],
+                     race.related_pin: 1 - start.vector[race.related_pin]}
+            applied += [{**start.vector, pin: level} for pin, level in moved.items()]
+            applied.append({**start.vector, **moved})
+    for pulse in function.pulses:
+        for side, vector, q, _ in arcs.pulse_starts(function, pulse):
+            applied += arcs.setup_sequence(function, vector, q)
+            applied.append({**vector, pulse.pin: 1 - vector[pulse.pin]})
+    for pin in function.inputs:
+        for side, q in arcs.still_states(function, pin):
+            applied += [{**side, pin: 0}, {**side, pin: 1}]
+    applied += [vector for vector, _ in arcs.held_states(function)]
+    assert all((v["DT"], v["DF"]) != illegal for v in applied)
+    assert len(arcs.held_states(function)) == 19
+
+
+def test_a_state_that_no_legal_vector_sets_is_reached_through_moves():
+    # QT = QF = 1 of the return-to-zero bit: set one rail, then the other
+    function = FUNCTIONS["DRREG_R"]
+    target = {"DT": 0, "DF": 0, "EN": 1, "RESET_B": 1}
+    sequence = arcs.setup_sequence(function, target, (1, 1))
+    q = arcs.forced(function, sequence[0])
+    for vector in sequence[1:]:
+        assert function.legal(**vector)
+        q = function.next_state(q, **vector)
+    assert sequence[-1] == target and q == (1, 1)
+    with pytest.raises(arcs.ArcError, match="no input sequence"):
+        arcs.setup_sequence(function, {"DT": 1, "DF": 1, "EN": 1, "RESET_B": 1}, (1, 1))
+
+
+def test_an_output_that_moves_on_the_last_setup_step_is_held_a_period_more():
+    function = FUNCTIONS["DRREG_R"]
+    arc = next(a for a in function.arcs if a.name == "EN_fall_QT")
+    # QF rises as DF rises, one step before EN falls
+    moved = arcs.arc_sequence(function, arc, {"DT": 0, "DF": 1, "RESET_B": 1, "QF": 1})
+    assert [arcs.side_label(v) for v in moved[-4:]] == [
+        "DT=0 DF=0 EN=1 RESET_B=1", "DT=0 DF=1 EN=1 RESET_B=1", "DT=0 DF=1 EN=1 RESET_B=1",
+        "DT=0 DF=1 EN=0 RESET_B=1"]
+    # a setup that moves nothing on its last step has no hold
+    still = arcs.arc_sequence(function, arc, {"DT": 0, "DF": 0, "RESET_B": 1, "QF": 0})
+    assert all(a != b for a, b in zip(still, still[1:]))
+    for name in ("C2", "C2R", "C2S"):
+        for one in FUNCTIONS[name].arcs:
+            for side in one.sides:
+                sequence = arcs.arc_sequence(FUNCTIONS[name], one, side)
+                assert all(a != b for a, b in zip(sequence, sequence[1:]))
+
+
+def test_side_states_of_the_register_bits():
+    # counted by hand from QT = C(DT, EN), QF = C(DF, EN) and the legal inputs
+    counts = {
+        "DRREG_R": {"DT_rise_QT": 2, "DT_fall_QT": 1, "EN_rise_QT": 1, "EN_fall_QT": 3,
+                    "RESET_B_fall_QT": 6, "RESET_B_rise_QT": 1},
+        "DRREG_S": {"DT_rise_QT": 1, "DT_fall_QT": 2, "EN_rise_QT": 3, "EN_fall_QT": 1,
+                    "SET_rise_QT": 6, "SET_fall_QT": 1},
+    }
+    for name, table in counts.items():
+        function = FUNCTIONS[name]
+        found = {a.name: a for a in function.arcs}
+        assert len(found) == 12
+        for arc_name, count in table.items():
+            assert len(found[arc_name].sides) == count, (name, arc_name)
+            mirror = arc_name.replace("DT", "DF").replace("QT", "QF")
+            assert len(found[mirror].sides) == count, (name, mirror)
+    release = next(a for a in FUNCTIONS["DRREG_R"].arcs if a.name == "RESET_B_rise_QT")
+    assert release.sides == ({"DT": 1, "DF": 0, "EN": 1, "QF": 0},) and release.kind == "combinational"
+    clear = next(a for a in FUNCTIONS["DRREG_R"].arcs if a.name == "RESET_B_fall_QF")
+    assert clear.kind == "clear" and all(s["DF"] or s["EN"] for s in clear.sides)
+    preset = next(a for a in FUNCTIONS["DRREG_S"].arcs if a.name == "SET_rise_QT")
+    assert preset.kind == "preset" and all(not (s["DT"] and s["EN"]) for s in preset.sides)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_register_arc_keeps_the_slowest_side_state_and_a_still_side_states_energy(slow_first):
+    # EN fall -> QT fall: the side state where QF falls too is the slower, but its energy
+    # holds QF's edge, so the energy comes from the slower of the still side states
+    function = FUNCTIONS["DRREG_R"]
+    arc = next(a for a in function.arcs if a.name == "EN_fall_QT")
+
+    def run(delay, energy, moves):
+        return {"deck": "x.cir", "setup": [], "other_outputs": {"QF": moves},
+                "points": [{"transition_ps": 33.0, "load_fF": 10.0, "delay_ps": delay,
+                            "slew_ps": 50.0, "energy_fJ": energy}]}
+    labels = [arcs.side_label(s) for s in arc.sides]
+    runs = {labels[0]: run(134.1, 17.8, [0, 0]), labels[1]: run(136.0, 29.8, [1, 0]),
+            labels[2]: run(134.5, 17.5, [1, 1])}
+    order = labels if slow_first else labels[::-1]
+    (point,) = characteriser.arc_record(function, arc, {k: runs[k] for k in order})["points"]
+    assert point["delay_ps"] == 136.0 and point["slowest"] == labels[1]
+    assert point["energy_fJ"] == 17.5 and point["energy_side"] == labels[2]
+    with pytest.raises(characteriser.CharzError, match="every side state moves another output"):
+        characteriser.arc_record(function, arc, {labels[1]: runs[labels[1]]})
 
 
 def test_side_states_of_clear_and_preset():
@@ -114,3 +242,70 @@ def test_netlist_without_the_cell_fails(tmp_path):
         deck.subckt_ports(netlist, "uv_c2_1")
     with pytest.raises(deck.DeckError, match="not found"):
         deck.subckt_ports(Path(tmp_path / "none.spice"), "uv_c2_1")
+
+
+# ----------------------------------------------------------------------------------------
+# Stored state of cells with several outputs
+# ----------------------------------------------------------------------------------------
+RAIL = """.subckt rail A B Q VDD VSS
+M0 x A VSS VSS sg13_lv_nmos w=1u l=0.13u
+M1 x B VDD VDD sg13_lv_pmos w=1u l=0.13u
+X2 Q x VSS VSS sg13_lv_nmos w=1u l=0.13u
+X3 Q x VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends rail
+"""
+
+
+def test_each_output_is_picked_on_the_input_of_its_inverter(tmp_path):
+    (tmp_path / "rail.spice").write_text(RAIL)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".include rail.spice\n"
+                       ".subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n"
+                       "X0 DT EN QT VDD VSS rail\nX1 DF EN\n+ QF VDD VSS rail\n.ends\n")
+    function = FUNCTIONS["DRREG_R"]
+    inverse = deck.inverse_nets(netlist, "uv_drreg_r_1", function)
+    assert inverse == {"QT": "x0.x", "QF": "x1.x"}
+    assert deck.nodesets(function, inverse, (1, 0), 3, 1.2) == [
+        "v(qt_3)=1.2", "v(x3.x0.x)=0", "v(qf_3)=0", "v(x3.x1.x)=1.2"]
+    # one output's inverter inside the cell, the other's in an instance
+    netlist.write_text(".include rail.spice\n"
+                       ".subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n"
+                       "X0 DT EN QT VDD VSS rail\nM5 QF xf VSS VSS sg13_lv_nmos\n"
+                       "M6 QF xf VDD VDD sg13_lv_pmos\n.ends\n")
+    assert deck.inverse_nets(netlist, "uv_drreg_r_1", function) == {"QT": "x0.x", "QF": "xf"}
+    # the one-output cells keep their named net
+    assert deck.inverse_nets(netlist, "any", FUNCTIONS["C2R"]) == {"Q": "x"}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("X0 DT EN QT VDD VSS rail\nX1 DF EN QT VDD VSS rail\n", "QT of uv_drreg_r_1 is driven by 2"),
+    ("X0 DT EN QT VDD VSS rail\n", "QF of uv_drreg_r_1 is driven by 0"),
+    ("X0 DT EN QT VDD VSS rail\nM5 QF xf VSS VSS sg13_lv_nmos\nM6 QF xg VDD VDD sg13_lv_pmos\n",
+     "driven by devices with gates xf xg"),
+    ("X0 DT EN QT VDD rail\n", "connects 4 nets to the 5 ports"),
+])
+def test_an_output_without_one_inverter_fails(tmp_path, body, message):
+    (tmp_path / "rail.spice").write_text(RAIL)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".include rail.spice\n.subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n"
+                       + body + ".ends\n")
+    with pytest.raises(deck.DeckError, match=message):
+        deck.inverse_nets(netlist, "uv_drreg_r_1", FUNCTIONS["DRREG_R"])
+    with pytest.raises(deck.DeckError, match="netlist not found"):
+        deck.inverse_nets(tmp_path / "none.spice", "uv_drreg_r_1", FUNCTIONS["DRREG_R"])
+
+
+def test_register_deck_loads_both_outputs_and_saves_the_other(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n.ends\n")
+    function = FUNCTIONS["DRREG_R"]
+    arc = next(a for a in function.arcs if a.name == "EN_fall_QF")
+    side = arc.sides[1]
+    sequence = arcs.arc_sequence(function, arc, side)
+    ports = deck.subckt_ports(netlist, "uv_drreg_r_1")
+    text, _, vectors = deck.arc_deck("uv_drreg_r_1", ports, netlist, TT, function, arc, side,
+                                     sequence, [deck.Point(33.0, 10.0)], "arc.data")
+    assert "X0 dt_0 df_0 en_0 reset_b_0 qt_0 qf_0 vdd_0 0 uv_drreg_r_1" in text
+    assert "Cload_0_qt qt_0 0 10f" in text and "Cload_0_qf qf_0 0 10f" in text
+    assert "EN fall -> QF fall" in text
+    assert vectors == ["v(en_0)", "v(qf_0)", "i(vvdd_0)", "v(qt_0)"]

@@ -9,10 +9,12 @@ import os
 import subprocess
 import sys
 
+from types import SimpleNamespace
+
 import pytest
 from conftest import REPO
 
-from uvring import kit
+from uvring import cells, cli, kit
 from uvring.charz import characterise_all
 
 # The project's files that `signoff extract` reads, linked into a scratch project so that the
@@ -111,6 +113,58 @@ def test_charz_uv_c2r_1_pins_and_constraints(tmp_path, uvring_cli):
         assert by["removal", data]["boundary_ps"] == -by["recovery", data]["boundary_ps"]
 
 
+# The register bit's module as far as the command reads it, so that the test runs on the
+# stand-in whether or not the drawn cell's module is there.
+REGISTER = SimpleNamespace(FUNCTION="DRREG_R", PORTS=["DT", "DF", "EN", "RESET_B", "QT", "QF",
+                                                      "VDD", "VSS"],
+                           DIRECTIONS={"DT": "I", "DF": "I", "EN": "I", "RESET_B": "I",
+                                       "QT": "O", "QF": "O", "VDD": "B", "VSS": "B"})
+
+
+def test_charz_register_bit_on_a_stand_in_at_one_point(tmp_path, monkeypatch, capsys):
+    # two extracted uv_c2r_1 sharing EN and RESET_B, with the register bit's ports
+    rail = extracted(tmp_path, "uv_c2r_1")
+    netlist = tmp_path / "uv_drreg_r_1.spice"
+    netlist.write_text(f"* stand-in of uv_drreg_r_1\n.include {rail}\n"
+                       ".subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n"
+                       "X0 DT EN RESET_B QT VDD VSS uv_c2r_1\n"
+                       "X1 DF EN RESET_B QF VDD VSS uv_c2r_1\n.ends uv_drreg_r_1\n")
+    real = cells.get
+    monkeypatch.setattr(cells, "NAMES", sorted(set(cells.NAMES) | {"uv_drreg_r_1"}))
+    monkeypatch.setattr(cells, "get", lambda name: REGISTER if name == "uv_drreg_r_1" else real(name))
+    out = tmp_path / "out"
+    code = cli.main(["charz", "uv_drreg_r_1", "--corner", "tt", "--netlist", str(netlist),
+                     "--transitions", "33", "--loads", "10", "--jobs", "2", "--build", str(out),
+                     "--parts", "arcs,static"])
+    assert code == 0, capsys.readouterr().err
+    assert "wall" in capsys.readouterr().out.splitlines()[-1]
+    result = json.loads((out / "charz" / "uv_drreg_r_1_tt.json").read_text())
+    arcs = {(a["pin"], a["pin_edge"], a["output"]): a for a in result["arcs"]}
+    assert sorted(arcs) == sorted(
+        [(d, e, o) for d, o in (("DT", "QT"), ("DF", "QF"), ("EN", "QT"), ("EN", "QF"))
+         for e in ("rise", "fall")] + [("RESET_B", e, o) for e in ("rise", "fall") for o in ("QT", "QF")])
+    for key, arc in arcs.items():
+        (point,) = arc["points"]
+        assert 50 < point["delay_ps"] < 400 and 10 < point["slew_ps"] < 200, key
+        assert math.isfinite(point["energy_fJ"]), key
+        assert set(arc["other_outputs"]) == {arcs_label(s) for s in arc["side_states"]}
+    # the rails are one circuit twice: each arc of QT is that of QF within 1 ps
+    for pin, edge, output in arcs:
+        if output == "QT":
+            mirror = ("DF" if pin == "DT" else pin, edge, "QF")
+            assert arcs[pin, edge, output]["points"][0]["delay_ps"] == pytest.approx(
+                arcs[mirror]["points"][0]["delay_ps"], abs=1.0)
+    assert len(result["static_power"]) == 19
+    for state in result["static_power"]:
+        assert state["QT"] in (0, 1) and state["QF"] in (0, 1)
+        assert not (state["inputs"]["DT"] and state["inputs"]["DF"])
+        assert 0 < state["vdd_pW"] <= state["all_pW"]
+
+
+def arcs_label(side: dict) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in side.items())
+
+
 def test_one_pool_for_two_cells_at_two_corners(tmp_path):
     stdcell = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = []
@@ -141,4 +195,19 @@ def test_command_refuses_before_any_run(tmp_path, uvring_cli, args, message):
     out = tmp_path / "out"
     run = uvring_cli("charz", *args, "--build", str(out))
     assert run.returncode != 0 and message in run.stderr, run.stderr
+    assert not (out / "charz").exists()
+
+
+def test_command_refuses_a_cell_whose_pins_are_not_its_functions(tmp_path, monkeypatch, capsys):
+    real = cells.get
+    swapped = SimpleNamespace(FUNCTION="DRREG_R", PORTS=["DT", "DF", "EN", "RESET_B", "QF", "QT",
+                                                          "VDD", "VSS"],
+                              DIRECTIONS={"DT": "I", "DF": "I", "EN": "I", "RESET_B": "I",
+                                          "QF": "O", "QT": "O", "VDD": "B", "VSS": "B"})
+    monkeypatch.setattr(cells, "NAMES", cells.NAMES + ["uv_swapped_1"])
+    monkeypatch.setattr(cells, "get", lambda name: swapped if name == "uv_swapped_1" else real(name))
+    out = tmp_path / "out"
+    assert cli.main(["charz", "uv_swapped_1", "--corner", "tt", "--build", str(out)]) == 2
+    assert ("uv_swapped_1: pins DT DF EN RESET_B QF QT are not those of DRREG_R "
+            "(DT DF EN RESET_B QT QF)") in capsys.readouterr().err
     assert not (out / "charz").exists()

@@ -184,15 +184,19 @@ def test_a_cell_without_a_still_state_fails_before_any_run(tmp_path):
     assert not (tmp_path / "charz").exists()
 
 
-def test_input_energy_keeps_the_order_with_the_larger_sum_in_both_orders():
+def test_input_energy_takes_the_pin_high_first_order_in_both_list_orders():
     def copy(initial, rise, fall):
         return {"side": {"B": 0}, "q": 0, "transition_ps": 33.0, "initial": initial,
                 RISE: {"capacitance_fF": 3.0, "energy_fJ": rise},
                 FALL: {"capacitance_fF": 3.0, "energy_fJ": fall}}
-    low_first, high_first = copy(0, -0.75, 0.68), copy(1, -0.76, 1.80)
+    # the low-first order has the larger sum here, so a rule that kept the larger would fail
+    low_first, high_first = copy(0, -2.21, 3.02), copy(1, -0.76, 0.78)
     for order in ([low_first, high_first], [high_first, low_first]):
         records = pins.energy_records(FUNCTIONS["C2"], {"pin": "A", "load_fF": 2.5,
                                                         "copies": order}, [33.0])
         by_edge = {r["pin_edge"]: r["points"][0] for r in records}
         assert by_edge[RISE] == {"transition_ps": 33.0, "energy_fJ": -0.76, "pin_before": 1}
-        assert by_edge[FALL] == {"transition_ps": 33.0, "energy_fJ": 1.80, "pin_before": 1}
+        assert by_edge[FALL] == {"transition_ps": 33.0, "energy_fJ": 0.78, "pin_before": 1}
+    with pytest.raises(pins.PinError, match="no copy with the pin high first at 33 ps"):
+        pins.energy_records(FUNCTIONS["C2"], {"pin": "A", "load_fF": 2.5, "copies": [low_first]},
+                            [33.0])

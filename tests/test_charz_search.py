@@ -80,3 +80,14 @@ def test_stated_value_and_the_worst_side_state():
         assert chosen["side"] == {"B": 0} and len(chosen["by_side"]) == 2
     with pytest.raises(constraints.ConstraintError):
         constraints.worst([])
+
+
+@pytest.mark.parametrize("first, second", [(84.0, 86.0), (86.0, 84.0)])
+def test_two_outputs_read_together_bracket_both_flips(first, second):
+    # a pulse that clears QT and QF: each flips at its own width, and the bracket holds both
+    def simulate(offsets):
+        return [(0 if x >= first else 1, 0 if x >= second else 1) for x in offsets]
+    found = search.find_boundary(simulate, 10.0, 410.0, 3, 9, (1, 1), (0, 0))
+    # the third run steps 1 ps: the bracket is the 2 ps between the flips and a step each side
+    assert (found.low, found.high) == (83.0, 86.0)
+    assert (1, 0) in found.outcomes or (0, 1) in found.outcomes

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------------------
-# test_kitgates.py  Kit-gate C-elements: netlists, truth table, hand figures
+# test_kitgates.py  Kit-gate C-elements and register bits: netlists, truth tables, figures
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import dataclasses
 import heapq
+import itertools
 import json
 import os
 from pathlib import Path
@@ -221,7 +222,8 @@ def table_at(group: liberty.Group, name: str, transition_ns: float, load_pF: flo
 # Hand figures from the kit's typical Liberty
 # ----------------------------------------------------------------------------------------
 # Each gate is a kit cell of the form; its output net drives the pins of the form that the
-# net reaches, and Q also drives the 10 fF load. The figures come from a small event model:
+# net reaches, and Q (QT and QF in a register bit) also drives the 10 fF load. The figures
+# come from a small event model:
 #
 # - State. A held state (A, B, Q) gives every other net by the Liberty `function` of the gate
 #   that drives it, repeated until no net changes; the gate that drives Q must agree.
@@ -248,8 +250,9 @@ TRANSITION_NS = kitgates.TRANSITION_PS / 1e3
 
 
 class Model:
-    def __init__(self, form: kitgates.Form, library: liberty.Group):
+    def __init__(self, form: kitgates.Form, library: liberty.Group, stored=("Q",)):
         self.form = form
+        self.stored = stored
         self.cells = {}
         for cell in form.cells:
             found = library.find("cell", cell)
@@ -265,11 +268,15 @@ class Model:
                          {pin: nets[net] for pin, net in gate.pins.items() if pin != "Y"}))
 
     def settle(self, a: int, b: int, q: int) -> dict:
-        nets = {"A": a, "B": b, "Q": q, "VSS": 0, "VDD": 1}
+        return self.state({"A": a, "B": b, "Q": q})
+
+    def state(self, levels: dict) -> dict:
+        """Every net from the inputs and stored outputs in levels."""
+        nets = {**levels, "VSS": 0, "VDD": 1}
         for _ in self.form.gates:
             for gate in self.form.gates:
                 inputs = [net for pin, net in gate.pins.items() if pin != "Y"]
-                if gate.pins["Y"] != "Q" and all(net in nets for net in inputs):
+                if gate.pins["Y"] not in self.stored and all(net in nets for net in inputs):
                     nets[gate.pins["Y"]] = self.function(gate, nets)
         for gate in self.form.gates:
             assert self.function(gate, nets) == nets[gate.pins["Y"]], (gate.name, nets)
@@ -283,7 +290,7 @@ class Model:
                 if driven == net and pin != "Y":
                     group = self.cells[gate.cell].find("pin", pin)[0]
                     pins += float(group.simple[f"{edge}_capacitance"])
-        return pins, LOAD_PF if net == "Q" else 0.0
+        return pins, LOAD_PF if net in self.stored else 0.0
 
     def chosen(self, gate: kitgates.Gate, kind: str, related: str, nets: dict) -> liberty.Group:
         state = {pin: nets[net] for pin, net in gate.pins.items() if pin != "Y"}
@@ -335,7 +342,9 @@ class Model:
         return next(e for e in events if e["net"] == "Q")
 
     def leakage_pW(self, a: int, b: int, q: int) -> float:
-        nets = self.settle(a, b, q)
+        return self.leakage_at(self.settle(a, b, q))
+
+    def leakage_at(self, nets: dict) -> float:
         total = 0.0
         for gate in self.form.gates:
             state = {pin: nets[net] for pin, net in gate.pins.items()}
@@ -400,3 +409,381 @@ def test_hand_figures_against_the_kit_liberty(tmp_path, capsys, typical, form):
             assert abs(ours[edge] / hands[edge] - 1) <= BOUND, (kind, edge, ours[edge], hands[edge])
     assert abs(figures["leak_00_vdd_pW"] / leak - 1) <= BOUND, (figures["leak_00_vdd_pW"], leak)
     assert abs(figures["energy_cycle_fJ"] / energy - 1) <= BOUND, (figures["energy_cycle_fJ"], energy)
+
+
+# ----------------------------------------------------------------------------------------
+# Register bits: netlists
+# ----------------------------------------------------------------------------------------
+def test_register_forms_take_port_order_from_the_kit(tmp_path):
+    text = kitgates.write_form(kitgates.RTZ_FORM, tmp_path).read_text()
+    assert ".subckt kitgate_drreg_r DT DF EN RESET_B QT QF VDD VSS" in text
+    assert "kit-gate register bit of 8 gates" in text
+    assert "XOAI_T NOR_T DT EN RESET_B VDD VSS sg13g2_o21ai_1" in text
+    assert "XAOI_F QF NAND_F XF NOR_F VDD VSS sg13g2_a21oi_1" in text
+    text = kitgates.write_form(kitgates.RTO_FORM, tmp_path).read_text()
+    assert ".subckt kitgate_drreg_s DT DF EN SET QT QF VDD VSS" in text
+    assert "XNOR3_F NOR_F DF EN SET VDD VSS sg13g2_nor3_1" in text
+    assert "XNOR2_T XT QT SET VDD VSS sg13g2_nor2_1" in text
+
+
+def test_register_areas_from_the_kit_lef():
+    assert kitgates.form_area(kitgates.RTZ_FORM) == pytest.approx(61.6896, abs=1e-6)
+    assert kitgates.form_area(kitgates.RTO_FORM) == pytest.approx(65.3184, abs=1e-6)
+
+
+def test_register_missing_kit_cell_fails(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match=r"no_nor3\.spice: no \.subckt sg13g2_nor3_1"):
+        kitgates.write_form(kitgates.RTO_FORM, tmp_path, CASES / "no_nor3.spice")
+    kitgates.write_form(kitgates.RTZ_FORM, tmp_path, CASES / "no_nor3.spice")
+    with pytest.raises(kitgates.KitGateError, match=r"no \.subckt sg13g2_o21ai_1"):
+        kitgates.write_form(kitgates.RTZ_FORM, tmp_path, CASES / "no_o21ai.spice")
+
+
+@pytest.mark.parametrize("register", kitgates.REGISTERS, ids=lambda r: r.form.cell)
+def test_control_forces_the_spacer_in_the_gates_liberty_functions(typical, register):
+    # every legal input vector with every stored pair, by the kit's Liberty functions
+    model = Model(register.form, typical, stored=kitgates.OUTPUTS)
+    spacer = register.spacer
+    for vector in itertools.product((0, 1), repeat=3):
+        if not register.legal(vector + (register.active,)):
+            continue
+        for stored in itertools.product((0, 1), repeat=2):
+            levels = {**dict(zip(register.inputs, vector + (register.active,))),
+                      **dict(zip(kitgates.OUTPUTS, stored))}
+            nets = {**levels, "VSS": 0, "VDD": 1}
+            for _ in register.form.gates:
+                for gate in register.form.gates:
+                    inputs = [n for p, n in gate.pins.items() if p != "Y"]
+                    if gate.pins["Y"] not in kitgates.OUTPUTS and all(n in nets for n in inputs):
+                        nets[gate.pins["Y"]] = model.function(gate, nets)
+            for gate in register.form.gates:
+                if gate.pins["Y"] in kitgates.OUTPUTS:
+                    assert model.function(gate, nets) == spacer, (register.label(vector), stored)
+
+
+# ----------------------------------------------------------------------------------------
+# Register bits: walks and judging
+# ----------------------------------------------------------------------------------------
+@pytest.mark.parametrize("register", kitgates.REGISTERS, ids=lambda r: r.form.cell)
+def test_register_walks_make_every_change(register):
+    every = kitgates.register_edges(register)
+    assert len(every) == 64
+    made = set()
+    for walk in kitgates.register_walks(register):
+        assert len(walk) <= kitgates.WALK_VECTORS
+        assert walk[0] == kitgates.register_start(register)[0]
+        levels = kitgates.register_levels(register, walk)
+        for k in range(1, len(walk)):
+            moved = [i for i in range(4) if walk[k][i] != walk[k - 1][i]]
+            assert len(moved) == 1
+            stored = (levels[k - 1]["QT"], levels[k - 1]["QF"])
+            made.add(((walk[k - 1], stored), moved[0]))
+    assert made == every
+
+    # the control against every legal input vector, the outputs off the spacer where they can be
+    control = {state for state, index in every if index == 3 and state[0][3] != register.active}
+    data = 1 - register.spacer
+    assert ((data, register.spacer, data, 1 - register.active), (data, data)) in control
+    assert {state[0][:3] for state in control} == {
+        v for v in itertools.product((0, 1), repeat=3) if register.legal(v + (0,))}
+
+
+def test_walk_fits_its_run():
+    vectors = kitgates.WALK_VECTORS
+    assert vectors * kitgates.TRUTH_PS + kitgates.END_PS <= kitgates.LAST_PS
+    assert (vectors + 1) * kitgates.TRUTH_PS + kitgates.END_PS > kitgates.LAST_PS
+    with pytest.raises(kitgates.KitGateError, match="fits a walk of 2 vectors"):
+        kitgates.register_walks(kitgates.RTZ, limit=2)
+
+
+def test_register_levels_need_a_forcing_start_and_legal_vectors():
+    register = kitgates.RTZ
+    assert kitgates.register_levels(register, [(1, 0, 1, 0), (1, 0, 1, 1)])[-1] == {"QT": 1, "QF": 0}
+    with pytest.raises(kitgates.KitGateError, match="does not force QT and QF"):
+        kitgates.register_levels(register, [(1, 0, 0, 1), (1, 0, 1, 1)])
+    with pytest.raises(kitgates.KitGateError, match="illegal vector DT=1 DF=1 EN=0 RESET_B=0"):
+        kitgates.register_levels(register, [(1, 0, 0, 0), (1, 1, 0, 0)])
+    with pytest.raises(kitgates.KitGateError, match="illegal vector DT=0 DF=0 EN=1 SET=1"):
+        kitgates.register_levels(kitgates.RTO, [(1, 0, 1, 1), (0, 0, 1, 1)])
+
+
+def test_judge_levels_at_the_band_on_either_output():
+    vdd, step = 1.2, kitgates.TRUTH_PS * 1e-12
+    band = 0.10 * vdd
+    expected = [{"QT": 0, "QF": 0}, {"QT": 1, "QF": 0}, {"QT": 1, "QF": 0}]
+    labels = ["v0", "v1", "v2"]
+    t = [0.0] + [(k + share) * kitgates.TRUTH_PS * 1e-12 for k in range(3)
+                 for share in (0.25, 0.5, 1.0)]
+
+    def waves(offsets=None):
+        values = {"QT": [0.0], "QF": [0.0]}
+        for k, levels in enumerate(expected):
+            for n in range(3):
+                for output in values:
+                    values[output].append(levels[output] * vdd
+                                          + (offsets or {}).get((output, k, n), 0.0))
+        return values
+
+    ends, failures = kitgates.judge_levels(t, waves(), expected, labels, vdd, kitgates.TRUTH_PS)
+    assert not failures and ends[1] == {"QT": 1.2, "QF": 0.0}
+
+    # QF held at 0 through step 2: just inside, then just past the band
+    assert not kitgates.judge_levels(t, waves({("QF", 2, 0): 0.99 * band}), expected, labels,
+                                     vdd, kitgates.TRUTH_PS)[1]
+    failures = kitgates.judge_levels(t, waves({("QF", 2, 0): 1.01 * band}), expected, labels,
+                                     vdd, kitgates.TRUTH_PS)[1]
+    assert failures == [f"step 2 (v2, holds QF=0): QF left its rail, {1.01 * band:.3f} V at "
+                        f"{2.25 * step * 1e9:.3f} ns"]
+
+    # QT set to 1 in step 1, at its end
+    assert not kitgates.judge_levels(t, waves({("QT", 1, 2): -0.99 * band}), expected, labels,
+                                     vdd, kitgates.TRUTH_PS)[1]
+    failures = kitgates.judge_levels(t, waves({("QT", 1, 2): -1.01 * band}), expected, labels,
+                                     vdd, kitgates.TRUTH_PS)[1]
+    assert len(failures) == 1 and failures[0].startswith("step 1 (v1, sets QT=1): QT is 1.079 V")
+
+    # the larger of two dips in a held vector is named, in either order
+    for first, second in ((0.2, 0.3), (0.3, 0.2)):
+        failures = kitgates.judge_levels(t, waves({("QF", 2, 0): first, ("QF", 2, 1): second}),
+                                         expected, labels, vdd, kitgates.TRUTH_PS)[1]
+        assert failures == [f"step 2 (v2, holds QF=0): QF left its rail, 0.300 V at "
+                            f"{(2.25 if first > second else 2.5) * step * 1e9:.3f} ns"]
+
+    with pytest.raises(kitgates.KitGateError, match="before the walk"):
+        kitgates.judge_levels(t[:-2], {k: v[:-2] for k, v in waves().items()}, expected, labels,
+                              vdd, kitgates.TRUTH_PS)
+
+
+def test_register_bench_limits_and_ports(tmp_path):
+    netlist = kitgates.write_form(kitgates.RTZ_FORM, tmp_path)
+    corner = kitgates.corner_of("tt")
+    sequence, _ = kitgates.delay_sequence(kitgates.RTZ)
+    with pytest.raises(kitgates.KitGateError, match="runs past"):
+        kitgates.register_bench(kitgates.RTZ, netlist, corner, "t", sequence, 100.0,
+                                kitgates.LAST_PS + 1, "x.data", ["v(qt)"])
+    kitgates.register_bench(kitgates.RTZ, netlist, corner, "t", sequence, 100.0,
+                            kitgates.LAST_PS, "x.data", ["v(qt)"])
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt kitgate_drreg_r DT DF EN RESET_B QT VDD VSS\n.ends\n")
+    with pytest.raises(kitgates.KitGateError, match="has ports DT DF EN RESET_B QT VDD VSS, not"):
+        kitgates.register_bench(kitgates.RTZ, other, corner, "t", sequence, 100.0, 1000.0,
+                                "x.data", ["v(qt)"])
+    with pytest.raises(kitgates.KitGateError, match="has ports"):
+        kitgates.register_leakage(kitgates.RTZ, other, "tt", tmp_path / "static")
+
+
+def test_delay_sequence_measures_both_edges_of_qt():
+    for register in kitgates.REGISTERS:
+        sequence, measured = kitgates.delay_sequence(register)
+        levels = kitgates.register_levels(register, sequence)
+        edges = set()
+        for k in measured:
+            assert [i for i in range(4) if sequence[k][i] != sequence[k - 1][i]] == [0]
+            assert levels[k]["QT"] == sequence[k][0] != levels[k - 1]["QT"]
+            edges.add(levels[k]["QT"])
+        assert edges == {0, 1}
+        assert {level["QF"] for level in levels} == {register.spacer}
+
+
+# ----------------------------------------------------------------------------------------
+# Register bits: ngspice
+# ----------------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("register", kitgates.REGISTERS, ids=lambda r: r.form.cell)
+def test_truth_table_of_each_register(tmp_path, register, corner):
+    netlist = kitgates.write_form(register.form, tmp_path)
+    table = kitgates.register_truth_table(register, netlist, corner, tmp_path / "truth", jobs=2)
+    assert table["passed"], table["failures"][:3]
+    assert table["walks"] == len(kitgates.register_walks(register))
+    assert table["steps"] == sum(len(w) for w in kitgates.register_walks(register))
+
+
+def cut(form: kitgates.Form, gate: str, pin: str, net: str) -> kitgates.Form:
+    """The form with one pin of one gate tied to net."""
+    gates = tuple(dataclasses.replace(g, pins={**g.pins, pin: net}) if g.name == gate else g
+                  for g in form.gates)
+    return dataclasses.replace(form, cell=f"{form.cell}_cut", gates=gates)
+
+
+@pytest.mark.parametrize("register, gate, pin, net", [
+    (kitgates.RTZ, "XOAI_T", "B1", "VDD"),      # RESET_B leaves QT to its C-element
+    (kitgates.RTO, "XNOR3_T", "C", "VSS"),      # SET leaves B1 of QT's a21oi to DT and EN
+], ids=["reset_cut", "set_cut"])
+def test_register_truth_table_fails_with_control_cut(tmp_path, register, gate, pin, net):
+    broken = dataclasses.replace(register, form=cut(register.form, gate, pin, net))
+    netlist = kitgates.write_form(broken.form, tmp_path)
+
+    # the first walk that holds the control active while DT and EN would take data
+    data = 1 - register.spacer
+    index, walk = next((i, w) for i, w in enumerate(kitgates.register_walks(register))
+                       if (data, register.spacer, data, register.active) in w)
+    result = kitgates.register_truth(broken, netlist, "tt", tmp_path / "run", index, walk)
+    assert result["failures"], "a cut control passed its walk"
+    assert f"{register.control}={register.active}" in result["failures"][0]
+    assert f"QT={register.spacer}" in result["failures"][0]
+
+
+def test_register_delays_fail_when_qt_never_takes_data(tmp_path):
+    broken = dataclasses.replace(kitgates.RTZ, form=cut(kitgates.RTZ_FORM, "XAOI_T", "A1", "VDD"))
+    netlist = kitgates.write_form(broken.form, tmp_path)
+    with pytest.raises(kitgates.KitGateError, match=r"delay\.data: step 3 .*sets QT=1"):
+        kitgates.register_delays(broken, netlist, "tt", tmp_path / "delay")
+
+
+def test_register_leakage_fails_when_a_state_does_not_hold(tmp_path):
+    broken = dataclasses.replace(kitgates.RTZ, form=cut(kitgates.RTZ_FORM, "XAOI_T", "A1", "VSS"))
+    netlist = kitgates.write_form(broken.form, tmp_path)
+    with pytest.raises(kitgates.KitGateError, match="spacer state .*: QT settled at 1.2"):
+        kitgates.register_leakage(broken, netlist, "tt", tmp_path / "static")
+
+
+# ----------------------------------------------------------------------------------------
+# Register bits: the uvring cells' figures
+# ----------------------------------------------------------------------------------------
+def register_build(tmp_path, result) -> Path:
+    build = tmp_path / "build"
+    for folder in ("charz", "extracted", "lef"):
+        (build / folder).mkdir(parents=True)
+    (build / "extracted" / "uv_drreg_r_1.spice").write_text(
+        ".subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n.ends\n")
+    (build / "lef" / "uv_drreg_r_1.lef").write_text(
+        "MACRO uv_drreg_r_1\n  SIZE 8.64 BY 3.78 ;\nEND uv_drreg_r_1\n")
+    if result is not None:
+        text = result if isinstance(result, str) else json.dumps(result)
+        (build / "charz" / "uv_drreg_r_1_tt.json").write_text(text)
+        os.utime(build / "extracted" / "uv_drreg_r_1.spice", (0, 0))
+    return build
+
+
+def register_case() -> dict:
+    return json.loads((CASES / "uv_drreg_r_1_tt.json").read_text())
+
+
+def test_uvring_register_row_from_its_characterisation(tmp_path):
+    build = register_build(tmp_path, register_case())
+    entry = kitgates.uvring_register_row(kitgates.RTZ, build, "tt")
+    assert entry["area_um2"] == pytest.approx(32.6592)
+    assert (entry["delay_rise_ps"], entry["delay_fall_ps"]) == (111.0, 122.0)
+    assert (entry["leak_spacer_vdd_pW"], entry["leak_spacer_all_pW"]) == (201.0, 301.0)
+    assert (entry["leak_data_vdd_pW"], entry["leak_data_all_pW"]) == (203.0, 303.0)
+    absent = register_build(tmp_path / "absent", None)
+    assert kitgates.uvring_register_row(kitgates.RTZ, absent, "tt") is None
+
+
+def test_uvring_register_row_refuses_a_faulty_characterisation(tmp_path):
+    def refused(result, message, name):
+        build = register_build(tmp_path / name, result)
+        with pytest.raises(kitgates.KitGateError, match=message):
+            kitgates.uvring_register_row(kitgates.RTZ, build, "tt")
+
+    case = register_case()
+    refused(json.dumps(case)[:200], "not JSON", "truncated")
+    refused([], "holds no characterisation record", "list")
+    refused({**case, "cell": "uv_drreg_s_1"}, "holds uv_drreg_s_1 at tt", "other_cell")
+    refused({**case, "corner": {"name": "ss"}}, "holds uv_drreg_r_1 at ss", "other_corner")
+
+    rise = [a for a in case["arcs"] if a["pin"] == "DT" and a["output_edge"] == "rise"]
+    fall = [a for a in case["arcs"] if a["pin"] == "DT" and a["output_edge"] == "fall"]
+    refused({**case, "arcs": rise}, "0 arcs DT -> QT fall, not one", "no_fall")
+    refused({**case, "arcs": case["arcs"] + rise}, "2 arcs DT -> QT rise, not one", "two_rise")
+    far = [{**fall[0], "points": fall[0]["points"][:1]}]
+    refused({**case, "arcs": rise + far}, "no point at 33 ps, 10 fF", "no_point")
+
+    states = case["static_power"]
+    data = [s for s in states if s["inputs"]["DT"] == 1 and (s["QT"], s["QF"]) == (1, 0)]
+    refused({**case, "static_power": [s for s in states if s not in data]},
+            r"0 held states DT=1 DF=0 EN=1 RESET_B=1 QT=1 QF=0", "no_data_state")
+    refused({**case, "static_power": states + data}, "2 held states", "two_data_states")
+    lacking = [{k: v for k, v in s.items() if k != "all_pW"} if s in data else s for s in states]
+    refused({**case, "static_power": lacking}, "has no all_pW", "no_all")
+
+    build = register_build(tmp_path / "stale", case)
+    stamp = (build / "charz" / "uv_drreg_r_1_tt.json").stat().st_mtime
+    os.utime(build / "extracted" / "uv_drreg_r_1.spice", (stamp + 10, stamp + 10))
+    with pytest.raises(kitgates.KitGateError, match="is older than"):
+        kitgates.uvring_register_row(kitgates.RTZ, build, "tt")
+
+
+def test_compare_registers_refuses_a_garbled_characterisation_before_simulating(tmp_path):
+    build = register_build(tmp_path, '{"cell": "uv_drreg_r_1", ')
+    with pytest.raises(kitgates.KitGateError, match="uv_drreg_r_1_tt.json: not JSON"):
+        kitgates.compare_registers("tt", build=build, echo=lambda line: None)
+    assert not (build / "kitgates" / "run").exists()
+
+
+def test_register_markdown_names_missing_figures_and_failed_forms():
+    kit = {"cell": "kitgate_drreg_r", "gates": 8, "area_um2": 61.6896, "delay_rise_ps": 167.12,
+           "delay_fall_ps": 165.46, "leak_spacer_vdd_pW": 612.3, "leak_spacer_all_pW": 816.7,
+           "leak_data_vdd_pW": 623.5, "leak_data_all_pW": 892.3, "source": "d; l"}
+    table = {
+        "corner": {"name": "tt", "vdd_V": 1.2, "temp_C": 25.0},
+        "generated_by": "uvring.kitgates (test)",
+        "rows": [kit, {"cell": "kitgate_drreg_s", "gates": 8, "failed": ["walk 0, step 6"]}],
+        "missing": ["build/charz/uv_drreg_r_1_tt.json", "build/charz/uv_drreg_s_1_tt.json"],
+        "states": {},
+        "truth_table": {
+            "kitgate_drreg_r": {"passed": True, "walks": 7, "steps": 124, "changes": 64,
+                                "failures": []},
+            "kitgate_drreg_s": {"passed": False, "walks": 7, "steps": 124, "changes": 64,
+                                "failures": ["walk 0, step 6"]}},
+    }
+    text = kitgates.register_markdown(table)
+    assert ("| kitgate_drreg_r | 8 | 61.6896 | 167.1 | 165.5 | 612.3 / 816.7 "
+            "| 623.5 / 892.3 |") in text
+    assert "| kitgate_drreg_s | 8 | fails the truth table, not characterised |" in text
+    assert ("The uvring figures are missing: build/charz/uv_drreg_r_1_tt.json and "
+            "build/charz/uv_drreg_s_1_tt.json not found") in text
+    assert "Truth table of kitgate_drreg_s at tt (7 walks, 124 vectors" in text
+    assert "fails (walk 0, step 6)" in text
+    assert "missing" not in kitgates.register_markdown({**table, "missing": []})
+
+
+# ----------------------------------------------------------------------------------------
+# Register bits: hand figures from the kit's typical Liberty
+# ----------------------------------------------------------------------------------------
+# The RTZ register bit at tt: DT -> QT at both edges from the delay bench's states, and the
+# spacer's leakage, against the event model above with QT and QF stored and loaded. The
+# simulated leakage compared is from all sources, because the kit's Liberty counts the input
+# pins' gate current: sg13g2_inv_1 at A = 1 states 82.5 pW, and a trial operating point at tt
+# gave 54.1 pW from VDD and 25.4 pW from the input source. EN and RESET_B are high in the
+# spacer; at the C2 forms' inputs 00 the two figures are the same.
+def test_register_hand_figures_against_the_kit_liberty(tmp_path, capsys, typical):
+    register = kitgates.RTZ
+    netlist = kitgates.write_form(register.form, tmp_path)
+    delays = kitgates.register_delays(register, netlist, "tt", tmp_path / "delay")
+    leakage = kitgates.register_leakage(register, netlist, "tt", tmp_path / "static")
+
+    model = Model(register.form, typical, stored=kitgates.OUTPUTS)
+    sequence, measured = kitgates.delay_sequence(register)
+    levels = kitgates.register_levels(register, sequence)
+    hand = {}
+    for k in measured:
+        nets = model.state({**dict(zip(register.inputs, sequence[k - 1])), **levels[k - 1]})
+        _, events = model.edge(nets, "DT", sequence[k][0])
+        event = next(e for e in events if e["net"] == "QT")
+        path = [e["gate"] for e in events if e["time_ns"] <= event["time_ns"]]
+        hand[event["edge"]] = {"delay_ps": event["time_ns"] * 1e3, "path": path}
+    inputs, stored = register.states()["spacer"]
+    nets = model.state({**dict(zip(register.inputs, inputs)),
+                        **dict(zip(kitgates.OUTPUTS, stored))})
+    leak = model.leakage_at(nets)
+    simulated = {edge: delays[edge]["delay_ps"] for edge in ("rise", "fall")}
+
+    with capsys.disabled():
+        print(f"\n{register.form.cell} ({register.form.title}), tt (1.2 V, 25 C), "
+              f"{kitgates.TRANSITION_PS:g} ps, {kitgates.LOAD_FF:g} fF on QT and QF: "
+              f"uvring.kitgates against hand figures from sg13g2_stdcell_typ_1p20V_25C")
+        for edge in ("rise", "fall"):
+            compare(f"DT->QT {edge} delay (path {' '.join(hand[edge]['path'])})",
+                    simulated[edge], hand[edge]["delay_ps"], "ps")
+        compare(f"leakage of the spacer ({register.label(inputs)}, QT=QF=0), all sources",
+                leakage["spacer"]["all_pW"], leak, "pW")
+        print(f"  (the spacer's leakage from VDD alone: {leakage['spacer']['vdd_pW']:.2f} pW)")
+
+    matched = sum(abs(simulated[e] - hand[e]["delay_ps"]) for e in ("rise", "fall"))
+    swapped = (abs(simulated["rise"] - hand["fall"]["delay_ps"])
+               + abs(simulated["fall"] - hand["rise"]["delay_ps"]))
+    assert matched < swapped, (simulated, hand)
+    for edge in ("rise", "fall"):
+        assert abs(simulated[edge] / hand[edge]["delay_ps"] - 1) <= BOUND, (edge, simulated, hand)
+    assert abs(leakage["spacer"]["all_pW"] / leak - 1) <= BOUND, (leakage["spacer"], leak)

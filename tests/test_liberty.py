@@ -8,11 +8,14 @@ import math
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import REPO
 from uvring import cells, liberty
+from uvring.charz.arcs import FUNCTIONS
 from uvring.liberty import LibertyError
 
 CASES = REPO / "tests" / "cases" / "liberty"
@@ -236,3 +239,213 @@ def test_model_delays_of_each_group():
     assert got[0][3:] == pytest.approx((0.220, 0.221))
     assert got[1][3] is None and math.isclose(got[1][4], 0.6)
     assert math.isclose(got[2][3], 0.4) and got[2][4] is None
+
+
+# ----------------------------------------------------------------------------------------
+# Two outputs
+# ----------------------------------------------------------------------------------------
+REGISTER_PINS = ["DT", "DF", "EN", "RESET_B", "QT", "QF"]
+
+
+def register_module(pins=REGISTER_PINS):
+    """The cell module's part that the writer reads, so that these tests do not follow the
+    drawn cell's sites."""
+    return SimpleNamespace(NAME="uv_drreg_r_1", FUNCTION="DRREG_R", SITES=19,
+                           PORTS=pins + ["VDD", "VSS"],
+                           DIRECTIONS={**{p: "I" for p in pins[:4]}, **{p: "O" for p in pins[4:]},
+                                       "VDD": "B", "VSS": "B"})
+
+
+@pytest.fixture
+def register(tmp_path, monkeypatch):
+    """A measurement folder holding the hand-made case of uv_drreg_r_1 at tt."""
+    folder = tmp_path / "register"
+    folder.mkdir()
+    shutil.copy(CASES / "uv_drreg_r_1_tt.json", folder)
+    real = cells.get
+    module = register_module()
+    monkeypatch.setattr(cells, "get", lambda name: module if name == "uv_drreg_r_1" else real(name))
+    return folder
+
+
+def write_register(folder):
+    return liberty.write_library("tt", folder, names=["uv_drreg_r_1"])
+
+
+def register_timing(library, output, pin, kind, when=""):
+    groups = [t for t in library.find("cell", "uv_drreg_r_1")[0].find("pin", output)[0].find("timing")
+              if t.simple["related_pin"] == pin and t.simple["timing_type"] == kind
+              and t.simple.get("when", "") == when]
+    assert len(groups) == 1, (output, pin, kind, when)
+    return groups[0]
+
+
+def test_library_of_a_two_output_cell(register):
+    library = liberty.parse(write_register(register))
+    cell = library.find("cell", "uv_drreg_r_1")[0]
+    assert cell.simple["area"] == "34.4736"
+    table = cell.find("statetable")[0]
+    assert table.args == ["DT DF EN RESET_B", "IQT IQF"]
+    assert "H L H H : - - : H N" in table.simple["table"]
+    rows = [row.split(":")[0].split() for row in table.simple["table"].split(",")]
+    assert len(rows) == 12 and ["H", "H"] not in [row[:2] for row in rows]    # DT = DF = 1
+    for output in ("QT", "QF"):
+        node = f"I{output}"
+        assert cell.find("pin", node)[0].simple == {"direction": "internal", "internal_node": node}
+        pin = cell.find("pin", output)[0]
+        assert pin.simple["direction"] == "output" and pin.simple["function"] == node
+        data = "DT" if output == "QT" else "DF"
+        for related, kind, when in ((data, "combinational", ""), ("EN", "combinational", ""),
+                                    ("RESET_B", "clear", "")):
+            group = register_timing(library, output, related, kind, when)
+            assert group.simple["timing_sense"] == "positive_unate"
+        release = "DT&!DF&EN" if output == "QT" else "!DT&DF&EN"
+        assert register_timing(library, output, "RESET_B", "combinational", release).find("cell_rise")
+        assert sorted(g.simple["related_pin"] for g in pin.find("internal_power")) == \
+            sorted([data, "EN", "RESET_B"])
+    # leakage in every legal input and stored state, naming both outputs
+    whens = [g.simple["when"] for g in cell.find("leakage_power")]
+    assert len(whens) == 19 and "!DT&!DF&EN&RESET_B&QT&QF" in whens
+    assert all("QT" in w and "QF" in w and not ("&DT&" in f"&{w}&" and "&DF&" in f"&{w}&")
+               for w in whens)
+    kinds = sorted((t.simple["timing_type"], t.simple["related_pin"])
+                   for t in cell.find("pin", "RESET_B")[0].find("timing"))
+    assert kinds == [("min_pulse_width", "RESET_B")] + [
+        (k, p) for k in ("recovery_falling", "removal_falling") for p in ("DF", "DT", "EN")]
+    # 33 ps and 10 fF of the hand-made EN rise -> QF rise arc: 100 + 0.5 * 33 + 4 * 10 ps
+    rise = register_timing(library, "QF", "EN", "combinational").find("cell_rise")[0]
+    assert liberty.lookup(rise, 0.033, 0.010, "EN rise") == pytest.approx(0.1565)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_two_output_energy_from_the_slowest_still_side_state(register, slow_first):
+    # EN fall -> QT fall: the side state where QF falls too is made the slowest; its delay is
+    # kept, its energy (QF's edge included) is not
+    def moving_slowest(data):
+        record = next(a for a in data["arcs"] if a["pin"] == "EN" and a["output"] == "QT"
+                      and a["pin_edge"] == "fall")
+        moving = next(k for k, v in record["other_outputs"].items() if v["QF"] == [1, 0])
+        still = [k for k in record["by_side_state"] if k != moving]
+        points = {k: [dict(p, delay_ps=p["delay_ps"] + (50.0 if k == moving else 0.0),
+                           energy_fJ=30.0 if k == moving else (4.0 if k == still[0] else 6.0))
+                      for p in record["by_side_state"][k]] for k in record["by_side_state"]}
+        # the second still side state is the slower of the two
+        points[still[1]] = [dict(p, delay_ps=p["delay_ps"] + 10.0) for p in points[still[1]]]
+        order = list(points) if slow_first else list(points)[::-1]
+        record["by_side_state"] = {k: points[k] for k in order}
+    edit_register(register, moving_slowest)
+    library = liberty.parse(write_register(register))
+    group = register_timing(library, "QT", "EN", "combinational")
+    fall = group.find("cell_fall")[0]
+    # 100 + 2 ps (the second side state) + 50 ps + 0.5 * 33 + 4 * 10 ps
+    assert liberty.lookup(fall, 0.033, 0.010, "EN fall") == pytest.approx(0.2085)
+    power = next(g for g in library.find("cell", "uv_drreg_r_1")[0].find("pin", "QT")[0]
+                 .find("internal_power") if g.simple["related_pin"] == "EN")
+    assert liberty.lookup(power.find("fall_power")[0], 0.033, 0.010, "x") == pytest.approx(0.006)
+
+
+def edit_register(folder, change):
+    path = folder / "uv_drreg_r_1_tt.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def test_missing_rail_arc(register):
+    edit_register(register, lambda d: d["arcs"].remove(next(
+        a for a in d["arcs"] if a["pin"] == "DF" and a["output_edge"] == "rise")))
+    with pytest.raises(LibertyError, match=r"arc DF rise -> QF rise \(combinational\) is missing"):
+        write_register(register)
+
+
+def test_an_arc_of_the_wrong_output_is_refused(register):
+    def to_qt(data):
+        arc = next(a for a in data["arcs"] if a["pin"] == "DF" and a["output_edge"] == "rise")
+        arc["output"] = "QT"
+    edit_register(register, to_qt)
+    with pytest.raises(LibertyError, match="arc DF rise -> QF rise .* is missing"):
+        write_register(register)
+
+
+def test_illegal_input_state_as_leakage_when(register):
+    def add_illegal(data):
+        data["static_power"].append({"inputs": {"DT": 1, "DF": 1, "EN": 1, "RESET_B": 1},
+                                     "QT": 1, "QF": 1, "vdd_pW": 100.0, "all_pW": 120.0})
+    edit_register(register, add_illegal)
+    with pytest.raises(LibertyError, match="input state DT=1 DF=1 EN=1 RESET_B=1 is not legal "
+                                           "for DRREG_R"):
+        write_register(register)
+
+
+def test_leakage_lacking_a_stored_state(register):
+    edit_register(register, lambda d: d["static_power"].remove(next(
+        s for s in d["static_power"] if s["QT"] == 1 and s["QF"] == 1)))
+    with pytest.raises(LibertyError, match="static_power lacks .* QT=1 QF=1"):
+        write_register(register)
+
+
+@pytest.mark.parametrize("pins, message", [
+    (["DT", "DF", "EN", "SET", "QT", "QF"], "input pins DT DF EN SET disagree with the "
+                                            "statetable inputs DT DF EN RESET_B"),
+    (["DT", "DF", "EN", "RESET_B", "QF", "QT"], "output pins QF QT disagree with the "
+                                                "statetable nodes IQT IQF"),
+])
+def test_cell_pins_that_disagree_with_the_statetable(register, monkeypatch, pins, message):
+    module = register_module(pins)
+    real = liberty.cells.get
+    monkeypatch.setattr(cells, "get", lambda name: module if name == "uv_drreg_r_1" else real(name))
+    with pytest.raises(LibertyError, match=message):
+        write_register(register)
+
+
+@pytest.mark.parametrize("nodes, rows, message", [
+    (["IQT"], ["L L L L : - - : L L"], r"gives \[4, 2, 2\] values, and the statetable names the "
+                                      r"inputs DT DF EN RESET_B and the nodes IQT"),
+    (["IQT", "IQF"], ["L L L : - - : L L"], r"gives \[3, 2, 2\] values"),
+    (["IQT", "IQF"], ["L L L L : - - : L"], r"gives \[4, 2, 1\] values"),
+    (["IQT", "IQF"], ["L L L Q : - - : L L"], "holds a value other than"),
+])
+def test_statetable_whose_inputs_and_nodes_disagree(nodes, rows, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty.statetable_text(["DT", "DF", "EN", "RESET_B"], nodes, rows)
+
+
+def test_next_state_of_the_wrong_width_fails():
+    register = FUNCTIONS["DRREG_R"]
+    narrow = replace(register, next_state=lambda q, **inputs: register.next_state(q, **inputs)[0])
+    with pytest.raises(LibertyError, match="is no state of the nodes IQT IQF"):
+        liberty.statetable(narrow)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc.pop("other_outputs"), "no key 'other_outputs'"),
+    (lambda arc: arc["other_outputs"].popitem(), "other_outputs do not match the side states"),
+    (lambda arc: arc["other_outputs"].update(
+        {k: {"QF": [1]} for k in arc["other_outputs"]}), "other outputs .* are garbled"),
+])
+def test_missing_or_garbled_other_outputs(register, change, message):
+    edit_register(register, lambda d: change(next(
+        a for a in d["arcs"] if a["pin"] == "EN" and a["output"] == "QT" and a["pin_edge"] == "fall")))
+    with pytest.raises(LibertyError, match=message):
+        write_register(register)
+
+
+def test_every_side_state_moving_the_other_output_fails(register):
+    def all_moving(data):
+        arc = next(a for a in data["arcs"] if a["pin"] == "EN" and a["output"] == "QT"
+                   and a["pin_edge"] == "fall")
+        arc["other_outputs"] = {k: {"QF": [1, 0]} for k in arc["other_outputs"]}
+    edit_register(register, all_moving)
+    with pytest.raises(LibertyError, match="every side state moves another output"):
+        write_register(register)
+
+
+@pytest.mark.parametrize("q, message", [
+    (1, "q 1 is not a level of each of QT QF"),
+    ({"QT": 0}, "is not a level of each of QT QF"),
+    ({"QT": 0, "QF": 2}, "is not a level of each of QT QF"),
+])
+def test_input_energy_with_a_garbled_stored_state(register, q, message):
+    edit_register(register, lambda d: d["input_energy"][0].update(q=q))
+    with pytest.raises(LibertyError, match=message):
+        write_register(register)

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from uvring.verilog import FUNCTIONS, udp_model
+from uvring.verilog import FUNCTIONS, REGISTERS, udp_model
 
 # Steps: label, input values in the function's pin order, Q 1 ns later
 STEPS = {
@@ -83,3 +83,50 @@ def test_reset_and_set_rows_come_first():
         assert pins[-1] == control
         first = table[0][0].split()
         assert first[-1] == level and set(first[:-1]) == {"?"}, table[0]
+
+
+# Register bits: DT DF EN and the control pin, then QT QF 1 ns later
+REGISTER_STEPS = {
+    "DRREG_R": [
+        ("rst", "0010", "00"),        # reset with EN = 1: the spacer 00
+        ("rel", "0011", "00"),
+        ("dt", "1011", "10"),         # data 1 taken while EN = 1
+        ("en0", "1001", "10"),        # EN falls: QT holds
+        ("sp", "0001", "00"),         # spacer with EN = 0: both rails at 0
+        ("df", "0101", "00"),         # DF rises with EN = 0: QF waits
+        ("df_en", "0111", "01"),
+        ("rst_d", "0110", "00"),      # reset wins against DF = EN = 1
+    ],
+    "DRREG_S": [
+        ("set", "1101", "11"),        # set with EN = 0: the spacer 11
+        ("rel", "1100", "11"),
+        ("df", "1000", "10"),         # data 1 (DF = 0) taken while EN = 0
+        ("en1", "1010", "10"),        # EN rises: QF holds
+        ("sp", "1110", "11"),         # spacer with EN = 1: both rails at 1
+        ("dt", "0110", "11"),         # DT falls with EN = 1: QT waits
+        ("dt_en", "0100", "01"),
+        ("set_d", "0101", "11"),      # set wins against DT = EN = 0
+    ],
+}
+
+
+@pytest.mark.parametrize("function", sorted(REGISTER_STEPS))
+def test_register_model(tmp_path, function):
+    rail, pins, outputs = REGISTERS[function]
+    names = [name for name, _ in outputs]
+    lines = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(pins)};",
+             f"  wire {', '.join(names)};",
+             f"  dut dut ({', '.join(f'.{p}({p})' for p in pins + names)});", "  initial begin"]
+    for label, values, _ in REGISTER_STEPS[function]:
+        sets = " ".join(f"{p} = 1'b{v};" for p, v in zip(pins, values))
+        lines.append(f"    {sets} #1 $display(\"{label} %b%b\", {names[0]}, {names[1]});")
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    (tmp_path / "dut.v").write_text(udp_model("dut", function, names[0], ["test_verilog"]))
+    (tmp_path / "tb.v").write_text("\n".join(lines))
+    comp = subprocess.run(["iverilog", "-o", "tb.vvp", "dut.v", "tb.v"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert sim.returncode == 0, sim.stdout + sim.stderr
+    got = dict(l.split() for l in sim.stdout.splitlines() if len(l.split()) == 2)
+    assert got == {label: q for label, _, q in REGISTER_STEPS[function]}, sim.stdout

@@ -80,6 +80,16 @@ def characterise(args) -> int:
         return 2
     corners = [c for c in args.corner.split(",") if c]
     parts = [p for p in args.parts.split(",") if p]
+
+    # each cell's input and output pins, in order, are its function's
+    for cell in args.cell:
+        module = cells.get(cell)
+        function = charz.FUNCTIONS.get(module.FUNCTION)
+        pins = [p for p in module.PORTS if module.DIRECTIONS.get(p) in ("I", "O")]
+        if function is not None and pins != list(function.inputs + function.outputs):
+            print(f"uvring: {cell}: pins {' '.join(pins)} are not those of {module.FUNCTION} "
+                  f"({' '.join(function.inputs + function.outputs)})", file=sys.stderr)
+            return 2
     try:
         kit.pdk_root()
         named = [(cell, cells.get(cell).FUNCTION,

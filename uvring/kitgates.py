@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# kitgates.py  Kit-gate C-elements beside uv_c2_1
+# kitgates.py  Kit-gate C-elements and register bits beside uvring cells
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -8,6 +8,7 @@ import json
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -109,6 +110,8 @@ class Form:
     cell: str                         # subcircuit name
     title: str
     gates: tuple[Gate, ...]
+    ports: tuple[str, ...] = ("A", "B", "Q", "VDD", "VSS")
+    kind: str = "C2"
 
     @property
     def cells(self) -> list[str]:
@@ -137,15 +140,15 @@ PORTS = ["A", "B", "Q", "VDD", "VSS"]
 
 
 def subckt(form: Form, spice: Path) -> str:
-    """The form as a subcircuit with ports A B Q VDD VSS, the kit's netlist included."""
+    """The form as a subcircuit with the form's ports, the kit's netlist included."""
     ports = kit_ports(spice, form.cells)
     lines = [
-        f"* {form.cell}: kit-gate C2, {form.title}",
+        f"* {form.cell}: kit-gate {form.kind} of {len(form.gates)} gates, {form.title}",
         "* Written by uvring.kitgates (python3 -m uvring.kitgates). The kit cells are read from",
         "* the kit's schematic netlist, which carries no wiring capacitance.",
         f".include {Path(spice).resolve()}",
         "",
-        f".subckt {form.cell} {' '.join(PORTS)}",
+        f".subckt {form.cell} {' '.join(form.ports)}",
     ]
     for gate in form.gates:
         signal = [p for p in ports[gate.cell] if p not in SUPPLIES]
@@ -214,18 +217,33 @@ def bench(cell: str, ports: list[str], netlist: Path, corner: runner.Corner, tit
         "from rail to rail.",
         f"Vvdd vdd 0 {corner.vdd:g}",
     ]
-    for index, pin in enumerate(("A", "B")):
+    lines += sources(("A", "B"), sequence, vector_ps, ramp_ps, corner.vdd)
+    lines += [
+        f"X0 {' '.join(nets)} {cell}",
+        f"Cload q 0 {LOAD_FF:g}f",
+        "",
+    ]
+    lines += transient(vectors, data, stop_ps)
+    return "\n".join(lines) + "\n"
+
+
+def sources(pins: tuple[str, ...], sequence: list[tuple[int, ...]], vector_ps: float,
+            ramp_ps: float, vdd: float) -> list[str]:
+    """A PWL source a pin, the pins' levels taken from each vector of sequence in order."""
+    lines = []
+    for index, pin in enumerate(pins):
         points = [(0.0, sequence[0][index])]
         for k in range(1, len(sequence)):
             old, new = sequence[k - 1][index], sequence[k][index]
             if new != old:
                 points += [(k * vector_ps, old), (k * vector_ps + ramp_ps, new)]
-        pwl = " ".join(f"{t:.10g}p {level * corner.vdd:g}" for t, level in points)
+        pwl = " ".join(f"{t:.10g}p {level * vdd:g}" for t, level in points)
         lines.append(f"V{node(pin)} {node(pin)} 0 PWL({pwl})")
-    lines += [
-        f"X0 {' '.join(nets)} {cell}",
-        f"Cload q 0 {LOAD_FF:g}f",
-        "",
+    return lines
+
+
+def transient(vectors: list[str], data: str, stop_ps: float) -> list[str]:
+    return [
         ".option method=gear",
         ".control",
         "set wr_singlescale",
@@ -237,7 +255,6 @@ def bench(cell: str, ports: list[str], netlist: Path, corner: runner.Corner, tit
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def run_bench(folder: Path, name: str, text: str, vectors: list[str], stop_ps: float) -> dict:
@@ -303,29 +320,45 @@ def judge(t: list[float], q: list[float], vdd: float, walk=WALK,
     within RAIL_PCT of its rail at the end of every vector, and at every sample after the start
     of each vector that must hold it."""
     levels = expected_levels(walk)
-    band = measure.RAIL_PCT / 100 * vdd
-    if t[-1] < len(walk) * vector_ps * 1e-12 * (1 - 1e-9):
-        raise KitGateError(f"Q ends at {t[-1] * 1e9:.3f} ns, before the walk's "
-                           f"{len(walk) * vector_ps / 1e3:g} ns")
-    steps, failures = [], []
-    for k, (vector, level) in enumerate(zip(walk, levels)):
-        start, end = k * vector_ps * 1e-12, (k + 1) * vector_ps * 1e-12
-        held = k > 0 and level == levels[k - 1]
-        label = f"step {k} (A={vector[0]} B={vector[1]}, {'holds' if held else 'sets'} Q={level})"
-        rail = level * vdd
-        final = measure.value_at(t, q, end)
-        steps.append({"A": vector[0], "B": vector[1], "Q": level, "held": held,
-                      "q_end_V": round(final, 4)})
-        if abs(final - rail) > band:
-            failures.append(f"{label}: Q is {final:.3f} V at {end * 1e9:.3f} ns, "
-                            f"not within {measure.RAIL_PCT}% of {rail:g} V")
-        if held:
-            inside = [(ti, v) for ti, v in zip(t, q) if start < ti <= end] or [(end, final)]
-            worst = max(inside, key=lambda sample: abs(sample[1] - rail))
-            if abs(worst[1] - rail) > band:
-                failures.append(f"{label}: Q left its rail, {worst[1]:.3f} V at "
-                                f"{worst[0] * 1e9:.3f} ns")
+    labels = [f"A={a} B={b}" for a, b in walk]
+    ends, failures = judge_levels(t, {"Q": q}, [{"Q": level} for level in levels], labels, vdd,
+                                  vector_ps)
+    steps = [{"A": vector[0], "B": vector[1], "Q": level,
+              "held": k > 0 and level == levels[k - 1], "q_end_V": end["Q"]}
+             for k, (vector, level, end) in enumerate(zip(walk, levels, ends))]
     return steps, failures
+
+
+def judge_levels(t: list[float], waves: dict[str, list[float]], expected: list[dict],
+                 labels: list[str], vdd: float, vector_ps: float) -> tuple[list[dict], list[str]]:
+    """Each output's level at the end of each vector, and failures: an output not within
+    RAIL_PCT of its expected rail at the end of a vector, or leaving it at any sample of a
+    vector that must hold it."""
+    band = measure.RAIL_PCT / 100 * vdd
+    if t[-1] < len(expected) * vector_ps * 1e-12 * (1 - 1e-9):
+        raise KitGateError(f"the waves of {' and '.join(waves)} end at {t[-1] * 1e9:.3f} ns, "
+                           f"before the walk's {len(expected) * vector_ps / 1e3:g} ns")
+    ends, failures = [], []
+    for k, (levels, text) in enumerate(zip(expected, labels)):
+        start, end = k * vector_ps * 1e-12, (k + 1) * vector_ps * 1e-12
+        ends.append({})
+        for output, wave in waves.items():
+            level = levels[output]
+            held = k > 0 and level == expected[k - 1][output]
+            label = f"step {k} ({text}, {'holds' if held else 'sets'} {output}={level})"
+            rail = level * vdd
+            final = measure.value_at(t, wave, end)
+            ends[-1][output] = round(final, 4)
+            if abs(final - rail) > band:
+                failures.append(f"{label}: {output} is {final:.3f} V at {end * 1e9:.3f} ns, "
+                                f"not within {measure.RAIL_PCT}% of {rail:g} V")
+            if held:
+                inside = [(ti, v) for ti, v in zip(t, wave) if start < ti <= end] or [(end, final)]
+                worst = max(inside, key=lambda sample: abs(sample[1] - rail))
+                if abs(worst[1] - rail) > band:
+                    failures.append(f"{label}: {output} left its rail, {worst[1]:.3f} V at "
+                                    f"{worst[0] * 1e9:.3f} ns")
+    return ends, failures
 
 
 def truth_table(netlist: Path, cell: str, corner_name: str, folder: Path) -> TruthTable:
@@ -438,12 +471,12 @@ def row(result: dict, area: float, energy: dict, source: str) -> dict:
     }
 
 
-def reference(build: Path, corner_name: str) -> tuple[dict, Path, float]:
-    """uv_c2_1's characterisation, its extracted netlist and its area from its built LEF."""
-    command = (f"make extracted, then python3 -m uvring charz {REFERENCE} --corner {corner_name} "
+def reference(build: Path, corner_name: str, cell: str = REFERENCE) -> tuple[dict, Path, float]:
+    """A uvring cell's characterisation, its extracted netlist and its area from its built LEF."""
+    command = (f"make extracted, then python3 -m uvring charz {cell} --corner {corner_name} "
                f"--jobs 2")
-    path = build / "charz" / f"{REFERENCE}_{corner_name}.json"
-    netlist = build / "extracted" / f"{REFERENCE}.spice"
+    path = build / "charz" / f"{cell}_{corner_name}.json"
+    netlist = build / "extracted" / f"{cell}.spice"
     for needed in (path, netlist):
         if not needed.is_file():
             raise KitGateError(f"{needed} not found; run {command}")
@@ -453,10 +486,12 @@ def reference(build: Path, corner_name: str) -> tuple[dict, Path, float]:
         result = json.loads(path.read_text())
     except json.JSONDecodeError as exc:
         raise KitGateError(f"{path}: not JSON ({exc})") from None
-    if result.get("cell") != REFERENCE or result.get("corner", {}).get("name") != corner_name:
+    if not isinstance(result, dict):
+        raise KitGateError(f"{path}: holds no characterisation record")
+    if result.get("cell") != cell or result.get("corner", {}).get("name") != corner_name:
         raise KitGateError(f"{path}: holds {result.get('cell')} at "
-                           f"{result.get('corner', {}).get('name')}, not {REFERENCE} {corner_name}")
-    width, height = lef_size(build / "lef" / f"{REFERENCE}.lef", REFERENCE)
+                           f"{result.get('corner', {}).get('name')}, not {cell} {corner_name}")
+    width, height = lef_size(build / "lef" / f"{cell}.lef", cell)
     return result, netlist, round(width * height, 6)
 
 
@@ -587,6 +622,563 @@ def markdown(table: dict) -> str:
 
 
 # ----------------------------------------------------------------------------------------
+# Register bits
+# ----------------------------------------------------------------------------------------
+def rail(side: str, gates: dict[str, tuple[str, dict]]) -> tuple[Gate, ...]:
+    """One rail's gates: instance stem -> (kit cell, kit pin -> net), D and Q named by side."""
+    nets = {"D": f"D{side}", "Q": f"Q{side}", "X": f"X{side}", "NAND": f"NAND_{side}",
+            "NOR": f"NOR_{side}"}
+    return tuple(Gate(f"{stem}_{side}", cell,
+                      {pin: nets.get(net, net) for pin, net in pins.items()})
+                 for stem, (cell, pins) in gates.items())
+
+
+# Each rail is the users' C2 with its data pin and EN. RESET_B takes o21ai in place of the
+# NOR: B1 = 1 makes a21oi's output 0 whatever A1 and A2 are, and o21ai(D, EN, RESET_B) is
+# nor2(D, EN) while RESET_B is high and 1 while it is low.
+RTZ_RAIL = {
+    "XNAND": ("sg13g2_nand2_1",  {"Y": "NAND", "A": "D", "B": "EN"}),
+    "XOAI":  ("sg13g2_o21ai_1",  {"Y": "NOR", "A1": "D", "A2": "EN", "B1": "RESET_B"}),
+    "XINV":  ("sg13g2_inv_1",    {"Y": "X", "A": "Q"}),
+    "XAOI":  ("sg13g2_a21oi_1",  {"Y": "Q", "A1": "NAND", "A2": "X", "B1": "NOR"}),
+}
+
+# SET must hold B1 and one of A1, A2 at 0: nor3 takes the NOR, and nor2(Q, SET) takes the
+# loop inverter. The nand2 on the data path is kept: a21oi(D, EN, SET) in its place costs the
+# same area and made the QT rise 12.5 ps slower at tt in a trial (178.0 ps against 165.5 ps).
+RTO_RAIL = {
+    "XNAND": ("sg13g2_nand2_1",  {"Y": "NAND", "A": "D", "B": "EN"}),
+    "XNOR3": ("sg13g2_nor3_1",   {"Y": "NOR", "A": "D", "B": "EN", "C": "SET"}),
+    "XNOR2": ("sg13g2_nor2_1",   {"Y": "X", "A": "Q", "B": "SET"}),
+    "XAOI":  ("sg13g2_a21oi_1",  {"Y": "Q", "A1": "NAND", "A2": "X", "B1": "NOR"}),
+}
+
+RTZ_FORM = Form("kitgate_drreg_r", "two users' C2s, QT = C(DT, EN) and QF = C(DF, EN), "
+                "B1 = o21ai(A1 = D, A2 = EN, B1 = RESET_B) in place of nor2(D, EN)",
+                rail("T", RTZ_RAIL) + rail("F", RTZ_RAIL),
+                ("DT", "DF", "EN", "RESET_B", "QT", "QF", "VDD", "VSS"), "register bit")
+RTO_FORM = Form("kitgate_drreg_s", "two users' C2s, QT = C(DT, EN) and QF = C(DF, EN), "
+                "B1 = nor3(A = D, B = EN, C = SET) in place of nor2(D, EN) and A2 = nor2(A = Q, "
+                "B = SET) in place of inv(Q)",
+                rail("T", RTO_RAIL) + rail("F", RTO_RAIL),
+                ("DT", "DF", "EN", "SET", "QT", "QF", "VDD", "VSS"), "register bit")
+
+OUTPUTS = ("QT", "QF")
+INVERSE = {"QT": "XT", "QF": "XF"}    # the net of each rail that holds the inverse of its output
+
+
+@dataclass(frozen=True)
+class Register:
+    form: Form
+    uvring: str                       # the uvring cell of the same function
+    control: str                      # RESET_B or SET
+    active: int                       # the control's level that forces the spacer
+    spacer: int                       # both rails' level in the spacer
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return ("DT", "DF", "EN", self.control)
+
+    def legal(self, vector: tuple[int, ...]) -> bool:
+        """Never both rails at the level opposite the spacer."""
+        return not vector[0] == vector[1] == 1 - self.spacer
+
+    def next_state(self, vector: tuple[int, ...], stored: tuple[int, int]) -> tuple[int, int]:
+        data_t, data_f, enable, control = vector
+        if control == self.active:
+            return self.spacer, self.spacer
+        return (arcs.c2(stored[0], A=data_t, B=enable), arcs.c2(stored[1], A=data_f, B=enable))
+
+    def label(self, vector: tuple[int, ...]) -> str:
+        return " ".join(f"{pin}={level}" for pin, level in zip(self.inputs, vector))
+
+    def states(self) -> dict[str, tuple[tuple[int, ...], tuple[int, int]]]:
+        """The held states of the leakage figures: (inputs, stored QT QF).
+
+        The spacer waits for data (EN at the level that takes data, 1 in RTZ and 0 in RTO) and
+        the data word DT = 1, DF = 0 (RTZ) or DT = 0, DF = 1 (RTO) has been taken, so QT is
+        forced by DT and EN and QF holds the spacer."""
+        spacer, data, idle = self.spacer, 1 - self.spacer, 1 - self.active
+        return {"spacer": ((spacer, spacer, data, idle), (spacer, spacer)),
+                "data":   ((data, spacer, data, idle), (data, spacer))}
+
+
+RTZ = Register(RTZ_FORM, "uv_drreg_r_1", "RESET_B", 0, 0)
+RTO = Register(RTO_FORM, "uv_drreg_s_1", "SET", 1, 1)
+REGISTERS = (RTZ, RTO)
+
+
+# ----------------------------------------------------------------------------------------
+# Register walks
+# ----------------------------------------------------------------------------------------
+WALK_VECTORS = int((LAST_PS - END_PS) // TRUTH_PS)      # vectors of one truth-table run
+
+
+def register_start(register: Register) -> tuple[tuple[int, ...], tuple[int, int]]:
+    """The spacer on every input with the control active, which forces both outputs."""
+    spacer = register.spacer
+    return (spacer, spacer, spacer, register.active), (spacer, spacer)
+
+
+def register_steps(register: Register, state) -> list[tuple[int, tuple]]:
+    """Each legal single-input change of a held state: (pin index, next held state)."""
+    vector, stored = state
+    steps = []
+    for index in range(len(vector)):
+        moved = tuple(level ^ (i == index) for i, level in enumerate(vector))
+        if register.legal(moved):
+            steps.append((index, (moved, register.next_state(moved, stored))))
+    return steps
+
+
+def register_edges(register: Register) -> set[tuple[tuple, int]]:
+    """Every legal single-input change (held state, pin index) of every reachable held state."""
+    start = register_start(register)
+    seen, edges, queue = {start}, set(), [start]
+    while queue:
+        state = queue.pop(0)
+        for index, following in register_steps(register, state):
+            edges.add((state, index))
+            if following not in seen:
+                seen.add(following)
+                queue.append(following)
+    return edges
+
+
+def register_walks(register: Register, limit: int = WALK_VECTORS) -> list[list[tuple[int, ...]]]:
+    """Walks of at most limit vectors that make every change of register_edges between them.
+
+    Each walk starts at register_start and goes, breadth first, to the nearest change not yet
+    made (pins in their declared order), until the next one would not fit."""
+    uncovered = register_edges(register)
+    walks = []
+    while uncovered:
+        state = register_start(register)
+        walk = [state[0]]
+        while True:
+            path = nearest(register, state, uncovered)
+            if path is None or len(walk) + len(path) > limit:
+                break
+            for index, following in path:
+                uncovered.discard((state, index))
+                state = following
+                walk.append(state[0])
+        if len(walk) == 1:
+            raise KitGateError(f"{register.form.cell}: no change left to make fits a walk of "
+                               f"{limit} vectors")
+        walks.append(walk)
+    return walks
+
+
+def nearest(register: Register, state, uncovered: set) -> list[tuple[int, tuple]] | None:
+    """The shortest path of changes from state whose last change is in uncovered."""
+    queue, seen = [(state, [])], {state}
+    while queue:
+        here, path = queue.pop(0)
+        for index, following in register_steps(register, here):
+            if (here, index) in uncovered:
+                return path + [(index, following)]
+            if following not in seen:
+                seen.add(following)
+                queue.append((following, path + [(index, following)]))
+    return None
+
+
+def register_levels(register: Register, walk: list[tuple[int, ...]]) -> list[dict]:
+    """QT and QF after each vector; the first vector must force both."""
+    stored = register.next_state(walk[0], (0, 0))
+    if stored != register.next_state(walk[0], (1, 1)):
+        raise KitGateError(f"the walk starts at {register.label(walk[0])}, which does not force "
+                           "QT and QF")
+    levels = [stored]
+    for vector in walk[1:]:
+        if not register.legal(vector):
+            raise KitGateError(f"the walk takes the illegal vector {register.label(vector)}")
+        levels.append(register.next_state(vector, levels[-1]))
+    return [dict(zip(OUTPUTS, pair)) for pair in levels]
+
+
+# ----------------------------------------------------------------------------------------
+# Register benches
+# ----------------------------------------------------------------------------------------
+def register_bench(register: Register, netlist: Path, corner: runner.Corner, title: str,
+                   sequence: list[tuple[int, ...]], vector_ps: float, stop_ps: float, data: str,
+                   vectors: list[str]) -> str:
+    """One copy of the register bit driven through sequence, each output loaded as Q is."""
+    cell = register.form.cell
+    if stop_ps > LAST_PS:
+        raise KitGateError(f"{cell}: a bench of {stop_ps:g} ps runs past {LAST_PS:g} ps")
+    ports = subckt_ports(netlist, cell)
+    if sorted(ports) != sorted(register.form.ports):
+        raise KitGateError(f"{netlist}: {cell} has ports {' '.join(ports)}, not "
+                           f"{' '.join(register.form.ports)}")
+    nets = ["0" if port == "VSS" else node(port) for port in ports]
+    ramp_ps = TRANSITION_PS / measure.RAMP_SHARE
+    lines = [
+        f"* {cell} {corner.name}: {title}",
+        f"* Written by uvring.kitgates (python3 -m uvring.kitgates --registers --corner "
+        f"{corner.name}).",
+        f".lib {runner.MODELS} {corner.section}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+        f"* Vectors {' '.join(register.inputs)}, one each {vector_ps:g} ps: "
+        f"{' / '.join(''.join(map(str, v)) for v in sequence)}",
+        f"* Time step at most {STEP_PS:g} ps, Gear integration; input ramps {ramp_ps:g} ps "
+        "from rail to rail; QT and QF each loaded with the same capacitor.",
+        f"Vvdd vdd 0 {corner.vdd:g}",
+    ]
+    lines += sources(register.inputs, sequence, vector_ps, ramp_ps, corner.vdd)
+    lines += [f"X0 {' '.join(nets)} {cell}"]
+    lines += [f"Cload_{node(output)} {node(output)} 0 {LOAD_FF:g}f" for output in OUTPUTS]
+    lines.append("")
+    lines += transient(vectors, data, stop_ps)
+    return "\n".join(lines) + "\n"
+
+
+def register_truth(register: Register, netlist: Path, corner_name: str, folder: Path,
+                   index: int, walk: list[tuple[int, ...]]) -> dict:
+    """One walk of the truth table at 33 ps and 10 fF, judged at one corner."""
+    corner = corner_of(corner_name)
+    expected = register_levels(register, walk)
+    stop_ps = len(walk) * TRUTH_PS + END_PS
+    vectors = ["v(qt)", "v(qf)"]
+    name = f"truth_{index}"
+    text = register_bench(register, netlist, corner,
+                          f"register bit truth table, walk {index}, {len(walk)} vectors", walk,
+                          TRUTH_PS, stop_ps, f"{name}.data", vectors)
+    data = run_bench(folder, name, text, vectors, stop_ps)
+    labels = [register.label(v) for v in walk]
+    ends, failures = judge_levels(data["time"], {"QT": data["v(qt)"], "QF": data["v(qf)"]},
+                                  expected, labels, corner.vdd, TRUTH_PS)
+    steps = [{"inputs": dict(zip(register.inputs, v)), **levels, "end_V": end}
+             for v, levels, end in zip(walk, expected, ends)]
+    return {"deck": str(folder / f"{name}.cir"), "steps": steps,
+            "failures": [f"walk {index}, {failure}" for failure in failures]}
+
+
+def pool(work: list, jobs: int) -> list:
+    """Each callable of work in a pool of jobs threads, results in order; the first failure
+    is raised."""
+    with ThreadPoolExecutor(max(1, min(jobs, len(work)))) as executor:
+        futures = [executor.submit(job) for job in work]
+        return [future.result() for future in futures]
+
+
+def register_truth_table(register: Register, netlist: Path, corner_name: str, folder: Path,
+                         jobs: int = 1) -> dict:
+    """Every walk of register_walks, one run a walk in folder_K, in a pool of jobs."""
+    walks = register_walks(register)
+    work = [lambda i=index, w=walk: register_truth(register, netlist, corner_name,
+                                                   folder.with_name(f"{folder.name}_{i}"), i, w)
+            for index, walk in enumerate(walks)]
+    runs = pool(work, jobs)
+    failures = [failure for walk in runs for failure in walk["failures"]]
+    steps = sum(len(walk["steps"]) for walk in runs)
+    return {"passed": steps > 0 and not failures, "walks": len(runs),
+            "changes": len(register_edges(register)), "steps": steps,
+            "decks": [walk["deck"] for walk in runs], "failures": failures}
+
+
+def delay_sequence(register: Register) -> tuple[list[tuple[int, ...]], tuple[int, int]]:
+    """Vectors of the delay bench and the two whose DT edge is measured.
+
+    From the control active: release, EN to its data-taking level, DT takes data (QT leaves
+    the spacer), EN back, DT returns to the spacer (QT follows). DF and QF stay at the spacer."""
+    spacer, data, idle = register.spacer, 1 - register.spacer, 1 - register.active
+    sequence = [(spacer, spacer, spacer, register.active), (spacer, spacer, spacer, idle),
+                (spacer, spacer, data, idle), (data, spacer, data, idle),
+                (data, spacer, spacer, idle), (spacer, spacer, spacer, idle)]
+    return sequence, (3, 5)
+
+
+def register_delays(register: Register, netlist: Path, corner_name: str, folder: Path) -> dict:
+    """DT -> QT delay and slew of both QT edges at 33 ps, QT and QF each loaded with 10 fF."""
+    corner = corner_of(corner_name)
+    sequence, measured = delay_sequence(register)
+    expected = register_levels(register, sequence)
+    stop_ps = len(sequence) * VECTOR_PS + TAIL_PS + END_PS
+    vectors = ["v(dt)", "v(qt)", "v(qf)"]
+    text = register_bench(register, netlist, corner, "DT -> QT delay, both edges", sequence,
+                          VECTOR_PS, stop_ps, "delay.data", vectors)
+    data = run_bench(folder, "delay", text, vectors, stop_ps)
+    t = data["time"]
+    where = folder / "delay.data"
+
+    # every vector's outputs first, then each measured edge
+    _, failures = judge_levels(t, {"QT": data["v(qt)"], "QF": data["v(qf)"]}, expected,
+                               [register.label(v) for v in sequence], corner.vdd, VECTOR_PS)
+    if failures:
+        raise KitGateError(f"{where}: {failures[0]}")
+    edges = {}
+    for k in measured:
+        pin_edge = "rise" if sequence[k][0] else "fall"
+        out_edge = "rise" if expected[k]["QT"] else "fall"
+        start = k * VECTOR_PS * 1e-12
+        end = ((k + 1) * VECTOR_PS if k + 1 < len(sequence) else stop_ps) * 1e-12
+        try:
+            timing = measure.edge_timing(t, data["v(dt)"], data["v(qt)"], corner.vdd, pin_edge,
+                                         out_edge, start, end)
+        except measure.MeasureError as exc:
+            raise KitGateError(f"{where}, DT {pin_edge} at step {k}: {exc}") from None
+        edges[out_edge] = {"pin_edge": pin_edge, "step": k,
+                           "side": register.label(sequence[k - 1]),
+                           "delay_ps": round(timing["delay"] * 1e12, 4),
+                           "slew_ps": round(timing["slew"] * 1e12, 4)}
+    return {"deck": str(folder / "delay.cir"), **edges}
+
+
+def register_leakage(register: Register, netlist: Path, corner_name: str, folder: Path) -> dict:
+    """Static power of each state of Register.states at a DC operating point."""
+    corner = corner_of(corner_name)
+    cell = register.form.cell
+    ports = subckt_ports(netlist, cell)
+    if sorted(ports) != sorted(register.form.ports):
+        raise KitGateError(f"{netlist}: {cell} has ports {' '.join(ports)}, not "
+                           f"{' '.join(register.form.ports)}")
+    states = register.states()
+    lines = [
+        f"* {cell} {corner.name}: static power of {len(states)} held states",
+        f"* Written by uvring.kitgates (python3 -m uvring.kitgates --registers --corner "
+        f"{corner.name}).",
+        f".lib {runner.MODELS} {corner.section}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        "",
+        "* One copy a held state with its own sources, at a DC operating point. .nodeset on",
+        "* each output and on the rail's net that holds its inverse picks the stored value,",
+        "* which is checked.",
+        "",
+    ]
+    vectors, nodesets = [], []
+    for k, (name, (inputs, stored)) in enumerate(states.items()):
+        lines.append(f"* state {k}, {name}: {register.label(inputs)} QT={stored[0]} QF={stored[1]}")
+        lines.append(f"Vvdd_{k} vdd_{k} 0 {corner.vdd:g}")
+        for pin, level in zip(register.inputs, inputs):
+            lines.append(f"V{node(pin)}_{k} {node(pin)}_{k} 0 {level * corner.vdd:g}")
+        nets = ["0" if port == "VSS" else f"{node(port)}_{k}" for port in ports]
+        lines += [f"X{k} {' '.join(nets)} {cell}", ""]
+        for output, level in zip(OUTPUTS, stored):
+            nodesets.append(f"v({node(output)}_{k})={level * corner.vdd:g}")
+            nodesets.append(f"v(x{k}.{node(INVERSE[output])})={(1 - level) * corner.vdd:g}")
+        vectors += [f"v({node(output)}_{k})" for output in OUTPUTS] + [f"i(vvdd_{k})"]
+        vectors += [f"i(v{node(pin)}_{k})" for pin in register.inputs]
+    lines += [f".nodeset {n}" for n in nodesets]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "save " + " ".join(vectors), "op", "wrdata static.data " + " ".join(vectors),
+              ".endc", ".end"]
+    runner.prepare(folder, runner.kit_files())
+    runner.run(folder, "static", "\n".join(lines) + "\n", ["static.data"])
+    try:
+        data = measure.read_op(folder / "static.data", vectors)
+    except measure.MeasureError as exc:
+        raise KitGateError(str(exc)) from None
+
+    result = {"deck": str(folder / "static.cir")}
+    for k, (name, (inputs, stored)) in enumerate(states.items()):
+        for output, level in zip(OUTPUTS, stored):
+            settled = data[f"v({node(output)}_{k})"]
+            if abs(settled - level * corner.vdd) > measure.RAIL_PCT / 100 * corner.vdd:
+                raise KitGateError(f"{folder / 'static.data'}, {name} state "
+                                   f"{register.label(inputs)}: {output} settled at "
+                                   f"{settled:.3f} V, not {level * corner.vdd:g} V")
+        levels = [level * corner.vdd for level in inputs]
+        currents = [-data[f"i(v{node(pin)}_{k})"] for pin in register.inputs]
+        power = measure.static_power(corner.vdd, -data[f"i(vvdd_{k})"], list(zip(levels, currents)))
+        result[name] = {"inputs": dict(zip(register.inputs, inputs)),
+                        **dict(zip(OUTPUTS, stored)),
+                        "vdd_pW": round(power["vdd"] * 1e12, 4),
+                        "all_pW": round(power["all"] * 1e12, 4)}
+    return result
+
+
+# ----------------------------------------------------------------------------------------
+# Register rows
+# ----------------------------------------------------------------------------------------
+def register_row(register: Register, delays: dict, leakage: dict) -> dict:
+    form = register.form
+    return {
+        "cell":           form.cell,
+        "gates":          len(form.gates),
+        "form":           form.title,
+        "area_um2":       form_area(form),
+        "delay_rise_ps":  delays["rise"]["delay_ps"],
+        "delay_fall_ps":  delays["fall"]["delay_ps"],
+        "slew_rise_ps":   delays["rise"]["slew_ps"],
+        "slew_fall_ps":   delays["fall"]["slew_ps"],
+        "leak_spacer_vdd_pW": leakage["spacer"]["vdd_pW"],
+        "leak_spacer_all_pW": leakage["spacer"]["all_pW"],
+        "leak_data_vdd_pW":   leakage["data"]["vdd_pW"],
+        "leak_data_all_pW":   leakage["data"]["all_pW"],
+        "source":         f"delays {delays['deck']}; leakage {leakage['deck']}",
+    }
+
+
+def uvring_register_row(register: Register, build: Path, corner_name: str) -> dict | None:
+    """The uvring cell's figures from its characterisation, or None where its JSON is absent."""
+    cell = register.uvring
+    path = build / "charz" / f"{cell}_{corner_name}.json"
+    if not path.is_file():
+        return None
+    result, _, area = reference(build, corner_name, cell)
+    arcs_by = {}
+    for record in result.get("arcs", []):
+        if record.get("pin") == "DT" and record.get("output") == "QT":
+            arcs_by.setdefault(record.get("output_edge"), []).append(record)
+    delays = {}
+    for edge in ("rise", "fall"):
+        if len(arcs_by.get(edge, [])) != 1:
+            raise KitGateError(f"{path}: {len(arcs_by.get(edge, []))} arcs DT -> QT {edge}, "
+                               "not one")
+        delays[edge] = at_point(arcs_by[edge][0])["delay_ps"]
+    leakage = {}
+    for name, (inputs, stored) in register.states().items():
+        wanted = dict(zip(register.inputs, inputs))
+        found = [s for s in result.get("static_power", [])
+                 if s.get("inputs") == wanted and (s.get("QT"), s.get("QF")) == stored]
+        if len(found) != 1:
+            raise KitGateError(f"{path}: {len(found)} held states {register.label(inputs)} "
+                               f"QT={stored[0]} QF={stored[1]} in static_power, not one")
+        for key in ("vdd_pW", "all_pW"):
+            if not isinstance(found[0].get(key), (int, float)):
+                raise KitGateError(f"{path}: held state {register.label(inputs)} has no {key}")
+        leakage[name] = found[0]
+    return {
+        "cell":           cell,
+        "gates":          "-",
+        "area_um2":       area,
+        "delay_rise_ps":  delays["rise"],
+        "delay_fall_ps":  delays["fall"],
+        "leak_spacer_vdd_pW": leakage["spacer"]["vdd_pW"],
+        "leak_spacer_all_pW": leakage["spacer"]["all_pW"],
+        "leak_data_vdd_pW":   leakage["data"]["vdd_pW"],
+        "leak_data_all_pW":   leakage["data"]["all_pW"],
+        "source":         str(path),
+    }
+
+
+# ----------------------------------------------------------------------------------------
+# The register table at one corner
+# ----------------------------------------------------------------------------------------
+def compare_registers(corner_name: str, jobs: int = 1, build: Path = Path("build"),
+                      echo=print) -> dict:
+    began = time.monotonic()
+    corner = corner_of(corner_name)
+    out = build / "kitgates"
+    run = out / "run"
+    spice = stdcell_spice()
+
+    # the uvring cells' figures, or the lack of them, before any simulation
+    uvring, missing = {}, []
+    for register in REGISTERS:
+        row_of = uvring_register_row(register, build, corner_name)
+        if row_of is None:
+            missing.append(str(build / "charz" / f"{register.uvring}_{corner_name}.json"))
+        else:
+            uvring[register.uvring] = row_of
+
+    # truth tables
+    netlists = {r.form.cell: write_form(r.form, out, spice) for r in REGISTERS}
+    truth = {}
+    for register in REGISTERS:
+        cell = register.form.cell
+        entry = register_truth_table(register, netlists[cell], corner_name,
+                                     run / f"truth_{cell}_{corner_name}", jobs)
+        truth[cell] = entry
+        verdict = ("passes" if entry["passed"] else
+                   f"fails, not characterised: {entry['failures'][0]}")
+        echo(f"{cell} {corner_name}: truth table over {entry['walks']} walks, "
+             f"{entry['steps']} vectors, {verdict}")
+
+    # figures of the forms that pass
+    passing = [r for r in REGISTERS if truth[r.form.cell]["passed"]]
+    work = []
+    for register in passing:
+        cell, netlist = register.form.cell, netlists[register.form.cell]
+        work.append(lambda r=register, n=netlist, c=cell:
+                    register_delays(r, n, corner_name, run / f"delay_{c}_{corner_name}"))
+        work.append(lambda r=register, n=netlist, c=cell:
+                    register_leakage(r, n, corner_name, run / f"static_{c}_{corner_name}"))
+    figures = pool(work, jobs)
+    rows = []
+    for register in REGISTERS:
+        cell = register.form.cell
+        if register in passing:
+            k = 2 * passing.index(register)
+            rows.append(register_row(register, figures[k], figures[k + 1]))
+        else:
+            rows.append({"cell": cell, "gates": len(register.form.gates),
+                         "failed": truth[cell]["failures"]})
+        if register.uvring in uvring:
+            rows.append(uvring[register.uvring])
+
+    table = {
+        "generated_by": f"uvring.kitgates (python3 -m uvring.kitgates --registers --corner "
+                        f"{corner_name} --jobs {jobs})",
+        "corner":       {"name": corner.name, "vdd_V": corner.vdd, "temp_C": corner.temp,
+                         "models": f"{runner.MODELS} {corner.section}"},
+        "point":        {"transition_ps": TRANSITION_PS, "load_fF": LOAD_FF},
+        "states":       {r.form.cell: {name: {"inputs": r.label(inputs), "QT": stored[0],
+                                              "QF": stored[1]}
+                                       for name, (inputs, stored) in r.states().items()}
+                         for r in REGISTERS},
+        "truth_table":  truth,
+        "rows":         rows,
+        "missing":      missing,
+    }
+    table["wall_s"] = round(time.monotonic() - began, 2)
+    path = out / f"registers_{corner_name}.json"
+    path.write_text(json.dumps(table, indent=1) + "\n")
+    table["path"] = str(path)
+    return table
+
+
+def register_markdown(table: dict) -> str:
+    corner = table["corner"]
+    lines = [
+        f"Kit-gate register bits beside uv_drreg_r_1 and uv_drreg_s_1 at {corner['name']} "
+        f"({corner['vdd_V']:g} V, {corner['temp_C']:g} C), DT -> QT at {TRANSITION_PS:g} ps "
+        f"input transition and {LOAD_FF:g} fF on QT and on QF, from {table['generated_by']}.",
+        "",
+        "| cell | gates | area (um2) | DT->QT rise (ps) | DT->QT fall (ps) "
+        "| leakage spacer, VDD / all (pW) | leakage data, VDD / all (pW) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in table["rows"]:
+        if "failed" in entry:
+            lines.append(f"| {entry['cell']} | {entry['gates']} | fails the truth table, "
+                         "not characterised | | | | |")
+            continue
+        lines.append(
+            f"| {entry['cell']} | {entry['gates']} | {entry['area_um2']:.4f} "
+            f"| {entry['delay_rise_ps']:.1f} | {entry['delay_fall_ps']:.1f} "
+            f"| {entry['leak_spacer_vdd_pW']:.1f} / {entry['leak_spacer_all_pW']:.1f} "
+            f"| {entry['leak_data_vdd_pW']:.1f} / {entry['leak_data_all_pW']:.1f} |")
+    lines.append("")
+    if table["missing"]:
+        lines.append(f"The uvring figures are missing: {' and '.join(table['missing'])} not "
+                     "found (written by the two-output characterisation of uvring.charz).")
+    lines += [f"{RTZ_FORM.cell} is {RTZ_FORM.title}; {RTO_FORM.cell} is {RTO_FORM.title}.",
+              "The kit-gate netlists are the kit's schematic netlists and carry no wiring "
+              "capacitance; the uvring cells' figures come from their extracted netlists."]
+    for cell, states in table["states"].items():
+        text = "; ".join(f"{name} {s['inputs']} with QT={s['QT']} QF={s['QF']}"
+                         for name, s in states.items())
+        lines.append(f"Leakage states of {cell} and its uvring cell: {text}.")
+    lines.append("Leakage is the DC operating point of the held state, from VDD alone and from "
+                 "all sources (the input sources add the gate current of the input pins).")
+    for entry in table["rows"]:
+        if "failed" not in entry:
+            lines.append(f"Figures of {entry['cell']}: {entry['source']}.")
+    for cell, truth in table["truth_table"].items():
+        verdict = "passes" if truth["passed"] else f"fails ({truth['failures'][0]})"
+        lines.append(f"Truth table of {cell} at {corner['name']} ({truth['walks']} walks, "
+                     f"{truth['steps']} vectors, every one of {truth['changes']} legal "
+                     f"single-input changes of its reachable held states): {verdict}.")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
@@ -595,20 +1187,23 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", required=True)
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--build", default="build", type=Path)
+    ap.add_argument("--registers", action="store_true",
+                    help="the kit-gate register bits beside uv_drreg_r_1 and uv_drreg_s_1")
     args = ap.parse_args(argv)
     if args.jobs < 1:
         print("uvring.kitgates: --jobs must be at least 1", file=sys.stderr)
         return 2
+    work, text = (compare_registers, register_markdown) if args.registers else (compare, markdown)
     try:
-        table = compare(args.corner, args.jobs, args.build,
-                        echo=lambda line: print(line, file=sys.stderr))
+        table = work(args.corner, args.jobs, args.build,
+                     echo=lambda line: print(line, file=sys.stderr))
     except kit.KitMissing as exc:
         print(f"uvring.kitgates: {exc}", file=sys.stderr)
         return 2
     except (KitGateError, *FAILURES) as exc:
         print(f"uvring.kitgates: {exc}", file=sys.stderr)
         return 1
-    print(markdown(table), end="")
+    print(text(table), end="")
     print(f"wrote {table['path']}, wall {table['wall_s']:.1f} s", file=sys.stderr)
     return 0 if all(t["passed"] for t in table["truth_table"].values()) else 1
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, kit
-from .charz.arcs import FUNCTIONS, held_states, side_label, vectors
+from .charz.arcs import FUNCTIONS, held_states, levels_of, side_label, stored_values, vectors
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "uvring.limits.toml"
@@ -22,8 +22,9 @@ CHARZ = ROOT / "build" / "charz"
 GRID_SHAPE = (3, 5)                  # input transitions x loads
 LEAKAGE = "all_pW"                   # every source: VDD and the input drivers
 
-# Reset and set pins: name and the level that forces Q
-CONTROLS = {"C2R": ("RESET_B", 0), "C2S": ("SET", 1)}
+# Reset and set pins: name and the level that forces every output
+CONTROLS = {"C2R": ("RESET_B", 0), "C2S": ("SET", 1), "DRREG_R": ("RESET_B", 0),
+            "DRREG_S": ("SET", 1)}
 
 # The kit's Liberty of each process corner, and the units that the writer converts to
 KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
@@ -256,8 +257,10 @@ def point_table(points, transitions, loads, where: str) -> dict[tuple[float, flo
     return found
 
 
-def arc_table(arc: dict, transitions, loads, where: str) -> Table:
-    """The arc's tables; where it has several side states, the slowest at each point."""
+def arc_table(arc: dict, transitions, loads, where: str, several: bool = False) -> Table:
+    """The arc's tables; where it has several side states, the slowest at each point. Where
+    the cell has several outputs, the energy comes from the slowest side state that leaves
+    the other outputs still, because an output that moves beside it has its own arc."""
     by_side = arc.get("by_side_state")
     sides = need(arc, "side_states", where)
     if by_side is None:
@@ -275,19 +278,72 @@ def arc_table(arc: dict, transitions, loads, where: str) -> Table:
                            f"the side states {sorted(labels)}")
     tables = {label: point_table(points, transitions, loads, f"{where}, side state {label}")
               for label, points in by_side.items()}
+    still = list(tables)
+    if several:
+        others = need(arc, "other_outputs", where)
+        if not isinstance(others, dict) or set(others) != set(tables):
+            raise LibertyError(f"{where}: other_outputs do not match the side states "
+                               f"{sorted(tables)}")
+        still = [label for label in tables if others_still(others[label], f"{where}, {label}")]
+        if not still:
+            raise LibertyError(f"{where}: every side state moves another output, so the arc "
+                               f"has no energy of its own output")
     delay, slew, energy = [], [], []
     for t in transitions:
         rows = ([], [], [])
         for c in loads:
             label = max(tables, key=lambda name: tables[name][(t, c)]["delay_ps"])
+            quiet = max(still, key=lambda name: tables[name][(t, c)]["delay_ps"])
             p = tables[label][(t, c)]
             rows[0].append(p["delay_ps"])
             rows[1].append(p["slew_ps"])
-            rows[2].append(p["energy_fJ"])
+            rows[2].append(tables[quiet][(t, c)]["energy_fJ"])
         delay.append(rows[0])
         slew.append(rows[1])
         energy.append(rows[2])
     return Table(delay, slew, energy, list(tables))
+
+
+def others_still(moves, where: str) -> bool:
+    """Whether the other outputs, as [level before, level after] by name, stay where they are."""
+    if not isinstance(moves, dict) or not all(
+            isinstance(m, list) and len(m) == 2 and all(v in (0, 1) for v in m)
+            for m in moves.values()):
+        raise LibertyError(f"{where}: other outputs {moves!r} are garbled")
+    return all(before == after for before, after in moves.values())
+
+
+def stored_levels(q, function, where: str) -> dict[str, int]:
+    """A stored state of a measurement file (a level, or levels by output) as levels by output."""
+    if len(function.outputs) == 1 and not isinstance(q, dict):
+        q = {function.outputs[0]: q}
+    if (not isinstance(q, dict) or sorted(q) != sorted(function.outputs)
+            or any(v not in (0, 1) or isinstance(v, bool) for v in q.values())):
+        raise LibertyError(f"{where}: q {q!r} is not a level of each of "
+                           f"{' '.join(function.outputs)}")
+    return {output: q[output] for output in function.outputs}
+
+
+def check_pins(name: str, module, function) -> None:
+    """The cell's input and output pins are the statetable's inputs and the outputs of its
+    nodes, in order."""
+    directions = getattr(module, "DIRECTIONS", None)
+    if not isinstance(directions, dict):
+        raise LibertyError(f"{name}: the cell module has no DIRECTIONS")
+    inputs = [p for p in module.PORTS if directions.get(p) == "I"]
+    outputs = [p for p in module.PORTS if directions.get(p) == "O"]
+    if inputs != list(function.inputs):
+        raise LibertyError(f"{name}: input pins {' '.join(inputs)} disagree with the statetable "
+                           f"inputs {' '.join(function.inputs)} of {module.FUNCTION}")
+    if outputs != list(function.outputs):
+        raise LibertyError(f"{name}: output pins {' '.join(outputs)} disagree with the "
+                           f"statetable nodes {' '.join(node(o) for o in function.outputs)} "
+                           f"of {module.FUNCTION}")
+
+
+def node(output: str) -> str:
+    """The statetable's internal node of an output."""
+    return f"I{output}"
 
 
 # ----------------------------------------------------------------------------------------
@@ -299,11 +355,11 @@ class CellData:
     function: str
     area_um2: float
     inputs: list[str]
-    output: str
+    outputs: list[str]
     transitions: list[float]
     loads: list[float]
     arcs: list[dict] = field(default_factory=list)            # arc record + Table
-    leakage: list[tuple[dict, int, float]] = field(default_factory=list)
+    leakage: list[tuple[dict, dict, float]] = field(default_factory=list)   # inputs, outputs
     capacitance: dict[str, tuple[float, float, str]] = field(default_factory=dict)
     constraints: list[dict] = field(default_factory=list)
     input_energy: list[dict] = field(default_factory=list)
@@ -324,6 +380,7 @@ def read_cell(name: str, corner: dict, charz: Path, header: dict[str, str],
     if data["cell"] != name or data["function"] != module.FUNCTION:
         raise LibertyError(f"{where}: holds {data['cell']} ({data['function']}), not {name} "
                            f"({module.FUNCTION})")
+    check_pins(name, module, function)
     measured = data["corner"]
     if (need(measured, "name", where) != corner["name"]
             or not math.isclose(number(need(measured, "vdd_V", where), where), corner["vdd"])
@@ -335,7 +392,7 @@ def read_cell(name: str, corner: dict, charz: Path, header: dict[str, str],
         raise LibertyError(f"{where}: grid {g} differs from the library's {(transitions, loads)}")
     transitions, loads = g
     cell = CellData(name, module.FUNCTION, module.SITES * kit.SITE_W * kit.ROW_H / 1e6,
-                    list(function.inputs), function.output, transitions, loads,
+                    list(function.inputs), list(function.outputs), transitions, loads,
                     source=f"{path.name}: {data.get('generated_by', 'uvring.charz')}")
 
     # arcs: each of the function's once, nothing else
@@ -350,34 +407,44 @@ def read_cell(name: str, corner: dict, charz: Path, header: dict[str, str],
             raise LibertyError(f"{at}: arc {' '.join(key)} appears twice")
         seen.add(key)
     for arc in function.arcs:
-        key = (arc.pin, arc.pin_edge, function.output, arc.out_edge, arc.kind)
-        label = f"{arc.pin} {arc.pin_edge} -> {function.output} {arc.out_edge} ({arc.kind})"
+        key = (arc.pin, arc.pin_edge, function.measured(arc), arc.out_edge, arc.kind)
+        label = f"{arc.pin} {arc.pin_edge} -> {key[2]} {arc.out_edge} ({arc.kind})"
         if key not in seen:
             raise LibertyError(f"{where}: arc {label} is missing")
         record = next(r for r in records if tuple(r[f] for f in ("pin", "pin_edge", "output",
                                                                    "output_edge", "type")) == key)
-        table = arc_table(record, transitions, loads, f"{where}, arc {label}")
+        table = arc_table(record, transitions, loads, f"{where}, arc {label}",
+                          len(function.outputs) > 1)
         sides = [levels(s, where) for s in record["side_states"]]
-        cell.arcs.append({"pin": arc.pin, "pin_edge": arc.pin_edge, "out_edge": arc.out_edge,
-                          "type": arc.kind, "sides": sides, "table": table})
-    extra = seen - {(a.pin, a.pin_edge, function.output, a.out_edge, a.kind) for a in function.arcs}
+        cell.arcs.append({"pin": arc.pin, "pin_edge": arc.pin_edge, "output": key[2],
+                          "out_edge": arc.out_edge, "type": arc.kind, "sides": sides,
+                          "table": table})
+    extra = seen - {(a.pin, a.pin_edge, function.measured(a), a.out_edge, a.kind)
+                    for a in function.arcs}
     if extra:
         raise LibertyError(f"{where}: arcs {sorted(extra)} are not arcs of {module.FUNCTION}")
 
-    # leakage: every held state once
+    # leakage: every held state once, and no input vector that is not legal
     states = {}
     for k, s in enumerate(need(data, "static_power", where)):
         at = f"{where}, static_power {k}"
         inputs = levels(need(s, "inputs", at), at)
-        q = need(s, function.output, at)
+        if sorted(inputs) != sorted(function.inputs):
+            raise LibertyError(f"{at}: inputs {side_label(inputs)} are not those of "
+                               f"{module.FUNCTION} ({' '.join(function.inputs)})")
+        if not function.legal(**inputs):
+            raise LibertyError(f"{at}: input state {side_label(inputs)} is not legal for "
+                               f"{module.FUNCTION}, so it can be no leakage when")
+        q = tuple(need(s, output, at) for output in function.outputs)
         states[(tuple(sorted(inputs.items())), q)] = number(need(s, LEAKAGE, at), f"{at}, {LEAKAGE}",
                                                             positive=True)
     for inputs, q in held_states(function):
-        key = (tuple(sorted(inputs.items())), q)
+        outputs = levels_of(function, q)
+        key = (tuple(sorted(inputs.items())), tuple(outputs.values()))
         if key not in states:
             raise LibertyError(f"{where}: static_power lacks {side_label(inputs)} "
-                               f"{function.output}={q}")
-        cell.leakage.append((inputs, q, states.pop(key)))
+                               f"{side_label(outputs)}")
+        cell.leakage.append((inputs, outputs, states.pop(key)))
     if states:
         raise LibertyError(f"{where}: static_power holds states that the function does not hold: "
                            f"{sorted(states)}")
@@ -465,9 +532,7 @@ def read_input_energy(data: dict, function, transitions, where: str) -> list[dic
         if pin not in function.inputs or edge not in ("rise", "fall"):
             raise LibertyError(f"{at}: {pin} {edge} is no input edge")
         side = levels(need(e, "side", at), at)
-        q = need(e, "q", at)
-        if q not in (0, 1) or isinstance(q, bool):
-            raise LibertyError(f"{at}: q {q!r} is not 0 or 1")
+        q = stored_levels(need(e, "q", at), function, at)
         points = need(e, "points", at)
         if not isinstance(points, list):
             raise LibertyError(f"{at}: points are garbled")
@@ -510,38 +575,85 @@ def scalar_text(kind: str, value_ps: float, pad: str) -> list[str]:
 
 
 def statetable(function) -> list[str]:
-    """Rows of the statetable from the next-state function: every input vector once."""
+    """Rows of the statetable from the next-state function: every legal input vector once,
+    or once a current state where a node's next value depends on another node."""
     rows = []
+    states = stored_values(function)
     for vector in vectors(function):
-        low, high = function.next_state(0, **vector), function.next_state(1, **vector)
-        out = "N" if (low, high) == (0, 1) else ("H" if low else "L")
-        if low != high and (low, high) != (0, 1):
-            raise LibertyError(f"{function.inputs}: next state inverts the state")
-        rows.append(f"{' '.join('H' if vector[p] else 'L' for p in function.inputs)} : - : {out}")
+        nexts = {}
+        for q in states:
+            after = function.next_state(q, **vector)
+            if after not in states:
+                raise LibertyError(f"{' '.join(function.inputs)}: next state {after!r} is no "
+                                   f"state of the nodes {' '.join(map(node, function.outputs))}")
+            nexts[q] = (levels_of(function, q), levels_of(function, after))
+        inputs = " ".join("H" if vector[p] else "L" for p in function.inputs)
+        columns = []
+        for output in function.outputs:
+            pairs = {(now[output], then[output]) for now, then in nexts.values()}
+            if len({then for _, then in pairs}) == 1:
+                columns.append("H" if pairs.pop()[1] else "L")
+            elif all(now == then for now, then in pairs):
+                columns.append("N")
+            elif len({now for now, _ in pairs}) == len(pairs):
+                raise LibertyError(f"{' '.join(function.inputs)}: next state inverts "
+                                   f"{node(output)}")
+            else:
+                columns = None
+                break
+        if columns is not None:
+            rows.append(f"{inputs} : {' '.join('-' * len(function.outputs))} : {' '.join(columns)}")
+            continue
+        for now, then in nexts.values():
+            rows.append(f"{inputs} : {' '.join('H' if now[o] else 'L' for o in function.outputs)}"
+                        f" : {' '.join('H' if then[o] else 'L' for o in function.outputs)}")
     return rows
+
+
+def statetable_text(inputs: list[str], nodes: list[str], rows: list[str],
+                    legal_only: bool = False) -> list[str]:
+    """The statetable group and its internal node pins; every row must give a value of each
+    input, then of each node twice (current and next)."""
+    values = {0: set("LH-"), 1: set("LHN-"), 2: set("LHNX-")}
+    for k, row in enumerate(rows):
+        parts = [part.split() for part in row.split(":")]
+        counts = [len(part) for part in parts]
+        if counts != [len(inputs), len(nodes), len(nodes)]:
+            raise LibertyError(f"statetable row {k} ({row!r}) gives {counts} values, and the "
+                               f"statetable names the inputs {' '.join(inputs)} and the nodes "
+                               f"{' '.join(nodes)}")
+        for column, part in enumerate(parts):
+            if not set(part) <= values[min(column, 2)]:
+                raise LibertyError(f"statetable row {k} ({row!r}) holds a value other than "
+                                   f"{' '.join(sorted(values[min(column, 2)]))}")
+    lines = ["    /* rows for the legal input vectors only */"] if legal_only else []
+    lines += [f'    statetable ("{" ".join(inputs)}", "{" ".join(nodes)}") {{',
+              "      table : \""
+              + (", \\\n               ".join(rows)) + "\";",
+              "    }"]
+    for name in nodes:
+        lines += [f"    pin ({name}) {{", "      direction : internal;",
+                  f'      internal_node : "{name}";', "    }"]
+    return lines
 
 
 def cell_text(cell: CellData, transitions, loads) -> list[str]:
     function = FUNCTIONS[cell.function]
     grid_index = [index(transitions), index(loads)]
-    out = cell.output
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area_um2:.4f};"]
 
     # leakage
     mean = sum(value for _, _, value in cell.leakage) / len(cell.leakage)
     lines.append(f"    /* every source: VDD and the input drivers, mean of the held states */")
     lines.append(f"    cell_leakage_power : {mean:.4f};")
-    for inputs, q, value in cell.leakage:
+    for inputs, outputs, value in cell.leakage:
         lines += ["    leakage_power () {", f"      value : {value:.4f};",
-                  f'      when : "{when({**inputs, out: q})}";', "    }"]
+                  f'      when : "{when({**inputs, **outputs})}";', "    }"]
 
     # state
-    table = statetable(function)
-    lines += [f'    statetable ("{" ".join(function.inputs)}", "IQ") {{',
-              "      table : \""
-              + (", \\\n               ".join(table)) + "\";",
-              "    }",
-              "    pin (IQ) {", "      direction : internal;", '      internal_node : "IQ";', "    }"]
+    legal_only = len(list(vectors(function))) < 2 ** len(function.inputs)
+    lines += statetable_text(list(function.inputs), [node(o) for o in cell.outputs],
+                             statetable(function), legal_only)
 
     # inputs
     for pin in cell.inputs:
@@ -554,7 +666,7 @@ def cell_text(cell: CellData, transitions, loads) -> list[str]:
         lines += constraint_text(cell, pin)
         for key in _energy_groups(cell, pin):
             side, q = key
-            lines += ["      internal_power () {", f'        when : "{when({**side, out: q})}";']
+            lines += ["      internal_power () {", f'        when : "{when({**side, **q})}";']
             for e in cell.input_energy:
                 if e["pin"] == pin and (tuple(sorted(e["side"].items())), e["q"]) == \
                         (tuple(sorted(side.items())), q):
@@ -563,11 +675,18 @@ def cell_text(cell: CellData, transitions, loads) -> list[str]:
             lines.append("      }")
         lines.append("    }")
 
-    # output
-    lines += [f"    pin ({out}) {{", "      direction : output;", '      function : "IQ";',
-              "      /* the tables end at the grid's last load */",
-              f"      max_capacitance : {pf(loads[-1])};"]
-    for group in timing_groups(cell):
+    # outputs
+    for out in cell.outputs:
+        lines += output_text(cell, out, grid_index, loads)
+    lines.append("  }")
+    return lines
+
+
+def output_text(cell: CellData, out: str, grid_index: list[str], loads) -> list[str]:
+    lines = [f"    pin ({out}) {{", "      direction : output;", f'      function : "{node(out)}";',
+             "      /* the tables end at the grid's last load */",
+             f"      max_capacitance : {pf(loads[-1])};"]
+    for group in timing_groups(cell, out):
         lines += ["      timing () {", f'        related_pin : "{group["pin"]}";']
         if group["when"]:
             lines.append(f'        when : "{group["when"]}";')
@@ -583,7 +702,7 @@ def cell_text(cell: CellData, transitions, loads) -> list[str]:
                                 "        ")
         lines.append("      }")
     for pin in cell.inputs:
-        arcs = [a for a in cell.arcs if a["pin"] == pin]
+        arcs = [a for a in cell.arcs if a["pin"] == pin and a["output"] == out]
         if not arcs:
             continue
         lines += ["      internal_power () {", f'        related_pin : "{pin}";']
@@ -591,11 +710,11 @@ def cell_text(cell: CellData, transitions, loads) -> list[str]:
             lines += table_text(f"{arc['out_edge']}_power", "power_3x5", arc["table"].energy,
                                 pj, grid_index, "        ")
         lines.append("      }")
-    lines += ["    }", "  }"]
+    lines.append("    }")
     return lines
 
 
-def _energy_groups(cell: CellData, pin: str) -> list[tuple[dict, int]]:
+def _energy_groups(cell: CellData, pin: str) -> list[tuple[dict, dict]]:
     keys = []
     for e in cell.input_energy:
         if e["pin"] != pin:
@@ -606,16 +725,20 @@ def _energy_groups(cell: CellData, pin: str) -> list[tuple[dict, int]]:
     return keys
 
 
-def timing_groups(cell: CellData) -> list[dict]:
-    """Arcs of one related pin, type and condition share a timing group."""
+def timing_groups(cell: CellData, output: str) -> list[dict]:
+    """Arcs of one output: those of one related pin, type and condition share a timing group.
+    A release's condition names the inputs of its side state."""
     groups: list[dict] = []
     control = CONTROLS.get(cell.function)
     for arc in cell.arcs:
+        if arc["output"] != output:
+            continue
         release = control is not None and arc["pin"] == control[0] and arc["type"] == "combinational"
         if release and len(arc["sides"]) != 1:
             raise LibertyError(f"{cell.name}: the release of {arc['pin']} has "
                                f"{len(arc['sides'])} side states, not one")
-        condition = when(arc["sides"][0]) if release else ""
+        condition = (when({p: v for p, v in arc["sides"][0].items() if p in cell.inputs})
+                     if release else "")
         for g in groups:
             if (g["pin"], g["type"], g["when"]) == (arc["pin"], arc["type"], condition):
                 g["arcs"].append(arc)

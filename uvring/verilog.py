@@ -47,6 +47,14 @@ FUNCTIONS = {
     "C2S": (["A", "B", "SET"], C2S_TABLE),
 }
 
+# Dual-rail register bits: one C2R or C2S primitive a rail, EN and the control pin shared
+REGISTERS = {
+    "DRREG_R": ("C2R", ["DT", "DF", "EN", "RESET_B"],
+                [("QT", ["DT", "EN", "RESET_B"]), ("QF", ["DF", "EN", "RESET_B"])]),
+    "DRREG_S": ("C2S", ["DT", "DF", "EN", "SET"],
+                [("QT", ["DT", "EN", "SET"]), ("QF", ["DF", "EN", "SET"])]),
+}
+
 
 # ----------------------------------------------------------------------------------------
 # Path delays
@@ -79,8 +87,9 @@ def specify_lines(delays: list[liberty.ModelDelay], output: str) -> list[str]:
     return lines
 
 
-def specify_block(cell: str, output: str, path: Path | None = None) -> list[str]:
+def specify_block(cell: str, outputs: list[str] | str, path: Path | None = None) -> list[str]:
     """The specify block from the committed Liberty; none, with a note, for a cell not in it."""
+    outputs = [outputs] if isinstance(outputs, str) else outputs
     path = DELAY_LIBERTY if path is None else path
     if not Path(path).is_file():
         print(f"uvring: note: {path} does not exist; {cell}.v has no specify block", file=sys.stderr)
@@ -90,10 +99,11 @@ def specify_block(cell: str, output: str, path: Path | None = None) -> list[str]
         print(f"uvring: note: {cell} is not in {path}; {cell}.v has no specify block",
               file=sys.stderr)
         return []
-    delays = liberty.model_delays(library, cell, output)
+    paths = []
+    for output in outputs:
+        paths += specify_lines(liberty.model_delays(library, cell, output), output)
     return ([f"  // Delays in ns: lib/{Path(path).name} at {liberty.MODEL_TRANSITION_PS:g} ps "
-             f"and {liberty.MODEL_LOAD_FF:g} fF", "  specify"]
-            + specify_lines(delays, output) + ["  endspecify"])
+             f"and {liberty.MODEL_LOAD_FF:g} fF", "  specify"] + paths + ["  endspecify"])
 
 
 # ----------------------------------------------------------------------------------------
@@ -101,6 +111,8 @@ def specify_block(cell: str, output: str, path: Path | None = None) -> list[str]
 # ----------------------------------------------------------------------------------------
 def udp_model(cell: str, function: str, output: str, header: list[str],
               delays: bool = False) -> str:
+    if function in REGISTERS:
+        return register_model(cell, function, header, delays)
     inputs, table = FUNCTIONS[function]
     udp = f"{cell}_udp"
     lines = [f"// {h}" if h else "//" for h in header]
@@ -129,5 +141,26 @@ def udp_model(cell: str, function: str, output: str, header: list[str],
     ]
     if delays:
         lines += specify_block(cell, output)
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def register_model(cell: str, function: str, header: list[str], delays: bool = False) -> str:
+    """A register bit: the rail's primitive once, one instance a rail."""
+    rail, pins, outputs = REGISTERS[function]
+    primitive = udp_model(f"{cell}_rail", rail, "Q", [])
+    lines = [f"// {h}" if h else "//" for h in header]
+    lines += primitive.split("\n")[:primitive.split("\n").index("endprimitive") + 1]
+    names = [name for name, _ in outputs]
+    lines += [
+        "",
+        f"module {cell} ({', '.join(pins + names)});",
+        f"  input {', '.join(pins)};",
+        f"  output {', '.join(names)};",
+    ]
+    for k, (name, ins) in enumerate(outputs):
+        lines.append(f"  {cell}_rail_udp u{k} ({name}, {', '.join(ins)});")
+    if delays:
+        lines += specify_block(cell, names)
     lines += ["endmodule", ""]
     return "\n".join(lines)

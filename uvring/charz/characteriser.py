@@ -14,7 +14,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import arcs, constraints, deck, measure, pins, runner
-from .arcs import Arc, Function, side_label
+from .arcs import Arc, Function, levels_of, side_label, start_label, state_label
 from .deck import Point
 
 TRANSITIONS_PS = (16.5, 33.0, 66.0)
@@ -25,6 +25,13 @@ ENERGY = ("VDD times the VDD charge from the measured edge to the window end, le
           "window end after it) and, for a rising output only, the load's C VDD^2")
 STATIC = ("DC operating point of each held state, the stored output chosen by .nodeset and "
           "checked; vdd_pW from VDD alone, all_pW adds each input source's level times its current")
+
+# Cells with several outputs only
+OUTPUTS = ("every output loaded alike; an arc's side states hold the other inputs and the other "
+           "outputs' stored levels, and other_outputs gives each other output's level before "
+           "and after the edge; delay and slew from the slowest side state, energy from the "
+           "slowest of those that leave the other outputs still (energy_side), because an "
+           "output that moves beside the measured one is counted in its own arc")
 
 
 class CharzError(RuntimeError):
@@ -44,16 +51,25 @@ def arc_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             points: list[Point]) -> dict:
     name = f"{tag}_{job_name(arc, side)}"
     sequence = arcs.arc_sequence(function, arc, side)
+    output = function.measured(arc)
+    before, after = arcs.arc_levels(function, arc, side)
+    others = [o for o in function.outputs if o != output]
     text, plan, vectors = deck.arc_deck(cell, ports, netlist, corner, function, arc, side,
                                         sequence, points, f"{name}.data")
     runner.run(folder, name, text, [f"{name}.data"])
     data = measure.read_tran(folder / f"{name}.data", vectors, plan.stop_s)
+    width = 3 + len(others)
     results = []
     for k, point in enumerate(points):
-        pin, out, supply = (data[v] for v in vectors[3 * k:3 * k + 3])
-        where = (f"{folder / name}.data, {function.output} of point {k} "
+        pin, out, supply, *other_levels = (data[v] for v in vectors[width * k:width * (k + 1)])
+        where = (f"{folder / name}.data, {output} of point {k} "
                  f"({point.transition_ps:g} ps, {point.load_fF:g} fF)")
         try:
+            for other, level in zip(others, other_levels):
+                measure.check_level(data["time"], level, plan.edge_s, bool(before[other]),
+                                    corner.vdd, f"{other} before the edge")
+                measure.check_level(data["time"], level, plan.stop_s, bool(after[other]),
+                                    corner.vdd, f"{other} at the window end")
             timing = measure.edge_timing(data["time"], pin, out, corner.vdd, arc.pin_edge,
                                          arc.out_edge, plan.edge_s, plan.stop_s)
             energy = measure.switching_energy(data["time"], [-i for i in supply], corner.vdd,
@@ -68,8 +84,11 @@ def arc_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             "slew_ps":       round(timing["slew"] * 1e12, 4),
             "energy_fJ":     round(energy["energy"] * 1e15, 5),
         })
-    return {"deck": str(folder / f"{name}.cir"), "setup": [side_label(v) for v in sequence],
-            "points": results}
+    record = {"deck": str(folder / f"{name}.cir"), "setup": [side_label(v) for v in sequence],
+              "points": results}
+    if others:
+        record["other_outputs"] = {other: [before[other], after[other]] for other in others}
+    return record
 
 
 def static_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
@@ -79,17 +98,20 @@ def static_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Pat
     text, vectors = deck.static_deck(cell, ports, netlist, corner, function, states, f"{name}.data")
     runner.run(folder, name, text, [f"{name}.data"])
     data = measure.read_op(folder / f"{name}.data", vectors)
-    width = 2 + len(function.inputs)
+    outputs = len(function.outputs)
+    width = outputs + 1 + len(function.inputs)
     results = []
     for k, (inputs, q) in enumerate(states):
-        level, supply, *currents = (data[v] for v in vectors[width * k:width * (k + 1)])
-        state = f"{side_label(inputs)} {function.output}={q}"
-        if abs(level - q * corner.vdd) > measure.RAIL_PCT / 100 * corner.vdd:
-            raise CharzError(f"{folder / name}.data, state {state}: {function.output} settled "
-                             f"at {level:.3f} V")
+        values = [data[v] for v in vectors[width * k:width * (k + 1)]]
+        settled, (supply, *currents) = values[:outputs], values[outputs:]
+        state = f"{side_label(inputs)} {state_label(function, q)}"
+        for (output, held), level in zip(levels_of(function, q).items(), settled):
+            if abs(level - held * corner.vdd) > measure.RAIL_PCT / 100 * corner.vdd:
+                raise CharzError(f"{folder / name}.data, state {state}: {output} settled "
+                                 f"at {level:.3f} V")
         levels = [inputs[pin] * corner.vdd for pin in function.inputs]
         power = measure.static_power(corner.vdd, -supply, [(v, -i) for v, i in zip(levels, currents)])
-        results.append({"inputs": inputs, function.output: q,
+        results.append({"inputs": inputs, **levels_of(function, q),
                         "vdd_pW": round(power["vdd"] * 1e12, 4),
                         "all_pW": round(power["all"] * 1e12, 4)})
     mean = measure.mean_static_power([{"vdd": r["vdd_pW"], "all": r["all_pW"]} for r in results])
@@ -101,19 +123,33 @@ def static_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Pat
 # Arc records
 # ----------------------------------------------------------------------------------------
 def arc_record(function: Function, arc: Arc, by_side: dict[str, dict]) -> dict:
+    """Each point from the slowest side state. Where the function has several outputs, the
+    energy comes from the slowest of the side states that leave the other outputs still."""
     labels = list(by_side)
-    worst = measure.slowest({label: [p["delay_ps"] for p in by_side[label]["points"]]
-                             for label in labels})
+    delays = {label: [p["delay_ps"] for p in by_side[label]["points"]] for label in labels}
+    worst = measure.slowest(delays)
+    several = len(function.outputs) > 1
+    if several:
+        still = [label for label in labels
+                 if all(a == b for a, b in by_side[label]["other_outputs"].values())]
+        if not still:
+            raise CharzError(f"{arc.name}: every side state moves another output, so the arc "
+                             f"has no energy of its own output")
+        quiet = measure.slowest({label: delays[label] for label in still})
     points = []
     for i, (label, _) in enumerate(worst):
         point = dict(by_side[label]["points"][i])
+        if several:
+            point["energy_fJ"] = by_side[quiet[i][0]]["points"][i]["energy_fJ"]
+            if len(labels) > 1:
+                point["energy_side"] = quiet[i][0]
         if len(labels) > 1:
             point["slowest"] = label
         points.append(point)
     record = {
         "pin":          arc.pin,
         "pin_edge":     arc.pin_edge,
-        "output":       function.output,
+        "output":       function.measured(arc),
         "output_edge":  arc.out_edge,
         "type":         arc.kind,
         "side_states":  list(arc.sides),
@@ -121,6 +157,8 @@ def arc_record(function: Function, arc: Arc, by_side: dict[str, dict]) -> dict:
         "decks":        {label: by_side[label]["deck"] for label in labels},
         "points":       points,
     }
+    if several:
+        record["other_outputs"] = {label: by_side[label]["other_outputs"] for label in labels}
     if len(labels) > 1:
         record["by_side_state"] = {label: by_side[label]["points"] for label in labels}
     return record
@@ -214,9 +252,9 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
         transitions = sorted(set(task.transitions_ps) | {pins.CAPACITANCE_TRANSITION_PS})
         for pin in function.inputs:
             if not arcs.still_states(function, pin):
-                raise CharzError(f"{cell}: every held state moves {function.output} when {pin} "
-                                 f"moves, so its pin capacitance has no still state; leave out "
-                                 f"the part pins")
+                raise CharzError(f"{cell}: every held state moves {' or '.join(function.outputs)} "
+                                 f"when {pin} moves, so its pin capacitance has no still state; "
+                                 f"leave out the part pins")
             copies = 2 * len(arcs.still_states(function, pin)) * len(transitions)
             task.jobs.append(Job(f"pin {pin}", 1,
                                  copies * (deck.PERIOD_PS + 2 * pins.WINDOW_PS) / 1e3,
@@ -232,7 +270,7 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
             if not starts:
                 raise CharzError(f"{cell}: {race.name} decides the output from no held state")
             for start in starts:
-                task.jobs.append(Job(f"race {race.name} {side_label(start.side)}",
+                task.jobs.append(Job(f"race {race.name} {start_label(function, start.side, start.q)}",
                                      constraints.ROUNDS, searched * race_ns,
                                      bind(constraints.race_job, *common, race, start)))
         for pulse in function.pulses:
@@ -241,7 +279,7 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
                 raise CharzError(f"{cell}: a {pulse.level} pulse of {pulse.pin} changes the "
                                  f"output from no held state")
             for start in starts:
-                task.jobs.append(Job(f"pulse {pulse.name} {side_label(start[0])}",
+                task.jobs.append(Job(f"pulse {pulse.name} {start_label(function, start[0], start[2])}",
                                      constraints.ROUNDS, searched * pulse_ns,
                                      bind(constraints.pulse_job, *common, pulse, start)))
     return task
@@ -264,7 +302,8 @@ def assemble(task: Task, version: str, command: str, echo) -> dict:
         "thresholds":   {"delay_pct": measure.DELAY_PCT, "slew_lower_pct": measure.SLEW_LOW_PCT,
                          "slew_upper_pct": measure.SLEW_HIGH_PCT, "slew_derate": 1.0,
                          "input": "straight ramp, 0-100% in transition / 0.6"},
-        "definitions":  {"energy_fJ": ENERGY, "static_power": STATIC},
+        "definitions":  {"energy_fJ": ENERGY, "static_power": STATIC,
+                         **({"outputs": OUTPUTS} if len(function.outputs) > 1 else {})},
         "grid":         {"transitions_ps": task.transitions_ps, "loads_fF": task.loads_fF},
         "time_step_ps": deck.STEP_PS,
         "setup_period_ps": deck.PERIOD_PS,
@@ -313,11 +352,11 @@ def assemble(task: Task, version: str, command: str, echo) -> dict:
         result["definitions"]["constraints"] = constraints.DEFINITION
         records = []
         for race in function.races:
-            runs = [results[f"race {race.name} {side_label(start.side)}"]
+            runs = [results[f"race {race.name} {start_label(function, start.side, start.q)}"]
                     for start in arcs.race_starts(function, race)]
             records += constraints.race_records(race, runs)
         for pulse in function.pulses:
-            runs = [results[f"pulse {pulse.name} {side_label(start[0])}"]
+            runs = [results[f"pulse {pulse.name} {start_label(function, start[0], start[2])}"]
                     for start in arcs.pulse_starts(function, pulse)]
             records.append(constraints.pulse_record(pulse, runs))
         for record in records:

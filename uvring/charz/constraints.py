@@ -6,7 +6,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import arcs, deck, measure, runner, search
-from .arcs import Function, Pulse, Race, Start, side_label
+from .arcs import Function, Pulse, Race, Start, side_label, start_label, start_tag, stored
 from .measure import FALL, RISE
 
 # ----------------------------------------------------------------------------------------
@@ -55,11 +55,16 @@ def edge_level(edge: str) -> int:
 
 
 def trials(folder: Path, name: str, cell: str, ports: list[str], netlist: Path,
-           corner: runner.Corner, function: Function, start: dict, q: int,
-           offsets: list[float], events, title: str) -> list[int | None]:
-    """One run, a copy a trial offset; the stored output of each at the end.
+           corner: runner.Corner, function: Function, start: dict, q,
+           offsets: list[float], events, title: str,
+           read: tuple[str, ...] | None = None) -> list:
+    """One run, a copy a trial offset; the stored level of the outputs read at the end of
+    each (a level where one is read, else a tuple; None for a level between the rails).
 
-    events(offset, t0) gives each copy's events (pin, 50% time, level), none before t0 (ps)."""
+    events(offset, t0) gives each copy's events (pin, 50% time, level), none before t0 (ps).
+    read defaults to every output; every output is checked at its stored level after the
+    setup."""
+    read = function.outputs if read is None else read
     sequence = arcs.setup_sequence(function, start, q)
     slots = len(sequence)
     t0 = slots * deck.PERIOD_PS
@@ -69,24 +74,30 @@ def trials(folder: Path, name: str, cell: str, ports: list[str], netlist: Path,
     stop_ps = last + ramp / 2 + SETTLE_PS
     copies = [deck.Copy(f"offset {x:.6g} ps", deck.setup_waves(function, sequence, slots, ramp, w),
                         ramp, LOAD_FF) for x, w in zip(offsets, waves)]
+    outputs = function.outputs
     text, vectors = deck.copies_deck(
-        cell, ports, netlist, corner, function, copies, stop_ps, [f"v({function.output})"],
-        f"{name}.data", title,
+        cell, ports, netlist, corner, function, copies, stop_ps,
+        [f"v({output})" for output in outputs], f"{name}.data", title,
         [f"Setup vectors one each {deck.PERIOD_PS:g} ps: "
          + " / ".join(side_label(v) for v in sequence),
-         f"Edges at {TRANSITION_PS:g} ps, load {LOAD_FF:g} fF; {function.output} is read "
-         f"{SETTLE_PS:g} ps after the last edge."])
+         f"Edges at {TRANSITION_PS:g} ps, load {LOAD_FF:g} fF; {' and '.join(read)} "
+         f"{'is' if len(read) == 1 else 'are'} read {SETTLE_PS:g} ps after the last edge."])
     runner.run(folder, name, text, [f"{name}.data"])
     data = measure.read_tran(folder / f"{name}.data", vectors, stop_ps * 1e-12)
+    levels = arcs.levels_of(function, q)
     outcomes = []
-    for k, vector in enumerate(vectors):
-        try:
-            measure.check_level(data["time"], data[vector], t0 * 1e-12, bool(q), corner.vdd,
-                                f"{function.output} after the setup")
-        except measure.MeasureError as exc:
-            raise ConstraintError(f"{folder / name}.data, copy {k}: {exc}") from None
-        outcomes.append(measure.outcome(measure.value_at(data["time"], data[vector],
-                                                         stop_ps * 1e-12), corner.vdd))
+    for k in range(len(copies)):
+        found = {}
+        for output, vector in zip(outputs, vectors[k * len(outputs):(k + 1) * len(outputs)]):
+            try:
+                measure.check_level(data["time"], data[vector], t0 * 1e-12, bool(levels[output]),
+                                    corner.vdd, f"{output} after the setup")
+            except measure.MeasureError as exc:
+                raise ConstraintError(f"{folder / name}.data, copy {k}: {exc}") from None
+            found[output] = measure.outcome(measure.value_at(data["time"], data[vector],
+                                                             stop_ps * 1e-12), corner.vdd)
+        values = tuple(found[output] for output in read)
+        outcomes.append(values[0] if len(values) == 1 else values)
     return outcomes
 
 
@@ -94,7 +105,8 @@ def race_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
              corner: runner.Corner, function: Function, race: Race, start: Start) -> dict:
     """Boundary of the related edge's delay after the pin's edge, from one side state."""
     low, high = RACE_RANGE_PS
-    levels = "".join(f"_{pin}{level}" for pin, level in start.side.items())
+    levels = start_tag(function, start.side, start.q)
+    read = start.outputs or function.outputs
     runs = []
 
     def simulate(offsets: list[float]) -> list[int | None]:
@@ -109,16 +121,21 @@ def race_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
         return trials(folder, name, cell, ports, netlist, corner, function, start.vector,
                       start.q, offsets, events,
                       f"{race.pin} {race.pin_edge} against {race.related_pin} "
-                      f"{race.related_edge}, side {side_label(start.side)}, {len(offsets)} trials")
+                      f"{race.related_edge}, side {start_label(function, start.side, start.q)}, "
+                      f"{len(offsets)} trials", read)
 
     try:
         found = search.find_boundary(simulate, low, high, ROUNDS, COPIES,
-                                     start.q_related_first, start.q_pin_first)
+                                     arcs.pick(function, start.q_related_first, read),
+                                     arcs.pick(function, start.q_pin_first, read))
     except search.SearchError as exc:
-        raise ConstraintError(f"{cell} {corner.name} {race.name} side {side_label(start.side)}: "
-                              f"{exc}") from None
-    return {"side": start.side, "q": start.q, "boundary": found, "decks": runs,
-            "setup": [side_label(v) for v in arcs.setup_sequence(function, start.vector, start.q)]}
+        raise ConstraintError(f"{cell} {corner.name} {race.name} side "
+                              f"{start_label(function, start.side, start.q)}: {exc}") from None
+    record = {"side": start.side, "q": stored(function, start.q), "boundary": found, "decks": runs,
+              "setup": [side_label(v) for v in arcs.setup_sequence(function, start.vector, start.q)]}
+    if len(function.outputs) > 1:
+        record["outputs"] = list(read)
+    return record
 
 
 def pulse_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
@@ -128,7 +145,8 @@ def pulse_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path
     side, vector, q, after = start
     low, high = PULSE_RANGE_PS
     active = 1 if pulse.level == "high" else 0
-    levels = "".join(f"_{pin}{level}" for pin, level in side.items())
+    levels = start_tag(function, side, q)
+    read = arcs.changed(function, q, after)
     runs = []
 
     def events(width: float, t0: float):
@@ -139,22 +157,26 @@ def pulse_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path
         runs.append(str(folder / f"{name}.cir"))
         return trials(folder, name, cell, ports, netlist, corner, function, vector, q, widths,
                       events, f"{pulse.pin} pulse {pulse.level}, side {side_label(side)} "
-                      f"{function.output}={q}, {len(widths)} trials")
+                      f"{arcs.state_label(function, q)}, {len(widths)} trials", read)
 
     try:
-        found = search.find_boundary(simulate, low, high, ROUNDS, COPIES, q, after)
+        found = search.find_boundary(simulate, low, high, ROUNDS, COPIES,
+                                     arcs.pick(function, q, read), arcs.pick(function, after, read))
     except search.SearchError as exc:
-        raise ConstraintError(f"{cell} {corner.name} {pulse.name} side {side_label(side)}: "
-                              f"{exc}") from None
-    return {"side": side, "q": q, "boundary": found, "decks": runs,
-            "setup": [side_label(v) for v in arcs.setup_sequence(function, vector, q)]}
+        raise ConstraintError(f"{cell} {corner.name} {pulse.name} side "
+                              f"{start_label(function, side, q)}: {exc}") from None
+    record = {"side": side, "q": stored(function, q), "boundary": found, "decks": runs,
+              "setup": [side_label(v) for v in arcs.setup_sequence(function, vector, q)]}
+    if len(function.outputs) > 1:
+        record["outputs"] = list(read)
+    return record
 
 
 # ----------------------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------------------
 def entry(kind: str, pin: str, pin_edge: str, related_pin: str, related_edge: str,
-          side: dict, q: int, boundary: float, resolution: float) -> dict:
+          side: dict, q, boundary: float, resolution: float) -> dict:
     value = boundary + resolution + margin(boundary)
     return {"kind": kind, "pin": pin, "pin_edge": pin_edge, "related_pin": related_pin,
             "related_edge": related_edge, "side": side, "q": q,
@@ -170,10 +192,17 @@ def worst(entries: list[dict]) -> dict:
         raise ConstraintError("no side state to choose from")
     chosen = dict(max(entries, key=lambda e: e["value_ps"]))
     if len(entries) > 1:
-        chosen["by_side"] = [{"side": e["side"], "q": e["q"], "boundary_ps": e["boundary_ps"],
+        chosen["by_side"] = [{"side": e["side"], "q": e["q"],
+                              **({"outputs": e["outputs"]} if "outputs" in e else {}),
+                              "boundary_ps": e["boundary_ps"],
                               "resolution_ps": e["resolution_ps"], "value_ps": e["value_ps"]}
                              for e in entries]
     return chosen
+
+
+def read_outputs(run: dict) -> dict:
+    """The outputs that a run of a cell with several outputs read."""
+    return {"outputs": run["outputs"]} if "outputs" in run else {}
 
 
 def race_records(race: Race, runs: list[dict]) -> list[dict]:
@@ -183,9 +212,9 @@ def race_records(race: Race, runs: list[dict]) -> list[dict]:
         found = run["boundary"]
         common = (race.pin, race.pin_edge, race.related_pin, race.related_edge, run["side"], run["q"])
         recovery.append({**entry("recovery", *common, found.boundary, found.resolution),
-                         "decks": run["decks"], "setup": run["setup"]})
+                         **read_outputs(run), "decks": run["decks"], "setup": run["setup"]})
         removal.append({**entry("removal", *common, -found.boundary, found.resolution),
-                        "decks": run["decks"], "setup": run["setup"]})
+                        **read_outputs(run), "decks": run["decks"], "setup": run["setup"]})
     return [worst(recovery), worst(removal)]
 
 
@@ -196,7 +225,8 @@ def pulse_record(pulse: Pulse, runs: list[dict]) -> dict:
         found = run["boundary"]
         entries.append({**entry("min_pulse_width", pulse.pin, first, pulse.pin, last, run["side"],
                                 run["q"], found.boundary, found.resolution),
-                        "level": pulse.level, "decks": run["decks"], "setup": run["setup"]})
+                        "level": pulse.level, **read_outputs(run), "decks": run["decks"],
+                        "setup": run["setup"]})
     return worst(entries)
 
 
@@ -204,7 +234,9 @@ def summary(cell: str, corner: str, record: dict) -> str:
     against = ("" if record["kind"] == "min_pulse_width"
                else f" against {record['related_pin']} {record['related_edge']}")
     level = f" {record['level']}" if "level" in record else ""
+    q = record["q"]
+    kept = side_label(q) if isinstance(q, dict) else q
     return (f"{cell} {corner}  {record['kind']} of {record['pin']}{level}{against} "
-            f"(side {side_label(record['side'])}, stored {record['q']}): boundary "
+            f"(side {side_label(record['side'])}, stored {kept}): boundary "
             f"{record['boundary_ps']:.1f} ps +/- {record['resolution_ps']:.1f} ps, "
             f"stated {record['value_ps']:.1f} ps")

@@ -7,7 +7,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .arcs import Arc, Function, side_label
+from .. import kit
+from .arcs import DRIVER_INPUT, Arc, Function, levels_of, side_label, state_label
 from .measure import RAMP_SHARE
 from .runner import MODELS, Corner
 
@@ -75,11 +76,11 @@ def instance(cell: str, ports: list[str], function: Function, copy: int) -> str:
     for port in ports:
         if port == "VSS":
             nets.append("0")
-        elif port in SUPPLIES or port in function.inputs or port == function.output:
+        elif port in SUPPLIES or port in function.inputs or port in function.outputs:
             nets.append(node(port, copy))
         else:
             raise DeckError(f"{cell}: port {port} is neither a supply nor a pin of the function")
-    missing = set(function.inputs + (function.output, "VDD")) - set(ports)
+    missing = set(function.inputs + function.outputs + ("VDD",)) - set(ports)
     if missing:
         raise DeckError(f"{cell}: ports {' '.join(ports)} lack {' '.join(sorted(missing))}")
     return f"X{copy} {' '.join(nets)} {cell}"
@@ -87,12 +88,108 @@ def instance(cell: str, ports: list[str], function: Function, copy: int) -> str:
 
 def copy_lines(cell: str, ports: list[str], corner: Corner, function: Function, copy: int,
                title: str, sources: dict[str, str], load_fF: float) -> list[str]:
-    """One copy's supply, input sources (pin -> source text), instance and load."""
+    """One copy's supply, input sources (pin -> source text), instance and a load on each
+    output."""
     lines = [f"* {title}", f"Vvdd_{copy} {node('VDD', copy)} 0 {corner.vdd:g}"]
     lines += [f"V{node(pin, copy)} {node(pin, copy)} 0 {sources[pin]}" for pin in function.inputs]
-    lines += [instance(cell, ports, function, copy),
-              f"Cload_{copy} {node(function.output, copy)} 0 {load_fF:g}f", ""]
-    return lines
+    lines.append(instance(cell, ports, function, copy))
+    if len(function.outputs) == 1:
+        lines.append(f"Cload_{copy} {node(function.output, copy)} 0 {load_fF:g}f")
+    else:
+        lines += [f"Cload_{copy}_{output.lower()} {node(output, copy)} 0 {load_fF:g}f"
+                  for output in function.outputs]
+    return lines + [""]
+
+
+# ----------------------------------------------------------------------------------------
+# Stored state
+# ----------------------------------------------------------------------------------------
+def inverse_nets(netlist: Path, cell: str, function: Function) -> dict[str, str]:
+    """Each output's internal net at its inverse, as a path below the cell's instance."""
+    if function.state_net is None:
+        return {}
+    if function.state_net != DRIVER_INPUT:
+        return {output: function.state_net.lower() for output in function.outputs}
+    circuits = subcircuits(Path(netlist))
+    if cell.lower() not in circuits:
+        raise DeckError(f"{netlist}: no .subckt {cell}")
+    found = {}
+    for output in function.outputs:
+        paths = driver_input(circuits, cell.lower(), output.lower(), "vdd", "vss", "")
+        if len(paths) != 1:
+            raise DeckError(f"{netlist}: {output} of {cell} is driven by "
+                            f"{len(paths)} inverters, not one")
+        found[output] = paths[0]
+    return found
+
+
+def subcircuits(netlist: Path, seen: set | None = None) -> dict[str, tuple[list, list]]:
+    """Subcircuits of netlist and the files that it includes: name -> (ports, instance
+    lines as their node fields), every name in lower case."""
+    seen = set() if seen is None else seen
+    path = netlist.resolve()
+    if path in seen:
+        return {}
+    seen.add(path)
+    if not path.is_file():
+        raise DeckError(f"{netlist}: netlist not found")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    found, current = {}, None
+    for line in text.splitlines():
+        if line.lower().split()[:1] == [".include"] and len(line.split()) > 1:
+            found.update(subcircuits(path.parent / line.split()[1].strip("\"'"), seen))
+            continue
+        fields = [f for f in line.lower().split() if "=" not in f]
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1:
+            current = found[fields[1]] = (fields[2:], [])
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and fields[0][0] in "xm":
+            current[1].append(fields)
+    return found
+
+
+def driver_input(circuits: dict, name: str, output: str, vdd: str, vss: str,
+                 prefix: str) -> list[str]:
+    """Paths of the nets that drive output through one NMOS to vss and one PMOS to vdd with
+    a common gate, in subcircuit name and the subcircuits that it instantiates."""
+    gates = {kit.NMOS: set(), kit.PMOS: set()}
+    rails = {kit.NMOS: vss, kit.PMOS: vdd}
+    paths = []
+    for fields in circuits[name][1]:
+        model = fields[-1]
+        if model in gates and len(fields) == 6:
+            drain, gate, source = fields[1:4]
+            if {drain, source} == {output, rails[model]}:
+                gates[model].add(gate)
+        elif model in circuits and output in fields[1:-1]:
+            ports = circuits[model][0]
+            nets = fields[1:-1]
+            if len(nets) != len(ports):
+                raise DeckError(f"{fields[0]} connects {len(nets)} nets to the {len(ports)} "
+                                f"ports of {model}")
+            inner = dict(zip(nets, ports))
+            paths += driver_input(circuits, model, inner[output], inner.get(vdd, ""),
+                                  inner.get(vss, ""), f"{prefix}{fields[0]}.")
+    if gates[kit.NMOS] or gates[kit.PMOS]:
+        if len(gates[kit.NMOS]) != 1 or gates[kit.NMOS] != gates[kit.PMOS]:
+            raise DeckError(f"{name}: {output} is driven by devices with gates "
+                            f"{' '.join(sorted(gates[kit.NMOS] | gates[kit.PMOS]))}, not by "
+                            f"one inverter")
+        paths.append(prefix + gates[kit.NMOS].pop())
+    return paths
+
+
+def nodesets(function: Function, inverse: dict[str, str], q, copy: int, vdd: float) -> list[str]:
+    """Nodes and values that pick stored state q in a copy: each output and its inverse."""
+    found = []
+    for output, level in levels_of(function, q).items():
+        found.append(f"v({node(output, copy)})={level * vdd:g}")
+        if output in inverse:
+            found.append(f"v(x{copy}.{inverse[output]})={(1 - level) * vdd:g}")
+    return found
 
 
 def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
@@ -122,12 +219,15 @@ def pwl(sequence: list[dict], pin: str, vdd: float, ramp_ps: float) -> str:
 def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, function: Function,
              arc: Arc, side: dict, sequence: list[dict], points: list[Point],
              data: str) -> tuple[str, Plan, list[str]]:
-    """One .tran over every point; the deck, its time plan and the vectors that data holds."""
+    """One .tran over every point; the deck, its time plan and the vectors that data holds:
+    a point's input, measured output and supply current, then its other outputs."""
     edge_ps = (len(sequence) - 1) * PERIOD_PS
     plan = Plan(edge_ps * 1e-12, (edge_ps + WINDOW_PS) * 1e-12, QUIET_PS * 1e-12)
     setup = " / ".join(side_label(v) for v in sequence)
+    output = function.measured(arc)
+    others = [o for o in function.outputs if o != output]
     lines = header(cell, corner, netlist,
-                   f"{arc.pin} {arc.pin_edge} -> {function.output} {arc.out_edge}, "
+                   f"{arc.pin} {arc.pin_edge} -> {output} {arc.out_edge}, "
                    f"side {side_label(side) or 'none'}, {len(points)} points")
     lines += [
         f"* Vectors, one each {PERIOD_PS:g} ps, the last measured: {setup}",
@@ -143,7 +243,8 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
         lines += copy_lines(cell, ports, corner, function, k,
                             f"point {k}: {point.transition_ps:g} ps, {point.load_fF:g} fF",
                             sources, point.load_fF)
-        vectors += [f"v({node(arc.pin, k)})", f"v({node(function.output, k)})", f"i(vvdd_{k})"]
+        vectors += [f"v({node(arc.pin, k)})", f"v({node(output, k)})", f"i(vvdd_{k})"]
+        vectors += [f"v({node(other, k)})" for other in others]
     lines += control(vectors, data, f"tran {STEP_PS:g}p {edge_ps + WINDOW_PS:g}p 0 {STEP_PS:g}p")
     return "\n".join(lines) + "\n", plan, vectors
 
@@ -153,7 +254,8 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
 # ----------------------------------------------------------------------------------------
 def static_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, function: Function,
                 states: list[tuple[dict, int]], data: str) -> tuple[str, list[str]]:
-    """One operating point over every held state; the deck and the vectors that data holds."""
+    """One operating point over every held state; the deck and the vectors that data holds:
+    a state's outputs, supply current and input currents."""
     lines = header(cell, corner, netlist, f"static power, {len(states)} held states")
     lines += [
         "* One copy of the cell a held state, each with its own sources, at a DC operating",
@@ -164,20 +266,20 @@ def static_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, func
         "* other state). The value found is checked.",
         "",
     ]
-    vectors, nodesets = [], []
+    inverse = inverse_nets(netlist, cell, function)
+    vectors, picks = [], []
     for k, (inputs, q) in enumerate(states):
-        lines.append(f"* state {k}: {side_label(inputs)} {function.output}={q}")
+        lines.append(f"* state {k}: {side_label(inputs)} {state_label(function, q)}")
         lines.append(f"Vvdd_{k} {node('VDD', k)} 0 {corner.vdd:g}")
         for pin in function.inputs:
             lines.append(f"V{node(pin, k)} {node(pin, k)} 0 {inputs[pin] * corner.vdd:g}")
         lines.append(instance(cell, ports, function, k))
         lines.append("")
-        nodesets.append(f"v({node(function.output, k)})={q * corner.vdd:g}")
-        if function.state_net:
-            nodesets.append(f"v(x{k}.{function.state_net.lower()})={(1 - q) * corner.vdd:g}")
-        vectors += [f"v({node(function.output, k)})", f"i(vvdd_{k})"]
+        picks += nodesets(function, inverse, q, k, corner.vdd)
+        vectors += [f"v({node(output, k)})" for output in function.outputs]
+        vectors.append(f"i(vvdd_{k})")
         vectors += [f"i(v{node(pin, k)})" for pin in function.inputs]
-    lines += [f".nodeset {n}" for n in nodesets]
+    lines += [f".nodeset {n}" for n in picks]
     lines.append("")
     lines += control(vectors, data, "op")
     return "\n".join(lines) + "\n", vectors
@@ -276,8 +378,9 @@ def copies_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, func
     """One .tran over copies of the cell, each with its own sources and load.
 
     saves names what each copy gives: "v(PIN)", "i(PIN)" (its source) or "i(VDD)". The deck
-    and the vectors that data holds, copy by copy. stored, where given, is each copy's output
-    at time 0, set by .nodeset on the output and the internal net that holds its inverse."""
+    and the vectors that data holds, copy by copy. stored, where given, is each copy's stored
+    state at time 0, set by .nodeset on each output and the internal net that holds its
+    inverse."""
     if stored is not None and len(stored) != len(copies):
         raise DeckError(f"{len(stored)} stored values for {len(copies)} copies")
     lines = header(cell, corner, netlist, title)
@@ -297,9 +400,8 @@ def copies_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, func
                 vectors.append(f"i(vvdd_{k})")
             else:
                 vectors.append(f"i(v{node(name, k)})")
+    inverse = inverse_nets(netlist, cell, function) if stored else {}
     for k, q in enumerate(stored or []):
-        lines.append(f".nodeset v({node(function.output, k)})={q * corner.vdd:g}")
-        if function.state_net:
-            lines.append(f".nodeset v(x{k}.{function.state_net.lower()})={(1 - q) * corner.vdd:g}")
+        lines += [f".nodeset {n}" for n in nodesets(function, inverse, q, k, corner.vdd)]
     lines += control(vectors, data, f"tran {STEP_PS:g}p {stop_ps:g}p 0 {STEP_PS:g}p")
     return "\n".join(lines) + "\n", vectors

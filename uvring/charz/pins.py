@@ -6,7 +6,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import arcs, deck, measure, runner
-from .arcs import Function, side_label
+from .arcs import Function, levels_of, side_label, state_label, stored
 from .measure import FALL, RISE
 
 CAPACITANCE_TRANSITION_PS = 33.0
@@ -18,8 +18,7 @@ CAPACITANCE = ("charge that the input's source delivers over the edge, less its 
 INPUT_ENERGY = ("VDD times the VDD charge from the input edge to the next edge (or the end), "
                 "less leakage of each state, in a held state where the output stays within 10% "
                 "of VDD of its rail; no load term, because the output does not move. Each state "
-                "starts from its operating point, once with the pin low (rise, then fall) and "
-                "once high (fall, then rise); the order with the larger rise plus fall is kept")
+                "starts from its operating point with the pin high (fall, then rise)")
 
 
 class PinError(RuntimeError):
@@ -29,12 +28,12 @@ class PinError(RuntimeError):
 def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             corner: runner.Corner, function: Function, pin: str, transitions_ps: list[float],
             load_fF: float) -> dict:
-    """One run: the pin moves both ways in each held state that leaves the output still, at
+    """One run: the pin moves both ways in each held state that leaves the outputs still, at
     each transition, on copies loaded with load_fF, once from each level."""
     states = arcs.still_states(function, pin)
     if not states:
-        raise PinError(f"{cell}: every held state moves {function.output} when {pin} moves, so "
-                       f"its capacitance has no still state to be measured in")
+        raise PinError(f"{cell}: every held state moves {' or '.join(function.outputs)} when "
+                       f"{pin} moves, so its capacitance has no still state to be measured in")
     start_ps = deck.PERIOD_PS
     stop_ps = start_ps + 2 * WINDOW_PS
 
@@ -49,7 +48,7 @@ def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
                 events = [(pin, start_ps + ramp / 2, 1 - initial),
                           (pin, start_ps + WINDOW_PS + ramp / 2, initial)]
                 waves = deck.setup_waves(function, [{**side, pin: initial}], 1, ramp, events)
-                label = (f"{side_label(side)} {function.output}={q}, {pin} from {initial}, "
+                label = (f"{side_label(side)} {state_label(function, q)}, {pin} from {initial}, "
                          f"{transition:g} ps")
                 copies.append(deck.Copy(label, waves, ramp, load_fF))
                 where.append((side, q, transition, initial))
@@ -57,26 +56,31 @@ def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
     name = f"{tag}_{pin}_still"
     text, vectors = deck.copies_deck(
         cell, ports, netlist, corner, function, copies, stop_ps,
-        [f"v({pin})", f"i({pin})", "i(VDD)", f"v({function.output})"], f"{name}.data",
-        f"{pin} rises and falls with {function.output} still, {len(copies)} copies",
+        [f"v({pin})", f"i({pin})", "i(VDD)"] + [f"v({output})" for output in function.outputs],
+        f"{name}.data",
+        f"{pin} rises and falls with {' and '.join(function.outputs)} still, {len(copies)} copies",
         [f"Each copy from its operating point; {pin} moves at {start_ps:g} ps and back "
          f"falls {WINDOW_PS:g} ps later.",
          "The input source's charge gives the pin capacitance, the VDD source's the energy."],
         stored)
     runner.run(folder, name, text, [f"{name}.data"])
     results = measure_copies(folder / f"{name}.data", vectors, [c.label for c in copies], where,
-                             corner.vdd, function.output, pin, start_ps)
+                             corner.vdd, function.outputs, pin, start_ps)
     return {"deck": str(folder / f"{name}.cir"), "pin": pin, "load_fF": load_fF,
-            "setup": {f"{side_label(side)} {function.output}={q}": ["operating point"]
+            "setup": {f"{side_label(side)} {state_label(function, q)}": ["operating point"]
                       for side, q in states},
             "copies": results}
 
 
 def measure_copies(path: Path, vectors: list[str], labels: list[str], where: list[tuple],
-                   vdd: float, output: str, pin: str, start_ps: float) -> list[dict]:
+                   vdd: float, outputs: str | tuple[str, ...], pin: str,
+                   start_ps: float) -> list[dict]:
     """Energy and capacitance of each copy's first edge at start_ps and second edge WINDOW_PS
-    later, from a data file that holds v(pin), i(pin), i(VDD), v(output) a copy. where holds
-    (side, q, transition) or (side, q, transition, initial level of the pin), default low."""
+    later, from a data file that holds v(pin), i(pin), i(VDD) and v() of each output a copy.
+    where holds (side, q, transition) or (side, q, transition, initial level of the pin),
+    default low; q is a level, or a tuple of the outputs' levels."""
+    outputs = (outputs,) if isinstance(outputs, str) else tuple(outputs)
+    width = 3 + len(outputs)
     stop_ps = start_ps + 2 * WINDOW_PS
     data = measure.read_tran(path, vectors, stop_ps * 1e-12)
     time = data["time"]
@@ -85,13 +89,15 @@ def measure_copies(path: Path, vectors: list[str], labels: list[str], where: lis
     for k, place in enumerate(where):
         side, q, transition = place[:3]
         initial = place[3] if len(place) > 3 else 0
-        level, current, supply, out = (data[v] for v in vectors[4 * k:4 * k + 4])
+        level, current, supply, *levels = (data[v] for v in vectors[width * k:width * (k + 1)])
         current = [-i for i in current]
         supply = [-i for i in supply]
+        stored_levels = (q,) if len(outputs) == 1 else q
         record = {"side": side, "q": q, "transition_ps": transition, "initial": initial}
         try:
-            measure.check_still(time, out, start_ps * 1e-12 - quiet, stop_ps * 1e-12, bool(q),
-                                vdd, output)
+            for output, out, held in zip(outputs, levels, stored_levels):
+                measure.check_still(time, out, start_ps * 1e-12 - quiet, stop_ps * 1e-12,
+                                    bool(held), vdd, output)
             first, second = (RISE, FALL) if initial == 0 else (FALL, RISE)
             for edge, start in ((first, start_ps), (second, start_ps + WINDOW_PS)):
                 begin, end = start * 1e-12, (start + WINDOW_PS) * 1e-12
@@ -119,7 +125,7 @@ def capacitance_record(function: Function, run: dict) -> dict:
             and c.get("initial", 0) == 0]
     if not rows:
         raise PinError(f"{run['pin']}: no copy at {CAPACITANCE_TRANSITION_PS:g} ps")
-    by_state = [{"state": {**r["side"], function.output: r["q"]},
+    by_state = [{"state": {**r["side"], **levels_of(function, r["q"])},
                  "rise_fF": r[RISE]["capacitance_fF"], "fall_fF": r[FALL]["capacitance_fF"]}
                 for r in rows]
     largest = max(by_state, key=lambda s: s["rise_fF"] + s["fall_fF"])
@@ -129,8 +135,13 @@ def capacitance_record(function: Function, run: dict) -> dict:
 
 
 def energy_records(function: Function, run: dict, transitions_ps: list[float]) -> list[dict]:
-    """One record for each state and edge, over the grid's transitions; at each transition the
-    order of the two edges with the larger rise plus fall."""
+    """One record for each state and edge, over the grid's transitions, from the copies whose
+    pin starts high (fall, then rise).
+
+    A node that floats in the held state keeps the charge its history left, so the two orders
+    can differ by about 1 fJ (uv_drreg_s_1, DT with DF = 1, EN = 0, tt: 0.81 fJ low first,
+    0.015 fJ high first). The high-first order is the one that signoff's arcs check was seen to
+    simulate in the two such states compared (there and uv_c2s_1's B with SET = 1, ss)."""
     records = []
     states = []
     for row in run["copies"]:
@@ -138,24 +149,22 @@ def energy_records(function: Function, run: dict, transitions_ps: list[float]) -
         if key not in states:
             states.append(key)
     for label, q in states:
-        rows = {}
-        for r in run["copies"]:
-            if side_label(r["side"]) != label or r["q"] != q:
-                continue
-            kept = rows.get(r["transition_ps"])
-            total = r[RISE]["energy_fJ"] + r[FALL]["energy_fJ"]
-            if kept is None or total > kept[RISE]["energy_fJ"] + kept[FALL]["energy_fJ"]:
-                rows[r["transition_ps"]] = r
+        rows = {r["transition_ps"]: r for r in run["copies"]
+                if side_label(r["side"]) == label and r["q"] == q and r.get("initial", 0) == 1}
+        missing = [t for t in transitions_ps if t not in rows]
+        if missing:
+            raise PinError(f"{run['pin']}, {label}: no copy with the pin high first at "
+                           f"{' '.join(f'{t:g}' for t in missing)} ps")
         side = next(iter(rows.values()))["side"]
         for edge in (RISE, FALL):
             records.append({
                 "pin":      run["pin"],
                 "pin_edge": edge,
                 "side":     side,
-                "q":        q,
+                "q":        stored(function, q),
                 "load_fF":  run["load_fF"],
                 "points":   [{"transition_ps": t, "energy_fJ": rows[t][edge]["energy_fJ"],
-                              "pin_before": rows[t].get("initial", 0)}
+                              "pin_before": 1}
                              for t in transitions_ps],
             })
     return records
