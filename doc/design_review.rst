@@ -16,8 +16,8 @@ the plan's revision 3. A serious finding makes a locked figure or a sign-off che
 unreachable, or breaks CI; a minor one costs time or a study claim. "Covered by" names the
 test, check or run that covers the finding in full, or says "part" and what is still open, or
 "not yet" with the step of the plan's order of work and the key of its row in signoff/pending.
-Runs named here are .ci/run on a clean clone pinned to two cores at commit 1dfc090:
-``python3 -m pytest -q tests`` (152 passed), the characterisation stage and ``signoff run
+Runs named here are .ci/run on a clean clone pinned to two cores at commit 7287f8d:
+``python3 -m pytest -q tests`` (227 passed), the characterisation stage and ``signoff run
 signoff/uvring.toml`` (SIGNOFF OPEN).
 
 .. list-table::
@@ -49,9 +49,10 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - serious
      - CI at most 45 min on 2 cores with installs; each stage measured on 2 cores; the sweep
        outside CI.
-     - part: .ci/run and ``make check`` print each stage's wall time; 273 s in all on 2
-       cores, characterisation 158 s of it (README, Runs). Open: block and ring-bench stages
-       with steps 5 and 6 (brief:budget:stages).
+     - part: .ci/run and ``make check`` print each stage's wall time; 1,359 s in all on 2
+       cores, characterisation 1,114 s of it (README, Runs). Open: block and ring-bench
+       stages with steps 5 and 6 (brief:budget:stages), the characterisation stage's cost
+       (brief:budget:charz).
    * - R4
      - Ring leakage had no reachable held state, one VDD served three rings, and the ring bench
        printed neither rto_cycle_ratio nor idle leakage.
@@ -65,7 +66,7 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
        first step with no row to cover them.
      - serious
      - Failing items under signoff's keys, unbuilt parts under brief:, no stretch row listed.
-     - covered: ``signoff run`` in CI with signoff/pending (13 rows under signoff's keys, the
+     - covered: ``signoff run`` in CI with signoff/pending (11 rows under signoff's keys, the
        rest under brief:, no stretch row); ``make check`` prints the list.
    * - R6
      - The flow's eliminate_dead_logic deletes a cell whose output reaches no port, and the
@@ -98,9 +99,10 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - 3 x 5 grid; constraints as scalars; ``legal`` on dual-rail pairs; jobs split; cost
        measured on 2 cores.
      - part: one ngspice run an arc over the 3 x 5 grid, constraints as scalars at 33 ps,
-       one pool split by cell, corner and arc group; the characterisation stage takes 158 s
-       for three cells on 2 cores, about 12 min scaled to eleven (README, Runs). Open:
-       ``legal`` on the register bits with step 4 (brief:cell:uv_drreg_r_1).
+       one pool split by cell, corner and arc group, ``legal`` on the register bits; the
+       characterisation stage takes 1,114 s for the five central cells on 2 cores (README,
+       Runs). Open: that is over the plan's 15 min for eleven cells, the register bits being
+       1,590 s of 1,833 s of ngspice time (brief:budget:charz).
    * - R10
      - The van Berkel network needs two Activ strips (9 sites) against uv_c2_1's 8-site goal;
        other goals lay below their column counts.
@@ -108,7 +110,8 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - uv_c2_1 in Sutherland form on one strip; van Berkel as uv_c2vbk_1; goals from column
        counts; each cell's Euler path and width written before drawing.
      - part: Euler path and predicted width in each drawn cell's file; signoff goals pass for
-       uv_c2_1 (8 sites), uv_c2r_1 and uv_c2s_1 (9 sites against 10). Open: the other cells
+       uv_c2_1 (8 sites), uv_c2r_1 and uv_c2s_1 (9 sites against 10), uv_drreg_r_1 (18
+       against 19) and uv_drreg_s_1 (19 against 19). Open: the six later cells
        (uvring:goals:CELL.area_um2, brief:cell:CELL).
    * - R11
      - The make order routed twice, and a fault built with plain make re-characterised and

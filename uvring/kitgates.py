@@ -560,8 +560,12 @@ def compare(corner_name: str, jobs: int = 1, build: Path = Path("build"), echo=p
         "truth_table":  truth,
         "rows":         rows,
     }
+    return written(table, out / f"table_{corner_name}.json", began)
+
+
+def written(table: dict, path: Path, began: float) -> dict:
+    """The table with its wall time, written as JSON to path."""
     table["wall_s"] = round(time.monotonic() - began, 2)
-    path = out / f"table_{corner_name}.json"
     path.write_text(json.dumps(table, indent=1) + "\n")
     table["path"] = str(path)
     return table
@@ -1126,11 +1130,7 @@ def compare_registers(corner_name: str, jobs: int = 1, build: Path = Path("build
         "rows":         rows,
         "missing":      missing,
     }
-    table["wall_s"] = round(time.monotonic() - began, 2)
-    path = out / f"registers_{corner_name}.json"
-    path.write_text(json.dumps(table, indent=1) + "\n")
-    table["path"] = str(path)
-    return table
+    return written(table, out / f"registers_{corner_name}.json", began)
 
 
 def register_markdown(table: dict) -> str:

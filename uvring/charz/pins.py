@@ -139,8 +139,8 @@ def energy_records(function: Function, run: dict, transitions_ps: list[float]) -
     pin starts high (fall, then rise).
 
     A node that floats in the held state keeps the charge its history left, so the two orders
-    can differ by about 1 fJ (uv_drreg_s_1, DT with DF = 1, EN = 0, tt: 0.81 fJ low first,
-    0.015 fJ high first). The high-first order is the one that signoff's arcs check was seen to
+    can differ by about 1 fJ (DT with DF = 1, EN = 0, tt, on a stand-in of uv_drreg_s_1 made
+    of two extracted uv_c2s_1: 0.81 fJ low first, 0.015 fJ high first). The high-first order is the one that signoff's arcs check was seen to
     simulate in the two such states compared (there and uv_c2s_1's B with SET = 1, ss)."""
     records = []
     states = []

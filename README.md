@@ -41,27 +41,38 @@ alone:
 
 ## 1 Cells
 
-The library holds three cells, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog
-model with specify delays.
+The library holds the five central cells of the plan, each with CDL, GDS, LEF, Liberty at tt
+and ss, and a Verilog model with specify delays. drc, lvs, abutment, lef, original, pex, logic,
+liberty and arcs pass for each. The delays are A->Q (DT->QT for the register bits), rise / fall
+in ps at 33 ps input transition and 10 fF, from `make charz` at commit 7287f8d.
 
-| cell | function | sites | area | status |
-|---|---|---|---|---|
-| uv_c2_1 | C2, Q = AB + Q(A+B), Sutherland form, 12 devices | 8 | 14.5152 um2 | drc, lvs, abutment, lef, original, pex, logic, liberty, arcs pass |
-| uv_c2r_1 | C2 with RESET_B (low: Q = 0), 14 devices, NMOS foot and PMOS pull-up on X | 9 | 16.3296 um2 | the same checks pass |
-| uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 um2 | the same checks pass |
+| cell | function | sites | area um2 | tt | ss |
+|---|---|---|---|---|---|
+| uv_c2_1 | C2, Q = AB + Q(A+B), Sutherland form, 12 devices | 8 | 14.5152 | 111.6 / 113.5 | 173.8 / 175.4 |
+| uv_c2r_1 | C2 with RESET_B (low: Q = 0), 14 devices, NMOS foot and PMOS pull-up on X | 9 | 16.3296 | 135.6 / 125.5 | 213.3 / 194.4 |
+| uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 | 147.4 / 162.2 | 234.8 / 252.7 |
+| uv_drreg_r_1 | register bit QT = C(DT, EN), QF = C(DF, EN), RESET_B low gives 00, 28 devices | 18 | 32.6592 | 135.0 / 123.9 | 211.7 / 191.4 |
+| uv_drreg_s_1 | register bit as above, SET high gives 11, 28 devices | 19 | 34.4736 | 140.3 / 160.8 | 223.5 / 250.9 |
 
 The reset and set cells are one site under their locked goal of 10 sites. Each network is one
 Activ strip with seven gates and no break (gate order A, A, B, Q, B, RESET_B or SET, X), 3.88 um
 predicted from the column budget; the Euler path and the arithmetic are in each cell's file.
-Eight more cells of the plan (register bits, other forms, x2, C3, asymmetric C2) are listed as
-not built in signoff/pending under brief:cell:..., with their locked area goals under
-uvring:goals:....
+The register bits are two rails of the reset or set cell's devices and sizes (the node X of each
+rail is X_T and X_F), with EN and the control pin shared. Each rail's inverter is an Activ strip
+of its own at the cell's side, so that EN (one Metal1 run) and RESET_B or SET (one GatPoly run)
+can cross between the rails; the two main strips share the rail contact in the middle. Both
+are at or under the locked goal of 19 sites. The register bits declare their legal inputs to
+signoff (return-to-zero: DT and DF never both 1; return-to-one: never both 0), and the
+characteriser applies no other input. Six more cells of the plan (other forms, x2, C3,
+asymmetric C2) are listed as not built in signoff/pending under brief:cell:..., with their
+locked area goals under uvring:goals:....
 
 ## 2 Sizing
 
 Blocks (0) and (2) are sized for equal rise and fall of Q at 33 ps input transition and 10 fF,
-tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell. The table gives
-the widths in um and the delays in ps at that point, from `make charz` at commit 1dfc090.
+tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell, and each register
+bit's rails take the sizes of the reset or set cell. The table gives the widths in um and the
+delays in ps at that point, from `make charz` at commit 1dfc090.
 
 | cell | block (0) N | block (0) P | keepers N, P | reset or set devices | corner | A->Q rise | A->Q fall | B->Q rise | B->Q fall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -96,16 +107,18 @@ sections mos_tt and mos_ss), on the grid of input transitions 16.5, 33, 66 ps an
 | slew | output 20% to 80%; input transitions are 20-80% times of a straight ramp |
 | energy of an arc | supply charge times VDD, less leakage over the window and, for a rising output, the load's C VDD^2 |
 | pin capacitance | the input source's charge over the swing at 33 ps, in the held state with the most |
-| input energy | VDD energy of an input edge that leaves Q still, from the held state's operating point, both orders of the two edges, the larger rise plus fall kept |
+| input energy | VDD energy of an input's fall and then rise that leave the outputs still, from the held state's operating point with the pin high |
 | recovery, removal | boundary of the race between the release of RESET_B (SET) and the storing edge of A or B, at 33 ps and 2.5 fF, stated 10% (at least 2 ps) beyond it |
 | least pulse width | shortest RESET_B low (SET high) pulse that changes the stored Q, stated likewise |
 | static power | DC operating point of each held input state and stored Q, from VDD alone and from all sources |
 
-Each arc (a related pin, its side states, an output edge) is one ngspice run over the whole
+Each arc (a related pin, its side states, an output and its edge) is one ngspice run over the whole
 grid: one copy of the cell a grid point, each with its own supply, in one transient with a time
 step of at most 5 ps. On uv_c2_1 the 5 ps step moved delays by at most 0.35 ps and slews by
 0.22 ps against a 2 ps step. Where an arc has several side states (RESET_B and SET from three
-input states), each is run and the slowest kept at each point. Every run folder has its own
+input states, in a register bit also the other rail's data and stored output), each is run and
+the slowest kept at each point; an arc's energy comes from the slowest side state that leaves
+the other output still. Every run folder has its own
 .spiceinit that names the ihp-sg13g2 paths in full, because the kit's own reads $PDK (another
 kit on this machine). One thread a ngspice run, one run folder a worker, one pool of jobs for
 all cells and corners.
@@ -118,6 +131,10 @@ the same race seen from the other side).
 | uv_c2r_1 | 91.3 | 99.5 | -74.0 | -80.7 | RESET_B low 94.0 |
 | uv_c2s_1 | 122.6 | 130.0 | -99.6 | -105.7 | SET high 78.6 |
 
+In the register bits the storing edges are DT, DF and EN: recovery 89.6 ps against DT and DF
+and 92.9 ps against EN, pulse width 94.0 ps (uv_drreg_r_1); 121.8 ps, 126.7 ps and 77.0 ps
+(uv_drreg_s_1); at tt from `make charz` at commit 7287f8d.
+
 Cross-check by a second simulation (tests/test_charz_inverter.py, printed by every pytest run):
 the kit's sg13g2_inv_1 from its SPICE netlist, tt, 33 ps, 10 fF, against the kit's typical
 Liberty interpolated bilinearly, at commit 87acd8d with `python3 -m pytest -q tests`.
@@ -129,17 +146,23 @@ Liberty interpolated bilinearly, at commit 87acd8d with `python3 -m pytest -q te
 | rise_transition | 46.69 ps | 50.62 ps |
 | fall_transition | 34.59 ps | 39.02 ps |
 
-signoff's arcs check bounds input-pin energy loosely, so tests/test_charz_input_energy.py
-compares it with a second simulation written apart from charz (1 ps step, 1 ns windows): the
-three-gate kit C2 at tt, A moving both ways with B = 0 and Q = 0, 33 ps, 2.5 fF, gives 0.547 fJ
-from charz and 0.559 fJ from the second simulation, within the test's 10% (commit 804bf8f,
-`python3 -m pytest -q -s tests/test_charz_input_energy.py`).
+An input edge that leaves the outputs still can move charge on a node that floats in the held
+state, so its energy depends on what that node held before. charz measures the fall and then
+the rise from the operating point with the pin high, the order that signoff's arcs check was
+seen to simulate in the two states compared; the other order gave 0.81 fJ against 0.015 fJ
+for DT with DF = 1 and EN = 0 at tt, on a stand-in of uv_drreg_s_1 built from two extracted
+uv_c2s_1. signoff bounds input-pin energy loosely, so
+tests/test_charz_input_energy.py compares it with a second simulation written apart from charz
+(1 ps step, 1 ns windows): the three-gate kit C2 at tt, A falling and rising with B = 1 and
+Q = 1, 33 ps, 2.5 fF, gives 8.629 fJ from charz and 8.636 fJ from the second simulation,
+within the test's 10% (commit 7287f8d, `python3 -m pytest -q -s tests/test_charz_input_energy.py`).
 
 ## 4 Liberty and Verilog
 
 lib/uvring_tt.lib and lib/uvring_ss.lib are written by uvring/liberty.py from build/charz, with
 the kit's units and thresholds and one 3 x 5 table template. Each cell has a statetable over
-its inputs with the internal node IQ and Q's function IQ. The data arcs A->Q and B->Q are
+its inputs with the internal node IQ and Q's function IQ; a register bit has two nodes, IQT and
+IQF, and rows for its legal inputs only. The data arcs A->Q and B->Q are
 positive_unate; RESET_B->Q fall is a clear arc and SET->Q rise a preset arc, each from its
 slowest side state; the releases (RESET_B->Q rise when A&B, SET->Q fall when !A&!B) are
 conditional combinational arcs. RESET_B and SET carry recovery, removal and min_pulse_width.
@@ -178,6 +201,32 @@ compares each kind once with a hand figure from the kit's typical Liberty (the s
 delays on the path, the last gate's transition table, the sum of the gates' leakage at 00, C V^2
 of the switched pins plus the gates' internal energy), each within 30%, and prints both.
 
+The register bits are set beside two users' C2s with the reset or set a user would add: for
+RESET_B, o21ai(D, EN, RESET_B) in place of each rail's nor2, so RESET_B = 0 forces the a21oi's
+B1 high; for SET, nor3(D, EN, SET) in place of the nor2 and nor2(Q, SET) in place of the
+inverter. Each is eight gates, checked in ngspice at tt and ss over every legal single-input
+change from its 19 held states. DT->QT is at 33 ps and 10 fF on both outputs; leakage (pW, VDD
+alone / all sources) with the spacer held (return-to-zero: DT = DF = 0, EN = 1, QT = QF = 0;
+return-to-one: DT = DF = 1, EN = 0, QT = QF = 1) and with a data word held. Figures from
+`python3 -m uvring.kitgates --registers --corner tt --jobs 4` (and `--corner ss`) at commit
+7287f8d; the kit-gate netlists carry no wiring capacitance.
+
+| corner | cell | area um2 | DT->QT rise ps | DT->QT fall ps | leakage spacer pW | leakage data pW |
+|---|---|---|---|---|---|---|
+| tt | kit-gate register, reset | 61.6896 | 167.1 | 165.5 | 612.3 / 816.7 | 623.5 / 892.3 |
+| tt | uv_drreg_r_1 | 32.6592 | 135.0 | 123.9 | 257.9 / 330.7 | 231.6 / 359.7 |
+| tt | kit-gate register, set | 65.3184 | 165.5 | 182.8 | 463.8 / 516.4 | 581.7 / 608.0 |
+| tt | uv_drreg_s_1 | 34.4736 | 140.3 | 160.8 | 260.6 / 300.2 | 295.0 / 314.8 |
+| ss | kit-gate register, reset | 61.6896 | 258.6 | 251.0 | 4322.4 / 4360.2 | 4438.1 / 4487.9 |
+| ss | uv_drreg_r_1 | 32.6592 | 211.7 | 191.4 | 1268.3 / 1280.7 | 1439.4 / 1461.5 |
+| ss | kit-gate register, set | 65.3184 | 256.0 | 283.9 | 3611.6 / 3620.8 | 2844.6 / 2849.2 |
+| ss | uv_drreg_s_1 | 34.4736 | 223.5 | 250.9 | 1867.6 / 1874.6 | 1533.8 / 1537.3 |
+
+Each uvring register bit takes about 0.53 of its kit-gate register's area and 0.40 (reset) and
+0.58 (set) of its spacer leakage at tt (all sources), with the slower DT->QT edge 0.81 (reset) and 0.88 (set) of the
+kit-gate one. tests/test_kitgates.py compares the kit-gate reset register's DT->QT delays and
+spacer leakage at tt with hand figures from the kit's typical Liberty, within 30%.
+
 ## 6 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
@@ -193,27 +242,29 @@ of the switched pins plus the gates' internal energy), each within 30%, and prin
 
 ## 7 Runs
 
-CI on a clean clone with an empty HOME, pinned to two cores, at commit 1dfc090:
+CI on a clean clone with an empty HOME, pinned to two cores, at commit 7287f8d:
 
     git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
-| installs (venv, pinned klayout and pytest) | 10 s |
-| pytest (152 tests, ngspice runs of the characteriser and the kit-gate forms among them) | 49 s |
-| cells (three cells: Magic, KLayout, access points) | 3 s |
-| characterisation (extraction, 110 ngspice runs for three cells at two corners, Liberty) | 158 s |
-| signoff run, whole (arcs 41 s, abutment 37 s, logic 31 s, drc 24 s, in parallel) | 53 s |
-| **total** | **273 s** |
+| installs (venv, pinned klayout and pytest) | 8 s |
+| pytest (227 tests, ngspice runs of the characteriser and the kit-gate forms among them) | 121 s |
+| cells (five cells: Magic, KLayout, access points) | 4 s |
+| characterisation (extraction, 374 ngspice runs for five cells at two corners, Liberty) | 1,114 s |
+| signoff run, whole (arcs 81 s, logic 51 s, drc 35 s, faults 30 s, in parallel) | 112 s |
+| **total** | **1,359 s (22.7 min)** |
 
 Verdict of that run: `SIGNOFF OPEN`: drc, lvs, abutment, lef, original, pex, logic, liberty,
 arcs, lock, rebuilt (Liberty within 1% of the committed files) and faults (node_x_cut caught by
-lvs, c2s_wakes_at_0 caught by logic) pass for the three cells; routed, the four binding spec
-rows and the area goals of the eight undrawn cells stand in signoff/pending.
+lvs, c2s_wakes_at_0 caught by logic) pass for the five cells; routed, the four binding spec
+rows and the area goals of the six undrawn cells stand in signoff/pending.
 
-The characterisation stage costs about 17 s of ngspice time a corner for a C2 (7 runs) and
-70 s for a C2 with reset or set (24 runs: 8 arcs, capacitance and input energy of three pins,
-the held states, and two race searches and two pulse searches of three runs each). Scaled by arc and
-constraint count to the eleven cells of the first release (five plain C2 forms, two C2 and two
-C3 with reset or set, two register bits at about twice a C2 with reset), that is about 725 s a
-corner, 1,450 s for two, or about 12 min on two cores against the plan's 15 min line.
+The characterisation stage is over its budget. In one pool on two cores it took 1,114 s for
+five cells at two corners, against the plan's 15 min for all eleven. A C2 costs about 14 s of
+ngspice time a corner (7 runs), a C2 with reset or set about 55 s (24 runs), and a register bit
+about 400 s (66 runs: its arcs over up to six side states each, and the race and pulse searches
+against DT, DF and EN), from `make charz` at commit 7287f8d on eight workers. The register bits
+alone are 1,590 s of the 1,833 s. The next step must cut
+their runs (side states that the layout's mirror makes equal, fewer pulse starts) before the
+six later cells are added; signoff/pending holds the item (brief:budget:charz).
