@@ -66,6 +66,9 @@ def test_every_arc_starts_at_the_old_outputs_and_ends_at_the_new(name):
                 assert changes == 1 or (changes == 0 and k == len(sequence) - 3)
                 old = q
                 q = function.next_state(q, **after)
+                # a one-output cell's setup never moves its output
+                if len(function.outputs) == 1 and after is not sequence[-1]:
+                    assert q == old
             old_levels, new_levels = arcs.levels_of(function, old), arcs.levels_of(function, q)
             assert old_levels[output] == (0 if arc.out_edge == RISE else 1)
             assert new_levels[output] == 1 - old_levels[output]
