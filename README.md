@@ -165,10 +165,13 @@ its inputs with the internal node IQ and Q's function IQ; a register bit has two
 IQF, and rows for its legal inputs only. The data arcs A->Q and B->Q are
 positive_unate; RESET_B->Q fall is a clear arc and SET->Q rise a preset arc, each from its
 slowest side state; the releases (RESET_B->Q rise when A&B, SET->Q fall when !A&!B) are
-conditional combinational arcs. RESET_B and SET carry recovery, removal and min_pulse_width.
-Leakage is stated for every held state with `when` (Q named) and counts all sources, the input
-drivers' gate current with VDD's. signoff's liberty and arcs checks pass for the three cells at
-both corners. The liberty check passes a reset or set cell without recovery, removal or pulse
+conditional combinational arcs. A register bit has the same forms on each output (DT->QT,
+DF->QF, EN->QT and EN->QF; RESET_B or SET to both; the releases of RESET_B when DT&!DF&EN
+and !DT&DF&EN, of SET when !DT&DF&!EN and DT&!DF&!EN).
+RESET_B and SET carry recovery, removal and min_pulse_width against each storing pin.
+Leakage is stated for every legal held state with `when` (the outputs named) and counts all
+sources, the input drivers' gate current with VDD's. signoff's liberty and arcs checks pass for
+the five cells at both corners. The liberty check passes a reset or set cell without recovery, removal or pulse
 width, so tests/test_liberty.py requires them. Each verilog/CELL.v holds a specify block with
 the typical Liberty's delays at 33 ps and 10 fF; tests/test_specify.py holds each to its table
 entry.
