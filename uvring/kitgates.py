@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
-from .charz import FAILURES, arcs, measure, runner
+from .charz import FAILURES, arcs, deck, measure, runner
 from .charz.characteriser import characterise
 from .charz.deck import subckt_ports
 
@@ -230,31 +230,14 @@ def bench(cell: str, ports: list[str], netlist: Path, corner: runner.Corner, tit
 def sources(pins: tuple[str, ...], sequence: list[tuple[int, ...]], vector_ps: float,
             ramp_ps: float, vdd: float) -> list[str]:
     """A PWL source a pin, the pins' levels taken from each vector of sequence in order."""
-    lines = []
-    for index, pin in enumerate(pins):
-        points = [(0.0, sequence[0][index])]
-        for k in range(1, len(sequence)):
-            old, new = sequence[k - 1][index], sequence[k][index]
-            if new != old:
-                points += [(k * vector_ps, old), (k * vector_ps + ramp_ps, new)]
-        pwl = " ".join(f"{t:.10g}p {level * vdd:g}" for t, level in points)
-        lines.append(f"V{node(pin)} {node(pin)} 0 PWL({pwl})")
-    return lines
+    vectors = [dict(zip(pins, levels)) for levels in sequence]
+    return [f"V{node(pin)} {node(pin)} 0 {deck.pwl(vectors, pin, vdd, ramp_ps, vector_ps)}"
+            for pin in pins]
 
 
 def transient(vectors: list[str], data: str, stop_ps: float) -> list[str]:
-    return [
-        ".option method=gear",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "save " + " ".join(vectors),
-        f"tran {STEP_PS:g}p {stop_ps:g}p 0 {STEP_PS:g}p",
-        f"wrdata {data} " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    return [".option method=gear"] + deck.control(
+        vectors, data, f"tran {STEP_PS:g}p {stop_ps:g}p 0 {STEP_PS:g}p")
 
 
 def run_bench(folder: Path, name: str, text: str, vectors: list[str], stop_ps: float) -> dict:

@@ -203,12 +203,13 @@ def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
     ]
 
 
-def pwl(sequence: list[dict], pin: str, vdd: float, ramp_ps: float) -> str:
+def pwl(sequence: list[dict], pin: str, vdd: float, ramp_ps: float,
+        period_ps: float = PERIOD_PS) -> str:
     points = [(0.0, sequence[0][pin])]
     for i in range(1, len(sequence)):
         old, new = sequence[i - 1][pin], sequence[i][pin]
         if new != old:
-            start = i * PERIOD_PS
+            start = i * period_ps
             points += [(start, old), (start + ramp_ps, new)]
     return "PWL(" + " ".join(f"{t:.10g}p {level * vdd:g}" for t, level in points) + ")"
 
