@@ -109,14 +109,10 @@ def specify_block(cell: str, outputs: list[str] | str, path: Path | None = None)
 # ----------------------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------------------
-def udp_model(cell: str, function: str, output: str, header: list[str],
-              delays: bool = False) -> str:
-    if function in REGISTERS:
-        return register_model(cell, function, header, delays)
+def primitive(udp: str, function: str, output: str) -> list[str]:
+    """The function's sequential UDP, from the timescale line to endprimitive."""
     inputs, table = FUNCTIONS[function]
-    udp = f"{cell}_udp"
-    lines = [f"// {h}" if h else "//" for h in header]
-    lines += [
+    lines = [
         # 1 ps precision, so that the path delays keep their picoseconds
         "`timescale 1ns/1ps",
         "",
@@ -129,9 +125,18 @@ def udp_model(cell: str, function: str, output: str, header: list[str],
     ]
     for ins, state, nxt in table:
         lines.append(f"     {ins} : {state} : {nxt} ;")
+    return lines + ["  endtable", "endprimitive"]
+
+
+def udp_model(cell: str, function: str, output: str, header: list[str],
+              delays: bool = False) -> str:
+    if function in REGISTERS:
+        return register_model(cell, function, header, delays)
+    inputs = FUNCTIONS[function][0]
+    udp = f"{cell}_udp"
+    lines = [f"// {h}" if h else "//" for h in header]
+    lines += primitive(udp, function, output)
     lines += [
-        "  endtable",
-        "endprimitive",
         "",
         # Signal pins only, as in the kit's sg13g2_stdcell.v
         f"module {cell} ({', '.join(inputs)}, {output});",
@@ -148,9 +153,8 @@ def udp_model(cell: str, function: str, output: str, header: list[str],
 def register_model(cell: str, function: str, header: list[str], delays: bool = False) -> str:
     """A register bit: the rail's primitive once, one instance a rail."""
     rail, pins, outputs = REGISTERS[function]
-    primitive = udp_model(f"{cell}_rail", rail, "Q", [])
     lines = [f"// {h}" if h else "//" for h in header]
-    lines += primitive.split("\n")[:primitive.split("\n").index("endprimitive") + 1]
+    lines += primitive(f"{cell}_rail_udp", rail, "Q")
     names = [name for name, _ in outputs]
     lines += [
         "",
