@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all cells extracted charz lib check test signoff views clean
+.PHONY: all cells ring extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -23,6 +23,10 @@ cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 # The Verilog model's specify block is read from the committed typical Liberty.
 $(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib
 	$(PYTHON) -m uvring views $* --build $(BUILD)
+
+# the three rings of uv_ringtop as structural Verilog, with each ring's census
+ring:
+	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v
 
 # stage NAME, COMMAND: run COMMAND and print its wall time, keeping its exit status.
 define stage
@@ -47,9 +51,10 @@ lib:
 test:
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
-# pytest, the build, signoff/pending, then `signoff run` whole
+# pytest, the build, the rings, signoff/pending, then `signoff run` whole
 check: test
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
+	$(call stage,ring,$(MAKE) --no-print-directory ring)
 	$(call stage,characterisation,$(MAKE) --no-print-directory charz lib)
 	@echo "== signoff/pending (items not met or not built; none is skipped silently):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"

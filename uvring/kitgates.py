@@ -650,6 +650,21 @@ RTO_FORM = Form("kitgate_drreg_s", "two users' C2s, QT = C(DT, EN) and QF = C(DF
                 rail("T", RTO_RAIL) + rail("F", RTO_RAIL),
                 ("DT", "DF", "EN", "SET", "QT", "QF", "VDD", "VSS"), "register bit")
 
+# One rail alone, with A for D and B for EN: the users' C2 with a reset or set, as stage 0 of
+# the twin ring takes it in place of uv_c2r_1.
+def single(cell: str, title: str, gates: dict, control: str) -> Form:
+    nets = {"D": "A", "EN": "B"}
+    return Form(cell, title,
+                tuple(Gate(stem, kit_cell, {pin: nets.get(net, net) for pin, net in pins.items()})
+                      for stem, (kit_cell, pins) in gates.items()),
+                ("A", "B", control, "Q", "VDD", "VSS"), f"C2 with {control}")
+
+
+RTZ_C2 = single("kitgate_c2r", "users' form with B1 = o21ai(A1 = A, A2 = B, B1 = RESET_B) in "
+                "place of nor2(A, B)", RTZ_RAIL, "RESET_B")
+RTO_C2 = single("kitgate_c2s", "users' form with B1 = nor3(A, B, SET) in place of nor2(A, B) "
+                "and A2 = nor2(Q, SET) in place of inv(Q)", RTO_RAIL, "SET")
+
 OUTPUTS = ("QT", "QF")
 INVERSE = {"QT": "XT", "QF": "XF"}    # the net of each rail that holds the inverse of its output
 

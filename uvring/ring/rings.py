@@ -1,0 +1,310 @@
+# ----------------------------------------------------------------------------------------
+# rings.py  The three self-timed rings of uv_ringtop
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .. import kitgates
+from . import wordmap
+
+TOP = "uv_ringtop"
+STAGES = 4
+
+
+class RingError(ValueError):
+    """A ring that can't be written as asked."""
+
+
+# ----------------------------------------------------------------------------------------
+# Protocols and rings
+# ----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Protocol:
+    name: str
+    spacer: int                       # both rails' level in the spacer
+    control: str                      # the cells' reset or set pin
+    gate: str                         # validity, DIMS rail and token merge: OR2 or AND2
+    stage0: str                       # stage 0's register: single C2 cells
+    register: str                     # stages 1 .. N-1: register bits
+    token: str                        # TOKEN port suffix: active high in RTZ, low in RTO
+
+
+RTZ = Protocol("rtz", 0, "RESET_B", "sg13g2_or2_1", "uv_c2r_1", "uv_drreg_r_1", "TOKEN")
+RTO = Protocol("rto", 1, "SET", "sg13g2_and2_1", "uv_c2s_1", "uv_drreg_s_1", "TOKEN_B")
+
+
+@dataclass(frozen=True)
+class Ring:
+    name: str                         # instance and net prefix
+    protocol: Protocol
+    kit: bool = False                 # every uv cell replaced by its kit-gate form
+
+    @property
+    def port(self) -> str:
+        return self.name.upper()
+
+
+RINGS = (Ring("rtz", RTZ), Ring("rto", RTO), Ring("twin", RTZ, kit=True))
+
+# The kit-gate form of each uv cell, from uvring.kitgates (the netlists it simulates).
+KIT_FORMS = {
+    "uv_c2_1":      kitgates.USERS,
+    "uv_c2r_1":     kitgates.RTZ_C2,
+    "uv_c2s_1":     kitgates.RTO_C2,
+    "uv_drreg_r_1": kitgates.RTZ_FORM,
+    "uv_drreg_s_1": kitgates.RTO_FORM,
+}
+
+# Pins of every cell placed in a ring, outputs first
+PINS = {
+    "uv_c2_1":        ("Q", "A", "B"),
+    "uv_c2r_1":       ("Q", "A", "B", "RESET_B"),
+    "uv_c2s_1":       ("Q", "A", "B", "SET"),
+    "uv_drreg_r_1":   ("QT", "QF", "DT", "DF", "EN", "RESET_B"),
+    "uv_drreg_s_1":   ("QT", "QF", "DT", "DF", "EN", "SET"),
+    "sg13g2_or2_1":   ("X", "A", "B"),
+    "sg13g2_and2_1":  ("X", "A", "B"),
+    "sg13g2_inv_1":   ("Y", "A"),
+    "sg13g2_inv_2":   ("Y", "A"),
+    "sg13g2_nand2_1": ("Y", "A", "B"),
+    "sg13g2_nor2_1":  ("Y", "A", "B"),
+    "sg13g2_nor3_1":  ("Y", "A", "B", "C"),
+    "sg13g2_o21ai_1": ("Y", "A1", "A2", "B1"),
+    "sg13g2_a21oi_1": ("Y", "A1", "A2", "B1"),
+}
+OUTPUTS = {"Q", "QT", "QF", "X", "Y"}
+
+# Acknowledge inverter: sg13g2_inv_2 where it drives more register inputs than this, counted
+# on the uv cells' pins in every ring, so the twin's inverters are the custom rings'.
+ACK_FANOUT = 4
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    pins: dict = field(compare=False)  # pin -> net
+    ring: str = ""
+
+
+# ----------------------------------------------------------------------------------------
+# Builder of one ring
+# ----------------------------------------------------------------------------------------
+class Builder:
+    def __init__(self, ring: Ring, stages: int, word_map, token):
+        self.ring, self.stages, self.map, self.token = ring, stages, word_map, tuple(token)
+        self.protocol = ring.protocol
+        self.instances: list[Instance] = []
+
+    # nets
+    def q(self, stage: int, bit: int, rail: str) -> str:
+        if stage == 0:
+            return f"{self.ring.port}_Q{rail.upper()}{bit}"
+        return f"{self.ring.name}_q{stage}_{rail}{bit}"
+
+    def done(self, stage: int) -> str:
+        return f"{self.ring.port}_DONE" if stage == 0 else f"{self.ring.name}_done{stage}"
+
+    def enable(self, stage: int) -> str:
+        return f"{self.ring.name}_en{stage}"
+
+    def control(self) -> str:
+        return f"{self.ring.port}_{self.protocol.control}"
+
+    def token_port(self) -> str:
+        return f"{self.ring.port}_{self.protocol.token}"
+
+    # cells
+    def place(self, name: str, cell: str, pins: dict) -> None:
+        """Place a cell, or its kit-gate form in the twin (gate instances NAME_gate)."""
+        if cell not in PINS or set(pins) != set(PINS[cell]):
+            raise RingError(f"{name}: {cell} takes pins {PINS.get(cell)}, given {sorted(pins)}")
+        form = KIT_FORMS.get(cell) if self.ring.kit else None
+        if form is None:
+            self.instances.append(Instance(name, cell, dict(pins), self.ring.name))
+            return
+        for gate in form.gates:
+            nets = {pin: pins.get(net, f"{name}_{net.lower()}") for pin, net in gate.pins.items()}
+            if set(nets) != set(PINS[gate.cell]):
+                raise RingError(f"{form.cell}: {gate.cell} pins {sorted(nets)} differ from "
+                                f"{PINS[gate.cell]}")
+            self.instances.append(Instance(f"{name}_{gate.name.lower()}", gate.cell, nets,
+                                           self.ring.name))
+
+    def c2(self, name: str, a: str, b: str, q: str) -> None:
+        self.place(name, "uv_c2_1", {"A": a, "B": b, "Q": q})
+
+    def gate(self, name: str, a: str, b: str, x: str) -> None:
+        self.place(name, self.protocol.gate, {"A": a, "B": b, "X": x})
+
+    # stages
+    def registers(self, stage: int, inputs: list[dict]) -> None:
+        control, enable = self.control(), self.enable(stage)
+        prefix = f"{self.ring.name}_stage{stage}"
+        for bit, rails in enumerate(inputs):
+            if stage == 0:
+                for rail in ("t", "f"):
+                    self.place(f"{prefix}_c2{rail}{bit}", self.protocol.stage0,
+                               {"A": rails[rail], "B": enable, self.protocol.control: control,
+                                "Q": self.q(0, bit, rail)})
+            else:
+                self.place(f"{prefix}_reg{bit}", self.protocol.register,
+                           {"DT": rails["t"], "DF": rails["f"], "EN": enable,
+                            self.protocol.control: control,
+                            "QT": self.q(stage, bit, "t"), "QF": self.q(stage, bit, "f")})
+
+    def completion(self, stage: int) -> None:
+        prefix, net = f"{self.ring.name}_stage{stage}", f"{self.ring.name}_v{stage}_"
+        for bit in range(wordmap.BITS):
+            self.gate(f"{prefix}_valid{bit}", self.q(stage, bit, "t"), self.q(stage, bit, "f"),
+                      f"{net}{bit}")
+        low, high = f"{self.ring.name}_c{stage}_low", f"{self.ring.name}_c{stage}_high"
+        self.c2(f"{prefix}_tree_low", f"{net}0", f"{net}1", low)
+        self.c2(f"{prefix}_tree_high", f"{net}2", f"{net}3", high)
+        self.c2(f"{prefix}_tree_root", low, high, self.done(stage))
+
+    def acknowledge(self, stage: int) -> None:
+        """NOT done of STAGE enables the stage before it."""
+        before = (stage - 1) % self.stages
+        fanout = 2 * wordmap.BITS if before == 0 else wordmap.BITS
+        cell = "sg13g2_inv_2" if fanout > ACK_FANOUT else "sg13g2_inv_1"
+        self.place(f"{self.ring.name}_stage{stage}_ack", cell,
+                   {"A": self.done(stage), "Y": self.enable(before)})
+
+    def link(self, stage: int) -> list[dict]:
+        """The word map from STAGE's outputs to the next stage's inputs: DIMS XORs and wires."""
+        after, prefix = (stage + 1) % self.stages, f"{self.ring.name}_link{stage}"
+        inputs = []
+        for bit, sources in enumerate(self.map):
+            if len(sources) == 1:
+                inputs.append({rail: self.q(stage, sources[0], rail) for rail in ("t", "f")})
+                continue
+            if len(sources) != 2:
+                raise RingError(f"output bit {bit}: the writer draws XORs of two bits or wires")
+            a, b = sources
+            minterm = {}
+            for va in (0, 1):
+                for vb in (0, 1):
+                    net = f"{self.ring.name}_x{stage}_{bit}_m{va}{vb}"
+                    self.c2(f"{prefix}_xor{bit}_m{va}{vb}", self.q(stage, a, "tf"[1 - va]),
+                            self.q(stage, b, "tf"[1 - vb]), net)
+                    minterm[va, vb] = net
+            rails = {"t": f"{self.ring.name}_d{after}_t{bit}", "f": f"{self.ring.name}_d{after}_f{bit}"}
+            self.gate(f"{prefix}_xor{bit}_true", minterm[0, 1], minterm[1, 0], rails["t"])
+            self.gate(f"{prefix}_xor{bit}_false", minterm[0, 0], minterm[1, 1], rails["f"])
+            inputs.append(rails)
+        return inputs
+
+    def merge_token(self, inputs: list[dict]) -> list[dict]:
+        """Stage 0's rails that the token word sets take TOKEN through OR2 (RTZ) or AND2 (RTO)."""
+        merged = []
+        for bit, rails in enumerate(inputs):
+            rail = "t" if self.token[bit] else "f"
+            net = f"{self.ring.name}_token_{rail}{bit}"
+            self.gate(f"{self.ring.name}_stage0_token_{rail}{bit}", rails[rail],
+                      self.token_port(), net)
+            merged.append({**rails, rail: net})
+        return merged
+
+    def build(self) -> list[Instance]:
+        inputs = {}
+        for stage in range(self.stages):
+            inputs[(stage + 1) % self.stages] = self.link(stage)
+        inputs[0] = self.merge_token(inputs[0])
+        for stage in range(self.stages):
+            self.registers(stage, inputs[stage])
+            self.completion(stage)
+            self.acknowledge(stage)
+        return self.instances
+
+    def ports(self) -> list[tuple[str, str]]:
+        """(direction, name): reset or set and TOKEN in, stage-0 rails and completion out."""
+        out = [("input", self.control()), ("input", self.token_port())]
+        out += [("output", self.q(0, bit, rail)) for rail in ("t", "f")
+                for bit in range(wordmap.BITS)]
+        return out + [("output", self.done(0))]
+
+
+# ----------------------------------------------------------------------------------------
+# The block
+# ----------------------------------------------------------------------------------------
+@dataclass
+class Block:
+    stages: int
+    instances: list[Instance]
+    ports: list[tuple[str, str]]
+    words: list[tuple[int, ...]]      # stage 0's measured words, the same in every ring
+
+
+def block(stages: int = STAGES, word_map=wordmap.RING_MAP, token=wordmap.TOKEN,
+          rings=RINGS) -> Block:
+    measured = wordmap.check(word_map, stages, token)
+    instances, ports = [], []
+    for ring in rings:
+        builder = Builder(ring, stages, word_map, token)
+        instances += builder.build()
+        ports += builder.ports()
+    check(instances, ports)
+    return Block(stages, instances, ports, measured)
+
+
+def check(instances: list[Instance], ports: list[tuple[str, str]]) -> None:
+    """One driver a net, every net read, every input driven, no net named like an instance."""
+    names = [inst.name for inst in instances]
+    if len(set(names)) != len(names):
+        raise RingError("two instances share a name")
+    drivers, loads = {}, {}
+    for direction, port in ports:
+        (drivers if direction == "input" else loads).setdefault(port, []).append("port")
+    for inst in instances:
+        for pin, net in inst.pins.items():
+            side = drivers if pin in OUTPUTS else loads
+            side.setdefault(net, []).append(f"{inst.name}.{pin}")
+    for net, where in drivers.items():
+        if len(where) > 1:
+            raise RingError(f"net {net} has {len(where)} drivers: {' '.join(where)}")
+        if net not in loads:
+            raise RingError(f"net {net} from {where[0]} reaches no port or cell")
+    for net, where in loads.items():
+        if net not in drivers:
+            raise RingError(f"net {net} read by {where[0]} has no driver")
+    clash = set(names) & (set(drivers) | set(loads))
+    if clash:
+        raise RingError(f"net named like an instance: {sorted(clash)[0]}")
+
+
+# ----------------------------------------------------------------------------------------
+# Verilog
+# ----------------------------------------------------------------------------------------
+def verilog(design: Block, header: list[str]) -> str:
+    port_names = {name for _, name in design.ports}
+    nets = sorted({net for inst in design.instances for net in inst.pins.values()} - port_names)
+    lines = [f"// {line}" for line in header]
+    lines += [f"module {TOP} ("]
+    lines += [f"  {name}{',' if k < len(design.ports) - 1 else ''}"
+              for k, (_, name) in enumerate(design.ports)]
+    lines += [");"]
+    lines += [f"  {direction} {name};" for direction, name in design.ports]
+    lines += [""] + [f"  wire {net};" for net in nets]
+    ring = None
+    for inst in design.instances:
+        if inst.ring != ring:
+            ring = inst.ring
+            lines += ["", f"  // ring {ring}"]
+        pins = ", ".join(f".{pin}({inst.pins[pin]})" for pin in PINS[inst.cell])
+        lines.append(f"  {inst.cell} {inst.name} ({pins});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------------------
+# Census
+# ----------------------------------------------------------------------------------------
+def census(instances) -> dict[str, dict[str, int]]:
+    """Instances of each ring by cell type."""
+    table: dict[str, dict[str, int]] = {}
+    for inst in instances:
+        cells = table.setdefault(inst.ring, {})
+        cells[inst.cell] = cells.get(inst.cell, 0) + 1
+    return table
