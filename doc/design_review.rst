@@ -12,13 +12,15 @@ uvring design review: findings
 
 The table holds one row for each finding of the design reviews of the plan: R1 to R14 from the
 first review, R15 and R16 from the second review's two cases, R17 and R18 from the review of
-the plan's revision 3. A serious finding makes a locked figure or a sign-off check wrong or
+the plan's revision 3, R19 to R23 from the review of the block steps, and R24 from the
+leakage trial. A serious finding makes a locked figure or a sign-off check wrong or
 unreachable, or breaks CI; a minor one costs time or a study claim. "Covered by" names the
 test, check or run that covers the finding in full, or says "part" and what is still open, or
 "not yet" with the step of the plan's order of work and the key of its row in signoff/pending.
 Runs named here are .ci/run on a clean clone pinned to two cores at commit 7287f8d:
 ``python3 -m pytest -q tests`` (227 passed), the characterisation stage and ``signoff run
-signoff/uvring.toml`` (SIGNOFF OPEN).
+signoff/uvring.toml`` (SIGNOFF OPEN). Tests named for the rings are in tests/test_ring.py, run by
+every ``python3 -m pytest -q tests``.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +37,12 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - serious
      - Reset puts every register to the spacer; stage 0 takes the token from a TOKEN pin
        merged into its rails; locked row code_errors, max 0 words.
-     - not yet: stage-0 cells uv_c2r_1 and uv_c2s_1 are drawn and pass drc, lvs and logic;
-       rings with step 5 (brief:block:uv_ringtop), bench with step 6 (brief:bench:ring,
-       uvring:spec:code_errors).
+     - part: the ring writer resets every register (stage 0 from uv_c2r_1 or uv_c2s_1,
+       stages 1 to 3 from register bits, one control pin a ring) and merges TOKEN into the
+       rails that token 0010 sets; in the event model each ring runs from reset and one
+       TOKEN pulse through ten stage-0 words of the map's sequence
+       (tests/test_ring.py::test_rings_run_the_map_sequence). Open: code_errors on the
+       extracted block with step 6 (brief:bench:ring, uvring:spec:code_errors).
    * - R2
      - worst_stage picked the stage with the longest mean period, but every stage of a closed
        ring has the same period, so the index is noise.
@@ -126,7 +131,11 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
        nets but not the custom rings', biasing the speed-up.
      - serious
      - Ring instances and nets dont_touch; one explicit fan-out in every ring; census test.
-     - not yet: step 5 (brief:block:census, brief:block:ring_twin).
+     - part: one fan-out rule for the acknowledge inverters in every ring
+       (tests/test_ring.py::test_acknowledge_fanout_rule_alike_in_every_ring); the census
+       comparison fails on a removed, added or resized instance (tests/test_ring.py). Open:
+       dont_touch in the flow and the census on 6_final.v with step 5b
+       (brief:block:census).
    * - R13
      - Each step of the order of work held five to ten three-hour items.
      - minor
@@ -145,7 +154,10 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - serious
      - Map out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0 from token 0010; the bench
        fails unless both rails of every stage-0 bit switch; a unit test of the map.
-     - not yet: ring writer and its test with step 5, bench with step 6 (brief:ring:xor_map).
+     - part: the writer's map check refuses the nilpotent map and a stage count that is a
+       multiple of 5, and at N = 4 every stage-0 bit takes both values in revolutions 3 to 7
+       (tests/test_ring.py). Open: the benches that fail unless both rails of every stage-0
+       bit switch, steps 5c and 6 (brief:ring:xor_map).
    * - R16
      - worst_stage summed edge-to-edge latencies, which telescope to one ring period for every
        pair and charge a slow stage to its neighbours (section 2).
@@ -159,7 +171,9 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - minor
      - N = 4; the study states the regime; a sweep of period, token trip, bubble trip and
        largest loop for N = 3, 4, 6, 7.
-     - not yet: step 6, outside CI (brief:study:n_sweep).
+     - part: the writer builds N = 4 (uvring/ring/rings.py) and its map check accepts
+       N = 3, 4, 6 and 7 with five stage-0 words each (tests/test_ring.py). Open: the sweep,
+       step 6, outside CI (brief:study:n_sweep).
    * - R18
      - The three ring periods had no hand check, so a bench timing the wrong edges (a factor
        of 2) would pass, and worst_stage could name a pair off the limiting cycle.
@@ -167,6 +181,52 @@ signoff/uvring.toml`` (SIGNOFF OPEN).
      - worst_stage also returns the limiting cycle and its class; each ring period checked
        against the Liberty sum of that cycle.
      - not yet: step 6 (brief:study:worst_stage, brief:study:period_check).
+   * - R19
+     - Characterisation of the five central cells took 1,114 s on 2 cores, the register bits
+       1,590 s of 1,833 s of ngspice time; the six later cells, the block and the ring bench
+       would push CI past 45 min.
+     - serious
+     - The five within 8 min on 2 cores before the six later cells: copies in one transient,
+       searches narrowed by a sweep, side states dropped only where a run shows them equal.
+     - not yet: the characterisation issue (brief:budget:charz).
+   * - R20
+     - The gate-level SDF holds a zero delay on every edge OpenSTA does not time (a cut edge,
+       a loop-breaking edge, an edge reached only through one), so the period and the
+       twin/custom ratio come out short.
+     - serious
+     - The bench's SDF holds each cell arc's Liberty delay at its load; a test fails on a
+       zero or missing IOPATH of a cell arc.
+     - not yet: step 5c (brief:ring:xor_map).
+   * - R21
+     - A missing SDF or an unmatched path only warns, and a ring that stops leaves vvp at exit
+       0 with no count reached, so the gate-level bench could pass on both.
+     - serious
+     - Pass only on the last line after every count; fail on any SDF warning or error, a
+       simulated-time limit and a period outside a factor of 2 of the Liberty sum.
+     - not yet: step 5c (brief:ring:xor_map).
+   * - R22
+     - "Every loop cut once" cannot hold at N = 4: the four pair loops need a cut each, and
+       the forward and acknowledge rings would then be cut more than once.
+     - minor
+     - Every loop cut at least once at named pins, each with its reason, the set kept small;
+       OpenSTA reports no loop and disables no edge for the reason loop.
+     - not yet: the loop test, step 5b (brief:block:uv_ringtop).
+   * - R23
+     - The fallback of a hardened block a ring adds three flow runs of about five minutes
+       each, bringing CI near 59 min.
+     - serious
+     - The block stays one flow run and the bench is cut instead; the flow measured on 2
+       cores, make overhead apart from tool time.
+     - not yet: step 5b (brief:budget:stages).
+   * - R24
+     - A hold judged by two agreeing windows passed a 40 us hold of uv_c2_1 at 11 (tt) still
+       5% low; ngspice's default abstol is as large as the currents; a .nodeset on Q alone let
+       a register bit settle in the wrong state at ss.
+     - serious
+     - Operating points with .nodeset on every output and node X and a small abstol,
+       checked once against 1 ms holds reached by real edges.
+     - not yet: step 7 (brief:bench:leak, brief:bench:stage).
+
 
 2 Cases from the second review
 ==============================

@@ -8,13 +8,14 @@ and what covers each, are in [doc/design_review.rst](doc/design_review.rst).
 ## Commands
 
     make            # build the library: each cell's CDL, GDS, .mag, LEF and Verilog under build/
-    make check      # the tests: pytest, the build, characterisation and Liberty, `signoff run
-                    # signoff/uvring.toml`, signoff/pending
+    make check      # the tests: pytest, the build, the rings, characterisation and Liberty,
+                    # `signoff run signoff/uvring.toml`, signoff/pending
 
 `.ci/run` installs what these use (a venv with pyproject.toml's pins, Debian's make and patch
 where missing) and runs `make check`, printing each stage's wall time. The steps of
 `make check` can be run alone:
 
+    make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
     make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
     make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
     make lib        # build/lib/uvring_tt.lib and uvring_ss.lib from build/charz
@@ -230,20 +231,64 @@ Each uvring register bit takes about 0.53 of its kit-gate register's area and 0.
 kit-gate one. tests/test_kitgates.py compares the kit-gate reset register's DT->QT delays and
 spacer leakage at tt with hand figures from the kit's typical Liberty, within 30%.
 
-## 6 Layout of the repository
+## 6 The rings
+
+The block uv_ringtop holds three self-timed rings side by side, written as structural Verilog
+by uvring/ring (`make ring` writes build/ring/uv_ringtop.v, which is not committed). Each ring
+has N = 4 stages of 4 dual-rail bits, its own reset or set and TOKEN inputs, and its stage-0
+rails and completion on output ports.
+
+| ring | protocol | stage 0 | stages 1 to 3 | validity, DIMS rails, token merge | ports |
+|---|---|---|---|---|---|
+| rtz | return-to-zero, spacer 00 | 8 uv_c2r_1 | uv_drreg_r_1 | sg13g2_or2_1 | RTZ_RESET_B, RTZ_TOKEN, RTZ_QT0..3, RTZ_QF0..3, RTZ_DONE |
+| rto | return-to-one, spacer 11 | 8 uv_c2s_1 | uv_drreg_s_1 | sg13g2_and2_1 | RTO_SET, RTO_TOKEN_B (active low), RTO_QT0..3, RTO_QF0..3, RTO_DONE |
+| twin | rtz with every uv cell in its kit-gate form | users' C2 with o21ai reset | kit-gate reset register bit | sg13g2_or2_1 | TWIN_RESET_B, TWIN_TOKEN, TWIN_QT0..3, TWIN_QF0..3, TWIN_DONE |
+
+Stage k's completion is a tree of three uv_c2_1 over its four validity gates, and its inverted
+completion enables stage k - 1. The acknowledge inverter is sg13g2_inv_2 where it drives more
+than four register inputs, counted on the uv cells' pins in every ring, so that each ring has
+the same three sg13g2_inv_1 and one sg13g2_inv_2 (the one that enables stage 0's eight C2s).
+Between stages the word map is out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0: three
+DIMS XORs of four minterm uv_c2_1 and two OR2 (AND2 in rto) each, and one pair of wires. The
+map is invertible with order 5, and the writer refuses a stage count that is a multiple of 5 or
+a map under which a stage-0 bit keeps one value in the measured revolutions 3 to 7. From token
+0010, stage 0 sees 1010, 0110, 0010, 0001 and 1111 in those revolutions. The twin's gates come
+from the netlists that uvring/kitgates.py simulates (the users' four-gate C2, its one-rail
+reset form, and the kit-gate reset register bit), so the writer holds no second copy of them.
+
+The census of each ring, instances by cell, was printed by `make ring` at commit b7eea3b.
+
+| ring | uv_c2_1 | uv_c2r_1 | uv_c2s_1 | uv_drreg_r_1 | uv_drreg_s_1 | sg13g2_a21oi_1 | sg13g2_and2_1 | sg13g2_inv_1 | sg13g2_inv_2 | sg13g2_nand2_1 | sg13g2_nor2_1 | sg13g2_o21ai_1 | sg13g2_or2_1 | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rtz | 60 | 8 | 0 | 12 | 0 | 0 | 0 | 3 | 1 | 0 | 0 | 0 | 44 | 128 |
+| rto | 60 | 0 | 8 | 0 | 12 | 0 | 44 | 3 | 1 | 0 | 0 | 0 | 0 | 128 |
+| twin | 0 | 0 | 0 | 0 | 0 | 92 | 0 | 95 | 1 | 92 | 60 | 32 | 44 | 416 |
+
+Every net has one driver and is read by a cell or a port, and no net is named like an
+instance; the writer refuses a netlist that breaks either rule. tests/test_ring.py also runs
+each ring in a timed event model of the written instances (uvring/ring/model.py, gate delays
+drawn from 1 to 2 units with a fixed seed): from reset and one TOKEN pulse, stage 0 holds the
+map's sequence at each of its first ten completions, in all three rings and for two seeds. The
+model has no electrical content; the gate-level and transistor-level runs come later.
+uvring.ring.census compares the instances of a netlist, read by yosys, with the written ones,
+fill cells (sg13g2_fill_1, sg13g2_fill_2) aside, and fails on a removed, added or resized
+instance (`python3 -m uvring.ring --compare NETLIST`).
+
+## 7 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
                      netlist.py (CDL), lef.py, verilog.py, liberty.py, kitgates.py, cli.py,
                      cells/ (one file a cell), charz/ (runner, arcs, decks, measurements,
-                     pins, constraints, characteriser)
+                     pins, constraints, characteriser), ring/ (word map, ring writer,
+                     event model, census)
     cdl/ lef/ lib/ verilog/   committed views, generated (each file says what made it)
     signoff/         uvring.toml (the project's), uvring.limits.toml (the locked copy), pending
     tests/           pytest; tests/cases/ (inputs written here), tests/faults/ (deliberate
                      test bugs as patches: node_x_cut, c2s_wakes_at_0)
     doc/             design_review.rst (the review table); later study.rst and datasheets/
 
-## 7 Runs
+## 8 Runs
 
 CI on a clean clone with an empty HOME, pinned to two cores, at commit 7287f8d:
 
