@@ -5,3 +5,5 @@ Netlists written here for tests/test_ring.py.
 | file | what it is |
 |---|---|
 | garbled.v | an instance line cut short; the census reader must refuse it |
+| tiny_ring.v, tiny_ring.sdc | a three-gate loop with one cut, for OpenSTA's levelization |
+| sta_report.txt | a report of uvring.ring.loops' OpenSTA script, read by its parser |
