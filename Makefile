@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all cells ring extracted charz lib check test signoff views clean
+.PHONY: all cells ring block block-flow check-charz check-block extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -34,6 +34,29 @@ define stage
 	echo "== stage $(1): $$(( $$(date +%s) - s )) s wall (exit $$rc)"; exit $$rc
 endef
 
+# placed and routed uv_ringtop under build/block: ORFS afresh, then the tools' time, the
+# census and the loop cuts of the routed netlist, and the block's report and picture
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := $(CURDIR)/$(BUILD)/block
+BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/uv_ringtop/base
+BLOCK_LOGS := $(BLOCK)/work/logs/ihp-sg13g2/uv_ringtop/base
+COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+block: ring cells
+	$(call stage,block,$(MAKE) --no-print-directory block-flow)
+
+block-flow:
+	rm -rf $(BLOCK)
+	$(MAKE) -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
+	  WORK_HOME=$(BLOCK)/work finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
+	$(PYTHON) -m uvring.ring.tooltime $(BLOCK)/work/logs
+	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v --compare $(BLOCK)/6_final.v
+	$(PYTHON) -m uvring.ring.loops $(BLOCK)/6_final.v --lib lib/uvring_tt.lib --corner tt \
+	  --lib lib/uvring_ss.lib --corner ss
+	$(PYTHON) -m uvring.ring.block --route-json $(BLOCK_LOGS)/5_2_route.json \
+	  --finish-json $(BLOCK_LOGS)/6_report.json --run "commit $(COMMIT), make block"
+
 # netlists that `signoff extract` writes, which the characteriser reads
 extracted: cells
 	$(SIGNOFF) extract signoff/uvring.toml $(CELLS)
@@ -51,14 +74,23 @@ lib:
 test:
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
-# pytest, the build, the rings, signoff/pending, then `signoff run` whole
+# pytest, the build, the rings, the characterisation beside the block, signoff/pending, then
+# `signoff run` whole
 check: test
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
 	$(call stage,ring,$(MAKE) --no-print-directory ring)
-	$(call stage,characterisation,$(MAKE) --no-print-directory charz lib)
+	$(MAKE) --no-print-directory -j2 --output-sync=target check-charz check-block
 	@echo "== signoff/pending (items not met or not built; none is skipped silently):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 	$(call stage,signoff,$(SIGNOFF) run signoff/uvring.toml)
+
+# The block reads only committed views and the cells' GDS, so it runs beside the
+# characterisation; the two share the cores.
+check-charz:
+	$(call stage,characterisation,$(MAKE) --no-print-directory charz lib)
+
+check-block:
+	$(call stage,block,$(MAKE) --no-print-directory block-flow)
 
 signoff:
 	$(SIGNOFF) run signoff/uvring.toml
