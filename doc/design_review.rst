@@ -78,7 +78,11 @@ every ``python3 -m pytest -q tests``.
        routed check then fails.
      - serious
      - Every output reaches a port or a ring net; ring instances dont_touch; a census test.
-     - not yet: step 5 (brief:block:census, uvring:routed).
+     - covered: every cell output reaches a port or a ring net (the writer's check,
+       tests/test_ring.py); flow/ring/dont_touch.tcl marks nets and instances before
+       eliminate_dead_logic; ``make block`` compares 6_final.v with the written netlist
+       (equal, fill aside) and signoff's routed check passes uses of all five cells (README,
+       section 7).
    * - R7
      - Views derived from a just-rebuilt Liberty differ when Liberty moves by 1% on another
        machine, and [[rebuilt]] fails; an unpinned klayout redraws PNGs.
@@ -123,19 +127,19 @@ every ``python3 -m pytest -q tests``.
        re-routed in each copy.
      - serious
      - Cells, then Liberty, then one flow run; each fault rebuilds only its cell's views.
-     - part: ``make check`` runs cells, then characterisation and Liberty, then signoff;
-       faults node_x_cut and c2s_wakes_at_0 rebuild one cell's views each (signoff faults,
-       2 of 2). Open: the one flow run after Liberty with step 5 (brief:block:uv_ringtop).
+     - covered: ``make check`` runs cells, the rings, then the characterisation and Liberty
+       beside one flow run of the block (the block reads only committed views and the GDS),
+       then signoff; faults node_x_cut and c2s_wakes_at_0 rebuild one cell's views each.
    * - R12
      - The kit's default fan-out limit of 8 makes the flow buffer the twin ring's acknowledge
        nets but not the custom rings', biasing the speed-up.
      - serious
      - Ring instances and nets dont_touch; one explicit fan-out in every ring; census test.
-     - part: one fan-out rule for the acknowledge inverters in every ring
-       (tests/test_ring.py::test_acknowledge_fanout_rule_alike_in_every_ring); the census
-       comparison fails on a removed, added or resized instance (tests/test_ring.py). Open:
-       dont_touch in the flow and the census on 6_final.v with step 5b
-       (brief:block:census).
+     - covered: one fan-out rule for the acknowledge inverters in every ring
+       (tests/test_ring.py); nets and instances dont_touch, ports not buffered and the repair
+       steps skipped (flow/ring/config.mk); ``make block`` fails unless 6_final.v holds the
+       written instances (census, tests of a removed, added and resized instance in
+       tests/test_ring.py).
    * - R13
      - Each step of the order of work held five to ten three-hour items.
      - minor
@@ -210,7 +214,11 @@ every ``python3 -m pytest -q tests``.
      - minor
      - Every loop cut at least once at named pins, each with its reason, the set kept small;
        OpenSTA reports no loop and disables no edge for the reason loop.
-     - not yet: the loop test, step 5b (brief:block:uv_ringtop).
+     - part: flow/ring/uv_ringtop.sdc cuts at named pins in four groups, each with its
+       reason, and the timing graph less those edges is acyclic at tt and ss on the written
+       netlist and on 6_final.v (uvring/ring/loops.py, tests/test_ring_loops.py, ``make
+       block``). Open: OpenSTA 3.1.0 levelizes without the SDC's disabled edges, so it still
+       reports 456 loops; that test is a strict xfail (brief:check:sta_loops).
    * - R23
      - The fallback of a hardened block a ring adds three flow runs of about five minutes
        each, bringing CI near 59 min.

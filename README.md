@@ -16,6 +16,7 @@ where missing) and runs `make check`, printing each stage's wall time. The steps
 `make check` can be run alone:
 
     make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
+    make block      # build/block/6_final.odb, .gds and .v: uv_ringtop placed and routed
     make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
     make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
     make lib        # build/lib/uvring_tt.lib and uvring_ss.lib from build/charz
@@ -274,21 +275,80 @@ uvring.ring.census compares the instances of a netlist, read by yosys, with the 
 fill cells (sg13g2_fill_1, sg13g2_fill_2) aside, and fails on a removed, added or resized
 instance (`python3 -m uvring.ring --compare NETLIST`).
 
-## 7 Layout of the repository
+## 7 The block
+
+`make block` places and routes uv_ringtop with OpenROAD-flow-scripts ($FLOW_HOME, platform
+ihp-sg13g2) under build/block, from build/ring/uv_ringtop.v, the committed lef/ and lib/ and
+the cells' GDS from `make cells`. Synthesis is skipped (SYNTH_NETLIST_FILES), the typical
+Liberty stands in for the fast corner because no ff Liberty exists, and the flow keeps the
+netlist as written: a PRE_FLOORPLAN_TCL hook marks the signal nets dont_touch, then connects
+VDD and VSS, then marks the instances, before eliminate_dead_logic runs; ports are not buffered
+and the repair steps are skipped. MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and
+0.42 um (y) grids, and each ring's ports are placed on one side of the die (rtz left, rto
+right, twin top). The platform's power grid is kept. Its TopMetal rings need a 17.5 um margin
+round the core, so the core and die are set on the row grid with that margin: core 116.16 um x
+113.40 um (242 sites x 30 rows), die 151.68 um x 151.20 um. After the flow, `make block` sums
+the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
+loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block.
+
+The figures below are from doc/ringtop.rst, which uvring.ring.block wrote from the run at commit
+bcb01fe (`taskset -c 0,1 make block JOBS=2`). The report's utilisation, computed from the
+instance boxes, must agree with the flow's own figure within 0.5% or the step fails.
+
+| figure | value |
+|---|---|
+| die | 151.68 um x 151.20 um |
+| core, utilisation | 116.16 um x 113.40 um, 51.7% (6,805.8 um2 of cells) |
+| instances | 672 (128 rtz, 128 rto, 416 twin) and 1,843 fill cells |
+| 6_final.v against the written netlist | equal (fill aside) |
+| wire length | 10,567 um |
+| detailed-route violations, last iteration | 0 |
+| antenna violations | 0 |
+
+![uv_ringtop routed: rtz in blue, rto in orange, twin in green](doc/ringtop.png)
+
+The picture (doc/ringtop.png, drawn by KLayout in batch) shows each ring's cells in its own
+colour under Metal2, Metal3 and the power grid. The twin takes about as much area as the two
+custom rings together. `signoff run signoff/uvring.toml --only routed -v` on that block passed
+7 of 7 items in 46 s: uses of the five cells, lvs with 4,688 devices, and KLayout drc with no
+violation. It notes that the block's timing, antennas and density are not checked there.
+
+The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with
+set_disable_timing at instance pins in four groups, each with its reason.
+
+| cut | pins | loops it cuts |
+|---|---|---|
+| acknowledge inverter inputs | 4 a ring | the four pair loops and the backward loop of each ring |
+| stage 0's data inputs | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1) | the forward loop of the data round each ring |
+| the twin's feedback inverters | 92 | the state loop of each kit-gate C2 |
+
+uvring.ring.loops reads OpenSTA's timing arcs and disabled edges for the netlist with the SDC
+and both Liberty files, and fails unless the timing graph less the edges the SDC disabled is
+acyclic, or when a cut names no existing pin. It passes at tt and ss on the written netlist
+(tests/test_ring_loops.py) and on 6_final.v (`make block`), and each of the four groups is
+needed. OpenSTA itself still reports 456 combinational loops and disables 456 edges for the
+reason `loop`, as with no SDC at all: OpenSTA 3.1.0 levelizes the timing graph without the
+SDC's disabled edges, which a three-gate loop cut at one pin shows (tests/test_ring_loops.py).
+The plan's gate of no loop in OpenSTA's report is kept as a strict xfail and stands in
+signoff/pending under brief:check:sta_loops.
+
+## 8 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
                      netlist.py (CDL), lef.py, verilog.py, liberty.py, kitgates.py, cli.py,
                      cells/ (one file a cell), charz/ (runner, arcs, decks, measurements,
                      pins, constraints, characteriser), ring/ (word map, ring writer,
-                     event model, census)
+                     event model, census, loop cuts, block report)
     cdl/ lef/ lib/ verilog/   committed views, generated (each file says what made it)
+    flow/ring/       ORFS configuration of uv_ringtop: config.mk, SDC, hooks, tracks, pins
     signoff/         uvring.toml (the project's), uvring.limits.toml (the locked copy), pending
     tests/           pytest; tests/cases/ (inputs written here), tests/faults/ (deliberate
                      test bugs as patches: node_x_cut, c2s_wakes_at_0)
-    doc/             design_review.rst (the review table); later study.rst and datasheets/
+    doc/             design_review.rst (the review table), ringtop.rst and ringtop.png (the
+                     routed block); later study.rst and datasheets/
 
-## 8 Runs
+## 9 Runs
 
 CI on a clean clone with an empty HOME, pinned to two cores, at commit 7287f8d:
 
