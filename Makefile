@@ -47,7 +47,7 @@ block: ring cells
 
 block-flow:
 	rm -rf $(BLOCK)
-	$(MAKE) -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
+	$(MAKE) -j1 -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
 	  WORK_HOME=$(BLOCK)/work finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
 	$(PYTHON) -m uvring.ring.tooltime $(BLOCK)/work/logs
@@ -85,12 +85,13 @@ check: test
 	$(call stage,signoff,$(SIGNOFF) run signoff/uvring.toml)
 
 # The block reads only committed views and the cells' GDS, so it runs beside the
-# characterisation; the two share the cores.
+# characterisation; the two share the cores. Each runs its own steps in order (-j1), because
+# the flow's makefile and `charz lib` are not written for parallel goals.
 check-charz:
-	$(call stage,characterisation,$(MAKE) --no-print-directory charz lib)
+	$(call stage,characterisation,$(MAKE) -j1 --no-print-directory charz lib)
 
 check-block:
-	$(call stage,block,$(MAKE) --no-print-directory block-flow)
+	$(call stage,block,$(MAKE) -j1 --no-print-directory block-flow)
 
 signoff:
 	$(SIGNOFF) run signoff/uvring.toml
