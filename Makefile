@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all cells ring block block-flow check-charz check-block extracted charz lib check test signoff views clean
+.PHONY: all cells ring gatesim block block-flow check-charz check-block extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -27,6 +27,10 @@ $(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib
 # the three rings of uv_ringtop as structural Verilog, with each ring's census
 ring:
 	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v
+
+# the three rings at gate level with SDF delays from the typical Liberty
+gatesim:
+	$(PYTHON) -m uvring.ring.gatesim --out $(BUILD)/gatesim --corner tt
 
 # stage NAME, COMMAND: run COMMAND and print its wall time, keeping its exit status.
 define stage
@@ -74,11 +78,12 @@ lib:
 test:
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
-# pytest, the build, the rings, the characterisation beside the block, signoff/pending, then
-# `signoff run` whole
+# pytest, the build, the rings and their gate-level bench, the characterisation beside the
+# block, signoff/pending, then `signoff run` whole
 check: test
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
 	$(call stage,ring,$(MAKE) --no-print-directory ring)
+	$(call stage,gatesim,$(MAKE) --no-print-directory gatesim)
 	$(MAKE) --no-print-directory -j2 --output-sync=target check-charz check-block
 	@echo "== signoff/pending (items not met or not built; none is skipped silently):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"

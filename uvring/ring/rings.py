@@ -190,7 +190,7 @@ class Builder:
                     self.c2(f"{prefix}_xor{bit}_m{va}{vb}", self.q(stage, a, "tf"[1 - va]),
                             self.q(stage, b, "tf"[1 - vb]), net)
                     minterm[va, vb] = net
-            rails = {"t": f"{self.ring.name}_d{after}_t{bit}", "f": f"{self.ring.name}_d{after}_f{bit}"}
+            rails = {rail: f"{self.ring.name}_d{after}_{rail}{bit}" for rail in ("t", "f")}
             self.gate(f"{prefix}_xor{bit}_true", minterm[0, 1], minterm[1, 0], rails["t"])
             self.gate(f"{prefix}_xor{bit}_false", minterm[0, 0], minterm[1, 1], rails["f"])
             inputs.append(rails)
