@@ -160,8 +160,9 @@ every ``python3 -m pytest -q tests``.
        fails unless both rails of every stage-0 bit switch; a unit test of the map.
      - part: the writer's map check refuses the nilpotent map and a stage count that is a
        multiple of 5, and at N = 4 every stage-0 bit takes both values in revolutions 3 to 7
-       (tests/test_ring.py). Open: the benches that fail unless both rails of every stage-0
-       bit switch, steps 5c and 6 (brief:ring:xor_map).
+       (tests/test_ring.py); the gate-level bench fails unless every rail of every stage-0 bit
+       switches in those revolutions (``make gatesim``, tests/test_ring_gatesim.py). Open: the
+       ring bench on the extracted block, step 6 (brief:ring:xor_map).
    * - R16
      - worst_stage summed edge-to-edge latencies, which telescope to one ring period for every
        pair and charge a slow stage to its neighbours (section 2).
@@ -200,14 +201,21 @@ every ``python3 -m pytest -q tests``.
      - serious
      - The bench's SDF holds each cell arc's Liberty delay at its load; a test fails on a
        zero or missing IOPATH of a cell arc.
-     - not yet: step 5c (brief:ring:xor_map).
+     - covered: the bench writes its SDF from the Liberty tables at each instance's load
+       (uvring/ring/sdf.py), one unconditional IOPATH a pin pair because Icarus ignores COND;
+       it fails when a cell arc has no IOPATH or a zero one, and its delays are compared with
+       OpenSTA's at the 1,041 arcs that OpenSTA times (tests/test_ring_gatesim.py).
    * - R21
      - A missing SDF or an unmatched path only warns, and a ring that stops leaves vvp at exit
        0 with no count reached, so the gate-level bench could pass on both.
      - serious
      - Pass only on the last line after every count; fail on any SDF warning or error, a
        simulated-time limit and a period outside a factor of 2 of the Liberty sum.
-     - not yet: step 5c (brief:ring:xor_map).
+     - covered: the bench passes only when its last line reports every count reached, and
+       fails on an SDF message, the simulated-time limit, a stopped ring, a word that is no
+       code word or breaks the map's sequence, a rail that never switches and a period
+       outside a factor of 2 of the Liberty cycle; each case has a test, and the planted fault
+       xor_rails_swapped fails it (tests/test_ring_gatesim.py, ``make gatesim``).
    * - R22
      - "Every loop cut once" cannot hold at N = 4: the four pair loops need a cut each, and
        the forward and acknowledge rings would then be cut more than once.

@@ -16,6 +16,7 @@ where missing) and runs `make check`, printing each stage's wall time. The steps
 `make check` can be run alone:
 
     make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
+    make gatesim    # the three rings at gate level with SDF delays: periods, or the failure
     make block      # build/block/6_final.odb, .gds and .v: uv_ringtop placed and routed
     make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
     make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
@@ -332,23 +333,88 @@ SDC's disabled edges, which a three-gate loop cut at one pin shows (tests/test_r
 The plan's gate of no loop in OpenSTA's report is kept as a strict xfail and stands in
 signoff/pending under brief:check:sta_loops.
 
-## 8 Layout of the repository
+## 8 The rings at gate level
+
+`make gatesim` runs the written uv_ringtop in Icarus Verilog with the committed uv models, the
+kit's sg13g2_stdcell models and an SDF, at tt. The kit's models carry zero delays, so every
+delay comes from the SDF. OpenSTA's own SDF of the rings holds 0.000 on every edge that it
+disables to break a loop, and it breaks 456 of them whatever the SDC says (section 7), so the
+bench writes its SDF itself (uvring/ring/sdf.py). Each arc's delay is looked up in the typical
+Liberty files (the kit's and lib/uvring_tt.lib, read by the project's Liberty reader) at its
+instance's load, the sum of the pin capacitances that its output drives (no wires), and at the
+transition of the input edge that moves the output, propagated from 33 ps at the ports until
+no net moves by 0.1 ps. Each pin pair gets one unconditional IOPATH with the largest of its
+arcs, because Icarus leaves a COND IOPATH at the model's zero delay (seen on sg13g2_a21oi_1
+B1). The bench fails when any cell arc of any instance has no IOPATH or a zero one. Against
+OpenSTA's SDF of the same netlist, at the 1,041 arcs that OpenSTA times and that are driven
+inside the block, the delays differ by 3.4% (rise) and 3.1% (fall) on average and by at most
+14%; with rise and fall swapped they would differ by 18% (tests/test_ring_gatesim.py).
+
+The bench holds each ring's reset for 2 ns, pulses each TOKEN for 2 ns and counts the data
+completions of each ring's DONE. It judges the stage-0 word at each completion: the first must
+be the token, each must be a code word, each must follow from the one before by the map applied
+N = 4 times, and in revolutions 3 to 7 every rail of every stage-0 bit must switch. The rails
+must all be at the spacer at each spacer completion. The period is the time of revolutions 3 to
+7 over five. The bench passes only when its last line reports that every ring reached eight
+data completions. It fails on any SDF message, on the simulated-time limit (20 times the
+slowest ring's Liberty cycle for each of the eight completions), on a ring that stops, and on a
+period outside a factor of 2 of the ring's Liberty cycle. The planted fault
+tests/faults/xor_rails_swapped.patch crosses the rails of one XOR into stage 3 in every ring;
+the bench then fails at revolution 1, where stage 0 holds 1101 in place of 0001.
+
+The SDF-level estimates below were printed by `make gatesim` at commit 26019ad (typical
+Liberty, no wires). The stage took 2.0 s to 2.3 s of wall time on 2 cores (`taskset -c 2,3 make
+gatesim`).
+
+| ring | period ns | Liberty cycle ns | cycle class | f ns | b ns |
+|---|---|---|---|---|---|
+| rtz | 2.217 | 2.267 | bubble trip | 0.417 | 0.567 |
+| rto | 2.219 | 2.255 | bubble trip | 0.421 | 0.564 |
+| twin | 3.420 | 3.511 | bubble trip | 0.604 | 0.878 |
+
+At gate level twin / rtz is 1.543 and twin / rto 1.541. The Liberty cycle of a ring is the
+largest of the token trip N f, the bubble trip 2N b / (N - 2) and the stage loop 2 (f + b),
+with f the slowest stage's forward delay (minterm C2, OR2 or AND2, register data arc) and b its
+backward delay (validity gate, two tree C2s, acknowledge inverter, register EN arc), each the
+mean of the data and spacer waves, found as the longest paths through the SDF's arcs.
+
+The hand check below takes rtz's link from stage 1 to stage 2 and its acknowledge, with each
+arc's entry from the typical Liberty at 33 ps on its input and at its instance's load (linear
+between the table's load points), in ps.
+
+| path | arcs, rise wave | sum | arcs, fall wave | sum |
+|---|---|---|---|---|
+| forward f | uv_c2_1 A->Q 87.6 (2.47 fF), sg13g2_or2_1 A->X 70.2 (3.37 fF), uv_drreg_r_1 DT->QT 141.4 (12.18 fF) | 299.2 | 92.2, 105.0, 129.4 | 326.6 |
+| backward b | sg13g2_or2_1 A->X rise 69.6 (3.17 fF), uv_c2_1 A->Q rise 89.9 and 88.9, sg13g2_inv_1 A->Y fall 96.9 (30.67 fF), uv_drreg_r_1 EN->QT fall 143.0 | 488.4 | the other edges: 104.4, 94.4, 93.5, 113.0, 132.0 | 537.3 |
+
+So f = (299.2 + 326.6) / 2 = 312.9 ps and b = (488.4 + 537.3) / 2 = 512.9 ps. The token trip
+is 4 f = 1.252 ns, the stage loop 2 (f + b) = 1.652 ns and the bubble trip 2 x 4 x b / 2 =
+2.051 ns. The ring is bubble-limited: with one token in four stages there are two bubbles, and
+each must travel backward through four stages of b, the slower direction, since the backward
+path holds four gates and the register's EN arc against two gates and the data arc forward.
+The bench's period of 2.217 ns is 8% above the hand sum (tests/test_ring_gatesim.py holds it
+within 15%). The hand sum takes 33 ps on every input, while the register EN pins see 99 ps to
+131 ps from the acknowledge inverter, which drives 30.67 fF. Half the period or the token trip,
+the figures that timing the wrong edges would give, lie 46% and 39% below it.
+
+## 9 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
                      netlist.py (CDL), lef.py, verilog.py, liberty.py, kitgates.py, cli.py,
                      cells/ (one file a cell), charz/ (runner, arcs, decks, measurements,
                      pins, constraints, characteriser), ring/ (word map, ring writer,
-                     event model, census, loop cuts, block report)
+                     event model, census, loop cuts, block report, SDF and gate-level
+                     bench)
     cdl/ lef/ lib/ verilog/   committed views, generated (each file says what made it)
     flow/ring/       ORFS configuration of uv_ringtop: config.mk, SDC, hooks, tracks, pins
     signoff/         uvring.toml (the project's), uvring.limits.toml (the locked copy), pending
     tests/           pytest; tests/cases/ (inputs written here), tests/faults/ (deliberate
-                     test bugs as patches: node_x_cut, c2s_wakes_at_0)
+                     test bugs as patches: node_x_cut, c2s_wakes_at_0, xor_rails_swapped)
     doc/             design_review.rst (the review table), ringtop.rst and ringtop.png (the
                      routed block); later study.rst and datasheets/
 
-## 9 Runs
+## 10 Runs
 
 CI on a clean clone with an empty HOME, pinned to two cores, at commit 7287f8d:
 
