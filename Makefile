@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------------------
 # Makefile  Library build, committed views, extraction and checks
 # ----------------------------------------------------------------------------------------
-PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 # Central cells first, so that a broken central cell stops the run early.
@@ -13,23 +12,48 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all cells ring gatesim block block-flow check-charz check-block extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim block block-flow check-charz check-block extracted charz lib check test signoff views clean
 
 all: cells
 
+# ----------------------------------------------------------------------------------------
+# Python
+# ----------------------------------------------------------------------------------------
+# A venv with pyproject.toml's pins, made once and kept outside the tree, because signoff
+# copies the tree for each fault. Every recipe, and signoff's fault builds, run its python3.
+HOST_PYTHON ?= python3
+VENV ?= $(or $(UVRING_VENV),$(or $(HOME),/tmp)/.cache/uvring-venv)
+VENV_DONE := $(VENV)/.uvring-pins
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+PINS = import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+  print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))
+
+venv: $(VENV_DONE)
+
+$(VENV_DONE): pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(PYTHON) -c 'import sys; assert sys.version_info[:2] == (3, 11), "Python 3.11 is needed, not " + sys.version'
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check $$($(PYTHON) -c '$(PINS)')
+	$(PYTHON) -c 'import sys, klayout, pytest; print("venv", sys.prefix, "python", sys.version.split()[0], "klayout", klayout.__version__, "pytest", pytest.__version__)'
+	touch $@
+
+# ----------------------------------------------------------------------------------------
+# Views and the block
+# ----------------------------------------------------------------------------------------
 # every cell's views under build/
 cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 # The Verilog model's specify block is read from the committed typical Liberty.
-$(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib
+$(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
 	$(PYTHON) -m uvring views $* --build $(BUILD)
 
 # the three rings of uv_ringtop as structural Verilog, with each ring's census
-ring:
+ring: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v
 
 # the three rings at gate level with SDF delays from the typical Liberty
-gatesim:
+gatesim: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring.gatesim --out $(BUILD)/gatesim --corner tt
 
 # stage NAME, COMMAND: run COMMAND and print its wall time, keeping its exit status.
@@ -49,7 +73,7 @@ COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 block: ring cells
 	$(call stage,block,$(MAKE) --no-print-directory block-flow)
 
-block-flow:
+block-flow: | $(VENV_DONE)
 	rm -rf $(BLOCK)
 	$(MAKE) -j1 -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
 	  WORK_HOME=$(BLOCK)/work finish
@@ -66,21 +90,21 @@ extracted: cells
 	$(SIGNOFF) extract signoff/uvring.toml $(CELLS)
 
 # every arc, capacitance, constraint and held state of every cell at every corner, one pool
-charz: extracted
+charz: extracted | $(VENV_DONE)
 	$(PYTHON) -m uvring charz $(CELLS) --corner $(subst $(eval) ,$(comma),$(CORNERS)) --jobs $(JOBS)
 
 # statetable Liberty of each corner from build/charz/CELL_CORNER.json; characterises nothing
-lib:
+lib: | $(VENV_DONE)
 	mkdir -p $(BUILD)/lib
 	for k in $(CORNERS); do \
 	  $(PYTHON) -m uvring.liberty --corner $$k --out $(BUILD)/lib/uvring_$$k.lib || exit 1; done
 
-test:
+test: | $(VENV_DONE)
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
 # pytest, the build, the rings and their gate-level bench, the characterisation beside the
 # block, signoff/pending, then `signoff run` whole
-check: test
+check: venv-stage test
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
 	$(call stage,ring,$(MAKE) --no-print-directory ring)
 	$(call stage,gatesim,$(MAKE) --no-print-directory gatesim)
@@ -88,6 +112,9 @@ check: test
 	@echo "== signoff/pending (items not met or not built; none is skipped silently):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 	$(call stage,signoff,$(SIGNOFF) run signoff/uvring.toml)
+
+venv-stage:
+	$(call stage,venv,$(MAKE) --no-print-directory venv)
 
 # The block reads only committed views and the cells' GDS, so it runs beside the
 # characterisation; the two share the cores. Each runs its own steps in order (-j1), because
@@ -103,7 +130,7 @@ signoff:
 
 # copy the built Liberty (where `make lib` wrote one), then the CDL, LEF and Verilog written
 # from it, over the committed ones
-views:
+views: | $(VENV_DONE)
 	if [ -f $(BUILD)/lib/uvring_tt.lib ]; then cp $(BUILD)/lib/uvring_*.lib lib/; fi
 	$(MAKE) --no-print-directory cells
 	for v in $(VIEWS); do for c in $(CELLS); do \

@@ -8,12 +8,16 @@ and what covers each, are in [doc/design_review.rst](doc/design_review.rst).
 ## Commands
 
     make            # build the library: each cell's CDL, GDS, .mag, LEF and Verilog under build/
-    make check      # the tests: pytest, the build, the rings, characterisation and Liberty,
-                    # `signoff run signoff/uvring.toml`, signoff/pending
+    make check      # the tests: pytest, the build, the rings and their gate-level bench, the
+                    # characterisation and Liberty beside the block, signoff/pending and
+                    # `signoff run signoff/uvring.toml`
 
-`.ci/run` installs what these use (a venv with pyproject.toml's pins, Debian's make and patch
-where missing) and runs `make check`, printing each stage's wall time. The steps of
-`make check` can be run alone:
+Both make their own Python set-up on first use: a venv with pyproject.toml's pins (Python
+3.11, klayout 0.30.8, pytest), kept at ~/.cache/uvring-venv (or $UVRING_VENV) and reused, and
+every recipe runs its python3. The machine must hold the EDA tools named below, the kit in
+$PDK_ROOT, the flow scripts in $FLOW_HOME, and Debian's make, patch and python3-venv;
+`.ci/run` installs the Debian packages where missing and runs `make check` with an empty
+HOME, printing each stage's wall time. The steps of `make check` can be run alone:
 
     make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
     make gatesim    # the three rings at gate level with SDF delays: periods, or the failure
@@ -21,7 +25,8 @@ where missing) and runs `make check`, printing each stage's wall time. The steps
     make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
     make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
     make lib        # build/lib/uvring_tt.lib and uvring_ss.lib from build/charz
-    make views      # copy build/lib, then the CDL, LEF and Verilog built from it, over the committed views
+    make views      # copy build/lib, then the CDL, LEF and Verilog built from it, over the
+                    # committed views
 
 signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
 within 1%. The Verilog models take their specify delays from the committed lib/uvring_tt.lib,
@@ -39,7 +44,9 @@ alone:
   signoff/pending; `SIGNOFF FAIL` fails CI.
 - Magic (with the kit's magicrc), KLayout 0.30.8 (the application, and the same version of the
   klayout module from PyPI), ngspice 45 for the characteriser, Icarus Verilog for the model
-  tests, Python 3.11, GNU make and patch.
+  tests and the gate-level bench, yosys and OpenSTA for the ring census and loop cuts,
+  OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME for the block, Python 3.11, GNU make and
+  patch.
 - `$PDK_ROOT` holding ihp-sg13g2. The package reads only `$PDK_ROOT/ihp-sg13g2`.
 
 ## 1 Cells
