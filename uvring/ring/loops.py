@@ -15,10 +15,10 @@ from pathlib import Path
 
 from .. import kit
 from .rings import TOP
+from .sdf import KIT_LIBS, kit_lib
 
 SDC = Path(__file__).resolve().parents[2] / "flow" / "ring" / "uv_ringtop.sdc"
 STA_TIMEOUT_S = 600
-KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 REASONS = {"constraint", "loop", "constant", "cond_default", "tristate", "bidirect",
            "timing_enable_preset_clear_arcs"}
 
@@ -37,10 +37,6 @@ class Report:
     arc_sets: dict = field(default_factory=dict)         # (cell, from, to) -> arc sets
     pins: dict = field(default_factory=dict)             # instance -> (cell, {pin: net})
     directions: dict = field(default_factory=dict)       # cell -> {pin: direction}
-
-
-def kit_lib(corner: str) -> Path:
-    return kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBS[corner]
 
 
 # ----------------------------------------------------------------------------------------

@@ -40,8 +40,12 @@ class CellTiming:
 # ----------------------------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------------------------
+def kit_lib(corner: str) -> Path:
+    return kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBS[corner]
+
+
 def libraries(corner: str, project_lib: Path) -> list[Path]:
-    return [kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBS[corner], project_lib]
+    return [kit_lib(corner), project_lib]
 
 
 def read_cells(paths: list[Path], cells: set[str]) -> dict[str, CellTiming]:
