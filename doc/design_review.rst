@@ -54,10 +54,10 @@ every ``python3 -m pytest -q tests``.
      - serious
      - CI at most 45 min on 2 cores with installs; each stage measured on 2 cores; the sweep
        outside CI.
-     - part: .ci/run and ``make check`` print each stage's wall time; 1,359 s in all on 2
-       cores, characterisation 1,114 s of it (README, Runs). Open: block and ring-bench
-       stages with steps 5 and 6 (brief:budget:stages), the characterisation stage's cost
-       (brief:budget:charz).
+     - part: .ci/run and ``make check`` print each stage's wall time; 1,855 s in all on 2
+       cores at 17f3fd9, the characterisation 1,431 s of it beside the block's 404 s (README,
+       Runs). Open: the ring bench's stage with step 6 (brief:budget:stages), the
+       characterisation stage's cost (brief:budget:charz).
    * - R4
      - Ring leakage had no reachable held state, one VDD served three rings, and the ring bench
        printed neither rto_cycle_ratio nor idle leakage.
@@ -233,7 +233,10 @@ every ``python3 -m pytest -q tests``.
      - serious
      - The block stays one flow run and the bench is cut instead; the flow measured on 2
        cores, make overhead apart from tool time.
-     - not yet: step 5b (brief:budget:stages).
+     - covered: the block is one flow run in ``make check``, beside the characterisation;
+       alone on 2 cores it took 225 s, the tools 176.5 s and make and the checks after the
+       flow 48 s (commit bcb01fe, ``taskset -c 0,1 make block JOBS=2``); in the 2-core CI run
+       at 17f3fd9 it took 404 s (README, Runs).
    * - R24
      - A hold judged by two agreeing windows passed a 40 us hold of uv_c2_1 at 11 (tt) still
        5% low; ngspice's default abstol is as large as the currents; a .nodeset on Q alone let

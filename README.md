@@ -423,29 +423,38 @@ the figures that timing the wrong edges would give, lie 46% and 39% below it.
 
 ## 10 Runs
 
-CI on a clean clone with an empty HOME, pinned to two cores, at commit 7287f8d:
+CI on a clean clone with an empty HOME, pinned to two cores, at commit 17f3fd9 (the block
+beside the characterisation; the gate-level bench came after it and takes about 2 s):
 
-    git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+    d=$(mktemp -d); cp -r ../shared $d; git clone . $d/x; cd $d/x
+    HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
-| installs (venv, pinned klayout and pytest) | 8 s |
-| pytest (227 tests, ngspice runs of the characteriser and the kit-gate forms among them) | 121 s |
-| cells (five cells: Magic, KLayout, access points) | 4 s |
-| characterisation (extraction, 374 ngspice runs for five cells at two corners, Liberty) | 1,114 s |
-| signoff run, whole (arcs 81 s, logic 51 s, drc 35 s, faults 30 s, in parallel) | 112 s |
-| **total** | **1,359 s (22.7 min)** |
+| installs (venv, pinned klayout and pytest) | 12 s |
+| pytest (296 passed, 2 strict xfails) | 203 s |
+| cells (five cells: Magic, KLayout, access points) | 6 s |
+| ring (the written rings and their census) | 0 s |
+| characterisation (extraction, ngspice runs for five cells at two corners, Liberty), beside the block | 1,431 s |
+| block (ORFS floorplan to finish, census, loop cuts, report), beside the characterisation | 404 s |
+| signoff run, whole (arcs 156 s, routed 121 s, logic 107 s, in parallel) | 203 s |
+| **total** | **1,855 s (30.9 min)** |
 
 Verdict of that run: `SIGNOFF OPEN`: drc, lvs, abutment, lef, original, pex, logic, liberty,
-arcs, lock, rebuilt (Liberty within 1% of the committed files) and faults (node_x_cut caught by
-lvs, c2s_wakes_at_0 caught by logic) pass for the five cells; routed, the four binding spec
-rows and the area goals of the six undrawn cells stand in signoff/pending.
+arcs, lock, rebuilt, routed (uses of the five cells, lvs of the block with 4,688 devices, drc)
+and faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass; the four binding
+spec rows and the area goals of the six undrawn cells stand in signoff/pending.
+
+The block's flow was measured alone as well, at commit bcb01fe with `taskset -c 0,1 make block
+JOBS=2`: 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, the sum of
+the flow's step logs) and make, file copies and the checks after the flow the other 48 s.
+Detailed routing is the longest step (130 s on 2 cores). Beside the characterisation in CI the
+same stage took 404 s, the tools 301.9 s, because the two share the cores.
 
 The characterisation stage is over its budget. In one pool on two cores it took 1,114 s for
-five cells at two corners, against the plan's 15 min for all eleven. A C2 costs about 14 s of
-ngspice time a corner (7 runs), a C2 with reset or set about 55 s (24 runs), and a register bit
-about 400 s (66 runs: its arcs over up to six side states each, and the race and pulse searches
-against DT, DF and EN), from `make charz` at commit 7287f8d on eight workers. The register bits
-alone are 1,590 s of the 1,833 s. The next step must cut
-their runs (side states that the layout's mirror makes equal, fewer pulse starts) before the
-six later cells are added; signoff/pending holds the item (brief:budget:charz).
+five cells at two corners at commit 7287f8d, and 1,431 s at 17f3fd9 beside the block, against
+the plan's 15 min for all eleven. A C2 costs about 14 s of ngspice time a corner (7 runs), a
+C2 with reset or set about 55 s (24 runs), and a register bit about 400 s (66 runs: its arcs
+over up to six side states each, and the race and pulse searches against DT, DF and EN), from
+`make charz` at commit 7287f8d on eight workers. signoff/pending holds the item
+(brief:budget:charz).
