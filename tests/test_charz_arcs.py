@@ -231,11 +231,64 @@ def test_arc_deck_states_its_step_and_gives_each_point_its_own_supply(tmp_path):
     assert "Vvdd_0 vdd_0 0 1.2" in text and "Vvdd_1 vdd_1 0 1.2" in text
     assert "X1 a_1 b_1 q_1 vdd_1 0 uv_c2_1" in text and "Cload_1 q_1 0 40f" in text
     # A rises last: 0-100% in transition / 0.6 (16.5 ps: 27.5 ps; 66 ps: 110 ps)
-    edge = 2 * deck.PERIOD_PS
+    edge = deck.LEAD_PS + deck.PERIOD_PS
     assert re.search(rf"Va_0 a_0 0 PWL\(0p 0 {edge:g}p 0 {edge + 27.5:g}p 1.2\)", text)
     assert re.search(rf"Va_1 a_1 0 PWL\(0p 0 {edge:g}p 0 {edge + 110:g}p 1.2\)", text)
     assert plan.edge_s == pytest.approx(edge * 1e-12)
     assert vectors[:3] == ["v(a_0)", "v(q_0)", "i(vvdd_0)"]
+
+
+def test_one_point_deck_steps_on_the_grid_time_base(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt uv_c2_1 A B Q VDD VSS\n.ends uv_c2_1\n")
+    function = FUNCTIONS["C2"]
+    arc, ports = function.arcs[0], ["A", "B", "Q", "VDD", "VSS"]
+    sequence = arcs.arc_sequence(function, arc, arc.sides[0])
+
+    def timebase(points):
+        text, _, _ = deck.arc_deck("uv_c2_1", ports, netlist, TT, function, arc, arc.sides[0],
+                                   sequence, points, "arc.data")
+        (line,) = [x for x in text.splitlines() if x.startswith("Vtimebase ")]
+        return line
+
+    grid = [deck.Point(t, c) for t in deck.GRID_TRANSITIONS_PS for c in (2.5, 40.0)]
+    assert timebase([deck.Point(33.0, 10.0)]) == timebase(grid)
+    # A ramp off the grid adds its own corners: 50 ps, 83.33 ps from each vector
+    edge = deck.LEAD_PS + (len(sequence) - 2) * deck.PERIOD_PS
+    assert f" {edge + 50 / 0.6:.10g}p 0" in timebase([deck.Point(50.0, 10.0)])
+    assert f" {edge + 50 / 0.6:.10g}p 0" not in timebase(grid)
+    for t in deck.GRID_TRANSITIONS_PS:
+        assert f" {edge + t / 0.6:.10g}p 0" in timebase(grid)
+
+
+def test_vectors_follow_the_lead_then_one_a_period():
+    sequence = [{"A": 0}, {"A": 1}, {"A": 0}]
+    assert deck.pwl(sequence, "A", 1.2, 55.0, lead_ps=100.0) == \
+        "PWL(0p 0 100p 0 155p 1.2 700p 1.2 755p 0)"
+    assert deck.pwl(sequence, "A", 1.2, 55.0) == "PWL(0p 0 600p 0 655p 1.2 1200p 1.2 1255p 0)"
+    assert deck.pwl(sequence[:1], "A", 1.2, 55.0, lead_ps=100.0) == "PWL(0p 0)"
+
+
+def test_arc_deck_of_one_vector_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt uv_c2_1 A B Q VDD VSS\n.ends uv_c2_1\n")
+    function = FUNCTIONS["C2"]
+    arc = function.arcs[0]
+    sequence = arcs.arc_sequence(function, arc, arc.sides[0])
+    with pytest.raises(deck.DeckError, match="1 vectors hold no measured edge"):
+        deck.arc_deck("uv_c2_1", ["A", "B", "Q", "VDD", "VSS"], netlist, TT, function, arc,
+                      arc.sides[0], sequence[-1:], [deck.Point(33.0, 10.0)], "arc.data")
+
+
+def test_time_base_without_an_edge_or_with_a_bad_ramp_fails():
+    first = f"{deck.LEAD_PS:g}p 0 {deck.LEAD_PS + 27.5:g}p 0 "
+    assert deck.timebase(2, [55.0])[1].startswith(f"Vtimebase timebase 0 PWL(0p 0 {first}")
+    with pytest.raises(deck.DeckError, match="1 vectors hold no measured edge"):
+        deck.timebase(1, [55.0])
+    with pytest.raises(deck.DeckError, match="not all positive"):
+        deck.timebase(3, [55.0, 0.0])
+    with pytest.raises(deck.DeckError, match="not all positive"):
+        deck.timebase(3, [float("nan")])
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
@@ -312,3 +365,84 @@ def test_register_deck_loads_both_outputs_and_saves_the_other(tmp_path):
     assert "Cload_0_qt qt_0 0 10f" in text and "Cload_0_qf qf_0 0 10f" in text
     assert "EN fall -> QF fall" in text
     assert vectors == ["v(en_0)", "v(qf_0)", "i(vvdd_0)", "v(qt_0)"]
+
+
+# ----------------------------------------------------------------------------------------
+# Mirrored rails
+# ----------------------------------------------------------------------------------------
+def register_netlist(tmp_path: Path) -> Path:
+    netlist = tmp_path / "uv_drreg_r_1.spice"
+    netlist.write_text(".subckt uv_drreg_r_1 DT DF EN RESET_B QT QF VDD VSS\n.ends\n")
+    return netlist
+
+
+def test_each_arc_of_qf_takes_its_mirror_image_among_the_arcs_of_qt(tmp_path):
+    for name in ("DRREG_R", "DRREG_S"):
+        function = FUNCTIONS[name]
+        for arc in function.arcs:
+            source = arcs.mirror_source(function, arc)
+            if function.measured(arc) == "QT":
+                assert source is None, arc.name
+                continue
+            assert source.name == arc.name.replace("DF", "DT").replace("QF", "QT")
+            for side in arc.sides:
+                assert arcs.mirror_levels(function, side) in source.sides
+    assert all(arcs.mirror_source(FUNCTIONS["C2R"], a) is None for a in FUNCTIONS["C2R"].arcs)
+
+    # the plan runs the arcs of QT and one point of each arc of QF
+    task = characteriser.plan("uv_drreg_r_1", "DRREG_R", register_netlist(tmp_path), TT,
+                              [16.5, 33.0, 66.0], [2.5, 10.0], parts=("arcs",))
+    # except the two side states whose setup vectors are not their images' mirrored
+    groups = [job.group for job in task.jobs]
+    of_qf = [a.name for a in FUNCTIONS["DRREG_R"].arcs if a.output == "QF"]
+    assert [g for g in groups for n in of_qf if g.startswith(f"arc {n}_")] == [
+        "arc EN_fall_QF_DT0_DF0_RESET_B1_QT1", "arc RESET_B_fall_QF_DT0_DF0_EN1_QT1"]
+    assert groups.count("mirror check") == 1 and len(groups) == 17
+
+
+def test_mirrored_run_renames_its_setup_and_other_outputs():
+    function = FUNCTIONS["DRREG_R"]
+    run = {"deck": "x.cir", "setup": ["DT=1 DF=0 EN=1 RESET_B=0", "DT=1 DF=0 EN=1 RESET_B=1"],
+           "other_outputs": {"QF": [0, 0]}, "points": []}
+    seen = characteriser.mirror_run(function, run)
+    assert seen["setup"] == ["DT=0 DF=1 EN=1 RESET_B=0", "DT=0 DF=1 EN=1 RESET_B=1"]
+    assert seen["other_outputs"] == {"QT": [0, 0]} and seen["mirror_of"] == "x.cir"
+
+
+def test_mirror_check_fails_past_its_limit():
+    function = FUNCTIONS["DRREG_R"]
+
+    def run(delay):
+        return {"deck": "x.cir", "setup": [], "points": [
+            {"transition_ps": 33.0, "load_fF": 10.0, "delay_ps": delay, "slew_ps": 50.0,
+             "energy_fJ": 20.0}]}
+    results, checks = {}, {}
+    for arc, side in characteriser.mirror_checks(function):
+        source = arcs.mirror_source(function, arc)
+        image = arcs.mirror_levels(function, side)
+        results[f"arc {characteriser.job_name(source, image)}"] = run(100.0)
+        checks[characteriser.job_name(arc, side)] = run(100.0)
+    verdict = characteriser.mirror_verdict(function, results, checks)
+    assert len(verdict) == 6 and all(v["worst_pct"] == 0 for v in verdict.values())
+    name = next(iter(checks))
+    checks[name] = run(100.0 * (1 + 1.01 * characteriser.MIRROR_PCT / 100))
+    with pytest.raises(characteriser.CharzError, match="the layout is not mirrored"):
+        characteriser.mirror_verdict(function, results, checks)
+    del checks[name]
+    with pytest.raises(characteriser.CharzError, match="no mirror check of one point"):
+        characteriser.mirror_verdict(function, results, checks)
+
+
+def test_a_mirror_image_without_the_side_state_fails(tmp_path, monkeypatch):
+    # QF's arc holds a side state whose image the arc of QT lacks
+    function = FUNCTIONS["DRREG_R"]
+    qt = next(a for a in function.arcs if a.name == "DT_rise_QT")
+    qf = next(a for a in function.arcs if a.name == "DF_rise_QF")
+    cut = arcs.replace(qt, sides=qt.sides[:1])
+    broken = arcs.replace(function, arcs=tuple(cut if a is qt else a for a in function.arcs))
+    with pytest.raises(arcs.ArcError, match="lacks side states DF=0 EN=1 RESET_B=1 QF=1"):
+        arcs.mirror_source(broken, qf)
+    monkeypatch.setitem(arcs.FUNCTIONS, "BROKEN", broken)
+    with pytest.raises(characteriser.CharzError, match="lacks side states"):
+        characteriser.plan("uv_drreg_r_1", "BROKEN", register_netlist(tmp_path), TT,
+                           [33.0], [10.0], parts=("arcs",))

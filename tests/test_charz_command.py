@@ -110,7 +110,13 @@ def test_charz_uv_c2r_1_pins_and_constraints(tmp_path, uvring_cli):
             assert record["level"] == "low" and record["side"] in ({"A": 0, "B": 1}, {"A": 1, "B": 0})
     by = {(c["kind"], c["related_pin"]): c for c in result["constraints"]}
     for data in ("A", "B"):
-        assert by["removal", data]["boundary_ps"] == -by["recovery", data]["boundary_ps"]
+        # each from its worse history: a short pulse leaves the reset's foot charged, so the
+        # race after it ends sooner than after a long reset
+        recovery, removal = by["recovery", data], by["removal", data]
+        assert recovery["history"] == "held" and removal["history"] == "pulse"
+        assert removal["pulse_ps"] == by["min_pulse_width", "RESET_B"]["value_ps"]
+        assert removal["boundary_ps"] > -recovery["boundary_ps"]
+        assert {e["history"] for e in removal["by_side"]} == {"held", "pulse"}
 
 
 # The register bit's module as far as the command reads it, so that the test runs on the

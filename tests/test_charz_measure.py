@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import math
+
 import pytest
 
 from uvring.charz import measure
@@ -22,6 +24,47 @@ def ramp(start_ps: float, length_ps: float, rising: bool, top: float = VDD):
         t.append(i * PS)
         v.append(top * share if rising else top * (1 - share))
     return t, v
+
+
+# ----------------------------------------------------------------------------------------
+# Smooth crossings
+# ----------------------------------------------------------------------------------------
+# A first-order edge of 30 ps sampled each 10 ps: 50% at 30 ln 2 ps, 80% at 30 ln 5 ps
+def bent_edge(samples: int = 31):
+    t = [i * 10 * PS for i in range(samples)]
+    return t, [VDD * (1 - math.exp(-x / (30 * PS))) for x in t]
+
+
+def test_smooth_crossing_follows_the_bend_that_a_line_cuts():
+    t, v = bent_edge()
+    for share, exact in ((0.5, 30 * math.log(2) * PS), (0.8, 30 * math.log(5) * PS)):
+        (line,) = measure.crossings(t, v, share * VDD, RISE)
+        (smooth,) = measure.crossings(t, v, share * VDD, RISE, smooth=True)
+        assert abs(line - exact) > 0.1 * PS
+        assert smooth == pytest.approx(exact, abs=0.01 * PS)
+
+
+def test_smooth_crossing_of_a_line_is_exact_on_uneven_samples():
+    t = [0.0, 3 * PS, 11 * PS, 12 * PS, 30 * PS, 31 * PS]
+    v = [VDD * x / (31 * PS) for x in t]
+    (smooth,) = measure.crossings(t, v, 0.5 * VDD, RISE, smooth=True)
+    assert smooth == pytest.approx(15.5 * PS, abs=1e-18)
+    (falling,) = measure.crossings(t, [VDD - x for x in v], 0.5 * VDD, FALL, smooth=True)
+    assert falling == pytest.approx(15.5 * PS, abs=1e-18)
+
+
+def test_smooth_crossing_on_three_samples_falls_back_to_a_line():
+    t, v = bent_edge(3)
+    assert measure.crossings(t, v, 0.5 * VDD, RISE, smooth=True) == \
+        measure.crossings(t, v, 0.5 * VDD, RISE)
+
+
+def test_smooth_crossing_at_the_first_and_last_interval():
+    t, v = bent_edge(5)
+    (first,) = measure.crossings(t, v, 0.2 * VDD, RISE, smooth=True)
+    assert 0.0 < first < 10 * PS
+    (last,) = measure.crossings(t, v, v[-1] - 1e-6, RISE, smooth=True)
+    assert 30 * PS < last <= 40 * PS
 
 
 # ----------------------------------------------------------------------------------------

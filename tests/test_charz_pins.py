@@ -121,6 +121,27 @@ def test_capacitance_keeps_the_largest_state_in_both_orders():
 
 
 # ----------------------------------------------------------------------------------------
+# Copies and their lead
+# ----------------------------------------------------------------------------------------
+def test_copy_plan_runs_low_first_at_33_ps_alone():
+    assert pins.copy_plan([16.5, 33.0, 66.0]) == [(0, 33.0), (1, 16.5), (1, 33.0), (1, 66.0)]
+    assert pins.copy_plan([33.0]) == [(0, 33.0), (1, 33.0)]
+    with pytest.raises(pins.PinError, match="lack the capacitance's 33 ps"):
+        pins.copy_plan([16.5, 66.0])
+    with pytest.raises(pins.PinError, match="lack the capacitance's 33 ps"):
+        pins.copy_plan([])
+
+
+def test_first_edge_may_not_start_inside_the_lead():
+    ramp = 33.0 / measure.RAMP_SHARE
+    start = pins.START_PS
+    waves = deck.setup_waves(HOLD, [{"A": 1}], 1, ramp, [("A", start + ramp / 2, 0)], start)
+    assert waves["A"] == deck.Wave(1, ((start + ramp / 2, 0),))
+    with pytest.raises(deck.DeckError, match="lies in the setup"):
+        deck.setup_waves(HOLD, [{"A": 1}], 1, ramp, [("A", start - 1.0, 0)], start)
+
+
+# ----------------------------------------------------------------------------------------
 # States
 # ----------------------------------------------------------------------------------------
 def test_still_states_leave_the_output_where_it_is():

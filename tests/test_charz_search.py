@@ -6,6 +6,7 @@ from __future__ import annotations
 import pytest
 
 from uvring.charz import constraints, search
+from uvring.charz.arcs import Race
 from uvring.charz.search import SearchError
 
 
@@ -91,3 +92,53 @@ def test_two_outputs_read_together_bracket_both_flips(first, second):
     # the third run steps 1 ps: the bracket is the 2 ps between the flips and a step each side
     assert (found.low, found.high) == (83.0, 86.0)
     assert (1, 0) in found.outcomes or (0, 1) in found.outcomes
+
+
+# ----------------------------------------------------------------------------------------
+# Searches side by side
+# ----------------------------------------------------------------------------------------
+def test_searches_side_by_side_share_each_run_and_keep_their_own_brackets():
+    # a race of 600 ps and a pulse of 400 ps, one call a round for both
+    calls = []
+    flips = (110.3, 71.1)
+
+    def simulate(offsets):
+        calls.append([list(x) for x in offsets])
+        return [[1 if x >= flip else 0 for x in xs] for xs, flip in zip(offsets, flips)]
+
+    searches = [search.Search(-100.0, 500.0, 0, 1), search.Search(10.0, 410.0, 0, 1)]
+    found = search.find_boundaries(simulate, searches, constraints.COPIES)
+    assert len(calls) == len(constraints.COPIES)
+    assert [len(c[0]) for c in calls] == list(constraints.COPIES)
+    for boundary, flip, s in zip(found, flips, searches):
+        assert boundary.low < flip <= boundary.high
+        assert boundary.resolution == pytest.approx(
+            search.resolution(s.high - s.low, constraints.COPIES))
+    # the sweep of 7 steps 100 ps over a race, then three cuts by 5: 0.8 ps
+    assert found[0].high - found[0].low == pytest.approx(0.8)
+
+
+def test_a_search_that_fails_fails_the_run_of_all():
+    searches = [search.Search(0.0, 100.0, 0, 1), search.Search(0.0, 100.0, 0, 1)]
+    with pytest.raises(SearchError, match="no flip"):
+        search.find_boundaries(lambda offsets: [[0] * len(offsets[0]), [1] * len(offsets[1])],
+                               searches, (7, 4))
+    with pytest.raises(SearchError, match="outcomes for"):
+        search.find_boundaries(lambda offsets: [[0]], searches, (7, 4))
+    with pytest.raises(SearchError, match="cannot bracket"):
+        search.find_boundaries(lambda offsets: [], searches, (1, 4))
+
+
+def test_records_keep_the_worse_history_for_each_of_recovery_and_removal():
+    race = Race("SET", "fall", "DF", "rise")
+    held = {"side": {"DT": 1, "EN": 0}, "q": {"QT": 1, "QF": 1}, "history": "held",
+            "boundary": search.Boundary(110.0, 0.4, 109.6, 110.4, (), ())}
+    pulsed = {"side": {"DT": 1, "EN": 0}, "q": {"QT": 1, "QF": 0}, "history": "pulse",
+              "pulse_ps": 78.4, "boundary": search.Boundary(38.8, 0.4, 38.4, 39.2, (), ())}
+    recovery, removal = constraints.race_records(race, [held, pulsed])
+    # recovery from the long hold, removal from the short pulse (the nearer boundary)
+    assert recovery["history"] == "held" and recovery["boundary_ps"] == 110.0
+    assert removal["history"] == "pulse" and removal["pulse_ps"] == 78.4
+    assert removal["boundary_ps"] == -38.8
+    assert removal["value_ps"] == pytest.approx(-38.8 + 0.4 + 3.88, abs=0.05)
+    assert {e["history"] for e in removal["by_side"]} == {"held", "pulse"}

@@ -33,9 +33,9 @@ module uv_drreg_s_1 (DT, DF, EN, SET, QT, QF);
     (EN => QT) = (0.15533, 0.14720);
     (posedge SET => (QT : 1'b1)) = 0.10994;
     if (!DT & DF & !EN) (negedge SET => (QT : 1'b0)) = 0.16721;
-    (DF => QF) = (0.14033, 0.16083);
-    (EN => QF) = (0.15534, 0.14722);
-    (posedge SET => (QF : 1'b1)) = 0.10996;
-    if (DT & !DF & !EN) (negedge SET => (QF : 1'b0)) = 0.16724;
+    (DF => QF) = (0.14032, 0.16082);
+    (EN => QF) = (0.15533, 0.14720);
+    (posedge SET => (QF : 1'b1)) = 0.10994;
+    if (DT & !DF & !EN) (negedge SET => (QF : 1'b0)) = 0.16721;
   endspecify
 endmodule

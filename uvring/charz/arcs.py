@@ -63,6 +63,7 @@ class Function:
     races: tuple[Race, ...] = ()
     pulses: tuple[Pulse, ...] = ()
     legal: Callable[..., bool] = lambda **inputs: True
+    mirror: tuple[tuple[str, str], ...] = ()  # pins and outputs that the layout's mirror swaps
 
     def __post_init__(self):
         if isinstance(self.outputs, str):
@@ -215,9 +216,14 @@ def register_bit(next_state: Callable[..., tuple], control: str, active: int,
     both outputs to its level. Each arc runs from every legal side state."""
     release = RISE if active == 0 else FALL           # the control's releasing edge
     storing = FALL if active == 0 else RISE           # each data pin's storing edge
+
+    # The two rails are one layout mirrored, so a side state of an arc of QF whose setup
+    # mirrors that of its image among the arcs of QT takes the image's figures. The
+    # characteriser checks the mirror at one grid point of each such arc.
     bare = Function(("DT", "DF", "EN", control), ("QT", "QF"), next_state, (), DRIVER_INPUT,
                     races=tuple(Race(control, release, pin, storing) for pin in ("DT", "DF", "EN")),
-                    pulses=(Pulse(control, "low" if active == 0 else "high"),), legal=legal)
+                    pulses=(Pulse(control, "low" if active == 0 else "high"),), legal=legal,
+                    mirror=(("DT", "DF"), ("QT", "QF")))
     arcs = []
     for pin, output in (("DT", "QT"), ("DF", "QF"), ("EN", "QT"), ("EN", "QF")):
         for edge in (RISE, FALL):
@@ -259,6 +265,48 @@ FUNCTIONS: dict[str, Function] = {
 # ----------------------------------------------------------------------------------------
 class ArcError(ValueError):
     """An arc that the function cannot start or that does not move the output as stated."""
+
+
+# ----------------------------------------------------------------------------------------
+# Mirror images
+# ----------------------------------------------------------------------------------------
+def mirror_name(function: Function, name: str) -> str:
+    for a, b in function.mirror:
+        if name == a:
+            return b
+        if name == b:
+            return a
+    return name
+
+
+def mirror_levels(function: Function, levels: dict) -> dict:
+    """Levels by name with the mirrored names, in the order of the function's inputs and
+    outputs."""
+    moved = {mirror_name(function, name): level for name, level in levels.items()}
+    order = function.inputs + function.outputs
+    return {name: moved[name] for name in sorted(moved, key=order.index)}
+
+
+def mirror_source(function: Function, arc: Arc) -> Arc | None:
+    """The earlier arc whose mirror image arc is, or None: arc then takes that arc's figures
+    at each of its side states' mirror images."""
+    if not function.mirror:
+        return None
+    output = function.measured(arc)
+    for earlier in function.arcs:
+        if earlier is arc:
+            return None
+        if (mirror_name(function, earlier.pin) == arc.pin
+                and mirror_name(function, function.measured(earlier)) == output
+                and (earlier.pin_edge, earlier.out_edge, earlier.kind)
+                == (arc.pin_edge, arc.out_edge, arc.kind)):
+            images = [mirror_levels(function, side) for side in arc.sides]
+            missing = [side_label(s) for s in images if s not in earlier.sides]
+            if missing:
+                raise ArcError(f"arc {arc.name} mirrors {earlier.name}, which lacks side "
+                               f"states {', '.join(missing)}")
+            return earlier
+    raise ArcError(f"arc {arc.name} is not among the arcs of its function")
 
 
 def vectors(function: Function):

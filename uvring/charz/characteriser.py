@@ -17,7 +17,7 @@ from . import arcs, constraints, deck, measure, pins, runner
 from .arcs import Arc, Function, levels_of, side_label, start_label, state_label
 from .deck import Point
 
-TRANSITIONS_PS = (16.5, 33.0, 66.0)
+TRANSITIONS_PS = deck.GRID_TRANSITIONS_PS
 LOADS_FF = (2.5, 5.0, 10.0, 20.0, 40.0)
 
 ENERGY = ("VDD times the VDD charge from the measured edge to the window end, less leakage (the "
@@ -32,6 +32,17 @@ OUTPUTS = ("every output loaded alike; an arc's side states hold the other input
            "and after the edge; delay and slew from the slowest side state, energy from the "
            "slowest of those that leave the other outputs still (energy_side), because an "
            "output that moves beside the measured one is counted in its own arc")
+
+
+# A mirrored arc's own run of one copy at 33 ps and 10 fF matched its image's within 0.036%
+# (uv_drreg_r_1 and uv_drreg_s_1 at tt and ss, charz of both with --parts arcs). Over the whole
+# grid, where both ran every side state, the two matched within 0.025% (make charz at 17f3fd9).
+MIRROR_PCT = 0.1
+
+MIRROR = ("a side state of an arc of QF whose setup vectors mirror those of its image among the "
+          "arcs of QT (DT and DF swapped, QT and QF swapped) takes that image's figures, the "
+          "layout's two rails being one mirrored; every other side state is run; one point of "
+          "each mirrored arc is run to check the mirror (mirror_check)")
 
 
 class CharzError(RuntimeError):
@@ -89,6 +100,79 @@ def arc_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
     if others:
         record["other_outputs"] = {other: [before[other], after[other]] for other in others}
     return record
+
+
+def mirrored(function: Function, arc: Arc, side: dict) -> bool:
+    """Whether the side state takes the figures of its mirror image: the arc has an image and
+    the side state's setup vectors mirror those of the image's side state.
+
+    A side state whose setup vectors differ from its image's is run on its own, because the
+    order of the setup vectors moves its figures by up to 1.05% (uv_drreg_r_1 at ss)."""
+    source = arcs.mirror_source(function, arc)
+    if source is None:
+        return False
+    image = arcs.mirror_levels(function, side)
+    return arcs.arc_sequence(function, source, image) == [
+        arcs.mirror_levels(function, v) for v in arcs.arc_sequence(function, arc, side)]
+
+
+def mirror_checks(function: Function) -> list[tuple[Arc, dict]]:
+    """For each mirrored arc, its first side state that takes its image's figures."""
+    checks = []
+    for arc in function.arcs:
+        sides = [side for side in arc.sides if mirrored(function, arc, side)]
+        if sides:
+            checks.append((arc, sides[0]))
+    return checks
+
+
+def mirror_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+               corner: runner.Corner, function: Function, point: Point) -> dict:
+    """One point of each mirrored arc, for mirror_verdict."""
+    runs = {}
+    for arc, side in mirror_checks(function):
+        run = arc_job(folder, f"{tag}_mirror", cell, ports, netlist, corner, function, arc,
+                      side, [point])
+        runs[job_name(arc, side)] = run
+    return runs
+
+
+def mirror_run(function: Function, run: dict) -> dict:
+    """An arc run seen in the mirror: its setup vectors and other outputs renamed."""
+    def label(text: str) -> str:
+        levels = {name: int(level) for name, level in (f.split("=") for f in text.split())}
+        return side_label(arcs.mirror_levels(function, levels))
+    record = {**run, "setup": [label(v) for v in run["setup"]], "mirror_of": run["deck"]}
+    if "other_outputs" in run:
+        record["other_outputs"] = {arcs.mirror_name(function, o): levels
+                                   for o, levels in run["other_outputs"].items()}
+    return record
+
+
+def mirror_verdict(function: Function, results: dict, checks: dict) -> dict:
+    """Each checked point against its image's; CharzError past MIRROR_PCT."""
+    verdict = {}
+    for arc, side in mirror_checks(function):
+        source = arcs.mirror_source(function, arc)
+        image = results[f"arc {job_name(source, arcs.mirror_levels(function, side))}"]
+        run = checks.get(job_name(arc, side))
+        if run is None or len(run["points"]) != 1:
+            raise CharzError(f"{arc.name} ({side_label(side)}): no mirror check of one point")
+        (point,) = run["points"]
+        (kept,) = [p for p in image["points"] if (p["transition_ps"], p["load_fF"])
+                   == (point["transition_ps"], point["load_fF"])]
+        worst = 0.0
+        for key in ("delay_ps", "slew_ps", "energy_fJ"):
+            pct = abs(point[key] - kept[key]) / max(abs(kept[key]), 1e-9) * 100
+            if pct > MIRROR_PCT:
+                raise CharzError(f"{run['deck']}: {key} {point[key]:g} of {arc.name} "
+                                 f"({side_label(side)}) is {pct:.3f}% from {kept[key]:g} of its "
+                                 f"mirror image {source.name}, past {MIRROR_PCT:g}%; the layout "
+                                 f"is not mirrored")
+            worst = max(worst, pct)
+        verdict[f"{arc.name} ({side_label(side)})"] = {"deck":      run["deck"],
+                                                      "worst_pct": round(worst, 5)}
+    return verdict
 
 
 def static_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
@@ -241,10 +325,24 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
     if "arcs" in parts:
         for arc in function.arcs:
             for side in arc.sides:
+                try:
+                    if mirrored(function, arc, side):
+                        continue
+                except arcs.ArcError as exc:
+                    raise CharzError(f"{cell}: {exc}") from None
                 length = len(arcs.arc_sequence(function, arc, side))
                 task.jobs.append(Job(f"arc {job_name(arc, side)}", 1,
-                                     len(points) * ((length - 1) * setup_ns + deck.WINDOW_PS / 1e3),
+                                     len(points) * ((deck.LEAD_PS + deck.WINDOW_PS) / 1e3
+                                                    + (length - 2) * setup_ns),
                                      bind(arc_job, *common, arc, side, points)))
+        checks = mirror_checks(function)
+        if checks:
+            middle = Point(task.transitions_ps[len(task.transitions_ps) // 2],
+                           task.loads_fF[len(task.loads_fF) // 2])
+            length = max(len(arcs.arc_sequence(function, arc, side)) for arc, side in checks)
+            task.jobs.append(Job("mirror check", len(checks),
+                                 len(checks) * ((length - 1) * setup_ns + deck.WINDOW_PS / 1e3),
+                                 bind(mirror_job, *common, middle)))
     if "static" in parts:
         task.jobs.append(Job("static", 1, len(arcs.held_states(function)) * 0.1,
                              bind(static_job, *common)))
@@ -255,33 +353,25 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
                 raise CharzError(f"{cell}: every held state moves {' or '.join(function.outputs)} "
                                  f"when {pin} moves, so its pin capacitance has no still state; "
                                  f"leave out the part pins")
-            copies = 2 * len(arcs.still_states(function, pin)) * len(transitions)
+            copies = len(arcs.still_states(function, pin)) * len(pins.copy_plan(transitions))
             task.jobs.append(Job(f"pin {pin}", 1,
-                                 copies * (deck.PERIOD_PS + 2 * pins.WINDOW_PS) / 1e3,
+                                 copies * (pins.START_PS + 2 * pins.WINDOW_PS) / 1e3,
                                  bind(pins.pin_job, *common, pin, transitions,
                                          min(task.loads_fF))))
     if "constraints" in parts:
-        race_ns = 2 * setup_ns + (constraints.RACE_RANGE_PS[1] - constraints.RACE_RANGE_PS[0]
-                                  + constraints.SETTLE_PS) / 1e3
-        pulse_ns = 2 * setup_ns + (constraints.PULSE_RANGE_PS[1] + constraints.SETTLE_PS) / 1e3
-        searched = constraints.ROUNDS * constraints.COPIES
         for race in function.races:
-            starts = arcs.race_starts(function, race)
-            if not starts:
+            if not arcs.race_starts(function, race):
                 raise CharzError(f"{cell}: {race.name} decides the output from no held state")
-            for start in starts:
-                task.jobs.append(Job(f"race {race.name} {start_label(function, start.side, start.q)}",
-                                     constraints.ROUNDS, searched * race_ns,
-                                     bind(constraints.race_job, *common, race, start)))
         for pulse in function.pulses:
-            starts = arcs.pulse_starts(function, pulse)
-            if not starts:
+            if not arcs.pulse_starts(function, pulse):
                 raise CharzError(f"{cell}: a {pulse.level} pulse of {pulse.pin} changes the "
                                  f"output from no held state")
-            for start in starts:
-                task.jobs.append(Job(f"pulse {pulse.name} {start_label(function, start[0], start[2])}",
-                                     constraints.ROUNDS, searched * pulse_ns,
-                                     bind(constraints.pulse_job, *common, pulse, start)))
+        if function.races or function.pulses:
+            runs, held_cost, pulse_cost = constraints.cost(function)
+            task.jobs.append(Job("constraints held", runs, held_cost,
+                                 bind(constraints.held_job, *common)))
+            task.jobs.append(Job("constraints pulsed", 2 * runs, pulse_cost,
+                                 bind(constraints.pulse_job, *common)))
     return task
 
 
@@ -314,11 +404,26 @@ def assemble(task: Task, version: str, command: str, echo) -> dict:
     if "arcs" in task.parts:
         records = []
         for arc in function.arcs:
-            by_side = {side_label(side): results[f"arc {job_name(arc, side)}"] for side in arc.sides}
+            source = arcs.mirror_source(function, arc)
+            by_side = {}
+            for side in arc.sides:
+                if mirrored(function, arc, side):
+                    image = job_name(source, arcs.mirror_levels(function, side))
+                    by_side[side_label(side)] = mirror_run(function, results[f"arc {image}"])
+                else:
+                    by_side[side_label(side)] = results[f"arc {job_name(arc, side)}"]
             record = arc_record(function, arc, by_side)
+            if source is not None:
+                record["mirror_of"] = source.name
             records.append(record)
             echo(summary(cell, corner.name, record))
         result["arcs"] = records
+        if mirror_checks(function):
+            result["definitions"]["mirror"] = MIRROR
+            result["mirror_check"] = mirror_verdict(function, results, results["mirror check"])
+            worst = max(v["worst_pct"] for v in result["mirror_check"].values())
+            echo(f"{cell} {corner.name}  mirror checked at {len(result['mirror_check'])} arcs, "
+                 f"within {worst:.4f}%")
 
     if "static" in task.parts:
         static = results["static"]
@@ -351,14 +456,9 @@ def assemble(task: Task, version: str, command: str, echo) -> dict:
     if "constraints" in task.parts:
         result["definitions"]["constraints"] = constraints.DEFINITION
         records = []
-        for race in function.races:
-            runs = [results[f"race {race.name} {start_label(function, start.side, start.q)}"]
-                    for start in arcs.race_starts(function, race)]
-            records += constraints.race_records(race, runs)
-        for pulse in function.pulses:
-            runs = [results[f"pulse {pulse.name} {start_label(function, start[0], start[2])}"]
-                    for start in arcs.pulse_starts(function, pulse)]
-            records.append(constraints.pulse_record(pulse, runs))
+        if function.races or function.pulses:
+            records = constraints.records(function, results["constraints held"],
+                                          results["constraints pulsed"])
         for record in records:
             echo(constraints.summary(cell, corner.name, record))
         result["constraints"] = records

@@ -3,26 +3,37 @@
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import math
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
-from . import arcs, deck, measure, runner, search
-from .arcs import Function, Pulse, Race, Start, side_label, start_label, start_tag, stored
+from . import deck, measure, runner, search
+from .arcs import (Function, Pulse, Race, Start, changed, levels_of, pick, pulse_starts,
+                   race_starts, side_label, start_label, state_label, state_of, stored)
 from .measure import FALL, RISE
 
 # ----------------------------------------------------------------------------------------
 # Trial plan (ps)
 # ----------------------------------------------------------------------------------------
-TRANSITION_PS  = 33.0         # both pins
-LOAD_FF        = 2.5
-SETTLE_PS      = 800.0        # from the last edge to the end, where the stored value is read
-RACE_RANGE_PS  = (-100.0, 500.0)        # related edge after the pin's edge, 50% to 50%
+TRANSITION_PS  = 33.0                   # every edge
+LOAD_FF        = 2.5                    # every output
+START_PS       = 100.0                  # 50% of the first edge, after the operating point
+SETTLE_PS      = 800.0                  # from the last edge to the end, where outputs are read
+STEP_PS        = 10.0                   # TMAX
+RACE_RANGE_PS  = (-100.0, 500.0)        # related edge after the pin's release, 50% to 50%
 PULSE_RANGE_PS = (10.0, 410.0)          # pulse width, 50% to 50%
-ROUNDS         = 3                      # ngspice runs a search
-COPIES         = 9                      # trial offsets a run
+COPIES         = (7, 4, 4, 4)           # the sweep's offsets, then each refining run's
 
-# A run's cost grows with its copies times its time points, and each copy's edges add time
-# points for every copy, so three runs of nine copies (a bracket of 75, 7.5, then 0.75 ps over
-# a race's range) cost less than two runs of 31 and 19 copies for a like bracket.
+# Every trial starts from the DC operating point of its input vector, the stored state picked
+# by .nodeset on each output and its inverse and checked before the first edge. That is the
+# longest hold there is, and it replaces the setup vectors, which were most of the simulated
+# time of a pulse trial.
+#
+# A copy costs about 0.17 s of ngspice's subcircuit expansion of the kit's devices whatever
+# its length (uv_drreg_s_1, tt), so the searches spend few trials: a sweep of 7 over the
+# range, then three runs of 4 inside the bracket, each cutting it by 5 (a race's bracket
+# 100, 20, 4, then 0.8 ps). Every search of a job shares each run.
 
 # Stated value: the working end of the bracket plus the larger of MARGIN_PS and MARGIN_PCT of
 # the boundary, because the sign-off simulates again at a load of its own. The load moves the
@@ -32,14 +43,28 @@ COPIES         = 9                      # trial offsets a run
 MARGIN_PS  = 2.0
 MARGIN_PCT = 10.0
 
+# A short pulse leaves the stack's far node charged. SET of uv_drreg_s_1 at tt, DT = 1,
+# DF = EN = 0: at the release sp_f (the set PMOS drain, the source of both pull-up stacks of
+# X_F) is at 0.14 V after a long SET, 0.57 V after a 150 ps pulse and 0.69 V after a 77 ps
+# pulse, though X_F and QF are already at their rails after 150 ps. X_F rises sooner on that
+# charge, so DF must rise sooner to keep the set. RESET_B of uv_drreg_r_1 does the same with
+# rn_f (the reset NMOS drain, the foot of both pull-down stacks): 1.09 V after a long reset,
+# 0.63 V after 150 ps, 0.56 V after 94 ps. Each race is therefore searched from a long hold
+# and from a pulse of the stated least width, and each of recovery and removal keeps the
+# worse.
+HELD, PULSED = "held", "pulse"
+
 DEFINITION = (
-    "boundary: where the stored output flips, found over copies of the cell in three runs of "
-    "nine trial offsets, the first over the range and each later one inside the bracket, both "
-    "pins at 33 ps, 50% to 50%, the output loaded "
-    "with 2.5 fF and read 800 ps after the last edge; recovery: the related edge after the "
-    "pin's edge; removal: the pin's edge after the related edge (the race's boundary negated); "
-    "min_pulse_width: the pulse at the stated level; value: the working end of the bracket "
-    "plus the larger of 2 ps and 10% of the boundary; each the worst side state")
+    "boundary: where the stored output flips, found over copies of the cell, a sweep of seven "
+    "trial offsets over the range and three runs of four inside the bracket, every trial "
+    "from the DC operating point of its input vector, edges at 33 ps, 50% to 50%, every "
+    "output loaded with 2.5 fF and read 800 ps after the last edge, time step at most 10 ps; "
+    "recovery: the related edge after the pin's release; removal: the pin's release after "
+    "the related edge (the race's boundary negated); each race from two histories of the "
+    "pin, held from the operating point and a pulse of the stated min_pulse_width just "
+    "before its release; min_pulse_width: the pulse at the stated level; value: the working "
+    "end of the bracket plus the larger of 2 ps and 10% of the boundary; each the worst "
+    "side state and history")
 
 
 class ConstraintError(RuntimeError):
@@ -54,122 +79,274 @@ def edge_level(edge: str) -> int:
     return 1 if edge == RISE else 0
 
 
-def trials(folder: Path, name: str, cell: str, ports: list[str], netlist: Path,
-           corner: runner.Corner, function: Function, start: dict, q,
-           offsets: list[float], events, title: str,
-           read: tuple[str, ...] | None = None) -> list:
-    """One run, a copy a trial offset; the stored level of the outputs read at the end of
-    each (a level where one is read, else a tuple; None for a level between the rails).
+# ----------------------------------------------------------------------------------------
+# Trials
+# ----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Trial:
+    label: str
+    vector: dict                      # inputs at the operating point
+    q: object                         # stored state picked there
+    events: tuple                     # (pin, 50% time in ps, new level)
+    read: tuple[str, ...]             # outputs whose level is the outcome
 
-    events(offset, t0) gives each copy's events (pin, 50% time, level), none before t0 (ps).
-    read defaults to every output; every output is checked at its stored level after the
-    setup."""
-    read = function.outputs if read is None else read
-    sequence = arcs.setup_sequence(function, start, q)
-    slots = len(sequence)
-    t0 = slots * deck.PERIOD_PS
+
+@dataclass(frozen=True)
+class Plan:
+    """One search: its start, range and outcomes, and the events of a trial offset."""
+    key: str                          # job result key
+    label: str
+    vector: dict
+    q: object
+    read: tuple[str, ...]
+    search: search.Search
+    events: Callable[[float, float], list]      # events(offset, t0)
+    lead: Callable[[float], float]              # time before t0 that an offset needs
+
+
+def trial_deck(cell: str, ports: list[str], netlist: Path, corner: runner.Corner,
+               function: Function, trials: list[Trial], stop_ps: float, data: str,
+               title: str) -> tuple[str, list[str]]:
+    """One .tran over a copy a trial; the deck and the vectors that data holds, every output
+    of each copy in turn."""
     ramp = TRANSITION_PS / measure.RAMP_SHARE
-    waves = [events(x, t0 + ramp / 2) for x in offsets]
-    last = max(when for copy in waves for _, when, _ in copy)
-    stop_ps = last + ramp / 2 + SETTLE_PS
-    copies = [deck.Copy(f"offset {x:.6g} ps", deck.setup_waves(function, sequence, slots, ramp, w),
-                        ramp, LOAD_FF) for x, w in zip(offsets, waves)]
-    outputs = function.outputs
-    text, vectors = deck.copies_deck(
-        cell, ports, netlist, corner, function, copies, stop_ps,
-        [f"v({output})" for output in outputs], f"{name}.data", title,
-        [f"Setup vectors one each {deck.PERIOD_PS:g} ps: "
-         + " / ".join(side_label(v) for v in sequence),
-         f"Edges at {TRANSITION_PS:g} ps, load {LOAD_FF:g} fF; {' and '.join(read)} "
-         f"{'is' if len(read) == 1 else 'are'} read {SETTLE_PS:g} ps after the last edge."])
+    lines = deck.header(cell, corner, netlist, title)
+    lines += [
+        "* Every copy starts from the DC operating point of its inputs, the stored state",
+        "* picked by .nodeset on each output and its inverse.",
+        f"* Edges at {TRANSITION_PS:g} ps, load {LOAD_FF:g} fF on every output, outputs read "
+        f"{SETTLE_PS:g} ps after the last edge.",
+        f"* Time step at most {STEP_PS:g} ps (TMAX of the tran line).",
+        "",
+    ]
+    inverse = deck.inverse_nets(netlist, cell, function)
+    vectors = []
+    for k, trial in enumerate(trials):
+        sources = {}
+        for pin in function.inputs:
+            edges = tuple(sorted((when, level) for name, when, level in trial.events
+                                 if name == pin))
+            sources[pin] = deck.wave_pwl(deck.Wave(trial.vector[pin], edges), corner.vdd, ramp,
+                                         stop_ps)
+        lines += deck.copy_lines(cell, ports, corner, function, k, trial.label, sources, LOAD_FF)
+        vectors += [f"v({deck.node(output, k)})" for output in function.outputs]
+    for k, trial in enumerate(trials):
+        lines += [f".nodeset {n}" for n in deck.nodesets(function, inverse, trial.q, k, corner.vdd)]
+    lines += deck.control(vectors, data, f"tran {STEP_PS:g}p {stop_ps:g}p 0 {STEP_PS:g}p")
+    return "\n".join(lines) + "\n", vectors
+
+
+def run_trials(folder: Path, name: str, cell: str, ports: list[str], netlist: Path,
+               corner: runner.Corner, function: Function, trials: list[Trial],
+               title: str) -> tuple[list, float]:
+    """One run; each trial's outcome (a level where one output is read, else a tuple; None
+    for a level between the rails) and the longest settling of a decided trial after its
+    last edge (ps). Every output is checked at its stored level before the first edge."""
+    ramp = TRANSITION_PS / measure.RAMP_SHARE
+    first = min(when for trial in trials for _, when, _ in trial.events) - ramp / 2
+    last = max(when for trial in trials for _, when, _ in trial.events)
+    stop_ps = math.ceil(last + ramp / 2 + SETTLE_PS)          # whole ps for the tran line
+    text, vectors = trial_deck(cell, ports, netlist, corner, function, trials, stop_ps,
+                               f"{name}.data", title)
     runner.run(folder, name, text, [f"{name}.data"])
     data = measure.read_tran(folder / f"{name}.data", vectors, stop_ps * 1e-12)
-    levels = arcs.levels_of(function, q)
-    outcomes = []
-    for k in range(len(copies)):
-        found = {}
-        for output, vector in zip(outputs, vectors[k * len(outputs):(k + 1) * len(outputs)]):
+    time = data["time"]
+    outputs = function.outputs
+    outcomes, settle = [], 0.0
+    for k, trial in enumerate(trials):
+        waves = dict(zip(outputs, (data[v] for v in vectors[k * len(outputs):(k + 1) * len(outputs)])))
+        for output, level in levels_of(function, trial.q).items():
             try:
-                measure.check_level(data["time"], data[vector], t0 * 1e-12, bool(levels[output]),
-                                    corner.vdd, f"{output} after the setup")
+                measure.check_level(time, waves[output], first * 1e-12, bool(level), corner.vdd,
+                                    f"{output} before the first edge")
             except measure.MeasureError as exc:
                 raise ConstraintError(f"{folder / name}.data, copy {k}: {exc}") from None
-            found[output] = measure.outcome(measure.value_at(data["time"], data[vector],
-                                                             stop_ps * 1e-12), corner.vdd)
-        values = tuple(found[output] for output in read)
-        outcomes.append(values[0] if len(values) == 1 else values)
-    return outcomes
+        found = tuple(measure.outcome(measure.value_at(time, waves[o], stop_ps * 1e-12),
+                                      corner.vdd) for o in trial.read)
+        outcomes.append(found[0] if len(found) == 1 else found)
+        if None not in found:
+            edge = max(when for _, when, _ in trial.events) * 1e-12
+            for output, level in zip(trial.read, found):
+                away = [t for t, v in zip(time, waves[output])
+                        if t > edge and measure.outcome(v, corner.vdd) != level]
+                if away:
+                    settle = max(settle, (away[-1] - edge) * 1e12)
+    return outcomes, settle
 
 
-def race_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
-             corner: runner.Corner, function: Function, race: Race, start: Start) -> dict:
-    """Boundary of the related edge's delay after the pin's edge, from one side state."""
-    low, high = RACE_RANGE_PS
-    levels = start_tag(function, start.side, start.q)
-    read = start.outputs or function.outputs
-    runs = []
+def run_plans(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+              corner: runner.Corner, function: Function, plans: list[Plan], what: str) -> dict:
+    """Every plan's search side by side, one run a round; the records by plan key."""
+    runs, settles = [], []
 
-    def simulate(offsets: list[float]) -> list[int | None]:
-        lead = max(0.0, -min(offsets))
-
-        def events(offset: float, t0: float):
-            return [(race.pin, t0 + lead, edge_level(race.pin_edge)),
-                    (race.related_pin, t0 + lead + offset, edge_level(race.related_edge))]
-
-        name = f"{tag}_{race.name}{levels}_{len(runs)}"
+    def simulate(offsets: list[list[float]]) -> list[list]:
+        lead = max(plan.lead(x) for plan, xs in zip(plans, offsets) for x in xs)
+        t0 = START_PS + lead
+        trials, spans = [], []
+        for plan, xs in zip(plans, offsets):
+            spans.append((len(trials), len(trials) + len(xs)))
+            trials += [Trial(f"{plan.label}, offset {x:.6g} ps", plan.vector, plan.q,
+                             tuple(plan.events(x, t0)), plan.read) for x in xs]
+        name = f"{tag}_{what}_{len(runs)}"
         runs.append(str(folder / f"{name}.cir"))
-        return trials(folder, name, cell, ports, netlist, corner, function, start.vector,
-                      start.q, offsets, events,
-                      f"{race.pin} {race.pin_edge} against {race.related_pin} "
-                      f"{race.related_edge}, side {start_label(function, start.side, start.q)}, "
-                      f"{len(offsets)} trials", read)
+        outcomes, settle = run_trials(folder, name, cell, ports, netlist, corner, function, trials,
+                                      f"{what}, {len(plans)} searches, {len(trials)} trials")
+        settles.append(round(settle, 1))
+        return [outcomes[a:b] for a, b in spans]
 
     try:
-        found = search.find_boundary(simulate, low, high, ROUNDS, COPIES,
-                                     arcs.pick(function, start.q_related_first, read),
-                                     arcs.pick(function, start.q_pin_first, read))
+        found = search.find_boundaries(simulate, [plan.search for plan in plans], COPIES)
     except search.SearchError as exc:
-        raise ConstraintError(f"{cell} {corner.name} {race.name} side "
-                              f"{start_label(function, start.side, start.q)}: {exc}") from None
-    record = {"side": start.side, "q": stored(function, start.q), "boundary": found, "decks": runs,
-              "setup": [side_label(v) for v in arcs.setup_sequence(function, start.vector, start.q)]}
-    if len(function.outputs) > 1:
-        record["outputs"] = list(read)
-    return record
+        raise ConstraintError(f"{cell} {corner.name} {what}: {exc}") from None
+    return {plan.key: {"boundary": boundary, "decks": runs, "settle_ps": settles}
+            for plan, boundary in zip(plans, found)}
 
 
-def pulse_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
-              corner: runner.Corner, function: Function, pulse: Pulse,
-              start: tuple[dict, dict, int, int]) -> dict:
-    """Least width of a pulse that changes the stored output, from one side state."""
+# ----------------------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------------------
+def race_key(function: Function, race: Race, start: Start) -> str:
+    return f"{race.name} {start_label(function, start.side, start.q)}"
+
+
+def pulse_key(function: Function, pulse: Pulse, start: tuple) -> str:
+    return f"{pulse.name} {start_label(function, start[0], start[2])}"
+
+
+def pulse_history(function: Function, race: Race, start: Start) -> tuple[dict, object]:
+    """The vector and stored state before a pulse of the pin that leads to the race's start.
+
+    The outputs that the race decides start at the level that the pin does not force, so
+    that the pulse must move them."""
+    vector = {**start.vector, race.pin: 1 - start.vector[race.pin]}
+    forced = levels_of(function, start.q)
+    candidates = [state_of(function, {o: 1 - v if o in start.outputs else v
+                                      for o, v in forced.items()}), start.q]
+    for q in candidates:
+        if function.next_state(q, **vector) == q and function.next_state(q, **start.vector) == start.q:
+            return vector, q
+    raise ConstraintError(f"no held state of {side_label(vector)} that a pulse of {race.pin} "
+                          f"takes to {state_label(function, start.q)}")
+
+
+def race_plan(function: Function, race: Race, start: Start, width: float | None) -> Plan:
+    """The related edge's delay after the pin's release, from a long hold (width None) or
+    from a pulse of the pin of width ps just before the release."""
+    low, high = RACE_RANGE_PS
+    read = start.outputs or function.outputs
+    release = edge_level(race.pin_edge)
+    storing = edge_level(race.related_edge)
+    before = pick(function, start.q_related_first, read)
+    after = pick(function, start.q_pin_first, read)
+    where = start_label(function, start.side, start.q)
+    if width is None:
+        def events(offset: float, t0: float):
+            return [(race.pin, t0, release), (race.related_pin, t0 + offset, storing)]
+
+        return Plan(race_key(function, race, start), f"{race.name} {where}, held", start.vector,
+                    start.q, read, search.Search(low, high, before, after), events,
+                    lambda offset: max(0.0, -offset))
+    vector, q = pulse_history(function, race, start)
+
+    def pulsed(offset: float, t0: float):
+        return [(race.pin, t0, 1 - release), (race.pin, t0 + width, release),
+                (race.related_pin, t0 + width + offset, storing)]
+
+    return Plan(race_key(function, race, start), f"{race.name} {where}, pulse {width:g} ps",
+                vector, q, read, search.Search(low, high, before, after), pulsed,
+                lambda offset: max(0.0, -(width + offset)))
+
+
+def pulse_plan(function: Function, pulse: Pulse, start: tuple) -> Plan:
+    """Least width of a pulse that changes the stored output."""
     side, vector, q, after = start
     low, high = PULSE_RANGE_PS
     active = 1 if pulse.level == "high" else 0
-    levels = start_tag(function, side, q)
-    read = arcs.changed(function, q, after)
-    runs = []
+    read = changed(function, q, after)
 
     def events(width: float, t0: float):
         return [(pulse.pin, t0, active), (pulse.pin, t0 + width, 1 - active)]
 
-    def simulate(widths: list[float]) -> list[int | None]:
-        name = f"{tag}_{pulse.name}{levels}_{len(runs)}"
-        runs.append(str(folder / f"{name}.cir"))
-        return trials(folder, name, cell, ports, netlist, corner, function, vector, q, widths,
-                      events, f"{pulse.pin} pulse {pulse.level}, side {side_label(side)} "
-                      f"{arcs.state_label(function, q)}, {len(widths)} trials", read)
+    return Plan(pulse_key(function, pulse, start),
+                f"{pulse.name} {start_label(function, side, q)}", vector, q, read,
+                search.Search(low, high, pick(function, q, read), pick(function, after, read)),
+                events, lambda width: 0.0)
 
-    try:
-        found = search.find_boundary(simulate, low, high, ROUNDS, COPIES,
-                                     arcs.pick(function, q, read), arcs.pick(function, after, read))
-    except search.SearchError as exc:
-        raise ConstraintError(f"{cell} {corner.name} {pulse.name} side "
-                              f"{start_label(function, side, q)}: {exc}") from None
-    record = {"side": side, "q": stored(function, q), "boundary": found, "decks": runs,
-              "setup": [side_label(v) for v in arcs.setup_sequence(function, vector, q)]}
+
+def start_record(function: Function, plan: Plan, side: dict, run: dict, history: str,
+                 width: float | None = None) -> dict:
+    record = {"side": side, "q": stored(function, plan.q), "boundary": run["boundary"],
+              "decks": run["decks"], "settle_ps": run["settle_ps"], "history": history,
+              "start": f"{side_label(plan.vector)} {state_label(function, plan.q)}"}
+    if width is not None:
+        record["pulse_ps"] = width
     if len(function.outputs) > 1:
-        record["outputs"] = list(read)
+        record["outputs"] = list(plan.read)
     return record
+
+
+# ----------------------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------------------
+def held_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+             corner: runner.Corner, function: Function) -> dict:
+    """Every race from a long hold of the pin, searched side by side."""
+    plans, sides = [], {}
+    for race in function.races:
+        for start in race_starts(function, race):
+            plans.append(race_plan(function, race, start, None))
+            sides[plans[-1].key] = (start.side, plans[-1])
+    if not plans:
+        return {"races": {}}
+    runs = run_plans(folder, tag, cell, ports, netlist, corner, function, plans, "races_held")
+    return {"races": {key: start_record(function, plan, side, runs[key], HELD)
+                      for key, (side, plan) in sides.items()}}
+
+
+def pulse_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
+              corner: runner.Corner, function: Function) -> dict:
+    """Every least pulse width, then every race from a pulse of the stated least width.
+
+    The races need the pulse's stated value, so both run in one job, in this order."""
+    common = (folder, tag, cell, ports, netlist, corner, function)
+    result = {"pulses": {}, "races": {}}
+    plans, sides = [], {}
+    for pulse in function.pulses:
+        for start in pulse_starts(function, pulse):
+            plans.append(pulse_plan(function, pulse, start))
+            sides[plans[-1].key] = (start[0], plans[-1])
+    if plans:
+        runs = run_plans(*common, plans, "pulses")
+        result["pulses"] = {key: start_record(function, plan, side, runs[key], HELD)
+                            for key, (side, plan) in sides.items()}
+    widths = {}
+    for pulse in function.pulses:
+        found = [result["pulses"][pulse_key(function, pulse, s)] for s in pulse_starts(function, pulse)]
+        widths[pulse.pin] = pulse_record(pulse, found)["value_ps"]
+
+    plans, sides = [], {}
+    for race in function.races:
+        if race.pin not in widths:
+            raise ConstraintError(f"{cell}: {race.pin} races but has no least pulse width")
+        for start in race_starts(function, race):
+            plans.append(race_plan(function, race, start, widths[race.pin]))
+            sides[plans[-1].key] = (start.side, plans[-1], widths[race.pin])
+    if plans:
+        runs = run_plans(*common, plans, "races_pulsed")
+        result["races"] = {key: start_record(function, plan, side, runs[key], PULSED, width)
+                           for key, (side, plan, width) in sides.items()}
+    return result
+
+
+def cost(function: Function) -> tuple[int, float, float]:
+    """Runs and copies times simulated ns of the held job and of the pulse job."""
+    trials = sum(COPIES)
+    races = sum(len(race_starts(function, race)) for race in function.races)
+    pulses = sum(len(pulse_starts(function, pulse)) for pulse in function.pulses)
+    race_ns = (START_PS + RACE_RANGE_PS[1] - RACE_RANGE_PS[0] + SETTLE_PS) / 1e3
+    pulse_ns = (START_PS + PULSE_RANGE_PS[1] + SETTLE_PS) / 1e3
+    return (len(COPIES), trials * races * race_ns,
+            trials * (pulses * pulse_ns + races * (race_ns + PULSE_RANGE_PS[1] / 1e3)))
 
 
 # ----------------------------------------------------------------------------------------
@@ -193,28 +370,29 @@ def worst(entries: list[dict]) -> dict:
     chosen = dict(max(entries, key=lambda e: e["value_ps"]))
     if len(entries) > 1:
         chosen["by_side"] = [{"side": e["side"], "q": e["q"],
-                              **({"outputs": e["outputs"]} if "outputs" in e else {}),
+                              **{k: e[k] for k in ("outputs", "history", "pulse_ps") if k in e},
                               "boundary_ps": e["boundary_ps"],
                               "resolution_ps": e["resolution_ps"], "value_ps": e["value_ps"]}
                              for e in entries]
     return chosen
 
 
-def read_outputs(run: dict) -> dict:
-    """The outputs that a run of a cell with several outputs read."""
-    return {"outputs": run["outputs"]} if "outputs" in run else {}
+def run_fields(run: dict) -> dict:
+    """What a run adds to its entries beside the boundary."""
+    keep = ("outputs", "history", "pulse_ps", "start", "decks", "settle_ps")
+    return {k: run[k] for k in keep if k in run}
 
 
 def race_records(race: Race, runs: list[dict]) -> list[dict]:
-    """Recovery and removal of one race, each from its worst side state."""
+    """Recovery and removal of one race, each from its worst side state and history."""
     recovery, removal = [], []
     for run in runs:
         found = run["boundary"]
         common = (race.pin, race.pin_edge, race.related_pin, race.related_edge, run["side"], run["q"])
         recovery.append({**entry("recovery", *common, found.boundary, found.resolution),
-                         **read_outputs(run), "decks": run["decks"], "setup": run["setup"]})
+                         **run_fields(run)})
         removal.append({**entry("removal", *common, -found.boundary, found.resolution),
-                        **read_outputs(run), "decks": run["decks"], "setup": run["setup"]})
+                        **run_fields(run)})
     return [worst(recovery), worst(removal)]
 
 
@@ -225,9 +403,23 @@ def pulse_record(pulse: Pulse, runs: list[dict]) -> dict:
         found = run["boundary"]
         entries.append({**entry("min_pulse_width", pulse.pin, first, pulse.pin, last, run["side"],
                                 run["q"], found.boundary, found.resolution),
-                        "level": pulse.level, **read_outputs(run), "decks": run["decks"],
-                        "setup": run["setup"]})
+                        "level": pulse.level, **run_fields(run)})
     return worst(entries)
+
+
+def records(function: Function, held: dict, pulsed: dict) -> list[dict]:
+    """Every constraint record of a cell at a corner from the two jobs' results."""
+    found = []
+    for race in function.races:
+        runs = []
+        for start in race_starts(function, race):
+            key = race_key(function, race, start)
+            runs += [held["races"][key], pulsed["races"][key]]
+        found += race_records(race, runs)
+    for pulse in function.pulses:
+        found.append(pulse_record(pulse, [pulsed["pulses"][pulse_key(function, pulse, start)]
+                                          for start in pulse_starts(function, pulse)]))
+    return found
 
 
 def summary(cell: str, corner: str, record: dict) -> str:
@@ -236,7 +428,11 @@ def summary(cell: str, corner: str, record: dict) -> str:
     level = f" {record['level']}" if "level" in record else ""
     q = record["q"]
     kept = side_label(q) if isinstance(q, dict) else q
+    history = ""
+    if record["kind"] != "min_pulse_width" and "history" in record:
+        history = (f", after a {record['pulse_ps']:g} ps pulse" if record["history"] == PULSED
+                   else ", held")
     return (f"{cell} {corner}  {record['kind']} of {record['pin']}{level}{against} "
-            f"(side {side_label(record['side'])}, stored {kept}): boundary "
+            f"(side {side_label(record['side'])}, stored {kept}{history}): boundary "
             f"{record['boundary_ps']:.1f} ps +/- {record['resolution_ps']:.1f} ps, "
             f"stated {record['value_ps']:.1f} ps")

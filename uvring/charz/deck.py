@@ -15,10 +15,13 @@ from .runner import MODELS, Corner
 # ----------------------------------------------------------------------------------------
 # Time plan (ps)
 # ----------------------------------------------------------------------------------------
-STEP_PS   = 5.0               # largest time step of every transient deck
+STEP_PS   = 10.0              # largest time step of every transient deck
 PERIOD_PS = 600.0             # from one setup vector to the next, and to the measured edge
+LEAD_PS   = 200.0             # an arc deck's first vector, from its operating point
 WINDOW_PS = 1600.0            # from the measured edge to the end of the run
 QUIET_PS  = 200.0             # before the edge and before the end: leakage of each state
+
+GRID_TRANSITIONS_PS = (16.5, 33.0, 66.0)       # input 20-80%, the characteriser's default
 
 # A node inside an off stack still drifts through its off device after PERIOD_PS, so the
 # measured delay depends a little on the setup's pace: uv_c2_1, A rise, ss, moved by up to
@@ -27,6 +30,19 @@ QUIET_PS  = 200.0             # before the edge and before the end: leakage of e
 # (0.12%), slews by up to 0.22 ps and energies by up to 0.45%, at half the run time. The
 # window stays: at 1000 ps the slowest edges at ss still settle in the last QUIET_PS, which
 # took 47% off the energy of B rise at 66 ps and 40 fF.
+#
+# The first vector holds its operating point, where nothing moves, so the second follows it
+# after LEAD_PS instead of a period; it was 600 ps. LEAD_PS stays at least QUIET_PS: a deck of
+# two vectors takes the old state's leakage from the lead.
+#
+# The step was 5 ps. At 10 ps, with outputs read on a cubic between samples (measure's smooth
+# crossings) and every arc deck on the grid's time base, the five cells at tt and ss moved
+# Liberty delays by up to 0.62%, slews by up to 0.71% and energies by up to 0.49% against the
+# 5 ps run, and the mirror checks agreed within 0.021%. With LEAD_PS the arcs of the five
+# cells at tt and ss took 449 s of ngspice time on 2 workers, against 972 s at 5 ps on 8.
+# Read on straight lines, 10 ps moved a slew of uv_drreg_r_1 (RESET_B fall, tt) by 2.2%. A
+# 50 ps step with ngspice's trtol at 0.2 was as close on one deck, but its steps follow each
+# deck's copies, and the mirror check of uv_drreg_r_1 (DF rise, ss) moved 0.34%.
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -204,12 +220,15 @@ def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
 
 
 def pwl(sequence: list[dict], pin: str, vdd: float, ramp_ps: float,
-        period_ps: float = PERIOD_PS) -> str:
+        period_ps: float = PERIOD_PS, lead_ps: float | None = None) -> str:
+    """The pin's wave over the vectors: the second at lead_ps (default one period), each
+    further one a period later."""
+    lead_ps = period_ps if lead_ps is None else lead_ps
     points = [(0.0, sequence[0][pin])]
     for i in range(1, len(sequence)):
         old, new = sequence[i - 1][pin], sequence[i][pin]
         if new != old:
-            start = i * period_ps
+            start = lead_ps + (i - 1) * period_ps
             points += [(start, old), (start + ramp_ps, new)]
     return "PWL(" + " ".join(f"{t:.10g}p {level * vdd:g}" for t, level in points) + ")"
 
@@ -222,7 +241,9 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
              data: str) -> tuple[str, Plan, list[str]]:
     """One .tran over every point; the deck, its time plan and the vectors that data holds:
     a point's input, measured output and supply current, then its other outputs."""
-    edge_ps = (len(sequence) - 1) * PERIOD_PS
+    if len(sequence) < 2:
+        raise DeckError(f"{len(sequence)} vectors hold no measured edge")
+    edge_ps = LEAD_PS + (len(sequence) - 2) * PERIOD_PS
     plan = Plan(edge_ps * 1e-12, (edge_ps + WINDOW_PS) * 1e-12, QUIET_PS * 1e-12)
     setup = " / ".join(side_label(v) for v in sequence)
     output = function.measured(arc)
@@ -231,16 +252,19 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
                    f"{arc.pin} {arc.pin_edge} -> {output} {arc.out_edge}, "
                    f"side {side_label(side) or 'none'}, {len(points)} points")
     lines += [
-        f"* Vectors, one each {PERIOD_PS:g} ps, the last measured: {setup}",
+        f"* Vectors from the operating point, the second at {LEAD_PS:g} ps, then one each "
+        f"{PERIOD_PS:g} ps, the last measured: {setup}",
         f"* Time step at most {STEP_PS:g} ps (TMAX of the tran line).",
         "* One copy of the cell a point, each with its own VDD source, inputs and load, in one",
         "* .tran: each point's supply charge is measured alone, and all points share the setup",
         "* sequence and one time base, so that one ngspice run serves the whole grid.",
         "",
     ]
+    lines += timebase(len(sequence), [point.ramp_ps for point in points])
     vectors = []
     for k, point in enumerate(points):
-        sources = {pin: pwl(sequence, pin, corner.vdd, point.ramp_ps) for pin in function.inputs}
+        sources = {pin: pwl(sequence, pin, corner.vdd, point.ramp_ps, lead_ps=LEAD_PS)
+                   for pin in function.inputs}
         lines += copy_lines(cell, ports, corner, function, k,
                             f"point {k}: {point.transition_ps:g} ps, {point.load_fF:g} fF",
                             sources, point.load_fF)
@@ -248,6 +272,26 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
         vectors += [f"v({node(other, k)})" for other in others]
     lines += control(vectors, data, f"tran {STEP_PS:g}p {edge_ps + WINDOW_PS:g}p 0 {STEP_PS:g}p")
     return "\n".join(lines) + "\n", plan, vectors
+
+
+def timebase(vectors: int, ramps_ps: list[float]) -> list[str]:
+    """A source on a net of its own with a corner where any ramp of the grid starts or ends.
+
+    ngspice puts a time point on every corner of a PWL source and takes small steps after it,
+    so a deck's time points near an edge follow the ramps of all its copies. Every arc deck
+    takes the corners of the whole grid, so that a deck of one point (the mirror check) steps
+    as the point does among the grid's copies: at a 10 ps step the delay of uv_drreg_s_1, EN
+    rise, tt, moved 0.11% between the two without these corners and 0.006% with them."""
+    if vectors < 2:
+        raise DeckError(f"{vectors} vectors hold no measured edge")
+    if any(not ramp > 0 for ramp in ramps_ps):
+        raise DeckError(f"ramps {' '.join(f'{r:g}' for r in ramps_ps)} ps are not all positive")
+    ramps = sorted({0.0, *ramps_ps, *(t / RAMP_SHARE for t in GRID_TRANSITIONS_PS)})
+    corners = sorted({LEAD_PS + (i - 1) * PERIOD_PS + ramp for i in range(1, vectors)
+                      for ramp in ramps})
+    return ["* Time base: a corner at each start and end of the grid's ramps",
+            "Vtimebase timebase 0 PWL(0p 0 " + " ".join(f"{t:.10g}p 0" for t in corners) + ")",
+            "Rtimebase timebase 0 1meg", ""]
 
 
 # ----------------------------------------------------------------------------------------
@@ -341,7 +385,8 @@ def wave_pwl(wave: Wave, vdd: float, ramp_ps: float, stop_ps: float) -> str:
 
 
 def setup_waves(function: Function, sequence: list[dict], slots: int, ramp_ps: float,
-                events: list[tuple[str, float, int]]) -> dict[str, Wave]:
+                events: list[tuple[str, float, int]],
+                period_ps: float = PERIOD_PS) -> dict[str, Wave]:
     """Waves that apply the setup vectors one a period, ending at slot slots - 1, then events.
 
     The sequence is padded at its start with its first vector, so that copies with setup
@@ -352,10 +397,10 @@ def setup_waves(function: Function, sequence: list[dict], slots: int, ramp_ps: f
     padded = [sequence[0]] * (slots - len(sequence)) + sequence
     waves = {}
     for pin in function.inputs:
-        edges = [(i * PERIOD_PS + ramp_ps / 2, padded[i][pin]) for i in range(1, slots)
+        edges = [(i * period_ps + ramp_ps / 2, padded[i][pin]) for i in range(1, slots)
                  if padded[i][pin] != padded[i - 1][pin]]
         for _, when, new in sorted((e for e in events if e[0] == pin), key=lambda e: e[1]):
-            if when < slots * PERIOD_PS:
+            if when < slots * period_ps:
                 raise DeckError(f"an event of {pin} at {when:g} ps lies in the setup")
             edges.append((when, new))
         waves[pin] = Wave(padded[0][pin], tuple(edges))

@@ -9,12 +9,13 @@ from pathlib import Path
 # ----------------------------------------------------------------------------------------
 # Thresholds (the kit's Liberty: delay at 50%, slew 20-80%, slew_derate_from_library 1)
 # ----------------------------------------------------------------------------------------
-DELAY_PCT     = 50
-SLEW_LOW_PCT  = 20
-SLEW_HIGH_PCT = 80
-RAIL_PCT      = 10            # a settled level lies within 10% of VDD of its rail
-RAMP_SHARE    = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100     # 20-80% share of a straight ramp
-LEAST_PIN_F   = 1e-18         # a pin capacitance under 1 aF is no charge: an open or lost source
+DELAY_PCT      = 50
+SLEW_LOW_PCT   = 20
+SLEW_HIGH_PCT  = 80
+RAIL_PCT       = 10           # a settled level lies within 10% of VDD of its rail
+RAMP_SHARE     = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100     # 20-80% share of a straight ramp
+LEAST_PIN_F    = 1e-18        # a pin capacitance under 1 aF is no charge: an open or lost source
+CUBIC_HALVINGS = 40           # bisection of a sample interval: under 1e-11 of it
 
 RISE, FALL = "rise", "fall"
 
@@ -84,18 +85,55 @@ def read_op(path: Path, names: list[str]) -> dict[str, float]:
 # Crossings and levels
 # ----------------------------------------------------------------------------------------
 def crossings(t: list[float], v: list[float], level: float, edge: str,
-              start: float = -math.inf) -> list[float]:
-    """Times at which v passes level in the edge's direction, at or after start, interpolated."""
+              start: float = -math.inf, smooth: bool = False) -> list[float]:
+    """Times at which v passes level in the edge's direction, at or after start, interpolated:
+    on a straight line between the two samples, or with smooth on the cubic through the four
+    samples around the crossing (for a cell's output, which bends between samples)."""
     found = []
     for i in range(1, len(t)):
         if t[i] < start:
             continue
         a, b = v[i - 1], v[i]
         if edge == RISE and a < level <= b or edge == FALL and a > level >= b:
-            when = t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+            if smooth and len(t) >= 4:
+                when = cubic_crossing(t, v, level, i)
+            else:
+                when = t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
             if when >= start:
                 found.append(when)
     return found
+
+
+def cubic_crossing(t: list[float], v: list[float], level: float, i: int) -> float:
+    """Where the cubic through the samples around [t[i - 1], t[i]] passes level, which lies
+    between v[i - 1] and v[i].
+
+    Straight lines between samples cut the bend of an output edge: at a 10 ps step they moved
+    a 20-80% slew by up to 2.2% (uv_drreg_r_1, RESET_B fall, tt, against a 5 ps step), and by
+    0.28% between two runs of one point whose other copies differ (uv_drreg_r_1, DF rise, tt).
+    The samples are the cubic's own, so the root is bracketed and bisection finds it."""
+    first = min(max(i - 2, 0), len(t) - 4)
+    times, values = t[first:first + 4], v[first:first + 4]
+
+    def cubic(x: float) -> float:
+        total = 0.0
+        for j in range(4):
+            term = values[j]
+            for k in range(4):
+                if k != j:
+                    term *= (x - times[k]) / (times[j] - times[k])
+            total += term
+        return total - level
+
+    low, high = t[i - 1], t[i]
+    low_above = v[i - 1] - level > 0
+    for _ in range(CUBIC_HALVINGS):
+        middle = (low + high) / 2
+        if (cubic(middle) > 0) == low_above:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def value_at(t: list[float], v: list[float], when: float) -> float:
@@ -132,9 +170,9 @@ def edge_timing(t: list[float], vin: list[float], vout: list[float], vdd: float,
     if not into or into[0] > end:
         raise MeasureError(f"the input never crosses {DELAY_PCT}% ({in_edge}) in the window")
     t_in = into[0]
-    out = crossings(t, vout, mid, out_edge, t_in)
+    out = crossings(t, vout, mid, out_edge, t_in, smooth=True)
     if not out:
-        early = crossings(t, vout, mid, out_edge, start)
+        early = crossings(t, vout, mid, out_edge, start, smooth=True)
         if early:
             raise MeasureError(f"the output crosses {DELAY_PCT}% ({out_edge}) at "
                                f"{early[0] * 1e9:.4f} ns, before the input at {t_in * 1e9:.4f} ns")
@@ -145,8 +183,8 @@ def edge_timing(t: list[float], vin: list[float], vout: list[float], vdd: float,
                            f"after the window end {end * 1e9:.4f} ns")
     low, high = SLEW_LOW_PCT / 100 * vdd, SLEW_HIGH_PCT / 100 * vdd
     first, last = (low, high) if rising else (high, low)
-    before = [x for x in crossings(t, vout, first, out_edge, start) if x <= t_out]
-    after = crossings(t, vout, last, out_edge, t_out)
+    before = [x for x in crossings(t, vout, first, out_edge, start, smooth=True) if x <= t_out]
+    after = crossings(t, vout, last, out_edge, t_out, smooth=True)
     if not before or not after:
         raise MeasureError(f"the output edge lacks its {SLEW_LOW_PCT}% or {SLEW_HIGH_PCT}% crossing")
     if after[0] > end:

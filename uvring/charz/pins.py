@@ -10,7 +10,12 @@ from .arcs import Function, levels_of, side_label, state_label, stored
 from .measure import FALL, RISE
 
 CAPACITANCE_TRANSITION_PS = 33.0
-WINDOW_PS = 800.0             # from the rising input edge to the falling one, and to the end
+START_PS                  = 300.0     # from the operating point to the first edge
+WINDOW_PS                 = 800.0     # from the first edge to the second, and to the end
+
+# Each copy starts at its operating point, which no input moves before START_PS, so the lead
+# only has to hold the QUIET_PS still check; it was 600 ps. The window stays: at 500 ps the
+# input energy of uv_c2s_1 moved by up to 8.1% at tt and 11.7% at ss (A rise, B fall).
 
 CAPACITANCE = ("charge that the input's source delivers over the edge, less its static current "
                "in each state, over VDD; at 33 ps in a held state where the output stays within "
@@ -28,13 +33,13 @@ class PinError(RuntimeError):
 def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             corner: runner.Corner, function: Function, pin: str, transitions_ps: list[float],
             load_fF: float) -> dict:
-    """One run: the pin moves both ways in each held state that leaves the outputs still, at
-    each transition, on copies loaded with load_fF, once from each level."""
+    """One run: the pin moves both ways in each held state that leaves the outputs still, on
+    copies loaded with load_fF, as copy_plan lays them out."""
     states = arcs.still_states(function, pin)
     if not states:
         raise PinError(f"{cell}: every held state moves {' or '.join(function.outputs)} when "
                        f"{pin} moves, so its capacitance has no still state to be measured in")
-    start_ps = deck.PERIOD_PS
+    start_ps = START_PS
     stop_ps = start_ps + 2 * WINDOW_PS
 
     # Each copy starts at the operating point of its held state, not after setup vectors:
@@ -42,17 +47,17 @@ def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
     # carries the charge that leakage leaves on it, and the pin's first edge may dump it.
     copies, where, stored = [], [], []
     for side, q in states:
-        for initial in (0, 1):
-            for transition in transitions_ps:
-                ramp = transition / measure.RAMP_SHARE
-                events = [(pin, start_ps + ramp / 2, 1 - initial),
-                          (pin, start_ps + WINDOW_PS + ramp / 2, initial)]
-                waves = deck.setup_waves(function, [{**side, pin: initial}], 1, ramp, events)
-                label = (f"{side_label(side)} {state_label(function, q)}, {pin} from {initial}, "
-                         f"{transition:g} ps")
-                copies.append(deck.Copy(label, waves, ramp, load_fF))
-                where.append((side, q, transition, initial))
-                stored.append(q)
+        for initial, transition in copy_plan(transitions_ps):
+            ramp = transition / measure.RAMP_SHARE
+            events = [(pin, start_ps + ramp / 2, 1 - initial),
+                      (pin, start_ps + WINDOW_PS + ramp / 2, initial)]
+            waves = deck.setup_waves(function, [{**side, pin: initial}], 1, ramp, events,
+                                     start_ps)
+            label = (f"{side_label(side)} {state_label(function, q)}, {pin} from {initial}, "
+                     f"{transition:g} ps")
+            copies.append(deck.Copy(label, waves, ramp, load_fF))
+            where.append((side, q, transition, initial))
+            stored.append(q)
     name = f"{tag}_{pin}_still"
     text, vectors = deck.copies_deck(
         cell, ports, netlist, corner, function, copies, stop_ps,
@@ -70,6 +75,16 @@ def pin_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             "setup": {f"{side_label(side)} {state_label(function, q)}": ["operating point"]
                       for side, q in states},
             "copies": results}
+
+
+def copy_plan(transitions_ps: list[float]) -> list[tuple[int, float]]:
+    """(initial level of the pin, transition) of each copy in a held state: low first at
+    CAPACITANCE_TRANSITION_PS alone, for the capacitance; high first at every transition,
+    for the input energy."""
+    if CAPACITANCE_TRANSITION_PS not in transitions_ps:
+        raise PinError(f"transitions {' '.join(f'{t:g}' for t in transitions_ps)} ps lack "
+                       f"the capacitance's {CAPACITANCE_TRANSITION_PS:g} ps")
+    return [(0, CAPACITANCE_TRANSITION_PS)] + [(1, t) for t in transitions_ps]
 
 
 def measure_copies(path: Path, vectors: list[str], labels: list[str], where: list[tuple],
