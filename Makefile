@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all venv venv-stage cells ring gatesim block block-flow check-charz check-block extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim block block-flow extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -75,7 +75,7 @@ block: ring cells
 
 block-flow: | $(VENV_DONE)
 	rm -rf $(BLOCK)
-	$(MAKE) -j1 -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
+	$(MAKE) -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
 	  WORK_HOME=$(BLOCK)/work finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
 	$(PYTHON) -m uvring.ring.tooltime $(BLOCK)/work/logs
@@ -102,28 +102,20 @@ lib: | $(VENV_DONE)
 test: | $(VENV_DONE)
 	$(call stage,pytest,$(PYTHON) -m pytest -q tests)
 
-# pytest, the build, the rings and their gate-level bench, the characterisation beside the
-# block, signoff/pending, then `signoff run` whole
+# pytest, the build, the rings and their gate-level bench, the characterisation, the block,
+# signoff/pending, then `signoff run` whole
 check: venv-stage test
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
 	$(call stage,ring,$(MAKE) --no-print-directory ring)
 	$(call stage,gatesim,$(MAKE) --no-print-directory gatesim)
-	$(MAKE) --no-print-directory -j2 --output-sync=target check-charz check-block
+	$(call stage,characterisation,$(MAKE) --no-print-directory charz lib)
+	$(call stage,block,$(MAKE) --no-print-directory block-flow)
 	@echo "== signoff/pending (items not met or not built; none is skipped silently):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
 	$(call stage,signoff,$(SIGNOFF) run signoff/uvring.toml)
 
 venv-stage:
 	$(call stage,venv,$(MAKE) --no-print-directory venv)
-
-# The block reads only committed views and the cells' GDS, so it runs beside the
-# characterisation; the two share the cores. Each runs its own steps in order (-j1), because
-# the flow's makefile and `charz lib` are not written for parallel goals.
-check-charz:
-	$(call stage,characterisation,$(MAKE) -j1 --no-print-directory charz lib)
-
-check-block:
-	$(call stage,block,$(MAKE) -j1 --no-print-directory block-flow)
 
 signoff:
 	$(SIGNOFF) run signoff/uvring.toml
