@@ -17,10 +17,11 @@ leakage trial. A serious finding makes a locked figure or a sign-off check wrong
 unreachable, or breaks CI; a minor one costs time or a study claim. "Covered by" names the
 test, check or run that covers the finding in full, or says "part" and what is still open, or
 "not yet" with the step of the plan's order of work and the key of its row in signoff/pending.
-Runs named here are .ci/run on a clean clone pinned to two cores at commit 7287f8d:
-``python3 -m pytest -q tests`` (227 passed), the characterisation stage and ``signoff run
-signoff/uvring.toml`` (SIGNOFF OPEN). Tests named for the rings are in tests/test_ring.py, run by
-every ``python3 -m pytest -q tests``.
+Each row names the run that covers it. The runs of .ci/run on a clean clone pinned to two
+cores were made at commits 7287f8d, 17f3fd9 and 1207fea (README, Runs); the last gave
+``python3 -m pytest -q tests`` 347 passed with 2 strict xfails and ``signoff run
+signoff/uvring.toml`` SIGNOFF OPEN. Tests named for the rings are in tests/test_ring*.py, run
+by every ``python3 -m pytest -q tests``.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +55,9 @@ every ``python3 -m pytest -q tests``.
      - serious
      - CI at most 45 min on 2 cores with installs; each stage measured on 2 cores; the sweep
        outside CI.
-     - part: .ci/run and ``make check`` print each stage's wall time; 1,855 s in all on 2
-       cores at 17f3fd9, the characterisation 1,431 s of it beside the block's 404 s (README,
-       Runs). Open: the ring bench's stage with step 6 (brief:budget:stages), the
-       characterisation stage's cost (brief:budget:charz).
+     - part: .ci/run and ``make check`` print each stage's wall time; 1,068 s in all on 2
+       cores at 1207fea, the characterisation 459 s and the block 197 s of it (README, Runs).
+       Open: the ring bench's stage with step 6 (brief:budget:stages).
    * - R4
      - Ring leakage had no reachable held state, one VDD served three rings, and the ring bench
        printed neither rto_cycle_ratio nor idle leakage.
@@ -107,11 +107,10 @@ every ``python3 -m pytest -q tests``.
      - serious
      - 3 x 5 grid; constraints as scalars; ``legal`` on dual-rail pairs; jobs split; cost
        measured on 2 cores.
-     - part: one ngspice run an arc over the 3 x 5 grid, constraints as scalars at 33 ps,
+     - covered: one ngspice run an arc over the 3 x 5 grid, constraints as scalars at 33 ps,
        one pool split by cell, corner and arc group, ``legal`` on the register bits; the
-       characterisation stage takes 1,114 s for the five central cells on 2 cores (README,
-       Runs). Open: that is over the plan's 15 min for eleven cells, the register bits being
-       1,590 s of 1,833 s of ngspice time (brief:budget:charz).
+       characterisation stage takes 459 s for the five central cells on 2 cores (README,
+       Runs).
    * - R10
      - The van Berkel network needs two Activ strips (9 sites) against uv_c2_1's 8-site goal;
        other goals lay below their column counts.
@@ -127,9 +126,9 @@ every ``python3 -m pytest -q tests``.
        re-routed in each copy.
      - serious
      - Cells, then Liberty, then one flow run; each fault rebuilds only its cell's views.
-     - covered: ``make check`` runs cells, the rings, then the characterisation and Liberty
-       beside one flow run of the block (the block reads only committed views and the GDS),
-       then signoff; faults node_x_cut and c2s_wakes_at_0 rebuild one cell's views each.
+     - covered: ``make check`` runs cells, the rings, the characterisation and Liberty, then
+       one flow run of the block (which reads only committed views and the GDS), then
+       signoff; faults node_x_cut and c2s_wakes_at_0 rebuild one cell's views each.
    * - R12
      - The kit's default fan-out limit of 8 makes the flow buffer the twin ring's acknowledge
        nets but not the custom rings', biasing the speed-up.
@@ -193,7 +192,11 @@ every ``python3 -m pytest -q tests``.
      - serious
      - The five within 8 min on 2 cores before the six later cells: copies in one transient,
        searches narrowed by a sweep, side states dropped only where a run shows them equal.
-     - not yet: the characterisation issue (brief:budget:charz).
+     - covered: ``make charz lib`` alone took 479.4 s on 2 cores at 3e00d2e and the
+       characterisation stage 459 s in the 2-core CI run at 1207fea, with the register bits'
+       mirrored arcs checked at one point each, narrowed searches and a 10 ps step; every
+       Liberty entry within 0.71% of the one before except the removal and pulse-width
+       entries listed with their cause (README, sections 3 and Runs).
    * - R20
      - The gate-level SDF holds a zero delay on every edge OpenSTA does not time (a cut edge,
        a loop-breaking edge, an edge reached only through one), so the period and the
@@ -233,10 +236,10 @@ every ``python3 -m pytest -q tests``.
      - serious
      - The block stays one flow run and the bench is cut instead; the flow measured on 2
        cores, make overhead apart from tool time.
-     - covered: the block is one flow run in ``make check``, beside the characterisation;
+     - covered: the block is one flow run in ``make check``, after the characterisation;
        alone on 2 cores it took 225 s, the tools 176.5 s and make and the checks after the
-       flow 48 s (commit bcb01fe, ``taskset -c 0,1 make block JOBS=2``); in the 2-core CI run
-       at 17f3fd9 it took 404 s (README, Runs).
+       flow 48 s (commit bcb01fe, ``taskset -c 0,1 make block JOBS=2``); 197 s in the 2-core
+       CI run at 1207fea (README, Runs).
    * - R24
      - A hold judged by two agreeing windows passed a 40 us hold of uv_c2_1 at 11 (tt) still
        5% low; ngspice's default abstol is as large as the currents; a .nodeset on Q alone let

@@ -9,7 +9,7 @@ and what covers each, are in [doc/design_review.rst](doc/design_review.rst).
 
     make            # build the library: each cell's CDL, GDS, .mag, LEF and Verilog under build/
     make check      # the tests: pytest, the build, the rings and their gate-level bench, the
-                    # characterisation and Liberty beside the block, signoff/pending and
+                    # characterisation and Liberty, the block, signoff/pending and
                     # `signoff run signoff/uvring.toml`
 
 Both make their own Python set-up on first use: a venv with pyproject.toml's pins (Python
@@ -52,8 +52,9 @@ alone:
 ## 1 Cells
 
 The library holds the five central cells of the plan, each with CDL, GDS, LEF, Liberty at tt
-and ss, and a Verilog model with specify delays. drc, lvs, abutment, lef, original, pex, logic,
-liberty and arcs pass for each. The delays are A->Q (DT->QT for the register bits), rise / fall
+and ss, and a Verilog model with specify delays. drc, lvs, abutment, lef, original, pex, logic
+and liberty pass for each, and arcs passes every item but the removal values, which signoff
+simulates from a long hold only (section 3 and signoff/pending). The delays are A->Q (DT->QT for the register bits), rise / fall
 in ps at 33 ps input transition and 10 fF, from `make charz` at commit 7287f8d.
 
 | cell | function | sites | area um2 | tt | ss |
@@ -118,32 +119,70 @@ sections mos_tt and mos_ss), on the grid of input transitions 16.5, 33, 66 ps an
 | energy of an arc | supply charge times VDD, less leakage over the window and, for a rising output, the load's C VDD^2 |
 | pin capacitance | the input source's charge over the swing at 33 ps, in the held state with the most |
 | input energy | VDD energy of an input's fall and then rise that leave the outputs still, from the held state's operating point with the pin high |
-| recovery, removal | boundary of the race between the release of RESET_B (SET) and the storing edge of A or B, at 33 ps and 2.5 fF, stated 10% (at least 2 ps) beyond it |
-| least pulse width | shortest RESET_B low (SET high) pulse that changes the stored Q, stated likewise |
+| recovery | boundary of the race between the release of RESET_B (SET), held long before, and the storing edge of a data pin, at 33 ps and 2.5 fF, stated 10% (at least 2 ps) beyond it |
+| removal | the same race seen from the other side, from the pin held long and from a pulse of the stated least width, the worse of the two, stated likewise |
+| least pulse width | shortest RESET_B low (SET high) pulse that changes the stored Q, from the held state's operating point, stated likewise |
 | static power | DC operating point of each held input state and stored Q, from VDD alone and from all sources |
 
-Each arc (a related pin, its side states, an output and its edge) is one ngspice run over the whole
-grid: one copy of the cell a grid point, each with its own supply, in one transient with a time
-step of at most 5 ps. On uv_c2_1 the 5 ps step moved delays by at most 0.35 ps and slews by
-0.22 ps against a 2 ps step. Where an arc has several side states (RESET_B and SET from three
-input states, in a register bit also the other rail's data and stored output), each is run and
-the slowest kept at each point; an arc's energy comes from the slowest side state that leaves
-the other output still. Every run folder has its own
+Each arc (a related pin, its side states, an output and its edge) is one ngspice run over the
+whole grid: one copy of the cell a grid point, each with its own supply, in one transient with a
+time step of at most 10 ps. Every arc deck holds a spare source with a corner at each ramp
+start and end of the grid, so that a deck of one point steps at the same times as the grid's.
+The output's crossings are read on the cubic through the four samples around each crossing,
+because straight lines between samples cut the bend of an output edge (a 10 ps step with
+straight lines moved a 20-80% slew of uv_drreg_r_1 at tt by 2.2% against a 5 ps step, the
+cubic by 0.56%). Where an arc has several side states (RESET_B and SET from three input
+states, in a register bit also the other rail's data and stored output), each is run and the
+slowest kept at each point; an arc's energy comes from the slowest side state that leaves the
+other output still. The two rails of a register bit are one mirrored layout, so an arc of QF
+takes the figures of its image among the arcs of QT (DT and DF, QT and QF exchanged) where the
+image reaches its start by mirrored setup vectors. Over the whole grid the images agreed within
+0.025% at tt and ss in `make charz` at commit 17f3fd9, where every side state was run. Each
+characterisation runs one point (33 ps, 10 fF) of each mirrored arc itself and fails past 0.1%.
+The largest difference in `make charz` at commit 3e00d2e was 0.021%. The two side states whose
+setup vectors are not mirrored are run on their own. Every run folder has its own
 .spiceinit that names the ihp-sg13g2 paths in full, because the kit's own reads $PDK (another
 kit on this machine). One thread a ngspice run, one run folder a worker, one pool of jobs for
 all cells and corners.
 
-Recovery, removal and pulse width at tt from `make charz` at commit 1dfc090, in ps (removal is
-the same race seen from the other side).
+Recovery, removal and least pulse width from `make charz` at commit 3e00d2e, in ps. In the
+register bits the first data pin stands for DT and DF, which are equal, and the second is EN.
 
-| cell | recovery vs A | recovery vs B | removal vs A | removal vs B | least pulse width |
-|---|---|---|---|---|---|
-| uv_c2r_1 | 91.3 | 99.5 | -74.0 | -80.7 | RESET_B low 94.0 |
-| uv_c2s_1 | 122.6 | 130.0 | -99.6 | -105.7 | SET high 78.6 |
+| cell | corner | recovery vs A (DT) | recovery vs B (EN) | removal vs A (DT) | removal vs B (EN) | least pulse width |
+|---|---|---|---|---|---|---|
+| uv_c2r_1 | tt | 90.6 | 99.4 | -36.0 | -43.2 | RESET_B low 97.2 |
+| uv_c2r_1 | ss | 136.4 | 147.8 | -45.3 | -56.8 | RESET_B low 135.9 |
+| uv_c2s_1 | tt | 123.2 | 130.2 | -40.3 | -47.5 | SET high 80.8 |
+| uv_c2s_1 | ss | 183.0 | 191.8 | -45.3 | -56.8 | SET high 114.8 |
+| uv_drreg_r_1 | tt | 89.7 | 92.4 | -37.4 | -40.3 | RESET_B low 96.6 |
+| uv_drreg_r_1 | ss | 133.7 | 136.4 | -47.4 | -51.1 | RESET_B low 134.8 |
+| uv_drreg_s_1 | tt | 121.4 | 126.7 | -34.5 | -40.3 | SET high 78.4 |
+| uv_drreg_s_1 | ss | 181.2 | 187.4 | -41.7 | -49.6 | SET high 111.9 |
 
-In the register bits the storing edges are DT, DF and EN: recovery 89.6 ps against DT and DF
-and 92.9 ps against EN, pulse width 94.0 ps (uv_drreg_r_1); 121.8 ps, 126.7 ps and 77.0 ps
-(uv_drreg_s_1); at tt from `make charz` at commit 7287f8d.
+Removal is taken from the worse of two histories of the pin: held long, and a pulse of the
+stated least width. The node that remembers the pulse is the far node of the stack that the
+set or reset device cuts off: the drain of MPS (node sp, the source of both pull-up stacks of X)
+in the set cells, and the drain of MNR (node rn, the foot of both pull-down stacks) in the reset
+cells, sp_F and rn_F on the rail of QF. A long hold lets it drift toward the other rail, while
+after a short pulse it still holds charge from before the pulse, so X is pulled back sooner when
+the pin is released. This was found by probing the cell's nodes at the release in one ngspice
+run of the extracted uv_drreg_s_1 and uv_drreg_r_1 at tt, after a long hold and after pulses of
+150 ps and of the least width, outside the committed benches. So a pulse followed by a data
+edge inside the removal window of a long hold can lose the set or reset. A bench written apart from uvring.charz (tests/test_charz_removal.py, 0.5 ps
+step, 33 ps edges, 2.5 fF on each output) shows it with the earlier Liberty's long-hold values:
+uv_drreg_s_1 at tt, a 77.0 ps SET pulse and DF rising 99.0 ps after its release, loses QF, and
+uv_c2s_1 at ss, 110.5 ps and B rising 156.3 ps after it, loses Q. At the values above, after
+each cell's own least pulse width, the forced level is kept at tt and ss in all four cells.
+Recovery from a pulse is shorter than from a long hold, so recovery keeps the long hold.
+
+Against the Liberty committed before this characterisation (commit 0422df0), every table
+entry of lib/uvring_tt.lib and lib/uvring_ss.lib written from `make charz` at commit 3e00d2e
+lies within 0.71% (the largest, a rise_transition of uv_drreg_s_1 at tt), except 28 entries.
+The 20 removal values moved by 46% to 72% toward zero, because they now come from the pulse
+history above. The 8 least pulse widths grew by 1.8% to 3.9% (uv_c2s_1 at ss from 110.5 ps to
+114.8 ps the most), because each pulse search now starts from the held state's DC operating
+point, the longest legal hold, rather than after setup vectors 600 ps apart, and runs at a
+10 ps step in place of 5 ps.
 
 Cross-check by a second simulation (tests/test_charz_inverter.py, printed by every pytest run):
 the kit's sg13g2_inv_1 from its SPICE netlist, tt, 33 ps, 10 fF, against the kit's typical
@@ -180,8 +219,9 @@ DF->QF, EN->QT and EN->QF; RESET_B or SET to both; the releases of RESET_B when 
 and !DT&DF&EN, of SET when !DT&DF&!EN and DT&!DF&!EN).
 RESET_B and SET carry recovery, removal and min_pulse_width against each storing pin.
 Leakage is stated for every legal held state with `when` (the outputs named) and counts all
-sources, the input drivers' gate current with VDD's. signoff's liberty and arcs checks pass for
-the five cells at both corners. The liberty check passes a reset or set cell without recovery, removal or pulse
+sources, the input drivers' gate current with VDD's. signoff's liberty check passes for the
+five cells at both corners, and its arcs check passes all but the 20 removal items, which stand
+in signoff/pending as a tool row. The liberty check passes a reset or set cell without recovery, removal or pulse
 width, so tests/test_liberty.py requires them. Each verilog/CELL.v holds a specify block with
 the typical Liberty's delays at 33 ps and 10 fF; tests/test_specify.py holds each to its table
 entry.
@@ -297,7 +337,9 @@ right, twin top). The platform's power grid is kept. Its TopMetal rings need a 1
 round the core, so the core and die are set on the row grid with that margin: core 116.16 um x
 113.40 um (242 sites x 30 rows), die 151.68 um x 151.20 um. After the flow, `make block` sums
 the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
-loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block.
+loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block. In `make
+check` the block runs after the characterisation, as one flow run, so that each stage has the
+cores to itself and is timed alone.
 
 The figures below are from doc/ringtop.rst, which uvring.ring.block wrote from the run at commit
 bcb01fe (`taskset -c 0,1 make block JOBS=2`). The report's utilisation, computed from the
@@ -371,7 +413,8 @@ the bench then fails at revolution 1, where stage 0 holds 1101 in place of 0001.
 
 The SDF-level estimates below were printed by `make gatesim` at commit 26019ad (typical
 Liberty, no wires). The stage took 2.0 s to 2.3 s of wall time on 2 cores (`taskset -c 2,3 make
-gatesim`).
+gatesim`). With the Liberty of the later characterisation, the 2-core CI run at commit 1207fea
+printed 2.219 ns (rtz), 2.220 ns (rto) and 3.420 ns (twin), twin / rtz 1.542, in 1 s.
 
 | ring | period ns | Liberty cycle ns | cycle class | f ns | b ns |
 |---|---|---|---|---|---|
@@ -423,38 +466,44 @@ the figures that timing the wrong edges would give, lie 46% and 39% below it.
 
 ## 10 Runs
 
-CI on a clean clone with an empty HOME, pinned to two cores, at commit 17f3fd9 (the block
-beside the characterisation; the gate-level bench came after it and takes about 2 s):
+CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 1207fea:
 
     d=$(mktemp -d); cp -r ../shared $d; git clone . $d/x; cd $d/x
     HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
-| installs (venv, pinned klayout and pytest) | 12 s |
-| pytest (296 passed, 2 strict xfails) | 203 s |
-| cells (five cells: Magic, KLayout, access points) | 6 s |
-| ring (the written rings and their census) | 0 s |
-| characterisation (extraction, ngspice runs for five cells at two corners, Liberty), beside the block | 1,431 s |
-| block (ORFS floorplan to finish, census, loop cuts, report), beside the characterisation | 404 s |
-| signoff run, whole (arcs 156 s, routed 121 s, logic 107 s, in parallel) | 203 s |
-| **total** | **1,855 s (30.9 min)** |
+| installs (Debian packages, all present) | 1 s |
+| venv (made by `make check`: pinned klayout and pytest) | 10 s |
+| pytest (347 passed, 2 strict xfails) | 227 s |
+| cells (five cells: Magic, KLayout, access points) | 4 s |
+| ring (the written rings and their census) | 1 s |
+| gatesim (the three rings at gate level) | 1 s |
+| characterisation (extraction, 266 ngspice runs for five cells at two corners, Liberty) | 459 s |
+| block (ORFS floorplan to finish, census, loop cuts, report; tools 153.5 s) | 197 s |
+| signoff run, whole (arcs 133 s, logic 92 s, routed 74 s, in parallel) | 168 s |
+| **total** | **1,068 s (17.8 min)** |
 
-Verdict of that run: `SIGNOFF OPEN`: drc, lvs, abutment, lef, original, pex, logic, liberty,
-arcs, lock, rebuilt, routed (uses of the five cells, lvs of the block with 4,688 devices, drc)
-and faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass; the four binding
-spec rows and the area goals of the six undrawn cells stand in signoff/pending.
+Verdict of that run: `SIGNOFF OPEN`. drc, lvs, abutment, lef, original, pex, logic, liberty,
+lock, rebuilt, routed (uses of the five cells, lvs of the block with 4,688 devices, drc) and
+faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs passes 305 of 325
+items; the 20 removal items stand in signoff/pending as a tool row (section 3). The four
+binding spec rows and the area goals of the six undrawn cells stand there too.
 
-The block's flow was measured alone as well, at commit bcb01fe with `taskset -c 0,1 make block
-JOBS=2`: 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, the sum of
-the flow's step logs) and make, file copies and the checks after the flow the other 48 s.
-Detailed routing is the longest step (130 s on 2 cores). Beside the characterisation in CI the
-same stage took 404 s, the tools 301.9 s, because the two share the cores.
+`make charz lib` alone on 2 cores at commit 3e00d2e (`taskset -c 0,1 make charz lib`) took
+479.4 s of wall time: 948 s of ngspice time in 266 runs, of which arcs 464 s, constraints 373
+s, pins 95 s, static 8 s and the mirror checks 8 s. At commit 7287f8d the same five cells took
+1,114 s on 2 cores (374 runs, 1,833 s of ngspice time). The cost fell where it lay: the
+register bits' QF arcs take their mirror images' figures with a one-point check (28 arc runs a
+cell and corner became 16 and the check), the constraint searches run a sweep of seven trials
+and then three runs of four from operating points in place of three runs of nine after setup
+vectors, the arc and pin decks step at 10 ps in place of 5 ps, and the decks' leads and the pin
+copies were cut by measurement. Steps tried and dropped because they moved the Liberty by 1% or
+more: a 50 ps or 20 ps step, starting the arcs from the operating point, a shorter arc or pin
+window.
 
-The characterisation stage is over its budget. In one pool on two cores it took 1,114 s for
-five cells at two corners at commit 7287f8d, and 1,431 s at 17f3fd9 beside the block, against
-the plan's 15 min for all eleven. A C2 costs about 14 s of ngspice time a corner (7 runs), a
-C2 with reset or set about 55 s (24 runs), and a register bit about 400 s (66 runs: its arcs
-over up to six side states each, and the race and pulse searches against DT, DF and EN), from
-`make charz` at commit 7287f8d on eight workers. signoff/pending holds the item
-(brief:budget:charz).
+The block's flow alone on 2 cores, at commit bcb01fe with `taskset -c 0,1 make block JOBS=2`,
+took 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, the sum of the
+flow's step logs) and make, file copies and the checks after the flow the other 48 s. Detailed
+routing is the longest step (130 s on 2 cores). In the CI run above it took 197 s, the tools
+153.5 s.
