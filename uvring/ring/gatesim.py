@@ -211,18 +211,6 @@ TRACE = re.compile(r"^TRACE (\w+) (\d+\.\d) ([01xz]) ([01xz]{4}) ([01xz]{4})$")
 KNOWN = (re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$"),)
 
 
-def code_word(spacer: int, true: str, false: str) -> tuple[int, ...] | None:
-    word = []
-    for t, f in zip(true, false):
-        if t not in "01" or f not in "01":
-            return None
-        active_t, active_f = int(t) != spacer, int(f) != spacer
-        if active_t == active_f:
-            return None
-        word.append(int(active_t))
-    return tuple(word)
-
-
 def judge(text: str, cycles: dict[str, Cycle], stages: int = rings.STAGES,
           count: int = COUNT) -> Result:
     result = Result()
@@ -273,7 +261,7 @@ def judge_ring(ring: Ring, trace, token_ps: float, cycle: Cycle | None, stages: 
         if time_ps <= token_ps:
             continue
         if done == data_level:
-            word = code_word(spacer, true, false)
+            word = wordmap.code_word(spacer, true, false)
             if word is None:
                 result.failures.append(f"{ring.name}: word QT {true} QF {false} at "
                                        f"{time_ps} ps is no code word")

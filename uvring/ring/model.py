@@ -6,6 +6,7 @@ from __future__ import annotations
 import heapq
 import random
 
+from . import wordmap
 from .rings import OUTPUTS, Instance
 
 
@@ -108,13 +109,8 @@ class Model:
 # ----------------------------------------------------------------------------------------
 def stage0_word(model: Model, port: str, spacer: int, bits: int) -> tuple | None:
     """Stage 0's word from its rails, None where a bit is not one rail away from the spacer."""
-    word = []
-    for bit in range(bits):
-        true, false = model.level[f"{port}_QT{bit}"], model.level[f"{port}_QF{bit}"]
-        if (true != spacer) == (false != spacer):
-            return None
-        word.append(int(true != spacer))
-    return tuple(word)
+    return wordmap.code_word(spacer, [model.level[f"{port}_QT{bit}"] for bit in range(bits)],
+                             [model.level[f"{port}_QF{bit}"] for bit in range(bits)])
 
 
 def run_ring(instances: list[Instance], ring, bits: int, words: int, seed: int = 1,

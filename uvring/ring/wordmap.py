@@ -99,5 +99,19 @@ def check(word_map, stages: int, token=TOKEN, dropped: int = DROPPED,
     return seen
 
 
+def code_word(spacer: int, true, false) -> tuple[int, ...] | None:
+    """The word that dual-rail levels carry (0, 1, or their characters), or None where a bit
+    is not exactly one rail away from the spacer or a level is neither 0 nor 1."""
+    word = []
+    for t, f in zip(true, false):
+        if str(t) not in ("0", "1") or str(f) not in ("0", "1"):
+            return None
+        active_t, active_f = int(t) != spacer, int(f) != spacer
+        if active_t == active_f:
+            return None
+        word.append(int(active_t))
+    return tuple(word)
+
+
 def text(word: tuple[int, ...]) -> str:
     return "".join(str(b) for b in word)
