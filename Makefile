@@ -49,8 +49,14 @@ $(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib | $(VENV_DON
 	$(PYTHON) -m uvring views $* --build $(BUILD)
 
 # the three rings of uv_ringtop as structural Verilog, with each ring's census
+RING_NETLIST := $(BUILD)/ring/uv_ringtop.v
 ring: | $(VENV_DONE)
-	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v
+	$(PYTHON) -m uvring.ring --out $(RING_NETLIST)
+
+# The block's flow reads this netlist, so it is written again when the writer, the kit-gate
+# forms or the typical Liberty that sizes the acknowledge inverters is newer.
+$(RING_NETLIST): uvring/ring/*.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
+	$(PYTHON) -m uvring.ring --out $@
 
 # the three rings at gate level with SDF delays from the typical Liberty
 gatesim: | $(VENV_DONE)
@@ -73,13 +79,13 @@ COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 block: ring cells
 	$(call stage,block,$(MAKE) --no-print-directory block-flow)
 
-block-flow: | $(VENV_DONE)
+block-flow: $(RING_NETLIST) cells | $(VENV_DONE)
 	rm -rf $(BLOCK)
 	$(MAKE) -C $(FLOW_HOME) NUM_CORES=$(JOBS) DESIGN_CONFIG=$(CURDIR)/flow/ring/config.mk \
 	  WORK_HOME=$(BLOCK)/work finish
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
 	$(PYTHON) -m uvring.ring.tooltime $(BLOCK)/work/logs
-	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v --compare $(BLOCK)/6_final.v
+	$(PYTHON) -m uvring.ring --out $(RING_NETLIST) --compare $(BLOCK)/6_final.v
 	$(PYTHON) -m uvring.ring.loops $(BLOCK)/6_final.v --lib lib/uvring_tt.lib --corner tt \
 	  --lib lib/uvring_ss.lib --corner ss
 	$(PYTHON) -m uvring.ring.block --route-json $(BLOCK_LOGS)/5_2_route.json \

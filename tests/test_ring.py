@@ -4,15 +4,18 @@
 from __future__ import annotations
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from uvring import kitgates
-from uvring.ring import census, model, rings, wordmap
+from uvring.ring import census, libcells, model, rings, wordmap
 from uvring.ring.__main__ import main
 
 CASES = Path(__file__).parent / "cases" / "ring"
+REPO = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -93,16 +96,16 @@ def test_census_of_each_ring(design):
     c2 = n * (3 + 4 * xors)                           # completion tree and minterms
     gates = n * (bits + 2 * xors) + bits              # validity, DIMS rails, token merge
     assert table["rtz"] == {"uv_c2_1": c2, "uv_c2r_1": 2 * bits, "uv_drreg_r_1": (n - 1) * bits,
-                            "sg13g2_or2_1": gates, "sg13g2_inv_1": n - 1, "sg13g2_inv_2": 1}
+                            "sg13g2_or2_1": gates, "sg13g2_inv_4": n}
     assert table["rto"] == {"uv_c2_1": c2, "uv_c2s_1": 2 * bits, "uv_drreg_s_1": (n - 1) * bits,
-                            "sg13g2_and2_1": gates, "sg13g2_inv_1": n - 1, "sg13g2_inv_2": 1}
+                            "sg13g2_and2_1": gates, "sg13g2_inv_4": n}
     assert sum(table["rtz"].values()) == sum(table["rto"].values()) == 128
     assert sum(table["twin"].values()) == 416
 
 
 def test_twin_takes_the_kitgate_forms(design):
     twin = rings.census(i for i in design.instances if i.ring == "twin")["twin"]
-    expected = {"sg13g2_or2_1": 44, "sg13g2_inv_1": 3, "sg13g2_inv_2": 1}
+    expected = {"sg13g2_or2_1": 44, "sg13g2_inv_4": 4}
     for cell, count in (("uv_c2_1", 60), ("uv_c2r_1", 8), ("uv_drreg_r_1", 12)):
         for gate in rings.KIT_FORMS[cell].gates:
             expected[gate.cell] = expected.get(gate.cell, 0) + count
@@ -122,12 +125,133 @@ def test_every_ring_has_its_ports(design):
     assert len(names) == 33
 
 
-def test_acknowledge_fanout_rule_alike_in_every_ring(design):
-    for ring in ("rtz", "rto", "twin"):
-        cells = {i.name: i.cell for i in design.instances if i.name.endswith("_ack")
-                 and i.ring == ring}
-        assert cells == {f"{ring}_stage1_ack": "sg13g2_inv_2", f"{ring}_stage2_ack": "sg13g2_inv_1",
-                         f"{ring}_stage3_ack": "sg13g2_inv_1", f"{ring}_stage0_ack": "sg13g2_inv_1"}
+# ----------------------------------------------------------------------------------------
+# Acknowledge inverters
+# ----------------------------------------------------------------------------------------
+def enable_pins_ff(design, net: str) -> float:
+    cells = rings.liberty_cells()
+    return 1000.0 * sum(cells[i.cell].capacitance[pin] for i in design.instances
+                        for pin, found in i.pins.items()
+                        if found == net and pin not in rings.OUTPUTS)
+
+
+def test_enable_loads_by_hand(design):
+    """Pins on each enable net from the Liberty's figures: 8 uv_c2r_1 B (3.51 fF), 4
+    uv_drreg_r_1 EN (7.67 fF), 4 uv_drreg_s_1 EN (6.54 fF), and in the twin 8 rails of
+    sg13g2_nand2_1 B (2.98 fF) and sg13g2_o21ai_1 A2 (3.34 fF)."""
+    assert enable_pins_ff(design, "rtz_en0") == pytest.approx(8 * 3.51, abs=0.05)
+    assert enable_pins_ff(design, "rtz_en1") == pytest.approx(4 * 7.67, abs=0.05)
+    assert enable_pins_ff(design, "rto_en2") == pytest.approx(4 * 6.54, abs=0.05)
+    assert enable_pins_ff(design, "twin_en3") == pytest.approx(8 * (2.98 + 3.34), abs=0.05)
+
+
+def test_acknowledge_inverters_follow_the_load_rule(design):
+    """Every inverter is the rule's choice at its loads, and the same with no wire at all."""
+    cells = rings.liberty_cells()
+    found = {i.name: i for i in design.instances if i.name.endswith("_ack")}
+    assert len(found) == 3 * rings.STAGES
+    for name, inst in found.items():
+        root = next(i for i in design.instances if inst.pins["A"] in
+                    [net for pin, net in i.pins.items() if pin in rings.OUTPUTS])
+        output = next(pin for pin, net in root.pins.items() if net == inst.pins["A"])
+        done = enable_pins_ff(design, inst.pins["A"]) - 1000.0 * cells[inst.cell].capacitance["A"]
+        enable = enable_pins_ff(design, inst.pins["Y"])
+        for wire_done, wire_enable in ((rings.DONE_WIRE_FF, rings.ENABLE_WIRE_FF), (0.0, 0.0)):
+            assert rings.choose_inverter(cells, root.cell, output, (done + wire_done) / 1000,
+                                         (enable + wire_enable) / 1000) == inst.cell, name
+        assert inst.cell == "sg13g2_inv_4"
+
+
+def boundary_ff(cells, root: str, output: str, done: float, smaller: str, larger: str) -> float:
+    """Enable-net load, fF, at which two inverters take equal steps, by bisection."""
+    def gain(enable_ff):
+        return (rings.acknowledge_step(cells, root, output, done, smaller, enable_ff / 1000)
+                - rings.acknowledge_step(cells, root, output, done, larger, enable_ff / 1000))
+    low, high = 0.0, 200.0
+    assert gain(low) < 0 < gain(high)
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gain(middle) < 0 else (low, middle)
+    return low
+
+
+# Each root with its done net's pins (the twin's a21oi also drives its form's loop inverter,
+# sg13g2_inv_1 A, 2.87 fF) and the ranges in fF that hold the boundaries of the typical
+# Liberty at commit d91221e (4.43 and 19.79 fF, 9.07 and 39.21 fF).
+ROOTS = {
+    ("uv_c2_1", "Q", 0.0):         ((3.5, 5.5), (16.0, 24.0)),
+    ("sg13g2_a21oi_1", "Y", 2.87): ((7.0, 11.0), (32.0, 46.0)),
+}
+
+
+@pytest.mark.parametrize("root, output, done_pins", list(ROOTS), ids=["uv_c2_1", "a21oi"])
+@pytest.mark.parametrize("order", [1, -1], ids=["inv_1_first", "inv_4_first"])
+def test_each_choice_just_past_its_boundary(root, output, done_pins, order):
+    cells = rings.liberty_cells()
+    done = (done_pins + rings.DONE_WIRE_FF) / 1000
+    low = boundary_ff(cells, root, output, done, "sg13g2_inv_1", "sg13g2_inv_2")
+    high = boundary_ff(cells, root, output, done, "sg13g2_inv_2", "sg13g2_inv_4")
+    ranges = ROOTS[root, output, done_pins]
+    assert ranges[0][0] < low < ranges[0][1] and ranges[1][0] < high < ranges[1][1]
+    inverters = rings.INVERTERS[::order]
+    for enable_ff, expected in ((low - 0.05, "sg13g2_inv_1"), (low + 0.05, "sg13g2_inv_2"),
+                                (high - 0.05, "sg13g2_inv_2"), (high + 0.05, "sg13g2_inv_4")):
+        assert rings.choose_inverter(cells, root, output, done, enable_ff / 1000,
+                                     inverters) == expected, enable_ff
+
+
+def test_a_bigger_inverter_loads_the_root():
+    """At one enable load the root's share of the step grows with the inverter's input."""
+    cells = rings.liberty_cells()
+    steps = [rings.acknowledge_step(cells, "uv_c2_1", "Q", 0.005, cell, 0.0)
+             for cell in rings.INVERTERS]
+    root = [sum(rings.slowest_arc(cells["uv_c2_1"], "uv_c2_1", "Q",
+                                  0.005 + cells[cell].capacitance["A"])) for cell in rings.INVERTERS]
+    assert root[0] < root[1] < root[2]
+    assert steps[0] < steps[2]                     # with no load to drive, inv_1 wins
+
+
+def test_tie_goes_to_the_smaller_input_in_both_orders():
+    cells = dict(rings.liberty_cells())
+    cells["sg13g2_inv_2b"] = cells["sg13g2_inv_2"]
+    for inverters in (("sg13g2_inv_2", "sg13g2_inv_2b"), ("sg13g2_inv_2b", "sg13g2_inv_2")):
+        assert rings.choose_inverter(cells, "uv_c2_1", "Q", 0.005, 0.012,
+                                     inverters) == "sg13g2_inv_2"
+
+
+def test_missing_liberty_entry_fails(design):
+    cells = dict(rings.liberty_cells())
+    del cells["sg13g2_inv_4"]
+    with pytest.raises(libcells.DelayError, match="no Liberty of sg13g2_inv_4"):
+        rings.choose_inverter(cells, "uv_c2_1", "Q", 0.005, 0.05)
+    with pytest.raises(libcells.DelayError, match="no Liberty of sg13g2_inv_4"):
+        rings.block(cells=cells)
+    cells = dict(rings.liberty_cells())
+    del cells["uv_drreg_r_1"]
+    with pytest.raises(libcells.DelayError, match="no Liberty of uv_drreg_r_1"):
+        rings.block(cells=cells)
+    cells = dict(rings.liberty_cells())
+    cells["sg13g2_inv_2"] = libcells.CellTiming({}, cells["sg13g2_inv_2"].arcs)
+    with pytest.raises(libcells.DelayError, match="sg13g2_inv_2: no capacitance of pin A"):
+        rings.choose_inverter(cells, "uv_c2_1", "Q", 0.005, 0.05)
+    cells = dict(rings.liberty_cells())
+    cells["uv_c2_1"] = libcells.CellTiming(cells["uv_c2_1"].capacitance, [])
+    with pytest.raises(libcells.DelayError, match="uv_c2_1: no combinational arc into Q"):
+        rings.choose_inverter(cells, "uv_c2_1", "Q", 0.005, 0.05)
+    with pytest.raises(libcells.DelayError, match="no Liberty of uv_c2_1"):
+        rings.liberty_cells((libcells.kit_lib("tt"),))
+
+
+def test_command_without_the_kit_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    rings.liberty_cells.cache_clear()
+    try:
+        assert main(["--out", str(tmp_path / "uv_ringtop.v")]) == 2
+    finally:
+        rings.liberty_cells.cache_clear()
+    error = capsys.readouterr().err.strip()
+    assert error.startswith("uvring.ring: ") and "\n" not in error
+    assert not (tmp_path / "uv_ringtop.v").exists()
 
 
 def test_no_net_named_like_an_instance(design):
@@ -222,9 +346,9 @@ def test_added_buffer_fails(design, written, tmp_path):
 
 def test_changed_cell_type_fails(design, written, tmp_path):
     path = edited(written, tmp_path, lambda t: t.replace(
-        "sg13g2_inv_1 twin_stage2_ack ", "sg13g2_inv_2 twin_stage2_ack "))
+        "sg13g2_inv_4 twin_stage2_ack ", "sg13g2_inv_2 twin_stage2_ack "))
     with pytest.raises(census.CensusError,
-                       match="changed: twin_stage2_ack is sg13g2_inv_2, written as sg13g2_inv_1"):
+                       match="changed: twin_stage2_ack is sg13g2_inv_2, written as sg13g2_inv_4"):
         census.compare(design.instances, path)
 
 
@@ -250,3 +374,56 @@ def test_netlist_without_top_fails(design, tmp_path):
     path.write_text("module other (a);\n  input a;\nendmodule\n")
     with pytest.raises(census.CensusError, match="no module uv_ringtop"):
         census.compare(design.instances, path)
+
+
+# ----------------------------------------------------------------------------------------
+# Census of the block's flow
+# ----------------------------------------------------------------------------------------
+def test_compare_reads_the_netlist_the_flow_read_and_writes_nothing(written, tmp_path, capsys):
+    """The flow read a netlist that the writer would now write otherwise: the census holds
+    6_final.v against the one read, and leaves it as it was."""
+    read = tmp_path / "uv_ringtop.v"
+    read.write_text(written.read_text().replace("sg13g2_inv_4 twin_stage2_ack ",
+                                                "sg13g2_inv_2 twin_stage2_ack "))
+    before = (read.read_text(), read.stat().st_mtime_ns)
+    final = tmp_path / "6_final.v"
+    final.write_text(read.read_text().replace(
+        "endmodule", "  sg13g2_fill_1 FILLER_0_1 ();\nendmodule"))
+    assert main(["--out", str(read), "--compare", str(final)]) == 0
+    assert "equal those of" in capsys.readouterr().out
+    assert main(["--out", str(read), "--compare", str(written)]) == 1
+    assert ("changed: twin_stage2_ack is sg13g2_inv_4, written as sg13g2_inv_2"
+            in capsys.readouterr().err)
+    assert (read.read_text(), read.stat().st_mtime_ns) == before
+
+
+def test_compare_without_the_read_netlist_fails(tmp_path, written, capsys):
+    absent = tmp_path / "absent.v"
+    assert main(["--out", str(absent), "--compare", str(written)]) == 1
+    assert "not found" in capsys.readouterr().err
+    assert not absent.exists()
+
+
+def test_block_flow_writes_the_netlist_it_compares(tmp_path):
+    """make -n block-flow on an empty build folder, with a stand-in for ORFS: the writer runs
+    before the flow, and the census after it reads the same file."""
+    make = shutil.which("make")
+    assert make, "make is not on PATH"
+    venv, flow = tmp_path / "venv", tmp_path / "flow"
+    venv.mkdir()
+    flow.mkdir()
+    (venv / ".uvring-pins").touch()
+    (flow / "Makefile").write_text("finish:\n\techo stand-in flow\n")
+    build = tmp_path / "build"
+    run = subprocess.run([make, "-n", "--no-print-directory", "block-flow", f"BUILD={build}",
+                          f"VENV={venv}", f"FLOW_HOME={flow}"], cwd=REPO, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    netlist = f"--out {build}/ring/uv_ringtop.v"
+    write = [k for k, line in enumerate(lines) if "-m uvring.ring " in line and netlist in line
+             and "--compare" not in line]
+    flow = [k for k, line in enumerate(lines) if line.rstrip().endswith(" finish")]
+    compare = [k for k, line in enumerate(lines) if f"{netlist} --compare" in line]
+    assert len(write) == len(compare) == 1 and flow
+    assert write[0] < flow[0] < compare[0]

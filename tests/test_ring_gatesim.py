@@ -7,10 +7,13 @@ import shutil
 import statistics
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from uvring import kitgates
+from uvring.liberty import table_grid
 from uvring.ring import gatesim, rings, sdf, wordmap
 
 REPO = Path(__file__).resolve().parents[1]
@@ -100,7 +103,7 @@ def test_lookup_by_hand():
     """One kit table entry on the grid, midway between two loads and beyond the last."""
     cells = sdf.read_cells(sdf.libraries("tt", REPO / "lib" / "uvring_tt.lib"), {"sg13g2_inv_1"})
     table = next(a for a in cells["sg13g2_inv_1"].arcs).tables["cell_rise"]
-    first, second, rows = sdf.table_grid(table, "inv")
+    first, second, rows = table_grid(table, "inv")
     assert sdf.lookup(table, first[1], second[2], "inv") == pytest.approx(rows[1][2])
     middle = (second[2] + second[3]) / 2
     assert sdf.lookup(table, first[1], middle, "inv") == pytest.approx((rows[1][2] + rows[1][3]) / 2)
@@ -225,6 +228,47 @@ def test_liberty_cycle_classes(bench):
         assert cycle.loop == pytest.approx(2 * (cycle.f + cycle.b))
         assert cycle.period == max(cycle.token, cycle.bubble, cycle.loop)
         assert cycle.kind == "bubble trip"
+
+
+# ----------------------------------------------------------------------------------------
+# State loops of the kit-gate forms
+# ----------------------------------------------------------------------------------------
+TWIN_FORMS = ("uv_c2_1", "uv_c2r_1", "uv_drreg_r_1")
+
+
+def renamed(form: kitgates.Form, old: str, new: str, declared: bool = True) -> kitgates.Form:
+    """FORM with gate OLD named NEW, its feedback declaration following it or dropped."""
+    gates = tuple(replace(gate, name=gate.name.replace(old, new)) for gate in form.gates)
+    feedback = tuple((gate.replace(old, new), pin) for gate, pin in form.feedback)
+    return replace(form, gates=gates, feedback=feedback if declared else ())
+
+
+def test_feedback_found_by_declaration_not_by_name(bench, tmp_path, monkeypatch):
+    folder, design, delays, cycles, text = bench
+    for cell in TWIN_FORMS:
+        monkeypatch.setitem(rings.KIT_FORMS, cell, renamed(rings.KIT_FORMS[cell], "XINV", "XLOOP"))
+    design, _, found = gatesim.prepare(tmp_path, "tt")
+    assert not any("_xinv" in i.name for i in design.instances)
+    assert sum(1 for i in design.instances if i.feedback) == 92
+    assert found["twin"].period == pytest.approx(cycles["twin"].period, abs=1e-9)
+
+
+def test_gate_renamed_without_its_declaration_is_refused():
+    with pytest.raises(kitgates.KitGateError, match="feedback gate XINV is not one of its gates"):
+        replace(kitgates.USERS, gates=renamed(kitgates.USERS, "XINV", "XLOOP", False).gates)
+    with pytest.raises(kitgates.KitGateError, match="reads NAND_AB, not an output"):
+        replace(kitgates.USERS, feedback=(("XAOI", "A1"),))
+
+
+def test_undeclared_state_loop_stops_the_bench_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(rings.KIT_FORMS, "uv_c2_1",
+                        renamed(rings.KIT_FORMS["uv_c2_1"], "XINV", "XLOOP", declared=False))
+    assert gatesim.main(["--out", str(tmp_path / "b")]) == 1
+    captured = capsys.readouterr()
+    error = captured.err.strip().splitlines()
+    assert len(error) == 1 and captured.out == ""
+    assert error[0].startswith("uvring.ring.gatesim: a loop that no kit-gate form declares")
+    assert "twin_" in error[0] and " -> " in error[0]
 
 
 # ----------------------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import re
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 import pytest
@@ -53,15 +55,52 @@ def test_opensta_reports_no_loop(report):
     assert loops.opensta_failures(report) == []
 
 
-@pytest.mark.parametrize("line", [
-    "set_disable_timing [get_pins {rtz_stage*_ack/A}]",
-    "set_disable_timing [get_pins {rto_stage0_c2*/A}]",
-    "set_disable_timing [get_pins {twin_stage0_c2*_xnand/A twin_stage0_c2*_xoai/A1}]",
-    "set_disable_timing [get_pins {twin_*_xinv*/A}]",
-])
+def cut_lines() -> list[str]:
+    return [line for line in SDC.read_text().splitlines()
+            if line.startswith("set_disable_timing")]
+
+
+def patterns(line: str) -> list[str]:
+    match = re.fullmatch(r"set_disable_timing \[get_pins \{([^}]*)\}\]", line)
+    assert match, f"unparsed cut: {line}"
+    return match.group(1).split()
+
+
+def test_sdc_has_three_groups_of_one_line_a_ring():
+    lines = cut_lines()
+    assert len(lines) == 7
+    assert all(len(patterns(line)) in (1, 2) for line in lines)
+
+
+@pytest.mark.parametrize("line", cut_lines())
 def test_each_cut_is_needed(netlist, tmp_path, line):
     report = loops.parse(loops.run_sta(netlist, libs("tt"), sdc_without(tmp_path, line)))
     assert any("is not cut" in failure for failure in loops.judge(report))
+
+
+@pytest.mark.parametrize("pattern", [p for line in cut_lines() if len(patterns(line)) > 1
+                                     for p in patterns(line)])
+def test_each_pattern_of_a_two_pattern_cut_is_needed(netlist, tmp_path, pattern):
+    line = next(line for line in cut_lines() if pattern in patterns(line))
+    rest = " ".join(p for p in patterns(line) if p != pattern)
+    path = tmp_path / "cut.sdc"
+    path.write_text(SDC.read_text().replace(line, f"set_disable_timing [get_pins {{{rest}}}]"))
+    report = loops.parse(loops.run_sta(netlist, libs("tt"), path))
+    assert any("is not cut" in failure for failure in loops.judge(report))
+
+
+def test_feedback_cut_names_the_declared_feedback_pins():
+    """The SDC's state-loop cut matches the feedback pins that the kit-gate forms declare,
+    no more and no fewer, on the written netlist."""
+    design = rings.block()
+    pins = [f"{i.name}/{pin}" for i in design.instances for pin in i.pins]
+    declared = {f"{i.name}/{i.feedback}" for i in design.instances if i.feedback}
+    assert len(declared) == 92
+    matched = {line: {pin for pin in pins for p in patterns(line) if fnmatchcase(pin, p)}
+               for line in cut_lines()}
+    feedback = [line for line, found in matched.items() if found & declared]
+    assert len(feedback) == 1
+    assert matched[feedback[0]] == declared
 
 
 def test_cut_naming_no_pin_fails(netlist, tmp_path):

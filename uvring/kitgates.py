@@ -112,6 +112,18 @@ class Form:
     gates: tuple[Gate, ...]
     ports: tuple[str, ...] = ("A", "B", "Q", "VDD", "VSS")
     kind: str = "C2"
+    feedback: tuple[tuple[str, str], ...] = ()   # (gate, pin) where an output re-enters
+
+    def __post_init__(self):
+        """Each declared feedback pin must read one of the form's outputs."""
+        gates = {gate.name: gate for gate in self.gates}
+        outputs = {port for port in self.ports if port.startswith("Q")}
+        for name, pin in self.feedback:
+            if name not in gates:
+                raise KitGateError(f"{self.cell}: feedback gate {name} is not one of its gates")
+            if gates[name].pins.get(pin) not in outputs:
+                raise KitGateError(f"{self.cell}: feedback pin {name}/{pin} reads "
+                                   f"{gates[name].pins.get(pin)}, not an output of the form")
 
     @property
     def cells(self) -> list[str]:
@@ -126,14 +138,14 @@ USERS = Form("kitgate_c2_a21oi", "users' form, Q = a21oi(A1 = nand2(A, B), A2 = 
     Gate("XNOR",  "sg13g2_nor2_1",  {"Y": "NOR_AB", "A": "A", "B": "B"}),
     Gate("XINV",  "sg13g2_inv_1",   {"Y": "X", "A": "Q"}),
     Gate("XAOI",  "sg13g2_a21oi_1", {"Y": "Q", "A1": "NAND_AB", "A2": "X", "B1": "NOR_AB"}),
-))
+), feedback=(("XINV", "A"),))
 
 THREE = Form("kitgate_c2_o21ai", "three-gate form, Q = nand2(nand2(A, B), o21ai(A1 = A, "
              "A2 = B, B1 = Q))", (
     Gate("XNAND", "sg13g2_nand2_1", {"Y": "NAND_AB", "A": "A", "B": "B"}),
     Gate("XOAI",  "sg13g2_o21ai_1", {"Y": "X", "A1": "A", "A2": "B", "B1": "Q"}),
     Gate("XOUT",  "sg13g2_nand2_1", {"Y": "Q", "A": "NAND_AB", "B": "X"}),
-))
+), feedback=(("XOAI", "B1"),))
 
 FORMS = (USERS, THREE)
 PORTS = ["A", "B", "Q", "VDD", "VSS"]
@@ -629,6 +641,7 @@ RTZ_RAIL = {
     "XINV":  ("sg13g2_inv_1",    {"Y": "X", "A": "Q"}),
     "XAOI":  ("sg13g2_a21oi_1",  {"Y": "Q", "A1": "NAND", "A2": "X", "B1": "NOR"}),
 }
+RTZ_LOOP = ("XINV", "A")              # the rail's feedback gate and its pin on Q
 
 # SET must hold B1 and one of A1, A2 at 0: nor3 takes the NOR, and nor2(Q, SET) takes the
 # loop inverter. The nand2 on the data path is kept: a21oi(D, EN, SET) in its place costs the
@@ -639,31 +652,39 @@ RTO_RAIL = {
     "XNOR2": ("sg13g2_nor2_1",   {"Y": "X", "A": "Q", "B": "SET"}),
     "XAOI":  ("sg13g2_a21oi_1",  {"Y": "Q", "A1": "NAND", "A2": "X", "B1": "NOR"}),
 }
+RTO_LOOP = ("XNOR2", "A")
+
+
+def rail_loops(loop: tuple[str, str]) -> tuple[tuple[str, str], ...]:
+    return tuple((f"{loop[0]}_{side}", loop[1]) for side in ("T", "F"))
+
 
 RTZ_FORM = Form("kitgate_drreg_r", "two users' C2s, QT = C(DT, EN) and QF = C(DF, EN), "
                 "B1 = o21ai(A1 = D, A2 = EN, B1 = RESET_B) in place of nor2(D, EN)",
                 rail("T", RTZ_RAIL) + rail("F", RTZ_RAIL),
-                ("DT", "DF", "EN", "RESET_B", "QT", "QF", "VDD", "VSS"), "register bit")
+                ("DT", "DF", "EN", "RESET_B", "QT", "QF", "VDD", "VSS"), "register bit",
+                rail_loops(RTZ_LOOP))
 RTO_FORM = Form("kitgate_drreg_s", "two users' C2s, QT = C(DT, EN) and QF = C(DF, EN), "
                 "B1 = nor3(A = D, B = EN, C = SET) in place of nor2(D, EN) and A2 = nor2(A = Q, "
                 "B = SET) in place of inv(Q)",
                 rail("T", RTO_RAIL) + rail("F", RTO_RAIL),
-                ("DT", "DF", "EN", "SET", "QT", "QF", "VDD", "VSS"), "register bit")
+                ("DT", "DF", "EN", "SET", "QT", "QF", "VDD", "VSS"), "register bit",
+                rail_loops(RTO_LOOP))
 
 # One rail alone, with A for D and B for EN: the users' C2 with a reset or set, as stage 0 of
 # the twin ring takes it in place of uv_c2r_1.
-def single(cell: str, title: str, gates: dict, control: str) -> Form:
+def single(cell: str, title: str, gates: dict, control: str, loop: tuple[str, str]) -> Form:
     nets = {"D": "A", "EN": "B"}
     return Form(cell, title,
                 tuple(Gate(stem, kit_cell, {pin: nets.get(net, net) for pin, net in pins.items()})
                       for stem, (kit_cell, pins) in gates.items()),
-                ("A", "B", control, "Q", "VDD", "VSS"), f"C2 with {control}")
+                ("A", "B", control, "Q", "VDD", "VSS"), f"C2 with {control}", (loop,))
 
 
 RTZ_C2 = single("kitgate_c2r", "users' form with B1 = o21ai(A1 = A, A2 = B, B1 = RESET_B) in "
-                "place of nor2(A, B)", RTZ_RAIL, "RESET_B")
+                "place of nor2(A, B)", RTZ_RAIL, "RESET_B", RTZ_LOOP)
 RTO_C2 = single("kitgate_c2s", "users' form with B1 = nor3(A, B, SET) in place of nor2(A, B) "
-                "and A2 = nor2(Q, SET) in place of inv(Q)", RTO_RAIL, "SET")
+                "and A2 = nor2(Q, SET) in place of inv(Q)", RTO_RAIL, "SET", RTO_LOOP)
 
 OUTPUTS = ("QT", "QF")
 INVERSE = {"QT": "XT", "QF": "XF"}    # the net of each rail that holds the inverse of its output

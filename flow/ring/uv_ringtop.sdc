@@ -24,7 +24,7 @@ set_disable_timing [get_pins {twin_stage0_c2*_xnand/A twin_stage0_c2*_xoai/A1}]
 # ----------------------------------------------------------------------------------------
 # Kit-gate C2 state loops
 # ----------------------------------------------------------------------------------------
-# Cut at the feedback inverter of each users' C2 in the twin: a21oi Y, inv, a21oi A2 is the
-# loop that holds the C2's state. The uv cells hold state inside a statetable and have no
-# such loop.
+# Cut at the feedback inverter of each users' C2 in the twin, the pin that its kit-gate form
+# declares as its feedback: a21oi Y, inv, a21oi A2 is the loop that holds the C2's state. The
+# uv cells hold state inside a statetable and have no such loop.
 set_disable_timing [get_pins {twin_*_xinv*/A}]

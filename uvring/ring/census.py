@@ -45,6 +45,12 @@ def read_instances(netlist: Path, top: str = TOP) -> dict[str, str]:
     return {name: cell["type"] for name, cell in modules[top]["cells"].items()}
 
 
+def instances(netlist: Path) -> list[Instance]:
+    """The ring instances of a written netlist, read back by yosys."""
+    return [Instance(name, cell, {}, ring_of(name) or "")
+            for name, cell in read_instances(netlist).items()]
+
+
 def ring_of(name: str) -> str | None:
     for ring in RINGS:
         if name.startswith(f"{ring.name}_"):

@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
-from graphlib import TopologicalSorter
+from graphlib import CycleError, TopologicalSorter
 from pathlib import Path
 
 from .. import kit
@@ -53,12 +53,12 @@ FLIP = {"rise": "fall", "fall": "rise"}
 
 def timing_graph(instances: list[Instance], delays: sdf.Delays):
     """(net, edge) -> {(net, edge): delay} over the cell arcs of one ring. The twin's C2 state
-    loops (the feedback inverter into a21oi A2) are left out."""
+    loops are left out at the pin that each kit-gate form declares as its feedback."""
     by_name = {inst.name: inst for inst in instances}
     graph: dict[tuple[str, str], dict[tuple[str, str], float]] = {}
     for (name, source, sink), (rise, fall) in delays.arcs.items():
         inst = by_name.get(name)
-        if inst is None or "_xinv" in name:
+        if inst is None or source == inst.feedback:
             continue
         sense = delays.senses[name, source, sink]
         if sense not in ("positive_unate", "negative_unate"):
@@ -88,8 +88,15 @@ def longest(graph, sources: set, targets: set, stops: set[str]) -> float:
     for node, succ in reach.items():
         for target in succ:
             order.add(target, node)
+    try:
+        nodes = list(order.static_order())
+    except CycleError as exc:
+        cycle = exc.args[1]
+        shown = " -> ".join(f"{net} {edge}" for net, edge in cycle[:6])
+        raise GateSimError(f"a loop that no kit-gate form declares as its feedback: {shown}"
+                           f"{' ...' if len(cycle) > 6 else ''}") from None
     best: dict = {node: 0.0 for node in sources}
-    for node in order.static_order():
+    for node in nodes:
         if node not in best or node in targets:
             continue
         for target in reach.get(node, ()):

@@ -32,6 +32,7 @@ FUNCTIONS = {
     "sg13g2_and2_1":  lambda p: {"X": p["A"] & p["B"]},
     "sg13g2_inv_1":   lambda p: {"Y": 1 - p["A"]},
     "sg13g2_inv_2":   lambda p: {"Y": 1 - p["A"]},
+    "sg13g2_inv_4":   lambda p: {"Y": 1 - p["A"]},
     "sg13g2_nand2_1": lambda p: {"Y": 1 - (p["A"] & p["B"])},
     "sg13g2_nor2_1":  lambda p: {"Y": 1 - (p["A"] | p["B"])},
     "sg13g2_nor3_1":  lambda p: {"Y": 1 - (p["A"] | p["B"] | p["C"])},

@@ -4,12 +4,15 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
 
 from .. import kitgates
-from . import wordmap
+from . import libcells, wordmap
 
 TOP = "uv_ringtop"
 STAGES = 4
+REPO = Path(__file__).resolve().parents[2]
 
 
 class RingError(ValueError):
@@ -67,6 +70,7 @@ PINS = {
     "sg13g2_and2_1":  ("X", "A", "B"),
     "sg13g2_inv_1":   ("Y", "A"),
     "sg13g2_inv_2":   ("Y", "A"),
+    "sg13g2_inv_4":   ("Y", "A"),
     "sg13g2_nand2_1": ("Y", "A", "B"),
     "sg13g2_nor2_1":  ("Y", "A", "B"),
     "sg13g2_nor3_1":  ("Y", "A", "B", "C"),
@@ -75,10 +79,6 @@ PINS = {
 }
 OUTPUTS = {"Q", "QT", "QF", "X", "Y"}
 
-# Acknowledge inverter: sg13g2_inv_2 where it drives more register inputs than this, counted
-# on the uv cells' pins in every ring, so the twin's inverters are the custom rings'.
-ACK_FANOUT = 4
-
 
 @dataclass(frozen=True)
 class Instance:
@@ -86,14 +86,81 @@ class Instance:
     cell: str
     pins: dict = field(compare=False)  # pin -> net
     ring: str = ""
+    feedback: str = field(default="", compare=False)   # pin that closes a kit form's state loop
+
+
+# ----------------------------------------------------------------------------------------
+# Acknowledge inverters
+# ----------------------------------------------------------------------------------------
+# Each acknowledge inverter is the one of INVERTERS that makes the step from the completion
+# root's inputs to the enable net shortest: the root's slowest arc into the done net, loaded
+# by its pins, DONE_WIRE_FF and the inverter's input, plus the inverter's arc into the
+# enable net, loaded by the pins it drives and ENABLE_WIRE_FF. Both are read from the typical
+# Liberty at SIZING_TRANSITION_NS on their inputs and taken as the mean of the two waves
+# (the root's rise with the inverter's fall, and the reverse). A tie goes to the smaller
+# input capacitance, then to the first name. Ports are not counted as loads.
+INVERTERS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4")
+SIZING_CORNER = "tt"
+SIZING_TRANSITION_NS = 0.033
+ENABLE_WIRE_FF = 20.0         # extraction of the routed block: 17 to 21 fF on these nets
+DONE_WIRE_FF = 5.0            # the root and its inverter are placed side by side
+
+
+@lru_cache(maxsize=4)
+def liberty_cells(paths: tuple[Path, ...] | None = None) -> dict[str, libcells.CellTiming]:
+    """Pin capacitances and arcs of every cell a ring can place, from the typical Liberty."""
+    if paths is None:
+        paths = tuple(libcells.libraries(SIZING_CORNER,
+                                         REPO / "lib" / f"uvring_{SIZING_CORNER}.lib"))
+    return libcells.read_cells(list(paths), set(PINS))
+
+
+def slowest_arc(timing: libcells.CellTiming, cell: str, output: str,
+                load_pf: float) -> tuple[float, float]:
+    """Largest rise and fall delay, ns, of CELL's combinational arcs into OUTPUT."""
+    rise, fall = [], []
+    for arc in timing.arcs:
+        if arc.output != output or arc.kind != "combinational":
+            continue
+        where = f"{cell} {arc.related}->{output}"
+        for kind, found in (("cell_rise", rise), ("cell_fall", fall)):
+            if kind not in arc.tables:
+                raise libcells.DelayError(f"{where}: no {kind} table in Liberty")
+            found.append(libcells.lookup(arc.tables[kind], SIZING_TRANSITION_NS, load_pf, where))
+    if not rise:
+        raise libcells.DelayError(f"{cell}: no combinational arc into {output} in Liberty")
+    return max(rise), max(fall)
+
+
+def acknowledge_step(cells: dict, root: str, output: str, done_pf: float, inverter: str,
+                     enable_pf: float) -> float:
+    """ns from the root's inputs to the enable net, the mean of the two waves."""
+    for cell in (root, inverter):
+        if cell not in cells:
+            raise libcells.DelayError(f"no Liberty of {cell}")
+    if "A" not in cells[inverter].capacitance:
+        raise libcells.DelayError(f"{inverter}: no capacitance of pin A in Liberty")
+    root_rise, root_fall = slowest_arc(cells[root], root, output,
+                                       done_pf + cells[inverter].capacitance["A"])
+    inverter_rise, inverter_fall = slowest_arc(cells[inverter], inverter, "Y", enable_pf)
+    return (root_rise + inverter_fall + root_fall + inverter_rise) / 2
+
+
+def choose_inverter(cells: dict, root: str, output: str, done_pf: float, enable_pf: float,
+                    inverters: tuple[str, ...] = INVERTERS) -> str:
+    """The inverter with the shortest acknowledge step, at loads with wire included."""
+    steps = {cell: acknowledge_step(cells, root, output, done_pf, cell, enable_pf)
+             for cell in inverters}
+    return min(inverters, key=lambda cell: (steps[cell], cells[cell].capacitance["A"], cell))
 
 
 # ----------------------------------------------------------------------------------------
 # Builder of one ring
 # ----------------------------------------------------------------------------------------
 class Builder:
-    def __init__(self, ring: Ring, stages: int, word_map, token):
+    def __init__(self, ring: Ring, stages: int, word_map, token, cells: dict | None = None):
         self.ring, self.stages, self.map, self.token = ring, stages, word_map, tuple(token)
+        self.cells = cells
         self.protocol = ring.protocol
         self.instances: list[Instance] = []
 
@@ -124,13 +191,14 @@ class Builder:
         if form is None:
             self.instances.append(Instance(name, cell, dict(pins), self.ring.name))
             return
+        loops = dict(form.feedback)
         for gate in form.gates:
             nets = {pin: pins.get(net, f"{name}_{net.lower()}") for pin, net in gate.pins.items()}
             if set(nets) != set(PINS[gate.cell]):
                 raise RingError(f"{form.cell}: {gate.cell} pins {sorted(nets)} differ from "
                                 f"{PINS[gate.cell]}")
             self.instances.append(Instance(f"{name}_{gate.name.lower()}", gate.cell, nets,
-                                           self.ring.name))
+                                           self.ring.name, loops.get(gate.name, "")))
 
     def c2(self, name: str, a: str, b: str, q: str) -> None:
         self.place(name, "uv_c2_1", {"A": a, "B": b, "Q": q})
@@ -164,13 +232,39 @@ class Builder:
         self.c2(f"{prefix}_tree_high", f"{net}2", f"{net}3", high)
         self.c2(f"{prefix}_tree_root", low, high, self.done(stage))
 
+    def net_load(self, net: str) -> float:
+        """pF of the input pins on NET among the instances placed so far."""
+        total = 0.0
+        for inst in self.instances:
+            for pin, found in inst.pins.items():
+                if found == net and pin not in OUTPUTS:
+                    if inst.cell not in self.cells:
+                        raise libcells.DelayError(f"no Liberty of {inst.cell}")
+                    capacitance = self.cells[inst.cell].capacitance.get(pin)
+                    if capacitance is None:
+                        raise libcells.DelayError(f"{inst.name}: {inst.cell} has no "
+                                                  f"capacitance of pin {pin} in Liberty")
+                    total += capacitance
+        return total
+
+    def driver(self, net: str) -> tuple[Instance, str]:
+        for inst in self.instances:
+            for pin, found in inst.pins.items():
+                if found == net and pin in OUTPUTS:
+                    return inst, pin
+        raise RingError(f"net {net} has no driver")
+
     def acknowledge(self, stage: int) -> None:
-        """NOT done of STAGE enables the stage before it."""
+        """NOT done of STAGE enables the stage before it, once every register is placed."""
+        if self.cells is None:
+            raise RingError("the acknowledge inverters are sized from Liberty, and none was given")
         before = (stage - 1) % self.stages
-        fanout = 2 * wordmap.BITS if before == 0 else wordmap.BITS
-        cell = "sg13g2_inv_2" if fanout > ACK_FANOUT else "sg13g2_inv_1"
-        self.place(f"{self.ring.name}_stage{stage}_ack", cell,
-                   {"A": self.done(stage), "Y": self.enable(before)})
+        done, enable = self.done(stage), self.enable(before)
+        root, output = self.driver(done)
+        cell = choose_inverter(self.cells, root.cell, output,
+                               self.net_load(done) + DONE_WIRE_FF / 1000.0,
+                               self.net_load(enable) + ENABLE_WIRE_FF / 1000.0)
+        self.place(f"{self.ring.name}_stage{stage}_ack", cell, {"A": done, "Y": enable})
 
     def link(self, stage: int) -> list[dict]:
         """The word map from STAGE's outputs to the next stage's inputs: DIMS XORs and wires."""
@@ -215,6 +309,7 @@ class Builder:
         for stage in range(self.stages):
             self.registers(stage, inputs[stage])
             self.completion(stage)
+        for stage in range(self.stages):
             self.acknowledge(stage)
         return self.instances
 
@@ -238,11 +333,12 @@ class Block:
 
 
 def block(stages: int = STAGES, word_map=wordmap.RING_MAP, token=wordmap.TOKEN,
-          rings=RINGS) -> Block:
+          rings=RINGS, cells: dict | None = None) -> Block:
     measured = wordmap.check(word_map, stages, token)
+    cells = liberty_cells() if cells is None else cells
     instances, ports = [], []
     for ring in rings:
-        builder = Builder(ring, stages, word_map, token)
+        builder = Builder(ring, stages, word_map, token, cells)
         instances += builder.build()
         ports += builder.ports()
     check(instances, ports)
