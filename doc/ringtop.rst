@@ -7,7 +7,7 @@
 uv_ringtop: report of the routed block
 ======================================
 
-Written by uvring.ring.block from the run commit bcb01fe, taskset -c 0,1 make block JOBS=2.
+Written by uvring.ring.block from the run commit ba21d50, taskset -c 3,4 make block JOBS=2.
 
 .. list-table::
    :header-rows: 1
@@ -19,13 +19,13 @@ Written by uvring.ring.block from the run commit bcb01fe, taskset -c 0,1 make bl
    * - core
      - 116.16 um x 113.40 um
    * - cell area (fill aside)
-     - 6805.8 um2
+     - 6865.7 um2
    * - core utilisation
-     - 51.7%
+     - 52.1%
    * - fill cells
-     - 1843
+     - 1830
    * - wire length
-     - 10567 um
+     - 10758 um
    * - detailed-route violations, last iteration
      - 0
 
@@ -67,13 +67,13 @@ Instances by ring and cell:
      - 44
      - 0
    * - sg13g2_inv_1
-     - 3
-     - 3
-     - 95
-   * - sg13g2_inv_2
-     - 1
-     - 1
-     - 1
+     - 0
+     - 0
+     - 92
+   * - sg13g2_inv_4
+     - 4
+     - 4
+     - 4
    * - sg13g2_nand2_1
      - 0
      - 0

@@ -102,8 +102,8 @@ class Instance:
 INVERTERS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4")
 SIZING_CORNER = "tt"
 SIZING_TRANSITION_NS = 0.033
-ENABLE_WIRE_FF = 20.0         # extraction of the routed block: 17 to 21 fF on these nets
-DONE_WIRE_FF = 5.0            # the root and its inverter are placed side by side
+ENABLE_WIRE_FF = 20.0         # routed: 17 to 21 fF extracted, 2.9 to 16.2 fF in the flow's SPEF
+DONE_WIRE_FF = 5.0            # routed: 0.3 to 9.9 fF in the flow's SPEF
 
 
 @lru_cache(maxsize=4)

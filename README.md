@@ -294,24 +294,51 @@ rails and completion on output ports.
 | twin | rtz with every uv cell in its kit-gate form | users' C2 with o21ai reset | kit-gate reset register bit | sg13g2_or2_1 | TWIN_RESET_B, TWIN_TOKEN, TWIN_QT0..3, TWIN_QF0..3, TWIN_DONE |
 
 Stage k's completion is a tree of three uv_c2_1 over its four validity gates, and its inverted
-completion enables stage k - 1. The acknowledge inverter is sg13g2_inv_2 where it drives more
-than four register inputs, counted on the uv cells' pins in every ring, so that each ring has
-the same three sg13g2_inv_1 and one sg13g2_inv_2 (the one that enables stage 0's eight C2s).
-Between stages the word map is out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0: three
+completion enables stage k - 1. Between stages the word map is out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0: three
 DIMS XORs of four minterm uv_c2_1 and two OR2 (AND2 in rto) each, and one pair of wires. The
 map is invertible with order 5, and the writer refuses a stage count that is a multiple of 5 or
 a map under which a stage-0 bit keeps one value in the measured revolutions 3 to 7. From token
 0010, stage 0 sees 1010, 0110, 0010, 0001 and 1111 in those revolutions. The twin's gates come
 from the netlists that uvring/kitgates.py simulates (the users' four-gate C2, its one-rail
 reset form, and the kit-gate reset register bit), so the writer holds no second copy of them.
+Each form declares its feedback pin, where its output re-enters the loop that holds its state
+(the users' C2 declares its sg13g2_inv_1 A). The gate-level bench leaves the state loops out
+of its timing graph at these pins, and the SDC's state-loop cut must name exactly these pins.
 
-The census of each ring, instances by cell, was printed by `make ring` at commit b7eea3b.
+Every acknowledge inverter of the three rings is sized by one rule, written in
+uvring/ring/rings.py. Of sg13g2_inv_1, sg13g2_inv_2 and sg13g2_inv_4, the writer takes the one
+that makes the acknowledge step shortest: the completion root's slowest arc into the done net
+plus the inverter's arc into the enable net, each looked up in the typical Liberty (the kit's
+and lib/uvring_tt.lib, read by the project's Liberty reader) at 33 ps on its input, as the mean
+of the two waves (root rise with inverter fall, and the reverse). The root's load holds the
+inverter's input capacitance (2.87 fF, 5.67 fF and 11.22 fF), so a larger inverter slows the
+root: uv_c2_1 in the custom rings, and in the twin the sg13g2_a21oi_1 of the users' C2, whose
+done net also holds its loop inverter. Wire is allowed for as a fixed 20 fF on each enable net
+and 5 fF on each done net. An extraction of the routed block at commit d91221e, made in review
+and not repeated here, gave 17 to 21 fF on the enable nets. The flow's own SPEF (OpenRCX) of the
+block at commit ba21d50 gives 2.9 fF to 16.2 fF on the enable nets and 0.3 fF to 9.9 fF on the
+done nets. A tie goes to the smaller input capacitance. Ports are not counted as loads. The
+choice changes at the enable-net loads below (pins and wire), found by bisection on the
+typical Liberty at commit ba21d50 (tests/test_ring.py checks each choice 0.05 fF either side).
 
-| ring | uv_c2_1 | uv_c2r_1 | uv_c2s_1 | uv_drreg_r_1 | uv_drreg_s_1 | sg13g2_a21oi_1 | sg13g2_and2_1 | sg13g2_inv_1 | sg13g2_inv_2 | sg13g2_nand2_1 | sg13g2_nor2_1 | sg13g2_o21ai_1 | sg13g2_or2_1 | total |
+| completion root | other pins on the done net | sg13g2_inv_2 from | sg13g2_inv_4 from |
+|---|---|---|---|
+| uv_c2_1 | none | 4.43 fF | 19.79 fF |
+| sg13g2_a21oi_1 of the users' C2 | its sg13g2_inv_1 A, 2.87 fF | 9.07 fF | 39.21 fF |
+
+The enable nets hold 26.2 fF of pins in rto (four uv_drreg_s_1 EN), 30.7 fF in rtz (four
+uv_drreg_r_1 EN), 28.0 fF on the net into stage 0 of rtz (eight uv_c2r_1 B) and 50.6 fF in the
+twin (eight rails of sg13g2_nand2_1 B and sg13g2_o21ai_1 A2). So every acknowledge inverter is
+sg13g2_inv_4, and it would be with no wire allowance at all. The choice is made at tt only.
+
+The census of each ring, instances by cell, was printed by `make ring` at commit ba21d50
+(`taskset -c 3,4 make ring`).
+
+| ring | uv_c2_1 | uv_c2r_1 | uv_c2s_1 | uv_drreg_r_1 | uv_drreg_s_1 | sg13g2_a21oi_1 | sg13g2_and2_1 | sg13g2_inv_1 | sg13g2_inv_4 | sg13g2_nand2_1 | sg13g2_nor2_1 | sg13g2_o21ai_1 | sg13g2_or2_1 | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rtz | 60 | 8 | 0 | 12 | 0 | 0 | 0 | 3 | 1 | 0 | 0 | 0 | 44 | 128 |
-| rto | 60 | 0 | 8 | 0 | 12 | 0 | 44 | 3 | 1 | 0 | 0 | 0 | 0 | 128 |
-| twin | 0 | 0 | 0 | 0 | 0 | 92 | 0 | 95 | 1 | 92 | 60 | 32 | 44 | 416 |
+| rtz | 60 | 8 | 0 | 12 | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 44 | 128 |
+| rto | 60 | 0 | 8 | 0 | 12 | 0 | 44 | 0 | 4 | 0 | 0 | 0 | 0 | 128 |
+| twin | 0 | 0 | 0 | 0 | 0 | 92 | 0 | 92 | 4 | 92 | 60 | 32 | 44 | 416 |
 
 Every net has one driver and is read by a cell or a port, and no net is named like an
 instance; the writer refuses a netlist that breaks either rule. tests/test_ring.py also runs
@@ -319,9 +346,10 @@ each ring in a timed event model of the written instances (uvring/ring/model.py,
 drawn from 1 to 2 units with a fixed seed): from reset and one TOKEN pulse, stage 0 holds the
 map's sequence at each of its first ten completions, in all three rings and for two seeds. The
 model has no electrical content; the gate-level and transistor-level runs come later.
-uvring.ring.census compares the instances of a netlist, read by yosys, with the written ones,
-fill cells (sg13g2_fill_1, sg13g2_fill_2) aside, and fails on a removed, added or resized
-instance (`python3 -m uvring.ring --compare NETLIST`).
+uvring.ring.census compares the instances of two netlists, each read by yosys, fill cells
+(sg13g2_fill_1, sg13g2_fill_2) aside, and fails on a removed, added or resized instance.
+`python3 -m uvring.ring --compare NETLIST` compares NETLIST with the netlist that the flow
+read (the one named by --out, build/ring/uv_ringtop.v by default) and writes nothing.
 
 ## 7 The block
 
@@ -341,17 +369,21 @@ loop cuts of the SDC on 6_final.v, and writes a report and a picture of the bloc
 check` the block runs after the characterisation, as one flow run, so that each stage has the
 cores to itself and is timed alone.
 
-The figures below are from doc/ringtop.rst, which uvring.ring.block wrote from the run at commit
-bcb01fe (`taskset -c 0,1 make block JOBS=2`). The report's utilisation, computed from the
-instance boxes, must agree with the flow's own figure within 0.5% or the step fails.
+The block's flow target depends on build/ring/uv_ringtop.v, which it writes again when the
+writer, the kit-gate forms or the typical Liberty is newer, and its census compares 6_final.v
+with that file, the netlist the flow read. The figures below are from doc/ringtop.rst, which
+uvring.ring.block wrote from the run at commit ba21d50 (`taskset -c 3,4 make block JOBS=2`,
+126 s of wall time, of which the tools took 86.5 s). The antenna figure is from the flow's
+route log (ANT-0002) of that run. The report's utilisation, computed from the instance boxes,
+must agree with the flow's own figure within 0.5% or the step fails.
 
 | figure | value |
 |---|---|
 | die | 151.68 um x 151.20 um |
-| core, utilisation | 116.16 um x 113.40 um, 51.7% (6,805.8 um2 of cells) |
-| instances | 672 (128 rtz, 128 rto, 416 twin) and 1,843 fill cells |
-| 6_final.v against the written netlist | equal (fill aside) |
-| wire length | 10,567 um |
+| core, utilisation | 116.16 um x 113.40 um, 52.1% (6,865.7 um2 of cells) |
+| instances | 672 (128 rtz, 128 rto, 416 twin) and 1,830 fill cells |
+| 6_final.v against the netlist the flow read | equal (fill aside) |
+| wire length | 10,758 um |
 | detailed-route violations, last iteration | 0 |
 | antenna violations | 0 |
 
@@ -359,24 +391,28 @@ instance boxes, must agree with the flow's own figure within 0.5% or the step fa
 
 The picture (doc/ringtop.png, drawn by KLayout in batch) shows each ring's cells in its own
 colour under Metal2, Metal3 and the power grid. The twin takes about as much area as the two
-custom rings together. `signoff run signoff/uvring.toml --only routed -v` on that block passed
-7 of 7 items in 46 s: uses of the five cells, lvs with 4,688 devices, and KLayout drc with no
-violation. It notes that the block's timing, antennas and density are not checked there.
+custom rings together. `taskset -c 3,4 signoff run signoff/uvring.toml --only routed -v` on
+that block passed 7 of 7 items in 23 s: uses of the five cells, lvs with 4,688 devices, and
+KLayout drc with no violation. It notes that the block's timing, antennas and density are not
+checked there.
 
-The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with
-set_disable_timing at instance pins in four groups, each with its reason.
+The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with seven
+set_disable_timing lines at instance pins, in the three groups below, each group with its
+reason. The first two groups hold one line for each ring.
 
-| cut | pins | loops it cuts |
-|---|---|---|
-| acknowledge inverter inputs | 4 a ring | the four pair loops and the backward loop of each ring |
-| stage 0's data inputs | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1) | the forward loop of the data round each ring |
-| the twin's feedback inverters | 92 | the state loop of each kit-gate C2 |
+| cut | lines | pins | loops it cuts |
+|---|---|---|---|
+| acknowledge inverter inputs | 3 | 4 a ring | the four pair loops and the backward loop of each ring |
+| stage 0's data inputs | 3 | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1) | the forward loop of the data round each ring |
+| the twin's feedback inverters | 1 | 92, the feedback pins that the kit-gate forms declare | the state loop of each kit-gate C2 |
 
 uvring.ring.loops reads OpenSTA's timing arcs and disabled edges for the netlist with the SDC
 and both Liberty files, and fails unless the timing graph less the edges the SDC disabled is
 acyclic, or when a cut names no existing pin. It passes at tt and ss on the written netlist
-(tests/test_ring_loops.py) and on 6_final.v (`make block`), and each of the four groups is
-needed. OpenSTA itself still reports 456 combinational loops and disables 456 edges for the
+(tests/test_ring_loops.py) and on 6_final.v (`make block`, 288 edges cut). Each of the seven
+lines, removed alone, leaves a loop at tt, and so does each of the two pin patterns of the
+twin's stage-0 line (tests/test_ring_loops.py reads every line of the SDC). The feedback line
+matches exactly the 92 feedback pins that the kit-gate forms declare. OpenSTA itself still reports 456 combinational loops and disables 456 edges for the
 reason `loop`, as with no SDC at all: OpenSTA 3.1.0 levelizes the timing graph without the
 SDC's disabled edges, which a three-gate loop cut at one pin shows (tests/test_ring_loops.py).
 The plan's gate of no loop in OpenSTA's report is kept as a strict xfail and stands in
@@ -396,8 +432,9 @@ no net moves by 0.1 ps. Each pin pair gets one unconditional IOPATH with the lar
 arcs, because Icarus leaves a COND IOPATH at the model's zero delay (seen on sg13g2_a21oi_1
 B1). The bench fails when any cell arc of any instance has no IOPATH or a zero one. Against
 OpenSTA's SDF of the same netlist, at the 1,041 arcs that OpenSTA times and that are driven
-inside the block, the delays differ by 3.4% (rise) and 3.1% (fall) on average and by at most
-14%; with rise and fall swapped they would differ by 18% (tests/test_ring_gatesim.py).
+inside the block, the delays differ by 3.7% (rise) and 3.4% (fall) on average and by at most
+14%; with rise and fall swapped they would differ by 19% (tests/test_ring_gatesim.py, its
+comparison run again at commit ba21d50).
 
 The bench holds each ring's reset for 2 ns, pulses each TOKEN for 2 ns and counts the data
 completions of each ring's DONE. It judges the stage-0 word at each completion: the first must
@@ -411,18 +448,17 @@ period outside a factor of 2 of the ring's Liberty cycle. The planted fault
 tests/faults/xor_rails_swapped.patch crosses the rails of one XOR into stage 3 in every ring;
 the bench then fails at revolution 1, where stage 0 holds 1101 in place of 0001.
 
-The SDF-level estimates below were printed by `make gatesim` at commit 26019ad (typical
-Liberty, no wires). The stage took 2.0 s to 2.3 s of wall time on 2 cores (`taskset -c 2,3 make
-gatesim`). With the Liberty of the later characterisation, the 2-core CI run at commit 1207fea
-printed 2.219 ns (rtz), 2.220 ns (rto) and 3.420 ns (twin), twin / rtz 1.542, in 1 s.
+The SDF-level estimates below were printed by `make gatesim` at commit ba21d50 (typical
+Liberty, no wires), which took 1.9 s of wall time on 2 cores (`taskset -c 3,4 make gatesim`).
+Every acknowledge inverter is sg13g2_inv_4 there (section 6).
 
 | ring | period ns | Liberty cycle ns | cycle class | f ns | b ns |
 |---|---|---|---|---|---|
-| rtz | 2.217 | 2.267 | bubble trip | 0.417 | 0.567 |
-| rto | 2.219 | 2.255 | bubble trip | 0.421 | 0.564 |
-| twin | 3.420 | 3.511 | bubble trip | 0.604 | 0.878 |
+| rtz | 2.043 | 2.047 | bubble trip | 0.417 | 0.512 |
+| rto | 2.074 | 2.091 | bubble trip | 0.421 | 0.523 |
+| twin | 3.106 | 3.196 | bubble trip | 0.603 | 0.799 |
 
-At gate level twin / rtz is 1.543 and twin / rto 1.541. The Liberty cycle of a ring is the
+At gate level twin / rtz is 1.520 and twin / rto 1.498. The Liberty cycle of a ring is the
 largest of the token trip N f, the bubble trip 2N b / (N - 2) and the stage loop 2 (f + b),
 with f the slowest stage's forward delay (minterm C2, OR2 or AND2, register data arc) and b its
 backward delay (validity gate, two tree C2s, acknowledge inverter, register EN arc), each the
@@ -432,20 +468,24 @@ The hand check below takes rtz's link from stage 1 to stage 2 and its acknowledg
 arc's entry from the typical Liberty at 33 ps on its input and at its instance's load (linear
 between the table's load points), in ps.
 
+The entries below were looked up in the typical Liberty at commit ba21d50 as the hand-check test
+(tests/test_ring_gatesim.py) looks them up, and that test printed the same f and b.
+
 | path | arcs, rise wave | sum | arcs, fall wave | sum |
 |---|---|---|---|---|
-| forward f | uv_c2_1 A->Q 87.6 (2.47 fF), sg13g2_or2_1 A->X 70.2 (3.37 fF), uv_drreg_r_1 DT->QT 141.4 (12.18 fF) | 299.2 | 92.2, 105.0, 129.4 | 326.6 |
-| backward b | sg13g2_or2_1 A->X rise 69.6 (3.17 fF), uv_c2_1 A->Q rise 89.9 and 88.9, sg13g2_inv_1 A->Y fall 96.9 (30.67 fF), uv_drreg_r_1 EN->QT fall 143.0 | 488.4 | the other edges: 104.4, 94.4, 93.5, 113.0, 132.0 | 537.3 |
+| forward f | uv_c2_1 A->Q 87.8 (2.47 fF), sg13g2_or2_1 A->X 70.2 (3.37 fF), uv_drreg_r_1 DT->QT 141.5 (12.18 fF) | 299.6 | 92.4, 105.0, 129.4 | 326.8 |
+| backward b | sg13g2_or2_1 A->X rise 69.6 (3.17 fF), uv_c2_1 A->Q rise 90.2 (3.17 fF) and 115.3 (the root, 11.22 fF of sg13g2_inv_4 A), sg13g2_inv_4 A->Y fall 38.8 (30.67 fF, four uv_drreg_r_1 EN), uv_drreg_r_1 EN->QT fall 143.2 | 457.2 | the other edges: 104.4, 94.6, 116.6, 42.7, 132.0 | 490.3 |
 
-So f = (299.2 + 326.6) / 2 = 312.9 ps and b = (488.4 + 537.3) / 2 = 512.9 ps. The token trip
-is 4 f = 1.252 ns, the stage loop 2 (f + b) = 1.652 ns and the bubble trip 2 x 4 x b / 2 =
-2.051 ns. The ring is bubble-limited: with one token in four stages there are two bubbles, and
+So f = (299.6 + 326.8) / 2 = 313.2 ps and b = (457.2 + 490.3) / 2 = 473.7 ps. The token trip
+is 4 f = 1.253 ns, the stage loop 2 (f + b) = 1.574 ns and the bubble trip 2 x 4 x b / 2 =
+1.895 ns. The ring is bubble-limited: with one token in four stages there are two bubbles, and
 each must travel backward through four stages of b, the slower direction, since the backward
 path holds four gates and the register's EN arc against two gates and the data arc forward.
-The bench's period of 2.217 ns is 8% above the hand sum (tests/test_ring_gatesim.py holds it
-within 15%). The hand sum takes 33 ps on every input, while the register EN pins see 99 ps to
-131 ps from the acknowledge inverter, which drives 30.67 fF. Half the period or the token trip,
-the figures that timing the wrong edges would give, lie 46% and 39% below it.
+The bench's period of 2.043 ns is 8% above the hand sum (tests/test_ring_gatesim.py holds it
+within 15%). The hand sum takes 33 ps on every input, while the bench's SDF takes each
+driver's transition at its load: 57 ps to 70 ps on the register outputs (12.18 fF) and 53 ps
+to 64 ps on the done net (11.22 fF). Half the period or the token trip, the figures that timing
+the wrong edges would give, lie 46% and 34% below it.
 
 ## 9 Layout of the repository
 
