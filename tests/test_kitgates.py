@@ -134,7 +134,8 @@ def test_truth_table_fails_with_b1_tied_low(tmp_path):
     # o21ai's B1 at VSS makes X = 1 always, so Q = AB: an AND gate that sets but never holds
     gates = tuple(dataclasses.replace(g, pins={**g.pins, "B1": "VSS"}) if g.cell == "sg13g2_o21ai_1"
                   else g for g in kitgates.THREE.gates)
-    broken = dataclasses.replace(kitgates.THREE, cell="kitgate_c2_b1_low", gates=gates)
+    broken = dataclasses.replace(kitgates.THREE, cell="kitgate_c2_b1_low", gates=gates,
+                                 feedback=())
     netlist = kitgates.write_form(broken, tmp_path)
     assert "XOAI X A B VSS VDD VSS sg13g2_o21ai_1" in netlist.read_text()
     table = kitgates.truth_table(netlist, broken.cell, "tt", tmp_path / "run")

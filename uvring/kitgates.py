@@ -656,6 +656,7 @@ RTO_LOOP = ("XNOR2", "A")
 
 
 def rail_loops(loop: tuple[str, str]) -> tuple[tuple[str, str], ...]:
+    """The feedback pins of both rails of a register bit."""
     return tuple((f"{loop[0]}_{side}", loop[1]) for side in ("T", "F"))
 
 
