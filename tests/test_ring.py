@@ -200,6 +200,15 @@ def test_each_choice_just_past_its_boundary(root, output, done_pins, order):
                                      inverters) == expected, enable_ff
 
 
+def test_acknowledge_step_by_hand():
+    """README section 8's hand check at 33 ps: uv_c2_1 A->Q at 11.22 fF (sg13g2_inv_4 A) rises
+    in 115.3 ps and falls in 116.6 ps, sg13g2_inv_4 at 30.67 fF falls in 38.8 ps and rises in
+    42.7 ps, typical Liberty at commit ba21d50; the slowest arc of uv_c2_1 is A or B."""
+    cells = rings.liberty_cells()
+    step = rings.acknowledge_step(cells, "uv_c2_1", "Q", 0.0, "sg13g2_inv_4", 0.03067)
+    assert step * 1000 == pytest.approx((115.3 + 38.8 + 116.6 + 42.7) / 2, rel=0.03)
+
+
 def test_a_bigger_inverter_loads_the_root():
     """At one enable load the root's share of the step grows with the inverter's input."""
     cells = rings.liberty_cells()

@@ -294,16 +294,18 @@ rails and completion on output ports.
 | twin | rtz with every uv cell in its kit-gate form | users' C2 with o21ai reset | kit-gate reset register bit | sg13g2_or2_1 | TWIN_RESET_B, TWIN_TOKEN, TWIN_QT0..3, TWIN_QF0..3, TWIN_DONE |
 
 Stage k's completion is a tree of three uv_c2_1 over its four validity gates, and its inverted
-completion enables stage k - 1. Between stages the word map is out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0: three
-DIMS XORs of four minterm uv_c2_1 and two OR2 (AND2 in rto) each, and one pair of wires. The
-map is invertible with order 5, and the writer refuses a stage count that is a multiple of 5 or
-a map under which a stage-0 bit keeps one value in the measured revolutions 3 to 7. From token
-0010, stage 0 sees 1010, 0110, 0010, 0001 and 1111 in those revolutions. The twin's gates come
-from the netlists that uvring/kitgates.py simulates (the users' four-gate C2, its one-rail
-reset form, and the kit-gate reset register bit), so the writer holds no second copy of them.
-Each form declares its feedback pin, where its output re-enters the loop that holds its state
-(the users' C2 declares its sg13g2_inv_1 A). The gate-level bench leaves the state loops out
-of its timing graph at these pins, and the SDC's state-loop cut must name exactly these pins.
+completion enables stage k - 1 (the acknowledge inverter, sized as below). Between stages the
+word map is out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0: three DIMS XORs of four
+minterm uv_c2_1 and two OR2 (AND2 in rto) each, and one pair of wires. The map is invertible
+with order 5, and the writer refuses a stage count that is a multiple of 5 or a map under which
+a stage-0 bit keeps one value in the measured revolutions 3 to 7. From token 0010, stage 0 sees
+1010, 0110, 0010, 0001 and 1111 in those revolutions. The twin's gates come from the netlists
+that uvring/kitgates.py simulates (the users' four-gate C2, its one-rail reset form, and the
+kit-gate reset register bit), so the writer holds no second copy of them. Each form declares its
+feedback pins, where an output re-enters the loop that holds its state (the users' C2 declares
+its sg13g2_inv_1 A, and the register bit one such pin on each rail). The gate-level bench leaves
+the state loops out of its timing graph at these pins, and the SDC's state-loop cut must name
+exactly these pins.
 
 Every acknowledge inverter of the three rings is sized by one rule, written in
 uvring/ring/rings.py. Of sg13g2_inv_1, sg13g2_inv_2 and sg13g2_inv_4, the writer takes the one
@@ -412,11 +414,12 @@ acyclic, or when a cut names no existing pin. It passes at tt and ss on the writ
 (tests/test_ring_loops.py) and on 6_final.v (`make block`, 288 edges cut). Each of the seven
 lines, removed alone, leaves a loop at tt, and so does each of the two pin patterns of the
 twin's stage-0 line (tests/test_ring_loops.py reads every line of the SDC). The feedback line
-matches exactly the 92 feedback pins that the kit-gate forms declare. OpenSTA itself still reports 456 combinational loops and disables 456 edges for the
-reason `loop`, as with no SDC at all: OpenSTA 3.1.0 levelizes the timing graph without the
-SDC's disabled edges, which a three-gate loop cut at one pin shows (tests/test_ring_loops.py).
-The plan's gate of no loop in OpenSTA's report is kept as a strict xfail and stands in
-signoff/pending under brief:check:sta_loops.
+matches exactly the 92 feedback pins that the kit-gate forms declare. OpenSTA itself still
+reports 456 combinational loops and disables 456 edges for the reason `loop`, as with no SDC at
+all: OpenSTA 3.1.0 levelizes the timing graph without the SDC's disabled edges, which a
+three-gate loop cut at one pin shows (tests/test_ring_loops.py). The plan's gate of no loop in
+OpenSTA's report is kept as a strict xfail and stands in signoff/pending under
+brief:check:sta_loops.
 
 ## 8 The rings at gate level
 
