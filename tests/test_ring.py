@@ -200,6 +200,13 @@ def test_each_choice_just_past_its_boundary(root, output, done_pins, order):
                                      inverters) == expected, enable_ff
 
 
+def test_slow_corner_gives_the_same_inverters(design):
+    cells = rings.liberty_cells(tuple(libcells.libraries("ss", REPO / "lib" / "uvring_ss.lib")))
+    slow = rings.block(cells=cells)
+    assert ({i.name: i.cell for i in slow.instances if i.name.endswith("_ack")}
+            == {i.name: i.cell for i in design.instances if i.name.endswith("_ack")})
+
+
 def test_acknowledge_step_by_hand():
     """README section 8's hand check at 33 ps: uv_c2_1 A->Q at 11.22 fF (sg13g2_inv_4 A) rises
     in 115.3 ps and falls in 116.6 ps, sg13g2_inv_4 at 30.67 fF falls in 38.8 ps and rises in

@@ -331,7 +331,8 @@ typical Liberty at commit ba21d50 (tests/test_ring.py checks each choice 0.05 fF
 The enable nets hold 26.2 fF of pins in rto (four uv_drreg_s_1 EN), 30.7 fF in rtz (four
 uv_drreg_r_1 EN), 28.0 fF on the net into stage 0 of rtz (eight uv_c2r_1 B) and 50.6 fF in the
 twin (eight rails of sg13g2_nand2_1 B and sg13g2_o21ai_1 A2). So every acknowledge inverter is
-sg13g2_inv_4, and it would be with no wire allowance at all. The choice is made at tt only.
+sg13g2_inv_4, and it would be with no wire allowance at all. The choice is made at tt, and the
+same rule on the ss Liberty files gives the same inverters (tests/test_ring.py).
 
 The census of each ring, instances by cell, was printed by `make ring` at commit ba21d50
 (`taskset -c 3,4 make ring`).
