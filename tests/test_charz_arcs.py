@@ -169,7 +169,7 @@ def test_register_arc_keeps_the_slowest_side_state_and_a_still_side_states_energ
     arc = next(a for a in function.arcs if a.name == "EN_fall_QT")
 
     def run(delay, energy, moves):
-        return {"deck": "x.cir", "setup": [], "other_outputs": {"QF": moves},
+        return {"deck": "x.cir", "decks": ["x.cir"], "setup": [], "other_outputs": {"QF": moves},
                 "points": [{"transition_ps": 33.0, "load_fF": 10.0, "delay_ps": delay,
                             "slew_ps": 50.0, "energy_fJ": energy}]}
     labels = [arcs.side_label(s) for s in arc.sides]
@@ -396,8 +396,16 @@ def test_each_arc_of_qf_takes_its_mirror_image_among_the_arcs_of_qt(tmp_path):
     groups = [job.group for job in task.jobs]
     of_qf = [a.name for a in FUNCTIONS["DRREG_R"].arcs if a.output == "QF"]
     assert [g for g in groups for n in of_qf if g.startswith(f"arc {n}_")] == [
-        "arc EN_fall_QF_DT0_DF0_RESET_B1_QT1", "arc RESET_B_fall_QF_DT0_DF0_EN1_QT1"]
-    assert groups.count("mirror check") == 1 and len(groups) == 17
+        "arc EN_fall_QF_DT0_DF0_RESET_B1_QT1", "arc EN_fall_QF_DT0_DF0_RESET_B1_QT1 held",
+        "arc RESET_B_fall_QF_DT0_DF0_EN1_QT1", "arc RESET_B_fall_QF_DT0_DF0_EN1_QT1 held"]
+    # each side state from its setup and from its held state, where the two differ
+    runs = sum(len(characteriser.histories(FUNCTIONS["DRREG_R"], arc, side))
+               for arc in FUNCTIONS["DRREG_R"].arcs for side in arc.sides
+               if not characteriser.mirrored(FUNCTIONS["DRREG_R"], arc, side))
+    assert groups.count("mirror check") == 1 and len(groups) == runs + 1
+    (check,) = [job for job in task.jobs if job.group == "mirror check"]
+    assert check.runs == sum(len(characteriser.histories(FUNCTIONS["DRREG_R"], arc, side))
+                             for arc, side in characteriser.mirror_checks(FUNCTIONS["DRREG_R"]))
 
 
 def test_mirrored_run_renames_its_setup_and_other_outputs():
@@ -420,17 +428,24 @@ def test_mirror_check_fails_past_its_limit():
     for arc, side in characteriser.mirror_checks(function):
         source = arcs.mirror_source(function, arc)
         image = arcs.mirror_levels(function, side)
-        results[f"arc {characteriser.job_name(source, image)}"] = run(100.0)
-        checks[characteriser.job_name(arc, side)] = run(100.0)
+        for history in characteriser.histories(function, arc, side):
+            key = characteriser.run_key(function, source, image, history)
+            results[f"arc {key}"] = run(100.0)
+            checks[characteriser.run_key(function, arc, side, history)] = run(100.0)
     verdict = characteriser.mirror_verdict(function, results, checks)
-    assert len(verdict) == 6 and all(v["worst_pct"] == 0 for v in verdict.values())
-    name = next(iter(checks))
-    checks[name] = run(100.0 * (1 + 1.01 * characteriser.MIRROR_PCT / 100))
-    with pytest.raises(characteriser.CharzError, match="the layout is not mirrored"):
-        characteriser.mirror_verdict(function, results, checks)
-    del checks[name]
-    with pytest.raises(characteriser.CharzError, match="no mirror check of one point"):
-        characteriser.mirror_verdict(function, results, checks)
+    assert len(verdict) == len(checks) and all(v["worst_pct"] == 0 for v in verdict.values())
+    # both histories are checked: the held run of each side state that has a setup run too
+    held = [name for name in checks if name.endswith(" held")]
+    assert len(verdict) == 6 + len(held) and held
+    for name in (next(iter(checks)), held[0]):
+        kept = checks[name]
+        checks[name] = run(100.0 * (1 + 1.01 * characteriser.MIRROR_PCT / 100))
+        with pytest.raises(characteriser.CharzError, match="the layout is not mirrored"):
+            characteriser.mirror_verdict(function, results, checks)
+        del checks[name]
+        with pytest.raises(characteriser.CharzError, match="no mirror check of one point"):
+            characteriser.mirror_verdict(function, results, checks)
+        checks[name] = kept
 
 
 def test_a_mirror_image_without_the_side_state_fails(tmp_path, monkeypatch):
@@ -446,3 +461,123 @@ def test_a_mirror_image_without_the_side_state_fails(tmp_path, monkeypatch):
     with pytest.raises(characteriser.CharzError, match="lacks side states"):
         characteriser.plan("uv_drreg_r_1", "BROKEN", register_netlist(tmp_path), TT,
                            [33.0], [10.0], parts=("arcs",))
+
+
+# ----------------------------------------------------------------------------------------
+# Histories
+# ----------------------------------------------------------------------------------------
+def test_data_arcs_run_from_their_setup_and_their_held_state():
+    function = FUNCTIONS["C2R"]
+    by_name = {arc.name: arc for arc in function.arcs}
+    data = by_name["A_rise"]
+    assert characteriser.histories(function, data, data.sides[0]) == ("setup", "held")
+    assert arcs.held_sequence(function, data, data.sides[0]) == [
+        {"A": 0, "B": 1, "RESET_B": 1}, {"A": 1, "B": 1, "RESET_B": 1}]
+    sequence, stored = characteriser.arc_vectors(function, data, data.sides[0], "held")
+    assert len(sequence) == 2 and stored == 0
+    sequence, stored = characteriser.arc_vectors(function, data, data.sides[0], "setup")
+    assert len(sequence) > 2 and stored is None
+
+    # the release starts at its operating point already: RESET_B low sets Q
+    release = by_name["RESET_B_rise"]
+    assert characteriser.histories(function, release, release.sides[0]) == ("held",)
+    assert characteriser.arc_vectors(function, release, release.sides[0], "held") == (
+        arcs.arc_sequence(function, release, release.sides[0]), None)
+    # the clear from A = B = 1 likewise; from A = 1, B = 0 it needs setup vectors
+    clear = by_name["RESET_B_fall"]
+    assert [characteriser.histories(function, clear, side) for side in clear.sides] == [
+        ("held",), ("setup", "held"), ("setup", "held")]
+    with pytest.raises(characteriser.CharzError, match="no history 'long'"):
+        characteriser.arc_vectors(function, data, data.sides[0], "long")
+
+
+def test_held_deck_picks_the_stored_state_in_every_copy(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt uv_c2s_1 A B SET Q VDD VSS\n.ends uv_c2s_1\n")
+    function = FUNCTIONS["C2S"]
+    arc = next(a for a in function.arcs if a.name == "B_rise")
+    side = arc.sides[0]
+    ports = deck.subckt_ports(netlist, "uv_c2s_1")
+    points = [deck.Point(33.0, 10.0), deck.Point(66.0, 10.0)]
+    sequence, stored = characteriser.arc_vectors(function, arc, side, "held")
+    text, plan, _ = deck.arc_deck("uv_c2s_1", ports, netlist, TT, function, arc, side,
+                                  sequence, points, "arc.data", stored)
+    assert sorted(re.findall(r"^\.nodeset .*$", text, re.MULTILINE)) == [
+        ".nodeset v(q_0)=0", ".nodeset v(q_1)=0", ".nodeset v(x0.x)=1.2",
+        ".nodeset v(x1.x)=1.2"]
+    assert "holds Q=0, picked by .nodeset" in text
+    assert plan.edge_s == pytest.approx(deck.LEAD_PS * 1e-12)
+    assert re.search(r"Vb_1 b_1 0 PWL\(0p 0 200p 0 310p 1.2\)", text)
+    # after the setup vectors, no nodeset
+    sequence, stored = characteriser.arc_vectors(function, arc, side, "setup")
+    text, _, _ = deck.arc_deck("uv_c2s_1", ports, netlist, TT, function, arc, side,
+                               sequence, points, "arc.data", stored)
+    assert ".nodeset" not in text
+
+
+def history_run(history: str, figures: list[tuple[float, float, float]]) -> dict:
+    return {"deck": f"{history}.cir", "history": history, "setup": [],
+            "points": [{"transition_ps": 33.0, "load_fF": c, "delay_ps": d, "slew_ps": s,
+                        "energy_fJ": e} for c, (d, s, e) in zip((2.5, 10.0), figures)]}
+
+
+@pytest.mark.parametrize("held_first", [False, True])
+def test_each_figure_takes_the_larger_of_the_two_histories(held_first):
+    # the held state is slower at the first point, the setup at the second; slew and energy
+    # each take their own larger
+    setup = history_run("setup", [(173.15, 52.16, 6.7), (120.0, 40.0, 5.0)])
+    held = history_run("held", [(177.20, 51.57, 6.9), (119.0, 41.0, 4.0)])
+    runs = [held, setup] if held_first else [setup, held]
+    record = characteriser.worse_history(runs)
+    first, second = record["points"]
+    assert (first["delay_ps"], first["slew_ps"], first["energy_fJ"], first["history"]) == (
+        177.20, 52.16, 6.9, "held")
+    assert (second["delay_ps"], second["slew_ps"], second["energy_fJ"], second["history"]) == (
+        120.0, 41.0, 5.0, "setup")
+    assert set(record["by_history"]) == {"setup", "held"}
+    assert sorted(record["decks"]) == ["held.cir", "setup.cir"]
+
+
+def test_one_history_keeps_its_figures_and_unequal_or_no_runs_fail():
+    (point, _) = characteriser.worse_history([history_run("held", [(1.0, 2.0, 3.0),
+                                                                   (4.0, 5.0, 6.0)])])["points"]
+    assert (point["delay_ps"], point["history"]) == (1.0, "held")
+    short = history_run("held", [(1.0, 2.0, 3.0)])
+    with pytest.raises(characteriser.CharzError, match="unequal points"):
+        characteriser.worse_history([history_run("setup", [(1.0, 2.0, 3.0), (4.0, 5.0, 6.0)]),
+                                     short])
+    moved = history_run("held", [(1.0, 2.0, 3.0), (4.0, 5.0, 6.0)])
+    moved["points"][1]["load_fF"] = 20.0
+    with pytest.raises(characteriser.CharzError, match="unequal points"):
+        characteriser.worse_history([history_run("setup", [(1.0, 2.0, 3.0), (4.0, 5.0, 6.0)]),
+                                     moved])
+    with pytest.raises(characteriser.CharzError, match="no run"):
+        characteriser.worse_history([])
+
+
+def tran_stop_ps(text: str) -> float:
+    (stop,) = re.findall(r"^tran \S+ ([0-9.]+)p ", text, re.MULTILINE)
+    return float(stop)
+
+
+def test_job_costs_follow_the_decks_simulated_time(tmp_path):
+    # each arc job and the mirror check cost copies times the ns that their decks simulate
+    function = FUNCTIONS["DRREG_R"]
+    netlist = register_netlist(tmp_path)
+    task = characteriser.plan("uv_drreg_r_1", "DRREG_R", netlist, TT, [33.0], [2.5, 10.0],
+                              parts=("arcs",))
+    ports = deck.subckt_ports(netlist, "uv_drreg_r_1")
+    jobs = {job.group: job for job in task.jobs}
+    check_ns = 0.0
+    for arc in function.arcs:
+        for side in arc.sides:
+            for history in characteriser.histories(function, arc, side):
+                sequence, _ = characteriser.arc_vectors(function, arc, side, history)
+                text, _, _ = deck.arc_deck("uv_drreg_r_1", ports, netlist, TT, function, arc,
+                                           side, sequence, [deck.Point(33.0, 10.0)], "a.data")
+                key = f"arc {characteriser.run_key(function, arc, side, history)}"
+                if key in jobs:
+                    assert jobs[key].cost == pytest.approx(2 * tran_stop_ps(text) / 1e3), key
+                if (arc, side) in characteriser.mirror_checks(function):
+                    check_ns += tran_stop_ps(text) / 1e3
+    assert jobs["mirror check"].cost == pytest.approx(check_ns)

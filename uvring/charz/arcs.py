@@ -428,6 +428,17 @@ def arc_sequence(function: Function, arc: Arc, side: dict) -> list[dict]:
     return path + [measured]
 
 
+def held_sequence(function: Function, arc: Arc, side: dict) -> list[dict]:
+    """The arc's start vector, held from its DC operating point, then the measured vector."""
+    return arc_sequence(function, arc, side)[-2:]
+
+
+def starts_held(function: Function, arc: Arc, side: dict) -> bool:
+    """Whether the arc's setup is its start vector alone: that vector sets the stored state
+    whatever was held, so that the setup starts from the held state's operating point."""
+    return len(arc_sequence(function, arc, side)) == 2
+
+
 def arc_levels(function: Function, arc: Arc, side: dict) -> tuple[dict, dict]:
     """Every output's level before and after the arc's edge."""
     start, q = arc_start(function, arc, side)

@@ -34,6 +34,22 @@ OUTPUTS = ("every output loaded alike; an arc's side states hold the other input
            "output that moves beside the measured one is counted in its own arc")
 
 
+# A stack node of a held state drifts through its off device for about 100 ns (fn and kn of
+# uv_c2s_1 at tt, 0.80 V one period after the setup's last edge and 1.03 V at the operating
+# point), so a data arc after a long hold can be slower than after its setup vectors: B rise of
+# uv_c2s_1 at tt, 66 ps and 10 fF, 173.15 ps after the setup and 177.20 ps from the operating
+# point. Each side state therefore runs from both histories, unless its setup already starts
+# from the held state's operating point, and each figure keeps the larger.
+SETUP, HELD = "setup", "held"
+
+HISTORY = ("each side state of an arc from two histories: after its setup vectors, the last one "
+           "a period before the edge (setup), and from the DC operating point of the vector "
+           "before the edge, the stored state picked by .nodeset on each output and its inverse "
+           "(held); a side state whose start vector sets the stored state whatever was held has "
+           "the held history alone, its setup being that vector; at each point delay, slew and "
+           "energy each the larger of the two, history naming the delay's, because each bounds "
+           "its own analysis")
+
 # A mirrored arc's own run of one copy at 33 ps and 10 fF matched its image's within 0.036%
 # (uv_drreg_r_1 and uv_drreg_s_1 at tt and ss, charz of both with --parts arcs). Over the whole
 # grid, where both ran every side state, the two matched within 0.025% (make charz at 17f3fd9).
@@ -57,16 +73,37 @@ def job_name(arc: Arc, side: dict) -> str:
     return f"{arc.name}{levels}"
 
 
+def histories(function: Function, arc: Arc, side: dict) -> tuple[str, ...]:
+    """The histories that a side state of the arc runs from."""
+    return (HELD,) if arcs.starts_held(function, arc, side) else (SETUP, HELD)
+
+
+def run_key(function: Function, arc: Arc, side: dict, history: str) -> str:
+    """A run's name among the jobs: the side state's, with the history where it has two."""
+    name = job_name(arc, side)
+    return name if history == histories(function, arc, side)[0] else f"{name} {history}"
+
+
+def arc_vectors(function: Function, arc: Arc, side: dict, history: str) -> tuple[list[dict], object]:
+    """The vectors of a run and the stored state that .nodeset picks at its start (None where
+    the first vector sets it)."""
+    if history not in (SETUP, HELD):
+        raise CharzError(f"no history {history!r}; histories: {SETUP} {HELD}")
+    if history == SETUP or arcs.starts_held(function, arc, side):
+        return arcs.arc_sequence(function, arc, side), None
+    return arcs.held_sequence(function, arc, side), arcs.arc_start(function, arc, side)[1]
+
+
 def arc_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             corner: runner.Corner, function: Function, arc: Arc, side: dict,
-            points: list[Point]) -> dict:
-    name = f"{tag}_{job_name(arc, side)}"
-    sequence = arcs.arc_sequence(function, arc, side)
+            points: list[Point], history: str) -> dict:
+    name = f"{tag}_{run_key(function, arc, side, history).replace(' ', '_')}"
+    sequence, stored = arc_vectors(function, arc, side, history)
     output = function.measured(arc)
     before, after = arcs.arc_levels(function, arc, side)
     others = [o for o in function.outputs if o != output]
     text, plan, vectors = deck.arc_deck(cell, ports, netlist, corner, function, arc, side,
-                                        sequence, points, f"{name}.data")
+                                        sequence, points, f"{name}.data", stored)
     runner.run(folder, name, text, [f"{name}.data"])
     data = measure.read_tran(folder / f"{name}.data", vectors, plan.stop_s)
     width = 3 + len(others)
@@ -95,10 +132,33 @@ def arc_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
             "slew_ps":       round(timing["slew"] * 1e12, 4),
             "energy_fJ":     round(energy["energy"] * 1e15, 5),
         })
-    record = {"deck": str(folder / f"{name}.cir"), "setup": [side_label(v) for v in sequence],
-              "points": results}
+    record = {"deck": str(folder / f"{name}.cir"), "history": history,
+              "setup": [side_label(v) for v in sequence], "points": results}
     if others:
         record["other_outputs"] = {other: [before[other], after[other]] for other in others}
+    return record
+
+
+def worse_history(runs: list[dict]) -> dict:
+    """A side state's figures from its runs of each history: at each point the larger delay,
+    slew and energy, and the history of the larger delay."""
+    if not runs:
+        raise CharzError("no run of a side state to choose from")
+    grids = [[(p["transition_ps"], p["load_fF"]) for p in run["points"]] for run in runs]
+    if any(grid != grids[0] for grid in grids):
+        raise CharzError(f"runs {' '.join(run['deck'] for run in runs)} hold unequal points")
+    points = []
+    for group in zip(*(run["points"] for run in runs)):
+        slow = max(range(len(runs)), key=lambda k: group[k]["delay_ps"])
+        points.append({"transition_ps": group[0]["transition_ps"],
+                       "load_fF":       group[0]["load_fF"],
+                       "delay_ps":      group[slow]["delay_ps"],
+                       "slew_ps":       max(p["slew_ps"] for p in group),
+                       "energy_fJ":     max(p["energy_fJ"] for p in group),
+                       "history":       runs[slow]["history"]})
+    record = {**runs[0], "points": points, "decks": [run["deck"] for run in runs]}
+    if len(runs) > 1:
+        record["by_history"] = {run["history"]: run["points"] for run in runs}
     return record
 
 
@@ -128,12 +188,13 @@ def mirror_checks(function: Function) -> list[tuple[Arc, dict]]:
 
 def mirror_job(folder: Path, tag: str, cell: str, ports: list[str], netlist: Path,
                corner: runner.Corner, function: Function, point: Point) -> dict:
-    """One point of each mirrored arc, for mirror_verdict."""
+    """One point of each mirrored arc in each of its histories, for mirror_verdict."""
     runs = {}
     for arc, side in mirror_checks(function):
-        run = arc_job(folder, f"{tag}_mirror", cell, ports, netlist, corner, function, arc,
-                      side, [point])
-        runs[job_name(arc, side)] = run
+        for history in histories(function, arc, side):
+            runs[run_key(function, arc, side, history)] = arc_job(
+                folder, f"{tag}_mirror", cell, ports, netlist, corner, function, arc, side,
+                [point], history)
     return runs
 
 
@@ -152,12 +213,15 @@ def mirror_run(function: Function, run: dict) -> dict:
 def mirror_verdict(function: Function, results: dict, checks: dict) -> dict:
     """Each checked point against its image's; CharzError past MIRROR_PCT."""
     verdict = {}
-    for arc, side in mirror_checks(function):
+    for arc, side, history in [(arc, side, history) for arc, side in mirror_checks(function)
+                               for history in histories(function, arc, side)]:
         source = arcs.mirror_source(function, arc)
-        image = results[f"arc {job_name(source, arcs.mirror_levels(function, side))}"]
-        run = checks.get(job_name(arc, side))
+        image_side = arcs.mirror_levels(function, side)
+        image = results[f"arc {run_key(function, source, image_side, history)}"]
+        run = checks.get(run_key(function, arc, side, history))
         if run is None or len(run["points"]) != 1:
-            raise CharzError(f"{arc.name} ({side_label(side)}): no mirror check of one point")
+            raise CharzError(f"{arc.name} ({side_label(side)}, {history}): no mirror check of "
+                             f"one point")
         (point,) = run["points"]
         (kept,) = [p for p in image["points"] if (p["transition_ps"], p["load_fF"])
                    == (point["transition_ps"], point["load_fF"])]
@@ -166,12 +230,13 @@ def mirror_verdict(function: Function, results: dict, checks: dict) -> dict:
             pct = abs(point[key] - kept[key]) / max(abs(kept[key]), 1e-9) * 100
             if pct > MIRROR_PCT:
                 raise CharzError(f"{run['deck']}: {key} {point[key]:g} of {arc.name} "
-                                 f"({side_label(side)}) is {pct:.3f}% from {kept[key]:g} of its "
+                                 f"({side_label(side)}, {history}) is {pct:.3f}% from "
+                                 f"{kept[key]:g} of its "
                                  f"mirror image {source.name}, past {MIRROR_PCT:g}%; the layout "
                                  f"is not mirrored")
             worst = max(worst, pct)
-        verdict[f"{arc.name} ({side_label(side)})"] = {"deck":      run["deck"],
-                                                      "worst_pct": round(worst, 5)}
+        verdict[f"{arc.name} ({side_label(side)}, {history})"] = {"deck":      run["deck"],
+                                                                  "worst_pct": round(worst, 5)}
     return verdict
 
 
@@ -238,9 +303,12 @@ def arc_record(function: Function, arc: Arc, by_side: dict[str, dict]) -> dict:
         "type":         arc.kind,
         "side_states":  list(arc.sides),
         "setup":        {label: by_side[label]["setup"] for label in labels},
-        "decks":        {label: by_side[label]["deck"] for label in labels},
+        "decks":        {label: by_side[label]["decks"] for label in labels},
         "points":       points,
     }
+    if any("by_history" in by_side[label] for label in labels):
+        record["by_history"] = {label: by_side[label]["by_history"] for label in labels
+                                if "by_history" in by_side[label]}
     if several:
         record["other_outputs"] = {label: by_side[label]["other_outputs"] for label in labels}
     if len(labels) > 1:
@@ -253,9 +321,10 @@ def summary(cell: str, corner: str, record: dict) -> str:
         values = [p[key] for p in record["points"]]
         return f"{key.split('_')[0]} {min(values):.2f}..{max(values):.2f} {unit}"
     sides = ", ".join(side_label(s) or "no side" for s in record["side_states"])
+    held = sum(p.get("history") == HELD for p in record["points"])
     return (f"{cell} {corner}  {record['pin']} {record['pin_edge']} -> {record['output']} "
             f"{record['output_edge']} ({sides}): {span('delay_ps', 'ps')}, {span('slew_ps', 'ps')}, "
-            f"{span('energy_fJ', 'fJ')}, {len(record['points'])} points")
+            f"{span('energy_fJ', 'fJ')}, {len(record['points'])} points, {held} slowest held")
 
 
 def ngspice_version() -> str:
@@ -320,7 +389,9 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
                 [float(t) for t in transitions_ps], [float(c) for c in loads_fF], tuple(parts))
     points = [Point(t, c) for t in task.transitions_ps for c in task.loads_fF]
     common = (task.tag, cell, ports, task.netlist, corner, function)
-    setup_ns = deck.PERIOD_PS / 1e3
+
+    def span_ns(arc: Arc, side: dict, history: str) -> float:
+        return deck.arc_span_ps(len(arc_vectors(function, arc, side, history)[0])) / 1e3
 
     if "arcs" in parts:
         for arc in function.arcs:
@@ -330,18 +401,17 @@ def plan(cell: str, function_name: str, netlist: Path, corner: runner.Corner,
                         continue
                 except arcs.ArcError as exc:
                     raise CharzError(f"{cell}: {exc}") from None
-                length = len(arcs.arc_sequence(function, arc, side))
-                task.jobs.append(Job(f"arc {job_name(arc, side)}", 1,
-                                     len(points) * ((deck.LEAD_PS + deck.WINDOW_PS) / 1e3
-                                                    + (length - 2) * setup_ns),
-                                     bind(arc_job, *common, arc, side, points)))
-        checks = mirror_checks(function)
+                for history in histories(function, arc, side):
+                    task.jobs.append(Job(f"arc {run_key(function, arc, side, history)}", 1,
+                                         len(points) * span_ns(arc, side, history),
+                                         bind(arc_job, *common, arc, side, points, history)))
+        checks = [(arc, side, history) for arc, side in mirror_checks(function)
+                  for history in histories(function, arc, side)]
         if checks:
             middle = Point(task.transitions_ps[len(task.transitions_ps) // 2],
                            task.loads_fF[len(task.loads_fF) // 2])
-            length = max(len(arcs.arc_sequence(function, arc, side)) for arc, side in checks)
             task.jobs.append(Job("mirror check", len(checks),
-                                 len(checks) * ((length - 1) * setup_ns + deck.WINDOW_PS / 1e3),
+                                 sum(span_ns(*check) for check in checks),
                                  bind(mirror_job, *common, middle)))
     if "static" in parts:
         task.jobs.append(Job("static", 1, len(arcs.held_states(function)) * 0.1,
@@ -408,21 +478,25 @@ def assemble(task: Task, version: str, command: str, echo) -> dict:
             by_side = {}
             for side in arc.sides:
                 if mirrored(function, arc, side):
-                    image = job_name(source, arcs.mirror_levels(function, side))
-                    by_side[side_label(side)] = mirror_run(function, results[f"arc {image}"])
+                    image = arcs.mirror_levels(function, side)
+                    runs = [mirror_run(function, results[f"arc {run_key(function, source, image, h)}"])
+                            for h in histories(function, source, image)]
                 else:
-                    by_side[side_label(side)] = results[f"arc {job_name(arc, side)}"]
+                    runs = [results[f"arc {run_key(function, arc, side, h)}"]
+                            for h in histories(function, arc, side)]
+                by_side[side_label(side)] = worse_history(runs)
             record = arc_record(function, arc, by_side)
             if source is not None:
                 record["mirror_of"] = source.name
             records.append(record)
             echo(summary(cell, corner.name, record))
         result["arcs"] = records
+        result["definitions"]["history"] = HISTORY
         if mirror_checks(function):
             result["definitions"]["mirror"] = MIRROR
             result["mirror_check"] = mirror_verdict(function, results, results["mirror check"])
             worst = max(v["worst_pct"] for v in result["mirror_check"].values())
-            echo(f"{cell} {corner.name}  mirror checked at {len(result['mirror_check'])} arcs, "
+            echo(f"{cell} {corner.name}  mirror checked in {len(result['mirror_check'])} runs, "
                  f"within {worst:.4f}%")
 
     if "static" in task.parts:

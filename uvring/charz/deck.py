@@ -236,15 +236,27 @@ def pwl(sequence: list[dict], pin: str, vdd: float, ramp_ps: float,
 # ----------------------------------------------------------------------------------------
 # Arc deck
 # ----------------------------------------------------------------------------------------
+def edge_ps(vectors: int) -> float:
+    """Start of the measured edge of an arc deck of that many vectors, the last measured."""
+    if vectors < 2:
+        raise DeckError(f"{vectors} vectors hold no measured edge")
+    return LEAD_PS + (vectors - 2) * PERIOD_PS
+
+
+def arc_span_ps(vectors: int) -> float:
+    """Simulated time of an arc deck of that many vectors: its measured edge, then the window."""
+    return edge_ps(vectors) + WINDOW_PS
+
+
 def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, function: Function,
              arc: Arc, side: dict, sequence: list[dict], points: list[Point],
-             data: str) -> tuple[str, Plan, list[str]]:
+             data: str, stored=None) -> tuple[str, Plan, list[str]]:
     """One .tran over every point; the deck, its time plan and the vectors that data holds:
-    a point's input, measured output and supply current, then its other outputs."""
-    if len(sequence) < 2:
-        raise DeckError(f"{len(sequence)} vectors hold no measured edge")
-    edge_ps = LEAD_PS + (len(sequence) - 2) * PERIOD_PS
-    plan = Plan(edge_ps * 1e-12, (edge_ps + WINDOW_PS) * 1e-12, QUIET_PS * 1e-12)
+    a point's input, measured output and supply current, then its other outputs. stored,
+    where given, is the stored state that the first vector holds, picked in every copy by
+    .nodeset on each output and the internal net that holds its inverse."""
+    edge = edge_ps(len(sequence))
+    plan = Plan(edge * 1e-12, arc_span_ps(len(sequence)) * 1e-12, QUIET_PS * 1e-12)
     setup = " / ".join(side_label(v) for v in sequence)
     output = function.measured(arc)
     others = [o for o in function.outputs if o != output]
@@ -254,6 +266,11 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
     lines += [
         f"* Vectors from the operating point, the second at {LEAD_PS:g} ps, then one each "
         f"{PERIOD_PS:g} ps, the last measured: {setup}",
+    ]
+    if stored is not None:
+        lines += [f"* The first vector holds {state_label(function, stored)}, picked by .nodeset "
+                  "on each output and on the internal net that holds its inverse."]
+    lines += [
         f"* Time step at most {STEP_PS:g} ps (TMAX of the tran line).",
         "* One copy of the cell a point, each with its own VDD source, inputs and load, in one",
         "* .tran: each point's supply charge is measured alone, and all points share the setup",
@@ -270,7 +287,13 @@ def arc_deck(cell: str, ports: list[str], netlist: Path, corner: Corner, functio
                             sources, point.load_fF)
         vectors += [f"v({node(arc.pin, k)})", f"v({node(output, k)})", f"i(vvdd_{k})"]
         vectors += [f"v({node(other, k)})" for other in others]
-    lines += control(vectors, data, f"tran {STEP_PS:g}p {edge_ps + WINDOW_PS:g}p 0 {STEP_PS:g}p")
+    if stored is not None:
+        inverse = inverse_nets(netlist, cell, function)
+        for k in range(len(points)):
+            lines += [f".nodeset {n}" for n in nodesets(function, inverse, stored, k, corner.vdd)]
+        lines.append("")
+    lines += control(vectors, data,
+                     f"tran {STEP_PS:g}p {arc_span_ps(len(sequence)):g}p 0 {STEP_PS:g}p")
     return "\n".join(lines) + "\n", plan, vectors
 
 
