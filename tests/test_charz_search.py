@@ -142,3 +142,35 @@ def test_records_keep_the_worse_history_for_each_of_recovery_and_removal():
     assert removal["boundary_ps"] == -38.8
     assert removal["value_ps"] == pytest.approx(-38.8 + 0.4 + 3.88, abs=0.05)
     assert {e["history"] for e in removal["by_side"]} == {"held", "pulse"}
+
+
+# ----------------------------------------------------------------------------------------
+# Definition
+# ----------------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, value, words", [
+    ("COPIES",         (9, 5, 5),       "a sweep of 9 trial offsets over the range"),
+    ("COPIES",         (7, 4, 6),       "runs of 4, 6 inside the bracket"),
+    ("RACE_RANGE_PS",  (-80.0, 400.0),  "(-80 to 400 ps for a race"),
+    ("PULSE_RANGE_PS", (5.0, 300.0),    "5 to 300 ps for a pulse)"),
+    ("TRANSITION_PS",  16.5,            "edges at 16.5 ps"),
+    ("LOAD_FF",        5.0,             "loaded with 5 fF"),
+    ("SETTLE_PS",      900.0,           "read 900 ps after the last edge"),
+    ("STEP_PS",        5.0,             "time step at most 5 ps"),
+    ("MARGIN_PS",      3.0,             "the larger of 3 ps and 10%"),
+    ("MARGIN_PCT",     12.0,            "the larger of 2 ps and 12%"),
+])
+def test_definition_follows_each_constant(monkeypatch, name, value, words):
+    assert constraints.DEFINITION == constraints.definition()
+    assert words not in constraints.DEFINITION
+    monkeypatch.setattr(constraints, name, value)
+    assert words in constraints.definition()
+
+
+def test_definition_states_the_plan_in_use_and_refuses_a_sweep_alone(monkeypatch):
+    text = constraints.DEFINITION
+    assert "a sweep of 7 trial offsets" in text and "3 runs of 4 inside the bracket" in text
+    assert "loaded with 2.5 fF and read 800 ps after the last edge" in text
+    assert "the larger of 2 ps and 10% of the boundary" in text
+    monkeypatch.setattr(constraints, "COPIES", (7,))
+    with pytest.raises(constraints.ConstraintError, match="no refining run"):
+        constraints.definition()

@@ -34,12 +34,12 @@ OUTPUTS = ("every output loaded alike; an arc's side states hold the other input
            "output that moves beside the measured one is counted in its own arc")
 
 
-# A stack node of a held state drifts through its off device for about 100 ns (fn and kn of
-# uv_c2s_1 at tt, 0.80 V one period after the setup's last edge and 1.03 V at the operating
-# point), so a data arc after a long hold can be slower than after its setup vectors: B rise of
-# uv_c2s_1 at tt, 66 ps and 10 fF, 173.15 ps after the setup and 177.20 ps from the operating
-# point. Each side state therefore runs from both histories, unless its setup already starts
-# from the held state's operating point, and each figure keeps the larger.
+# A node inside an off stack of a held state drifts through its off device for far longer than
+# a period, so an arc after a long hold can be slower than one period after its setup vectors:
+# B rise of uv_c2s_1 at tt, 66 ps and 10 fF, 173.15 ps after the setup and 177.33 ps from the
+# operating point. Over the five cells at tt and ss the held state was slower by up to 3.1% in
+# delay and 5.8% in slew, and the setup by up to 0.33% and 0.21%, so each side state runs from
+# both histories, unless its setup already starts from the held state's operating point.
 SETUP, HELD = "setup", "held"
 
 HISTORY = ("each side state of an arc from two histories: after its setup vectors, the last one "
@@ -324,7 +324,8 @@ def summary(cell: str, corner: str, record: dict) -> str:
     held = sum(p.get("history") == HELD for p in record["points"])
     return (f"{cell} {corner}  {record['pin']} {record['pin_edge']} -> {record['output']} "
             f"{record['output_edge']} ({sides}): {span('delay_ps', 'ps')}, {span('slew_ps', 'ps')}, "
-            f"{span('energy_fJ', 'fJ')}, {len(record['points'])} points, {held} slowest held")
+            f"{span('energy_fJ', 'fJ')}, {len(record['points'])} points, {held} slowest from the "
+            f"held state")
 
 
 def ngspice_version() -> str:

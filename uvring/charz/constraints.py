@@ -54,21 +54,35 @@ MARGIN_PCT = 10.0
 # worse.
 HELD, PULSED = "held", "pulse"
 
-DEFINITION = (
-    "boundary: where the stored output flips, found over copies of the cell, a sweep of seven "
-    "trial offsets over the range and three runs of four inside the bracket, every trial "
-    "from the DC operating point of its input vector, edges at 33 ps, 50% to 50%, every "
-    "output loaded with 2.5 fF and read 800 ps after the last edge, time step at most 10 ps; "
-    "recovery: the related edge after the pin's release; removal: the pin's release after "
-    "the related edge (the race's boundary negated); each race from two histories of the "
-    "pin, held from the operating point and a pulse of the stated min_pulse_width just "
-    "before its release; min_pulse_width: the pulse at the stated level; value: the working "
-    "end of the bracket plus the larger of 2 ps and 10% of the boundary; each the worst "
-    "side state and history")
+
+def definition() -> str:
+    """The constraint records' definition in words, from the trial plan and the margin."""
+    sweep, *refining = COPIES
+    if not refining:
+        raise ConstraintError(f"copies {COPIES} hold a sweep but no refining run")
+    runs = (f"{len(refining)} runs of {refining[0]}" if len(set(refining)) == 1
+            else f"runs of {', '.join(str(n) for n in refining)}")
+    return (
+        f"boundary: where the stored output flips, found over copies of the cell, a sweep of "
+        f"{sweep} trial offsets over the range ({RACE_RANGE_PS[0]:g} to {RACE_RANGE_PS[1]:g} ps "
+        f"for a race, {PULSE_RANGE_PS[0]:g} to {PULSE_RANGE_PS[1]:g} ps for a pulse) and "
+        f"{runs} inside the bracket, every trial from the DC operating point of its input "
+        f"vector, edges at {TRANSITION_PS:g} ps, 50% to 50%, every output loaded with "
+        f"{LOAD_FF:g} fF and read {SETTLE_PS:g} ps after the last edge, time step at most "
+        f"{STEP_PS:g} ps; recovery: the related edge after the pin's release; removal: the "
+        f"pin's release after the related edge (the race's boundary negated); each race from "
+        f"two histories of the pin, {HELD} from the operating point and a {PULSED} of the "
+        f"stated min_pulse_width just before its release; min_pulse_width: the pulse at the "
+        f"stated level; value: the working end of the bracket plus the larger of "
+        f"{MARGIN_PS:g} ps and {MARGIN_PCT:g}% of the boundary; each the worst side state "
+        f"and history")
 
 
 class ConstraintError(RuntimeError):
     """A race or pulse whose boundary cannot be found."""
+
+
+DEFINITION = definition()
 
 
 def margin(boundary_ps: float) -> float:
