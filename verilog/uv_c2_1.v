@@ -24,7 +24,7 @@ module uv_c2_1 (A, B, Q);
   uv_c2_1_udp u0 (Q, A, B);
   // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
   specify
-    (A => Q) = (0.11178, 0.11371);
+    (A => Q) = (0.11280, 0.11495);
     (B => Q) = (0.11648, 0.11564);
   endspecify
 endmodule

@@ -28,9 +28,9 @@ module uv_c2r_1 (A, B, RESET_B, Q);
   uv_c2r_1_udp u0 (Q, A, B, RESET_B);
   // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
   specify
-    (A => Q) = (0.13572, 0.12544);
-    (B => Q) = (0.12376, 0.13437);
-    (negedge RESET_B => (Q : 1'b0)) = 0.12675;
+    (A => Q) = (0.13701, 0.12742);
+    (B => Q) = (0.12376, 0.13759);
+    (negedge RESET_B => (Q : 1'b0)) = 0.12998;
     if (A & B) (posedge RESET_B => (Q : 1'b1)) = 0.13932;
   endspecify
 endmodule

@@ -28,9 +28,9 @@ module uv_c2s_1 (A, B, SET, Q);
   uv_c2s_1_udp u0 (Q, A, B, SET);
   // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
   specify
-    (A => Q) = (0.14736, 0.16213);
-    (B => Q) = (0.16149, 0.14703);
-    (posedge SET => (Q : 1'b1)) = 0.11427;
+    (A => Q) = (0.15054, 0.16213);
+    (B => Q) = (0.16567, 0.14703);
+    (posedge SET => (Q : 1'b1)) = 0.11661;
     if (!A & !B) (negedge SET => (Q : 1'b0)) = 0.16951;
   endspecify
 endmodule

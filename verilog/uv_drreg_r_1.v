@@ -29,13 +29,13 @@ module uv_drreg_r_1 (DT, DF, EN, RESET_B, QT, QF);
   uv_drreg_r_1_rail_udp u1 (QF, DF, EN, RESET_B);
   // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
   specify
-    (DT => QT) = (0.13506, 0.12386);
-    (EN => QT) = (0.12553, 0.13773);
-    (negedge RESET_B => (QT : 1'b0)) = 0.12556;
+    (DT => QT) = (0.13506, 0.12601);
+    (EN => QT) = (0.12553, 0.14057);
+    (negedge RESET_B => (QT : 1'b0)) = 0.12854;
     if (DT & !DF & EN) (posedge RESET_B => (QT : 1'b1)) = 0.13613;
-    (DF => QF) = (0.13506, 0.12386);
-    (EN => QF) = (0.12553, 0.13773);
-    (negedge RESET_B => (QF : 1'b0)) = 0.12558;
+    (DF => QF) = (0.13506, 0.12601);
+    (EN => QF) = (0.12553, 0.14057);
+    (negedge RESET_B => (QF : 1'b0)) = 0.12854;
     if (!DT & DF & EN) (posedge RESET_B => (QF : 1'b1)) = 0.13613;
   endspecify
 endmodule
