@@ -141,7 +141,7 @@ def test_arc_record_holds_the_slowest_side_state():
     function = FUNCTIONS["C2R"]
     clear = next(a for a in function.arcs if a.kind == "clear")
     def run(delays):
-        return {"setup": [], "deck": "x.cir",
+        return {"setup": [], "deck": "x.cir", "decks": ["x.cir"],
                 "points": [{"transition_ps": 33.0, "load_fF": 10.0, "delay_ps": d,
                             "slew_ps": d / 2, "energy_fJ": 1.0} for d in delays]}
     for order in ((50.0, 52.0, 51.0), (52.0, 50.0, 51.0)):
