@@ -124,29 +124,72 @@ sections mos_tt and mos_ss), on the grid of input transitions 16.5, 33, 66 ps an
 | least pulse width | shortest RESET_B low (SET high) pulse that changes the stored Q, from the held state's operating point, stated likewise |
 | static power | DC operating point of each held input state and stored Q, from VDD alone and from all sources |
 
-Each arc (a related pin, its side states, an output and its edge) is one ngspice run over the
-whole grid: one copy of the cell a grid point, each with its own supply, in one transient with a
-time step of at most 10 ps. Every arc deck holds a spare source with a corner at each ramp
-start and end of the grid, so that a deck of one point steps at the same times as the grid's.
-The output's crossings are read on the cubic through the four samples around each crossing,
-because straight lines between samples cut the bend of an output edge (a 10 ps step with
-straight lines moved a 20-80% slew of uv_drreg_r_1 at tt by 2.2% against a 5 ps step, the
-cubic by 0.56%). Where an arc has several side states (RESET_B and SET from three input
-states, in a register bit also the other rail's data and stored output), each is run and the
-slowest kept at each point; an arc's energy comes from the slowest side state that leaves the
-other output still. The two rails of a register bit are one mirrored layout, so an arc of QF
-takes the figures of its image among the arcs of QT (DT and DF, QT and QF exchanged) where the
-image reaches its start by mirrored setup vectors. Over the whole grid the images agreed within
-0.025% at tt and ss in `make charz` at commit 17f3fd9, where every side state was run. Each
-characterisation runs one point (33 ps, 10 fF) of each mirrored arc itself and fails past 0.1%.
-The largest difference in `make charz` at commit 3e00d2e was 0.021%. The two side states whose
-setup vectors are not mirrored are run on their own. Every run folder has its own
-.spiceinit that names the ihp-sg13g2 paths in full, because the kit's own reads $PDK (another
-kit on this machine). One thread a ngspice run, one run folder a worker, one pool of jobs for
-all cells and corners.
+Each side state of an arc (a related pin, its side states, an output and its edge) is one
+ngspice run over the whole grid in each of its histories (below): one copy of the cell a grid
+point, each with its own supply, in one transient with a time step of at most 10 ps. Every arc
+deck holds a spare source with a corner at each ramp start and end of the grid, so that a deck
+of one point steps at the same times as the grid's. The output's crossings are read on the cubic
+through the four samples around each crossing, because straight lines between samples cut the
+bend of an output edge (a 10 ps step with straight lines moved a 20-80% slew of uv_drreg_r_1 at
+tt by 2.2% against a 5 ps step, the cubic by 0.56%). Where an arc has several side states
+(RESET_B and SET from three input states, in a register bit also the other rail's data and
+stored output), each is run and the slowest kept at each point; an arc's energy comes from the
+slowest side state that leaves the other output still. The two rails of a register bit are one
+mirrored layout, so an arc of QF takes the figures of its image among the arcs of QT (DT and DF,
+QT and QF exchanged) in both histories where the image reaches its start by mirrored setup
+vectors. Over the whole grid the images agreed within 0.025% at tt and ss in `make charz` at
+commit 17f3fd9, where every side state was run. Each characterisation runs one point (33 ps, 10
+fF) of each mirrored arc itself in each of its histories (11 runs a register bit and corner) and
+fails past 0.1%. The largest difference in `make charz` at commit 52963f6 was 0.0208%
+(uv_drreg_s_1 at ss). The two side states whose setup vectors are not mirrored are run on their
+own. Every run folder has its own .spiceinit that names the ihp-sg13g2 paths in full, because
+the kit's own reads $PDK (another kit on this machine). One thread a ngspice run, one run folder
+a worker, one pool of jobs for all cells and corners.
 
-Recovery, removal and least pulse width from `make charz` at commit 3e00d2e, in ps. In the
-register bits the first data pin stands for DT and DF, which are equal, and the second is EN.
+A node inside an off stack of a held state drifts through its off device for far longer than a
+setup period, so an arc's figures depend on how long its start state was held. Each side state
+of an arc is therefore run from the two histories in the table below, and each table entry takes
+the worse.
+
+| history | before the measured edge |
+|---|---|
+| setup | the setup vectors from the operating point of the first, the second 200 ps later, then one every 600 ps, the last 600 ps before the edge |
+| held | the DC operating point of the vector before the edge, its stored state picked by .nodeset on each output and on the internal net that holds its inverse and checked at the edge, which comes 200 ps later |
+
+At each grid point the delay is the larger of the two histories, and the slew and the energy are
+each the larger of their own two, because a larger slew slows the next stage and a larger energy
+bounds the power. The side state is then chosen as above, so delay and slew come from the
+slowest side state and the energy from the slowest that leaves the other outputs still. A side
+state whose start vector sets the stored state whatever was held has the held history alone,
+because its setup is that vector held from its operating point. The next table gives the history
+that each kind of entry takes.
+
+| entry | history |
+|---|---|
+| data arcs (A, B, DT, DF and EN to an output) | the worse of setup and held |
+| clear and preset (RESET_B fall, SET rise) | held alone from the side state in which the data inputs set the stored state (A = B = 1 in uv_c2r_1, A = B = 0 in uv_c2s_1), the worse of setup and held from each other side state |
+| release (RESET_B rise, SET fall) | held alone, because RESET_B low (SET high) sets the stored state |
+| recovery and removal | the worse of held and a pulse of the stated least width just before the release (below): recovery takes held, removal the pulse |
+| least pulse width | held |
+
+In `make charz` at commit 52963f6 the held history was the slower by up to 3.1% in delay, 5.8%
+in slew and 7.6% in energy, and the setup history by up to 0.33%, 0.21% and 2.2%, over the five
+cells at tt and ss. tests/test_charz_history.py measures three entries with a bench written
+apart from uvring.charz (0.5 ps step, straight ramps, every side state from its operating point)
+and requires each entry of lib/ to lie between 1% below and 3% above the bench. The three failed
+on the Liberty committed before this characterisation (commit d91221e), which took the setup
+history alone. The table gives the figures in ps (`python3 -m pytest -q -s
+tests/test_charz_history.py` at commit b427dde).
+
+| corner | cell | entry | point | bench, held | lib/ at d91221e | lib/ at b427dde |
+|---|---|---|---|---|---|---|
+| tt | uv_c2s_1 | B->Q cell_rise | 66 ps, 10 fF | 177.20 | 173.15 | 177.33 |
+| ss | uv_drreg_r_1 | EN->QF cell_fall | 33 ps, 2.5 fF | 178.33 | 175.21 | 178.22 |
+| tt | uv_drreg_r_1 | EN->QF fall_transition | 66 ps, 10 fF | 52.15 | 51.57 | 52.39 |
+
+Recovery, removal and least pulse width from `make charz` at commit 3e00d2e (the same at
+52963f6), in ps. In the register bits the first data pin stands for DT and DF, which are equal,
+and the second is EN.
 
 | cell | corner | recovery vs A (DT) | recovery vs B (EN) | removal vs A (DT) | removal vs B (EN) | least pulse width |
 |---|---|---|---|---|---|---|
@@ -175,14 +218,70 @@ uv_c2s_1 at ss, 110.5 ps and B rising 156.3 ps after it, loses Q. At the values 
 each cell's own least pulse width, the forced level is kept at tt and ss in all four cells.
 Recovery from a pulse is shorter than from a long hold, so recovery keeps the long hold.
 
-Against the Liberty committed before this characterisation (commit 0422df0), every table
-entry of lib/uvring_tt.lib and lib/uvring_ss.lib written from `make charz` at commit 3e00d2e
-lies within 0.71% (the largest, a rise_transition of uv_drreg_s_1 at tt), except 28 entries.
-The 20 removal values moved by 46% to 72% toward zero, because they now come from the pulse
-history above. The 8 least pulse widths grew by 1.8% to 3.9% (uv_c2s_1 at ss from 110.5 ps to
-114.8 ps the most), because each pulse search now starts from the held state's DC operating
-point, the longest legal hold, rather than after setup vectors 600 ps apart, and runs at a
-10 ps step in place of 5 ps.
+Against the Liberty committed before this characterisation (commit d91221e, from `make charz` at
+commit 3e00d2e), the Liberty from `make charz lib` at commit 52963f6 moved 697 of the 2,373
+numbers of lib/uvring_tt.lib and 696 of those of lib/uvring_ss.lib by more than 1%, all in
+delay, slew and energy tables. No constraint, capacitance, leakage or input energy moved. The
+table below lists them, read by `uvring.liberty`'s reader from both files and compared entry by
+entry. Each row counts the entries of one table (of each output, where a register bit's arcs to
+QT and QF are one row) and gives the range of the change. The cause is held where the held
+history is the worse at the side state that the entry came from before, and side where the held
+history made another side state the slowest (for energy, the slowest that leaves the other
+output still), so that the entry now comes from that side state.
+
+| cell | arc | table | tt: entries, change | ss: entries, change | cause |
+|---|---|---|---|---|---|
+| uv_c2_1 | A->Q | cell_rise | 5, +1.01% to +1.15% | 2, +1.00% to +1.07% | held |
+| uv_c2_1 | A->Q | cell_fall | 9, +1.01% to +1.34% | 3, +1.02% to +1.24% | held |
+| uv_c2_1 | A->Q | fall_power | 15, +1.81% to +1.93% | 15, +1.69% to +1.92% | held |
+| uv_c2r_1 | A->Q | cell_rise | 6, +1.03% to +1.22% | 6, +1.01% to +1.15% | held |
+| uv_c2r_1 | A->Q | cell_fall | 15, +1.03% to +1.66% | 15, +1.09% to +1.79% | held |
+| uv_c2r_1 | A->Q | fall_transition | 9, +1.38% to +3.89% | 9, +1.33% to +3.73% | held |
+| uv_c2r_1 | A->Q | fall_power | 15, +1.09% to +1.26% | 15, +1.21% to +1.66% | held |
+| uv_c2r_1 | B->Q | cell_fall | 15, +1.61% to +2.51% | 15, +1.52% to +2.51% | held |
+| uv_c2r_1 | B->Q | fall_transition | 9, +1.30% to +3.72% | 9, +1.24% to +3.62% | held |
+| uv_c2r_1 | B->Q | fall_power | 15, +2.47% to +2.67% | 15, +2.49% to +2.86% | held |
+| uv_c2r_1 | RESET_B->Q | cell_fall | 15, +1.66% to +2.75% | 15, +1.70% to +2.81% | held |
+| uv_c2r_1 | RESET_B->Q | fall_transition | 9, +1.80% to +4.63% | 9, +1.74% to +4.17% | held |
+| uv_c2r_1 | RESET_B->Q | fall_power | 15, +2.53% to +2.69% | 15, +2.58% to +2.87% | held |
+| uv_c2s_1 | A->Q | cell_rise | 15, +1.34% to +2.42% | 15, +1.64% to +2.79% | held |
+| uv_c2s_1 | A->Q | rise_transition | 9, +1.22% to +4.89% | 9, +1.59% to +5.99% | held |
+| uv_c2s_1 | A->Q | rise_power | 15, +1.27% to +1.81% | 15, +1.39% to +1.95% | held |
+| uv_c2s_1 | B->Q | cell_rise | 15, +1.66% to +2.83% | 15, +1.92% to +3.10% | held |
+| uv_c2s_1 | B->Q | rise_transition | 9, +1.32% to +4.92% | 9, +1.69% to +6.13% | held |
+| uv_c2s_1 | B->Q | rise_power | 15, +1.18% to +1.93% | 15, +1.31% to +2.18% | held |
+| uv_c2s_1 | SET->Q | cell_rise | 15, +1.10% to +2.36% | 15, +1.36% to +2.71% | held |
+| uv_c2s_1 | SET->Q | rise_transition | 9, +1.01% to +4.02% | 9, +1.29% to +4.62% | held |
+| uv_c2s_1 | SET->Q | rise_power | 15, +1.12% to +1.76% | 15, +1.22% to +1.98% | held |
+| uv_drreg_r_1 | DT->QT, DF->QF | cell_fall | 15, +1.16% to +1.81% | 15, +1.26% to +1.92% | held |
+| uv_drreg_r_1 | DT->QT, DF->QF | fall_transition | 9, +1.82% to +4.43% | 9, +1.77% to +4.56% | held |
+| uv_drreg_r_1 | DT->QT, DF->QF | rise_power | none | 3, +3.53% to +8.20% | held |
+| uv_drreg_r_1 | DT->QT, DF->QF | fall_power | 15, +1.07% to +1.28% | 15, +1.22% to +5.06% | held |
+| uv_drreg_r_1 | EN->QT, QF | cell_fall | 15, +1.43% to +2.12% | 15, +1.25% to +1.91% | held and side |
+| uv_drreg_r_1 | EN->QT, QF | fall_transition | 9, +1.53% to +3.87% | 9, +1.44% to +3.70% | held and side |
+| uv_drreg_r_1 | EN->QT, QF | fall_power | 15, +2.55% to +8.15% | 15, +2.27% to +8.84% | held and side |
+| uv_drreg_r_1 | RESET_B->QT, QF | cell_fall | 15, +1.59% to +2.52% | 15, +1.50% to +2.35% | side |
+| uv_drreg_r_1 | RESET_B->QT, QF | fall_transition | 9, +2.14% to +4.80% | 9, +1.98% to +4.29% | side |
+| uv_drreg_r_1 | RESET_B->QT, QF | fall_power | 15, +2.39% to +2.61% | 15, +2.47% to +5.91% | held |
+| uv_drreg_s_1 | DT->QT, DF->QF | cell_rise | 15, +1.29% to +2.40% | 15, +1.62% to +2.83% | held |
+| uv_drreg_s_1 | DT->QT, DF->QF | rise_transition | 9, +1.13% to +4.49% | 9, +1.44% to +5.50% | held |
+| uv_drreg_s_1 | DT->QT, DF->QF | rise_power | 15, +1.52% to +2.17% | 15, +1.75% to +3.38% | held |
+| uv_drreg_s_1 | EN->QT, QF | cell_rise | 15, +1.33% to +2.36% | 15, +1.48% to +2.47% | held and side |
+| uv_drreg_s_1 | EN->QT, QF | rise_transition | 8, +1.02% to +4.07% | 9, +1.25% to +4.77% | held |
+| uv_drreg_s_1 | EN->QT, QF | rise_power | 3, +30.53% to +33.10% | 1, +29.05% | side |
+| uv_drreg_s_1 | SET->QT, QF | cell_rise | 9, +1.30% to +1.78% | 10, +1.04% to +1.92% | side |
+| uv_drreg_s_1 | SET->QT, QF | rise_transition | 8, +2.02% to +10.63% | 9, +2.24% to +10.99% | side |
+| uv_drreg_s_1 | SET->QT, QF | rise_power | 15, -13.54% to -8.76% | 15, -12.84% to -8.42% | side |
+
+The fall of the preset energy and the largest rises of energy come from the side rule. The
+energy is taken from the slowest still side state, and still side states whose delays differ by
+less than 0.1% can differ in energy by a third, so the held history's small change of delay
+moved the choice. The preset energy of uv_drreg_s_1 (SET->QT and SET->QF rise_power) fell by
+8.4% to 13.5%, because the slowest still side state is now DT=1 DF=1 EN=0 (with QF=1 or QT=1),
+whose energy is lower than that of the side state that was the slowest before (at tt, 33 ps and
+10 fF, 4.95 fJ against 5.62 fJ). EN->QT and EN->QF rise_power of uv_drreg_s_1 rose by 29% to 33%
+at 3 points at tt and 1 at ss, because DT=1 DF=1 (QF=1 or QT=1) became the slowest still side
+state there (at tt, 66 ps and 40 fF, 5.48 fJ against 4.17 fJ).
 
 Cross-check by a second simulation (tests/test_charz_inverter.py, printed by every pytest run):
 the kit's sg13g2_inv_1 from its SPICE netlist, tt, 33 ps, 10 fF, against the kit's typical
@@ -235,20 +334,22 @@ a21oi(nand2(A, B), inv(Q), nor2(A, B)), four gates; the three-gate form Q = nand
 o21ai(A, B, Q)). The kit-gate netlists carry no wiring capacitance while uv_c2_1's is extracted
 from its layout, which favours the kit gates. Delays and slews are at 33 ps and 10 fF; energy
 is one whole input cycle from VDD (B rises, A rises, B falls, A falls), less leakage and the
-load's C VDD^2; leakage at 11 is from VDD alone and from all sources. Figures from
-`python3 -m uvring.kitgates --corner tt --jobs 4` (and `--corner ss`) at commit 1dfc090.
+load's C VDD^2; leakage at 11 is from VDD alone and from all sources. Delays and slews of all
+three come from the worse of the two histories of section 3. Figures from `python3 -m
+uvring.kitgates --corner tt --jobs 3` (and `--corner ss`) at commit b427dde, beside uv_c2_1's
+figures from `make charz` at commit 52963f6.
 
 | corner | cell | area um2 | A->Q rise ps | A->Q fall ps | slew rise / fall ps | energy per cycle fJ | leakage 00 pW | leakage 11 pW |
 |---|---|---|---|---|---|---|---|---|
-| tt | uv_c2_1 | 14.5152 | 111.6 | 113.5 | 59.3 / 49.8 | 17.40 | 136.3 | 65.7 / 118.0 |
-| tt | users' form | 29.0304 | 165.2 | 126.3 | 139.8 / 62.0 | 42.22 | 265.4 | 289.6 / 390.2 |
-| tt | three-gate form | 23.5872 | 108.4 | 205.3 | 70.4 / 91.2 | 36.38 | 285.7 | 236.1 / 363.8 |
-| ss | uv_c2_1 | 14.5152 | 173.8 | 175.4 | 92.6 / 81.0 | 14.12 | 532.4 | 468.5 / 477.6 |
-| ss | users' form | 29.0304 | 255.2 | 193.7 | 214.2 / 99.0 | 33.93 | 751.8 | 1834.4 / 1852.4 |
-| ss | three-gate form | 23.5872 | 166.6 | 317.5 | 106.9 / 148.0 | 29.32 | 1103.4 | 1675.9 / 1699.4 |
+| tt | uv_c2_1 | 14.5152 | 112.8 | 114.9 | 59.4 / 49.9 | 17.40 | 136.3 | 65.7 / 118.0 |
+| tt | users' form | 29.0304 | 168.8 | 128.3 | 139.7 / 63.7 | 42.22 | 265.4 | 289.6 / 390.2 |
+| tt | three-gate form | 23.5872 | 108.5 | 210.3 | 70.4 / 91.2 | 36.38 | 285.7 | 236.1 / 363.8 |
+| ss | uv_c2_1 | 14.5152 | 175.0 | 176.8 | 92.6 / 81.0 | 14.12 | 532.4 | 468.5 / 477.6 |
+| ss | users' form | 29.0304 | 260.9 | 196.7 | 214.1 / 101.7 | 33.93 | 751.8 | 1834.4 / 1852.4 |
+| ss | three-gate form | 23.5872 | 166.6 | 325.4 | 106.9 / 148.0 | 29.32 | 1103.4 | 1675.9 / 1699.4 |
 
-At tt uv_c2_1's slower edge (113.5 ps) is 0.69 of the users' form's (165.2 ps) and 0.55 of the
-three-gate form's (205.3 ps), in 0.50 and 0.62 of their area, with 0.41 and 0.48 of their
+At tt uv_c2_1's slower edge (114.9 ps) is 0.68 of the users' form's (168.8 ps) and 0.55 of the
+three-gate form's (210.3 ps), in 0.50 and 0.62 of their area, with 0.41 and 0.48 of their
 energy per cycle. These figures are not simulated again by signoff, so tests/test_kitgates.py
 compares each kind once with a hand figure from the kit's typical Liberty (the sum of the gate
 delays on the path, the last gate's transition table, the sum of the gates' leakage at 00, C V^2
@@ -261,19 +362,22 @@ inverter. Each is eight gates, checked in ngspice at tt and ss over every legal 
 change from its 19 held states. DT->QT is at 33 ps and 10 fF on both outputs; leakage (pW, VDD
 alone / all sources) with the spacer held (return-to-zero: DT = DF = 0, EN = 1, QT = QF = 0;
 return-to-one: DT = DF = 1, EN = 0, QT = QF = 1) and with a data word held. Figures from
-`python3 -m uvring.kitgates --registers --corner tt --jobs 4` (and `--corner ss`) at commit
-7287f8d; the kit-gate netlists carry no wiring capacitance.
+`python3 -m uvring.kitgates --registers --corner tt --jobs 3` (and `--corner ss`) at commit
+b427dde, beside the register bits' figures from `make charz` at commit 52963f6. The kit-gate
+netlists carry no wiring capacitance, and the kit-gate registers' delays come from their own
+bench after input vectors 1200 ps apart, while the register bits' are the worse of the two
+histories of section 3; both favour the kit gates.
 
 | corner | cell | area um2 | DT->QT rise ps | DT->QT fall ps | leakage spacer pW | leakage data pW |
 |---|---|---|---|---|---|---|
 | tt | kit-gate register, reset | 61.6896 | 167.1 | 165.5 | 612.3 / 816.7 | 623.5 / 892.3 |
-| tt | uv_drreg_r_1 | 32.6592 | 135.0 | 123.9 | 257.9 / 330.7 | 231.6 / 359.7 |
+| tt | uv_drreg_r_1 | 32.6592 | 135.1 | 126.0 | 257.9 / 330.7 | 231.6 / 359.7 |
 | tt | kit-gate register, set | 65.3184 | 165.5 | 182.8 | 463.8 / 516.4 | 581.7 / 608.0 |
-| tt | uv_drreg_s_1 | 34.4736 | 140.3 | 160.8 | 260.6 / 300.2 | 295.0 / 314.8 |
+| tt | uv_drreg_s_1 | 34.4736 | 143.3 | 160.8 | 260.6 / 300.2 | 295.0 / 314.8 |
 | ss | kit-gate register, reset | 61.6896 | 258.6 | 251.0 | 4322.4 / 4360.2 | 4438.1 / 4487.9 |
-| ss | uv_drreg_r_1 | 32.6592 | 211.7 | 191.4 | 1268.3 / 1280.7 | 1439.4 / 1461.5 |
+| ss | uv_drreg_r_1 | 32.6592 | 211.6 | 194.9 | 1268.3 / 1280.7 | 1439.4 / 1461.5 |
 | ss | kit-gate register, set | 65.3184 | 256.0 | 283.9 | 3611.6 / 3620.8 | 2844.6 / 2849.2 |
-| ss | uv_drreg_s_1 | 34.4736 | 223.5 | 250.9 | 1867.6 / 1874.6 | 1533.8 / 1537.3 |
+| ss | uv_drreg_s_1 | 34.4736 | 229.2 | 250.9 | 1867.6 / 1874.6 | 1533.8 / 1537.3 |
 
 Each uvring register bit takes about 0.53 of its kit-gate register's area and 0.40 (reset) and
 0.58 (set) of its spacer leakage at tt (all sources), with the slower DT->QT edge 0.81 (reset) and 0.88 (set) of the
@@ -490,17 +594,33 @@ faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs pas
 items; the 20 removal items stand in signoff/pending as a tool row (section 3). The four
 binding spec rows and the area goals of the six undrawn cells stand there too.
 
-`make charz lib` alone on 2 cores at commit 3e00d2e (`taskset -c 0,1 make charz lib`) took
-479.4 s of wall time: 948 s of ngspice time in 266 runs, of which arcs 464 s, constraints 373
-s, pins 95 s, static 8 s and the mirror checks 8 s. At commit 7287f8d the same five cells took
-1,114 s on 2 cores (374 runs, 1,833 s of ngspice time). The cost fell where it lay: the
-register bits' QF arcs take their mirror images' figures with a one-point check (28 arc runs a
-cell and corner became 16 and the check), the constraint searches run a sweep of seven trials
-and then three runs of four from operating points in place of three runs of nine after setup
-vectors, the arc and pin decks step at 10 ps in place of 5 ps, and the decks' leads and the pin
-copies were cut by measurement. Steps tried and dropped because they moved the Liberty by 1% or
-more: a 50 ps or 20 ps step, starting the arcs from the operating point, a shorter arc or pin
-window.
+`make charz lib` alone on 2 cores at commit 52963f6 (`taskset -c 0,1 make charz lib JOBS=2`)
+took 446 s of wall time, of which the characterisation took 442.9 s: 884 s of ngspice time in
+378 runs, of which the arcs' setup history 288 s, their held history 194 s, constraints 295 s,
+pins 83 s, static 10 s and the mirror checks 14 s. Other helpers' ngspice and Magic runs shared
+the machine on its other cores. The held history adds one run of 1.8 ns simulated time for each
+side state whose setup does not start from its operating point (92 runs) and 20 mirror checks.
+The characterisation before it (commit d91221e, `python3 -m uvring charz` on the same cells,
+corners and 2 cores, from an export of that commit, run after this one) took 391.7 s and 783 s
+of ngspice time in 266 runs, and the characterisation in `taskset -c 0-2 make charz lib JOBS=3`
+took 251.1 s at commit d91221e and 326.0 s at commit b0bb378 (the same characteriser).
+Under the machine's other load these figures vary by up to a quarter: the setup history's decks,
+the same in both, took 368 s of ngspice time in the earlier run and 288 s in this one. At commit
+7287f8d the same five cells took 1,114 s on 2 cores (374 runs, 1,833 s of ngspice time).
+
+The cost fell where it lay: the register bits' QF arcs take their mirror images' figures with a
+one-point check (28 arc runs a cell and corner became 16 and the check), the constraint searches
+run a sweep of seven trials and then three runs of four from operating points in place of three
+runs of nine after setup vectors, the arc and pin decks step at 10 ps in place of 5 ps, and the
+decks' leads and the pin copies were cut by measurement. Steps tried and dropped because they
+moved the Liberty by 1% or more: a 50 ps or 20 ps step, a shorter arc or pin window. ngspice's
+account of one held run (uv_drreg_s_1, DT rise, tt, 3.8 s) gives 1.6 s to reading and expanding
+the netlist, 2.2 s to evaluating the devices and 0.13 s to the matrix, so a faster matrix solver
+cannot help. One deck that holds both histories' copies of a side state was tried and dropped:
+it took 12.8 s against 6.1 s and 2.8 s for the two decks (the same side state, one core),
+because the held copies then simulate the setup too. A characterisation from the held history
+alone would take less time than the one before it, but the setup history is the worse by up to
+0.33% in delay and 2.2% in energy (section 3).
 
 The block's flow alone on 2 cores, at commit bcb01fe with `taskset -c 0,1 make block JOBS=2`,
 took 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, the sum of the
