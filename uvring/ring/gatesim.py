@@ -13,6 +13,8 @@ from graphlib import TopologicalSorter
 from pathlib import Path
 
 from .. import kit
+from ..study import gate
+from ..study.cycle import CycleError
 from . import rings, sdf, wordmap
 from .rings import RINGS, Builder, Instance, Ring
 
@@ -25,6 +27,7 @@ TOKEN_AT_NS = 2.5             # TOKEN pulse start
 TOKEN_NS = 2.0                # TOKEN pulse length
 TOOL_TIMEOUT_S = 600
 PASS_LINE = "GATESIM PASS"
+TRACE_FILE = "trace.vcd"      # every net of uv_ringtop, for uvring.study
 
 
 class GateSimError(RuntimeError):
@@ -170,6 +173,7 @@ def bench(design: rings.Block, sdf_file: str, limit_ns: float, count: int = COUN
     lines += [f"  {rings.TOP} dut (" + ", ".join(f".{p}({p})" for p in ports) + ");", ""]
     lines += ["  // reset, then one TOKEN pulse", "  initial begin",
               f'    $sdf_annotate("{sdf_file}", dut);',
+              f'    $dumpfile("{TRACE_FILE}"); $dumpvars(1, dut);',
               "    " + " ".join(reset),
               f"    #{RESET_NS} " + " ".join(idle),
               f"    #{TOKEN_AT_NS - RESET_NS} " + " ".join(active),
@@ -208,7 +212,8 @@ class Result:
 
 
 TRACE = re.compile(r"^TRACE (\w+) (\d+\.\d) ([01xz]) ([01xz]{4}) ([01xz]{4})$")
-KNOWN = (re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$"),)
+KNOWN = (re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$"),
+         re.compile(rf"^VCD info: dumpfile {re.escape(TRACE_FILE)} opened for output\.$"))
 
 
 def judge(text: str, cycles: dict[str, Cycle], stages: int = rings.STAGES,
@@ -394,13 +399,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", choices=sorted(sdf.KIT_LIBS), default="tt")
     args = ap.parse_args(argv)
     try:
-        _, _, cycles = prepare(args.out, args.corner)
+        design, _, cycles = prepare(args.out, args.corner)
         result = judge(simulate(args.out), cycles)
+        studied, failures = ([], [])
+        if result.passed:
+            studied, failures = gate.limiting(args.out / TRACE_FILE, design.stages,
+                                              result.periods)
     except (GateSimError, sdf.DelayError, sdf.LibertyError, kit.KitMissing, rings.RingError,
-            wordmap.MapError) as exc:
+            wordmap.MapError, CycleError) as exc:
         print(f"uvring.ring.gatesim: {exc}", file=sys.stderr)
         return 1
-    for line in report(result, cycles, args.corner):
+    result.failures += failures
+    for line in studied + report(result, cycles, args.corner):
         print(line)
     for failure in result.failures:
         print(f"  FAIL {failure}")
