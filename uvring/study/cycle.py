@@ -191,7 +191,8 @@ def token_time(trace: Trace, shape: Structure) -> float:
 def events(trace: Trace, shape: Structure, start: float) -> list[Event]:
     """Every level change from START on, each with its gate's delay from its last-arriving
     input and an edge from each input whose last move since the output last moved was
-    towards the output's new level."""
+    towards the output's new level. Each change must be its cell's function of the pins'
+    levels at that last-arriving input; CycleError otherwise."""
     series = {net: levels_of(trace, net) for net in {n for inst in shape.instances
                                                       for n in inst.pins.values()}}
     times = {net: [t for t, _ in changes] for net, changes in series.items()}
@@ -238,11 +239,14 @@ def events(trace: Trace, shape: Structure, start: float) -> list[Event]:
                              f"input of {inst.name} moving before it")
         state = {}
         for pin, net in inst.pins.items():
-            k = bisect.bisect_left(times[net], event.time) - 1
+            k = bisect.bisect_right(times[net], latest) - 1
+            if net == event.net:
+                k = bisect.bisect_left(times[net], event.time) - 1
             state[pin] = int(series[net][k][1]) if k >= 0 and series[net][k][1] in "01" else None
         if None in state.values() or FUNCTIONS[inst.cell](state)[out] != event.level:
             raise CycleError(f"{trace.ring.name}: {event.net} goes to {event.level} at "
-                             f"{event.time} ns against the levels of {inst.name}'s pins")
+                             f"{event.time} ns against the levels of {inst.name}'s pins at its "
+                             f"last input, {latest} ns")
         if latest >= event.time:
             raise CycleError(f"{trace.ring.name}: {inst.name} moves {event.net} at {event.time} "
                              f"ns with its input moving at {latest} ns, no delay")

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------------------
+# test_study_sweep.py  Gate-level sweep command and its tables
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import pytest
+
+from uvring.study import cycle, sweep
+
+
+def test_sweep_at_n3(tmp_path, capsys):
+    assert sweep.main(["--out", str(tmp_path), "--stages", "3", "--run", "a test"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "Gate-level sweep at tt (a test)"
+    rows = [line for line in out if line.startswith("| 3 |")]
+    assert [row.split(" | ")[1] for row in rows] == ["rtz", "rto", "twin"]
+    for row in rows:
+        fields = [f.strip() for f in row.strip("|").split("|")]
+        assert fields[3] == cycle.BUBBLE_TRIP
+        assert abs(float(fields[2]) - float(fields[4])) <= 0.001      # bench against cycle
+        assert float(fields[6]) == float(fields[4])                     # the bubble trip
+    assert (tmp_path / "sweep.md").read_text().splitlines()[0] == out[0]
+    assert not any("Gate classes" in line for line in out)              # N = 4 only
+
+
+@pytest.mark.parametrize("stages, message", [("5", "multiple of the map's order"),
+                                             ("three", "invalid literal")])
+def test_sweep_refuses(tmp_path, capsys, stages, message):
+    assert sweep.main(["--out", str(tmp_path), "--stages", stages]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_share_table_sums_to_f_and_b(tmp_path, capsys):
+    assert sweep.main(["--out", str(tmp_path), "--stages", "4"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    rows = {tuple(f.strip() for f in line.strip("|").split("|")[:2]): line for line in out
+            if line.startswith(("| rtz |", "| rto |", "| twin |"))}
+    assert set(rows) == {(r, a) for r in ("rtz", "rto", "twin") for a in ("f", "b")}
+    for (ring, arc), line in rows.items():
+        fields = [f.strip() for f in line.strip("|").split("|")]
+        parts = [float(f.split()[0]) for f in fields[2:-1] if f]
+        assert sum(parts) == pytest.approx(float(fields[-1]), abs=0.2)
+        percents = [int(f.split("(")[1].rstrip("%)")) for f in fields[2:-1] if f]
+        assert 98 <= sum(percents) <= 102

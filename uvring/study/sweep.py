@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------------------
+# sweep.py  The three rings at gate level for N = 3, 4, 6, 7
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .. import kit
+from ..ring import gatesim, rings, sdf, wordmap
+from . import cycle, gate
+
+STAGE_COUNTS = (3, 4, 6, 7)
+
+
+# ----------------------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------------------
+def run(folder: Path, corner: str, stages: int):
+    """Bench, judge and worst_stage of the three rings at one N, in FOLDER."""
+    design = rings.block(stages=stages)
+    _, _, cycles = gatesim.prepare(folder, corner, design)
+    judged = gatesim.judge(gatesim.simulate(folder), cycles, stages=stages)
+    if judged.failures:
+        raise gatesim.GateSimError(f"N = {stages}: {judged.failures[0]}")
+    found = gate.results(folder / gatesim.TRACE_FILE, stages)
+    return judged, cycles, found
+
+
+# ----------------------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------------------
+def sweep_table(runs: dict) -> list[str]:
+    lines = ["| N | ring | bench period ns | limiting cycle | its mean ns | token trip ns | "
+             "bubble trip ns | largest pair loop ns | Liberty cycle ns |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for stages, (judged, cycles, found) in runs.items():
+        for ring in rings.RINGS:
+            result, liberty = found[ring.name], cycles[ring.name]
+            lines.append(
+                f"| {stages} | {ring.name} | {judged.periods[ring.name]:.3f} | "
+                f"{result.limiting.kind} | {result.limiting.mean:.3f} | {result.token.mean:.3f} | "
+                f"{result.bubble.mean:.3f} | {result.worst.mean:.3f} ({result.pair[0]}-"
+                f"{result.pair[1]}) | {liberty.period:.3f} ({liberty.kind}) |")
+    return lines
+
+
+def share_table(found: dict[str, cycle.Result]) -> list[str]:
+    """Each gate class's part of f (the token trips, both waves) and of b (the bubble trip),
+    in ps of one arc and in percent."""
+    lines = ["| ring | arc | " + " | ".join(cycle.FORWARD_CLASSES + cycle.BACKWARD_CLASSES)
+             + " | total ps |",
+             "|---|---|" + "---|" * (len(cycle.FORWARD_CLASSES + cycle.BACKWARD_CLASSES) + 1)]
+    for name, result in found.items():
+        walks = {"f": list(result.tokens.values()), "b": [result.bubble]}
+        for label, chosen in walks.items():
+            arcs = sum(w.forward if label == "f" else w.backward for w in chosen)
+            classes = cycle.FORWARD_CLASSES if label == "f" else cycle.BACKWARD_CLASSES
+            part = cycle.shares(chosen, classes)
+            total = sum(w.classes[c] for w in chosen for c in classes) / arcs
+            cells = []
+            for c in cycle.FORWARD_CLASSES + cycle.BACKWARD_CLASSES:
+                cells.append(f"{part[c] * total * 1000:.1f} ({part[c] * 100:.0f}%)"
+                             if c in classes else "")
+            lines.append(f"| {name} | {label} | " + " | ".join(cells) + f" | {total * 1000:.1f} |")
+    return lines
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m uvring.study.sweep",
+                                 description="the three rings at gate level for several N")
+    ap.add_argument("--out", type=Path, default=Path("build/sweep"))
+    ap.add_argument("--corner", choices=sorted(sdf.KIT_LIBS), default="tt")
+    ap.add_argument("--stages", default=",".join(str(n) for n in STAGE_COUNTS))
+    ap.add_argument("--run", default="", help="the run's name for the report header")
+    args = ap.parse_args(argv)
+    try:
+        counts = [int(n) for n in args.stages.split(",")]
+        runs = {n: run(args.out / f"n{n}", args.corner, n) for n in counts}
+    except (ValueError, gatesim.GateSimError, sdf.DelayError, sdf.LibertyError, kit.KitMissing,
+            rings.RingError, wordmap.MapError, cycle.CycleError) as exc:
+        print(f"uvring.study.sweep: {exc}", file=sys.stderr)
+        return 1
+    lines = [f"Gate-level sweep at {args.corner} ({args.run or 'no run named'})", ""]
+    lines += sweep_table(runs)
+    if rings.STAGES in runs:
+        lines += ["", f"Gate classes in f and b at N = {rings.STAGES}:", ""]
+        lines += share_table(runs[rings.STAGES][2])
+    text = "\n".join(lines) + "\n"
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "sweep.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
