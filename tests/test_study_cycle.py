@@ -112,6 +112,18 @@ def test_slow_stage_two_ahead_is_not_charged():
     assert result.pairs[2, 3].mean == pytest.approx(24.0)
 
 
+def test_late_window():
+    design = rings.block(rings=(RTZ,))
+    shape = cycle.structure(RTZ, N)
+    trace = traces.model_trace(design.instances, RTZ, N, {name: 1.0 for name in shape.roles},
+                               completions=14)
+    result = cycle.worst_stage(trace, last=12)
+    assert result.limiting.mean == pytest.approx(20.0) == result.period
+    assert result.limiting.first == 12 - cycle.WINDOW
+    with pytest.raises(cycle.CycleError, match="data completions of RTZ_DONE, 41 needed"):
+        cycle.worst_stage(trace, last=40)
+
+
 def test_rto_in_the_model():
     rto = rings.RINGS[1]
     design = rings.block(rings=(rto,))

@@ -11,14 +11,17 @@ from uvring.study import cycle, sweep
 def test_sweep_at_n3(tmp_path, capsys):
     assert sweep.main(["--out", str(tmp_path), "--stages", "3", "--run", "a test"]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0] == "Gate-level sweep at tt (a test)"
+    assert out[0] == f"Gate-level sweep at tt (a test), {sweep.COMPLETIONS} data completions a ring"
     rows = [line for line in out if line.startswith("| 3 |")]
     assert [row.split(" | ")[1] for row in rows] == ["rtz", "rto", "twin"]
     for row in rows:
         fields = [f.strip() for f in row.strip("|").split("|")]
-        assert fields[3] == cycle.BUBBLE_TRIP
-        assert abs(float(fields[2]) - float(fields[4])) <= 0.001      # bench against cycle
-        assert float(fields[6]) == float(fields[4])                     # the bubble trip
+        kind, mean = fields[3].rsplit(" ", 1)
+        late_kind, late_mean = fields[5].rsplit(" ", 1)
+        assert kind == late_kind == cycle.BUBBLE_TRIP
+        assert abs(float(fields[2]) - float(mean)) <= 0.001             # bench against cycle
+        assert abs(float(fields[4]) - float(late_mean)) <= 0.001        # late window
+        assert float(fields[7]) == float(late_mean)                     # the bubble trip
     assert (tmp_path / "sweep.md").read_text().splitlines()[0] == out[0]
     assert not any("Gate classes" in line for line in out)              # N = 4 only
 

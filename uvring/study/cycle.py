@@ -341,13 +341,13 @@ def best_cycle(matrix: list[list[float | None]]) -> tuple[float, tuple] | None:
 
 
 def walk(found: list[Event], nodes: dict, starts: list[tuple], allowed, kind: str,
-         name: str) -> Walk | None:
+         name: str, latest: int = LAST) -> Walk | None:
     """Largest cycle mean of the walks between the START nodes through edges whose arc
     ALLOWED passes. Each walk runs from a start node's wave FIRST to a start node's wave
-    FIRST + T in the last WINDOW waves that the trace holds; the matrix of their longest
+    FIRST + T in the last WINDOW waves up to LATEST that the trace holds; the matrix of their longest
     delays is taken as one step of a periodic ring (the word sequence repeats every WINDOW
     revolutions), and its best cycle is returned."""
-    last = min([LAST] + [len(nodes[s]) - 1 for s in starts])
+    last = min([latest] + [len(nodes[s]) - 1 for s in starts])
     first = last - WINDOW
     if first < EARLIEST:
         return None
@@ -419,14 +419,15 @@ class Result:
         return next(p for p, w in self.pairs.items() if w is self.worst)
 
 
-def period_of(trace: Trace, shape: Structure, start: float) -> float:
-    """Stage 0's data completions after the token: revolutions 2 to 7 over five, as the bench."""
+def period_of(trace: Trace, shape: Structure, start: float, last: int = LAST) -> float:
+    """Stage 0's data completions after the token from revolution LAST - WINDOW to LAST, over
+    WINDOW; by default revolutions 2 to 7 over five, as the bench."""
     data = str(1 - trace.ring.protocol.spacer)
     done = [t for t, level in levels_of(trace, shape.done)[1:] if t >= start and level == data]
-    if len(done) <= LAST:
+    if len(done) <= last:
         raise CycleError(f"{trace.ring.name}: {len(done)} data completions of {shape.done}, "
-                         f"{LAST + 1} needed")
-    return (done[LAST] - done[LAST - WINDOW]) / WINDOW
+                         f"{last + 1} needed")
+    return (done[last] - done[last - WINDOW]) / WINDOW
 
 
 def check_walks(ring: str, walks: list[Walk], period: float, slack: float) -> None:
@@ -437,9 +438,10 @@ def check_walks(ring: str, walks: list[Walk], period: float, slack: float) -> No
                              f"more than the period {period:.4f} ns: a garbled trace")
 
 
-def worst_stage(trace: Trace, limit: int = EVENT_LIMIT) -> Result:
+def worst_stage(trace: Trace, limit: int = EVENT_LIMIT, last: int = LAST) -> Result:
     """Largest local four-phase loop of neighbouring stages and the ring's limiting cycle,
-    from the level changes of every net between its cells."""
+    from the level changes of every net between its cells, over the WINDOW revolutions up
+    to stage 0's data wave LAST."""
     ring, n = trace.ring, trace.stages
     shape = structure(ring, n)
     count = sum(len(changes) for changes in trace.changes.values())
@@ -455,7 +457,7 @@ def worst_stage(trace: Trace, limit: int = EVENT_LIMIT) -> Result:
     start = token_time(trace, shape)
     found = events(trace, shape, start)
     nodes = register_nodes(trace, shape, found)
-    period = period_of(trace, shape, start)
+    period = period_of(trace, shape, start, last)
     slack = max(2 * trace.resolution, MODEL_SLACK)
 
     def starts(stage, waves=(DATA, SPACER)):
@@ -466,15 +468,16 @@ def worst_stage(trace: Trace, limit: int = EVENT_LIMIT) -> Result:
         after = (k + 1) % n
         pair = walk(found, nodes, starts(k, (DATA,)),
                     lambda a, k=k, after=after: a in (("F", k), ("B", after)),
-                    PAIR_LOOP, f"pair {k}-{after}")
+                    PAIR_LOOP, f"pair {k}-{after}", last)
         if pair is None:
             raise CycleError(f"{ring.name}: no closed loop of stages {k} and {after} in the "
                              f"trace")
         pairs[k, after] = pair
     tokens = {wave: walk(found, nodes, starts(0, (wave,)), lambda a: a[0] == "F", TOKEN_TRIP,
-                         f"token trip ({wave} wave)") for wave in (DATA, SPACER)}
-    bubble = walk(found, nodes, starts(0), lambda a: a[0] == "B", BUBBLE_TRIP, "bubble trip")
-    every = walk(found, nodes, starts(0), lambda a: True, MIXED, "every arc")
+                         f"token trip ({wave} wave)", last) for wave in (DATA, SPACER)}
+    bubble = walk(found, nodes, starts(0), lambda a: a[0] == "B", BUBBLE_TRIP, "bubble trip",
+                  last)
+    every = walk(found, nodes, starts(0), lambda a: True, MIXED, "every arc", last)
     for name, found_walk in (*tokens.items(), ("bubble", bubble), ("every", every)):
         if found_walk is None:
             raise CycleError(f"{ring.name}: no closed {name} walk in the trace")

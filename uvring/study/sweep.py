@@ -9,38 +9,55 @@ from pathlib import Path
 
 from .. import kit
 from ..ring import gatesim, rings, sdf, wordmap
-from . import cycle, gate
+from . import cycle, traces
 
 STAGE_COUNTS = (3, 4, 6, 7)
+COMPLETIONS  = 20             # data completions of each ring's stage 0 in a sweep run
+LATE         = COMPLETIONS - 2                      # last data wave of the late window
 
 
 # ----------------------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------------------
 def run(folder: Path, corner: str, stages: int):
-    """Bench, judge and worst_stage of the three rings at one N, in FOLDER."""
+    """Bench of the three rings at one N in FOLDER, run to COMPLETIONS data completions and
+    judged; worst_stage over the bench's window (revolutions 2 to 7) and over the late window
+    (up to revolution LATE)."""
     design = rings.block(stages=stages)
     _, _, cycles = gatesim.prepare(folder, corner, design)
-    judged = gatesim.judge(gatesim.simulate(folder), cycles, stages=stages)
+    limit_ns = (gatesim.TOKEN_AT_NS
+                + gatesim.LIMIT_FACTOR * gatesim.slowest(cycles).period * COMPLETIONS)
+    sdf_name = f"{rings.TOP}_{corner}.sdf"
+    (folder / "bench.v").write_text(gatesim.bench(design, sdf_name, limit_ns, COMPLETIONS))
+    judged = gatesim.judge(gatesim.simulate(folder), cycles, stages=stages, count=COMPLETIONS)
     if judged.failures:
         raise gatesim.GateSimError(f"N = {stages}: {judged.failures[0]}")
-    found = gate.results(folder / gatesim.TRACE_FILE, stages)
-    return judged, cycles, found
+    changes, step = traces.read_vcd(folder / gatesim.TRACE_FILE)
+    early, late = {}, {}
+    for ring in rings.RINGS:
+        trace = cycle.Trace(ring, stages, changes, step)
+        early[ring.name] = cycle.worst_stage(trace)
+        late[ring.name] = cycle.worst_stage(trace, last=LATE)
+    return judged, cycles, early, late
 
 
 # ----------------------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------------------
 def sweep_table(runs: dict) -> list[str]:
-    lines = ["| N | ring | bench period ns | limiting cycle | its mean ns | token trip ns | "
-             "bubble trip ns | largest pair loop ns | Liberty cycle ns |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for stages, (judged, cycles, found) in runs.items():
+    first = f"{cycle.LAST - cycle.WINDOW}-{cycle.LAST}"
+    late = f"{LATE - cycle.WINDOW}-{LATE}"
+    lines = [f"| N | ring | bench period ns | limiting cycle {first} | period {late} ns | "
+             f"limiting cycle {late} | token trip ns | bubble trip ns | largest pair loop ns | "
+             f"Liberty cycle ns |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for stages, (judged, cycles, early, found) in runs.items():
         for ring in rings.RINGS:
-            result, liberty = found[ring.name], cycles[ring.name]
+            before, result, liberty = early[ring.name], found[ring.name], cycles[ring.name]
             lines.append(
                 f"| {stages} | {ring.name} | {judged.periods[ring.name]:.3f} | "
-                f"{result.limiting.kind} | {result.limiting.mean:.3f} | {result.token.mean:.3f} | "
+                f"{before.limiting.kind} {before.limiting.mean:.3f} | {result.period:.3f} | "
+                f"{result.limiting.kind} {result.limiting.mean:.3f} | {result.token.mean:.3f} | "
                 f"{result.bubble.mean:.3f} | {result.worst.mean:.3f} ({result.pair[0]}-"
                 f"{result.pair[1]}) | {liberty.period:.3f} ({liberty.kind}) |")
     return lines
@@ -82,11 +99,13 @@ def main(argv: list[str] | None = None) -> int:
             rings.RingError, wordmap.MapError, cycle.CycleError) as exc:
         print(f"uvring.study.sweep: {exc}", file=sys.stderr)
         return 1
-    lines = [f"Gate-level sweep at {args.corner} ({args.run or 'no run named'})", ""]
+    lines = [f"Gate-level sweep at {args.corner} ({args.run or 'no run named'}), "
+             f"{COMPLETIONS} data completions a ring", ""]
     lines += sweep_table(runs)
     if rings.STAGES in runs:
-        lines += ["", f"Gate classes in f and b at N = {rings.STAGES}:", ""]
-        lines += share_table(runs[rings.STAGES][2])
+        lines += ["", f"Gate classes in f and b at N = {rings.STAGES}, revolutions "
+                      f"{LATE - cycle.WINDOW} to {LATE}:", ""]
+        lines += share_table(runs[rings.STAGES][3])
     text = "\n".join(lines) + "\n"
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "sweep.md").write_text(text)
