@@ -362,3 +362,31 @@ def test_pair_loops_against_sdf_paths(bench):
             loop = found[ring.name].pairs[k, after].mean
             print(f"  {ring.name} pair {k}-{after}: trace {loop:.4f} ns, SDF paths {total:.4f} ns")
             assert abs(loop / total - 1) < 0.05
+
+
+# ----------------------------------------------------------------------------------------
+# Start-up margin
+# ----------------------------------------------------------------------------------------
+def test_start_margin(good):
+    """Uniform delays, N = 4: stage 0 acknowledges the token at 206 (token gate, C2, validity,
+    two trees, inverter after TOKEN at 200); the first wave reaches stage 3 at 208, through
+    the XOR into stage 1's bit 0 (205), the XOR into stage 2's bit 0 (208) and the map's
+    plain wire from it."""
+    margin, net = cycle.start_margin(good)
+    assert margin == pytest.approx(2.0)
+    assert net.startswith("rtz_q2_")
+
+
+def test_start_margin_below_zero():
+    """N = 3: the first wave reaches stage 2 through the map's plain wire at 205, before the
+    acknowledge at 206."""
+    margin, net = cycle.start_margin(model_trace(uniform, stages=3))
+    assert margin == pytest.approx(-1.0)
+    assert net == "rtz_q1_f0"
+
+
+def test_start_margin_refuses_a_still_enable(good):
+    trace = copy(good)
+    trace.changes["rtz_en3"] = trace.changes["rtz_en3"][:2]
+    with pytest.raises(cycle.CycleError, match="rtz_en3 never moves"):
+        cycle.start_margin(trace)

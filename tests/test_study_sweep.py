@@ -12,7 +12,9 @@ def test_sweep_at_n3(tmp_path, capsys):
     assert sweep.main(["--out", str(tmp_path), "--stages", "3", "--run", "a test"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0] == f"Gate-level sweep at tt (a test), {sweep.COMPLETIONS} data completions a ring"
-    rows = [line for line in out if line.startswith("| 3 |")]
+    rows = [line for line in out if line.startswith(("| 3 | rtz", "| 3 | rto", "| 3 | twin"))]
+    margins = [line for line in out if line.startswith("| 3 | ") and line not in rows]
+    assert len(margins) == 1 and margins[0].count(" ps") == 0 and "q1_" in margins[0]
     assert [row.split(" | ")[1] for row in rows] == ["rtz", "rto", "twin"]
     for row in rows:
         fields = [f.strip() for f in row.strip("|").split("|")]

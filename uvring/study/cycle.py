@@ -496,6 +496,34 @@ def worst_stage(trace: Trace, limit: int = EVENT_LIMIT, last: int = LAST) -> Res
                   f, b, trace.resolution, slack)
 
 
+def start_margin(trace: Trace) -> tuple[float, str]:
+    """Time from the first move of stage N - 1's EN after the token (stage 0's acknowledge of
+    the token) to the first data level on a data input of a stage N - 1 register, in ns, and
+    that input's net. Below zero the token's first wave reaches stage N - 1 while stage 0
+    still holds the token."""
+    shape = structure(trace.ring, trace.stages)
+    last, spacer = trace.stages - 1, trace.ring.protocol.spacer
+    start = token_time(trace, shape)
+    enable = next(net for net, stage in shape.enables.items() if stage == last)
+    moves = [t for t, _ in levels_of(trace, enable)[1:] if t > start]
+    if not moves:
+        raise CycleError(f"{trace.ring.name}: {enable} never moves after the token")
+    first = None
+    for inst in shape.instances:
+        if shape.roles[inst.name] != Role("register", last):
+            continue
+        for pin, net in inst.pins.items():
+            if pin in OUTPUTS or net in shape.enables or net == shape.control:
+                continue
+            data = [t for t, level in levels_of(trace, net)[1:]
+                    if t > start and level == str(1 - spacer)]
+            if data and (first is None or data[0] < first[0]):
+                first = (data[0], net)
+    if first is None:
+        raise CycleError(f"{trace.ring.name}: no data reaches stage {last} after the token")
+    return first[0] - moves[0], first[1]
+
+
 def shares(walks: list[Walk], classes) -> dict[str, float]:
     """Each gate class's part of the walks' summed delay in CLASSES."""
     total = {c: sum(w.classes[c] for w in walks) for c in classes}

@@ -33,12 +33,13 @@ def run(folder: Path, corner: str, stages: int):
     if judged.failures:
         raise gatesim.GateSimError(f"N = {stages}: {judged.failures[0]}")
     changes, step = traces.read_vcd(folder / gatesim.TRACE_FILE)
-    early, late = {}, {}
+    early, late, margins = {}, {}, {}
     for ring in rings.RINGS:
         trace = cycle.Trace(ring, stages, changes, step)
         early[ring.name] = cycle.worst_stage(trace)
         late[ring.name] = cycle.worst_stage(trace, last=LATE)
-    return judged, cycles, early, late
+        margins[ring.name] = cycle.start_margin(trace)
+    return judged, cycles, early, late, margins
 
 
 # ----------------------------------------------------------------------------------------
@@ -51,7 +52,7 @@ def sweep_table(runs: dict) -> list[str]:
              f"limiting cycle {late} | token trip ns | bubble trip ns | largest pair loop ns | "
              f"Liberty cycle ns |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for stages, (judged, cycles, early, found) in runs.items():
+    for stages, (judged, cycles, early, found, _) in runs.items():
         for ring in rings.RINGS:
             before, result, liberty = early[ring.name], found[ring.name], cycles[ring.name]
             lines.append(
@@ -60,6 +61,17 @@ def sweep_table(runs: dict) -> list[str]:
                 f"{result.limiting.kind} {result.limiting.mean:.3f} | {result.token.mean:.3f} | "
                 f"{result.bubble.mean:.3f} | {result.worst.mean:.3f} ({result.pair[0]}-"
                 f"{result.pair[1]}) | {liberty.period:.3f} ({liberty.kind}) |")
+    return lines
+
+
+def margin_table(runs: dict) -> list[str]:
+    """Stage 0's acknowledge of the token against the token's first wave at stage N - 1."""
+    lines = ["| N | " + " | ".join(f"{ring.name} ps" for ring in rings.RINGS) + " |",
+             "|---|" + "---|" * len(rings.RINGS)]
+    for stages, run_found in runs.items():
+        margins = run_found[4]
+        cells = [f"{margins[r.name][0] * 1000:.0f} ({margins[r.name][1]})" for r in rings.RINGS]
+        lines.append(f"| {stages} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -102,6 +114,9 @@ def main(argv: list[str] | None = None) -> int:
     lines = [f"Gate-level sweep at {args.corner} ({args.run or 'no run named'}), "
              f"{COMPLETIONS} data completions a ring", ""]
     lines += sweep_table(runs)
+    lines += ["", "Start-up margin: the first data at a stage N - 1 register input after stage "
+                  "0's acknowledge of the token (below zero, before it):", ""]
+    lines += margin_table(runs)
     if rings.STAGES in runs:
         lines += ["", f"Gate classes in f and b at N = {rings.STAGES}, revolutions "
                       f"{LATE - cycle.WINDOW} to {LATE}:", ""]
