@@ -401,7 +401,7 @@ def walk(found: list[Event], nodes: dict, starts: list[tuple], allowed, kind: st
 class Result:
     ring: str
     stages: int
-    period: float                          # ns, stage 0's data completions, revolutions 2 to 7
+    period: float                          # ns, stage 0's data completions, revolutions 3 to 7
     pairs: dict[tuple[int, int], Walk]     # each pair's loop
     worst: Walk                            # the largest pair loop
     token: Walk                            # the slower wave's trip
@@ -421,7 +421,7 @@ class Result:
 
 def period_of(trace: Trace, shape: Structure, start: float, last: int = LAST) -> float:
     """Stage 0's data completions after the token from revolution LAST - WINDOW to LAST, over
-    WINDOW; by default revolutions 2 to 7 over five, as the bench."""
+    WINDOW; by default revolutions 3 to 7 over five, as the bench."""
     data = str(1 - trace.ring.protocol.spacer)
     done = [t for t, level in levels_of(trace, shape.done)[1:] if t >= start and level == data]
     if len(done) <= last:

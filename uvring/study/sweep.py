@@ -21,8 +21,8 @@ LATE         = COMPLETIONS - 2                      # last data wave of the late
 # ----------------------------------------------------------------------------------------
 def run(folder: Path, corner: str, stages: int):
     """Bench of the three rings at one N in FOLDER, run to COMPLETIONS data completions and
-    judged; worst_stage over the bench's window (revolutions 2 to 7) and over the late window
-    (up to revolution LATE)."""
+    judged; worst_stage over the bench's window (revolutions 3 to 7) and over the late window
+    (the five revolutions up to LATE)."""
     design = rings.block(stages=stages)
     _, _, cycles = gatesim.prepare(folder, corner, design)
     limit_ns = (gatesim.TOKEN_AT_NS
@@ -46,8 +46,8 @@ def run(folder: Path, corner: str, stages: int):
 # Tables
 # ----------------------------------------------------------------------------------------
 def sweep_table(runs: dict) -> list[str]:
-    first = f"{cycle.LAST - cycle.WINDOW}-{cycle.LAST}"
-    late = f"{LATE - cycle.WINDOW}-{LATE}"
+    first = f"{cycle.LAST - cycle.WINDOW + 1}-{cycle.LAST}"
+    late = f"{LATE - cycle.WINDOW + 1}-{LATE}"
     lines = [f"| N | ring | bench period ns | limiting cycle {first} | period {late} ns | "
              f"limiting cycle {late} | token trip ns | bubble trip ns | largest pair loop ns | "
              f"Liberty cycle ns |",
@@ -119,7 +119,7 @@ def main(argv: list[str] | None = None) -> int:
     lines += margin_table(runs)
     if rings.STAGES in runs:
         lines += ["", f"Gate classes in f and b at N = {rings.STAGES}, revolutions "
-                      f"{LATE - cycle.WINDOW} to {LATE}:", ""]
+                      f"{LATE - cycle.WINDOW + 1} to {LATE}:", ""]
         lines += share_table(runs[rings.STAGES][3])
     text = "\n".join(lines) + "\n"
     args.out.mkdir(parents=True, exist_ok=True)
