@@ -447,6 +447,15 @@ within 15%). The hand sum takes 33 ps on every input, while the register EN pins
 131 ps from the acknowledge inverter, which drives 30.67 fF. Half the period or the token trip,
 the figures that timing the wrong edges would give, lie 46% and 39% below it.
 
+The bench also dumps every net of uv_ringtop into trace.vcd, and uvring.study.cycle.worst_stage
+reads it. Before the estimates above, `make gatesim` prints for each ring its limiting cycle
+(token trip, bubble trip or pair loop) with its mean, its worst pair of neighbouring stages with
+that pair's loop, the token trip, the bubble trip, f and b. It fails unless each limiting
+cycle's mean lies within 1 ps of the bench's period. At commit 5bbb8e3 all three rings were
+bubble-limited at their bench periods, and the worst pair was stages 3 and 0 in each (loops of
+1.939 ns, 1.977 ns and 2.916 ns). `make sweep`, outside CI, runs the bench for N = 3, 4, 6 and 7.
+The method, the gate classes' parts of f and b and the sweep are in doc/study.rst.
+
 ## 9 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
