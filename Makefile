@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all venv venv-stage cells ring gatesim sweep block block-flow extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim sweep study block block-flow extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -65,6 +65,15 @@ define stage
 	@s=$$(date +%s); echo "== stage $(1)"; $(2); rc=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - s )) s wall (exit $$rc)"; exit $$rc
 endef
+
+# worst_stage of the extracted rings at tt, outside CI, after make block: the ring bench's
+# deck, its stimulus kept and its figures replaced by every ring net, on the extracted block
+study: | $(VENV_DONE)
+	test -f $(BUILD)/block/6_final.v || { echo "make study: no routed block; run make block" >&2; exit 1; }
+	$(SIGNOFF) extract signoff/uvring.toml uv_ringtop
+	$(PYTHON) -m uvring.ring.bench $(BUILD)/block/6_final.v --out $(BUILD)/ring/bench.sp
+	$(PYTHON) -m uvring.study.extracted --bench $(BUILD)/ring/bench.sp \
+	  --netlist $(BUILD)/extracted/uv_ringtop.spice --corner tt --out $(BUILD)/study
 
 # placed and routed uv_ringtop under build/block: ORFS afresh, then the tools' time, the
 # census and the loop cuts of the routed netlist, and the block's report and picture

@@ -410,7 +410,10 @@ written with a time precision of 10 ps, so Icarus rounds the SDF delay of every 
 the rounding and two time steps of the trace, and each uv-cell delay within 2 ps). Every gate of the twin and the validity gates, DIMS gates,
 token gates and acknowledge inverters of the custom rings are kit gates, so b can move by up to
 5 ps for each kit gate on a backward arc, and the 20 ps of section 6 is of the same order. The
-extracted block (``make study``, not built) is needed to settle it.
+extracted block is needed to settle it: ``make study`` runs the ring bench's deck, with its
+stimulus and with every ring net written out, on the block that ``signoff extract`` gives, and
+reads it with worst_stage. It is written but not yet run, because the ring bench is not yet in
+this tree.
 
 The token starts each ring from stage 0 while stage N - 1 is still enabled: stage N - 1's EN
 falls only when stage 0's completion and acknowledge inverter have seen the token. The table
