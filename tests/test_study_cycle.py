@@ -390,3 +390,8 @@ def test_start_margin_refuses_a_still_enable(good):
     trace.changes["rtz_en3"] = trace.changes["rtz_en3"][:2]
     with pytest.raises(cycle.CycleError, match="rtz_en3 never moves"):
         cycle.start_margin(trace)
+
+
+def test_missing_trace_file_fails(tmp_path):
+    with pytest.raises(cycle.CycleError, match="no trace file"):
+        gate.limiting(tmp_path / gatesim.TRACE_FILE, N, {"rtz": 2.0, "rto": 2.0, "twin": 3.0})

@@ -351,6 +351,7 @@ def prepare(folder: Path, corner: str, design: rings.Block | None = None):
               for ring in RINGS}
     limit_ns = TOKEN_AT_NS + LIMIT_FACTOR * slowest(cycles).period * COUNT
     (folder / "bench.v").write_text(bench(design, sdf_file.name, limit_ns))
+    (folder / TRACE_FILE).unlink(missing_ok=True)
     return design, delays, cycles
 
 
