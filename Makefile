@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all venv venv-stage cells ring gatesim sweep study block block-flow extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim block block-flow extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -55,6 +55,8 @@ ring: | $(VENV_DONE)
 # the three rings at gate level with SDF delays from the typical Liberty
 gatesim: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring.gatesim --out $(BUILD)/gatesim --corner tt
+
+.PHONY: sweep study
 
 # the same bench for N = 3, 4, 6 and 7, each ring's limiting cycle, outside CI
 sweep: | $(VENV_DONE)
