@@ -133,12 +133,12 @@ waves and b the mean backward arc along the bubble trip.
      - 554
      - 855
 
-All three rings are bubble-limited: with one token in four stages the two bubbles travel
-backward through 4 b each revolution (2N b / (N - 2) with N = 4). The limiting cycle holds the
-validity gates, the tree C2s, the acknowledge inverters and the register EN arcs; the minterm
-C2s, the DIMS gates and the register data arcs are off it. The worst pair is the one into stage
-0 in every ring, the only pair whose forward arc holds a token gate as well. The worst pair's loop is 87%
-(rtz), 89% (rto) and 85% (twin) of the period, so no pair loop limits the rings.
+All three rings are bubble-limited: the period is the bubble trip 2N b / (N - 2), which is
+4 b at N = 4. The limiting cycle holds the validity gates, the tree C2s, the acknowledge
+inverters and the register EN arcs; the minterm C2s, the DIMS gates and the register data arcs
+are off it. The worst pair is the one into stage 0 in every ring, the only pair whose forward
+arc holds a token gate as well. The worst pair's loop is 87% (rtz), 89% (rto) and 85% (twin)
+of the period, so no pair loop limits the rings.
 
 At gate level twin / rtz is 1.542 and twin / rto 1.541. The periods after extraction are not
 measured yet (brief:study:extracted).
@@ -217,9 +217,9 @@ the run sweep over revolutions 14 to 18.
 The token gate appears once a revolution, so its part of a mean arc is small. The tree C2 entry
 holds two C2s in series. The validity gate (sg13g2_or2_1 in rtz and the twin, sg13g2_and2_1 in
 rto) and the acknowledge inverter are kit cells; in the twin they are slower because they drive
-the larger input capacitance of its kit-gate forms. Set against the twin, the custom rings gain least in the tree
-C2 (262.0 / 187.2 = 1.40 in rtz) and most in the acknowledge inverter (1.71) and the register EN
-arc (1.64).
+the larger input capacitance of its kit-gate forms. Set against the twin, the custom rings gain
+least in the tree C2 (262.0 / 187.2 = 1.40 in rtz) and most in the acknowledge inverter (1.71)
+and the register EN arc (1.64).
 
 5 N sweep at gate level
 =======================
@@ -406,14 +406,14 @@ wave, the slower one, gained as much.
 
 The figures come from a gate-level simulation at tt with no wires. The kit's Verilog models are
 written with a time precision of 10 ps, so Icarus rounds the SDF delay of every kit gate to
-10 ps (tests/test_study_cycle.py finds each traced kit-gate delay within 7 ps of the SDF's,
-the rounding and two time steps of the trace, and each uv-cell delay within 2 ps). Every gate of the twin and the validity gates, DIMS gates,
-token gates and acknowledge inverters of the custom rings are kit gates, so b can move by up to
-5 ps for each kit gate on a backward arc, and the 20 ps of section 6 is of the same order. The
-extracted block is needed to settle it: ``make study`` runs the ring bench's deck, with its
-stimulus and with every ring net written out, on the block that ``signoff extract`` gives, and
-reads it with worst_stage. It is written but not yet run, because the ring bench is not yet in
-this tree.
+10 ps. tests/test_study_cycle.py finds each traced kit-gate delay within 7 ps of the SDF's (the
+rounding and two time steps of the trace) and each uv-cell delay within 2 ps. Two cells of
+rtz's backward arc are kit gates (the validity gate and the acknowledge inverter), so its b can
+be off by up to 10 ps, half the 20 ps of section 6; every cell of the twin is built from kit
+gates. The extracted block is needed to settle it: ``make study`` runs the ring bench's deck,
+with its stimulus and with every ring net written out, on the block that ``signoff extract``
+gives, and reads it with worst_stage. It is written but not yet run, because the ring bench is
+not yet in this tree.
 
 The token starts each ring from stage 0 while stage N - 1 is still enabled: stage N - 1's EN
 falls only when stage 0's completion and acknowledge inverter have seen the token. The table
