@@ -412,8 +412,8 @@ rtz's backward arc are kit gates (the validity gate and the acknowledge inverter
 be off by up to 10 ps, half the 20 ps of section 6; every cell of the twin is built from kit
 gates. The extracted block is needed to settle it: ``make study`` runs the ring bench's deck,
 with its stimulus and with every ring net written out, on the block that ``signoff extract``
-gives, and reads it with worst_stage. It is written but not yet run, because the ring bench is
-not yet in this tree.
+gives, and reads it with worst_stage. It is written, but it needs the ring bench, which is not
+yet in this tree, and no figure of it is in this report.
 
 The token starts each ring from stage 0 while stage N - 1 is still enabled: stage N - 1's EN
 falls only when stage 0's completion and acknowledge inverter have seen the token. The table
