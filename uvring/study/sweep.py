@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# sweep.py  The three rings at gate level for N = 3, 4, 6, 7
+# sweep.py  Gate-level sweep of the three rings over N
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# traces.py  Ring traces from a VCD file or the event model
+# traces.py  Ring traces from VCD files or the event model
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
