@@ -62,11 +62,26 @@ $(RING_NETLIST): uvring/ring/*.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
 gatesim: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring.gatesim --out $(BUILD)/gatesim --corner tt
 
+.PHONY: sweep study
+
+# the same bench for N = 3, 4, 6 and 7, each ring's limiting cycle, outside CI
+sweep: | $(VENV_DONE)
+	$(PYTHON) -m uvring.study.sweep --out $(BUILD)/sweep --corner tt --run "commit $(COMMIT), make sweep"
+
 # stage NAME, COMMAND: run COMMAND and print its wall time, keeping its exit status.
 define stage
 	@s=$$(date +%s); echo "== stage $(1)"; $(2); rc=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - s )) s wall (exit $$rc)"; exit $$rc
 endef
+
+# worst_stage of the extracted rings at tt, outside CI, after make block: the ring bench's
+# deck, its stimulus kept and its figures replaced by every ring net, on the extracted block
+study: | $(VENV_DONE)
+	test -f $(BUILD)/block/6_final.v || { echo "make study: no routed block; run make block" >&2; exit 1; }
+	$(SIGNOFF) extract signoff/uvring.toml uv_ringtop
+	$(PYTHON) -m uvring.ring.bench $(BUILD)/block/6_final.v --out $(BUILD)/ring/bench.sp
+	$(PYTHON) -m uvring.study.extracted --bench $(BUILD)/ring/bench.sp \
+	  --netlist $(BUILD)/extracted/uv_ringtop.spice --corner tt --out $(BUILD)/study
 
 # placed and routed uv_ringtop under build/block: ORFS afresh, then the tools' time, the
 # census and the loop cuts of the routed netlist, and the block's report and picture
