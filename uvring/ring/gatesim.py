@@ -9,12 +9,13 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
-from graphlib import CycleError, TopologicalSorter
+import graphlib
+from graphlib import TopologicalSorter
 from pathlib import Path
 
 from .. import kit
 from ..study import gate
-from ..study.cycle import CycleError
+from ..study.cycle import CycleError as TraceError
 from . import rings, sdf, wordmap
 from .rings import RINGS, Builder, Instance, Ring
 
@@ -93,7 +94,7 @@ def longest(graph, sources: set, targets: set, stops: set[str]) -> float:
             order.add(target, node)
     try:
         nodes = list(order.static_order())
-    except CycleError as exc:
+    except graphlib.CycleError as exc:
         cycle = exc.args[1]
         shown = " -> ".join(f"{net} {edge}" for net, edge in cycle[:6])
         raise GateSimError(f"a loop that no kit-gate form declares as its feedback: {shown}"
@@ -414,7 +415,7 @@ def main(argv: list[str] | None = None) -> int:
             studied, failures = gate.limiting(args.out / TRACE_FILE, design.stages,
                                               result.periods)
     except (GateSimError, sdf.DelayError, sdf.LibertyError, kit.KitMissing, rings.RingError,
-            wordmap.MapError, CycleError) as exc:
+            wordmap.MapError, TraceError) as exc:
         print(f"uvring.ring.gatesim: {exc}", file=sys.stderr)
         return 1
     result.failures += failures

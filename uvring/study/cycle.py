@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from itertools import product
 
-from ..ring import wordmap
+from ..ring import rings, wordmap
 from ..ring.model import FUNCTIONS
 from ..ring.rings import OUTPUTS, PINS, Builder, Instance, Ring
 
@@ -70,7 +70,8 @@ class Structure:
 def structure(ring: Ring, stages: int) -> Structure:
     """The ring's cells as the writer names them, each with its role and stage. The twin's
     cells are taken whole (its kit-gate forms have the same outer nets)."""
-    builder = Builder(Ring(ring.name, ring.protocol), stages, wordmap.RING_MAP, wordmap.TOKEN)
+    builder = Builder(Ring(ring.name, ring.protocol), stages, wordmap.RING_MAP, wordmap.TOKEN,
+                      rings.liberty_cells())
     instances = builder.build()
     bits = {builder.q(k, bit, rail): (k, bit)
             for k in range(stages) for bit in range(wordmap.BITS) for rail in "tf"}
