@@ -164,6 +164,17 @@ def test_missing_stage_fails(good):
         cycle.worst_stage(trace)
 
 
+def test_window_past_the_end_of_the_trace_fails(good):
+    """A trace that ends at stage 0's last measured data completion lacks that revolution's
+    spacer wave: the walks must fail, not move to revolutions 2 to 6."""
+    trace = copy(good)
+    shape = cycle.structure(RTZ, N)
+    end = cycle.completions(trace, shape, cycle.token_time(trace, shape))[cycle.LAST]
+    trace.changes = {net: [c for c in v if c[0] <= end] for net, v in trace.changes.items()}
+    with pytest.raises(cycle.CycleError, match="rtz: the trace ends before .* wave 7 of stage"):
+        cycle.worst_stage(trace)
+
+
 def test_short_trace_fails(good):
     trace = copy(good)
     end = sorted(t for t, _ in trace.changes["RTZ_DONE"])[8]

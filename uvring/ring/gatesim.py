@@ -21,6 +21,7 @@ from .rings import RINGS, Builder, Instance, Ring
 
 REPO = Path(__file__).resolve().parents[2]
 COUNT = wordmap.DROPPED + wordmap.MEASURED + 1     # data completions: token word, dropped, measured
+TRACED = COUNT + 2 * wordmap.MEASURED              # data completions run: two windows past it
 LIMIT_FACTOR = 20             # simulated-time limit: this many Liberty cycles a counted edge
 PERIOD_FACTOR = 2.0           # the period must lie within this factor of the Liberty cycle
 RESET_NS = 2.0                # reset held from time 0
@@ -357,8 +358,8 @@ def prepare(folder: Path, corner: str, design: rings.Block | None = None):
     sdf_file.write_text(text)
     cycles = {ring.name: ring_cycle(ring, design.instances, delays, design.stages)
               for ring in RINGS}
-    limit_ns = TOKEN_AT_NS + LIMIT_FACTOR * slowest(cycles).period * COUNT
-    (folder / "bench.v").write_text(bench(design, sdf_file.name, limit_ns))
+    limit_ns = TOKEN_AT_NS + LIMIT_FACTOR * slowest(cycles).period * TRACED
+    (folder / "bench.v").write_text(bench(design, sdf_file.name, limit_ns, TRACED))
     (folder / TRACE_FILE).unlink(missing_ok=True)
     return design, delays, cycles
 
@@ -409,7 +410,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         design, _, cycles = prepare(args.out, args.corner)
-        result = judge(simulate(args.out), cycles)
+        result = judge(simulate(args.out), cycles, count=TRACED)
         studied, failures = ([], [])
         if result.passed:
             studied, failures = gate.limiting(args.out / TRACE_FILE, design.stages,

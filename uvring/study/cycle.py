@@ -345,10 +345,15 @@ def walk(found: list[Event], nodes: dict, starts: list[tuple], allowed, kind: st
          name: str, latest: int = LAST) -> Walk | None:
     """Largest cycle mean of the walks between the START nodes through edges whose arc
     ALLOWED passes. Each walk runs from a start node's wave FIRST to a start node's wave
-    FIRST + T in the last WINDOW waves up to LATEST that the trace holds; the matrix of their longest
-    delays is taken as one step of a periodic ring (the word sequence repeats every WINDOW
-    revolutions), and its best cycle is returned."""
-    last = min([latest] + [len(nodes[s]) - 1 for s in starts])
+    FIRST + T in the WINDOW waves up to LATEST; the matrix of their longest delays is taken as
+    one step of a periodic ring (the word sequence repeats every WINDOW revolutions), and its
+    best cycle is returned. CycleError where the trace ends before wave LATEST of a start
+    node: a window of other revolutions would not be the bench's."""
+    short = [s for s in starts if len(nodes[s]) <= latest]
+    if short:
+        stage, bit, wave = short[0]
+        raise CycleError(f"the trace ends before {wave} wave {latest} of stage {stage} bit {bit}")
+    last = latest
     first = last - WINDOW
     if first < EARLIEST:
         return None
@@ -420,11 +425,16 @@ class Result:
         return next(p for p, w in self.pairs.items() if w is self.worst)
 
 
+def completions(trace: Trace, shape: Structure, start: float) -> list[float]:
+    """Times of stage 0's data completions from START on, the token word's first."""
+    data = str(1 - trace.ring.protocol.spacer)
+    return [t for t, level in levels_of(trace, shape.done)[1:] if t >= start and level == data]
+
+
 def period_of(trace: Trace, shape: Structure, start: float, last: int = LAST) -> float:
     """Stage 0's data completions after the token from revolution LAST - WINDOW to LAST, over
     WINDOW; by default revolutions 3 to 7 over five, as the bench."""
-    data = str(1 - trace.ring.protocol.spacer)
-    done = [t for t, level in levels_of(trace, shape.done)[1:] if t >= start and level == data]
+    done = completions(trace, shape, start)
     if len(done) <= last:
         raise CycleError(f"{trace.ring.name}: {len(done)} data completions of {shape.done}, "
                          f"{last + 1} needed")
@@ -464,21 +474,24 @@ def worst_stage(trace: Trace, limit: int = EVENT_LIMIT, last: int = LAST) -> Res
     def starts(stage, waves=(DATA, SPACER)):
         return [(stage, bit, wave) for wave in waves for bit in range(wordmap.BITS)]
 
-    pairs = {}
-    for k in range(n):
-        after = (k + 1) % n
-        pair = walk(found, nodes, starts(k, (DATA,)),
-                    lambda a, k=k, after=after: a in (("F", k), ("B", after)),
-                    PAIR_LOOP, f"pair {k}-{after}", last)
-        if pair is None:
-            raise CycleError(f"{ring.name}: no closed loop of stages {k} and {after} in the "
-                             f"trace")
-        pairs[k, after] = pair
-    tokens = {wave: walk(found, nodes, starts(0, (wave,)), lambda a: a[0] == "F", TOKEN_TRIP,
-                         f"token trip ({wave} wave)", last) for wave in (DATA, SPACER)}
-    bubble = walk(found, nodes, starts(0), lambda a: a[0] == "B", BUBBLE_TRIP, "bubble trip",
-                  last)
-    every = walk(found, nodes, starts(0), lambda a: True, MIXED, "every arc", last)
+    try:
+        pairs = {}
+        for k in range(n):
+            after = (k + 1) % n
+            pair = walk(found, nodes, starts(k, (DATA,)),
+                        lambda a, k=k, after=after: a in (("F", k), ("B", after)),
+                        PAIR_LOOP, f"pair {k}-{after}", last)
+            if pair is None:
+                raise CycleError(f"no closed loop of stages {k} and {after} in the trace")
+            pairs[k, after] = pair
+        tokens = {wave: walk(found, nodes, starts(0, (wave,)), lambda a: a[0] == "F",
+                             TOKEN_TRIP, f"token trip ({wave} wave)", last)
+                  for wave in (DATA, SPACER)}
+        bubble = walk(found, nodes, starts(0), lambda a: a[0] == "B", BUBBLE_TRIP,
+                      "bubble trip", last)
+        every = walk(found, nodes, starts(0), lambda a: True, MIXED, "every arc", last)
+    except CycleError as exc:
+        raise CycleError(f"{ring.name}: {exc}") from None
     for name, found_walk in (*tokens.items(), ("bubble", bubble), ("every", every)):
         if found_walk is None:
             raise CycleError(f"{ring.name}: no closed {name} walk in the trace")
