@@ -38,6 +38,40 @@ def slow_completion(stage: int, factor: float = 2.0):
     return lambda role: factor if role.stage == stage and role.kind in COMPLETION else 1.0
 
 
+START_UP = {"register": 0.25, "validity": 0.15, "tree": 0.18, "acknowledge": 0.09,
+            "minterm": 0.18, "dims": 0.09, "token": 0.07}
+SLOW_MINTERM = "rtz_link3_xor0_m00"
+
+
+def start_up_trace() -> cycle.Trace:
+    """Delays in ns by role, b = 0.85 ns, and one minterm C2 into stage 0 50 ps slower: the
+    token's first waves wait for it once, in revolution 4 (3.45 ns), then the ring repeats at
+    the bubble trip 4 b = 3.400 ns. Step 1 ns, as the gate-level bench's TOKEN."""
+    design = rings.block(rings=(RTZ,))
+    shape = cycle.structure(RTZ, N)
+    delays = {name: START_UP[role.kind] for name, role in shape.roles.items()}
+    delays[SLOW_MINTERM] += 0.05
+    trace = traces.model_trace(design.instances, RTZ, N, delays, completions=18, step=1.0)
+    return cycle.Trace(RTZ, N, trace.changes, 0.001)
+
+
+def write_vcd(trace: cycle.Trace, path: Path) -> Path:
+    """The trace as the gate-level bench dumps it: scope dut, 1 ps time step."""
+    names = sorted(trace.changes)
+    codes = {net: f"n{k}" for k, net in enumerate(names)}
+    by_time: dict[int, list[str]] = {}
+    for net in names:
+        for time, level in trace.changes[net]:
+            by_time.setdefault(round(time * 1000), []).append(f"{level}{codes[net]}")
+    lines = ["$timescale 1ps $end", "$scope module dut $end"]
+    lines += [f"$var wire 1 {codes[net]} {net} $end" for net in names]
+    lines += ["$upscope $end", "$enddefinitions $end"]
+    for time in sorted(by_time):
+        lines += [f"#{time}"] + by_time[time]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_roles_of_every_cell():
     shape = cycle.structure(RTZ, N)
     kinds = {}
@@ -132,6 +166,77 @@ def test_rto_in_the_model():
     result = cycle.worst_stage(trace)
     assert result.limiting.kind == cycle.BUBBLE_TRIP
     assert result.limiting.mean == pytest.approx(20.0)
+
+
+def test_start_up_in_the_bench_window():
+    """Revolutions 3 to 7 hold the slow revolution 4, so their period (3.410 ns) is no cycle
+    mean; revolutions 5 to 9 are the first to repeat, and there the limiting cycle is the
+    period."""
+    trace = start_up_trace()
+    shape = cycle.structure(RTZ, N)
+    done = cycle.completions(trace, shape, cycle.token_time(trace, shape))
+    laps = [round(b - a, 3) for a, b in zip(done, done[1:])]
+    assert laps[1:6] == [3.4, 3.4, 3.45, 3.4, 3.4] and set(laps[5:]) == {3.4}
+    early = cycle.worst_stage(trace)
+    assert early.period == pytest.approx(3.41)
+    assert early.limiting.mean == pytest.approx(3.4)
+    assert cycle.settled(trace) == 9
+    late = cycle.worst_stage(trace, last=9)
+    assert late.limiting.kind == cycle.BUBBLE_TRIP
+    assert late.limiting.mean == pytest.approx(3.4) == late.period
+
+
+def test_start_up_passes_the_gate_check(tmp_path):
+    """The gate-level check on the same case as a VCD: the bench's period is the trace's, the
+    limiting cycle is the period of the first window that repeats, and the 10 ps of start-up
+    is printed."""
+    path = write_vcd(start_up_trace(), tmp_path / "trace.vcd")
+    lines, failures = gate.limiting(path, N, {"rtz": 3.41}, rings=(RTZ,))
+    assert failures == []
+    assert "revolutions 5 to 9; the bench's revolutions 3 to 7 give 3.410 ns, +10.0 ps of " \
+           "start-up" in "\n".join(lines)
+    lines, failures = gate.limiting(path, N, {"rtz": 3.4}, rings=(RTZ,))
+    assert failures == ["rtz: the trace's period of revolutions 3 to 7, 3.4100 ns, differs "
+                        "from the bench's period 3.4000 ns by more than 1.0 ps"]
+
+
+def test_limiting_cycle_beside_a_start_up_fails(tmp_path, monkeypatch):
+    """The same check held to revolutions 3 to 7, which do not repeat, fails: no cycle mean
+    gives their period."""
+    path = write_vcd(start_up_trace(), tmp_path / "trace.vcd")
+    monkeypatch.setattr(cycle, "settled", lambda trace: cycle.LAST)
+    lines, failures = gate.limiting(path, N, {"rtz": 3.41}, rings=(RTZ,))
+    assert failures == ["rtz: limiting cycle 3.4000 ns differs from the period 3.4100 ns of "
+                        "revolutions 3 to 7 by more than 1.0 ps"]
+
+
+def synthetic(laps: list[float]) -> cycle.Trace:
+    """A trace of TOKEN and stage 0's completion alone, data completions LAPS apart."""
+    done, time = [(0.0, "0")], 4.0
+    for lap in [0.0] + laps:
+        time += lap
+        done += [(time, "1"), (time + lap / 2, "0")]
+    token = [(0.0, "0"), (2.0, "1"), (4.0, "0")]
+    return cycle.Trace(RTZ, N, {"RTZ_TOKEN": token, "RTZ_DONE": done}, 0.001)
+
+
+@pytest.mark.parametrize("lap, extra, last", [
+    (3, 0.0005, 7),            # revolution 4 within a step of revolution 9
+    (3, 0.0015, 9),            # just past it: revolutions 5 to 9 are the first to repeat
+    (8, 0.0005, 7),
+    (8, 0.0015, 14),           # the other order: revolution 9 is the odd one
+])
+def test_settled_window(lap, extra, last):
+    laps = [2.0] * 19
+    laps[lap] += extra
+    assert cycle.settled(synthetic(laps)) == last
+
+
+def test_no_settled_window_fails():
+    laps = [2.0] * 11
+    laps[8] += 0.0015
+    with pytest.raises(cycle.CycleError, match="no 5 revolutions from revolution 3 on repeat"):
+        cycle.settled(synthetic(laps))
 
 
 # ----------------------------------------------------------------------------------------
@@ -300,15 +405,26 @@ def test_limiting_cycle_gives_the_bench_period(bench):
     print("\n".join(lines))
     assert failures == []
     for name, found in gate.results(folder / gatesim.TRACE_FILE, design.stages).items():
-        assert found.limiting.kind == cycle.BUBBLE_TRIP
-        assert abs(found.limiting.mean - result.periods[name]) <= 0.001
+        assert found.bench.last == cycle.LAST <= found.settled.last
+        assert abs(found.bench.period - result.periods[name]) <= 0.001
+        assert found.settled.limiting.kind == cycle.BUBBLE_TRIP
+        assert abs(found.settled.limiting.mean - found.settled.period) <= 0.001
 
 
-def test_disagreeing_period_fails(bench):
+@pytest.mark.parametrize("shift, fails", [(0.0015, True), (-0.0015, True), (0.0005, False),
+                                          (-0.0005, False)])
+def test_disagreeing_period_fails(bench, shift, fails):
     folder, design, delays, result = bench
-    periods = dict(result.periods, rto=result.periods["rto"] + 0.0015)
+    periods = dict(result.periods, rto=result.periods["rto"] + shift)
     lines, failures = gate.limiting(folder / gatesim.TRACE_FILE, design.stages, periods)
-    assert len(failures) == 1 and failures[0].startswith("rto: limiting cycle")
+    if fails:
+        assert len(failures) == 1 and failures[0].startswith("rto: the trace's period")
+    else:
+        assert failures == []
+
+
+def test_missing_bench_period_fails(bench):
+    folder, design, delays, result = bench
     lines, failures = gate.limiting(folder / gatesim.TRACE_FILE, design.stages,
                                     {k: v for k, v in result.periods.items() if k != "twin"})
     assert failures == ["twin: no bench period to set beside its limiting cycle"]
@@ -370,7 +486,7 @@ def test_pair_loops_against_sdf_paths(bench):
                                          {(n, edge) for n in outputs[after]}, stops)
                 total += gatesim.longest(graph, {(n, edge) for n in outputs[after]},
                                          {(n, gatesim.FLIP[edge]) for n in outputs[k]}, stops)
-            loop = found[ring.name].pairs[k, after].mean
+            loop = found[ring.name].bench.pairs[k, after].mean
             print(f"  {ring.name} pair {k}-{after}: trace {loop:.4f} ns, SDF paths {total:.4f} ns")
             assert abs(loop / total - 1) < 0.05
 

@@ -407,7 +407,8 @@ def walk(found: list[Event], nodes: dict, starts: list[tuple], allowed, kind: st
 class Result:
     ring: str
     stages: int
-    period: float                          # ns, stage 0's data completions, revolutions 3 to 7
+    period: float                          # ns, stage 0's data completions over the window
+    last: int                              # stage 0's last data wave of the window
     pairs: dict[tuple[int, int], Walk]     # each pair's loop
     worst: Walk                            # the largest pair loop
     token: Walk                            # the slower wave's trip
@@ -439,6 +440,24 @@ def period_of(trace: Trace, shape: Structure, start: float, last: int = LAST) ->
         raise CycleError(f"{trace.ring.name}: {len(done)} data completions of {shape.done}, "
                          f"{last + 1} needed")
     return (done[last] - done[last - WINDOW]) / WINDOW
+
+
+def settled(trace: Trace, earliest: int = LAST) -> int:
+    """Stage 0's last data wave of the first window, ending at EARLIEST or later, whose WINDOW
+    revolutions each repeat WINDOW revolutions later within one time step of the trace.
+    Only such a window has a period that a cycle mean can give; CycleError where the trace
+    holds none."""
+    shape = structure(trace.ring, trace.stages)
+    done = completions(trace, shape, token_time(trace, shape))
+    laps = [after - before for before, after in zip(done, done[1:])]
+    slack = max(trace.resolution, MODEL_SLACK)
+    for last in range(earliest, len(done) - WINDOW):
+        window = laps[last - WINDOW:last]
+        if all(abs(lap - later) <= slack for lap, later in zip(window, laps[last:])):
+            return last
+    raise CycleError(f"{trace.ring.name}: no {WINDOW} revolutions from revolution "
+                     f"{earliest - WINDOW + 1} on repeat in the next {WINDOW} within the "
+                     f"{len(done)} data completions of {shape.done}")
 
 
 def check_walks(ring: str, walks: list[Walk], period: float, slack: float) -> None:
@@ -506,8 +525,8 @@ def worst_stage(trace: Trace, limit: int = EVENT_LIMIT, last: int = LAST) -> Res
         limiting = every
     f = sum(w.mean * w.tokens / w.forward for w in tokens.values()) / len(tokens)
     b = bubble.mean * bubble.tokens / bubble.backward
-    return Result(ring.name, n, period, pairs, worst, token, tokens, bubble, every, limiting,
-                  f, b, trace.resolution, slack)
+    return Result(ring.name, n, period, last, pairs, worst, token, tokens, bubble, every,
+                  limiting, f, b, trace.resolution, slack)
 
 
 def start_margin(trace: Trace) -> tuple[float, str]:
