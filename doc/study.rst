@@ -77,10 +77,31 @@ the pair: a register that waits for stage k + 2 is charged its own delay, not th
 limiting cycle is the largest of the token trip (the slower wave), the bubble trip and the pair
 loops. A walk over every arc is computed beside it; where that walk is longer by more than two
 time steps the limiting cycle is reported as a mixed cycle. A trace in which any walk is longer
-than the period of stage 0's data completions is refused as garbled.
+than the period of stage 0's data completions is refused as garbled, and so is a trace that ends
+before the last wave of the window at any start node.
 
-In CI, ``make gatesim`` prints each ring's limiting cycle and worst pair, and fails unless the
-limiting cycle's mean lies within one time step (1 ps) of the bench's own period.
+A cycle mean gives the period only of revolutions that repeat. While the ring is still starting,
+the period over a window can differ from every walk over it. In the event model, one minterm C2
+into stage 0 made 50 ps slower lengthens revolution 4 alone (3.45 ns against 3.40 ns), and
+revolutions 3 to 7 then give 3.410 ns while the limiting cycle is the bubble trip of 3.400 ns
+(tests/test_study_cycle.py). The check therefore takes two windows. The bench's window is
+revolutions 3 to 7. The settled window is the first window of five revolutions, from revolution
+3 on, in which each revolution repeats five revolutions later within one time step of the
+trace.
+
+In CI, ``make gatesim`` runs the bench to 18 data completions and prints, for each ring, its
+limiting cycle and worst pair over the settled window and the bench's period less the settled
+window's period as start-up. The step fails unless both of the following hold, each within one
+time step (1 ps) of the trace:
+
+- The trace's period over the bench's window equals the bench's own period.
+- The limiting cycle's mean equals the period over the settled window.
+
+It also fails when the trace holds no settled window. In ``make gatesim`` at commit c2712e9,
+rtz and rto repeat from revolution 3. The twin repeats from revolution 6: revolutions 6 to 10
+give 3.104 ns, its limiting cycle, and the bench's window gives 3.106 ns, 2.0 ps of start-up.
+In that trace revolution 5 is 10 ps longer than revolution 10, because stage 0's register bit
+QT2 takes its data wave from its data input, 30 ps after its EN.
 
 3 Periods at gate level
 =======================

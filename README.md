@@ -549,10 +549,11 @@ completions of each ring's DONE. It judges the stage-0 word at each completion: 
 be the token, each must be a code word, each must follow from the one before by the map applied
 N = 4 times, and in revolutions 3 to 7 every rail of every stage-0 bit must switch. The rails
 must all be at the spacer at each spacer completion. The period is the time of revolutions 3 to
-7 over five. The bench passes only when its last line reports that every ring reached eight
-data completions. It fails on any SDF message, on the simulated-time limit (20 times the
-slowest ring's Liberty cycle for each of the eight completions), on a ring that stops, and on a
-period outside a factor of 2 of the ring's Liberty cycle. The planted fault
+7 over five. The bench passes only when its last line reports that every ring reached 18
+data completions, two windows of five past the measured one, for the study below. It fails on
+any SDF message, on the simulated-time limit (20 times the slowest ring's Liberty cycle for
+each of the 18 completions), on a ring that stops, and on a period outside a factor of 2 of
+the ring's Liberty cycle. The planted fault
 tests/faults/xor_rails_swapped.patch crosses the rails of one XOR into stage 3 in every ring;
 the bench then fails at revolution 1, where stage 0 holds 1101 in place of 0001.
 
@@ -598,8 +599,11 @@ the wrong edges would give, lie 46% and 34% below it.
 The bench also dumps every net of uv_ringtop into trace.vcd, and uvring.study.cycle.worst_stage
 reads it. Before the estimates above, `make gatesim` prints for each ring its limiting cycle
 (token trip, bubble trip or pair loop) with its mean, its worst pair of neighbouring stages with
-that pair's loop, the token trip, the bubble trip, f and b. It fails unless each limiting
-cycle's mean lies within 1 ps of the bench's period. At commit 5bbb8e3 all three rings were
+that pair's loop, the token trip, the bubble trip, f and b, over the first five revolutions
+from revolution 3 on that repeat five revolutions later, and the bench's period less theirs as
+start-up. It fails unless the trace's period of revolutions 3 to 7 lies within 1 ps of the
+bench's period and each limiting cycle's mean within 1 ps of the period of those repeating
+revolutions (doc/study.rst section 2). At commit 5bbb8e3 all three rings were
 bubble-limited at their bench periods, and the worst pair was stages 3 and 0 in each (loops of
 1.939 ns, 1.977 ns and 2.916 ns). `make sweep`, outside CI, runs the bench for N = 3, 4, 6 and 7.
 The method, the gate classes' parts of f and b and the sweep are in doc/study.rst.
