@@ -327,15 +327,26 @@ instance (`python3 -m uvring.ring --compare NETLIST`).
 
 `make block` places and routes uv_ringtop with OpenROAD-flow-scripts ($FLOW_HOME, platform
 ihp-sg13g2) under build/block, from build/ring/uv_ringtop.v, the committed lef/ and lib/ and
-the cells' GDS from `make cells`. Synthesis is skipped (SYNTH_NETLIST_FILES), the typical
-Liberty stands in for the fast corner because no ff Liberty exists, and the flow keeps the
-netlist as written: a PRE_FLOORPLAN_TCL hook marks the signal nets dont_touch, then connects
-VDD and VSS, then marks the instances, before eliminate_dead_logic runs; ports are not buffered
-and the repair steps are skipped. MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and
-0.42 um (y) grids, and each ring's ports are placed on one side of the die (rtz left, rto
-right, twin top). The platform's power grid is kept. Its TopMetal rings need a 17.5 um margin
-round the core, so the core and die are set on the row grid with that margin: core 116.16 um x
-113.40 um (242 sites x 30 rows), die 151.68 um x 151.20 um. After the flow, `make block` sums
+the cells' GDS from `make cells`. Synthesis is skipped (SYNTH_NETLIST_FILES), and the typical
+Liberty stands in for the fast corner because no ff Liberty exists. The netlist is kept as
+written by a PRE_FLOORPLAN_TCL hook (flow/ring/dont_touch.tcl), which marks the signal nets
+dont_touch, then connects VDD and VSS, then marks the instances, before eliminate_dead_logic
+runs. The resizer steps that have no switch in this version of the flow still run on the
+marked netlist: repair_timing in the floorplan step (REMOVE_ABC_BUFFERS is 0), remove_buffers
+in timing-driven global placement, repair_design in 3_4_place_resized, and antenna repair after
+global and detailed routing. The configuration turns off port buffering (DONT_BUFFER_PORTS),
+the tie fan-out repair (SKIP_REPAIR_TIE_FANOUT), the timing repair after CTS
+(SKIP_CTS_REPAIR_TIMING) and the design and timing repairs after global routing
+(SKIP_INCREMENTAL_REPAIR). MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and 0.42 um
+(y) grids, and each ring's ports are placed on one side of the die (rtz left, rto right, twin
+top). The platform's power grid is kept. Its VDD and VSS rings on TopMetal1 and TopMetal2 lie
+round the core, in the platform's CORE_MARGIN of 17.5 um. The die is the core plus that margin
+on each side, rounded up to the row grid (37 sites or 17.76 um left and right, 5 rows or 18.90
+um below and above): core 116.16 um x 113.40 um (242 sites x 30 rows), die 151.68 um x 151.20
+um. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, without the platform's sg13g2_decap_4 and
+sg13g2_decap_8, because each decap holds an sg13_lv_nmos and an sg13_lv_pmos between VDD and
+VSS that belong to no written instance. OR_SEED fixes the detailed router's seed, so that a
+run of one commit can be repeated. After the flow, `make block` sums
 the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
 loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block. In `make
 check` the block runs after the characterisation, as one flow run, so that each stage has the
