@@ -3,8 +3,16 @@
 # ----------------------------------------------------------------------------------------
 SIGNOFF ?= signoff
 BUILD := build
-# Central cells first, so that a broken central cell stops the run early.
-CELLS := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1
+HOST_PYTHON ?= python3
+
+# Cell names from the package (uvring.cells.NAMES), central cells first, so that a broken
+# central cell stops the run early. The block's flow reads them from UVRING_CELLS, and
+# CELLS=NAME on the command line builds, extracts or characterises one cell.
+export UVRING_CELLS := $(shell $(HOST_PYTHON) -c 'from uvring.cells import NAMES; print(*NAMES)')
+ifeq ($(strip $(UVRING_CELLS)),)
+$(error no cell names from uvring/cells/__init__.py (uvring.cells.NAMES))
+endif
+CELLS := $(UVRING_CELLS)
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 
@@ -21,7 +29,6 @@ all: cells
 # ----------------------------------------------------------------------------------------
 # A venv with pyproject.toml's pins, made once and kept outside the tree, because signoff
 # copies the tree for each fault. Every recipe, and signoff's fault builds, run its python3.
-HOST_PYTHON ?= python3
 VENV ?= $(or $(UVRING_VENV),$(or $(HOME),/tmp)/.cache/uvring-venv)
 VENV_DONE := $(VENV)/.uvring-pins
 PYTHON := $(VENV)/bin/python3

@@ -3,7 +3,11 @@
 # ----------------------------------------------------------------------------------------
 UVRING_ROOT                    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 RING_FLOW                      := $(UVRING_ROOT)/flow/ring
-UV_CELLS                       := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1
+
+# cell names from the project's Makefile
+ifeq ($(strip $(UVRING_CELLS)),)
+$(error UVRING_CELLS is empty: run the flow by `make block`, which sets it from uvring.cells)
+endif
 
 # ----------------------------------------------------------------------------------------
 # Design
@@ -19,8 +23,8 @@ export SDC_FILE                = $(RING_FLOW)/uv_ringtop.sdc
 # ----------------------------------------------------------------------------------------
 # Cell views
 # ----------------------------------------------------------------------------------------
-export ADDITIONAL_LEFS         = $(UV_CELLS:%=$(UVRING_ROOT)/lef/%.lef)
-export ADDITIONAL_GDS          = $(UV_CELLS:%=$(UVRING_ROOT)/build/gds/%.gds)
+export ADDITIONAL_LEFS         = $(UVRING_CELLS:%=$(UVRING_ROOT)/lef/%.lef)
+export ADDITIONAL_GDS          = $(UVRING_CELLS:%=$(UVRING_ROOT)/build/gds/%.gds)
 export ADDITIONAL_TYP_LIBS     = $(UVRING_ROOT)/lib/uvring_tt.lib
 export ADDITIONAL_SLOW_LIBS    = $(UVRING_ROOT)/lib/uvring_ss.lib
 

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import subprocess
 import tempfile
@@ -11,12 +12,33 @@ from pathlib import Path
 
 from .rings import RINGS, TOP, Instance
 
-FILL = ("sg13g2_fill_1", "sg13g2_fill_2")     # the flow's FILL_CELLS, set aside
+FLOW_CONFIG = Path(__file__).resolve().parents[2] / "flow" / "ring" / "config.mk"
 YOSYS_TIMEOUT_S = 300
 
 
 class CensusError(RuntimeError):
     """A netlist that can't be read, or whose instances differ from the written ones."""
+
+
+def flow_fill_cells(config: Path = FLOW_CONFIG) -> tuple[str, ...]:
+    """The cells of the flow's FILL_CELLS, from its one plain assignment in CONFIG."""
+    try:
+        text = Path(config).read_text()
+    except OSError as exc:
+        raise CensusError(f"{config}: {exc}") from None
+    found = re.findall(r"^[ \t]*(?:export[ \t]+)?FILL_CELLS[ \t]*([^=\s]*)=(.*)$", text, re.M)
+    if len(found) != 1:
+        raise CensusError(f"{config}: {len(found)} assignments of FILL_CELLS, not one")
+    operator, value = found[0]
+    plain = operator in ("", ":") and "$" not in value and not value.rstrip().endswith("\\")
+    if not plain or not value.split():
+        raise CensusError(f"{config}: FILL_CELLS is not a plain list of cells: "
+                          f"{'FILL_CELLS ' + operator + '=' + value!r}")
+    return tuple(value.split())
+
+
+# the flow's fill cells, which the census sets aside
+FILL = flow_fill_cells()
 
 
 def read_instances(netlist: Path, top: str = TOP) -> dict[str, str]:

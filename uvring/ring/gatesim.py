@@ -13,6 +13,7 @@ from graphlib import TopologicalSorter
 from pathlib import Path
 
 from .. import kit
+from ..cells import NAMES as LIBRARY_CELLS
 from . import rings, sdf, wordmap
 from .rings import RINGS, Builder, Instance, Ring
 
@@ -314,8 +315,7 @@ def judge_ring(ring: Ring, trace, token_ps: float, cycle: Cycle | None, stages: 
 # ----------------------------------------------------------------------------------------
 def models() -> list[Path]:
     stdcell = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    return ([REPO / "verilog" / f"{cell}.v" for cell in
-             ("uv_c2_1", "uv_c2r_1", "uv_c2s_1", "uv_drreg_r_1", "uv_drreg_s_1")]
+    return ([REPO / "verilog" / f"{cell}.v" for cell in LIBRARY_CELLS]
             + [stdcell / "sg13g2_udp.v", stdcell / "sg13g2_stdcell.v"])
 
 
