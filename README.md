@@ -331,26 +331,29 @@ the cells' GDS from `make cells`. Synthesis is skipped (SYNTH_NETLIST_FILES), an
 Liberty stands in for the fast corner because no ff Liberty exists. The netlist is kept as
 written by a PRE_FLOORPLAN_TCL hook (flow/ring/dont_touch.tcl), which marks the signal nets
 dont_touch, then connects VDD and VSS, then marks the instances, before eliminate_dead_logic
-runs. The resizer steps that have no switch in this version of the flow still run on the
-marked netlist: repair_timing in the floorplan step (REMOVE_ABC_BUFFERS is 0), remove_buffers
-in timing-driven global placement, repair_design in 3_4_place_resized, and antenna repair after
-global and detailed routing. The configuration turns off port buffering (DONT_BUFFER_PORTS),
-the tie fan-out repair (SKIP_REPAIR_TIE_FANOUT), the timing repair after CTS
-(SKIP_CTS_REPAIR_TIMING) and the design and timing repairs after global routing
-(SKIP_INCREMENTAL_REPAIR). MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and 0.42 um
-(y) grids, and each ring's ports are placed on one side of the die (rtz left, rto right, twin
-top). The platform's power grid is kept. Its VDD and VSS rings on TopMetal1 and TopMetal2 lie
-round the core, in the platform's CORE_MARGIN of 17.5 um. The die is the core plus that margin
-on each side, rounded up to the row grid (37 sites or 17.76 um left and right, 5 rows or 18.90
-um below and above): core 116.16 um x 113.40 um (242 sites x 30 rows), die 151.68 um x 151.20
-um. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, without the platform's sg13g2_decap_4 and
-sg13g2_decap_8, because each decap holds an sg13_lv_nmos and an sg13_lv_pmos between VDD and
-VSS that belong to no written instance. OR_SEED fixes the detailed router's seed, so that a
-run of one commit can be repeated. After the flow, `make block` sums
-the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
-loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block. In `make
-check` the block runs after the characterisation, as one flow run, so that each stage has the
-cores to itself and is timed alone.
+runs. Steps that can change cells still run on the marked netlist in this version of the flow:
+repair_timing in the floorplan step (REMOVE_ABC_BUFFERS is 0), remove_buffers and the
+repair_design of timing-driven global placement (GPL_TIMING_DRIVEN is 1), repair_design in
+3_4_place_resized (it has no switch), and antenna repair after global and detailed routing. The
+hook is what keeps the netlist. In a run at commit 2e32c01 without it (`make block-flow JOBS=1`
+on a copy whose config.mk had no PRE_FLOORPLAN_TCL), timing-driven global placement found 20
+fan-out violations and buffered them, and the census stopped `make` on 56 added sg13g2_buf_1.
+The configuration turns off port buffering (DONT_BUFFER_PORTS), the tie fan-out repair
+(SKIP_REPAIR_TIE_FANOUT), the timing repair after CTS (SKIP_CTS_REPAIR_TIMING) and the design
+and timing repairs after global routing (SKIP_INCREMENTAL_REPAIR). MAKE_TRACKS sets Metal1 to
+Metal5 on the 0.48 um (x) and 0.42 um (y) grids, and each ring's ports are placed on one side
+of the die (rtz left, rto right, twin top). The platform's power grid is kept. Its VDD and VSS
+rings on TopMetal1 and TopMetal2 lie round the core, in the platform's CORE_MARGIN of 17.5 um.
+The die is the core plus that margin on each side, rounded up to the row grid (37 sites or
+17.76 um left and right, 5 rows or 18.90 um below and above): core 116.16 um x 113.40 um (242
+sites x 30 rows), die 151.68 um x 151.20 um. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only,
+without the platform's sg13g2_decap_4 and sg13g2_decap_8, because each decap holds an
+sg13_lv_nmos and an sg13_lv_pmos between VDD and VSS that belong to no written instance.
+OR_SEED fixes the detailed router's seed, so that a run of one commit can be repeated. After
+the flow, `make block` sums the tools' time from the flow's logs, compares 6_final.v with the
+written netlist, checks the loop cuts of the SDC on 6_final.v, and writes a report and a
+picture of the block. In `make check` the block runs after the characterisation, as one flow
+run, so that each stage has the cores to itself and is timed alone.
 
 The figures below are from doc/ringtop.rst, which uvring.ring.block wrote from the run at commit
 bcb01fe (`taskset -c 0,1 make block JOBS=2`). The report's utilisation, computed from the
