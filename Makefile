@@ -13,6 +13,9 @@ ifeq ($(strip $(UVRING_CELLS)),)
 $(error no cell names from uvring/cells/__init__.py (uvring.cells.NAMES))
 endif
 CELLS := $(UVRING_CELLS)
+ifneq ($(filter-out $(UVRING_CELLS),$(CELLS)),)
+$(error unknown cell $(firstword $(filter-out $(UVRING_CELLS),$(CELLS))); cells: $(UVRING_CELLS))
+endif
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 
@@ -55,9 +58,10 @@ cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
 	$(PYTHON) -m uvring views $* --build $(BUILD)
 
-# the three rings of uv_ringtop as structural Verilog, with each ring's census
+# the three rings of uv_ringtop as structural Verilog, with each ring's census (STAGES=N
+# for N stages a ring)
 ring: | $(VENV_DONE)
-	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v
+	$(PYTHON) -m uvring.ring --out $(BUILD)/ring/uv_ringtop.v $(if $(STAGES),--stages $(STAGES))
 
 # the three rings at gate level with SDF delays from the typical Liberty
 gatesim: | $(VENV_DONE)

@@ -222,13 +222,32 @@ def test_lookup_on_a_known_plane():
 
 
 @pytest.mark.parametrize("cut, message", [
-    (40, r"unreadable text .* \(truncated or garbled\)"),     # inside a string
-    (8, r"group \w+ is not closed \(truncated\)"),            # after a whole group
+    (40, r"unreadable text at line 53 \(truncated or garbled\)"),     # inside a string
+    (8, r"ends early at line 55, inside library reader, cell uv_c2r_1, pin Q \(truncated\)"),
 ])
 def test_reader_refuses_truncated_text(cut, message):
     text = (CASES / "reader.lib").read_text()
     with pytest.raises(LibertyError, match=message):
         liberty.parse(text[:len(text) - cut], "cut")
+
+
+@pytest.mark.parametrize("end, message", [
+    ('index_1 ("0.0165, 0.033, 0.066");',
+     "cut: ends early at line 20, inside library reader, cell uv_c2r_1, pin Q, timing, "
+     "cell_rise delay_3x5 (truncated)"),
+    ("area :", "cut: ends early at line 10, inside library reader, cell uv_c2r_1 (truncated)"),
+    ("/* no end", "cut: the comment at line 11 is not closed (truncated or garbled)"),
+])
+def test_reader_names_where_a_cut_cell_ends(end, message):
+    text = (CASES / "reader.lib").read_text()
+    if end.startswith("/*"):
+        lines = text.splitlines(keepends=True)
+        cut = "".join(lines[:10]) + end
+    else:
+        cut = text[:text.index(end) + len(end)]
+    with pytest.raises(LibertyError) as caught:
+        liberty.parse(cut, "cut")
+    assert str(caught.value) == message
 
 
 def test_model_delays_of_each_group():

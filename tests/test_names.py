@@ -48,6 +48,13 @@ def test_one_cell_on_the_command_line_leaves_the_flow_every_cell():
     assert run.stdout.strip() == f"uv_c2r_1|{' '.join(cells.NAMES)}"
 
 
+def test_makefile_refuses_an_unknown_cell_on_the_command_line():
+    run = make_print(REPO / "Makefile", "$(CELLS)", "CELLS=uv_c2r_1 uv_nocell_1",
+                     env=without_names())
+    assert run.returncode != 0
+    assert "unknown cell uv_nocell_1" in run.stderr
+
+
 @pytest.mark.parametrize("source", ["NAMES = []\n", "NAMES = [\n"])
 def test_makefile_refuses_a_package_without_names(tmp_path, source):
     shutil.copy(REPO / "Makefile", tmp_path / "Makefile")

@@ -8,7 +8,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import cells, charz, kit, magic
+from . import cells, charz, kit, liberty, magic
 from .lef import lef
 from .netlist import cdl
 from .template import AccessError, TemplateError, access_points, finish_gds
@@ -143,6 +143,6 @@ def main(argv: list[str] | None = None) -> int:
     except kit.KitMissing as exc:
         print(f"uvring: {exc}", file=sys.stderr)
         return 2
-    except (TemplateError, AccessError, magic.MagicFailed) as exc:
+    except (TemplateError, AccessError, magic.MagicFailed, liberty.LibertyError) as exc:
         print(f"uvring: {exc}", file=sys.stderr)
         return 1

@@ -878,18 +878,28 @@ class Group:
 TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
 
 
-def tokens(text: str, where: str = "Liberty") -> list[str]:
+def line_of(text: str, offset: int) -> int:
+    return text.count("\n", 0, offset) + 1
+
+
+def tokens(text: str, where: str = "Liberty", offsets: list[int] | None = None) -> list[str]:
+    """The tokens of TEXT; OFFSETS, when given, gets each token's character offset."""
     found, pos = [], 0
     while pos < len(text):
         m = TOKEN.match(text, pos)
         if not m:
-            raise LibertyError(f"{where}: unreadable text at character {pos} (truncated or garbled): "
-                               f"{text[pos:pos + 30]!r}")
+            raise LibertyError(f"{where}: unreadable text at line {line_of(text, pos)} "
+                               f"(truncated or garbled): {text[pos:pos + 30]!r}")
         t = m.group()
+        if t.startswith("/*") and not (len(t) >= 4 and t.endswith("*/")):
+            raise LibertyError(f"{where}: the comment at line {line_of(text, pos)} is not closed "
+                               f"(truncated or garbled)")
         pos = m.end()
         if t.isspace() or t.startswith(("/*", "//", "\\")):
             continue
         found.append(t)
+        if offsets is not None:
+            offsets.append(m.start())
     return found
 
 
@@ -899,25 +909,37 @@ def unquote(t: str) -> str:
 
 def parse(text: str, where: str = "Liberty") -> Group:
     """A Liberty text as groups with simple and complex attributes."""
-    items = tokens(text, where)
+    offsets: list[int] = []
+    items = tokens(text, where, offsets)
     pos = 0
+    opened: list[Group] = []
+
+    def truncated() -> LibertyError:
+        line = line_of(text, offsets[-1]) if offsets else 1
+        inside = ", ".join(f"{g.kind} {g.args[0]}" if g.args and g.args[0] else g.kind
+                           for g in opened)
+        return LibertyError(f"{where}: ends early at line {line}, "
+                            f"{'inside ' + inside if inside else 'in a statement'} (truncated)")
 
     def take(expected: str | None = None) -> str:
         nonlocal pos
         if pos >= len(items):
-            raise LibertyError(f"{where}: ends early (truncated)")
+            raise truncated()
         t = items[pos]
         if expected is not None and t != expected:
-            raise LibertyError(f"{where}: {expected!r} expected, {t!r} found (token {pos})")
+            raise LibertyError(f"{where}: {expected!r} expected, {t!r} found at line "
+                               f"{line_of(text, offsets[pos])}")
         pos += 1
         return t
 
     def body(group: Group) -> None:
+        opened.append(group)
         while True:
             if pos >= len(items):
-                raise LibertyError(f"{where}: group {group.kind} is not closed (truncated)")
+                raise truncated()
             if items[pos] == "}":
                 take()
+                opened.pop()
                 return
             statement(group)
 
@@ -926,13 +948,14 @@ def parse(text: str, where: str = "Liberty") -> Group:
         t = take()
         if t == ":":
             value = []
-            while items[pos] != ";":
+            while pos < len(items) and items[pos] != ";":
                 value.append(take())
             take(";")
             parent.simple[name] = unquote(" ".join(value))
             return
         if t != "(":
-            raise LibertyError(f"{where}: ':' or '(' expected after {name!r}, {t!r} found")
+            raise LibertyError(f"{where}: ':' or '(' expected after {name!r}, {t!r} found at "
+                               f"line {line_of(text, offsets[pos - 1])}")
         args, current = [], []
         while True:
             t = take()
@@ -953,7 +976,8 @@ def parse(text: str, where: str = "Liberty") -> Group:
         elif t == ";":
             parent.complex.setdefault(name, []).append(args)
         else:
-            raise LibertyError(f"{where}: '{{' or ';' expected after {name}(...), {t!r} found")
+            raise LibertyError(f"{where}: '{{' or ';' expected after {name}(...), {t!r} found "
+                               f"at line {line_of(text, offsets[pos - 1])}")
 
     top = Group("file", [])
     while pos < len(items):

@@ -14,7 +14,9 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m uvring.ring",
                                  description=f"write {rings.TOP}, the three rings, and its census")
     ap.add_argument("--out", type=Path, default=Path("build/ring/uv_ringtop.v"))
-    ap.add_argument("--stages", type=int, default=rings.STAGES)
+    ap.add_argument("--stages", type=int, default=rings.STAGES,
+                    help=f"stages a ring, at least 3 and not a multiple of the word map's order "
+                         f"{wordmap.order(wordmap.RING_MAP)} (default %(default)s)")
     ap.add_argument("--compare", type=Path, metavar="NETLIST",
                     help="also compare the instances of NETLIST (6_final.v) with the written ones")
     args = ap.parse_args(argv)

@@ -19,6 +19,7 @@ $PDK_ROOT, the flow scripts in $FLOW_HOME, and Debian's make, patch and python3-
 `.ci/run` installs the Debian packages where missing and runs `make check` with an empty
 HOME, printing each stage's wall time. The steps of `make check` can be run alone:
 
+    make cells      # build/gds/CELL.gds and the other views of every cell (what `make` builds)
     make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
     make gatesim    # the three rings at gate level with SDF delays: periods, or the failure
     make block      # build/block/6_final.odb, .gds and .v: uv_ringtop placed and routed
@@ -28,12 +29,21 @@ HOME, printing each stage's wall time. The steps of `make check` can be run alon
     make views      # copy build/lib, then the CDL, LEF and Verilog built from it, over the
                     # committed views
 
-signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
-within 1%. The Verilog models take their specify delays from the committed lib/uvring_tt.lib,
-so a Liberty that moves by 1% leaves them unchanged. One cell or corner can be characterised
-alone:
+`make ring STAGES=N` writes rings of N stages in place of 4. N below 3 and multiples of 5 (the
+order of the word map) are refused with a one-line error.
 
-    python3 -m uvring charz uv_c2r_1 --corner tt --jobs 2
+signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
+within 1%. It reads the Liberty of build/lib, so `signoff run signoff/uvring.toml --only
+rebuilt` needs `make charz lib` first (`make check` runs both). The Verilog models take their
+specify delays from the committed lib/uvring_tt.lib, so a Liberty that moves by 1% leaves them
+unchanged. One cell or corner can be characterised alone. The target builds and extracts that
+cell first:
+
+    make charz CELLS=uv_c2r_1 CORNERS=tt JOBS=2
+
+The package's commands run with the venv's python3 (~/.cache/uvring-venv/bin/python3), not the
+python3 that comes first on PATH. For example, `python3 -m uvring charz uv_c2r_1 --corner tt
+--jobs 2` with that python3 does the same as the target above, after `make extracted`.
 
 ## Tools it needs
 
