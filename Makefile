@@ -3,8 +3,19 @@
 # ----------------------------------------------------------------------------------------
 SIGNOFF ?= signoff
 BUILD := build
-# Central cells first, so that a broken central cell stops the run early.
-CELLS := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1
+HOST_PYTHON ?= python3
+
+# Cell names from the package (uvring.cells.NAMES), central cells first, so that a broken
+# central cell stops the run early. The block's flow reads them from UVRING_CELLS, and
+# CELLS=NAME on the command line builds, extracts or characterises one cell.
+export UVRING_CELLS := $(shell $(HOST_PYTHON) -c 'from uvring.cells import NAMES; print(*NAMES)')
+ifeq ($(strip $(UVRING_CELLS)),)
+$(error no cell names from uvring/cells/__init__.py (uvring.cells.NAMES))
+endif
+CELLS := $(UVRING_CELLS)
+ifneq ($(filter-out $(UVRING_CELLS),$(CELLS)),)
+$(error unknown cell $(firstword $(filter-out $(UVRING_CELLS),$(CELLS))); cells: $(UVRING_CELLS))
+endif
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 
@@ -21,7 +32,6 @@ all: cells
 # ----------------------------------------------------------------------------------------
 # A venv with pyproject.toml's pins, made once and kept outside the tree, because signoff
 # copies the tree for each fault. Every recipe, and signoff's fault builds, run its python3.
-HOST_PYTHON ?= python3
 VENV ?= $(or $(UVRING_VENV),$(or $(HOME),/tmp)/.cache/uvring-venv)
 VENV_DONE := $(VENV)/.uvring-pins
 PYTHON := $(VENV)/bin/python3
@@ -48,10 +58,11 @@ cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
 	$(PYTHON) -m uvring views $* --build $(BUILD)
 
-# the three rings of uv_ringtop as structural Verilog, with each ring's census
+# the three rings of uv_ringtop as structural Verilog, with each ring's census (STAGES=N
+# for N stages a ring)
 RING_NETLIST := $(BUILD)/ring/uv_ringtop.v
 ring: | $(VENV_DONE)
-	$(PYTHON) -m uvring.ring --out $(RING_NETLIST)
+	$(PYTHON) -m uvring.ring --out $(RING_NETLIST) $(if $(STAGES),--stages $(STAGES))
 
 # The block's flow reads this netlist, so it is written again when the writer, the kit-gate
 # forms or the typical Liberty that sizes the acknowledge inverters is newer.

@@ -19,6 +19,7 @@ $PDK_ROOT, the flow scripts in $FLOW_HOME, and Debian's make, patch and python3-
 `.ci/run` installs the Debian packages where missing and runs `make check` with an empty
 HOME, printing each stage's wall time. The steps of `make check` can be run alone:
 
+    make cells      # build/gds/CELL.gds and the other views of every cell (what `make` builds)
     make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
     make gatesim    # the three rings at gate level with SDF delays: periods, or the failure
     make block      # build/block/6_final.odb, .gds and .v: uv_ringtop placed and routed
@@ -28,12 +29,21 @@ HOME, printing each stage's wall time. The steps of `make check` can be run alon
     make views      # copy build/lib, then the CDL, LEF and Verilog built from it, over the
                     # committed views
 
-signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
-within 1%. The Verilog models take their specify delays from the committed lib/uvring_tt.lib,
-so a Liberty that moves by 1% leaves them unchanged. One cell or corner can be characterised
-alone:
+`make ring STAGES=N` writes rings of N stages in place of 4. N below 3 and multiples of 5 (the
+order of the word map) are refused with a one-line error.
 
-    python3 -m uvring charz uv_c2r_1 --corner tt --jobs 2
+signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
+within 1%. It reads the Liberty of build/lib, so `signoff run signoff/uvring.toml --only
+rebuilt` needs `make charz lib` first (`make check` runs both). The Verilog models take their
+specify delays from the committed lib/uvring_tt.lib, so a Liberty that moves by 1% leaves them
+unchanged. One cell or corner can be characterised alone. The target builds and extracts that
+cell first:
+
+    make charz CELLS=uv_c2r_1 CORNERS=tt JOBS=2
+
+The package's commands run with the venv's python3 (~/.cache/uvring-venv/bin/python3), not the
+python3 that comes first on PATH. For example, `python3 -m uvring charz uv_c2r_1 --corner tt
+--jobs 2` with that python3 does the same as the target above, after `make extracted`.
 
 ## Tools it needs
 
@@ -462,19 +472,33 @@ read (the one named by --out, build/ring/uv_ringtop.v by default) and writes not
 
 `make block` places and routes uv_ringtop with OpenROAD-flow-scripts ($FLOW_HOME, platform
 ihp-sg13g2) under build/block, from build/ring/uv_ringtop.v, the committed lef/ and lib/ and
-the cells' GDS from `make cells`. Synthesis is skipped (SYNTH_NETLIST_FILES), the typical
-Liberty stands in for the fast corner because no ff Liberty exists, and the flow keeps the
-netlist as written: a PRE_FLOORPLAN_TCL hook marks the signal nets dont_touch, then connects
-VDD and VSS, then marks the instances, before eliminate_dead_logic runs; ports are not buffered
-and the repair steps are skipped. MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and
-0.42 um (y) grids, and each ring's ports are placed on one side of the die (rtz left, rto
-right, twin top). The platform's power grid is kept. Its TopMetal rings need a 17.5 um margin
-round the core, so the core and die are set on the row grid with that margin: core 116.16 um x
-113.40 um (242 sites x 30 rows), die 151.68 um x 151.20 um. After the flow, `make block` sums
-the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
-loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block. In `make
-check` the block runs after the characterisation, as one flow run, so that each stage has the
-cores to itself and is timed alone.
+the cells' GDS from `make cells`. Synthesis is skipped (SYNTH_NETLIST_FILES), and the typical
+Liberty stands in for the fast corner because no ff Liberty exists. The netlist is kept as
+written by a PRE_FLOORPLAN_TCL hook (flow/ring/dont_touch.tcl), which marks the signal nets
+dont_touch, then connects VDD and VSS, then marks the instances, before eliminate_dead_logic
+runs. Steps that can change cells still run on the marked netlist in this version of the flow:
+repair_timing in the floorplan step (REMOVE_ABC_BUFFERS is 0), remove_buffers and the
+repair_design of timing-driven global placement (GPL_TIMING_DRIVEN is 1), repair_design in
+3_4_place_resized (it has no switch), and antenna repair after global and detailed routing. The
+hook is what keeps the netlist. In a run at commit 2e32c01 without it (`make block-flow JOBS=1`
+on a copy whose config.mk had no PRE_FLOORPLAN_TCL), timing-driven global placement found 20
+fan-out violations and buffered them, and the census stopped `make` on 56 added sg13g2_buf_1.
+The configuration turns off port buffering (DONT_BUFFER_PORTS), the tie fan-out repair
+(SKIP_REPAIR_TIE_FANOUT), the timing repair after CTS (SKIP_CTS_REPAIR_TIMING) and the design
+and timing repairs after global routing (SKIP_INCREMENTAL_REPAIR). MAKE_TRACKS sets Metal1 to
+Metal5 on the 0.48 um (x) and 0.42 um (y) grids, and each ring's ports are placed on one side
+of the die (rtz left, rto right, twin top). The platform's power grid is kept. Its VDD and VSS
+rings on TopMetal1 and TopMetal2 lie round the core, in the platform's CORE_MARGIN of 17.5 um.
+The die is the core plus that margin on each side, rounded up to the row grid (37 sites or
+17.76 um left and right, 5 rows or 18.90 um below and above): core 116.16 um x 113.40 um (242
+sites x 30 rows), die 151.68 um x 151.20 um. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only,
+without the platform's sg13g2_decap_4 and sg13g2_decap_8, because each decap holds an
+sg13_lv_nmos and an sg13_lv_pmos between VDD and VSS that belong to no written instance.
+OR_SEED fixes the detailed router's seed, so that a run of one commit can be repeated. After
+the flow, `make block` sums the tools' time from the flow's logs, compares 6_final.v with the
+written netlist, checks the loop cuts of the SDC on 6_final.v, and writes a report and a
+picture of the block. In `make check` the block runs after the characterisation, as one flow
+run, so that each stage has the cores to itself and is timed alone.
 
 The block's flow target depends on build/ring/uv_ringtop.v, which it writes again when the
 writer, the kit-gate forms or the typical Liberty is newer, and its census compares 6_final.v
