@@ -8,6 +8,7 @@ import heapq
 import itertools
 import json
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -787,3 +788,37 @@ def test_register_hand_figures_against_the_kit_liberty(tmp_path, capsys, typical
     for edge in ("rise", "fall"):
         assert abs(simulated[edge] / hand[edge]["delay_ps"] - 1) <= BOUND, (edge, simulated, hand)
     assert abs(leakage["spacer"]["all_pW"] / leak - 1) <= BOUND, (leakage["spacer"], leak)
+
+
+# ----------------------------------------------------------------------------------------
+# Kit-gate report
+# ----------------------------------------------------------------------------------------
+def report_table(**changes) -> dict:
+    rows = [
+        {"cell": "uv_c2_1", "gates": "-", "area_um2": 14.5, "delay_rise_ps": 110.0,
+         "delay_fall_ps": 112.0, "slew_rise_ps": 60.0, "slew_fall_ps": 50.0,
+         "energy_cycle_fJ": 17.0, "leak_00_vdd_pW": 1.0, "leak_00_all_pW": 1.0,
+         "leak_11_vdd_pW": 1.0, "leak_11_all_pW": 1.0, "source": "build/charz/x.json"},
+        {"cell": "kitgate_c2_o21ai", "gates": 3, "failed": ["Q stuck"]},
+    ]
+    rows[0].update(changes)
+    return {"corner": {"name": "tt", "vdd_V": 1.2, "temp_C": 25.0},
+            "point": {"transition_ps": 33.0, "load_fF": 10.0}, "rows": rows}
+
+
+def test_kitgate_report_keeps_figures_and_pairs(tmp_path):
+    report = kitgates.report(report_table(), "python3 -m uvring.kitgates --corner tt",
+                             "C2", "abc1234")
+    assert report["commit"] == "abc1234" and report["kind"] == "C2"
+    assert report["rows"][0]["energy_cycle_fJ"] == 17.0 and "source" not in report["rows"][0]
+    assert report["rows"][1] == {"cell": "kitgate_c2_o21ai", "gates": 3, "failed": True,
+                                 "uvring": "uv_c2_1"}
+    assert kitgates.BESIDE["kitgate_drreg_s"] == "uv_drreg_s_1"
+    with pytest.raises(kitgates.KitGateError, match="lacks energy_cycle_fJ"):
+        kitgates.report(report_table(energy_cycle_fJ=None), "c", "C2", "abc1234")
+
+
+def test_kitgate_report_needs_a_commit(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match="no commit"):
+        kitgates.commit(tmp_path)
+    assert re.fullmatch(r"[0-9a-f]{7,}( with uncommitted changes)?", kitgates.commit(REPO))

@@ -6,6 +6,7 @@ from __future__ import annotations
 import argparse
 import json
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -1177,6 +1178,70 @@ def register_markdown(table: dict) -> str:
 
 
 # ----------------------------------------------------------------------------------------
+# Report for the datasheets
+# ----------------------------------------------------------------------------------------
+REPORT_C2       = ("area_um2", "delay_rise_ps", "delay_fall_ps", "slew_rise_ps",
+                   "slew_fall_ps", "energy_cycle_fJ", "leak_00_vdd_pW", "leak_00_all_pW",
+                   "leak_11_vdd_pW", "leak_11_all_pW")
+REPORT_REGISTER = ("area_um2", "delay_rise_ps", "delay_fall_ps", "leak_spacer_vdd_pW",
+                   "leak_spacer_all_pW", "leak_data_vdd_pW", "leak_data_all_pW")
+
+
+# the uvring cell that each kit-gate form stands beside
+BESIDE = {**{form.cell: REFERENCE for form in FORMS},
+          **{register.form.cell: register.uvring for register in REGISTERS}}
+
+
+def commit(root: Path | None = None) -> str:
+    """The short commit of root's checkout, marked where tracked files differ from it."""
+    root = root or Path(__file__).resolve().parents[1]
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                              capture_output=True, text=True, timeout=30)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                cwd=root, capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise KitGateError(f"git gives no commit for the report: {exc}") from None
+    if head.returncode or status.returncode or not head.stdout.strip():
+        raise KitGateError(f"git gives no commit for the report: {head.stderr.strip()}")
+    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
+def report(table: dict, command: str, kind: str, run_commit: str) -> dict:
+    """The figures of one run that the datasheets read: each form's row, without paths."""
+    keys = REPORT_REGISTER if kind == "register" else REPORT_C2
+    rows = []
+    for entry in table["rows"]:
+        if "failed" in entry:
+            rows.append({"cell": entry["cell"], "gates": entry["gates"], "failed": True,
+                         **({"uvring": BESIDE[entry["cell"]]} if entry["cell"] in BESIDE else {})})
+            continue
+        missing = [key for key in keys if not isinstance(entry.get(key), (int, float))]
+        if missing:
+            raise KitGateError(f"row {entry.get('cell')} lacks {' '.join(missing)}")
+        rows.append({"cell": entry["cell"], "gates": entry["gates"],
+                     **({"uvring": BESIDE[entry["cell"]]} if entry["cell"] in BESIDE else {}),
+                     **{key: entry[key] for key in keys}})
+    return {
+        "generated_by": "uvring.kitgates, the run named in command and commit; do not edit",
+        "command":      command,
+        "commit":       run_commit,
+        "kind":         kind,
+        "corner":       table["corner"],
+        "point":        table["point"],
+        "wiring":       "The kit-gate netlists carry no wiring capacitance; the uvring cells' "
+                        "netlists are extracted from their layout.",
+        "rows":         rows,
+    }
+
+
+def write_report(path: Path, table: dict, command: str, kind: str) -> None:
+    text = json.dumps(report(table, command, kind, commit()), indent=1) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+# ----------------------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------------------
 def main(argv: list[str] | None = None) -> int:
@@ -1187,6 +1252,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", default="build", type=Path)
     ap.add_argument("--registers", action="store_true",
                     help="the kit-gate register bits beside uv_drreg_r_1 and uv_drreg_s_1")
+    ap.add_argument("--report", type=Path,
+                    help="also write the figures that the datasheets read to this JSON file")
     args = ap.parse_args(argv)
     if args.jobs < 1:
         print("uvring.kitgates: --jobs must be at least 1", file=sys.stderr)
@@ -1203,7 +1270,17 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     print(text(table), end="")
     print(f"wrote {table['path']}, wall {table['wall_s']:.1f} s", file=sys.stderr)
-    return 0 if all(t["passed"] for t in table["truth_table"].values()) else 1
+    passed = all(t["passed"] for t in table["truth_table"].values())
+    if args.report and passed:
+        command = " ".join(["python3 -m uvring.kitgates", *(argv if argv is not None
+                                                            else sys.argv[1:])])
+        try:
+            write_report(args.report, table, command, "register" if args.registers else "C2")
+        except KitGateError as exc:
+            print(f"uvring.kitgates: {exc}", file=sys.stderr)
+            return 1
+        print(f"wrote {args.report}", file=sys.stderr)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":
