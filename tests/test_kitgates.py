@@ -811,6 +811,11 @@ def test_kitgate_report_keeps_figures_and_pairs(tmp_path):
                              "C2", "abc1234")
     assert report["commit"] == "abc1234" and report["kind"] == "C2"
     assert report["rows"][0]["energy_cycle_fJ"] == 17.0 and "source" not in report["rows"][0]
+    assert "form" not in report["rows"][0]
+    table = report_table()
+    table["rows"].append({**table["rows"][0], "cell": "kitgate_c2_a21oi", "gates": 4,
+                          "form": "users' form"})
+    assert kitgates.report(table, "c", "C2", "abc1234")["rows"][2]["form"] == "users' form"
     assert report["rows"][1] == {"cell": "kitgate_c2_o21ai", "gates": 3, "failed": True,
                                  "uvring": "uv_c2_1"}
     assert kitgates.BESIDE["kitgate_drreg_s"] == "uv_drreg_s_1"

@@ -1221,6 +1221,7 @@ def report(table: dict, command: str, kind: str, run_commit: str) -> dict:
             raise KitGateError(f"row {entry.get('cell')} lacks {' '.join(missing)}")
         rows.append({"cell": entry["cell"], "gates": entry["gates"],
                      **({"uvring": BESIDE[entry["cell"]]} if entry["cell"] in BESIDE else {}),
+                     **({"form": entry["form"]} if "form" in entry else {}),
                      **{key: entry[key] for key in keys}})
     return {
         "generated_by": "uvring.kitgates, the run named in command and commit; do not edit",
