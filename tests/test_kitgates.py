@@ -714,7 +714,8 @@ def test_compare_registers_refuses_a_garbled_characterisation_before_simulating(
 
 def test_register_markdown_names_missing_figures_and_failed_forms():
     kit = {"cell": "kitgate_drreg_r", "gates": 8, "area_um2": 61.6896, "delay_rise_ps": 167.12,
-           "delay_fall_ps": 165.46, "leak_spacer_vdd_pW": 612.3, "leak_spacer_all_pW": 816.7,
+           "delay_fall_ps": 165.46, "energy_cycle_fJ": 57.08, "leak_spacer_vdd_pW": 612.3,
+           "leak_spacer_all_pW": 816.7,
            "leak_data_vdd_pW": 623.5, "leak_data_all_pW": 892.3, "source": "d; l"}
     table = {
         "corner": {"name": "tt", "vdd_V": 1.2, "temp_C": 25.0},
@@ -729,7 +730,7 @@ def test_register_markdown_names_missing_figures_and_failed_forms():
                                 "failures": ["walk 0, step 6"]}},
     }
     text = kitgates.register_markdown(table)
-    assert ("| kitgate_drreg_r | 8 | 61.6896 | 167.1 | 165.5 | 612.3 / 816.7 "
+    assert ("| kitgate_drreg_r | 8 | 61.6896 | 167.1 | 165.5 | 57.08 | 612.3 / 816.7 "
             "| 623.5 / 892.3 |") in text
     assert "| kitgate_drreg_s | 8 | fails the truth table, not characterised |" in text
     assert ("The uvring figures are missing: build/charz/uv_drreg_r_1_tt.json and "
@@ -790,6 +791,55 @@ def test_register_hand_figures_against_the_kit_liberty(tmp_path, capsys, typical
     assert abs(leakage["spacer"]["all_pW"] / leak - 1) <= BOUND, (leakage["spacer"], leak)
 
 
+def test_register_cycle_energy_against_the_kit_liberty(tmp_path, capsys, typical):
+    register = kitgates.RTZ
+    netlist = kitgates.write_form(register.form, tmp_path)
+    simulated = kitgates.form_cycle_energy(register, netlist, "tt", tmp_path / "static",
+                                           tmp_path / "cycle")
+
+    # the event model's energy over the measured edges, QT's 10 fF left out as in the bench
+    model = Model(register.form, typical, stored=kitgates.OUTPUTS)
+    cycle = kitgates.register_cycle(register)
+    inputs, stored = cycle[kitgates.CYCLE_FROM - 1]
+    nets = model.state({**dict(zip(register.inputs, inputs)),
+                        **dict(zip(kitgates.OUTPUTS, stored))})
+    hand = 0.0
+    for (before, _), (after, levels) in zip(cycle[kitgates.CYCLE_FROM - 1:],
+                                           cycle[kitgates.CYCLE_FROM:]):
+        (index,) = [i for i in range(4) if before[i] != after[i]]
+        nets, events = model.edge(nets, register.inputs[index], after[index])
+        for event in events:
+            hand += event["energy_pJ"] * 1e3
+            if event["edge"] == "rise":
+                hand += event["pins_pF"] * VDD ** 2 * 1e3
+        assert (nets["QT"], nets["QF"]) == levels
+
+    with capsys.disabled():
+        print(f"\n{register.form.cell}, tt, one data cycle on QT at "
+              f"{kitgates.TRANSITION_PS:g} ps, {kitgates.LOAD_FF:g} fF on QT and QF")
+        compare("energy per cycle less QT's C V^2", simulated["energy_fJ"], hand, "fJ")
+    assert simulated["load_fJ"] == pytest.approx(14.4)
+    assert abs(simulated["energy_fJ"] / hand - 1) <= BOUND, (simulated, hand)
+
+
+def test_register_cycle_states_and_refusals():
+    for register in kitgates.REGISTERS:
+        cycle = kitgates.register_cycle(register)
+        assert [stored[0] for _, stored in cycle] == [register.spacer] * 2 + [
+            1 - register.spacer] * 2 + [register.spacer] * 2
+        assert all(stored[1] == register.spacer for _, stored in cycle)
+        assert len(kitgates.cycle_states(register)) == 4
+    register = kitgates.RTZ
+    states = [{"inputs": dict(zip(register.inputs, v)), "QT": q[0], "QF": q[1], "vdd_pW": 1.0}
+              for v, q in kitgates.cycle_states(register).values()]
+    held = kitgates.held_register_power({"static_power": states}, register, "r")
+    assert len(held) == 4
+    with pytest.raises(kitgates.KitGateError, match="0 held states"):
+        kitgates.held_register_power({"static_power": states[1:]}, register, "r")
+    with pytest.raises(kitgates.KitGateError, match="2 held states"):
+        kitgates.held_register_power({"static_power": states + states[:1]}, register, "r")
+
+
 # ----------------------------------------------------------------------------------------
 # Kit-gate report
 # ----------------------------------------------------------------------------------------
@@ -827,3 +877,101 @@ def test_kitgate_report_needs_a_commit(tmp_path):
     with pytest.raises(kitgates.KitGateError, match="no commit"):
         kitgates.commit(tmp_path)
     assert re.fullmatch(r"[0-9a-f]{7,}( with uncommitted changes)?", kitgates.commit(REPO))
+
+
+# ----------------------------------------------------------------------------------------
+# C2 with reset or set
+# ----------------------------------------------------------------------------------------
+@pytest.mark.parametrize("item", kitgates.CONTROLLED, ids=lambda i: i.form.cell)
+def test_controlled_walks_make_every_change(item):
+    function = arcs.FUNCTIONS[item.function]
+    start = kitgates.controlled_start(item)
+    assert start[0][2] != item.idle and function.next_state(0, **dict(zip(item.inputs, start[0]))) \
+        == function.next_state(1, **dict(zip(item.inputs, start[0])))
+    made = set()
+    for walk in kitgates.controlled_walks(item):
+        assert walk[0] == start[0] and len(walk) <= kitgates.WALK_VECTORS
+        q = start[1]
+        for before, after in zip(walk, walk[1:]):
+            changed = [i for i in range(3) if before[i] != after[i]]
+            assert len(changed) == 1, (before, after)
+            made.add((before, q, changed[0]))
+            q = item.next_state(after, q)
+    held = {(tuple(v[p] for p in item.inputs), q) for v, q in arcs.held_states(function)}
+    assert made == {(v, q, i) for v, q in held for i in range(3)}
+
+
+@pytest.mark.parametrize("item", kitgates.CONTROLLED, ids=lambda i: i.form.cell)
+def test_truth_table_of_each_controlled_form(tmp_path, item):
+    netlist = kitgates.write_form(item.form, tmp_path)
+    table = kitgates.controlled_truth(item, netlist, "tt", tmp_path / "truth", jobs=1)
+    assert table["passed"], table["failures"][:3]
+    assert table["steps"] == sum(len(w) for w in kitgates.controlled_walks(item))
+
+
+@pytest.mark.parametrize("item, gate, pin, net", [
+    (kitgates.CONTROLLED[0], "XOAI", "B1", "VDD"),      # RESET_B leaves Q to the C-element
+    (kitgates.CONTROLLED[1], "XNOR3", "C", "VSS"),      # SET leaves B1 to A and B
+], ids=["reset_cut", "set_cut"])
+def test_controlled_truth_table_fails_with_control_cut(tmp_path, item, gate, pin, net):
+    broken = dataclasses.replace(item, form=cut(item.form, gate, pin, net))
+    netlist = kitgates.write_form(broken.form, tmp_path)
+
+    # the first walk, which moves A and B with the control active
+    walk = kitgates.controlled_walks(item)[0]
+    assert (1, 1, 1 - item.idle) in walk
+    result = kitgates.controlled_walk(broken, netlist, "tt", tmp_path / "run", 0, walk)
+    assert result["failures"], "a cut control passed its walk"
+    assert f"{item.control}={1 - item.idle}" in result["failures"][0], result["failures"][0]
+
+
+def test_compare_controlled_needs_the_uvring_characterisation_first(tmp_path):
+    with pytest.raises(kitgates.KitGateError, match="uv_c2r_1_tt.json not found"):
+        kitgates.compare_controlled("tt", build=tmp_path / "build")
+    assert not (tmp_path / "build" / "kitgates").exists()
+
+
+def test_controlled_markdown_rows_and_failures():
+    row = {"cell": "kitgate_c2r", "gates": 4, "area_um2": 29.0304, "delay_rise_ps": 160.04,
+           "delay_fall_ps": 130.96, "energy_cycle_fJ": 44.444, "leak_00_vdd_pW": 300.0,
+           "leak_00_all_pW": 300.0, "leak_11_vdd_pW": 310.0, "leak_11_all_pW": 400.0}
+    table = {"corner": {"name": "tt", "vdd_V": 1.2, "temp_C": 25.0},
+             "generated_by": "uvring.kitgates (test)",
+             "rows": [row, {"cell": "kitgate_c2s", "gates": 4, "failed": ["walk 1, step 3"]}],
+             "truth_table": {
+                 "kitgate_c2r": {"passed": True, "walks": 3, "steps": 49, "failures": []},
+                 "kitgate_c2s": {"passed": False, "walks": 3, "steps": 47,
+                                 "failures": ["walk 1, step 3"]}}}
+    text = kitgates.controlled_markdown(table)
+    assert ("| kitgate_c2r | 4 | 29.0304 | 160.0 | 131.0 | 44.44 | 300.0 / 300.0 "
+            "| 310.0 / 400.0 |") in text
+    assert "| kitgate_c2s | 4 | fails the truth table, not characterised |" in text
+    assert "Truth table of kitgate_c2s at tt (3 walks, 47 vectors" in text
+
+
+def test_held_power_and_row_keep_the_tied_states():
+    point = {"transition_ps": 33.0, "load_fF": 10.0, "delay_ps": 1.0, "slew_ps": 2.0,
+             "energy_fJ": 3.0}
+    arc = lambda edge: {"pin": "A", "pin_edge": edge, "output_edge": edge, "points": [point]}
+    state = lambda a, b, r, q, pw: {"inputs": {"A": a, "B": b, "RESET_B": r}, "Q": q,
+                                    "vdd_pW": pw, "all_pW": pw + 1}
+    result = {"cell": "c", "arcs": [arc("rise"), arc("fall")],
+              "static_power": [state(0, 0, 0, 0, 5.0), state(0, 0, 1, 0, 7.0),
+                               state(1, 1, 1, 1, 9.0), state(1, 1, 0, 0, 3.0)]}
+    assert kitgates.held_power(result, {"RESET_B": 1}) == {(0, 0, 0): 7.0, (1, 1, 1): 9.0}
+    assert kitgates.held_power(result, {"RESET_B": 0}) == {(0, 0, 0): 5.0, (1, 1, 0): 3.0}
+    entry = kitgates.row(result, 1.0, {"energy_fJ": 4.0}, "r", {"RESET_B": 1})
+    assert (entry["leak_00_vdd_pW"], entry["leak_11_vdd_pW"]) == (7.0, 9.0)
+    with pytest.raises(kitgates.KitGateError, match="no held state A=1 B=1 Q=1"):
+        kitgates.row(result, 1.0, {"energy_fJ": 4.0}, "r", {"RESET_B": 0})
+
+
+def test_bench_drives_the_named_pins(tmp_path):
+    corner = kitgates.corner_of("tt")
+    text = kitgates.bench("c", ["A", "B", "SET", "Q", "VDD", "VSS"], tmp_path / "c.spice",
+                          corner, "t", [(0, 0, 0), (1, 0, 0)], 1000.0, 55.0, 2001.0, "x.data",
+                          ["v(q)"], ("A", "B", "SET"))
+    assert "X0 a b set q vdd 0 c" in text and "Vset set 0" in text
+    with pytest.raises(kitgates.KitGateError, match="neither a supply nor A, B, Q"):
+        kitgates.bench("c", ["A", "B", "SET", "Q", "VDD", "VSS"], tmp_path / "c.spice",
+                       corner, "t", [(0, 0)], 1000.0, 55.0, 2001.0, "x.data", ["v(q)"])

@@ -190,22 +190,25 @@ def node(port: str) -> str:
 
 
 def bench(cell: str, ports: list[str], netlist: Path, corner: runner.Corner, title: str,
-          sequence: list[tuple[int, int]], vector_ps: float, ramp_ps: float, stop_ps: float,
-          data: str, vectors: list[str]) -> str:
-    """One copy of the cell driven through sequence (A, B), one vector each vector_ps."""
+          sequence: list[tuple[int, ...]], vector_ps: float, ramp_ps: float, stop_ps: float,
+          data: str, vectors: list[str], pins: tuple[str, ...] = ("A", "B")) -> str:
+    """One copy of the cell driven through sequence (levels of pins), one vector each
+    vector_ps."""
     if stop_ps > LAST_PS:
         raise KitGateError(f"{cell}: a bench of {stop_ps:g} ps runs past {LAST_PS:g} ps")
     nets = []
     for port in ports:
         if port == "VSS":
             nets.append("0")
-        elif port in ("A", "B", "Q", "VDD"):
+        elif port in (*pins, "Q", "VDD"):
             nets.append(node(port))
         else:
-            raise KitGateError(f"{netlist}: port {port} of {cell} is neither a supply nor A, B, Q")
-    if set(PORTS) - set(ports):
+            raise KitGateError(f"{netlist}: port {port} of {cell} is neither a supply nor "
+                               f"{', '.join((*pins, 'Q'))}")
+    needed = {*pins, "Q", "VDD", "VSS"}
+    if needed - set(ports):
         raise KitGateError(f"{netlist}: {cell} ports {' '.join(ports)} lack "
-                           f"{' '.join(sorted(set(PORTS) - set(ports)))}")
+                           f"{' '.join(sorted(needed - set(ports)))}")
     lines = [
         f"* {cell} {corner.name}: {title}",
         f"* Written by uvring.kitgates (python3 -m uvring.kitgates --corner {corner.name}).",
@@ -213,12 +216,13 @@ def bench(cell: str, ports: list[str], netlist: Path, corner: runner.Corner, tit
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
         "",
-        f"* Vectors A B, one each {vector_ps:g} ps: {' / '.join(f'{a}{b}' for a, b in sequence)}",
+        f"* Vectors {' '.join(pins)}, one each {vector_ps:g} ps: "
+        f"{' / '.join(''.join(map(str, v)) for v in sequence)}",
         f"* Time step at most {STEP_PS:g} ps, Gear integration; input ramps {ramp_ps:g} ps "
         "from rail to rail.",
         f"Vvdd vdd 0 {corner.vdd:g}",
     ]
-    lines += sources(("A", "B"), sequence, vector_ps, ramp_ps, corner.vdd)
+    lines += sources(pins, sequence, vector_ps, ramp_ps, corner.vdd)
     lines += [
         f"X0 {' '.join(nets)} {cell}",
         f"Cload q 0 {LOAD_FF:g}f",
@@ -372,14 +376,23 @@ ENERGY = ("one input cycle measured whole at 33 ps and 10 fF (B rises, A rises, 
           "fF load's C VDD^2; inputs from ideal sources, Gear integration")
 
 
-def held_power(result: dict) -> dict[tuple[int, int, int], float]:
-    """VDD power in pW of each held state (A, B, Q) of a characteriser result."""
+def tied(state: dict, tie: dict[str, int]) -> bool:
+    """A held state whose inputs hold every pin of tie at its level."""
+    return all(state["inputs"].get(pin) == level for pin, level in tie.items())
+
+
+def held_power(result: dict, tie: dict[str, int] | None = None) -> dict[tuple[int, int, int], float]:
+    """VDD power in pW of each held state (A, B, Q) of a characteriser result, among the
+    states with the pins of tie at their levels."""
     return {(s["inputs"]["A"], s["inputs"]["B"], s["Q"]): s["vdd_pW"]
-            for s in result["static_power"]}
+            for s in result["static_power"] if tied(s, tie or {})}
 
 
 def cycle_energy(netlist: Path, cell: str, corner_name: str, folder: Path,
-                 held_pW: dict[tuple[int, int, int], float]) -> dict:
+                 held_pW: dict[tuple[int, int, int], float],
+                 tie: dict[str, int] | None = None) -> dict:
+    """Energy of CYCLE at 33 ps and 10 fF, the pins of tie held at their levels."""
+    tie = tie or {}
     corner = corner_of(corner_name)
     ports = subckt_ports(netlist, cell)
     ramp_ps = TRANSITION_PS / measure.RAMP_SHARE
@@ -387,8 +400,9 @@ def cycle_energy(netlist: Path, cell: str, corner_name: str, folder: Path,
     stop_ps = edges[-1] + TAIL_PS + END_PS
     ends = edges[1:] + [stop_ps]
     vectors = ["v(q)", "i(vvdd)"]
-    text = bench(cell, ports, netlist, corner, "energy of one input cycle", list(CYCLE),
-                 VECTOR_PS, ramp_ps, stop_ps, "cycle.data", vectors)
+    sequence = [(*vector, *tie.values()) for vector in CYCLE]
+    text = bench(cell, ports, netlist, corner, "energy of one input cycle", sequence,
+                 VECTOR_PS, ramp_ps, stop_ps, "cycle.data", vectors, ("A", "B", *tie))
     data = run_bench(folder, "cycle", text, vectors, stop_ps)
     t, q, supply = data["time"], data["v(q)"], [-i for i in data["i(vvdd)"]]
 
@@ -425,14 +439,17 @@ def at_point(record: dict) -> dict:
                        f"{TRANSITION_PS:g} ps, {LOAD_FF:g} fF")
 
 
-def row(result: dict, area: float, energy: dict, source: str) -> dict:
-    """The comparison figures from one characteriser result."""
+def row(result: dict, area: float, energy: dict, source: str,
+        tie: dict[str, int] | None = None) -> dict:
+    """The comparison figures from one characteriser result, leakage among the held states
+    with the pins of tie at their levels."""
     arc = {(r["pin"], r["output_edge"]): r for r in result["arcs"]}
     for key in (("A", "rise"), ("A", "fall")):
         if key not in arc:
             raise KitGateError(f"{source}: no arc A -> Q {key[1]}")
     rise, fall = at_point(arc["A", "rise"]), at_point(arc["A", "fall"])
-    states = {(s["inputs"]["A"], s["inputs"]["B"], s["Q"]): s for s in result["static_power"]}
+    states = {(s["inputs"]["A"], s["inputs"]["B"], s["Q"]): s for s in result["static_power"]
+              if tied(s, tie or {})}
     for key in ((0, 0, 0), (1, 1, 1)):
         if key not in states:
             raise KitGateError(f"{source}: no held state A={key[0]} B={key[1]} Q={key[2]}")
@@ -806,9 +823,10 @@ def register_levels(register: Register, walk: list[tuple[int, ...]]) -> list[dic
 # ----------------------------------------------------------------------------------------
 def register_bench(register: Register, netlist: Path, corner: runner.Corner, title: str,
                    sequence: list[tuple[int, ...]], vector_ps: float, stop_ps: float, data: str,
-                   vectors: list[str]) -> str:
-    """One copy of the register bit driven through sequence, each output loaded as Q is."""
-    cell = register.form.cell
+                   vectors: list[str], cell: str | None = None) -> str:
+    """One copy of the register bit (or of cell, with the same ports) driven through
+    sequence, each output loaded as Q is."""
+    cell = cell or register.form.cell
     if stop_ps > LAST_PS:
         raise KitGateError(f"{cell}: a bench of {stop_ps:g} ps runs past {LAST_PS:g} ps")
     ports = subckt_ports(netlist, cell)
@@ -931,15 +949,17 @@ def register_delays(register: Register, netlist: Path, corner_name: str, folder:
     return {"deck": str(folder / "delay.cir"), **edges}
 
 
-def register_leakage(register: Register, netlist: Path, corner_name: str, folder: Path) -> dict:
-    """Static power of each state of Register.states at a DC operating point."""
+def register_leakage(register: Register, netlist: Path, corner_name: str, folder: Path,
+                     states: dict | None = None) -> dict:
+    """Static power of each held state, by default those of Register.states, at a DC
+    operating point."""
     corner = corner_of(corner_name)
     cell = register.form.cell
     ports = subckt_ports(netlist, cell)
     if sorted(ports) != sorted(register.form.ports):
         raise KitGateError(f"{netlist}: {cell} has ports {' '.join(ports)}, not "
                            f"{' '.join(register.form.ports)}")
-    states = register.states()
+    states = states or register.states()
     lines = [
         f"* {cell} {corner.name}: static power of {len(states)} held states",
         f"* Written by uvring.kitgates (python3 -m uvring.kitgates --registers --corner "
@@ -993,6 +1013,110 @@ def register_leakage(register: Register, netlist: Path, corner_name: str, folder
                         "vdd_pW": round(power["vdd"] * 1e12, 4),
                         "all_pW": round(power["all"] * 1e12, 4)}
     return result
+
+
+# ----------------------------------------------------------------------------------------
+# Register energy per cycle
+# ----------------------------------------------------------------------------------------
+CYCLE_FROM = 2        # register_cycle's first measured vector: the forcing two come first
+
+
+def register_cycle(register: Register) -> list[tuple[tuple[int, ...], tuple[int, int]]]:
+    """The vectors of one data cycle on QT and the outputs held after each.
+
+    The control forces the spacer with EN at its data-taking level and is released. Then DT
+    takes data (QT leaves the spacer), EN turns, DT returns to the spacer (QT follows), and EN
+    turns back. DF and QF stay at the spacer."""
+    spacer, data, idle = register.spacer, 1 - register.spacer, 1 - register.active
+    vectors = [(spacer, spacer, data, register.active), (spacer, spacer, data, idle),
+               (data, spacer, data, idle), (data, spacer, spacer, idle),
+               (spacer, spacer, spacer, idle), (spacer, spacer, data, idle)]
+    stored = [register.next_state(vectors[0], (data, data))]
+    for vector in vectors[1:]:
+        stored.append(register.next_state(vector, stored[-1]))
+    return list(zip(vectors, stored))
+
+
+def cycle_states(register: Register) -> dict[str, tuple[tuple[int, ...], tuple[int, int]]]:
+    """The held states of the measured part of register_cycle, by name, each once."""
+    found = {}
+    for k, state in enumerate(register_cycle(register)[CYCLE_FROM:], start=CYCLE_FROM):
+        if state not in found.values():
+            found[f"cycle_{k}"] = state
+    return found
+
+
+def held_register_power(result: dict, register: Register, source: str) -> dict:
+    """VDD power in pW of each held state of cycle_states in a characteriser result."""
+    found = {}
+    for vector, stored in cycle_states(register).values():
+        wanted = dict(zip(register.inputs, vector))
+        states = [s for s in result.get("static_power", [])
+                  if s.get("inputs") == wanted and (s.get("QT"), s.get("QF")) == stored]
+        if len(states) != 1 or not isinstance(states[0].get("vdd_pW"), (int, float)):
+            raise KitGateError(f"{source}: {len(states)} held states {register.label(vector)} "
+                               f"QT={stored[0]} QF={stored[1]} with vdd_pW, not one")
+        found[vector, stored] = states[0]["vdd_pW"]
+    return found
+
+
+def register_cycle_energy(register: Register, netlist: Path, cell: str, corner_name: str,
+                          folder: Path, held_pW: dict) -> dict:
+    """Energy of the measured part of register_cycle at 33 ps, QT and QF each loaded with
+    10 fF: VDD energy from its first edge to the end, less the held states' leakage over
+    their time and less QT's C VDD^2."""
+    corner = corner_of(corner_name)
+    cycle = register_cycle(register)
+    sequence = [vector for vector, _ in cycle]
+    edges = [k * VECTOR_PS for k in range(CYCLE_FROM, len(cycle))]
+    stop_ps = edges[-1] + TAIL_PS + END_PS
+    ends = edges[1:] + [stop_ps]
+    vectors = ["v(qt)", "v(qf)", "i(vvdd)"]
+    text = register_bench(register, netlist, corner, "energy of one data cycle on QT",
+                          sequence, VECTOR_PS, stop_ps, "cycle.data", vectors, cell)
+    data = run_bench(folder, "cycle", text, vectors, stop_ps)
+    t, supply = data["time"], [-i for i in data["i(vvdd)"]]
+
+    # both outputs at their rails at the end of each vector
+    _, failures = judge_levels(t, {"QT": data["v(qt)"], "QF": data["v(qf)"]},
+                               [dict(zip(OUTPUTS, stored)) for _, stored in cycle],
+                               [register.label(v) for v in sequence], corner.vdd, VECTOR_PS)
+    if failures:
+        raise KitGateError(f"{folder / 'cycle.data'}: {failures[0]}")
+
+    leakage = 0.0
+    for state, start, end in zip(cycle[CYCLE_FROM:], edges, ends):
+        if state not in held_pW:
+            raise KitGateError(f"{cell}: no held-state power for {register.label(state[0])} "
+                               f"QT={state[1][0]} QF={state[1][1]}")
+        leakage += held_pW[state] * 1e-12 * (end - start) * 1e-12
+    drawn = corner.vdd * measure.integral(t, supply, edges[0] * 1e-12, stop_ps * 1e-12)
+    load = LOAD_FF * 1e-15 * corner.vdd ** 2
+    return {"energy_fJ":  round((drawn - leakage - load) * 1e15, 4),
+            "drawn_fJ":   round(drawn * 1e15, 4),
+            "leakage_fJ": round(leakage * 1e15, 6),
+            "load_fJ":    round(load * 1e15, 4),
+            "deck":       str(folder / "cycle.cir")}
+
+
+def form_cycle_energy(register: Register, netlist: Path, corner_name: str, static: Path,
+                      folder: Path) -> dict:
+    """A kit-gate register's cycle energy, its held states' power at operating points."""
+    states = cycle_states(register)
+    power = register_leakage(register, netlist, corner_name, static, states)
+    held = {state: power[name]["vdd_pW"] for name, state in states.items()}
+    return register_cycle_energy(register, netlist, register.form.cell, corner_name, folder,
+                                 held)
+
+
+def uvring_cycle_energy(register: Register, build: Path, corner_name: str,
+                        folder: Path) -> dict:
+    """The uvring register bit's cycle energy, its held states' power from its
+    characterisation."""
+    result, netlist, _ = reference(build, corner_name, register.uvring)
+    held = held_register_power(result, register,
+                               str(build / "charz" / f"{register.uvring}_{corner_name}.json"))
+    return register_cycle_energy(register, netlist, register.uvring, corner_name, folder, held)
 
 
 # ----------------------------------------------------------------------------------------
@@ -1102,18 +1226,31 @@ def compare_registers(corner_name: str, jobs: int = 1, build: Path = Path("build
                     register_delays(r, n, corner_name, run / f"delay_{c}_{corner_name}"))
         work.append(lambda r=register, n=netlist, c=cell:
                     register_leakage(r, n, corner_name, run / f"static_{c}_{corner_name}"))
+        work.append(lambda r=register, n=netlist, c=cell: form_cycle_energy(
+                    r, n, corner_name, run / f"cycle_static_{c}_{corner_name}",
+                    run / f"cycle_{c}_{corner_name}"))
+    for register in REGISTERS:
+        if register.uvring in uvring:
+            work.append(lambda r=register: uvring_cycle_energy(r, build, corner_name,
+                                                                run / f"cycle_{r.uvring}_"
+                                                                      f"{corner_name}"))
     figures = pool(work, jobs)
+    energies = iter(figures[3 * len(passing):])
     rows = []
     for register in REGISTERS:
         cell = register.form.cell
         if register in passing:
-            k = 2 * passing.index(register)
+            k = 3 * passing.index(register)
             rows.append(register_row(register, figures[k], figures[k + 1]))
+            rows[-1]["energy_cycle_fJ"] = figures[k + 2]["energy_fJ"]
+            rows[-1]["cycle"] = figures[k + 2]
         else:
             rows.append({"cell": cell, "gates": len(register.form.gates),
                          "failed": truth[cell]["failures"]})
         if register.uvring in uvring:
-            rows.append(uvring[register.uvring])
+            energy = next(energies)
+            rows.append({**uvring[register.uvring], "energy_cycle_fJ": energy["energy_fJ"],
+                         "cycle": energy})
 
     table = {
         "generated_by": f"uvring.kitgates (python3 -m uvring.kitgates --registers --corner "
@@ -1140,17 +1277,19 @@ def register_markdown(table: dict) -> str:
         f"input transition and {LOAD_FF:g} fF on QT and on QF, from {table['generated_by']}.",
         "",
         "| cell | gates | area (um2) | DT->QT rise (ps) | DT->QT fall (ps) "
-        "| leakage spacer, VDD / all (pW) | leakage data, VDD / all (pW) |",
-        "|---|---|---|---|---|---|---|",
+        "| energy per cycle (fJ) | leakage spacer, VDD / all (pW) "
+        "| leakage data, VDD / all (pW) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for entry in table["rows"]:
         if "failed" in entry:
             lines.append(f"| {entry['cell']} | {entry['gates']} | fails the truth table, "
-                         "not characterised | | | | |")
+                         "not characterised | | | | | |")
             continue
         lines.append(
             f"| {entry['cell']} | {entry['gates']} | {entry['area_um2']:.4f} "
             f"| {entry['delay_rise_ps']:.1f} | {entry['delay_fall_ps']:.1f} "
+            f"| {entry['energy_cycle_fJ']:.2f} "
             f"| {entry['leak_spacer_vdd_pW']:.1f} / {entry['leak_spacer_all_pW']:.1f} "
             f"| {entry['leak_data_vdd_pW']:.1f} / {entry['leak_data_all_pW']:.1f} |")
     lines.append("")
@@ -1164,6 +1303,12 @@ def register_markdown(table: dict) -> str:
         text = "; ".join(f"{name} {s['inputs']} with QT={s['QT']} QF={s['QF']}"
                          for name, s in states.items())
         lines.append(f"Leakage states of {cell} and its uvring cell: {text}.")
+    lines.append("Energy per cycle is one data cycle on QT from the spacer at 33 ps (DT takes "
+                 "data, EN turns, DT returns to the spacer, EN turns back; QF stays at the "
+                 "spacer), VDD energy from the first edge to the run's end, less the held "
+                 "states' leakage over their time (the uvring cells' from their "
+                 "characterisation, the kit-gate forms' from DC operating points) and less "
+                 "QT's 10 fF C VDD^2.")
     lines.append("Leakage is the DC operating point of the held state, from VDD alone and from "
                  "all sources (the input sources add the gate current of the input pins).")
     for entry in table["rows"]:
@@ -1178,17 +1323,235 @@ def register_markdown(table: dict) -> str:
 
 
 # ----------------------------------------------------------------------------------------
+# C2 with reset or set
+# ----------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Controlled:
+    form: Form
+    uvring: str                       # the uvring cell of the same function
+    function: str                     # its function in uvring.charz
+    control: str                      # RESET_B or SET
+    idle: int                         # the control's level that leaves the C2 to A and B
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return ("A", "B", self.control)
+
+    def next_state(self, vector: tuple[int, ...], q: int) -> int:
+        return arcs.FUNCTIONS[self.function].next_state(q, **dict(zip(self.inputs, vector)))
+
+    def label(self, vector: tuple[int, ...]) -> str:
+        return " ".join(f"{pin}={level}" for pin, level in zip(self.inputs, vector))
+
+
+CONTROLLED = (Controlled(RTZ_C2, "uv_c2r_1", "C2R", "RESET_B", 1),
+              Controlled(RTO_C2, "uv_c2s_1", "C2S", "SET", 0))
+
+
+def controlled_start(item: Controlled) -> tuple[tuple[int, ...], int]:
+    """A and B at 0 with the control active, which forces Q."""
+    vector = (0, 0, 1 - item.idle)
+    return vector, item.next_state(vector, 0)
+
+
+def controlled_steps(item: Controlled, state) -> list[tuple[int, tuple]]:
+    """Each single-input change of a held state: (pin index, next held state)."""
+    vector, q = state
+    steps = []
+    for index in range(len(vector)):
+        moved = tuple(level ^ (i == index) for i, level in enumerate(vector))
+        steps.append((index, (moved, item.next_state(moved, q))))
+    return steps
+
+
+def controlled_walks(item: Controlled, limit: int = WALK_VECTORS) -> list[list[tuple[int, ...]]]:
+    """Walks of at most limit vectors from controlled_start that make every single-input
+    change of every reachable held state, each walk going to the nearest change not made."""
+    start = controlled_start(item)
+    if item.next_state(start[0], 1 - start[1]) != start[1]:
+        raise KitGateError(f"{item.form.cell}: {item.label(start[0])} does not force Q")
+    seen, uncovered, queue = {start}, set(), [start]
+    while queue:
+        state = queue.pop(0)
+        for index, following in controlled_steps(item, state):
+            uncovered.add((state, index))
+            if following not in seen:
+                seen.add(following)
+                queue.append(following)
+    walks = []
+    while uncovered:
+        state, walk = start, [start[0]]
+        while True:
+            path = controlled_path(item, state, uncovered)
+            if path is None or len(walk) + len(path) > limit:
+                break
+            for index, following in path:
+                uncovered.discard((state, index))
+                state = following
+                walk.append(state[0])
+        if len(walk) == 1:
+            raise KitGateError(f"{item.form.cell}: no change left to make fits a walk of "
+                               f"{limit} vectors")
+        walks.append(walk)
+    return walks
+
+
+def controlled_path(item: Controlled, state, uncovered: set) -> list[tuple[int, tuple]] | None:
+    """The shortest path of changes from state whose last change is in uncovered."""
+    queue, seen = [(state, [])], {state}
+    while queue:
+        here, path = queue.pop(0)
+        for index, following in controlled_steps(item, here):
+            if (here, index) in uncovered:
+                return path + [(index, following)]
+            if following not in seen:
+                seen.add(following)
+                queue.append((following, path + [(index, following)]))
+    return None
+
+
+def controlled_walk(item: Controlled, netlist: Path, corner_name: str, folder: Path,
+                    index: int, walk: list[tuple[int, ...]]) -> dict:
+    """One walk at 33 ps and 10 fF, judged at one corner."""
+    corner = corner_of(corner_name)
+    ports = subckt_ports(netlist, item.form.cell)
+    levels = [item.next_state(walk[0], 0)]
+    for vector in walk[1:]:
+        levels.append(item.next_state(vector, levels[-1]))
+    stop_ps = len(walk) * TRUTH_PS + END_PS
+    vectors = ["v(q)"]
+    text = bench(item.form.cell, ports, netlist, corner,
+                 f"truth table, walk {index}, {len(walk)} vectors", walk, TRUTH_PS,
+                 TRANSITION_PS / measure.RAMP_SHARE, stop_ps, "truth.data", vectors, item.inputs)
+    data = run_bench(folder, "truth", text, vectors, stop_ps)
+    _, failures = judge_levels(data["time"], {"Q": data["v(q)"]},
+                               [{"Q": level} for level in levels],
+                               [item.label(v) for v in walk], corner.vdd, TRUTH_PS)
+    return {"deck": str(folder / "truth.cir"), "steps": len(walk),
+            "failures": [f"walk {index}, {failure}" for failure in failures]}
+
+
+def controlled_truth(item: Controlled, netlist: Path, corner_name: str, folder: Path,
+                     jobs: int = 1) -> dict:
+    """Every walk of controlled_walks, one run a walk in folder_K, in a pool of jobs."""
+    walks = controlled_walks(item)
+    runs = pool([lambda i=index, w=walk: controlled_walk(
+                     item, netlist, corner_name, folder.with_name(f"{folder.name}_{i}"), i, w)
+                 for index, walk in enumerate(walks)], jobs)
+    failures = [failure for run in runs for failure in run["failures"]]
+    steps = sum(run["steps"] for run in runs)
+    return {"passed": steps > 0 and not failures, "walks": len(runs), "steps": steps,
+            "decks": [run["deck"] for run in runs], "failures": failures}
+
+
+def compare_controlled(corner_name: str, jobs: int = 1, build: Path = Path("build"),
+                       echo=print) -> dict:
+    """The users' C2 with a reset or set beside uv_c2r_1 and uv_c2s_1, the control idle."""
+    began = time.monotonic()
+    corner = corner_of(corner_name)
+    out = build / "kitgates"
+    run = out / "run"
+    spice = stdcell_spice()
+
+    # the uvring cells' figures, or their lack, before any simulation of the forms
+    references = {item.uvring: reference(build, corner_name, item.uvring) for item in CONTROLLED}
+
+    rows, truth = [], {}
+    for item in CONTROLLED:
+        tie = {item.control: item.idle}
+        result, netlist, area = references[item.uvring]
+        energy = cycle_energy(netlist, item.uvring, corner_name,
+                              run / f"cycle_{item.uvring}_{corner_name}",
+                              held_power(result, tie), tie)
+        entry = row(result, area, energy,
+                    str(build / "charz" / f"{item.uvring}_{corner_name}.json"), tie)
+        entry["gates"] = "-"
+        rows.append(entry)
+
+        cell = item.form.cell
+        netlist = write_form(item.form, out, spice)
+        truth[cell] = controlled_truth(item, netlist, corner_name,
+                                       run / f"truth_{cell}_{corner_name}", jobs)
+        if not truth[cell]["passed"]:
+            echo(f"{cell} {corner_name}: fails the truth table, not characterised: "
+                 f"{truth[cell]['failures'][0]}")
+            rows.append({"cell": cell, "gates": len(item.form.gates),
+                         "failed": truth[cell]["failures"]})
+            continue
+        echo(f"{cell} {corner_name}: truth table passes, {truth[cell]['walks']} walks, "
+             f"{truth[cell]['steps']} vectors")
+        result = characterise(cell, item.function, netlist, corner_name, jobs=jobs, build=out,
+                              echo=echo, parts=PARTS)
+        energy = cycle_energy(netlist, cell, corner_name, run / f"cycle_{cell}_{corner_name}",
+                              held_power(result, tie), tie)
+        entry = row(result, form_area(item.form), energy,
+                    str(out / "charz" / f"{cell}_{corner_name}.json"), tie)
+        entry["gates"] = len(item.form.gates)
+        entry["form"] = item.form.title
+        rows.append(entry)
+
+    table = {
+        "generated_by": f"uvring.kitgates (python3 -m uvring.kitgates --reset-set --corner "
+                        f"{corner_name} --jobs {jobs})",
+        "corner":       {"name": corner.name, "vdd_V": corner.vdd, "temp_C": corner.temp,
+                         "models": f"{runner.MODELS} {corner.section}"},
+        "point":        {"transition_ps": TRANSITION_PS, "load_fF": LOAD_FF},
+        "controls":     {item.form.cell: {item.control: item.idle} for item in CONTROLLED},
+        "truth_table":  truth,
+        "rows":         rows,
+    }
+    return written(table, out / f"reset_set_{corner_name}.json", began)
+
+
+def controlled_markdown(table: dict) -> str:
+    corner = table["corner"]
+    lines = [
+        f"Kit-gate C2s with a reset or set beside uv_c2r_1 and uv_c2s_1 at {corner['name']} "
+        f"({corner['vdd_V']:g} V, {corner['temp_C']:g} C), RESET_B held at 1 and SET at 0, "
+        f"A -> Q at {TRANSITION_PS:g} ps input transition and {LOAD_FF:g} fF load, from "
+        f"{table['generated_by']}.",
+        "",
+        "| cell | gates | area (um2) | A->Q rise (ps) | A->Q fall (ps) | energy per cycle (fJ) "
+        "| leakage 00, VDD / all (pW) | leakage 11, VDD / all (pW) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in table["rows"]:
+        if "failed" in entry:
+            lines.append(f"| {entry['cell']} | {entry['gates']} | fails the truth table, "
+                         "not characterised | | | | | |")
+            continue
+        lines.append(
+            f"| {entry['cell']} | {entry['gates']} | {entry['area_um2']:.4f} "
+            f"| {entry['delay_rise_ps']:.1f} | {entry['delay_fall_ps']:.1f} "
+            f"| {entry['energy_cycle_fJ']:.2f} "
+            f"| {entry['leak_00_vdd_pW']:.1f} / {entry['leak_00_all_pW']:.1f} "
+            f"| {entry['leak_11_vdd_pW']:.1f} / {entry['leak_11_all_pW']:.1f} |")
+    lines += ["", f"{RTZ_C2.cell} is the {RTZ_C2.title}; {RTO_C2.cell} is the {RTO_C2.title}.",
+              "The kit-gate netlists carry no wiring capacitance; the uvring cells' figures "
+              "come from their extracted netlists. Energy per cycle is defined as in the C2 "
+              "table, with the control held idle."]
+    for cell, truth in table["truth_table"].items():
+        verdict = "passes" if truth["passed"] else f"fails ({truth['failures'][0]})"
+        lines.append(f"Truth table of {cell} at {corner['name']} ({truth['walks']} walks, "
+                     f"{truth['steps']} vectors, every single-input change of its reachable "
+                     f"held states): {verdict}.")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------------------
 # Report for the datasheets
 # ----------------------------------------------------------------------------------------
 REPORT_C2       = ("area_um2", "delay_rise_ps", "delay_fall_ps", "slew_rise_ps",
                    "slew_fall_ps", "energy_cycle_fJ", "leak_00_vdd_pW", "leak_00_all_pW",
                    "leak_11_vdd_pW", "leak_11_all_pW")
-REPORT_REGISTER = ("area_um2", "delay_rise_ps", "delay_fall_ps", "leak_spacer_vdd_pW",
+REPORT_REGISTER = ("area_um2", "delay_rise_ps", "delay_fall_ps", "energy_cycle_fJ",
+                   "leak_spacer_vdd_pW",
                    "leak_spacer_all_pW", "leak_data_vdd_pW", "leak_data_all_pW")
 
 
 # the uvring cell that each kit-gate form stands beside
 BESIDE = {**{form.cell: REFERENCE for form in FORMS},
+          **{item.form.cell: item.uvring for item in CONTROLLED},
           **{register.form.cell: register.uvring for register in REGISTERS}}
 
 
@@ -1251,15 +1614,20 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", required=True)
     ap.add_argument("--jobs", type=int, default=1)
     ap.add_argument("--build", default="build", type=Path)
-    ap.add_argument("--registers", action="store_true",
-                    help="the kit-gate register bits beside uv_drreg_r_1 and uv_drreg_s_1")
+    group = ap.add_mutually_exclusive_group()
+    group.add_argument("--registers", action="store_true",
+                       help="the kit-gate register bits beside uv_drreg_r_1 and uv_drreg_s_1")
+    group.add_argument("--reset-set", action="store_true",
+                       help="the kit-gate C2s with a reset or set beside uv_c2r_1 and uv_c2s_1")
     ap.add_argument("--report", type=Path,
                     help="also write the figures that the datasheets read to this JSON file")
     args = ap.parse_args(argv)
     if args.jobs < 1:
         print("uvring.kitgates: --jobs must be at least 1", file=sys.stderr)
         return 2
-    work, text = (compare_registers, register_markdown) if args.registers else (compare, markdown)
+    work, text, kind = ((compare_registers, register_markdown, "register") if args.registers
+                        else (compare_controlled, controlled_markdown, "C2 with reset or set")
+                        if args.reset_set else (compare, markdown, "C2"))
     try:
         table = work(args.corner, args.jobs, args.build,
                      echo=lambda line: print(line, file=sys.stderr))
@@ -1276,7 +1644,7 @@ def main(argv: list[str] | None = None) -> int:
         command = " ".join(["python3 -m uvring.kitgates", *(argv if argv is not None
                                                             else sys.argv[1:])])
         try:
-            write_report(args.report, table, command, "register" if args.registers else "C2")
+            write_report(args.report, table, command, kind)
         except KitGateError as exc:
             print(f"uvring.kitgates: {exc}", file=sys.stderr)
             return 1
