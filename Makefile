@@ -106,6 +106,7 @@ test: | $(VENV_DONE)
 # signoff/pending, then `signoff run` whole
 check: venv-stage test
 	$(call stage,cells,$(MAKE) --no-print-directory cells)
+	$(call stage,datasheets,$(MAKE) --no-print-directory datasheet-pages)
 	$(call stage,ring,$(MAKE) --no-print-directory ring)
 	$(call stage,gatesim,$(MAKE) --no-print-directory gatesim)
 	$(call stage,characterisation,$(MAKE) --no-print-directory charz lib)
@@ -128,6 +129,21 @@ views: | $(VENV_DONE)
 	for v in $(VIEWS); do for c in $(CELLS); do \
 	  ext=$$( [ $$v = verilog ] && echo v || echo $$v ); \
 	  cp $(BUILD)/$$v/$$c.$$ext $$v/$$c.$$ext; done; done
+
+# Datasheets read the committed views only, so that signoff's rebuilt check can hold the
+# committed pages equal to build/datasheets. The pictures are drawn from build/gds and stay
+# out of that check.
+.PHONY: datasheets datasheet-pages
+
+# the pages under build/datasheets
+datasheet-pages: | $(VENV_DONE)
+	$(PYTHON) -m uvring.datasheet --out $(BUILD)/datasheets
+
+# the pages with a picture of each layout, copied over doc/datasheets
+datasheets: cells | $(VENV_DONE)
+	rm -rf $(BUILD)/datasheets
+	$(PYTHON) -m uvring.datasheet --out $(BUILD)/datasheets --gds $(BUILD)/gds
+	cp $(BUILD)/datasheets/*.rst $(BUILD)/datasheets/*.png doc/datasheets/
 
 clean:
 	rm -rf $(BUILD)

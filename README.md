@@ -8,9 +8,9 @@ and what covers each, are in [doc/design_review.rst](doc/design_review.rst).
 ## Commands
 
     make            # build the library: each cell's CDL, GDS, .mag, LEF and Verilog under build/
-    make check      # the tests: pytest, the build, the rings and their gate-level bench, the
-                    # characterisation and Liberty, the block, signoff/pending and
-                    # `signoff run signoff/uvring.toml`
+    make check      # the tests: pytest, the build and the datasheet pages, the rings and
+                    # their gate-level bench, the characterisation and Liberty, the block,
+                    # signoff/pending and `signoff run signoff/uvring.toml`
 
 Both make their own Python set-up on first use: a venv with pyproject.toml's pins (Python
 3.11, klayout 0.30.8, pytest), kept at ~/.cache/uvring-venv (or $UVRING_VENV) and reused, and
@@ -27,6 +27,8 @@ HOME, printing each stage's wall time. The steps of `make check` can be run alon
     make lib        # build/lib/uvring_tt.lib and uvring_ss.lib from build/charz
     make views      # copy build/lib, then the CDL, LEF and Verilog built from it, over the
                     # committed views
+    make datasheets # doc/datasheets/CELL.rst from the committed views, and CELL.png drawn by
+                    # KLayout from build/gds
 
 signoff's `rebuilt` check holds the committed views equal to the ones just built, Liberty
 within 1%. The Verilog models take their specify delays from the committed lib/uvring_tt.lib,
@@ -34,6 +36,21 @@ so a Liberty that moves by 1% leaves them unchanged. One cell or corner can be c
 alone:
 
     python3 -m uvring charz uv_c2r_1 --corner tt --jobs 2
+
+The datasheets take their kit-gate ratios from six reports in doc/datasheets, which
+uvring.kitgates writes beside its table (after `make charz`), one a run:
+
+    for k in tt ss; do
+      python3 -m uvring.kitgates --corner $k --jobs 4 --report doc/datasheets/kitgates_c2_$k.json
+      python3 -m uvring.kitgates --reset-set --corner $k --jobs 4 \
+        --report doc/datasheets/kitgates_reset_set_$k.json
+      python3 -m uvring.kitgates --registers --corner $k --jobs 4 \
+        --report doc/datasheets/kitgates_registers_$k.json
+    done
+
+Each report names its command and commit. After a new Liberty or new reports are committed,
+`make datasheets` writes the pages again, and `make check` writes them under build/datasheets
+for signoff's `rebuilt` check, which holds them equal to the committed pages to the letter.
 
 ## Tools it needs
 
@@ -77,6 +94,13 @@ signoff (return-to-zero: DT and DF never both 1; return-to-one: never both 0), a
 characteriser applies no other input. Six more cells of the plan (other forms, x2, C3,
 asymmetric C2) are listed as not built in signoff/pending under brief:cell:..., with their
 locked area goals under uvring:goals:....
+
+Each of the five cells has a datasheet written from the committed views, with its function,
+pins, area, timing, energy, leakage and constraints at tt and ss, its area, worst delay and
+energy per cycle as ratios to its kit-gate forms, and a picture of its layout:
+[uv_c2_1](doc/datasheets/uv_c2_1.rst), [uv_c2r_1](doc/datasheets/uv_c2r_1.rst),
+[uv_c2s_1](doc/datasheets/uv_c2s_1.rst), [uv_drreg_r_1](doc/datasheets/uv_drreg_r_1.rst) and
+[uv_drreg_s_1](doc/datasheets/uv_drreg_s_1.rst).
 
 ## 2 Sizing
 
