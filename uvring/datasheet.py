@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, kit, liberty
+from .charz.constraints import LOAD_FF as RACE_LOAD_FF, TRANSITION_PS as RACE_TRANSITION_PS
 from .liberty import Group, LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -839,8 +840,9 @@ def page(sources: Sources, cell: Cell) -> str:
         lines += words(
             f"Recovery is the time by which the release of {pin} must lead the data edge named "
             f"in the table, and removal the time by which it must follow that edge (a negative "
-            f"removal allows the release that long before the edge). Both are stated at "
-            f"{POINT_TRANSITION_PS:g} ps edges. Each race was searched from two histories of "
+            f"removal allows the release that long before the edge). Both are searched with "
+            f"{RACE_TRANSITION_PS:g} ps edges and {RACE_LOAD_FF:g} fF on each "
+            f"output. Each race was searched from two histories of "
             f"{pin}, held long and a pulse of the least width below, and the worse is stated. "
             f"Note that the Liberty does not record which history sets each value. Values are "
             f"in ps.")

@@ -373,10 +373,10 @@ drivers' gate current), in pW.
 
 Recovery is the time by which the release of SET must lead the data edge named in the table,
 and removal the time by which it must follow that edge (a negative removal allows the
-release that long before the edge). Both are stated at 33 ps edges. Each race was searched
-from two histories of SET, held long and a pulse of the least width below, and the worse is
-stated. Note that the Liberty does not record which history sets each value. Values are in
-ps.
+release that long before the edge). Both are searched with 33 ps edges and 2.5 fF on each
+output. Each race was searched from two histories of SET, held long and a pulse of the least
+width below, and the worse is stated. Note that the Liberty does not record which history
+sets each value. Values are in ps.
 
 .. list-table::
    :header-rows: 1
