@@ -462,6 +462,31 @@ def test_generator_refuses_a_faulty_kitgate_report(root, fault, message):
         datasheet.write(["uv_c2_1"], root / "out", root)
 
 
+@pytest.mark.parametrize("cell, kind, edge", [("uv_c2_1", "c2", "rise"),
+                                               ("uv_drreg_s_1", "registers", "fall")])
+def test_report_of_another_characterisation_is_refused(root, libraries, cell, kind, edge):
+    # the report's own delay of the cell against the Liberty: 0.9% off passes, 1.1% fails
+    path = root / "doc" / "datasheets" / f"kitgates_{kind}_ss.json"
+    report = json.loads(path.read_text())
+    pin, out = ("DT", "QT") if kind == "registers" else ("A", "Q")
+    table = table_of(libraries["ss"], cell, out, pin, f"cell_{edge}")
+    stated = liberty.lookup(table, *POINT, "test") * 1000
+    row = next(r for r in report["rows"] if r["cell"] == cell)
+    for share, passes in ((1.009, True), (0.991, True), (1.011, False), (0.989, False)):
+        row[f"delay_{edge}_ps"] = stated * share
+        path.write_text(json.dumps(report))
+        if passes:
+            datasheet.write([cell], root / "out", root)
+        else:
+            with pytest.raises(datasheet.DatasheetError, match="another characterisation"):
+                datasheet.write([cell], root / "out", root)
+    row[f"delay_{edge}_ps"] = stated
+    row["area_um2"] += 0.48 * 3.78
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match=f"{cell} area"):
+        datasheet.write([cell], root / "out", root)
+
+
 def test_command_exit_status(root, monkeypatch, capsys):
     monkeypatch.setattr(datasheet, "ROOT", root)
     assert datasheet.main(["uv_c2_1", "--out", str(root / "out")]) == 0

@@ -22,6 +22,7 @@ POINT_LOAD_FF       = 10.0
 PICTURE_SCALE       = 80         # pixels an um, the same on every page
 PICTURE_MARGIN_UM   = 0.2
 COMMAND             = "python3 -m uvring.datasheet"
+STALE_PCT           = 1.0        # a kit-gate report's uvring delays off the Liberty, as rebuilt
 REPORTS             = "doc/datasheets/kitgates_{kind}_{corner}.json"
 REPORT_KINDS        = ("c2", "reset_set", "registers")
 
@@ -590,21 +591,47 @@ def ratio(ours: float | None, theirs: float | None) -> float | None:
     return ours / theirs
 
 
-def beside(sources: Sources, cell: str) -> list[dict]:
+def check_reference(mine: dict, cell: "Cell", corner: str, path: str) -> None:
+    """The uvring cell's figures in a kit-gate report against the Liberty of the page: its
+    area, and its data arc within STALE_PCT, so that a report of an older characterisation
+    is refused."""
+    if not math.isclose(mine["area_um2"], cell.area_um2, abs_tol=1e-6):
+        raise DatasheetError(f"{path}: {cell.name} area {mine['area_um2']} um2, LEF "
+                             f"{cell.area_um2} um2")
+    pin, output = ("DT", "QT") if cell.function.startswith("DRREG") else ("A", "Q")
+    for edge in ("rise", "fall"):
+        arcs = [a for a in cell.arcs[corner] if (a["pin"], a["output"], a["edge"], a["kind"])
+                == (pin, output, edge, "data")]
+        if len(arcs) != 1:
+            raise DatasheetError(f"{cell.name}: {len(arcs)} data arcs {pin} -> {output} {edge} "
+                                 f"at {corner}")
+        stated = arcs[0]["delay_ns"] * 1000
+        reported = mine[f"delay_{edge}_ps"]
+        if abs(reported / stated - 1) * 100 > STALE_PCT:
+            raise DatasheetError(
+                f"{path}: {cell.name} {pin} -> {output} {edge} {reported:g} ps against "
+                f"{stated:g} ps in the Liberty at {corner}; the report comes from another "
+                "characterisation, so run its command again")
+
+
+def beside(sources: Sources, cell: "Cell") -> list[dict]:
     """Each kit-gate form measured beside the cell, with the ratios at each corner."""
     found = []
     for kind in REPORT_KINDS:
         reports = [sources.reports[kind, c["name"]] for c in sources.corners]
-        ours = [next((r for r in report["rows"] if r["cell"] == cell), None)
+        ours = [next((r for r in report["rows"] if r["cell"] == cell.name), None)
                 for report in reports]
         if all(o is None for o in ours):
             continue
         if any(o is None or o.get("failed") for o in ours):
-            raise DatasheetError(f"{cell}: a kit-gate report lacks its figures "
+            raise DatasheetError(f"{cell.name}: a kit-gate report lacks its figures "
                                  f"({', '.join(r['path'] for r in reports)})")
-        forms = [r["cell"] for r in reports[0]["rows"] if r.get("uvring") == cell]
+        for corner, report, mine in zip(sources.corners, reports, ours):
+            check_reference(mine, cell, corner["name"], report["path"])
+        forms = [r["cell"] for r in reports[0]["rows"] if r.get("uvring") == cell.name]
         if not forms:
-            raise DatasheetError(f"{reports[0]['path']}: {cell} stands beside no kit-gate form")
+            raise DatasheetError(f"{reports[0]['path']}: {cell.name} stands beside no kit-gate "
+                                 "form")
         for form in forms:
             entry = {"form": form, "reports": reports, "corners": {}}
             for corner, report, mine in zip(sources.corners, reports, ours):
@@ -865,7 +892,7 @@ def page(sources: Sources, cell: Cell) -> str:
 
     # kit gates
     lines += title(SECTIONS[6], "-")
-    forms = beside(sources, name)
+    forms = beside(sources, cell)
     if not forms:
         lines += words(f"No kit-gate form has been measured beside {name} "
                        f"({REPORTS.format(kind='*', corner='*')} hold none).")

@@ -48,9 +48,11 @@ uvring.kitgates writes beside its table (after `make charz`), one a run:
         --report doc/datasheets/kitgates_registers_$k.json
     done
 
-Each report names its command and commit. After a new Liberty or new reports are committed,
-`make datasheets` writes the pages again, and `make check` writes them under build/datasheets
-for signoff's `rebuilt` check, which holds them equal to the committed pages to the letter.
+Each report names its command and commit. uvring.datasheet refuses a report whose uvring
+delays lie more than 1% from the committed Liberty, so after a new characterisation the six
+runs come before `make datasheets`, which writes the pages again. `make check` writes them
+under build/datasheets for signoff's `rebuilt` check, which holds them equal to the committed
+pages to the letter.
 
 ## Tools it needs
 
