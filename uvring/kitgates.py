@@ -1545,9 +1545,8 @@ REPORT_C2       = ("area_um2", "delay_rise_ps", "delay_fall_ps", "slew_rise_ps",
                    "slew_fall_ps", "energy_cycle_fJ", "leak_00_vdd_pW", "leak_00_all_pW",
                    "leak_11_vdd_pW", "leak_11_all_pW")
 REPORT_REGISTER = ("area_um2", "delay_rise_ps", "delay_fall_ps", "energy_cycle_fJ",
-                   "leak_spacer_vdd_pW",
-                   "leak_spacer_all_pW", "leak_data_vdd_pW", "leak_data_all_pW")
-
+                   "leak_spacer_vdd_pW", "leak_spacer_all_pW", "leak_data_vdd_pW",
+                   "leak_data_all_pW")
 
 # the uvring cell that each kit-gate form stands beside
 BESIDE = {**{form.cell: REFERENCE for form in FORMS},
