@@ -381,7 +381,8 @@ def tied(state: dict, tie: dict[str, int]) -> bool:
     return all(state["inputs"].get(pin) == level for pin, level in tie.items())
 
 
-def held_power(result: dict, tie: dict[str, int] | None = None) -> dict[tuple[int, int, int], float]:
+def held_power(result: dict,
+               tie: dict[str, int] | None = None) -> dict[tuple[int, int, int], float]:
     """VDD power in pW of each held state (A, B, Q) of a characteriser result, among the
     states with the pins of tie at their levels."""
     return {(s["inputs"]["A"], s["inputs"]["B"], s["Q"]): s["vdd_pW"]
