@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -191,14 +192,39 @@ def figures(powers: dict[str, dict[str, float]]) -> dict[str, float]:
 HOLD_PERIOD_PS = 600.0        # one setup vector to the next
 HOLD_RAMP_PS   = 55.0         # 33 ps 20-80%
 HOLD_STEP_S    = 1e-6         # largest step of the hold
-WINDOWS        = 11           # mean power over [2^k, 2^(k+1)] us after the last edge
+WINDOWS        = 10           # mean power over [2^k, 2^(k+1)] us after the last edge, to 1.024 ms
 AGREE_PCT      = 1.0          # the last two windows
 
 
-def hold_deck(chosen: list[State], corner: runner.Corner) -> tuple[str, dict, float]:
-    """One transient of every state, each reached by real edges from a vector that sets its
-    stored value, then held; the deck, each state's last edge (s) and the stop time (s)."""
-    sequences = {s.name: arcs.setup_sequence(s.function, s.inputs, s.stored) for s in chosen}
+def reach(state: State) -> list[dict]:
+    """Legal input vectors, one input changing a step, from a vector that sets the stored
+    state to the state's inputs holding its stored state, with an output moving on the way
+    (breadth first), so that the outputs and the nodes inside the cell reach the state by real
+    edges."""
+    function = state.function
+    starts = [(v, arcs.forced(function, v)) for v in arcs.vectors(function)]
+    queue = deque((v, q, False, [v]) for v, q in starts if q is not None)
+    seen = {(tuple(v.values()), q, False) for v, q, _, _ in queue}
+    while queue:
+        vector, stored, moved, path = queue.popleft()
+        if moved and vector == state.inputs and stored == state.stored:
+            return path
+        for pin in function.inputs:
+            step = {**vector, pin: 1 - vector[pin]}
+            if not function.legal(**step):
+                continue
+            after = function.next_state(stored, **step)
+            key = (tuple(step.values()), after, moved or after != stored)
+            if key not in seen:
+                seen.add(key)
+                queue.append((step, after, key[2], path + [step]))
+    raise PowerError(f"{state.name}: no input sequence reaches it with an output moving")
+
+
+def hold_deck(chosen: list[State], corner: runner.Corner) -> tuple[str, float, float]:
+    """One transient of every state, each reached by real edges from another stored state,
+    then held; the deck, the last edge (s) and the stop time (s)."""
+    sequences = {s.name: reach(s) for s in chosen}
     longest = max(len(seq) for seq in sequences.values())
     last_edge = (longest - 1) * HOLD_PERIOD_PS * 1e-12
     stop = last_edge + 2 ** WINDOWS * 1e-6
@@ -219,13 +245,14 @@ def hold_deck(chosen: list[State], corner: runner.Corner) -> tuple[str, dict, fl
         vectors += copy_of(state).vectors()
         vectors += [f"v({net(output, state)})" for output in state.function.outputs]
     lines += [
-        f".option abstol={power.ABSTOL_A:g}",
+        "* Gear integration: the trapezoidal rule rings at steps of 1 us.",
+        f".option abstol={power.ABSTOL_A:g} method=gear",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         "save " + " ".join(vectors),
-        f"tran 10p {stop:.6g} 0 {HOLD_STEP_S:g}",
+        f"tran 10p {stop:.12g} 0 {HOLD_STEP_S:g}",
         f"wrdata hold.data " + " ".join(vectors),
         ".endc",
         ".end",
@@ -244,6 +271,17 @@ def window_means(data: dict, copy: Copy, last_edge: float) -> list[tuple[float, 
                     for s in copy.sources)
         found.append((end, total / (end - start)))
     return found
+
+
+def settled(means: list[tuple[float, float]], where: str) -> float:
+    """The last two windows' difference in %; PowerError past AGREE_PCT."""
+    if len(means) < 2 or not means[-2][1] > 0:
+        raise PowerError(f"{where}: no two windows of positive power")
+    agree = abs(means[-1][1] / means[-2][1] - 1) * 100
+    if agree > AGREE_PCT:
+        raise PowerError(f"{where}: the last two windows differ by {agree:.3f}%, more than "
+                         f"{AGREE_PCT:g}%: hold longer")
+    return agree
 
 
 def hold_check(corner_name: str, folder: Path, echo=print) -> dict:
@@ -266,9 +304,8 @@ def hold_check(corner_name: str, folder: Path, echo=print) -> dict:
     result = {}
     for state in chosen:
         means = window_means(data, copy_of(state), last_edge)
-        (_, before), (_, last) = means[-2], means[-1]
-        agree = abs(last / before - 1) * 100
-        against = (held[state.name]["all"] / last - 1) * 100
+        agree = settled(means, f"{corner_name} {state.name}")
+        against = (held[state.name]["all"] / means[-1][1] - 1) * 100
         result[state.name] = {"windows_pW": [round(w * 1e12, 4) for _, w in means],
                               "last_two_pct": round(agree, 4),
                               "op_pW": round(held[state.name]["all"] * 1e12, 4),
@@ -277,9 +314,6 @@ def hold_check(corner_name: str, folder: Path, echo=print) -> dict:
              f"{' '.join(f'{w * 1e12:.2f}' for _, w in means)} pW; last two {agree:.3f}%; "
              f"operating point {held[state.name]['all'] * 1e12:.3f} pW, {against:+.3f}% "
              f"of the last window")
-        if agree > AGREE_PCT:
-            raise PowerError(f"{corner_name} {state.name}: the last two windows differ by "
-                             f"{agree:.3f}%, more than {AGREE_PCT:g}%: hold longer")
     return result
 
 
