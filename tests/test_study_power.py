@@ -244,3 +244,31 @@ def test_committed_decks_equal_the_written_ones():
     assert (REPO / "benches" / "leak.sp").read_text() == leak.bench_deck()
     assert (REPO / "benches" / "stage.sp").read_text() == stage.stage_deck()
     assert (REPO / "benches" / "cycle.sp").read_text() == stage.cycle_deck()
+
+
+# ----------------------------------------------------------------------------------------
+# The rings' rates from the cycle figures
+# ----------------------------------------------------------------------------------------
+def test_ring_rates_from_cycle_figures(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("rtz_fj = 500\nrto_fj = 250\ntwin_leak_fj = 0.1\ntwin_fj = 1000\n")
+    rates = stage.ring_rates(stage.read_figures(path), {"rtz": 2.0, "rto": 5.0, "twin": 4.0})
+    assert rates["rtz"]["ring_fj"] == pytest.approx(4 * 500)
+    assert rates["rtz"]["power_uw"] == pytest.approx(4 * 500 / 2.0)      # fJ / ns = uW
+    assert rates["rto"]["power_uw"] == pytest.approx(4 * 250 / 5.0)
+    assert rates["twin"]["power_uw"] == pytest.approx(1000.0)
+
+
+def test_ring_rates_fail_on_a_garbled_or_missing_figure(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("rtz_fj = 500\nrto_fj 250\n")
+    with pytest.raises(PowerError, match="line 2 is not"):
+        stage.read_figures(path)
+    path.write_text("rtz_fj = 500\nrto_fj = many\n")
+    with pytest.raises(PowerError, match="line 2 holds no number"):
+        stage.read_figures(path)
+    path.write_text("rtz_fj = 500\n")
+    with pytest.raises(PowerError, match="no figure rto_fj"):
+        stage.ring_rates(stage.read_figures(path))
+    with pytest.raises(PowerError, match="no figures file"):
+        stage.read_figures(tmp_path / "absent.log")

@@ -499,6 +499,47 @@ def cycle_figures(energies: dict[str, dict]) -> dict[str, float]:
 
 
 # ----------------------------------------------------------------------------------------
+# The rings' rates
+# ----------------------------------------------------------------------------------------
+# Cycle times of the three rings at tt, ns: the bench ring's review run on the extracted
+# block. They are an input of this table alone; replace them with a later run's figures.
+RING_CYCLES_NS = {"rtz": 2.7496, "rto": 2.7382, "twin": 4.1165}
+
+
+def read_figures(path: Path) -> dict[str, float]:
+    """"name = number" lines of a post script's output."""
+    path = Path(path)
+    if not path.is_file():
+        raise PowerError(f"{path}: no figures file")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split("=")
+        if len(fields) != 2:
+            raise PowerError(f"{path}: line {number} is not \"name = number\": {line[:60]!r}")
+        try:
+            found[fields[0].strip()] = float(fields[1])
+        except ValueError:
+            raise PowerError(f"{path}: line {number} holds no number: {line[:60]!r}") from None
+    return found
+
+
+def ring_rates(figures: dict[str, float], cycles_ns: dict[str, float] = RING_CYCLES_NS,
+               stages: int = rings.STAGES) -> dict[str, dict[str, float]]:
+    """Each ring's energy per word through one stage (fJ), through the ring (fJ, every
+    stage taken as the measured one) and its power at its cycle time (uW)."""
+    found = {}
+    for name, cycle_ns in cycles_ns.items():
+        if f"{name}_fj" not in figures:
+            raise PowerError(f"no figure {name}_fj among {' '.join(sorted(figures))}")
+        if not cycle_ns > 0:
+            raise PowerError(f"{name}: cycle time {cycle_ns:g} ns is not positive")
+        stage_fj = figures[f"{name}_fj"]
+        found[name] = {"stage_fj": stage_fj, "ring_fj": stages * stage_fj,
+                       "cycle_ns": cycle_ns, "power_uw": stages * stage_fj / cycle_ns}
+    return found
+
+
+# ----------------------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------------------
 def netlists(names: tuple[str, ...] = tuple(RINGS)) -> list[Path]:
@@ -520,6 +561,9 @@ def main(argv: list[str] | None = None) -> int:
     alone.add_argument("--corner", default="tt")
     alone.add_argument("--bench", choices=("stage", "cycle", "both"), default="both")
     alone.add_argument("--folder", type=Path, default=REPO / "build" / "study" / "stage")
+    rates = sub.add_parser("rates", help="energy per word and power at each ring's cycle "
+                                         "time, from the output of post-cycle")
+    rates.add_argument("figures", type=Path)
     args = parser.parse_args(argv)
     try:
         if args.command == "deck":
@@ -530,6 +574,11 @@ def main(argv: list[str] | None = None) -> int:
             print(power.figure_lines(stage_figures(stage_powers(power.run_folder()))))
         elif args.command == "post-cycle":
             print(power.figure_lines(cycle_figures(cycle_energies(power.run_folder()))))
+        elif args.command == "rates":
+            for name, rate in ring_rates(read_figures(args.figures)).items():
+                print(f"{name}: {rate['stage_fj']:.1f} fJ a word through one stage, "
+                      f"{rate['ring_fj']:.1f} fJ through the ring, {rate['power_uw']:.1f} uW "
+                      f"at {rate['cycle_ns']:g} ns")
         else:
             corner = runner.corners()[args.corner]
             folder = args.folder / args.corner
