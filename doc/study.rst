@@ -1,0 +1,650 @@
+..
+   ----------------------------------------------------------------------------------------
+   study.rst  Measurements of the cells and the rings
+   ----------------------------------------------------------------------------------------
+
+=====================================
+uvring study: cells, stages and rings
+=====================================
+
+4 Static power of the two spacer conventions
+============================================
+
+4.1 Benches and definitions
+---------------------------
+
+Three benches of ``signoff run signoff/uvring.toml`` hold the cells and the ring stages in the
+states of each protocol. Their decks (benches/leak.sp, benches/stage.sp, benches/cycle.sp) are
+written by uvring/study/leak.py and uvring/study/stage.py, and each bench's post script checks
+the levels and prints the figures. signoff supplies the extracted netlists of the uv cells and
+of the kit cells (sg13g2_or2_1, sg13g2_and2_1, sg13g2_inv_4 and the twin's gates), the models
+and the corner. The benches are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - bench
+     - circuit
+     - figures
+   * - leak
+     - one copy of a cell for each held state: uv_c2_1 at inputs and output 00/0 and 11/1
+       (RTO-C Table I), uv_c2r_1 holding the 0 spacer and uv_c2s_1 holding the 1 spacer
+       (Table II), each register bit holding its spacer and a data word
+     - each state's static power, and the ratios leak.c2_ratio, leak.c2rs_ratio,
+       leak.reg_ratio and leak.reg_data_ratio (return-to-zero over return-to-one)
+   * - stage
+     - stage 2 of each ring (rtz, rto and the kit-gate twin), held idle (spacers) and full
+       (the data word taken, the enable unchanged)
+     - each stage's static power, and stage.idle_ratio and stage.data_ratio
+   * - cycle
+     - the same stages driven through one four-phase cycle
+     - each stage's energy of one cycle (section 5)
+
+Each held state is a DC operating point. A node between two off devices settles over about
+100 us, so a hold in a transient is not used. .nodeset on every output and on the net that
+holds its inverse (X, X_T and X_F inside the uv cells) picks the stored value, and in the stage
+benches every net of the stage and its loads is set as well. The post scripts fail when an
+output lies more than 10% of VDD from its rail. Every deck sets abstol to 1e-16 A, under the
+currents measured. The register states are those of the kit-gate comparison (README section 5):
+spacer held with DT = DF at the spacer, EN at the level that takes data and the control
+released; data held with the word DT = 1, DF = 0 (return-to-zero) or DT = 0, DF = 1
+(return-to-one) taken.
+
+Static power counts the power delivered by every source of the copy: VDD and each input
+source, each as its voltage times its current. This is the Liberty's definition (section 3 of
+the README), and the locked rows use it. The power from VDD alone is printed beside it under
+the suffix ``_vdd``. In a ring the inputs of a cell are driven by other cells, so the current
+into its inputs is drawn from their VDD.
+
+The ratios are stretch rows of the specification, compared and never gated. The figures of
+sections 4 and 5 come from ``signoff sim signoff/uvring.toml BENCH --corner tt`` (and ``--corner
+ss``) for BENCH leak, stage and cycle at commit e42e906. ``make check`` runs the same benches
+inside ``signoff run``.
+
+4.2 Operating points against long holds
+---------------------------------------
+
+The operating points were checked once, outside CI, by ``python3 -m uvring.study.leak hold
+--corner tt`` (and ``--corner ss``) at commit e42e906. Each state is reached by real edges,
+one input changing each 600 ps from a vector that sets the stored state and with an output
+moving on the way, and is then held for 1.024 ms with a time step of at most 1 us and Gear
+integration. The mean power from all sources is taken over the windows from 2^k to 2^(k+1) us
+after the last edge (k = 0 to 9). The check fails when the last two windows differ by more
+than 1%. The table gives the operating point, the last window and the window from 16 to 32 us
+in pW, with the largest difference of any window from the last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 14 14 14 14 18
+
+   * - corner
+     - state
+     - operating point
+     - 512 to 1024 us
+     - 16 to 32 us
+     - last two windows
+     - largest difference
+   * - tt
+     - c2_00
+     - 136.27
+     - 136.27
+     - 135.39
+     - 0.0005%
+     - +3.0% (1 to 2 us)
+   * - tt
+     - c2_11
+     - 117.97
+     - 117.97
+     - 112.98
+     - 0.0000%
+     - -6.2% (2 to 4 us)
+   * - tt
+     - c2r_spacer
+     - 167.31
+     - 167.31
+     - 165.44
+     - 0.0001%
+     - +2.3%
+   * - tt
+     - c2s_spacer
+     - 123.28
+     - 123.28
+     - 116.64
+     - 0.0000%
+     - -7.6%
+   * - tt
+     - drreg_r_spacer
+     - 330.74
+     - 330.74
+     - 330.74
+     - 0.0000%
+     - -2.5%
+   * - tt
+     - drreg_r_data
+     - 359.67
+     - 359.67
+     - 359.93
+     - 0.0000%
+     - +4.1%
+   * - tt
+     - drreg_s_spacer
+     - 300.18
+     - 300.18
+     - 300.18
+     - 0.0000%
+     - -5.5%
+   * - tt
+     - drreg_s_data
+     - 314.81
+     - 314.81
+     - 315.65
+     - 0.0000%
+     - +1.7%
+   * - ss
+     - c2_00
+     - 532.37
+     - 532.37
+     - 529.25
+     - 0.0000%
+     - -2.7%
+   * - ss
+     - c2_11
+     - 477.63
+     - 477.63
+     - 477.63
+     - 0.0000%
+     - -8.3%
+   * - ss
+     - c2r_spacer
+     - 542.80
+     - 542.80
+     - 540.64
+     - 0.0000%
+     - -4.0%
+   * - ss
+     - c2s_spacer
+     - 480.72
+     - 480.72
+     - 480.72
+     - 0.0000%
+     - -11.0%
+   * - ss
+     - drreg_r_spacer
+     - 1280.67
+     - 1280.67
+     - 1280.67
+     - 0.0000%
+     - -0.7%
+   * - ss
+     - drreg_r_data
+     - 1461.49
+     - 1461.49
+     - 1461.49
+     - 0.0000%
+     - +0.1%
+   * - ss
+     - drreg_s_spacer
+     - 1874.64
+     - 1874.64
+     - 1874.64
+     - 0.0000%
+     - +0.2%
+   * - ss
+     - drreg_s_data
+     - 1537.31
+     - 1537.31
+     - 1537.35
+     - 0.0000%
+     - +1.2%
+
+Every operating point lies within 0.0001% of its 1 ms hold. At tt uv_c2_1 at 11 is still 4.2%
+low from 16 to 32 us and reaches its operating point only between 64 and 128 us, so a hold
+judged by its own windows alone would have to run well past 100 us.
+
+4.3 The cells
+-------------
+
+The table gives the static power of each held state in pW, from VDD alone and from all
+sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 10 10 10 10
+
+   * - state
+     - cell and levels
+     - tt VDD
+     - tt all
+     - ss VDD
+     - ss all
+   * - c2_00
+     - uv_c2_1, A = B = 0, Q = 0
+     - 136.27
+     - 136.27
+     - 532.37
+     - 532.37
+   * - c2_11
+     - uv_c2_1, A = B = 1, Q = 1
+     - 65.72
+     - 117.97
+     - 468.53
+     - 477.63
+   * - c2r_spacer
+     - uv_c2r_1, A = B = 0, RESET_B = 1, Q = 0
+     - 136.96
+     - 167.31
+     - 537.67
+     - 542.80
+   * - c2s_spacer
+     - uv_c2s_1, A = B = 1, SET = 0, Q = 1
+     - 84.02
+     - 123.28
+     - 473.81
+     - 480.72
+   * - drreg_r_spacer
+     - uv_drreg_r_1, DT = DF = 0, EN = 1, QT = QF = 0
+     - 257.91
+     - 330.74
+     - 1268.29
+     - 1280.67
+   * - drreg_r_data
+     - uv_drreg_r_1, DT = 1, DF = 0, EN = 1, QT = 1, QF = 0
+     - 231.56
+     - 359.67
+     - 1439.36
+     - 1461.49
+   * - drreg_s_spacer
+     - uv_drreg_s_1, DT = DF = 1, EN = 0, QT = QF = 1
+     - 260.64
+     - 300.18
+     - 1867.65
+     - 1874.64
+   * - drreg_s_data
+     - uv_drreg_s_1, DT = 0, DF = 1, EN = 0, QT = 0, QF = 1
+     - 295.04
+     - 314.81
+     - 1533.82
+     - 1537.31
+
+The next table sets the ratios (return-to-zero over return-to-one) beside the papers'
+Sutherland C-elements at 65 nm, typical, 25 C and 1 V: RTO-C Tables I and II, and for the
+register bits the static power of storing a spacer and valid data in the Sutherland DIMS OR,
+XOR and AND blocks of RTO-DIMS Table III. The locked rows ask for at least 2 (at least 0.9
+for data).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 30
+
+   * - figure
+     - tt all
+     - tt VDD
+     - ss all
+     - ss VDD
+     - papers
+   * - leak.c2_ratio
+     - 1.155
+     - 2.074
+     - 1.115
+     - 1.136
+     - 2.00 (Table I, 61.703 nW over 30.894 nW)
+   * - leak.c2rs_ratio
+     - 1.357
+     - 1.630
+     - 1.129
+     - 1.135
+     - 1.92 (Table II, 60.101 nW over 31.260 nW)
+   * - leak.reg_ratio
+     - 1.102
+     - 0.990
+     - 0.683
+     - 0.679
+     - 1.14 to 1.17 (Table III, storing a spacer)
+   * - leak.reg_data_ratio
+     - 1.142
+     - 0.785
+     - 0.951
+     - 0.938
+     - 0.95 to 0.97 (Table III, storing data)
+
+RTO-C's claim of more than twice the static power with the all-0s spacer holds on SG13G2 only
+for uv_c2_1 at tt with the power from VDD alone (2.07). It fails with all sources at tt (1.16),
+at ss by either definition (1.12 and 1.14), for uv_c2r_1 against uv_c2s_1 (1.36 and 1.63 at
+tt), and for the register bits. The register bits holding data meet the row of at least 0.9
+at both corners, and at ss (0.95) they lie within the range of RTO-DIMS Table III, where
+return-to-one costs 2% to 10% more over its three C-elements.
+
+The reasons are seen in the currents of the sources at tt. In both states of uv_c2_1 each
+input draws about 20 pA of gate current (19.95 pA and 20.44 pA at 00, 21.43 pA and 22.12 pA at
+11). At 00 the input devices that conduct are the PMOS of block (0), whose channels sit at VDD
+while their gates are held at 0 V, so this current flows from VDD through the gate oxide into
+the input drivers: VDD carries 113.56 pA, of which the inputs take 40.39 pA, and the drivers at
+0 V deliver no power. At 11 the conducting input devices are the NMOS, whose gates the drivers
+hold at VDD, so the gate current is drawn from the drivers and not from VDD: VDD carries
+54.76 pA and the inputs 43.55 pA. The power from VDD alone therefore charges the gate current
+to the 00 state only, and this gives the ratio of 2.07, while the Liberty's definition
+charges it to both states and gives 1.16. Less the inputs' current, VDD's current is 73.17 pA
+at 00 and 54.76 pA at 11 (1.34). This remainder holds the channel current of the off devices
+and the gate current of the devices inside the cell. By the netlist, the off devices of the
+two states are mirror images: a two-high stack in each branch of block (0) (the NMOS pair of A
+and B at 00, the PMOS pair at 11) and one device of the output inverter across the full supply
+(the PMOS of 1.12 um at 00, the NMOS of 0.74 um at 11), so the stack effect does not favour
+one state by construction. At ss (125 C) the channel current grows far more
+than the gate current (each input carries 4 pA to 7 pA), and the two states differ by 14%
+(VDD) and 11% (all sources). The split of VDD's remainder between the stacks, the output
+device and the inner gates was not measured.
+
+The register bits hold their spacer with DT and DF at the spacer and EN at the other level, so
+each rail's C-element keeps its state with inputs that differ: each series pair of block (0)
+has one device on and one off, and the spacer gains nothing from stacked off devices. At ss the
+return-to-one bit holding its spacer draws 1729.3 pA from VDD against 1174.3 pA for the
+return-to-zero bit, which gives the ratio 0.68. The devices that carry this current were not
+traced.
+
+4.4 The stages
+--------------
+
+Each stage bench holds stage 2 of a ring as uvring.ring writes it: four register bits (the
+kit-gate register bit in the twin), four validity gates, the completion tree of three C2s, the
+acknowledge inverter (sg13g2_inv_4) and the link into stage 3, three DIMS XORs of four minterm
+C2s and two OR2 (AND2 in rto) each. The register bits of stages 1 and 3 are its loads (their
+EN and their data inputs) on a supply of their own. Their other inputs are held where they
+leave those bits still. No wiring between the cells is modelled. The table gives each stage's
+static power in pW; the data word is 1010.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - corner
+     - stage
+     - idle, VDD
+     - idle, all
+     - full, VDD
+     - full, all
+   * - tt
+     - rtz
+     - 4586.2
+     - 4877.5
+     - 4437.5
+     - 4950.0
+   * - tt
+     - rto
+     - 4917.8
+     - 5075.9
+     - 4956.1
+     - 5035.2
+   * - tt
+     - twin
+     - 8032.6
+     - 8830.7
+     - 8815.1
+     - 9863.3
+   * - ss
+     - rtz
+     - 20105.4
+     - 20154.9
+     - 21594.8
+     - 21683.3
+   * - ss
+     - rto
+     - 25023.9
+     - 25051.8
+     - 23030.3
+     - 23044.3
+   * - ss
+     - twin
+     - 35572.1
+     - 35717.0
+     - 49661.2
+     - 49851.6
+
+stage.idle_ratio is 0.961 at tt and 0.805 at ss (all sources; 0.933 and 0.803 from VDD
+alone), so a return-to-one stage holding spacers takes more static power than a return-to-zero
+one on SG13G2, and the row of at least 2 is missed at both corners. stage.data_ratio is 0.983
+at tt and 0.941 at ss (0.895 and 0.938 from VDD alone), which meets its row of at least 0.9
+with all sources. RTO-DIMS Table III has storing a spacer 12% to 14% cheaper in
+return-to-one (ratios 1.14 to 1.17) and storing data 3% to 5% dearer (0.95 to 0.97) for its
+Sutherland DIMS blocks; our stages hold the data result but not the spacer saving. The twin's stage takes
+1.81 times the rtz stage's idle power at tt (all sources) and 1.77 times at ss.
+
+The sum of each cell's typical or slow Liberty leakage in its state, grouped by cell, shows
+where the return-to-one stage loses. The table gives the sums in pW, from lib/uvring_tt.lib,
+lib/uvring_ss.lib and the kit's sg13g2_stdcell Liberty files, at the levels of each state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 20 16 12 12
+
+   * - corner
+     - stage, state
+     - 15 uv_c2_1
+     - 10 OR2 or AND2
+     - 4 register bits
+     - inverter
+     - sum
+   * - tt
+     - rtz, idle
+     - 2044.0
+     - 1455.8
+     - 1323.0
+     - 174.2
+     - 4996.9
+   * - tt
+     - rto, idle
+     - 1769.6
+     - 1772.2
+     - 1200.7
+     - 329.6
+     - 5072.2
+   * - tt
+     - rtz, full
+     - 1973.8
+     - 1229.7
+     - 1438.7
+     - 329.6
+     - 4971.8
+   * - tt
+     - rto, full
+     - 2092.1
+     - 1410.8
+     - 1259.2
+     - 174.2
+     - 4936.3
+   * - ss
+     - rtz, idle
+     - 7985.6
+     - 6600.2
+     - 5122.7
+     - 540.6
+     - 20249.1
+   * - ss
+     - rto, idle
+     - 7164.4
+     - 8548.7
+     - 7498.5
+     - 1910.8
+     - 25122.4
+
+In the idle stage the return-to-one C2s save 274 pW at tt and 821 pW at ss, but the AND2 gates
+holding 11 leak more than the OR2 gates holding 00 (316 pW more at tt, 1948 pW at ss), the
+acknowledge inverter holds its input high (its idle output is low in rto), and at ss the
+return-to-one register bits take 2376 pW more. These sums were printed by a script run for
+this section at commit e42e906 with the helpers of tests/test_study_stage.py; they are not a
+committed figure.
+
+Cross-check (tests/test_study_stage.py, printed by the pytest stage of .ci/run on a clean clone
+at commit 2fd7ee2, ``taskset -c 0,1``): the rtz stage run outside signoff at tt, with the uv cells extracted by the
+test and the kit cells from the kit's SPICE netlist, against the sum of its cells' typical
+Liberty leakage in that state. The test fails past 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - state
+     - simulated, all sources
+     - Liberty sum
+     - difference
+   * - idle
+     - 4945.9 pW
+     - 4996.9 pW
+     - -1.0%
+   * - full
+     - 5008.9 pW
+     - 4971.8 pW
+     - +0.7%
+
+The stage's simulated power also counts the gate current that its outputs supply to the load
+bits' inputs, which no Liberty sum of its own cells holds. The run outside signoff gives the
+rtz stage 1.4% more idle power than signoff's run, whose kit cells are extracted from their
+layout.
+
+5 Energy per cycle
+==================
+
+The bench cycle drives each stage of section 4.4 from idle through data (the word 1010 on its
+input rails at 200 ps), enable away (2200 ps), spacer (2700 ps) and enable back (4700 ps), to
+5200 ps, with 55 ps ramps (33 ps from 20% to 80%) and a time step of at most 10 ps. The data
+and the spacer each get 2 ns because the twin's completion at ss reaches 90% of VDD 1.5 ns
+after its data. The post script checks the completion, the acknowledge and every register
+output at its level before each event and at the end, and requires the completion to cross
+50% once into the full state and once back. The energy of one cycle is the integral of VDD's
+power from 100 ps to 5200 ps less the idle operating point's VDD power over that window (the
+first point of the transient). The full state's VDD power differs from the idle one by up to
+40% (the twin at ss, section 4.4), but the whole leakage share is under 0.03% of the energy of
+a cycle, so the full state's share is not split out. The input
+sources' energy over the window is printed beside it: in a ring it is drawn from the stages
+that drive the inputs, whose own energy already holds it as the charge of their loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 20 20 20 20
+
+   * - corner
+     - stage
+     - energy of one cycle, fJ
+     - leakage subtracted, fJ
+     - input sources, fJ
+     - over rtz
+   * - tt
+     - rtz
+     - 474.18
+     - 0.023
+     - 17.07
+     - 1
+   * - tt
+     - rto
+     - 463.99
+     - 0.025
+     - 14.40
+     - 0.979
+   * - tt
+     - twin
+     - 855.29
+     - 0.041
+     - 15.86
+     - 1.804
+   * - ss
+     - rtz
+     - 377.99
+     - 0.103
+     - 13.86
+     - 1
+   * - ss
+     - rto
+     - 369.98
+     - 0.128
+     - 11.65
+     - 0.979
+   * - ss
+     - twin
+     - 679.48
+     - 0.181
+     - 13.27
+     - 1.798
+
+The return-to-one stage takes 2.1% less energy a cycle than the return-to-zero stage at both
+corners, far from the 44% to 48% that RTO-DIMS Table III gives for computing data and spacers
+in its Sutherland DIMS blocks. The twin's stage takes 1.80 times the rtz stage's energy.
+
+With N = 4 stages, every stage taken as the measured one, a word that goes once round a ring
+takes 4 times the energy of one stage, and the ring's power is that energy over its cycle
+time. The cycle times are an input taken from the review run of the bench ring on the
+extracted block at tt (cycle_rtz_ns 2.7496, cycle_rto_ns 2.7382, cycle_twin_ns 4.1165); they
+are not measured here, and ``python3 -m uvring.study.stage rates FILE`` gives the table again
+from a later run's figures (FILE holds the post script's output of the bench cycle). Stage 0
+(eight uv_c2r_1 or uv_c2s_1 and the token gates) differs from the measured stage 2, so the
+ring figures are estimates. The table is at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - ring
+     - one stage, fJ
+     - round the ring, fJ
+     - cycle time, ns
+     - power, uW
+   * - rtz
+     - 474.2
+     - 1896.7
+     - 2.7496
+     - 689.8
+   * - rto
+     - 464.0
+     - 1855.9
+     - 2.7382
+     - 677.8
+   * - twin
+     - 855.3
+     - 3421.1
+     - 4.1165
+     - 831.1
+
+The twin runs 1.50 times slower than rtz and takes 1.80 times its energy a word, so its power
+is 1.20 times rtz's. The four stages' leakage (about 20 nW at tt) adds under 0.01% to these
+figures.
+
+Cross-check (tests/test_study_stage.py, the same .ci/run at commit 2fd7ee2): the rtz stage run
+outside signoff at tt against a hand sum from the typical Liberty. For each output edge of a stage cell in the
+cycle, the internal energy of its arc from an input that moved in the same phase is read at
+33 ps and the Liberty capacitance of the pins on its net, and each rising net adds those pins'
+C VDD^2. Input-pin internal energy is left out: the kit states none, and the uv cells' rise
+and fall entries of a pin cancel within 1 fJ. The simulated cycle gives 477.8 fJ (less 0.024
+fJ of leakage) against 471.0 fJ from the Liberty (+1.5%); the test fails past 10%. Outside
+signoff (``python3 -m uvring.study.stage alone --corner tt --bench cycle``, with the decks of
+commit 2fd7ee2)
+the rtz stage takes 477.8 fJ, 0.8% more than in signoff's run, and the twin's stage 954.9 fJ,
+11.7% more than signoff's 855.3 fJ. Outside signoff the kit cells come from the kit's SPICE
+netlist, in signoff from their extracted layout; why the twin's energy differs so much more
+than the rtz stage's was not traced.
+
+5.1 Cost of the benches
+-----------------------
+
+The table gives each bench's wall time for one corner, one ngspice thread, from ``taskset -c 2
+signoff sim signoff/uvring.toml BENCH --corner CORNER`` at commit e42e906, while two other
+cores ran .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - bench
+     - tt, s
+     - ss, s
+     - analyses
+   * - leak
+     - 4.6
+     - 5.5
+     - one operating point
+   * - stage
+     - 38.0
+     - 35.4
+     - one operating point
+   * - cycle
+     - 39.8
+     - 47.5
+     - one transient of 5.2 ns

@@ -384,6 +384,16 @@ Each uvring register bit takes about 0.53 of its kit-gate register's area and 0.
 kit-gate one. tests/test_kitgates.py compares the kit-gate reset register's DT->QT delays and
 spacer leakage at tt with hand figures from the kit's typical Liberty, within 30%.
 
+Three benches of `signoff run` set the two spacer conventions side by side at tt and ss. The
+bench leak holds uv_c2_1 at 00 and 11, uv_c2r_1 and uv_c2s_1 at their spacers and the register
+bits at their spacer and a data word, each at a DC operating point, and prints each state's
+static power (all sources, and VDD alone) and the ratios leak.c2_ratio, leak.c2rs_ratio,
+leak.reg_ratio and leak.reg_data_ratio. The bench stage holds stage 2 of each ring (rtz, rto
+and the kit-gate twin) idle and full and prints stage.idle_ratio and stage.data_ratio, and the
+bench cycle drives the same stages through one four-phase cycle and prints each stage's energy
+of a cycle. The figures, their runs and the comparison with the papers are in
+[doc/study.rst](doc/study.rst), sections 4 and 5.
+
 ## 6 The rings
 
 The block uv_ringtop holds three self-timed rings side by side, written as structural Verilog
