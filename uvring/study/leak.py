@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from collections import deque
 from dataclasses import dataclass
@@ -337,7 +338,6 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "post":
             print(power.figure_lines(figures(state_powers(power.run_folder() / DATA))))
         else:
-            import json
             result = hold_check(args.corner, args.folder / args.corner)
             out = args.folder / f"hold_{args.corner}.json"
             out.write_text(json.dumps(result, indent=1) + "\n")

@@ -38,9 +38,11 @@ STEP_PS   = 10.0
 LEAD_PS = 100.0
 
 RINGS = {ring.name: ring for ring in rings.RINGS}
-CUSTOM = ("rtz", "rto")
 
-# Logic of the cells that a ring places (outputs from inputs and the outputs held)
+
+# ----------------------------------------------------------------------------------------
+# Logic of the cells that a ring places: outputs from the pins and the outputs held
+# ----------------------------------------------------------------------------------------
 def c_element(a: int, b: int, held: int) -> int:
     return a if a == b else held
 
