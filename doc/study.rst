@@ -619,10 +619,10 @@ commit 2fd7ee2)
 the rtz stage takes 477.8 fJ, 0.8% more than in signoff's run, and the twin's stage 954.9 fJ,
 11.7% more than signoff's 855.3 fJ. Outside signoff the kit cells come from the kit's SPICE
 netlist, in signoff from their extracted layout. Read side by side (sg13g2_a21oi_1), the kit's
-SPICE netlist gives every device unshared drain and source areas (ad = as = 0.2516 pm2 for
+SPICE netlist gives every device unshared drain and source areas (ad = as = 0.2516 um2 for
 each 0.74 um NMOS) and leaves pre_layout at the model's default of 1, under which the model
 card of sg13_lv_nmos and sg13_lv_pmos lengthens the gate overlap (lov) by about 9 nm, while
-the extracted devices share their diffusions (0.1406 pm2 on a shared side), carry
+the extracted devices share their diffusions (0.1406 um2 on a shared side), carry
 pre_layout=0 and have their wiring capacitance extracted. Which of these makes the 11.7% was
 not measured. The same kit netlists serve the kit-gate figures of README section 5.
 
