@@ -39,14 +39,19 @@ and the corner. The benches are listed in the table below.
      - each stage's static power, and stage.idle_ratio and stage.data_ratio
    * - cycle
      - the same stages driven through one four-phase cycle
-     - each stage's energy of one cycle (section 5)
+     - each stage's energy of one cycle, and cycle.rto_over_rtz and cycle.twin_over_rtz
+       (section 5)
 
 Each held state is a DC operating point. A node between two off devices settles over about
 100 us, so a hold in a transient is not used. .nodeset on every output and on the net that
 holds its inverse (X, X_T and X_F inside the uv cells) picks the stored value, and in the stage
 benches every net of the stage and its loads is set as well. The post scripts fail when an
 output lies more than 10% of VDD from its rail. Every deck sets abstol to 1e-16 A, under the
-currents measured. The register states are those of the kit-gate comparison (README section 5):
+currents measured. In probe runs outside the benches (uv_c2_1 at 00 and 11 at tt and ss, and
+the stage deck at tt), abstol of 1e-12 A, 1e-15 A and 1e-17 A gave the same powers within
+0.001 pW, so ngspice's default did not bias these operating points. The nets inside a stack
+carry no .nodeset: once the outputs and X are picked, their levels follow, and the 1 ms
+holds of section 4.2 reach the same points. The register states are those of the kit-gate comparison (README section 5):
 spacer held with DT = DF at the spacer, EN at the level that takes data and the control
 released; data held with the word DT = 1, DF = 0 (return-to-zero) or DT = 0, DF = 1
 (return-to-one) taken.
@@ -57,7 +62,12 @@ the README), and the locked rows use it. The power from VDD alone is printed bes
 the suffix ``_vdd``. In a ring the inputs of a cell are driven by other cells, so the current
 into its inputs is drawn from their VDD.
 
-The ratios are stretch rows of the specification, compared and never gated. The figures of
+The ratios are stretch rows of the specification, compared and never gated: the four leak
+rows and the two stage rows are locked, and signoff/uvring.toml adds two for the bench cycle,
+because signoff runs no bench that no row uses. A stretch row that is not measured leaves the
+verdict unchanged, so signoff/uvring.toml also bounds one row of each bench as a goal (at least
+0, which a ratio of two positive figures always meets): a bench whose post script fails leaves
+its row without a figure, and the goal fails. The figures of
 sections 4 and 5 come from ``signoff sim signoff/uvring.toml BENCH --corner tt`` (and ``--corner
 ss``) for BENCH leak, stage and cycle at commit e42e906. ``make check`` runs the same benches
 inside ``signoff run``.

@@ -272,3 +272,17 @@ def test_ring_rates_fail_on_a_garbled_or_missing_figure(tmp_path):
         stage.ring_rates(stage.read_figures(path))
     with pytest.raises(PowerError, match="no figures file"):
         stage.read_figures(tmp_path / "absent.log")
+
+
+def test_cycle_ratios_over_rtz_in_either_order():
+    def result(joules: float) -> dict:
+        return {"energy": joules, "leakage": 1e-19, "inputs": 1e-15}
+
+    for rtz, other in ((400e-15, 800e-15), (800e-15, 400e-15)):
+        found = stage.cycle_figures({"rtz": result(rtz), "rto": result(other),
+                                     "twin": result(2 * other)})
+        assert found["rto_over_rtz"] == pytest.approx(other / rtz)
+        assert found["twin_over_rtz"] == pytest.approx(2 * other / rtz)
+        assert found["rtz_fj"] == pytest.approx(rtz * 1e15)
+    with pytest.raises(PowerError, match="rtz: energy of a cycle 0 J is not positive"):
+        stage.cycle_figures({"rtz": result(0.0), "rto": result(1e-15)})

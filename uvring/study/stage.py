@@ -491,12 +491,20 @@ def stage_figures(powers: dict[str, dict]) -> dict[str, float]:
 
 
 def cycle_figures(energies: dict[str, dict]) -> dict[str, float]:
-    """Each stage's energy of one cycle in fJ, the held power's share and the inputs'."""
+    """Each stage's energy of one cycle in fJ, the held power's share and the inputs', and
+    each other stage's energy over the rtz stage's."""
     found = {}
     for name, result in energies.items():
         found[f"{name}_fj"] = result["energy"] * 1e15
         found[f"{name}_leak_fj"] = result["leakage"] * 1e15
         found[f"{name}_inputs_fj"] = result["inputs"] * 1e15
+    if "rtz" in energies:
+        if not energies["rtz"]["energy"] > 0:
+            raise PowerError(f"rtz: energy of a cycle {energies['rtz']['energy']:g} J is not "
+                             "positive")
+        for name in energies:
+            if name != "rtz":
+                found[f"{name}_over_rtz"] = energies[name]["energy"] / energies["rtz"]["energy"]
     return found
 
 
