@@ -67,7 +67,10 @@ rows and the two stage rows are locked, and signoff/uvring.toml adds two for the
 because signoff runs no bench that no row uses. A stretch row that is not measured leaves the
 verdict unchanged, so signoff/uvring.toml also bounds one row of each bench as a goal (at least
 0, which a ratio of two positive figures always meets): a bench whose post script fails leaves
-its row without a figure, and the goal fails. The figures of
+its row without a figure, and the goal fails. With the post script of the bench leak replaced
+by one that exits with 1 (a probe, not committed), ``signoff run signoff/uvring.toml --only
+spec,goals`` at commit d493b2f ended in SIGNOFF FAIL on the goal spec.reg_data_ratio, with the
+row reg_data_ratio not measured. The figures of
 sections 4 and 5 come from ``signoff sim signoff/uvring.toml BENCH --corner tt`` (and ``--corner
 ss``) for BENCH leak, stage and cycle at commit e42e906. ``make check`` runs the same benches
 inside ``signoff run``.
@@ -663,3 +666,10 @@ cores ran .ci/run.
      - 39.8
      - 47.5
      - one transient of 5.2 ns
+
+The three benches at both corners took 183.4 s of wall time in ``taskset -c 2 signoff run
+signoff/uvring.toml --only spec,goals`` at commit d493b2f, on one core. Each run's time varies
+by up to a third with the load on the machine's other cores (stage at ss took 35.4 s and
+52.8 s in two runs of the same deck). About 12 s of each stage or cycle run is ngspice's
+reading and expansion of the netlist, whose devices are subcircuits with parameter
+expressions; the rest is the device evaluations of the operating point or the transient.
