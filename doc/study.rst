@@ -670,6 +670,7 @@ cores ran .ci/run.
 The three benches at both corners took 183.4 s of wall time in ``taskset -c 2 signoff run
 signoff/uvring.toml --only spec,goals`` at commit d493b2f, on one core. Each run's time varies
 by up to a third with the load on the machine's other cores (stage at ss took 35.4 s and
-52.8 s in two runs of the same deck). About 12 s of each stage or cycle run is ngspice's
-reading and expansion of the netlist, whose devices are subcircuits with parameter
-expressions; the rest is the device evaluations of the operating point or the transient.
+52.8 s in two runs of the same deck). In a probe outside signoff (the stage deck with the
+kit's whole SPICE netlist, tt), ngspice took 18.2 s to read and expand the netlist, whose
+devices are subcircuits with parameter expressions, and 25.1 s for the operating point (45
+iterations), nearly all of it in evaluating the devices.
