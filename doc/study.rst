@@ -671,6 +671,6 @@ The three benches at both corners took 183.4 s of wall time in ``taskset -c 2 si
 signoff/uvring.toml --only spec,goals`` at commit d493b2f, on one core. Each run's time varies
 by up to a third with the load on the machine's other cores (stage at ss took 35.4 s and
 52.8 s in two runs of the same deck). In a probe outside signoff (the stage deck with the
-kit's whole SPICE netlist, tt), ngspice took 18.2 s to read and expand the netlist, whose
+kit's whole SPICE netlist, tt), ngspice took 19.6 s to read and expand the netlist, whose
 devices are subcircuits with parameter expressions, and 25.1 s for the operating point (45
 iterations), nearly all of it in evaluating the devices.
