@@ -42,19 +42,18 @@ and the corner. The benches are listed in the table below.
      - each stage's energy of one cycle, and cycle.rto_over_rtz and cycle.twin_over_rtz
        (section 5)
 
-Each held state is a DC operating point. A node between two off devices settles over about
-100 us, so a hold in a transient is not used. .nodeset on every output and on the net that
-holds its inverse (X, X_T and X_F inside the uv cells) picks the stored value, and in the stage
-benches every net of the stage and its loads is set as well. The post scripts fail when an
-output lies more than 10% of VDD from its rail. Every deck sets abstol to 1e-16 A, under the
-currents measured. In probe runs outside the benches (uv_c2_1 at 00 and 11 at tt and ss, and
-the stage deck at tt), abstol of 1e-12 A, 1e-15 A and 1e-17 A gave the same powers within
-0.001 pW, so ngspice's default did not bias these operating points. The nets inside a stack
-carry no .nodeset: once the outputs and X are picked, their levels follow, and the 1 ms
-holds of section 4.2 reach the same points. The register states are those of the kit-gate comparison (README section 5):
-spacer held with DT = DF at the spacer, EN at the level that takes data and the control
-released; data held with the word DT = 1, DF = 0 (return-to-zero) or DT = 0, DF = 1
-(return-to-one) taken.
+Each held state is a DC operating point. A node between two off devices settles over about 100
+us, so a hold in a transient is not used. .nodeset on every output and on the net that holds its
+inverse (X, X_T and X_F inside the uv cells) picks the stored value, and in the stage benches
+every net of the stage and its loads is set as well. The post scripts fail when an output lies
+more than 10% of VDD from its rail. Every deck sets abstol to 1e-16 A, under the currents
+measured. In probe runs outside the benches (uv_c2_1 at 00 and 11 at tt and ss, and the stage
+deck at tt), abstol from 1e-12 A to 1e-17 A gave the same powers within 0.001 pW, so ngspice's
+default did not bias these operating points. The nets inside a stack carry no .nodeset: once the
+outputs and X are picked, their levels follow, and the 1 ms holds of section 4.2 reach the same
+points. The register states are those of the kit-gate comparison (README section 5): spacer held
+with DT = DF at the spacer, EN at the level that takes data and the control released; data held
+with the word DT = 1, DF = 0 (return-to-zero) or DT = 0, DF = 1 (return-to-one) taken.
 
 Static power counts the power delivered by every source of the copy: VDD and each input
 source, each as its voltage times its current. This is the Liberty's definition (section 3 of
@@ -62,24 +61,23 @@ the README), and the locked rows use it. The power from VDD alone is printed bes
 the suffix ``_vdd``. In a ring the inputs of a cell are driven by other cells, so the current
 into its inputs is drawn from their VDD.
 
-The ratios are stretch rows of the specification, compared and never gated: the four leak
-rows and the two stage rows are locked, and signoff/uvring.toml adds two for the bench cycle,
-because signoff runs no bench that no row uses. A stretch row that is not measured leaves the
-verdict unchanged, so signoff/uvring.toml also bounds one row of each bench as a goal (at least
-0, which a ratio of two positive figures always meets): a bench whose post script fails leaves
-its row without a figure, and the goal fails. With the post script of the bench leak replaced
-by one that exits with 1 (a probe, not committed), ``signoff run signoff/uvring.toml --only
+The ratios are stretch rows of the specification, compared and never gated: the four leak rows
+and the two stage rows are locked, and signoff/uvring.toml adds two for the bench cycle, because
+signoff runs no bench that no row uses. A stretch row that is not measured leaves the verdict
+unchanged, so signoff/uvring.toml also bounds one row of each bench as a goal (at least 0, which
+a ratio of two positive figures always meets): a bench whose post script fails leaves its row
+without a figure, and the goal fails. With the post script of the bench leak replaced by one
+that exits with 1 (a probe, not committed), ``signoff run signoff/uvring.toml --only
 spec,goals`` at commit d493b2f ended in SIGNOFF FAIL on the goal spec.reg_data_ratio, with the
-row reg_data_ratio not measured. The figures of
-sections 4 and 5 come from ``signoff sim signoff/uvring.toml BENCH --corner tt`` (and ``--corner
-ss``) for BENCH leak, stage and cycle at commit e42e906. ``make check`` runs the same benches
-inside ``signoff run``.
+row reg_data_ratio not measured. The figures of sections 4 and 5 come from ``signoff sim
+signoff/uvring.toml BENCH --corner tt`` (and ``--corner ss``) for BENCH leak, stage and cycle at
+commit e42e906. ``make check`` runs the same benches inside ``signoff run``.
 
 4.2 Operating points against long holds
 ---------------------------------------
 
 The operating points were checked once, outside CI, by ``python3 -m uvring.study.leak hold
---corner tt`` (and ``--corner ss``) at commit e42e906. Each state is reached by real edges,
+--corner tt`` (and ``--corner ss``) at commit 82c98f2. Each state is reached by real edges,
 one input changing each 600 ps from a vector that sets the stored state and with an output
 moving on the way, and is then held for 1.024 ms with a time step of at most 1 us and Gear
 integration. The mean power from all sources is taken over the windows from 2^k to 2^(k+1) us
