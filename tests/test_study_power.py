@@ -223,6 +223,17 @@ def test_hold_windows_agree_just_inside_and_fail_just_past(tmp_path):
         leak.settled(leak.window_means(data(2 * leak.AGREE_PCT + 0.2), copy, edge), "past")
 
 
+def test_operating_point_against_the_hold_just_inside_and_just_past():
+    assert leak.against_hold(100.9e-12, 100e-12, "inside") == pytest.approx(0.9)
+    assert leak.against_hold(99.1e-12, 100e-12, "inside") == pytest.approx(-0.9)
+    with pytest.raises(PowerError, match="high: the operating point lies \\+1.100%"):
+        leak.against_hold(101.1e-12, 100e-12, "high")
+    with pytest.raises(PowerError, match="low: the operating point lies -1.100%"):
+        leak.against_hold(98.9e-12, 100e-12, "low")
+    with pytest.raises(PowerError, match="not positive"):
+        leak.against_hold(1e-12, 0.0, "none")
+
+
 def test_each_state_is_reached_with_an_output_moving():
     for state in leak.states():
         path = leak.reach(state)

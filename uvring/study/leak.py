@@ -195,6 +195,7 @@ HOLD_RAMP_PS   = 55.0         # 33 ps 20-80%
 HOLD_STEP_S    = 1e-6         # largest step of the hold
 WINDOWS        = 10           # mean power over [2^k, 2^(k+1)] us after the last edge, to 1.024 ms
 AGREE_PCT      = 1.0          # the last two windows
+HOLD_PCT       = 1.0          # the operating point against the last window
 
 
 def reach(state: State) -> list[dict]:
@@ -285,11 +286,24 @@ def settled(means: list[tuple[float, float]], where: str) -> float:
     return agree
 
 
+def against_hold(op: float, last: float, where: str) -> float:
+    """The operating point's difference from the last window in %; PowerError past
+    HOLD_PCT."""
+    if not last > 0:
+        raise PowerError(f"{where}: the last window's power {last:g} W is not positive")
+    difference = (op / last - 1) * 100
+    if abs(difference) > HOLD_PCT:
+        raise PowerError(f"{where}: the operating point lies {difference:+.3f}% from the 1 ms "
+                         f"hold, more than {HOLD_PCT:g}%")
+    return difference
+
+
 def hold_check(corner_name: str, folder: Path, echo=print) -> dict:
     corner = runner.corners()[corner_name]
     chosen = states()
     text, last_edge, stop = hold_deck(chosen, corner)
-    netlists = [REPO / "build" / "extracted" / f"{c}.spice" for c in sorted({s.cell for s in chosen})]
+    netlists = [REPO / "build" / "extracted" / f"{cell}.spice"
+                for cell in sorted({s.cell for s in chosen})]
     power.run_alone(folder / "hold", "hold", text, corner, netlists, ["hold.data"])
     names = []
     for state in chosen:
@@ -306,7 +320,8 @@ def hold_check(corner_name: str, folder: Path, echo=print) -> dict:
     for state in chosen:
         means = window_means(data, copy_of(state), last_edge)
         agree = settled(means, f"{corner_name} {state.name}")
-        against = (held[state.name]["all"] / means[-1][1] - 1) * 100
+        against = against_hold(held[state.name]["all"], means[-1][1],
+                               f"{corner_name} {state.name}")
         result[state.name] = {"windows_pW": [round(w * 1e12, 4) for _, w in means],
                               "last_two_pct": round(agree, 4),
                               "op_pW": round(held[state.name]["all"] * 1e12, 4),
