@@ -77,12 +77,13 @@ commit e42e906. ``make check`` runs the same benches inside ``signoff run``.
 ---------------------------------------
 
 The operating points were checked once, outside CI, by ``python3 -m uvring.study.leak hold
---corner tt`` (and ``--corner ss``) at commit 82c98f2. Each state is reached by real edges,
+--corner tt`` (and ``--corner ss``) at commit e5e6695. Each state is reached by real edges,
 one input changing each 600 ps from a vector that sets the stored state and with an output
 moving on the way, and is then held for 1.024 ms with a time step of at most 1 us and Gear
 integration. The mean power from all sources is taken over the windows from 2^k to 2^(k+1) us
 after the last edge (k = 0 to 9). The check fails when the last two windows differ by more
-than 1%. The table gives the operating point, the last window and the window from 16 to 32 us
+than 1%, or when the operating point lies more than 1% from the last window. Each corner took
+about 5 s. The table gives the operating point, the last window and the window from 16 to 32 us
 in pW, with the largest difference of any window from the last.
 
 .. list-table::
