@@ -673,3 +673,14 @@ by up to a third with the load on the machine's other cores (stage at ss took 35
 kit's whole SPICE netlist, tt), ngspice took 19.6 s to read and expand the netlist, whose
 devices are subcircuits with parameter expressions, and 25.1 s for the operating point (45
 iterations), nearly all of it in evaluating the devices.
+
+In .ci/run on a clean clone at commit d493b2f with an empty HOME, pinned to two cores
+(``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``; ../shared was not copied beside the clone,
+so the lock check was not applicable there, and ``signoff run signoff/uvring.toml --only
+lock`` in the worktree passed), ``signoff run`` took 177 s of wall time: spec, which runs the
+three benches at both corners, took 134 s beside arcs (151 s) and logic (92 s). The verdict
+was SIGNOFF OPEN with every stretch row above printed and the three bench goals met. The whole
+run took 1,084 s (pytest 217 s with 420 passed and 2 strict xfails, characterisation 558 s,
+block 117 s). The run at commit 1207fea in the README took 168 s for ``signoff run`` and
+1,068 s in all, so the benches added about 9 s to the signoff stage there, because they run
+beside the longer arcs check.
