@@ -128,21 +128,21 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - A -> Q
      - rise
      - data
-     - 111.78
+     - 112.80
      - 59.36
-     - 173.74
+     - 174.97
      - 92.63
-     - 80.79 to 208.54
-     - 128.75 to 319.80
+     - 81.70 to 209.57
+     - 130.04 to 321.40
    * - A -> Q
      - fall
      - data
-     - 113.71
+     - 114.95
      - 49.89
-     - 175.40
+     - 176.80
      - 81.00
-     - 86.09 to 193.33
-     - 133.69 to 302.20
+     - 87.16 to 194.69
+     - 135.01 to 304.11
    * - B -> Q
      - rise
      - data
@@ -177,12 +177,12 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - energy ss (fJ)
    * - A -> Q
      - rise
-     - 5.798
-     - 4.795
+     - 5.812
+     - 4.805
    * - A -> Q
      - fall
-     - 12.530
-     - 9.964
+     - 12.760
+     - 10.137
    * - B -> Q
      - rise
      - 6.848
@@ -301,16 +301,16 @@ no wiring capacitance, which favours the kit gates.
    * - kitgate_c2_a21oi
      - 4
      - 0.50
-     - 0.69
+     - 0.68
      - 0.41
-     - 0.69
+     - 0.68
      - 0.42
    * - kitgate_c2_o21ai
      - 3
      - 0.62
      - 0.55
      - 0.48
-     - 0.55
+     - 0.54
      - 0.48
 
 The kit-gate forms are built as follows.
@@ -321,8 +321,9 @@ The kit-gate forms are built as follows.
   B1 = Q)).
 
 Figures from ``python3 -m uvring.kitgates --corner tt --jobs 1 --report
-doc/datasheets/kitgates_c2_tt.json`` at commit 14d7a2d and ``python3 -m uvring.kitgates
---corner ss --jobs 1 --report doc/datasheets/kitgates_c2_ss.json`` at commit 14d7a2d.
+doc/datasheets/kitgates_c2_tt.json`` at commit c649cf4 and ``python3 -m uvring.kitgates
+--corner ss --jobs 1 --report doc/datasheets/kitgates_c2_ss.json`` at commit c649cf4 with
+uncommitted changes.
 
 8 Layout
 --------

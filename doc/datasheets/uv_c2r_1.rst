@@ -156,21 +156,21 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - A -> Q
      - rise
      - data
-     - 135.72
+     - 137.01
      - 63.82
-     - 213.19
+     - 215.10
      - 99.56
-     - 103.74 to 232.71
-     - 166.24 to 360.16
+     - 105.01 to 234.08
+     - 168.11 to 362.32
    * - A -> Q
      - fall
      - data
-     - 125.44
-     - 52.96
-     - 194.40
-     - 85.70
-     - 96.62 to 207.97
-     - 151.16 to 323.45
+     - 127.42
+     - 53.69
+     - 197.66
+     - 86.84
+     - 98.09 to 210.11
+     - 153.72 to 326.97
    * - B -> Q
      - rise
      - data
@@ -183,21 +183,21 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - B -> Q
      - fall
      - data
-     - 134.37
-     - 52.94
-     - 208.05
-     - 85.71
-     - 105.27 to 214.80
-     - 163.88 to 336.20
+     - 137.59
+     - 53.63
+     - 212.77
+     - 86.77
+     - 107.86 to 218.26
+     - 167.84 to 341.64
    * - RESET_B -> Q
      - fall
      - clear
-     - 126.75
-     - 52.66
-     - 193.94
-     - 85.21
-     - 96.36 to 212.17
-     - 149.08 to 326.18
+     - 129.98
+     - 53.61
+     - 199.03
+     - 86.69
+     - 98.92 to 215.69
+     - 153.19 to 331.72
    * - RESET_B -> Q
      - rise
      - release when A & B
@@ -223,28 +223,28 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - energy ss (fJ)
    * - A -> Q
      - rise
-     - 7.563
+     - 7.572
      - 6.207
    * - A -> Q
      - fall
-     - 12.395
-     - 9.914
+     - 12.533
+     - 10.040
    * - B -> Q
      - rise
      - 6.362
      - 5.308
    * - B -> Q
      - fall
-     - 14.855
-     - 11.784
+     - 15.227
+     - 12.089
    * - RESET_B -> Q
      - rise
      - 7.584
      - 6.239
    * - RESET_B -> Q
      - fall
-     - 14.597
-     - 11.567
+     - 14.973
+     - 11.874
 
 An input edge that leaves the outputs still draws the energy below from VDD (fJ, negative
 where the edge returns charge). It is stated for each held state of the other pins, and the
@@ -431,9 +431,9 @@ gates.
    * - kitgate_c2r
      - 4
      - 0.53
-     - 0.81
+     - 0.80
      - 0.44
-     - 0.83
+     - 0.82
      - 0.44
 
 The kit-gate forms are built as follows.
@@ -442,9 +442,9 @@ The kit-gate forms are built as follows.
   of nor2(A, B).
 
 Figures from ``python3 -m uvring.kitgates --reset-set --corner tt --jobs 1 --report
-doc/datasheets/kitgates_reset_set_tt.json`` at commit 14d7a2d and ``python3 -m
-uvring.kitgates --reset-set --corner ss --jobs 1 --report
-doc/datasheets/kitgates_reset_set_ss.json`` at commit 14d7a2d.
+doc/datasheets/kitgates_reset_set_tt.json`` at commit c649cf4 with uncommitted changes and
+``python3 -m uvring.kitgates --reset-set --corner ss --jobs 1 --report
+doc/datasheets/kitgates_reset_set_ss.json`` at commit c649cf4 with uncommitted changes.
 
 8 Layout
 --------

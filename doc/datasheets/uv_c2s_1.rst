@@ -156,12 +156,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - A -> Q
      - rise
      - data
-     - 147.36
-     - 67.13
-     - 234.80
-     - 105.63
-     - 112.94 to 247.72
-     - 184.30 to 385.20
+     - 150.54
+     - 67.96
+     - 240.82
+     - 107.31
+     - 115.63 to 251.03
+     - 189.29 to 391.52
    * - A -> Q
      - fall
      - data
@@ -174,12 +174,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - B -> Q
      - rise
      - data
-     - 161.49
-     - 67.37
-     - 257.31
-     - 106.03
-     - 126.45 to 260.69
-     - 205.35 to 407.81
+     - 165.67
+     - 68.28
+     - 264.61
+     - 107.83
+     - 130.01 to 265.01
+     - 211.58 to 415.82
    * - B -> Q
      - fall
      - data
@@ -192,12 +192,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - SET -> Q
      - rise
      - preset
-     - 114.27
-     - 59.46
-     - 177.43
-     - 92.69
-     - 82.22 to 214.22
-     - 131.36 to 325.76
+     - 116.61
+     - 60.06
+     - 181.74
+     - 93.89
+     - 84.07 to 216.58
+     - 134.72 to 330.20
    * - SET -> Q
      - fall
      - release when !A & !B
@@ -223,24 +223,24 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - energy ss (fJ)
    * - A -> Q
      - rise
-     - 5.725
-     - 4.715
+     - 5.804
+     - 4.786
    * - A -> Q
      - fall
      - 13.994
      - 11.141
    * - B -> Q
      - rise
-     - 6.847
-     - 5.554
+     - 6.937
+     - 5.637
    * - B -> Q
      - fall
      - 12.283
      - 9.912
    * - SET -> Q
      - rise
-     - 6.824
-     - 5.655
+     - 6.912
+     - 5.735
    * - SET -> Q
      - fall
      - 14.892
@@ -431,9 +431,9 @@ gates.
    * - kitgate_c2s
      - 4
      - 0.50
-     - 0.89
+     - 0.86
      - 0.38
-     - 0.90
+     - 0.87
      - 0.38
 
 The kit-gate forms are built as follows.
@@ -442,9 +442,9 @@ The kit-gate forms are built as follows.
   = nor2(Q, SET) in place of inv(Q).
 
 Figures from ``python3 -m uvring.kitgates --reset-set --corner tt --jobs 1 --report
-doc/datasheets/kitgates_reset_set_tt.json`` at commit 14d7a2d and ``python3 -m
-uvring.kitgates --reset-set --corner ss --jobs 1 --report
-doc/datasheets/kitgates_reset_set_ss.json`` at commit 14d7a2d.
+doc/datasheets/kitgates_reset_set_tt.json`` at commit c649cf4 with uncommitted changes and
+``python3 -m uvring.kitgates --reset-set --corner ss --jobs 1 --report
+doc/datasheets/kitgates_reset_set_ss.json`` at commit c649cf4 with uncommitted changes.
 
 8 Layout
 --------

@@ -219,12 +219,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - DT -> QT
      - fall
      - data
-     - 123.86
-     - 51.53
-     - 191.38
-     - 83.22
-     - 94.44 to 206.70
-     - 147.27 to 320.69
+     - 126.01
+     - 52.47
+     - 194.95
+     - 84.70
+     - 95.89 to 209.09
+     - 149.79 to 324.73
    * - EN -> QT
      - rise
      - data
@@ -237,21 +237,21 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - EN -> QT
      - fall
      - data
-     - 137.73
-     - 51.55
-     - 213.43
-     - 83.36
-     - 107.88 to 218.63
-     - 168.14 to 342.50
+     - 140.57
+     - 52.35
+     - 217.31
+     - 84.57
+     - 110.03 to 221.75
+     - 171.08 to 347.00
    * - RESET_B -> QT
      - fall
      - clear
-     - 125.56
-     - 51.49
-     - 192.18
-     - 83.28
-     - 94.35 to 211.51
-     - 146.00 to 325.22
+     - 128.54
+     - 52.59
+     - 196.53
+     - 84.94
+     - 96.55 to 214.90
+     - 149.22 to 330.14
    * - RESET_B -> QT
      - rise
      - release when DT & !DF & EN
@@ -273,12 +273,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - DF -> QF
      - fall
      - data
-     - 123.86
-     - 51.53
-     - 191.38
-     - 83.22
-     - 94.44 to 206.70
-     - 147.27 to 320.69
+     - 126.01
+     - 52.47
+     - 194.95
+     - 84.70
+     - 95.89 to 209.09
+     - 149.79 to 324.73
    * - EN -> QF
      - rise
      - data
@@ -291,21 +291,21 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - EN -> QF
      - fall
      - data
-     - 137.73
-     - 51.55
-     - 213.43
-     - 83.36
-     - 107.88 to 218.63
-     - 168.14 to 342.50
+     - 140.57
+     - 52.35
+     - 217.31
+     - 84.57
+     - 110.03 to 221.75
+     - 171.08 to 347.00
    * - RESET_B -> QF
      - fall
      - clear
-     - 125.58
-     - 51.49
-     - 192.21
-     - 83.28
-     - 94.37 to 211.53
-     - 146.02 to 325.25
+     - 128.54
+     - 52.59
+     - 196.53
+     - 84.94
+     - 96.55 to 214.90
+     - 149.22 to 330.14
    * - RESET_B -> QF
      - rise
      - release when !DT & DF & EN
@@ -335,48 +335,48 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - 5.262
    * - DT -> QT
      - fall
-     - 12.415
-     - 9.911
+     - 12.552
+     - 10.039
    * - EN -> QT
      - rise
      - 1.929
      - 1.802
    * - EN -> QT
      - fall
-     - 17.802
-     - 14.147
+     - 18.266
+     - 14.476
    * - RESET_B -> QT
      - rise
      - 5.384
      - 4.474
    * - RESET_B -> QT
      - fall
-     - 15.602
-     - 12.322
+     - 15.981
+     - 12.639
    * - DF -> QF
      - rise
      - 6.453
      - 5.262
    * - DF -> QF
      - fall
-     - 12.415
-     - 9.911
+     - 12.552
+     - 10.039
    * - EN -> QF
      - rise
      - 1.929
      - 1.802
    * - EN -> QF
      - fall
-     - 17.802
-     - 14.147
+     - 18.266
+     - 14.476
    * - RESET_B -> QF
      - rise
      - 5.384
      - 4.474
    * - RESET_B -> QF
      - fall
-     - 15.602
-     - 12.322
+     - 15.981
+     - 12.639
 
 An input edge that leaves the outputs still draws the energy below from VDD (fJ, negative
 where the edge returns charge). It is stated for each held state of the other pins, and the
@@ -688,9 +688,9 @@ The kit-gate forms are built as follows.
   o21ai(A1 = D, A2 = EN, B1 = RESET_B) in place of nor2(D, EN).
 
 Figures from ``python3 -m uvring.kitgates --registers --corner tt --jobs 1 --report
-doc/datasheets/kitgates_registers_tt.json`` at commit 14d7a2d and ``python3 -m
-uvring.kitgates --registers --corner ss --jobs 1 --report
-doc/datasheets/kitgates_registers_ss.json`` at commit 14d7a2d.
+doc/datasheets/kitgates_registers_tt.json`` at commit c649cf4 with uncommitted changes and
+``python3 -m uvring.kitgates --registers --corner ss --jobs 1 --report
+doc/datasheets/kitgates_registers_ss.json`` at commit c649cf4 with uncommitted changes.
 
 8 Layout
 --------

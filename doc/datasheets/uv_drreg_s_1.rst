@@ -210,12 +210,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - DT -> QT
      - rise
      - data
-     - 140.29
-     - 63.86
-     - 223.43
-     - 100.37
-     - 106.13 to 240.28
-     - 173.32 to 373.20
+     - 143.28
+     - 64.58
+     - 229.19
+     - 101.82
+     - 108.63 to 243.38
+     - 178.10 to 379.25
    * - DT -> QT
      - fall
      - data
@@ -228,12 +228,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - EN -> QT
      - rise
      - data
-     - 155.57
-     - 63.95
-     - 248.30
-     - 100.55
-     - 120.83 to 254.50
-     - 196.87 to 398.53
+     - 158.88
+     - 64.60
+     - 253.85
+     - 101.81
+     - 123.67 to 257.88
+     - 201.63 to 404.52
    * - EN -> QT
      - fall
      - data
@@ -246,12 +246,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - SET -> QT
      - rise
      - preset
-     - 109.94
-     - 56.49
-     - 171.13
-     - 87.97
-     - 78.94 to 209.89
-     - 126.51 to 319.57
+     - 111.88
+     - 57.63
+     - 174.21
+     - 89.96
+     - 79.45 to 211.88
+     - 127.41 to 322.72
    * - SET -> QT
      - fall
      - release when !DT & DF & !EN
@@ -264,12 +264,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - DF -> QF
      - rise
      - data
-     - 140.29
-     - 63.86
-     - 223.43
-     - 100.37
-     - 106.13 to 240.28
-     - 173.32 to 373.20
+     - 143.28
+     - 64.58
+     - 229.19
+     - 101.82
+     - 108.63 to 243.38
+     - 178.10 to 379.25
    * - DF -> QF
      - fall
      - data
@@ -282,12 +282,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - EN -> QF
      - rise
      - data
-     - 155.57
-     - 63.95
-     - 248.30
-     - 100.55
-     - 120.83 to 254.50
-     - 196.87 to 398.53
+     - 158.88
+     - 64.60
+     - 253.85
+     - 101.81
+     - 123.67 to 257.88
+     - 201.63 to 404.52
    * - EN -> QF
      - fall
      - data
@@ -300,12 +300,12 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - SET -> QF
      - rise
      - preset
-     - 109.94
-     - 56.49
-     - 171.13
-     - 87.97
-     - 78.94 to 209.89
-     - 126.51 to 319.57
+     - 111.88
+     - 57.63
+     - 174.21
+     - 89.96
+     - 79.45 to 211.88
+     - 127.41 to 322.72
    * - SET -> QF
      - fall
      - release when DT & !DF & !EN
@@ -331,8 +331,8 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - energy ss (fJ)
    * - DT -> QT
      - rise
-     - 5.097
-     - 4.227
+     - 5.181
+     - 4.310
    * - DT -> QT
      - fall
      - 13.592
@@ -343,20 +343,20 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - 3.270
    * - EN -> QT
      - fall
-     - 13.043
-     - 10.534
+     - 13.044
+     - 10.536
    * - SET -> QT
      - rise
-     - 5.598
-     - 4.761
+     - 4.949
+     - 4.234
    * - SET -> QT
      - fall
      - 16.037
      - 12.606
    * - DF -> QF
      - rise
-     - 5.097
-     - 4.227
+     - 5.181
+     - 4.310
    * - DF -> QF
      - fall
      - 13.592
@@ -367,12 +367,12 @@ VDD^2 for a rising output and less leakage over the window, in fJ.
      - 3.270
    * - EN -> QF
      - fall
-     - 13.043
-     - 10.534
+     - 13.044
+     - 10.536
    * - SET -> QF
      - rise
-     - 5.598
-     - 4.761
+     - 4.949
+     - 4.234
    * - SET -> QF
      - fall
      - 16.037
@@ -689,9 +689,9 @@ The kit-gate forms are built as follows.
   inv(Q).
 
 Figures from ``python3 -m uvring.kitgates --registers --corner tt --jobs 1 --report
-doc/datasheets/kitgates_registers_tt.json`` at commit 14d7a2d and ``python3 -m
-uvring.kitgates --registers --corner ss --jobs 1 --report
-doc/datasheets/kitgates_registers_ss.json`` at commit 14d7a2d.
+doc/datasheets/kitgates_registers_tt.json`` at commit c649cf4 with uncommitted changes and
+``python3 -m uvring.kitgates --registers --corner ss --jobs 1 --report
+doc/datasheets/kitgates_registers_ss.json`` at commit c649cf4 with uncommitted changes.
 
 8 Layout
 --------
