@@ -494,7 +494,7 @@ def test_command_exit_status(root, monkeypatch, capsys):
     assert datasheet.main(["nocell", "--out", str(root / "out")]) == 2
     (root / "lib" / "uvring_ss.lib").write_text("library (x) {")
     assert datasheet.main(["uv_c2_1", "--out", str(root / "out")]) == 1
-    assert "not closed" in capsys.readouterr().err
+    assert "uvring_ss.lib: ends early at line 1" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------------------
