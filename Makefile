@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all venv venv-stage cells ring gatesim block block-flow extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim block block-flow block-views extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -84,6 +84,14 @@ block-flow: | $(VENV_DONE)
 	  --lib lib/uvring_ss.lib --corner ss
 	$(PYTHON) -m uvring.ring.block --route-json $(BLOCK_LOGS)/5_2_route.json \
 	  --finish-json $(BLOCK_LOGS)/6_report.json --run "commit $(COMMIT), make block"
+	$(MAKE) --no-print-directory block-views
+
+# the block as a signoff cell: its schematic and ring bench from 6_final.v, its abstract LEF
+block-views: | $(VENV_DONE)
+	$(PYTHON) -m uvring.ring.schematic $(BLOCK)/6_final.v --out $(BLOCK)/uv_ringtop.cdl
+	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --out $(BLOCK)/bench.sp
+	BLOCK_ODB=$(BLOCK)/6_final.odb BLOCK_LEF=$(BLOCK)/uv_ringtop.lef \
+	  openroad -no_init -no_splash -exit flow/ring/abstract_lef.tcl
 
 # netlists that `signoff extract` writes, which the characteriser reads
 extracted: cells

@@ -21,6 +21,11 @@ class CensusError(RuntimeError):
 
 def read_instances(netlist: Path, top: str = TOP) -> dict[str, str]:
     """Instance name -> cell type of module TOP in a structural Verilog netlist, read by yosys."""
+    return {name: cell["type"] for name, cell in read_module(netlist, top)["cells"].items()}
+
+
+def read_module(netlist: Path, top: str = TOP) -> dict:
+    """Module TOP of a structural Verilog netlist as yosys's JSON writes it."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CensusError(f"{netlist}: netlist not found")
@@ -42,7 +47,7 @@ def read_instances(netlist: Path, top: str = TOP) -> dict[str, str]:
         modules = json.loads(out.read_text())["modules"]
     if top not in modules:
         raise CensusError(f"{netlist}: no module {top}")
-    return {name: cell["type"] for name, cell in modules[top]["cells"].items()}
+    return modules[top]
 
 
 def ring_of(name: str) -> str | None:

@@ -1,0 +1,298 @@
+# ----------------------------------------------------------------------------------------
+# bench.py  Ring bench deck of the extracted block
+# ----------------------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from . import rings, wordmap
+from .census import CensusError, read_module
+from .gatesim import RESET_NS, TOKEN_AT_NS, TOKEN_NS
+from .model import Model, ModelError
+from .rings import RINGS, Ring
+
+# ----------------------------------------------------------------------------------------
+# Window and step
+# ----------------------------------------------------------------------------------------
+# The stop time covers the last counted edge at the slowest corner with margin: the twin's
+# eighth data completion came at 31.9 ns (tt) and 48.8 ns (ss) in the review run, its spacer
+# completion about 1.3 ns later. One stop time serves both corners, because a deck can't
+# tell its corner; the tt run pays the ss window.
+STEP_PS       = 50            # maximum time step
+STOP_NS       = 60.0          # end of the transient
+EDGE_PS       = 50            # rise and fall of the reset and token sources
+COUNT         = wordmap.DROPPED + wordmap.MEASURED + 1    # data completions: token, dropped, measured
+FIRST         = wordmap.DROPPED + 1                       # first measured revolution
+TOLERANCE     = 0.1           # a rail's level within this share of the supply of its rail
+MODEL_UNITS   = 1000.0        # event-model time allowed for the reset state to settle
+
+FIGURES = ("cycle_rtz_ns", "cycle_rto_ns", "cycle_twin_ns", "speedup_rtz", "speedup_rto",
+           "rto_cycle_ratio", "code_errors", "silent_rails")
+
+
+class BenchError(RuntimeError):
+    """A ring set or netlist from which no bench can be written."""
+
+
+# ----------------------------------------------------------------------------------------
+# Names and levels
+# ----------------------------------------------------------------------------------------
+def done(ring: Ring) -> str:
+    return f"{ring.port}_DONE".lower()
+
+
+def rail(ring: Ring, bit: int, side: str) -> str:
+    return f"{ring.port}_Q{side.upper()}{bit}".lower()
+
+
+def edges(ring: Ring) -> tuple[str, str]:
+    """DONE's edge at a data completion and at a spacer completion."""
+    return ("rise", "fall") if ring.protocol.spacer == 0 else ("fall", "rise")
+
+
+def rail_levels(spacer: int, word: tuple[int, ...]) -> list[tuple[int, int]]:
+    """(true, false) rail levels of each bit of WORD, by the writer's code-word rule."""
+    levels = []
+    for bit in word:
+        pairs = [(t, f) for t in (0, 1) for f in (0, 1)
+                 if wordmap.code_word(spacer, [t], [f]) == (bit,)]
+        if len(pairs) != 1:
+            raise BenchError(f"spacer {spacer}: {len(pairs)} rail pairs carry bit {bit}")
+        levels.append(pairs[0])
+    return levels
+
+
+def expected_words(stages: int) -> dict[int, tuple[int, ...]]:
+    """Stage 0's word in each measured revolution, by the map's sequence."""
+    measured = wordmap.stage0_words(wordmap.RING_MAP, stages)
+    return {FIRST + k: word for k, word in enumerate(measured)}
+
+
+# ----------------------------------------------------------------------------------------
+# Counting: measure and let lines, shared with the replayed traces of the tests
+# ----------------------------------------------------------------------------------------
+def counting(stages: int = rings.STAGES, rings_=RINGS) -> list[str]:
+    """Control lines after the transient: each ring's completion times, the rails at each
+    measured completion, the flags and the figures. Every flag and figure is set to its
+    failing value first, because a let that reads a failed measure leaves its target as it
+    was."""
+    words = expected_words(stages)
+    last = FIRST + wordmap.MEASURED - 1
+    lines = ["* supply and tolerance",
+             "meas tran supply find v(vdd) at=1n",
+             f"let tol = {TOLERANCE} * supply",
+             "", "* failing values of the figures"]
+    lines += ["let cycle_rtz_ns = 0", "let cycle_rto_ns = 0", "let cycle_twin_ns = 0",
+              "let speedup_rtz = 0", "let speedup_rto = 0", "let rto_cycle_ratio = 0"]
+    flags, silent = [], []
+    for ring in rings_:
+        name, spacer = ring.name, ring.protocol.spacer
+        data, back = edges(ring)
+        lines += ["", f"* ring {name}: completions after the token, {data} of {done(ring)} "
+                  f"for data"]
+        for k in (FIRST, COUNT):
+            lines.append(f"meas tran {name}_d{k} when v({done(ring)})=v(half) {data}={k} "
+                         f"td={TOKEN_AT_NS}n")
+        lines.append(f"let {name}_period = ({name}_d{COUNT} - {name}_d{FIRST}) / "
+                     f"{wordmap.MEASURED}")
+        lines.append(f"* ring {name}: stage-0 rails at each measured completion")
+        active_at: dict[tuple[int, str], list[str]] = {}
+        spacer_at: dict[tuple[int, str], list[str]] = {}
+        for revolution in range(FIRST, last + 1):
+            k = revolution + 1
+            levels = rail_levels(spacer, words[revolution])
+            word_terms, spacer_terms = [], []
+            for bit in range(wordmap.BITS):
+                for side, level in zip("tf", levels[bit]):
+                    sample = f"{name}_{side}{bit}d{k}"
+                    idle = f"{name}_{side}{bit}s{k}"
+                    lines.append(f"meas tran {sample} find v({rail(ring, bit, side)}) "
+                                 f"when v({done(ring)})=v(half) {data}={k} td={TOKEN_AT_NS}n")
+                    lines.append(f"meas tran {idle} find v({rail(ring, bit, side)}) "
+                                 f"when v({done(ring)})=v(half) {back}={k} td={TOKEN_AT_NS}n")
+                    word_terms.append(f"(abs({sample} - {level} * supply) gt tol)")
+                    spacer_terms.append(f"(abs({idle} - {spacer} * supply) gt tol)")
+                    active = 1 - spacer
+                    active_at.setdefault((bit, side), []).append(
+                        f"(abs({sample} - {active} * supply) lt tol)")
+                    spacer_at.setdefault((bit, side), []).extend(
+                        [f"(abs({sample} - {spacer} * supply) lt tol)",
+                         f"(abs({idle} - {spacer} * supply) lt tol)"])
+            word_flag, spacer_flag = f"{name}_word{k}", f"{name}_spacer{k}"
+            lines += [f"let {word_flag} = 1",
+                      f"let {word_flag} = " + " or ".join(word_terms),
+                      f"let {spacer_flag} = 1",
+                      f"let {spacer_flag} = " + " or ".join(spacer_terms)]
+            flags += [word_flag, spacer_flag]
+        lines.append(f"* ring {name}: a rail switched if it is active at a data completion "
+                     f"and at the spacer at a completion")
+        for bit in range(wordmap.BITS):
+            for side in "tf":
+                flag = f"{name}_silent_{side}{bit}"
+                lines += [f"let {flag} = 1",
+                          f"let {flag} = not ((" + " or ".join(active_at[bit, side]) + ") and ("
+                          + " or ".join(spacer_at[bit, side]) + "))"]
+                silent.append(flag)
+    names = {ring.name for ring in rings_}
+    lines += ["", "* figures"]
+    if {"rtz", "rto", "twin"} <= names:
+        lines += ["let cycle_rtz_ns = rtz_period * 1e9", "let cycle_rto_ns = rto_period * 1e9",
+                  "let cycle_twin_ns = twin_period * 1e9",
+                  "let speedup_rtz = twin_period / rtz_period",
+                  "let speedup_rto = twin_period / rto_period",
+                  "let rto_cycle_ratio = rto_period / rtz_period"]
+    lines += [f"let code_errors = {len(flags)}",
+              "let code_errors = " + " + ".join(flags),
+              f"let silent_rails = {len(silent)}",
+              "let silent_rails = " + " + ".join(silent)]
+    lines += [f'echo "{figure} = $&{figure}"' for figure in FIGURES]
+    return lines
+
+
+# ----------------------------------------------------------------------------------------
+# Reset state from the logic model
+# ----------------------------------------------------------------------------------------
+def reset_state(design: rings.Block) -> dict[str, int]:
+    """Level of every net of the written rings with reset asserted and the tokens idle."""
+    model = Model(design.instances)
+    for ring in RINGS:
+        protocol = ring.protocol
+        model.change(f"{ring.port}_{protocol.control}", 0 if protocol.control == "RESET_B" else 1)
+        model.change(f"{ring.port}_{protocol.token}", protocol.spacer)
+    model.run(MODEL_UNITS)
+    if model.queue and any(model.pending.get(key) == (due, value)
+                           for due, _, key, _, value in model.queue):
+        raise BenchError(f"the reset state did not settle in {MODEL_UNITS:g} model units")
+    return dict(model.level)
+
+
+# ----------------------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------------------
+def sources(design: rings.Block) -> list[str]:
+    """Supplies, reset held from 0 and each TOKEN held from TOKEN_AT_NS, by PWL."""
+    release = round(RESET_NS * 1000)
+    token_on = round(TOKEN_AT_NS * 1000)
+    token_off = round((TOKEN_AT_NS + TOKEN_NS) * 1000)
+    lines = ["Vdd VDD 0 {vdd}", "Ehalf HALF 0 VDD 0 0.5"]
+    for ring in RINGS:
+        protocol = ring.protocol
+        control, token = f"{ring.port}_{protocol.control}", f"{ring.port}_{protocol.token}"
+        on = 0 if protocol.control == "RESET_B" else 1
+        lines.append(f"V{control} {control} 0 pwl(" + points(
+            [(0, on), (release, on), (release + EDGE_PS, 1 - on)]) + ")")
+        idle = protocol.spacer
+        lines.append(f"V{token} {token} 0 pwl(" + points(
+            [(0, idle), (token_on, idle), (token_on + EDGE_PS, 1 - idle),
+             (token_off, 1 - idle), (token_off + EDGE_PS, idle)]) + ")")
+    return lines
+
+
+def points(pairs: list[tuple[int, int]]) -> str:
+    """PWL points of (time ps, logic level)."""
+    return " ".join(f"{time}p {level(bit)}" for time, bit in pairs)
+
+
+def level(bit: int) -> str:
+    return "{vdd}" if bit else "0"
+
+
+def port_order(design: rings.Block, routed: list[str]) -> list[str]:
+    """The routed module's port order, which must hold the written ports and no other."""
+    written = [name for _, name in design.ports]
+    if sorted(routed) != sorted(written):
+        extra = sorted(set(routed) - set(written))
+        lost = sorted(set(written) - set(routed))
+        raise BenchError(f"the routed ports differ from the written ones: "
+                         f"{'added ' + extra[0] if extra else 'lost ' + lost[0]}")
+    return list(routed)
+
+
+def deck(design: rings.Block, header: list[str], ports: list[str]) -> str:
+    ports = port_order(design, ports)
+    state = reset_state(design)
+    outputs = {name for direction, name in design.ports if direction == "output"}
+    lines = [f"{rings.TOP} ring bench: periods, speed-ups and stage-0 words after extraction"]
+    lines += [f"* {line}" for line in header]
+    lines += ["", "* supplies, reset and tokens"] + sources(design)
+    lines += ["", "* the extracted block, ports in the module's order then VDD and VSS"]
+    lines += wrap(f"Xdut {' '.join(ports)} VDD 0 {rings.TOP}")
+    lines += ["", "* reset state of every net of the written rings, from the logic model"]
+    inputs = {name for direction, name in design.ports if direction == "input"}
+    nodes = []
+    for net in sorted(set(state) - inputs):
+        node = net if net in outputs else f"xdut.{net}"
+        nodes.append(f"v({node.lower()})={level(state[net])}")
+    lines += wrap(".nodeset " + " ".join(nodes))
+    lines += ["", ".control",
+              f"tran {STEP_PS}p {STOP_NS:g}n 0 {STEP_PS}p"]
+    lines += counting(design.stages)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def wrap(card: str, width: int = 96) -> list[str]:
+    out, current = [], ""
+    for word in card.split(" "):
+        if current and len(current) + 1 + len(word) > width:
+            out.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return out + [current]
+
+
+# ----------------------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------------------
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def figures(text: str) -> dict[str, float]:
+    """The bench's figures from its output; BenchError where one is missing or unread."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in FIGURES:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"figure line not read: {line.strip()}") from None
+    missing = [f for f in FIGURES if f not in found]
+    if missing:
+        raise BenchError(f"the bench printed no {missing[0]}")
+    return found
+
+
+# ----------------------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------------------
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m uvring.ring.bench",
+                                 description=f"the ring bench deck of the extracted {rings.TOP}")
+    ap.add_argument("netlist", type=Path, help="the routed netlist (6_final.v), for its port order")
+    ap.add_argument("--out", type=Path, default=Path("build/ring/bench.sp"))
+    args = ap.parse_args(argv)
+    try:
+        routed = list(read_module(args.netlist)["ports"])
+        design = rings.block()
+        header = ["Generated by uvring.ring.bench (python3 -m uvring.ring.bench); do not edit.",
+                  f"Maximum step {STEP_PS} ps, stop {STOP_NS:g} ns; reset held {RESET_NS:g} ns, "
+                  f"each TOKEN held {TOKEN_NS:g} ns from {TOKEN_AT_NS:g} ns.",
+                  f"Periods from data completions {FIRST} and {COUNT} of DONE; words of "
+                  f"revolutions {FIRST} to {FIRST + wordmap.MEASURED - 1}."]
+        text = deck(design, header, routed)
+    except (BenchError, CensusError, ModelError, rings.RingError, wordmap.MapError) as exc:
+        print(f"uvring.ring.bench: {exc}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"{args.out}: ring bench, step {STEP_PS} ps, stop {STOP_NS:g} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,3 +9,4 @@ Netlists written here for tests/test_ring.py.
 | sta_report.txt | a report of uvring.ring.loops' OpenSTA script, read by its parser |
 | block_dump.txt | a dump of flow/ring/block_dump.tcl with three ring instances and one fill cell |
 | route.json | the two detailed-route metrics that uvring.ring.block reads |
+| small_block.v | three cells wired by name, ports not in the cells' order, for tests/test_ring_schematic.py |
