@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all venv venv-stage cells ring gatesim block block-flow block-views extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim block block-flow block-views bench-fine extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -92,6 +92,13 @@ block-views: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --out $(BLOCK)/bench.sp
 	BLOCK_ODB=$(BLOCK)/6_final.odb BLOCK_LEF=$(BLOCK)/uv_ringtop.lef \
 	  openroad -no_init -no_splash -exit flow/ring/abstract_lef.tcl
+
+# the ring bench at tt with a 5 ps maximum step, beside the 50 ps figures (outside CI)
+bench-fine: | $(VENV_DONE)
+	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --step-ps 5 --stop-ns 45 \
+	  --out $(BLOCK)/bench_5ps.sp
+	$(SIGNOFF) sim signoff/uvring.toml ring --corner tt -D ring_deck=$(BUILD)/block/bench_5ps.sp \
+	  --out $(BUILD)/signoff/ring_5ps
 
 # netlists that `signoff extract` writes, which the characteriser reads
 extracted: cells
