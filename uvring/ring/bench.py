@@ -18,14 +18,14 @@ from .rings import RINGS, Ring
 # Window and step
 # ----------------------------------------------------------------------------------------
 # The stop time covers the last counted edge at the slowest corner with margin: the twin's
-# eighth data completion came at 31.9 ns (tt) and 48.8 ns (ss) in the review run, its spacer
-# completion about 1.3 ns later. One stop time serves both corners, because a deck can't
-# tell its corner; the tt run pays the ss window.
+# eighth data completion came at 31.9 ns (tt) and 48.8 ns (ss), its spacer completion about
+# half a period later. One stop time serves both corners, because a deck can't tell its
+# corner; the tt run pays the ss window.
 STEP_PS       = 50            # maximum time step
 STOP_NS       = 60.0          # end of the transient
 EDGE_PS       = 50            # rise and fall of the reset and token sources
-COUNT         = wordmap.DROPPED + wordmap.MEASURED + 1    # data completions: token, dropped, measured
-FIRST         = wordmap.DROPPED + 1                       # first measured revolution
+COUNT         = wordmap.DROPPED + wordmap.MEASURED + 1   # data completions counted
+FIRST         = wordmap.DROPPED + 1                      # first measured revolution
 TOLERANCE     = 0.1           # a rail's level within this share of the supply of its rail
 MODEL_UNITS   = 1000.0        # event-model time allowed for the reset state to settle
 
@@ -74,7 +74,7 @@ def expected_words(stages: int) -> dict[int, tuple[int, ...]]:
 # ----------------------------------------------------------------------------------------
 # Counting: measure and let lines, shared with the replayed traces of the tests
 # ----------------------------------------------------------------------------------------
-def counting(stages: int = rings.STAGES, rings_=RINGS) -> list[str]:
+def counting(stages: int = rings.STAGES, ring_set=RINGS) -> list[str]:
     """Control lines after the transient: each ring's completion times, the rails at each
     measured completion, the flags and the figures. Every flag and figure is set to its
     failing value first, because a let that reads a failed measure leaves its target as it
@@ -88,7 +88,7 @@ def counting(stages: int = rings.STAGES, rings_=RINGS) -> list[str]:
     lines += ["let cycle_rtz_ns = 0", "let cycle_rto_ns = 0", "let cycle_twin_ns = 0",
               "let speedup_rtz = 0", "let speedup_rto = 0", "let rto_cycle_ratio = 0"]
     flags, silent = [], []
-    for ring in rings_:
+    for ring in ring_set:
         name, spacer = ring.name, ring.protocol.spacer
         data, back = edges(ring)
         lines += ["", f"* ring {name}: completions after the token, {data} of {done(ring)} "
@@ -136,7 +136,7 @@ def counting(stages: int = rings.STAGES, rings_=RINGS) -> list[str]:
                           f"let {flag} = not ((" + " or ".join(active_at[bit, side]) + ") and ("
                           + " or ".join(spacer_at[bit, side]) + "))"]
                 silent.append(flag)
-    names = {ring.name for ring in rings_}
+    names = {ring.name for ring in ring_set}
     lines += ["", "* figures"]
     if {"rtz", "rto", "twin"} <= names:
         lines += ["let cycle_rtz_ns = rtz_period * 1e9", "let cycle_rto_ns = rto_period * 1e9",
