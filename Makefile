@@ -95,10 +95,9 @@ block-views: | $(VENV_DONE)
 
 # the ring bench at tt with a 5 ps maximum step, beside the 50 ps figures (outside CI)
 bench-fine: | $(VENV_DONE)
-	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --step-ps 5 --stop-ns 45 \
+	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --step-ps 5 --stop-ns 40 \
 	  --out $(BLOCK)/bench_5ps.sp
-	$(SIGNOFF) sim signoff/uvring.toml ring --corner tt -D ring_deck=$(BUILD)/block/bench_5ps.sp \
-	  --out $(BUILD)/signoff/ring_5ps
+	$(SIGNOFF) sim signoff/ring_fine.toml ring_fine --corner tt
 
 # netlists that `signoff extract` writes, which the characteriser reads
 extracted: cells

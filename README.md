@@ -447,7 +447,133 @@ within 15%). The hand sum takes 33 ps on every input, while the register EN pins
 131 ps from the acknowledge inverter, which drives 30.67 fF. Half the period or the token trip,
 the figures that timing the wrong edges would give, lie 46% and 39% below it.
 
-## 9 Layout of the repository
+## 9 The rings after extraction
+
+signoff takes the routed block as a cell, uv_ringtop in signoff/uvring.toml (row = false), and
+runs the ring bench on its extracted netlist at tt and ss. After the flow, `make block` writes
+three files under build/block that are not committed:
+
+| file | written by | what it is |
+|---|---|---|
+| uv_ringtop.cdl | uvring.ring.schematic | the top subcircuit from 6_final.v (read by yosys), each instance's pins mapped by name onto its cell's subcircuit in cdl/ or the kit's CDL |
+| uv_ringtop.lef | flow/ring/abstract_lef.tcl | OpenROAD's abstract LEF of 6_final.odb |
+| bench.sp | uvring.ring.bench | the ring bench deck |
+
+The schematic holds no subcircuit of its own: signoff takes the cells' from cdl/ and the kit.
+The kit's subcircuits put the output first (sg13g2_or2_1 X A B VDD VSS) and the uv cells keep
+the order of their CDL, so the writer reads each .SUBCKT line and connects by pin name. It
+fails on a pin that is not connected, a pin that the cell lacks, a constant tie and a cell
+with no subcircuit. The ports are those of the routed module in its own order, which
+OpenROAD writes sorted by name, followed by VDD and VSS. The [[cell]] entry names them, and a
+test holds that list equal to the writer's ports sorted by name. The block has no Liberty function, so its
+verilog is empty and the bench `ring` stands in for logic and arcs. In the whole run below lvs
+matched 4,688 devices and 35 ports, pex found 3,377 fF of wiring, and the lef check passed the
+abstract (151.68 um x 151.20 um, 35 pins, no metal outside a PIN or OBS).
+
+`[spice] options = "klu"` is set because ngspice's default solver had not finished the block's
+operating point after 13.6 min in the ring flow trial. It applies to every simulation of the
+configuration. signoff's own arcs and logic decks of the five cells already carry `klu` in
+their option lines, so for them the setting only repeats it: a run of arcs and logic without
+it (`signoff run --only arcs,logic` on a copy of the configuration with no [spice] table and
+no uv_ringtop, on the tree of commit 61b8a9b) printed the same text in all 325 arcs items and 29 logic
+items as the whole run below, to the four significant figures that signoff prints.
+
+### 9.1 The bench
+
+The bench holds each ring's reset for 2 ns and each TOKEN for 2 ns from 2.5 ns (0.4 ns did not
+start the extracted twin in the trial). A .nodeset puts every net of the written rings at its
+level in the reset state, taken from the event model of uvring/ring/model.py, so the
+operating point starts from a state that the circuit holds. The transient runs to 60 ns with
+a 50 ps maximum step. That window covers the last counted edge at the slower corner with
+margin: the twin's eighth data completion came at 31.92 ns (tt) and 48.85 ns (ss), its spacer
+completion about half a period later. A deck can't tell its corner, so the tt run pays the ss
+window.
+
+The bench measures each ring at DONE's crossings of half the supply after the token. A data
+completion is a rising DONE in rtz and twin and a falling DONE in rto. The period is (data
+completion 8 - data completion 3) / 5, which spans revolutions 3 to 7. At each data completion
+of those revolutions the eight stage-0 rails must lie within 10% of the supply of the levels
+that carry the map's word, and at each spacer completion all eight must lie at the spacer.
+The rail levels of a word come from the writer's rule (uvring.ring.wordmap.code_word), not
+from a second copy. code_errors counts the words that fail, 30 at most (five data and five
+spacer words in each ring). A rail is silent when it is never at its active level at a data
+completion or never at the spacer; silent_rails counts them, and a project row in
+signoff/uvring.toml (max 0) fails the bench unless it is 0. Every flag and figure is first set
+to its failing value, because a `let` that reads a failed measure leaves its target as it was.
+
+tests/test_ring_bench.py replays stage-0 traces from PWL sources, without the block, through the
+same measure and let lines in ngspice. The good trace gives its known periods (2.5 ns, 2.4 ns
+and 3.75 ns, speed-ups 1.5 and 1.5625) with no error. One bad word (bit 0 on both rails in
+revolution 5, in each ring) gives code_errors 1. A rail that never switches gives silent_rails
+1. A ring that stops after six revolutions leaves its period, its speed-up and
+rto_cycle_ratio at 0 and counts revolution 7's two words as errors. A missing trace (rto_qf2
+or twin_done) counts the ten words it touches. A bad word in revolution 2, outside the window,
+is not counted.
+
+### 9.2 Figures
+
+The figures below come from the whole run at commit c10ba5c (`taskset -c 6,7 signoff run
+signoff/uvring.toml`, cores 6 and 7), on the block from `taskset -c 6,7 make block JOBS=2` at
+commit d91221e, whose ring sources are those of c10ba5c. Each corner ran on one thread.
+
+| figure | tt | ss |
+|---|---|---|
+| cycle_rtz_ns | 2.7496 | 4.3708 |
+| cycle_rto_ns | 2.7392 | 4.3649 |
+| cycle_twin_ns | 4.1165 | 6.5485 |
+| speedup_rtz | 1.4971 | 1.4982 |
+| speedup_rto | 1.5028 | 1.5003 |
+| rto_cycle_ratio | 0.9962 | 0.9986 |
+| code_errors | 0 | 0 |
+| silent_rails | 0 of 24 | 0 of 24 |
+
+These lie within 0.1% of the review run at d91221e (rtz and twin equal to the fourth decimal,
+rto 0.04% slower at tt and 0.08% at ss). The custom rings run about 1.5 times as fast as the
+twin at both corners, under the study's goal of 1.6. At gate level (section 8) twin / rtz was
+1.543 and twin / rto 1.541; after extraction they are 1.497 and 1.503 at tt. The wiring slows
+every ring, by 24% (rtz) and 20% (twin) against the gate-level periods of section 8, and the
+acknowledge inverters set the block's speed more than the ratio (ring flow trial).
+
+The wiring each ring carries was summed from the extracted netlist of that run by `python3 -m
+uvring.ring.wiring build/signoff/uvring/netlists/uv_ringtop.spice`. A capacitor between two
+rings' nodes is split evenly, one between a ring's node and a supply or floating fill goes to
+the ring, and the rest is listed apart. The total equals signoff's pex figure.
+
+| ring | wiring fF |
+|---|---|
+| rtz | 810 |
+| rto | 773 |
+| twin | 1,189 |
+| supplies and fill | 604 |
+| total | 3,377 |
+
+A second simulation at one point, the bench at tt with a 5 ps maximum step and a 45 ns window
+(`taskset -c 6 make bench-fine`, outside CI, at commit 61b8a9b), gave the figures below beside
+the 50 ps run. CI uses the 50 ps step.
+
+FINE_TABLE
+
+### 9.3 Cost
+
+Each corner of the bench alone (`taskset -c N signoff sim signoff/uvring.toml ring --corner C
+-j 1`, at commit c10ba5c with the deck path of 61b8a9b, tt on core 6 and ss on core 7 at once)
+took the wall time and peak memory below, extraction of the block included. The machine was
+shared with other runs on other cores.
+
+| corner | wall time, one thread | peak memory |
+|---|---|---|
+| tt | 487 s | 618,140 kB |
+| ss | 389 s | 618,572 kB |
+
+Both runs stored about 1,230 time points (1,232 at tt, 1,226 at ss), which the 50 ps step
+sets over the 60 ns window; why tt took 25% longer was not found.
+A whole `signoff run` pays for the bench once: the spec check runs each corner once
+(build/signoff/uvring/spec/ring), and logic's item uv_ringtop/bench reads those runs. The
+faults check does not run the bench: c2s_wakes_at_0 names its cell (fails =
+"logic:uv_c2s_1/*") and was caught by logic:uv_c2s_1/tt/liberty/Q, and node_x_cut was caught by
+lvs; the check took 21 s. The whole run took 535 s of wall time on cores 6 and 7 (section 11).
+
+## 10 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
@@ -464,7 +590,7 @@ the figures that timing the wrong edges would give, lie 46% and 39% below it.
     doc/             design_review.rst (the review table), ringtop.rst and ringtop.png (the
                      routed block); later study.rst and datasheets/
 
-## 10 Runs
+## 11 Runs
 
 CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 1207fea:
 
@@ -507,3 +633,14 @@ took 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, t
 flow's step logs) and make, file copies and the checks after the flow the other 48 s. Detailed
 routing is the longest step (130 s on 2 cores). In the CI run above it took 197 s, the tools
 153.5 s.
+
+The ring bench on 2 cores, at commit c10ba5c with the block and the characterisation of that
+tree built first (`taskset -c 6,7 make charz lib JOBS=2`, 393 s): the whole `taskset -c 6,7
+signoff run signoff/uvring.toml` took 535 s of wall time, against 168 s in the CI run above
+without the bench. Its checks ran side by side: spec and logic 513 s (the bench at tt and ss
+at once, one thread each), arcs 464 s, lvs and pex 77 s, routed 60 s, drc 53 s, faults 21 s.
+Its peak memory was 618,604 kB (one ngspice run). The verdict was `SIGNOFF FAIL` only because
+signoff/pending still listed the three spec rows that the bench now meets; those rows are
+removed. With the other stages at the figures above, CI would take about 1,068 s + 535 s - 168
+s = 1,435 s (24 min) on 2 cores, within 45 min, and the signoff run stays within its 18 min.
+That total is an estimate: the whole .ci/run with the bench was not run on 2 cores here.
