@@ -500,6 +500,7 @@ spacer words in each ring). A rail is silent when it is never at its active leve
 completion or never at the spacer; silent_rails counts them, and a project row in
 signoff/uvring.toml (max 0) fails the bench unless it is 0. Every flag and figure is first set
 to its failing value, because a `let` that reads a failed measure leaves its target as it was.
+Each run of the bench may take 20 minutes (minutes = 20 in its [[bench]] entry).
 
 tests/test_ring_bench.py replays stage-0 traces from PWL sources, without the block, through the
 same measure and let lines in ngspice. The good trace gives its known periods (2.5 ns, 2.4 ns
@@ -547,16 +548,31 @@ the ring, and the rest is listed apart. The total equals signoff's pex figure.
 | supplies and fill | 604 |
 | total | 3,377 |
 
-A second simulation at one point, the bench at tt with a 5 ps maximum step and a 45 ns window
-(`taskset -c 6 make bench-fine`, outside CI, at commit 61b8a9b), gave the figures below beside
-the 50 ps run. CI uses the 50 ps step.
+A second simulation at one point, the bench at tt with a 5 ps maximum step and a 40 ns window
+(`taskset -c 6 make bench-fine`, outside CI, at commit d482de9, through signoff/ring_fine.toml,
+which adds the 5 ps deck as a bench of 60 minutes), gave the figures below beside the 50 ps
+run. It took 1,579 s of wall time on one thread, 1,589,704 kB of peak memory and 8,026 time
+points.
 
-FINE_TABLE
+| figure | tt, 50 ps | tt, 5 ps | 50 ps against 5 ps |
+|---|---|---|---|
+| cycle_rtz_ns | 2.7496 | 2.6823 | +2.5% |
+| cycle_rto_ns | 2.7392 | 2.6693 | +2.6% |
+| cycle_twin_ns | 4.1165 | 4.0592 | +1.4% |
+| speedup_rtz | 1.4971 | 1.5134 | -1.1% |
+| speedup_rto | 1.5028 | 1.5207 | -1.2% |
+| rto_cycle_ratio | 0.9962 | 0.9952 | +0.1% |
+| code_errors, silent_rails | 0, 0 | 0, 0 | |
+
+CI uses the 50 ps step. It lengthens the custom rings' periods by 2.5% to 2.6% and the twin's
+by 1.4%, so it understates both speed-ups by about 1.1%: at 5 ps they are 1.513 and 1.521, still
+under 1.6. The 5 ps figures lie within 0.12% of the review run's at 5 ps (rtz and twin equal to
+the fourth decimal).
 
 ### 9.3 Cost
 
 Each corner of the bench alone (`taskset -c N signoff sim signoff/uvring.toml ring --corner C
--j 1`, at commit c10ba5c with the deck path of 61b8a9b, tt on core 6 and ss on core 7 at once)
+-j 1`, with the deck of commit c10ba5c, tt on core 6 and ss on core 7 at once)
 took the wall time and peak memory below, extraction of the block included. The machine was
 shared with other runs on other cores.
 
@@ -566,12 +582,19 @@ shared with other runs on other cores.
 | ss | 389 s | 618,572 kB |
 
 Both runs stored about 1,230 time points (1,232 at tt, 1,226 at ss), which the 50 ps step
-sets over the 60 ns window; why tt took 25% longer was not found.
+sets over the 60 ns window. Why tt took 25% longer was not found.
+
 A whole `signoff run` pays for the bench once: the spec check runs each corner once
 (build/signoff/uvring/spec/ring), and logic's item uv_ringtop/bench reads those runs. The
 faults check does not run the bench: c2s_wakes_at_0 names its cell (fails =
 "logic:uv_c2s_1/*") and was caught by logic:uv_c2s_1/tt/liberty/Q, and node_x_cut was caught by
 lvs; the check took 21 s. The whole run took 535 s of wall time on cores 6 and 7 (section 11).
+After signoff/pending dropped the rows that the bench meets, a whole run at commit d482de9 on
+one core (`taskset -c 7 signoff run signoff/uvring.toml`, beside the 5 ps run on core 6) ended
+`SIGNOFF OPEN`: spec passed code_errors, speedup_rtz, speedup_rto and silent_rails at tt and
+ss, and only keeper_margin, the 20 removal items of arcs and the six undrawn cells' area goals
+stood open, all on the pending list. On one core it took 1,213 s, of which spec took 1,084 s
+with both corners of the bench sharing the core.
 
 ## 10 Layout of the repository
 
