@@ -515,7 +515,9 @@ is not counted.
 
 The figures below come from the whole run at commit c10ba5c (`taskset -c 6,7 signoff run
 signoff/uvring.toml`, cores 6 and 7), on the block from `taskset -c 6,7 make block JOBS=2` at
-commit d91221e, whose ring sources are those of c10ba5c. Each corner ran on one thread.
+commit d91221e, whose ring sources are those of c10ba5c. Each corner ran on one thread. The
+2-core CI run at commit f119825 (section 11) routed the block again and printed the same
+figures.
 
 | figure | tt | ss |
 |---|---|---|
@@ -588,7 +590,8 @@ A whole `signoff run` pays for the bench once: the spec check runs each corner o
 (build/signoff/uvring/spec/ring), and logic's item uv_ringtop/bench reads those runs. The
 faults check does not run the bench: c2s_wakes_at_0 names its cell (fails =
 "logic:uv_c2s_1/*") and was caught by logic:uv_c2s_1/tt/liberty/Q, and node_x_cut was caught by
-lvs; the check took 21 s. The whole run took 535 s of wall time on cores 6 and 7 (section 11).
+lvs; the check took 21 s. The whole run took 535 s of wall time on cores 6 and 7, and 505 s in
+the 2-core CI run of section 11.
 After signoff/pending dropped the rows that the bench meets, a whole run at commit d482de9 on
 one core (`taskset -c 7 signoff run signoff/uvring.toml`, beside the 5 ps run on core 6) ended
 `SIGNOFF OPEN`: spec passed code_errors, speedup_rtz, speedup_rto and silent_rails at tt and
@@ -657,13 +660,25 @@ flow's step logs) and make, file copies and the checks after the flow the other 
 routing is the longest step (130 s on 2 cores). In the CI run above it took 197 s, the tools
 153.5 s.
 
-The ring bench on 2 cores, at commit c10ba5c with the block and the characterisation of that
-tree built first (`taskset -c 6,7 make charz lib JOBS=2`, 393 s): the whole `taskset -c 6,7
-signoff run signoff/uvring.toml` took 535 s of wall time, against 168 s in the CI run above
-without the bench. Its checks ran side by side: spec and logic 513 s (the bench at tt and ss
-at once, one thread each), arcs 464 s, lvs and pex 77 s, routed 60 s, drc 53 s, faults 21 s.
-Its peak memory was 618,604 kB (one ngspice run). The verdict was `SIGNOFF FAIL` only because
-signoff/pending still listed the three spec rows that the bench now meets; those rows are
-removed. With the other stages at the figures above, CI would take about 1,068 s + 535 s - 168
-s = 1,435 s (24 min) on 2 cores, within 45 min, and the signoff run stays within its 18 min.
-That total is an estimate: the whole .ci/run with the bench was not run on 2 cores here.
+CI with the ring bench ran on a clean clone with an empty HOME at commit f119825, on cores 6
+and 7 (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`), while other runs used the machine's
+other cores. Its stages took the wall times below, 1,277 s (21.3 min) in all, and it ended
+`SIGNOFF OPEN`.
+
+| stage | wall time, 2 cores |
+|---|---|
+| installs, venv | 0 s, 9 s |
+| pytest (375 passed, 2 strict xfails) | 174 s |
+| cells, ring, gatesim | 5 s, 0 s, 1 s |
+| characterisation | 452 s |
+| block (flow, census, loop cuts, report, then schematic, bench deck and abstract LEF) | 131 s |
+| signoff run, whole, with the ring bench | 505 s |
+| **total** | **1,277 s (21.3 min)** |
+
+The whole signoff run took 505 s against 168 s without the bench at commit 1207fea, within its
+18 min. Its checks ran side by side: logic and spec 478 s (the bench at tt and ss at once, one
+thread each), arcs 484 s, drc 396 s, routed 386 s, lvs and pex 38 s, faults 21 s. The peak
+memory of the CI run was 755,432 kB (a step of the flow); each corner of the bench took at
+most 618,572 kB (section 9.3). An earlier whole run at commit c10ba5c on the same cores (`taskset -c 6,7
+signoff run signoff/uvring.toml`) took 535 s and ended `SIGNOFF FAIL`, only because
+signoff/pending still listed the three spec rows that the bench met.
