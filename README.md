@@ -531,14 +531,16 @@ figures.
 | silent_rails | 0 of 24 | 0 of 24 |
 
 These lie within 0.1% of the review run at d91221e (rtz and twin equal to the fourth decimal,
-rto 0.04% slower at tt and 0.08% at ss). The custom rings run about 1.5 times as fast as the
+rto's period 0.04% longer at tt and 0.08% at ss). The custom rings run about 1.5 times as fast as the
 twin at both corners, under the study's goal of 1.6. At gate level (section 8) twin / rtz was
-1.543 and twin / rto 1.541; after extraction they are 1.497 and 1.503 at tt. The wiring slows
-every ring, by 24% (rtz) and 20% (twin) against the gate-level periods of section 8, and the
-acknowledge inverters set the block's speed more than the ratio (ring flow trial).
+1.543 and twin / rto 1.541; after extraction they are 1.497 and 1.503 at tt. Against the
+gate-level periods of section 8, which carry no wire, the extracted periods are 24% (rtz), 23%
+(rto) and 20% (twin) longer.
 
-The wiring each ring carries was summed from the extracted netlist of that run by `python3 -m
-uvring.ring.wiring build/signoff/uvring/netlists/uv_ringtop.spice`. A capacitor between two
+The wiring each ring carries was summed from the extracted netlist by `python3 -m
+uvring.ring.wiring NETLIST`, on build/extracted/uv_ringtop.spice (`signoff extract
+signoff/uvring.toml uv_ringtop` on the block above) and on the netlist of the CI run at
+f119825, which gave the same table. A capacitor between two
 rings' nodes is split evenly, one between a ring's node and a supply or floating fill goes to
 the ring, and the rest is listed apart. The total equals signoff's pex figure.
 
