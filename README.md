@@ -509,7 +509,10 @@ revolution 5, in each ring) gives code_errors 1. A rail that never switches give
 1. A ring that stops after six revolutions leaves its period, its speed-up and
 rto_cycle_ratio at 0 and counts revolution 7's two words as errors. A missing trace (rto_qf2
 or twin_done) counts the ten words it touches. A bad word in revolution 2, outside the window,
-is not counted.
+is not counted. On the extracted block, a probe deck cut at 6 ns (`python3 -m uvring.ring.bench
+build/block/6_final.v --stop-ns 6`, run by `signoff sim` at tt at commit dd8e813) printed
+code_errors 30, silent_rails 24 and every period, speed-up and ratio at 0, and signoff voided
+the run for the errors of the lets that read the failed measures.
 
 ### 9.2 Figures
 
