@@ -189,3 +189,13 @@ def test_nodeset_names_inner_nets_inside_the_block():
     assert "v(rtz_qt0)=0" in text and "v(rto_qt0)={vdd}" in text
     assert "v(xdut.rtz_en0)={vdd}" in text
     assert "v(rtz_reset_b)" not in text             # inputs are driven, not set
+
+
+def test_nodeset_net_missing_from_the_routed_netlist_fails():
+    design = rings.block()
+    ports = sorted(name for _, name in design.ports)
+    nets = {net for inst in design.instances for net in inst.pins.values()}
+    assert "v(xdut.rtz_en0)" in bench.deck(design, ["test"], ports, routed_nets=nets)
+    with pytest.raises(bench.BenchError, match="1 written nets are not in the routed netlist, "
+                                               "first rtz_en0"):
+        bench.deck(design, ["test"], ports, routed_nets=nets - {"rtz_en0"})
