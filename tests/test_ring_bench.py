@@ -15,7 +15,7 @@ from uvring.ring.rings import RINGS
 SUPPLY_V   = 1.2
 EDGE_PS    = 40               # rail and DONE edges of the replayed traces
 START_PS   = 3000             # first data completion
-STOP_NS    = 45.0
+LIMIT_NS   = 45.0
 TIMEOUT_S  = 120
 
 # Known periods of the good trace, ps: twin / rtz = 1.5, twin / rto = 1.5625
@@ -65,7 +65,8 @@ def replay(folder: Path, traces: dict[str, list], leave_out: tuple[str, ...] = (
         text = " ".join(f"{t}p {level * SUPPLY_V}" for t, level in points)
         lines.append(f"V{net} {net} 0 pwl({text})")
         lines.append(f"R{net} {net} 0 1meg")
-    lines += [".control", f"tran 10p {STOP_NS:g}n 0 50p"] + bench.counting() + [".endc", ".end"]
+    lines += [".control"] + bench.transient(10, LIMIT_NS, 10.0) + bench.counting()
+    lines += [".endc", ".end"]
     deck = folder / "replay.sp"
     deck.write_text("\n".join(lines) + "\n")
     run = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", str(deck)], cwd=folder,
@@ -100,6 +101,19 @@ def test_good_trace_passes_with_its_period(tmp_path):
     assert figures["rto_cycle_ratio"] == pytest.approx(0.96, rel=1e-3)
     assert figures["code_errors"] == 0 and figures["silent_rails"] == 0
     assert not fails(figures)
+
+
+def test_transient_stops_after_the_last_counted_edge(tmp_path):
+    # the twin's eighth spacer completion: 3.0 ns + 7 x 3.75 ns + 1.875 ns, a 40 ps edge
+    last_edge_ns = (START_PS + 7 * PERIODS["twin"] + PERIODS["twin"] // 2 + EDGE_PS) / 1000
+    figures = bench.figures(replay(tmp_path, good()))
+    assert last_edge_ns + bench.MARGIN_NS <= figures["stop_ns"]
+    assert figures["stop_ns"] <= last_edge_ns + bench.CHECK_NS + bench.MARGIN_NS + 0.1
+
+
+def test_ring_that_stops_runs_to_the_limit(tmp_path):
+    figures = bench.figures(replay(tmp_path, good(rto={"revolutions": 7})))
+    assert figures["stop_ns"] == pytest.approx(LIMIT_NS, rel=1e-3)
 
 
 @pytest.mark.parametrize("ring", ["rtz", "rto", "twin"])
@@ -177,7 +191,7 @@ def test_deck_takes_the_routed_port_order():
     card = " ".join(line.lstrip("+ ") for line in text.split("Xdut ")[1].split(".nodeset")[0]
                     .splitlines())
     assert card.split()[:len(routed)] == routed
-    assert f"tran {bench.STEP_PS}p {bench.STOP_NS:g}n 0 {bench.STEP_PS}p" in text
+    assert f"tran {bench.STEP_PS}p {bench.LIMIT_NS:g}n 0 {bench.STEP_PS}p" in text
     with pytest.raises(bench.BenchError, match="lost RTO_DONE"):
         bench.deck(design, ["test"], routed[1:])
     with pytest.raises(bench.BenchError, match="added EXTRA"):

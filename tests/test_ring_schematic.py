@@ -45,7 +45,8 @@ def test_pins_mapped_by_name_in_each_cells_order(module, ports):
 def test_unconnected_pin_fails(module, ports):
     broken = copy.deepcopy(module)
     del broken["cells"]["gate_c2"]["connections"]["B"]
-    with pytest.raises(schematic.SchematicError, match=r"gate_c2 \(uv_c2_1\): pin B is not connected"):
+    with pytest.raises(schematic.SchematicError,
+                       match=r"gate_c2 \(uv_c2_1\): pin B is not connected"):
         schematic.schematic(broken, ports, ["test"])
 
 
@@ -58,7 +59,8 @@ def test_constant_tie_fails(module, ports):
 
 def test_pin_the_cell_lacks_fails(module, ports):
     broken = copy.deepcopy(module)
-    broken["cells"]["gate_inv"]["connections"]["Z"] = broken["cells"]["gate_inv"]["connections"]["A"]
+    pins = broken["cells"]["gate_inv"]["connections"]
+    pins["Z"] = pins["A"]
     with pytest.raises(schematic.SchematicError, match="pin Z is not a port of the cell"):
         schematic.schematic(broken, ports, ["test"])
 

@@ -17,12 +17,15 @@ from .rings import RINGS, Ring
 # ----------------------------------------------------------------------------------------
 # Window and step
 # ----------------------------------------------------------------------------------------
-# The stop time covers the last counted edge at the slowest corner with margin: the twin's
-# eighth data completion came at 31.9 ns (tt) and 48.8 ns (ss), its spacer completion about
-# half a period later. One stop time serves both corners, because a deck can't tell its
-# corner; the tt run pays the ss window.
+# The transient pauses every CHECK_NS and stops MARGIN_NS after every ring's last counted
+# edge, its eighth spacer completion after the token: the twin's eighth data completion came
+# at 31.9 ns (tt) and 48.8 ns (ss), its spacer completion about half a period later. A ring
+# that stops runs on to LIMIT_NS, where its measures fail.
 STEP_PS       = 50            # maximum time step
-STOP_NS       = 60.0          # end of the transient
+LIMIT_NS      = 80.0          # end of the transient where an edge is missing
+FIRST_CHECK_NS = 20.0         # first pause to count edges
+CHECK_NS      = 2.0           # pause interval
+MARGIN_NS     = 1.0           # run on past the last counted edge
 EDGE_PS       = 50            # rise and fall of the reset and token sources
 COUNT         = wordmap.DROPPED + wordmap.MEASURED + 1   # data completions counted
 FIRST         = wordmap.DROPPED + 1                      # first measured revolution
@@ -30,7 +33,7 @@ TOLERANCE     = 0.1           # a rail's level within this share of the supply o
 MODEL_UNITS   = 1000.0        # event-model time allowed for the reset state to settle
 
 FIGURES = ("cycle_rtz_ns", "cycle_rto_ns", "cycle_twin_ns", "speedup_rtz", "speedup_rto",
-           "rto_cycle_ratio", "code_errors", "silent_rails")
+           "rto_cycle_ratio", "code_errors", "silent_rails", "stop_ns")
 
 
 class BenchError(RuntimeError):
@@ -69,6 +72,54 @@ def expected_words(stages: int) -> dict[int, tuple[int, ...]]:
     """Stage 0's word in each measured revolution, by the map's sequence."""
     measured = wordmap.stage0_words(wordmap.RING_MAP, stages)
     return {FIRST + k: word for k, word in enumerate(measured)}
+
+
+# ----------------------------------------------------------------------------------------
+# Transient, stopped from counted edges
+# ----------------------------------------------------------------------------------------
+def transient(step_ps: int = STEP_PS, limit_ns: float = LIMIT_NS,
+              first_check_ns: float = FIRST_CHECK_NS, ring_set=RINGS) -> list[str]:
+    """Control lines that run the transient in pauses of CHECK_NS, count each ring's spacer
+    completions after the token from DONE's samples (no measure, which would fail while the
+    edges are missing), and stop MARGIN_NS after the last ring's COUNT-th one. A count is a
+    mean times a length, so it is compared with COUNT less a half. A resume after the
+    transient has ended would run it again, so the loop leaves at LIMIT_NS."""
+    lines = ["* transient in pauses, stopped from counted edges",
+             f"let limit = {limit_ns:g}n",
+             f"let next = {first_check_ns:g}n",
+             "stop when time > $&next",
+             f"tran {step_ps}p {limit_ns:g}n 0 {step_ps}p",
+             "let running = 1",
+             "while running eq 1",
+             "  let last = time[length(time) - 1]",
+             "  let m = length(time) - 1",
+             "  let k = length(time) - 2",
+             f"  let after = time[1,$&m] gt {TOKEN_AT_NS}n",
+             "  let counted = 1"]
+    for ring in ring_set:
+        _, back = edges(ring)
+        now, before = "state[1,$&m]", "state[0,$&k]"
+        change = f"({before} gt {now})" if back == "fall" else f"({now} gt {before})"
+        lines += [f"  let state = v({done(ring)}) gt v(half)",
+                  f"  let spacers = {change} * after",
+                  "  let counted = counted and (mean(spacers) * length(spacers) gt "
+                  f"{COUNT - 0.5})"]
+    lines += ["  delete all",
+              "  if last ge limit * 0.9999",
+              "    let running = 0",
+              "  else",
+              "    if counted",
+              f"      let next = last + {MARGIN_NS:g}n",
+              "      let running = 0",
+              "    else",
+              f"      let next = last + {CHECK_NS:g}n",
+              "    end",
+              "    stop when time > $&next",
+              "    resume",
+              "  end",
+              "end",
+              "let stop_ns = time[length(time) - 1] * 1e9"]
+    return lines
 
 
 # ----------------------------------------------------------------------------------------
@@ -212,7 +263,7 @@ def port_order(design: rings.Block, routed: list[str]) -> list[str]:
 
 
 def deck(design: rings.Block, header: list[str], ports: list[str], step_ps: int = STEP_PS,
-         stop_ns: float = STOP_NS, routed_nets: set[str] | None = None) -> str:
+         limit_ns: float = LIMIT_NS, routed_nets: set[str] | None = None) -> str:
     """The bench deck. ROUTED_NETS, the routed netlist's nets where given, must hold every
     net that the .nodeset names, because ngspice skips a .nodeset of a missing node in
     silence."""
@@ -236,8 +287,7 @@ def deck(design: rings.Block, header: list[str], ports: list[str], step_ps: int 
         node = net if net in outputs else f"xdut.{net}"
         nodes.append(f"v({node.lower()})={level(state[net])}")
     lines += wrap(".nodeset " + " ".join(nodes))
-    lines += ["", ".control",
-              f"tran {step_ps}p {stop_ns:g}n 0 {step_ps}p"]
+    lines += ["", ".control"] + transient(step_ps, limit_ns) + [""]
     lines += counting(design.stages)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -285,10 +335,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("netlist", type=Path, help="the routed netlist (6_final.v), for its port order")
     ap.add_argument("--out", type=Path, default=Path("build/block/bench.sp"))
     ap.add_argument("--step-ps", type=int, default=STEP_PS, help="maximum time step, ps")
-    ap.add_argument("--stop-ns", type=float, default=STOP_NS, help="end of the transient, ns")
+    ap.add_argument("--limit-ns", type=float, default=LIMIT_NS,
+                    help="end of the transient where an edge is missing, ns")
     args = ap.parse_args(argv)
-    if args.step_ps <= 0 or args.stop_ns <= TOKEN_AT_NS + TOKEN_NS:
-        print(f"uvring.ring.bench: step {args.step_ps} ps or stop {args.stop_ns:g} ns out of "
+    if args.step_ps <= 0 or args.limit_ns <= FIRST_CHECK_NS:
+        print(f"uvring.ring.bench: step {args.step_ps} ps or limit {args.limit_ns:g} ns out of "
               f"range", file=sys.stderr)
         return 2
     try:
@@ -296,20 +347,21 @@ def main(argv: list[str] | None = None) -> int:
         routed = list(module["ports"])
         design = rings.block()
         header = [f"Generated by uvring.ring.bench (python3 -m uvring.ring.bench --step-ps "
-                  f"{args.step_ps} --stop-ns {args.stop_ns:g}); do not edit.",
-                  f"Maximum step {args.step_ps} ps, stop {args.stop_ns:g} ns; reset held "
+                  f"{args.step_ps} --limit-ns {args.limit_ns:g}); do not edit.",
+                  f"Maximum step {args.step_ps} ps; stop {MARGIN_NS:g} ns after the last counted "
+                  f"edge, checked every {CHECK_NS:g} ns, {args.limit_ns:g} ns at most; reset held "
                   f"{RESET_NS:g} ns, "
                   f"each TOKEN held {TOKEN_NS:g} ns from {TOKEN_AT_NS:g} ns.",
                   f"Periods from data completions {FIRST} and {COUNT} of DONE; words of "
                   f"revolutions {FIRST} to {FIRST + wordmap.MEASURED - 1}."]
-        text = deck(design, header, routed, args.step_ps, args.stop_ns,
+        text = deck(design, header, routed, args.step_ps, args.limit_ns,
                     set(module.get("netnames", {})))
     except (BenchError, CensusError, ModelError, rings.RingError, wordmap.MapError) as exc:
         print(f"uvring.ring.bench: {exc}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
-    print(f"{args.out}: ring bench, step {args.step_ps} ps, stop {args.stop_ns:g} ns")
+    print(f"{args.out}: ring bench, step {args.step_ps} ps, limit {args.limit_ns:g} ns")
     return 0
 
 
