@@ -483,11 +483,14 @@ items as the whole run below, to the four significant figures that signoff print
 The bench holds each ring's reset for 2 ns and each TOKEN for 2 ns from 2.5 ns (0.4 ns did not
 start the extracted twin in the trial). A .nodeset puts every net of the written rings at its
 level in the reset state, taken from the event model of uvring/ring/model.py, so the
-operating point starts from a state that the circuit holds. The transient runs to 60 ns with
-a 50 ps maximum step. That window covers the last counted edge at the slower corner with
-margin: the twin's eighth data completion came at 31.92 ns (tt) and 48.85 ns (ss), its spacer
-completion about half a period later. A deck can't tell its corner, so the tt run pays the ss
-window.
+operating point starts from a state that the circuit holds. The transient has a 50 ps maximum
+step, and its window is set from counted edges. It pauses at 20 ns and every 2 ns after,
+counts each ring's spacer completions after the token from DONE's samples, and stops 1 ns
+after every ring has its eighth, the last edge that the bench measures. The count uses no
+measure, which would fail while the edges are still missing. A ring that stops lets the
+transient run on to 80 ns, where its measures fail. The twin's eighth data completion came at
+31.92 ns (tt) and 48.85 ns (ss), and the bench stopped at 35.0 ns and 53.1 ns; it prints its
+stop time as stop_ns.
 
 The bench measures each ring at DONE's crossings of half the supply after the token. A data
 completion is a rising DONE in rtz and twin and a falling DONE in rto. The period is (data
@@ -503,42 +506,46 @@ to its failing value, because a `let` that reads a failed measure leaves its tar
 Each run of the bench may take 20 minutes (minutes = 20 in its [[bench]] entry).
 
 tests/test_ring_bench.py replays stage-0 traces from PWL sources, without the block, through the
-same measure and let lines in ngspice. The good trace gives its known periods (2.5 ns, 2.4 ns
-and 3.75 ns, speed-ups 1.5 and 1.5625) with no error. One bad word (bit 0 on both rails in
+same transient loop and the same measure and let lines in ngspice. The good trace gives its
+known periods (2.5 ns, 2.4 ns and 3.75 ns, speed-ups 1.5 and 1.5625) with no error, and its
+transient stops between 1 ns and 3 ns after the last counted edge. One bad word (bit 0 on both rails in
 revolution 5, in each ring) gives code_errors 1. A rail that never switches gives silent_rails
 1. A ring that stops after six revolutions leaves its period, its speed-up and
-rto_cycle_ratio at 0 and counts revolution 7's two words as errors. A missing trace (rto_qf2
+rto_cycle_ratio at 0, counts revolution 7's two words as errors, and runs the transient to its
+limit. A missing trace (rto_qf2
 or twin_done) counts the ten words it touches. A bad word in revolution 2, outside the window,
-is not counted. On the extracted block, a probe deck cut at 6 ns (`python3 -m uvring.ring.bench
-build/block/6_final.v --stop-ns 6`, run by `signoff sim` at tt at commit dd8e813) printed
+is not counted. On the extracted block, a probe deck whose transient ended at 6 ns (written by
+the generator of commit dd8e813 with `--stop-ns 6`, run by `signoff sim` at tt) printed
 code_errors 30, silent_rails 24 and every period, speed-up and ratio at 0, and signoff voided
 the run for the errors of the lets that read the failed measures.
 
 ### 9.2 Figures
 
-The figures below come from the whole run at commit c10ba5c (`taskset -c 6,7 signoff run
+The figures below come from the whole run at commit 72ecd1c (`taskset -c 6,7 signoff run
 signoff/uvring.toml`, cores 6 and 7), on the block from `taskset -c 6,7 make block JOBS=2` at
-commit d91221e, whose ring sources are those of c10ba5c. Each corner ran on one thread. The
-2-core CI run at commit f119825 (section 11) routed the block again and printed the same
-figures.
+commit d91221e, whose ring sources are those of 72ecd1c. Each corner ran on one thread.
 
 | figure | tt | ss |
 |---|---|---|
-| cycle_rtz_ns | 2.7496 | 4.3708 |
-| cycle_rto_ns | 2.7392 | 4.3649 |
-| cycle_twin_ns | 4.1165 | 6.5485 |
-| speedup_rtz | 1.4971 | 1.4982 |
-| speedup_rto | 1.5028 | 1.5003 |
-| rto_cycle_ratio | 0.9962 | 0.9986 |
+| cycle_rtz_ns | 2.7504 | 4.3689 |
+| cycle_rto_ns | 2.7338 | 4.3653 |
+| cycle_twin_ns | 4.1140 | 6.5470 |
+| speedup_rtz | 1.4958 | 1.4986 |
+| speedup_rto | 1.5049 | 1.4998 |
+| rto_cycle_ratio | 0.9940 | 0.9992 |
 | code_errors | 0 | 0 |
 | silent_rails | 0 of 24 | 0 of 24 |
+| stop_ns | 35.0 | 53.1 |
 
-These lie within 0.1% of the review run at d91221e (rtz and twin equal to the fourth decimal,
-rto's period 0.04% longer at tt and 0.08% at ss). The custom rings run about 1.5 times as fast as the
-twin at both corners, under the study's goal of 1.6. At gate level (section 8) twin / rtz was
-1.543 and twin / rto 1.541; after extraction they are 1.497 and 1.503 at tt. Against the
-gate-level periods of section 8, which carry no wire, the extracted periods are 24% (rtz), 23%
-(rto) and 20% (twin) longer.
+The earlier deck ran to a fixed 60 ns (whole run at commit c10ba5c, and the 2-core CI run at
+f119825 of section 11, which routed the block again). Its figures differ from these by at most
+0.20% (cycle_rto_ns at tt, 2.7392 ns) and 0.14% in a speed-up (speedup_rto at tt, 1.5028),
+because the pauses place other time points. The review run at d91221e ran to a fixed stop as
+well: these figures lie within 0.16% of its periods and 0.15% of its speed-ups. The custom
+rings run about 1.5 times as fast as the twin at both corners, under the study's goal of 1.6.
+At gate level (section 8) twin / rtz was 1.543 and twin / rto 1.541; after extraction they are
+1.496 and 1.505 at tt. Against the gate-level periods of section 8, which carry no wire, the
+extracted periods are 24% (rtz), 23% (rto) and 20% (twin) longer.
 
 The wiring each ring carries was summed from the extracted netlist by `python3 -m
 uvring.ring.wiring NETLIST`, on build/extracted/uv_ringtop.spice (`signoff extract
@@ -555,54 +562,54 @@ the ring, and the rest is listed apart. The total equals signoff's pex figure.
 | supplies and fill | 604 |
 | total | 3,377 |
 
-A second simulation at one point, the bench at tt with a 5 ps maximum step and a 40 ns window
-(`taskset -c 6 make bench-fine`, outside CI, at commit d482de9, through signoff/ring_fine.toml,
-which adds the 5 ps deck as a bench of 60 minutes), gave the figures below beside the 50 ps
-run. It took 1,579 s of wall time on one thread, 1,589,704 kB of peak memory and 8,026 time
-points.
+A second simulation at one point, the bench at tt with a 5 ps maximum step and a fixed 40 ns
+window (`taskset -c 6 make bench-fine`, outside CI, at commit d482de9, through
+signoff/ring_fine.toml, which adds the 5 ps deck as a bench of 60 minutes), gave the figures
+below beside the 50 ps run. It took 1,579 s of wall time on one thread, 1,589,704 kB of peak
+memory and 8,026 time points.
 
 | figure | tt, 50 ps | tt, 5 ps | 50 ps against 5 ps |
 |---|---|---|---|
-| cycle_rtz_ns | 2.7496 | 2.6823 | +2.5% |
-| cycle_rto_ns | 2.7392 | 2.6693 | +2.6% |
-| cycle_twin_ns | 4.1165 | 4.0592 | +1.4% |
-| speedup_rtz | 1.4971 | 1.5134 | -1.1% |
-| speedup_rto | 1.5028 | 1.5207 | -1.2% |
-| rto_cycle_ratio | 0.9962 | 0.9952 | +0.1% |
+| cycle_rtz_ns | 2.7504 | 2.6823 | +2.5% |
+| cycle_rto_ns | 2.7338 | 2.6693 | +2.4% |
+| cycle_twin_ns | 4.1140 | 4.0592 | +1.4% |
+| speedup_rtz | 1.4958 | 1.5134 | -1.2% |
+| speedup_rto | 1.5049 | 1.5207 | -1.0% |
+| rto_cycle_ratio | 0.9940 | 0.9952 | -0.1% |
 | code_errors, silent_rails | 0, 0 | 0, 0 | |
 
-CI uses the 50 ps step. It lengthens the custom rings' periods by 2.5% to 2.6% and the twin's
-by 1.4%, so it understates both speed-ups by about 1.1%: at 5 ps they are 1.513 and 1.521, still
-under 1.6. The 5 ps figures lie within 0.12% of the review run's at 5 ps (rtz and twin equal to
+CI uses the 50 ps step. It lengthens the custom rings' periods by 2.4% to 2.5% and the twin's
+by 1.4%, so it understates both speed-ups by 1.0% to 1.2%: at 5 ps they are 1.513 and 1.521,
+still under 1.6. The 5 ps figures lie within 0.12% of the review run's at 5 ps (rtz and twin equal to
 the fourth decimal).
 
 ### 9.3 Cost
 
 Each corner of the bench alone (`taskset -c N signoff sim signoff/uvring.toml ring --corner C
--j 1`, with the deck of commit c10ba5c, tt on core 6 and ss on core 7 at once)
-took the wall time and peak memory below, extraction of the block included. The machine was
-shared with other runs on other cores.
+-j 1`, tt on core 6 and ss on core 7 at once) took the wall time and peak memory below,
+extraction of the block included, with the deck of commit 72ecd1c and with the earlier deck of
+commit c10ba5c that ran to a fixed 60 ns. The machine was shared with other runs on other
+cores.
 
-| corner | wall time, one thread | peak memory |
-|---|---|---|
-| tt | 487 s | 618,140 kB |
-| ss | 389 s | 618,572 kB |
+| corner | window | wall time, one thread | peak memory |
+|---|---|---|---|
+| tt | to 35.0 ns from counted edges | 304 s | 675,676 kB |
+| ss | to 53.1 ns from counted edges | 364 s | 675,416 kB |
+| tt | fixed 60 ns | 487 s | 618,140 kB |
+| ss | fixed 60 ns | 389 s | 618,572 kB |
 
-Both runs stored about 1,230 time points (1,232 at tt, 1,226 at ss), which the 50 ps step
-sets over the 60 ns window. Why tt took 25% longer was not found.
+The fixed window stored 1,232 time points at tt and 1,226 at ss, so why tt took 25% longer
+than ss there was not found. The deck with pauses took about 57,000 kB more memory, which was
+not looked into.
 
 A whole `signoff run` pays for the bench once: the spec check runs each corner once
 (build/signoff/uvring/spec/ring), and logic's item uv_ringtop/bench reads those runs. The
 faults check does not run the bench: c2s_wakes_at_0 names its cell (fails =
 "logic:uv_c2s_1/*") and was caught by logic:uv_c2s_1/tt/liberty/Q, and node_x_cut was caught by
-lvs; the check took 21 s. The whole run took 535 s of wall time on cores 6 and 7, and 505 s in
-the 2-core CI run of section 11.
-After signoff/pending dropped the rows that the bench meets, a whole run at commit d482de9 on
-one core (`taskset -c 7 signoff run signoff/uvring.toml`, beside the 5 ps run on core 6) ended
-`SIGNOFF OPEN`: spec passed code_errors, speedup_rtz, speedup_rto and silent_rails at tt and
-ss, and only keeper_margin, the 20 removal items of arcs and the six undrawn cells' area goals
-stood open, all on the pending list. On one core it took 1,213 s, of which spec took 1,084 s
-with both corners of the bench sharing the core.
+lvs; the check took 21 s (20 s at 72ecd1c). The whole run at commit 72ecd1c took 502 s of
+wall time on cores 6 and 7 and ended `SIGNOFF OPEN` (section 11). On one core, a whole run at
+commit d482de9 with the fixed window (`taskset -c 7 signoff run signoff/uvring.toml`) took
+1,213 s, past the 18 min that the signoff run is given on 2 cores.
 
 ## 10 Layout of the repository
 
@@ -683,7 +690,10 @@ other cores. Its stages took the wall times below, 1,277 s (21.3 min) in all, an
 The whole signoff run took 505 s against 168 s without the bench at commit 1207fea, within its
 18 min. Its checks ran side by side: logic and spec 478 s (the bench at tt and ss at once, one
 thread each), arcs 484 s, drc 396 s, routed 386 s, lvs and pex 38 s, faults 21 s. The peak
-memory of the CI run was 755,432 kB (a step of the flow); each corner of the bench took at
-most 618,572 kB (section 9.3). An earlier whole run at commit c10ba5c on the same cores (`taskset -c 6,7
-signoff run signoff/uvring.toml`) took 535 s and ended `SIGNOFF FAIL`, only because
-signoff/pending still listed the three spec rows that the bench met.
+memory of the CI run was 755,432 kB (a step of the flow). That run's bench ran to a fixed
+60 ns, and each of its corners took at most 618,572 kB alone (section 9.3). With the window set from
+counted edges (commit 72ecd1c), the whole `taskset -c 6,7 signoff run signoff/uvring.toml`
+took 502 s (logic and spec 472 s, arcs 480 s, lvs and pex 97 s, faults 20 s) and ended
+`SIGNOFF OPEN`. The whole CI was not run again at that commit. An earlier whole run at commit
+c10ba5c on the same cores took 535 s and ended `SIGNOFF FAIL`, only because signoff/pending
+still listed the three spec rows that the bench met.
