@@ -461,22 +461,22 @@ three files under build/block that are not committed:
 
 The schematic holds no subcircuit of its own: signoff takes the cells' from cdl/ and the kit.
 The kit's subcircuits put the output first (sg13g2_or2_1 X A B VDD VSS) and the uv cells keep
-the order of their CDL, so the writer reads each .SUBCKT line and connects by pin name. It
-fails on a pin that is not connected, a pin that the cell lacks, a constant tie and a cell
-with no subcircuit. The ports are those of the routed module in its own order, which
-OpenROAD writes sorted by name, followed by VDD and VSS. The [[cell]] entry names them, and a
-test holds that list equal to the writer's ports sorted by name. The block has no Liberty function, so its
+the order of their CDL, so the writer reads each .SUBCKT line and connects by pin name. It fails
+on a pin that is not connected, a pin that the cell lacks, a constant tie and a cell with no
+subcircuit. The ports are those of the routed module in its own order, which OpenROAD writes
+sorted by name, followed by VDD and VSS. The [[cell]] entry names them, and a test holds that
+list equal to the writer's ports sorted by name. The block has no Liberty function, so its
 verilog is empty and the bench `ring` stands in for logic and arcs. In the whole run below lvs
 matched 4,688 devices and 35 ports, pex found 3,377 fF of wiring, and the lef check passed the
 abstract (151.68 um x 151.20 um, 35 pins, no metal outside a PIN or OBS).
 
 `[spice] options = "klu"` is set because ngspice's default solver had not finished the block's
 operating point after 13.6 min in the ring flow trial. It applies to every simulation of the
-configuration. signoff's own arcs and logic decks of the five cells already carry `klu` in
-their option lines, so for them the setting only repeats it: a run of arcs and logic without
-it (`signoff run --only arcs,logic` on a copy of the configuration with no [spice] table and
-no uv_ringtop, on the tree of commit 61b8a9b) printed the same text in all 325 arcs items and 29 logic
-items as the whole run below, to the four significant figures that signoff prints.
+configuration. signoff's own arcs and logic decks of the five cells already carry `klu` in their
+option lines, so for them the setting only repeats it: a run of arcs and logic without it
+(`signoff run --only arcs,logic` on a copy of the configuration with no [spice] table and no
+uv_ringtop, on the tree of commit 61b8a9b) printed the same text in all 325 arcs items and 29
+logic items as the whole run below, to the four significant figures that signoff prints.
 
 ### 9.1 The bench
 
@@ -508,16 +508,15 @@ Each run of the bench may take 20 minutes (minutes = 20 in its [[bench]] entry).
 tests/test_ring_bench.py replays stage-0 traces from PWL sources, without the block, through the
 same transient loop and the same measure and let lines in ngspice. The good trace gives its
 known periods (2.5 ns, 2.4 ns and 3.75 ns, speed-ups 1.5 and 1.5625) with no error, and its
-transient stops between 1 ns and 3 ns after the last counted edge. One bad word (bit 0 on both rails in
-revolution 5, in each ring) gives code_errors 1. A rail that never switches gives silent_rails
-1. A ring that stops after six revolutions leaves its period, its speed-up and
+transient stops between 1 ns and 3 ns after the last counted edge. One bad word (bit 0 on both
+rails in revolution 5, in each ring) gives code_errors 1. A rail that never switches gives
+silent_rails 1. A ring that stops after six revolutions leaves its period, its speed-up and
 rto_cycle_ratio at 0, counts revolution 7's two words as errors, and runs the transient to its
-limit. A missing trace (rto_qf2
-or twin_done) counts the ten words it touches. A bad word in revolution 2, outside the window,
-is not counted. On the extracted block, a probe deck whose transient ended at 6 ns (written by
-the generator of commit dd8e813 with `--stop-ns 6`, run by `signoff sim` at tt) printed
-code_errors 30, silent_rails 24 and every period, speed-up and ratio at 0, and signoff voided
-the run for the errors of the lets that read the failed measures.
+limit. A missing trace (rto_qf2 or twin_done) counts the ten words it touches. A bad word in
+revolution 2, outside the window, is not counted. On the extracted block, a probe deck whose
+transient ended at 6 ns (written by the generator of commit dd8e813 with `--stop-ns 6`, run by
+`signoff sim` at tt) printed code_errors 30, silent_rails 24 and every period, speed-up and
+ratio at 0, and signoff voided the run for the errors of the lets that read the failed measures.
 
 ### 9.2 Figures
 
@@ -578,9 +577,9 @@ memory and 8,026 time points.
 | rto_cycle_ratio | 0.9940 | 0.9952 | -0.1% |
 | code_errors, silent_rails | 0, 0 | 0, 0 | |
 
-CI uses the 50 ps step. It lengthens the custom rings' periods by 2.4% to 2.5% and the twin's
-by 1.4%, so it understates both speed-ups by 1.0% to 1.2%: at 5 ps they are 1.513 and 1.521,
-still under 1.6. The 5 ps figures lie within 0.12% of the review run's at 5 ps (rtz and twin equal to
+CI uses the 50 ps step. It lengthens the custom rings' periods by 2.4% to 2.5% and the twin's by
+1.4%, so it understates both speed-ups by 1.0% to 1.2%: at 5 ps they are 1.513 and 1.521, still
+under 1.6. The 5 ps figures lie within 0.12% of the review run's at 5 ps (rtz and twin equal to
 the fourth decimal).
 
 ### 9.3 Cost
@@ -690,10 +689,10 @@ other cores. Its stages took the wall times below, 1,277 s (21.3 min) in all, an
 The whole signoff run took 505 s against 168 s without the bench at commit 1207fea, within its
 18 min. Its checks ran side by side: logic and spec 478 s (the bench at tt and ss at once, one
 thread each), arcs 484 s, drc 396 s, routed 386 s, lvs and pex 38 s, faults 21 s. The peak
-memory of the CI run was 755,432 kB (a step of the flow). That run's bench ran to a fixed
-60 ns, and each of its corners took at most 618,572 kB alone (section 9.3). With the window set from
-counted edges (commit 72ecd1c), the whole `taskset -c 6,7 signoff run signoff/uvring.toml`
-took 502 s (logic and spec 472 s, arcs 480 s, lvs and pex 97 s, faults 20 s) and ended
-`SIGNOFF OPEN`. The whole CI was not run again at that commit. An earlier whole run at commit
-c10ba5c on the same cores took 535 s and ended `SIGNOFF FAIL`, only because signoff/pending
-still listed the three spec rows that the bench met.
+memory of the CI run was 755,432 kB (a step of the flow). That run's bench ran to a fixed 60 ns,
+and each of its corners took at most 618,572 kB alone (section 9.3). With the window set from
+counted edges (commit 72ecd1c), the whole `taskset -c 6,7 signoff run signoff/uvring.toml` took
+502 s (logic and spec 472 s, arcs 480 s, lvs and pex 97 s, faults 20 s) and ended
+`SIGNOFF OPEN`. The whole CI was not run again at that commit. An earlier whole run at commit c10ba5c on
+the same cores took 535 s and ended `SIGNOFF FAIL`, only because signoff/pending still listed
+the three spec rows that the bench met.
