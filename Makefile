@@ -95,7 +95,7 @@ block-views: | $(VENV_DONE)
 
 # the ring bench at tt with a 5 ps maximum step, beside the 50 ps figures (outside CI)
 bench-fine: | $(VENV_DONE)
-	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --step-ps 5 --stop-ns 40 \
+	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --step-ps 5 --limit-ns 60 \
 	  --out $(BLOCK)/bench_5ps.sp
 	$(SIGNOFF) sim signoff/ring_fine.toml ring_fine --corner tt
 
