@@ -483,7 +483,9 @@ logic items as the whole run below, to the four significant figures that signoff
 The bench holds each ring's reset for 2 ns and each TOKEN for 2 ns from 2.5 ns (0.4 ns did not
 start the extracted twin in the trial). A .nodeset puts every net of the written rings at its
 level in the reset state, taken from the event model of uvring/ring/model.py, so the
-operating point starts from a state that the circuit holds. The transient has a 50 ps maximum
+operating point starts from a state that the circuit holds. ngspice skips a .nodeset of a
+missing node in silence, so the generator refuses a net that the routed netlist lacks. The
+transient has a 50 ps maximum
 step, and its window is set from counted edges. It pauses at 20 ns and every 2 ns after,
 counts each ring's spacer completions after the token from DONE's samples, and stops 1 ns
 after every ring has its eighth, the last edge that the bench measures. The count uses no
