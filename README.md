@@ -563,11 +563,12 @@ the ring, and the rest is listed apart. The total equals signoff's pex figure.
 | supplies and fill | 604 |
 | total | 3,377 |
 
-A second simulation at one point, the bench at tt with a 5 ps maximum step and a fixed 40 ns
-window (`taskset -c 6 make bench-fine`, outside CI, at commit d482de9, through
-signoff/ring_fine.toml, which adds the 5 ps deck as a bench of 60 minutes), gave the figures
-below beside the 50 ps run. It took 1,579 s of wall time on one thread, 1,589,704 kB of peak
-memory and 8,026 time points.
+A second simulation at one point, the bench at tt with a 5 ps maximum step (`taskset -c 6 make
+bench-fine`, outside CI, through signoff/ring_fine.toml, which adds the 5 ps deck as a bench of
+60 minutes), gave the figures below beside the 50 ps run. It ran twice: at commit c41b5b5 with
+the window from counted edges (stop_ns 35.0, 1,145 s of wall time on one thread, 1,837,776 kB
+of peak memory), and at commit d482de9 to a fixed 40 ns (1,579 s, 1,589,704 kB, 8,026 time
+points). Both printed the same figures to the fifth digit, so at 5 ps the pauses move nothing.
 
 | figure | tt, 50 ps | tt, 5 ps | 50 ps against 5 ps |
 |---|---|---|---|
