@@ -696,6 +696,6 @@ memory of the CI run was 755,432 kB (a step of the flow). That run's bench ran t
 and each of its corners took at most 618,572 kB alone (section 9.3). With the window set from
 counted edges (commit 72ecd1c), the whole `taskset -c 6,7 signoff run signoff/uvring.toml` took
 502 s (logic and spec 472 s, arcs 480 s, lvs and pex 97 s, faults 20 s) and ended
-`SIGNOFF OPEN`. The whole CI was not run again at that commit. An earlier whole run at commit c10ba5c on
-the same cores took 535 s and ended `SIGNOFF FAIL`, only because signoff/pending still listed
-the three spec rows that the bench met.
+`SIGNOFF OPEN`. The whole CI was not run again at that commit. An earlier whole run at commit
+c10ba5c on the same cores took 535 s and ended `SIGNOFF FAIL`, only because signoff/pending
+still listed the three spec rows that the bench met.
