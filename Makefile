@@ -23,7 +23,7 @@ JOBS ?= $(shell nproc)
 VIEWS := cdl lef verilog
 comma := ,
 
-.PHONY: all venv venv-stage cells ring gatesim block block-flow extracted charz lib check test signoff views clean
+.PHONY: all venv venv-stage cells ring gatesim block block-flow block-views bench-fine extracted charz lib check test signoff views clean
 
 all: cells
 
@@ -116,6 +116,20 @@ block-flow: $(RING_NETLIST) cells | $(VENV_DONE)
 	  --lib lib/uvring_ss.lib --corner ss
 	$(PYTHON) -m uvring.ring.block --route-json $(BLOCK_LOGS)/5_2_route.json \
 	  --finish-json $(BLOCK_LOGS)/6_report.json --run "commit $(COMMIT), make block"
+	$(MAKE) --no-print-directory block-views
+
+# the block as a signoff cell: its schematic and ring bench from 6_final.v, its abstract LEF
+block-views: | $(VENV_DONE)
+	$(PYTHON) -m uvring.ring.schematic $(BLOCK)/6_final.v --out $(BLOCK)/uv_ringtop.cdl
+	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --out $(BLOCK)/bench.sp
+	BLOCK_ODB=$(BLOCK)/6_final.odb BLOCK_LEF=$(BLOCK)/uv_ringtop.lef \
+	  openroad -no_init -no_splash -exit flow/ring/abstract_lef.tcl
+
+# the ring bench at tt with a 5 ps maximum step, beside the 50 ps figures (outside CI)
+bench-fine: | $(VENV_DONE)
+	$(PYTHON) -m uvring.ring.bench $(BLOCK)/6_final.v --step-ps 5 --limit-ns 60 \
+	  --out $(BLOCK)/bench_5ps.sp
+	$(SIGNOFF) sim signoff/ring_fine.toml ring_fine --corner tt
 
 # netlists that `signoff extract` writes, which the characteriser reads
 extracted: cells

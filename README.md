@@ -668,7 +668,173 @@ bubble-limited at their bench periods, and the worst pair was stages 3 and 0 in 
 1.939 ns, 1.977 ns and 2.916 ns). `make sweep`, outside CI, runs the bench for N = 3, 4, 6 and 7.
 The method, the gate classes' parts of f and b and the sweep are in doc/study.rst.
 
-## 9 Layout of the repository
+## 9 The rings after extraction
+
+signoff takes the routed block as a cell, uv_ringtop in signoff/uvring.toml (row = false), and
+runs the ring bench on its extracted netlist at tt and ss. After the flow, `make block` writes
+three files under build/block that are not committed:
+
+| file | written by | what it is |
+|---|---|---|
+| uv_ringtop.cdl | uvring.ring.schematic | the top subcircuit from 6_final.v (read by yosys), each instance's pins mapped by name onto its cell's subcircuit in cdl/ or the kit's CDL |
+| uv_ringtop.lef | flow/ring/abstract_lef.tcl | OpenROAD's abstract LEF of 6_final.odb |
+| bench.sp | uvring.ring.bench | the ring bench deck |
+
+The schematic holds no subcircuit of its own: signoff takes the cells' from cdl/ and the kit.
+The kit's subcircuits put the output first (sg13g2_or2_1 X A B VDD VSS) and the uv cells keep
+the order of their CDL, so the writer reads each .SUBCKT line and connects by pin name. It fails
+on a pin that is not connected, a pin that the cell lacks, a constant tie and a cell with no
+subcircuit. The ports are those of the routed module in its own order, which OpenROAD writes
+sorted by name, followed by VDD and VSS. The [[cell]] entry names them, and a test holds that
+list equal to the writer's ports sorted by name. The block has no Liberty function, so its
+verilog is empty and the bench `ring` stands in for logic and arcs. In the whole run below lvs
+matched 4,688 devices and 35 ports, pex found 3,377 fF of wiring, and the lef check passed the
+abstract (151.68 um x 151.20 um, 35 pins, no metal outside a PIN or OBS).
+
+`[spice] options = "klu"` is set because ngspice's default solver had not finished the block's
+operating point after 13.6 min in the ring flow trial. It applies to every simulation of the
+configuration. signoff's own arcs and logic decks of the five cells already carry `klu` in their
+option lines, so for them the setting only repeats it: a run of arcs and logic without it
+(`signoff run --only arcs,logic` on a copy of the configuration with no [spice] table and no
+uv_ringtop, on the tree of commit 61b8a9b) printed the same text in all 325 arcs items and 29
+logic items as the whole run below, to the four significant figures that signoff prints.
+
+### 9.1 The bench
+
+The bench holds each ring's reset for 2 ns and each TOKEN for 2 ns from 2.5 ns (0.4 ns did not
+start the extracted twin in the trial). A .nodeset puts every net of the written rings at its
+level in the reset state, taken from the event model of uvring/ring/model.py, so the
+operating point starts from a state that the circuit holds. ngspice skips a .nodeset of a
+missing node in silence, so the generator refuses a net that the routed netlist lacks. The
+transient has a 50 ps maximum
+step, and its window is set from counted edges. It pauses at 20 ns and every 2 ns after,
+counts each ring's spacer completions after the token from DONE's samples, and stops 1 ns
+after every ring has its eighth, the last edge that the bench measures. The count uses no
+measure, which would fail while the edges are still missing. A ring that stops lets the
+transient run on to 80 ns, where its measures fail. The twin's eighth data completion came at
+31.92 ns (tt) and 48.85 ns (ss), and the bench stopped at 35.0 ns and 53.1 ns; it prints its
+stop time as stop_ns.
+
+The bench measures each ring at DONE's crossings of half the supply after the token. A data
+completion is a rising DONE in rtz and twin and a falling DONE in rto. The period is (data
+completion 8 - data completion 3) / 5, which spans revolutions 3 to 7. At each data completion
+of those revolutions the eight stage-0 rails must lie within 10% of the supply of the levels
+that carry the map's word, and at each spacer completion all eight must lie at the spacer.
+The rail levels of a word come from the writer's rule (uvring.ring.wordmap.code_word), not
+from a second copy. code_errors counts the words that fail, 30 at most (five data and five
+spacer words in each ring). A rail is silent when it is never at its active level at a data
+completion or never at the spacer; silent_rails counts them, and a project row in
+signoff/uvring.toml (max 0) fails the bench unless it is 0. Every flag and figure is first set
+to its failing value, because a `let` that reads a failed measure leaves its target as it was.
+Each run of the bench may take 20 minutes (minutes = 20 in its [[bench]] entry).
+
+tests/test_ring_bench.py replays stage-0 traces from PWL sources, without the block, through the
+same transient loop and the same measure and let lines in ngspice. The good trace gives its
+known periods (2.5 ns, 2.4 ns and 3.75 ns, speed-ups 1.5 and 1.5625) with no error, and its
+transient stops between 1 ns and 3 ns after the last counted edge. One bad word (bit 0 on both
+rails in revolution 5, in each ring) gives code_errors 1. A rail that never switches gives
+silent_rails 1. A ring that stops after six revolutions leaves its period, its speed-up and
+rto_cycle_ratio at 0, counts revolution 7's two words as errors, and runs the transient to its
+limit. A missing trace (rto_qf2 or twin_done) counts the ten words it touches. A bad word in
+revolution 2, outside the window, is not counted. On the extracted block, a probe deck whose
+transient ended at 6 ns (written by the generator of commit dd8e813 with `--stop-ns 6`, run by
+`signoff sim` at tt) printed code_errors 30, silent_rails 24 and every period, speed-up and
+ratio at 0, and signoff voided the run for the errors of the lets that read the failed measures.
+
+### 9.2 Figures
+
+The figures below come from the whole run at commit 72ecd1c (`taskset -c 6,7 signoff run
+signoff/uvring.toml`, cores 6 and 7), on the block from `taskset -c 6,7 make block JOBS=2` at
+commit d91221e, whose ring sources are those of 72ecd1c. Each corner ran on one thread.
+
+| figure | tt | ss |
+|---|---|---|
+| cycle_rtz_ns | 2.7504 | 4.3689 |
+| cycle_rto_ns | 2.7338 | 4.3653 |
+| cycle_twin_ns | 4.1140 | 6.5470 |
+| speedup_rtz | 1.4958 | 1.4986 |
+| speedup_rto | 1.5049 | 1.4998 |
+| rto_cycle_ratio | 0.9940 | 0.9992 |
+| code_errors | 0 | 0 |
+| silent_rails | 0 of 24 | 0 of 24 |
+| stop_ns | 35.0 | 53.1 |
+
+The earlier deck ran to a fixed 60 ns (whole run at commit c10ba5c, and the 2-core CI run at
+f119825 of section 11, which routed the block again). Its figures differ from these by at most
+0.20% (cycle_rto_ns at tt, 2.7392 ns) and 0.14% in a speed-up (speedup_rto at tt, 1.5028),
+because the pauses place other time points. The review run at d91221e ran to a fixed stop as
+well: these figures lie within 0.16% of its periods and 0.15% of its speed-ups. The custom
+rings run about 1.5 times as fast as the twin at both corners, under the study's goal of 1.6.
+At gate level (section 8) twin / rtz was 1.543 and twin / rto 1.541; after extraction they are
+1.496 and 1.505 at tt. Against the gate-level periods of section 8, which carry no wire, the
+extracted periods are 24% (rtz), 23% (rto) and 20% (twin) longer.
+
+The wiring each ring carries was summed from the extracted netlist by `python3 -m
+uvring.ring.wiring NETLIST`, on build/extracted/uv_ringtop.spice (`signoff extract
+signoff/uvring.toml uv_ringtop` on the block above) and on the netlist of the CI run at
+f119825, which gave the same table. A capacitor between two
+rings' nodes is split evenly, one between a ring's node and a supply or floating fill goes to
+the ring, and the rest is listed apart. The total equals signoff's pex figure.
+
+| ring | wiring fF |
+|---|---|
+| rtz | 810 |
+| rto | 773 |
+| twin | 1,189 |
+| supplies and fill | 604 |
+| total | 3,377 |
+
+A second simulation at one point, the bench at tt with a 5 ps maximum step (`taskset -c 6 make
+bench-fine`, outside CI, through signoff/ring_fine.toml, which adds the 5 ps deck as a bench of
+60 minutes), gave the figures below beside the 50 ps run. It ran twice: at commit c41b5b5 with
+the window from counted edges (stop_ns 35.0, 1,145 s of wall time on one thread, 1,837,776 kB
+of peak memory), and at commit d482de9 to a fixed 40 ns (1,579 s, 1,589,704 kB, 8,026 time
+points). Both printed the same figures to the fifth digit, so at 5 ps the pauses move nothing.
+
+| figure | tt, 50 ps | tt, 5 ps | 50 ps against 5 ps |
+|---|---|---|---|
+| cycle_rtz_ns | 2.7504 | 2.6823 | +2.5% |
+| cycle_rto_ns | 2.7338 | 2.6693 | +2.4% |
+| cycle_twin_ns | 4.1140 | 4.0592 | +1.4% |
+| speedup_rtz | 1.4958 | 1.5134 | -1.2% |
+| speedup_rto | 1.5049 | 1.5207 | -1.0% |
+| rto_cycle_ratio | 0.9940 | 0.9952 | -0.1% |
+| code_errors, silent_rails | 0, 0 | 0, 0 | |
+
+CI uses the 50 ps step. It lengthens the custom rings' periods by 2.4% to 2.5% and the twin's by
+1.4%, so it understates both speed-ups by 1.0% to 1.2%: at 5 ps they are 1.513 and 1.521, still
+under 1.6. The 5 ps figures lie within 0.12% of the review run's at 5 ps (rtz and twin equal to
+the fourth decimal).
+
+### 9.3 Cost
+
+Each corner of the bench alone (`taskset -c N signoff sim signoff/uvring.toml ring --corner C
+-j 1`, tt on core 6 and ss on core 7 at once) took the wall time and peak memory below,
+extraction of the block included, with the deck of commit 72ecd1c and with the earlier deck of
+commit c10ba5c that ran to a fixed 60 ns. The machine was shared with other runs on other
+cores.
+
+| corner | window | wall time, one thread | peak memory |
+|---|---|---|---|
+| tt | to 35.0 ns from counted edges | 304 s | 675,676 kB |
+| ss | to 53.1 ns from counted edges | 364 s | 675,416 kB |
+| tt | fixed 60 ns | 487 s | 618,140 kB |
+| ss | fixed 60 ns | 389 s | 618,572 kB |
+
+The fixed window stored 1,232 time points at tt and 1,226 at ss, so why tt took 25% longer
+than ss there was not found. The deck with pauses took about 57,000 kB more memory, which was
+not looked into.
+
+A whole `signoff run` pays for the bench once: the spec check runs each corner once
+(build/signoff/uvring/spec/ring), and logic's item uv_ringtop/bench reads those runs. The
+faults check does not run the bench: c2s_wakes_at_0 names its cell (fails =
+"logic:uv_c2s_1/*") and was caught by logic:uv_c2s_1/tt/liberty/Q, and node_x_cut was caught by
+lvs; the check took 21 s (20 s at 72ecd1c). The whole run at commit 72ecd1c took 502 s of
+wall time on cores 6 and 7 and ended `SIGNOFF OPEN` (section 11). On one core, a whole run at
+commit d482de9 with the fixed window (`taskset -c 7 signoff run signoff/uvring.toml`) took
+1,213 s, past the 18 min that the signoff run is given on 2 cores.
+
+## 10 Layout of the repository
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
@@ -685,7 +851,7 @@ The method, the gate classes' parts of f and b and the sweep are in doc/study.rs
     doc/             design_review.rst (the review table), ringtop.rst and ringtop.png (the
                      routed block); later study.rst and datasheets/
 
-## 10 Runs
+## 11 Runs
 
 CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 1207fea:
 
@@ -744,3 +910,29 @@ took 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, t
 flow's step logs) and make, file copies and the checks after the flow the other 48 s. Detailed
 routing is the longest step (130 s on 2 cores). In the CI run above it took 197 s, the tools
 153.5 s.
+
+CI with the ring bench ran on a clean clone with an empty HOME at commit f119825, on cores 6
+and 7 (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`), while other runs used the machine's
+other cores. Its stages took the wall times below, 1,277 s (21.3 min) in all, and it ended
+`SIGNOFF OPEN`.
+
+| stage | wall time, 2 cores |
+|---|---|
+| installs, venv | 0 s, 9 s |
+| pytest (375 passed, 2 strict xfails) | 174 s |
+| cells, ring, gatesim | 5 s, 0 s, 1 s |
+| characterisation | 452 s |
+| block (flow, census, loop cuts, report, then schematic, bench deck and abstract LEF) | 131 s |
+| signoff run, whole, with the ring bench | 505 s |
+| **total** | **1,277 s (21.3 min)** |
+
+The whole signoff run took 505 s against 168 s without the bench at commit 1207fea, within its
+18 min. Its checks ran side by side: logic and spec 478 s (the bench at tt and ss at once, one
+thread each), arcs 484 s, drc 396 s, routed 386 s, lvs and pex 38 s, faults 21 s. The peak
+memory of the CI run was 755,432 kB (a step of the flow). That run's bench ran to a fixed 60 ns,
+and each of its corners took at most 618,572 kB alone (section 9.3). With the window set from
+counted edges (commit 72ecd1c), the whole `taskset -c 6,7 signoff run signoff/uvring.toml` took
+502 s (logic and spec 472 s, arcs 480 s, lvs and pex 97 s, faults 20 s) and ended
+`SIGNOFF OPEN`. The whole CI was not run again at that commit. An earlier whole run at commit
+c10ba5c on the same cores took 535 s and ended `SIGNOFF FAIL`, only because signoff/pending
+still listed the three spec rows that the bench met.
