@@ -12,9 +12,10 @@ uvring design review: findings
 
 The table holds one row for each finding of the design reviews of the plan: R1 to R14 from the
 first review, R15 and R16 from the second review's two cases, R17 and R18 from the review of
-the plan's revision 3, R19 to R23 from the review of the block steps, and R24 from the
-leakage trial. A serious finding makes a locked figure or a sign-off check wrong or
-unreachable, or breaks CI; a minor one costs time or a study claim. "Covered by" names the
+the plan's revision 3, R19 to R23 from the review of the block steps, R24 from the
+leakage trial, and R25 to R31 from the review of steps 6 to 8. A serious finding makes a
+locked figure or a sign-off check wrong or unreachable, or breaks CI; a minor one costs time
+or a study claim. "Covered by" names the
 test, check or run that covers the finding in full, or says "part" and what is still open, or
 "not yet" with the step of the plan's order of work and the key of its row in signoff/pending.
 Each row names the run that covers it. The runs of .ci/run on a clean clone pinned to two
@@ -38,18 +39,21 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - Reset puts every register to the spacer; stage 0 takes the token from a TOKEN pin
        merged into its rails; locked row code_errors, max 0 words.
-     - part: the ring writer resets every register (stage 0 from uv_c2r_1 or uv_c2s_1,
-       stages 1 to 3 from register bits, one control pin a ring) and merges TOKEN into the
-       rails that token 0010 sets; in the event model each ring runs from reset and one
-       TOKEN pulse through ten stage-0 words of the map's sequence
-       (tests/test_ring.py::test_rings_run_the_map_sequence). Open: code_errors on the
-       extracted block with step 6 (brief:bench:ring, uvring:spec:code_errors).
+     - covered: the ring writer resets every register (stage 0 from uv_c2r_1 or uv_c2s_1,
+       stages 1 to 3 from register bits) and merges TOKEN into the rails of token 0010; the event
+       model runs each ring through ten stage-0 words (tests/test_ring.py); the ring bench on the
+       extracted block counts code_errors over 30 words of revolutions 3 to 7 in each ring and gives
+       0 at tt and ss (signoff run at 72ecd1c on the wip-bench branch; every CI run).
    * - R2
      - worst_stage picked the stage with the longest mean period, but every stage of a closed
        ring has the same period, so the index is noise.
      - serious
      - Sum each neighbouring pair's four-phase loop; tests on traces of a timed ring model.
-     - not yet: step 6 (brief:study:worst_stage).
+     - covered: uvring/study/cycle.py sums each neighbouring pair's local four-phase loop;
+       tests/test_study_cycle.py::test_slow_stage_first_and_last puts the slow stage first, in
+       the middle and last and finds the same pair, and the bubble-, token- and pair-limited
+       tests name the class; make gatesim prints each ring's worst pair from the gate-level
+       trace in every CI run.
    * - R3
      - The 2-core budget filled the 60-minute CI limit with no installs, datasheets or N sweep.
      - serious
@@ -64,8 +68,12 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - Stage leakage from bench ``stage`` on extracted cells held idle or full; bench ``ring``
        prints every locked ring figure.
-     - not yet: step 6 (brief:bench:ring) and step 7 (brief:bench:leak, brief:bench:stage);
-       the leakage rows are stretch rows, reported in doc/study.rst (brief:study:report).
+     - covered: benches leak, stage and cycle in signoff run print the six locked stretch
+       figures at tt and ss (stage 2 of each ring held idle and full, one four-phase cycle),
+       with tests on known circuits (tests/test_study_power.py, tests/test_study_stage.py) and
+       cross-checks of the rtz stage against the Liberty sums (doc/study.rst sections 8 and 9);
+       the ring bench on the extracted block prints every locked ring figure, rto_cycle_ratio
+       among them (README section 9).
    * - R5
      - Pending rows for stretch rows fail, and the area goals of undrawn cells failed from the
        first step with no row to cover them.
@@ -88,10 +96,11 @@ by every ``python3 -m pytest -q tests``.
        machine, and [[rebuilt]] fails; an unpinned klayout redraws PNGs.
      - serious
      - Derive them from the committed lib/\*.lib; PNGs outside [[rebuilt]]; klayout pinned.
-     - part: specify delays written from the committed lib/uvring_tt.lib and held to its
-       table entries by tests/test_specify.py; [[rebuilt]] on cdl, lef, verilog and lib (1%);
-       klayout==0.30.8 in pyproject.toml. Open: datasheets and PNGs with step 7
-       (brief:view:datasheets).
+     - covered: specify delays and the datasheets (uvring/datasheet.py, make datasheets) are
+       written from the committed lib/\*.lib and the committed kit-gate reports; [[rebuilt]]
+       holds cdl, lef, verilog, the datasheet pages (to the letter) and lib (1%); the pictures
+       stay out of [[rebuilt]]; klayout==0.30.8 (tests/test_specify.py,
+       tests/test_datasheet.py).
    * - R8
      - The kit's .spiceinit reads $PDK, another kit on this machine, so with an empty HOME no
        deck loads the sg13_lv models.
@@ -134,11 +143,13 @@ by every ``python3 -m pytest -q tests``.
        nets but not the custom rings', biasing the speed-up.
      - serious
      - Ring instances and nets dont_touch; one explicit fan-out in every ring; census test.
-     - covered: one fan-out rule for the acknowledge inverters in every ring
-       (tests/test_ring.py); nets and instances dont_touch, ports not buffered and the repair
-       steps skipped (flow/ring/config.mk); ``make block`` fails unless 6_final.v holds the
-       written instances (census, tests of a removed, added and resized instance in
-       tests/test_ring.py).
+     - covered: one load rule for the acknowledge inverters in every ring
+       (tests/test_ring.py::test_acknowledge_inverters_follow_the_load_rule); nets and
+       instances dont_touch before eliminate_dead_logic, which is what keeps the netlist while
+       the flow's repair_timing, repair_design and remove_buffers still run
+       (flow/ring/config.mk; a run without the hook buffered 20 fan-out violations and the
+       census stopped make on 56 added sg13g2_buf_1); make block fails unless 6_final.v holds
+       the written instances.
    * - R13
      - Each step of the order of work held five to ten three-hour items.
      - minor
@@ -150,41 +161,52 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - Measure on 2 cores; state step, window and minutes; count edges; N = 3 or 4; else one
        hardened block a ring.
-     - not yet: step 6 (brief:bench:ring, brief:budget:stages).
+     - covered: the ring bench on the extracted block steps at most 50 ps and stops 1 ns after
+       every ring's eighth spacer completion (35.0 ns at tt, 53.1 ns at ss); one thread a corner took
+       304 s at tt and 364 s at ss with 676 MB each, and the whole signoff run 502 s on 2 cores
+       (taskset -c 6,7 signoff run signoff/uvring.toml at 72ecd1c); a 5 ps run at tt gives periods
+       1.4% to 2.5% shorter (make bench-fine, README section 9).
    * - R15
      - The DIMS map q_i XOR q_(i+1 mod 4) is nilpotent: every token reaches 0000 within four
        links, so code_errors compares 0000 with 0000 (section 2).
      - serious
      - Map out_i = q_i XOR q_(i+1) for i = 0, 1, 2 and out_3 = q_0 from token 0010; the bench
        fails unless both rails of every stage-0 bit switch; a unit test of the map.
-     - part: the writer's map check refuses the nilpotent map and a stage count that is a
-       multiple of 5, and at N = 4 every stage-0 bit takes both values in revolutions 3 to 7
-       (tests/test_ring.py); the gate-level bench fails unless every rail of every stage-0 bit
-       switches in those revolutions (``make gatesim``, tests/test_ring_gatesim.py). Open: the
-       ring bench on the extracted block, step 6 (brief:ring:xor_map).
+     - covered: the writer's map check refuses the nilpotent map and a stage count that is a
+       multiple of 5 (tests/test_ring.py); the gate-level bench and the ring bench on the extracted
+       block fail unless both rails of every stage-0 bit switch in revolutions 3 to 7 (silent_rails 0
+       of 24 at tt and ss, signoff run at 72ecd1c).
    * - R16
      - worst_stage summed edge-to-edge latencies, which telescope to one ring period for every
        pair and charge a slow stage to its neighbours (section 2).
      - serious
      - Each gate's delay from its last-arriving input, path delays to register inputs, the
        local loop of each pair; tests with a slow stage first, last and two stages ahead.
-     - not yet: step 6 (brief:study:worst_stage).
+     - covered: each gate's delay from its last-arriving input, with each edge checked against
+       its cell's function; tests/test_study_cycle.py::test_slow_stage_two_ahead_is_not_charged
+       and the traced delays against the SDF (test_traced_delays_against_the_sdf).
    * - R17
      - No N runs at the stage loop 2(f + b), a weighted mean of the token and bubble trips; at
        N = 3 the minterm C2s are off the limiting cycle.
      - minor
      - N = 4; the study states the regime; a sweep of period, token trip, bubble trip and
        largest loop for N = 3, 4, 6, 7.
-     - part: the writer builds N = 4 (uvring/ring/rings.py) and its map check accepts
-       N = 3, 4, 6 and 7 with five stage-0 words each (tests/test_ring.py). Open: the sweep,
-       step 6, outside CI (brief:study:n_sweep).
+     - part: N = 4 in the writer; make sweep (N = 3, 4, 6, 7 at gate level) reports period,
+       token trip, bubble trip and largest pair loop (doc/study.rst section 5): bubble-limited
+       at N = 3 and 4, token-limited at 6 and 7, the minterm C2s off the limiting cycle at 3
+       and 4. Open: the same at transistor level (brief:study:extracted).
    * - R18
      - The three ring periods had no hand check, so a bench timing the wrong edges (a factor
        of 2) would pass, and worst_stage could name a pair off the limiting cycle.
      - serious
      - worst_stage also returns the limiting cycle and its class; each ring period checked
        against the Liberty sum of that cycle.
-     - not yet: step 6 (brief:study:worst_stage, brief:study:period_check).
+     - part: worst_stage returns the limiting cycle and its class; make gatesim fails unless
+       the limiting cycle gives the period of the first repeating window within one trace step
+       and the trace gives the bench's period (tests/test_study_cycle.py,
+       tests/test_ring_gatesim.py); the gate-level period's hand check in README section 8.
+       Open: the extracted periods against the Liberty sum of their limiting cycles
+       (brief:study:period_check).
    * - R19
      - Characterisation of the five central cells took 1,114 s on 2 cores, the register bits
        1,590 s of 1,833 s of ngspice time; the six later cells, the block and the ring bench
@@ -225,11 +247,12 @@ by every ``python3 -m pytest -q tests``.
      - minor
      - Every loop cut at least once at named pins, each with its reason, the set kept small;
        OpenSTA reports no loop and disables no edge for the reason loop.
-     - part: flow/ring/uv_ringtop.sdc cuts at named pins in four groups, each with its
-       reason, and the timing graph less those edges is acyclic at tt and ss on the written
-       netlist and on 6_final.v (uvring/ring/loops.py, tests/test_ring_loops.py, ``make
-       block``). Open: OpenSTA 3.1.0 levelizes without the SDC's disabled edges, so it still
-       reports 456 loops; that test is a strict xfail (brief:check:sta_loops).
+     - part: flow/ring/uv_ringtop.sdc cuts at named pins in seven lines of three groups, each
+       with its reason; each line and each pattern of the two-pattern line, removed alone,
+       leaves a loop, and the timing graph less the cuts is acyclic at tt and ss on the written
+       netlist and on 6_final.v (tests/test_ring_loops.py, make block). Open: OpenSTA 3.1.0
+       levelizes without the SDC's disabled edges and still reports 456 loops; that test is a
+       strict xfail (brief:check:sta_loops).
    * - R23
      - The fallback of a hardened block a ring adds three flow runs of about five minutes
        each, bringing CI near 59 min.
@@ -247,7 +270,77 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - Operating points with .nodeset on every output and node X and a small abstol,
        checked once against 1 ms holds reached by real edges.
-     - not yet: step 7 (brief:bench:leak, brief:bench:stage).
+     - covered: every held state of the benches leak, stage and cycle is an operating point
+       with .nodeset on every output and X net (every net in the stage decks) and abstol 1e-16
+       A; python3 -m uvring.study.leak hold reached each state by real edges and held it 1 ms
+       in widening windows, and every operating point agreed within 0.0001% (doc/study.rst
+       section 8.2), with tests of its bounds just inside and past.
+   * - R25
+     - The writer sized acknowledge inverters by a count of register pins, so each inv_1 drove
+       30.7 fF of EN pins and 17 to 21 fF of wire while the inv_2 drove 28 fF, on every ring's
+       limiting cycle.
+     - serious
+     - Size each by the capacitance it drives, one rule in every ring.
+     - covered: uvring/ring/rings.py picks among sg13g2_inv_1, inv_2 and inv_4 the shortest
+       completion-root-plus-inverter step from the typical Liberty at the net's pin load and a
+       stated wire allowance; tests/test_ring.py holds each choice just past its boundary in both
+       orders, a tie, a missing Liberty entry and the step by hand; every ring now has four
+       sg13g2_inv_4 (README section 6, make ring at ba21d50).
+   * - R26
+     - From step 6a the block's logic stand-in is the ring bench, so a fault that must fail logic
+       would run the bench again at both corners for every such fault.
+     - serious
+     - Each logic fault names its cell (fails = "logic:CELL/\*").
+     - covered: c2s_wakes_at_0 has fails = "logic:uv_c2s_1/\*" and is caught by
+       logic:uv_c2s_1/tt/liberty/Q; the faults check took 20 s to 21 s and ran no ring bench, and a
+       whole signoff run pays for the bench once, in spec, whose runs logic reads (signoff run at
+       72ecd1c and c10ba5c on the wip-bench branch).
+   * - R27
+     - The stage budgets summed to 48 min, the bench's fallback of separate runs costs about twice
+       one run, and six more cells were guessed at 200 s.
+     - serious
+     - Budgets sum to 45 min with 18 for signoff; the bench is cut by window and step only; each
+       step 8 issue measures CI on 2 cores.
+     - part: .ci/run on a clean clone pinned to 2 cores with the ring bench at f119825 took
+       1,277 s, signoff 505 s of it, so the bench needed no cut (README, Runs). Open: each step 8
+       issue measures CI on 2 cores again.
+   * - R28
+     - uv_c2_2 on the acknowledge fan-out cannot drive EN, and a C3 in the completion tree would
+       sit on the limiting cycle with no kit-gate twin, so the speed-ups would stop measuring the
+       same rings.
+     - serious
+     - The three measured rings stay as step 6a builds them; later cells go into rings of their
+       own.
+     - covered for steps 6a to 7: the three measured rings are as step 6a builds them. Open:
+       the C3 rings of step 8a and the later cells' rings (brief:cell:uv_c3r_1 and the rows
+       after it).
+   * - R29
+     - keeper_margin judged one fight at node X, while the NMOS keeper is 1.5 to 1.8 times the
+       stronger, so the rising fight could fail while the bench reported 10%.
+     - serious
+     - The figure is the lesser of the two fights at each corner, each with a hand ratio.
+     - not yet: step 8b (brief:bench:keeper, uvring:spec:keeper_margin).
+   * - R30
+     - The ring bench's counting and the leak, stage and keeper measurements had no tests; a
+       trial deck printed code_errors = 0 with every twin measure failed.
+     - serious
+     - Replayed stage-0 traces through the bench's counting; the other benches on a small known
+       circuit.
+     - part: tests/test_ring_bench.py replays stage-0 traces from PWL sources through the ring
+       bench's own pause loop and measure and let lines (a bad word, a silent rail, a ring that stops
+       after six revolutions and a missing trace each fail, a good trace gives its periods);
+       tests/test_study_power.py and tests/test_study_stage.py hold the leak, stage and cycle
+       measurements on known circuits. Open: the keeper bench, step 8b (brief:bench:keeper).
+   * - R31
+     - Data arcs were slower after a long hold than the Liberty stated (tt uv_c2s_1 B->Q rise at
+       66 ps, 10 fF: 173.15 ps stated, 177.2 ps from the operating point).
+     - serious
+     - Each data arc the worse of a short hold and the operating point.
+     - covered: every side state of every arc runs from its setup vectors and from its held
+       state's DC operating point, and each entry takes the worse (README section 3);
+       tests/test_charz_history.py measures the three points with a bench written apart from
+       uvring.charz and holds the Liberty within 1% below and 3% above it (it failed on the
+       Liberty of d91221e); lib/ from make charz lib at 52963f6.
 
 
 2 Cases from the second review
