@@ -31,6 +31,14 @@ HOME, printing each stage's wall time. The steps of `make check` can be run alon
     make datasheets # doc/datasheets/CELL.rst from the committed views, and CELL.png drawn by
                     # KLayout from build/gds
 
+These targets run outside `make check`:
+
+    make block-views  # the block's schematic, ring bench deck and abstract LEF from 6_final.v
+                      # (`make block` runs it after the flow)
+    make bench-fine   # the ring bench at tt with a 5 ps maximum step (signoff/ring_fine.toml)
+    make sweep        # the gate-level bench for N = 3, 4, 6 and 7, each ring's limiting cycle
+    make study        # worst_stage of the extracted rings at tt, after `make block`
+
 `make ring STAGES=N` writes rings of N stages in place of 4. N below 3 and multiples of 5 (the
 order of the word map) are refused with a one-line error.
 
@@ -838,18 +846,23 @@ commit d482de9 with the fixed window (`taskset -c 7 signoff run signoff/uvring.t
 
     uvring/          the package: kit.py (the kit's rules, one constant a rule), template.py
                      (row template, KLayout step, access-point rule), magic.py (Magic Tcl),
-                     netlist.py (CDL), lef.py, verilog.py, liberty.py, kitgates.py, cli.py,
-                     cells/ (one file a cell), charz/ (runner, arcs, decks, measurements,
-                     pins, constraints, characteriser), ring/ (word map, ring writer,
-                     event model, census, loop cuts, block report, SDF and gate-level
-                     bench)
+                     netlist.py (CDL), lef.py, verilog.py, liberty.py, kitgates.py,
+                     datasheet.py, cli.py, cells/ (one file a cell), charz/ (runner, arcs,
+                     decks, measurements, pins, constraints, characteriser), ring/ (word map,
+                     ring writer, Liberty cells, event model, census, loop cuts, block report,
+                     SDF and gate-level bench, block schematic, ring bench, wiring), study/
+                     (worst_stage and traces, sweep, extracted rings, leak and stage benches)
+    benches/         signoff [[bench]] decks written by uvring.study (leak, stage, cycle)
     cdl/ lef/ lib/ verilog/   committed views, generated (each file says what made it)
-    flow/ring/       ORFS configuration of uv_ringtop: config.mk, SDC, hooks, tracks, pins
-    signoff/         uvring.toml (the project's), uvring.limits.toml (the locked copy), pending
+    flow/ring/       ORFS configuration of uv_ringtop: config.mk, SDC, hooks, tracks, pins,
+                     abstract LEF
+    signoff/         uvring.toml (the project's), ring_fine.toml (the 5 ps ring bench),
+                     uvring.limits.toml (the locked copy), pending
     tests/           pytest; tests/cases/ (inputs written here), tests/faults/ (deliberate
                      test bugs as patches: node_x_cut, c2s_wakes_at_0, xor_rails_swapped)
     doc/             design_review.rst (the review table), ringtop.rst and ringtop.png (the
-                     routed block); later study.rst and datasheets/
+                     routed block), study.rst (ring cycles, leakage and energy), datasheets/
+                     (one page a cell, its picture and the kit-gate reports)
 
 ## 11 Runs
 
