@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 BUILD := build
 # Central cells first, so that a broken central cell stops the run early.
-CELLS := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1
+CELLS := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 uv_c3r_1 uv_c3s_1
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 

@@ -41,10 +41,43 @@ C2S_TABLE = [
     ("? 1 x", "1", "1"),
 ] + [(f"{ins} 0", state, nxt) for ins, state, nxt in C2_TABLE]
 
+# The C3 table, on the same rules: Q follows when A, B and C agree, holds when they differ,
+# and holds with inputs unknown where a known input agrees with the state.
+C3_TABLE = [
+    ("0 0 0", "?", "0"),
+    ("1 1 1", "?", "1"),
+] + [(f"{a} {b} {c}", "?", "-") for a in "01" for b in "01" for c in "01"
+     if len({a, b, c}) == 2] + [
+    ("0 ? ?", "0", "0"),
+    ("? 0 ?", "0", "0"),
+    ("? ? 0", "0", "0"),
+    ("1 ? ?", "1", "1"),
+    ("? 1 ?", "1", "1"),
+    ("? ? 1", "1", "1"),
+]
+
+C3R_TABLE = [
+    ("? ? ? 0", "?", "0"),
+    ("0 0 0 x", "?", "0"),
+    ("0 ? ? x", "0", "0"),
+    ("? 0 ? x", "0", "0"),
+    ("? ? 0 x", "0", "0"),
+] + [(f"{ins} 1", state, nxt) for ins, state, nxt in C3_TABLE]
+
+C3S_TABLE = [
+    ("? ? ? 1", "?", "1"),
+    ("1 1 1 x", "?", "1"),
+    ("1 ? ? x", "1", "1"),
+    ("? 1 ? x", "1", "1"),
+    ("? ? 1 x", "1", "1"),
+] + [(f"{ins} 0", state, nxt) for ins, state, nxt in C3_TABLE]
+
 FUNCTIONS = {
     "C2": (["A", "B"], C2_TABLE),
     "C2R": (["A", "B", "RESET_B"], C2R_TABLE),
     "C2S": (["A", "B", "SET"], C2S_TABLE),
+    "C3R": (["A", "B", "C", "RESET_B"], C3R_TABLE),
+    "C3S": (["A", "B", "C", "SET"], C3S_TABLE),
 }
 
 # Dual-rail register bits: one C2R or C2S primitive a rail, EN and the control pin shared

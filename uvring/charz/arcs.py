@@ -158,6 +158,18 @@ def c2s(q: int, A: int, B: int, SET: int) -> int:
     return int(SET or c2(q, A, B))
 
 
+def c3(q: int, A: int, B: int, C: int) -> int:
+    return int(A and B and C or q and (A or B or C))
+
+
+def c3r(q: int, A: int, B: int, C: int, RESET_B: int) -> int:
+    return int(RESET_B and c3(q, A, B, C))
+
+
+def c3s(q: int, A: int, B: int, C: int, SET: int) -> int:
+    return int(SET or c3(q, A, B, C))
+
+
 def inv(q: int, A: int) -> int:
     return int(not A)
 
@@ -182,13 +194,49 @@ def return_to_one(DT: int, DF: int, **others: int) -> bool:
 # ----------------------------------------------------------------------------------------
 # Arc tables
 # ----------------------------------------------------------------------------------------
+def c_arcs(inputs: tuple[str, ...], extra: dict) -> tuple[Arc, ...]:
+    """Each data pin of a C-element to Q, both edges, the other data pins at the new level."""
+    arcs = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        arcs.append(Arc(pin, RISE, RISE, ({**{o: 1 for o in others}, **extra},)))
+        arcs.append(Arc(pin, FALL, FALL, ({**{o: 0 for o in others}, **extra},)))
+    return tuple(arcs)
+
+
 def c2_arcs(extra: dict) -> tuple[Arc, ...]:
-    return (
-        Arc("A", RISE, RISE, ({"B": 1, **extra},)),
-        Arc("A", FALL, FALL, ({"B": 0, **extra},)),
-        Arc("B", RISE, RISE, ({"A": 1, **extra},)),
-        Arc("B", FALL, FALL, ({"A": 0, **extra},)),
-    )
+    return c_arcs(("A", "B"), extra)
+
+
+def mixed_vectors(inputs: tuple[str, ...]) -> list[dict]:
+    """Data vectors that are neither all ones nor all zeros, ones first."""
+    found = []
+    for levels in product((1, 0), repeat=len(inputs)):
+        if 0 < sum(levels) < len(inputs):
+            found.append(dict(zip(inputs, levels)))
+    return found
+
+
+def controlled(inputs: tuple[str, ...], control: str, active: int,
+               next_state: Callable[..., int]) -> Function:
+    """A C-element with a reset (active 0) or set (active 1) pin: the data arcs, the clear
+    or preset from every held Q = 1 (Q = 0) state, the release from the state that the data
+    pins hold against it, the races of the release against each data pin's storing edge, and
+    the least pulse width."""
+    release = RISE if active == 0 else FALL
+    forcing = FALL if active == 0 else RISE
+    storing = FALL if active == 0 else RISE
+    agreed = {pin: 1 - active for pin in inputs}           # the data pins against the control
+    return Function(
+        inputs + (control,), "Q", next_state,
+        c_arcs(inputs, {control: 1 - active}) + (
+            Arc(control, forcing, forcing,
+                (agreed,) + tuple(mixed_vectors(inputs)),
+                "clear" if active == 0 else "preset"),
+            Arc(control, release, release, (agreed,)),
+        ), "X",
+        races=tuple(Race(control, release, pin, storing) for pin in inputs),
+        pulses=(Pulse(control, "low" if active == 0 else "high"),))
 
 
 def every_side(function: Function, pin: str, pin_edge: str, output: str,
@@ -239,20 +287,10 @@ def register_bit(next_state: Callable[..., tuple], control: str, active: int,
 
 FUNCTIONS: dict[str, Function] = {
     "C2": Function(("A", "B"), "Q", c2, c2_arcs({}), "X"),
-    "C2R": Function(("A", "B", "RESET_B"), "Q", c2r, c2_arcs({"RESET_B": 1}) + (
-        Arc("RESET_B", FALL, FALL,
-            ({"A": 1, "B": 1}, {"A": 1, "B": 0}, {"A": 0, "B": 1}), "clear"),
-        Arc("RESET_B", RISE, RISE, ({"A": 1, "B": 1},)),
-    ), "X",
-        races=(Race("RESET_B", RISE, "A", FALL), Race("RESET_B", RISE, "B", FALL)),
-        pulses=(Pulse("RESET_B", "low"),)),
-    "C2S": Function(("A", "B", "SET"), "Q", c2s, c2_arcs({"SET": 0}) + (
-        Arc("SET", RISE, RISE,
-            ({"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 0, "B": 1}), "preset"),
-        Arc("SET", FALL, FALL, ({"A": 0, "B": 0},)),
-    ), "X",
-        races=(Race("SET", FALL, "A", RISE), Race("SET", FALL, "B", RISE)),
-        pulses=(Pulse("SET", "high"),)),
+    "C2R": controlled(("A", "B"), "RESET_B", 0, c2r),
+    "C2S": controlled(("A", "B"), "SET", 1, c2s),
+    "C3R": controlled(("A", "B", "C"), "RESET_B", 0, c3r),
+    "C3S": controlled(("A", "B", "C"), "SET", 1, c3s),
     "INV": Function(("A",), "Y", inv, (
         Arc("A", RISE, FALL, ({},)),
         Arc("A", FALL, RISE, ({},)),
