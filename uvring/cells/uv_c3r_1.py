@@ -29,11 +29,13 @@ SITES = 11
 # input vector.
 # Sized for equal rise and fall of Q at 33 ps and 10 fF, tt: block (0)'s PMOS stack is as
 # wide as NW.c lets its Activ reach into the gap, and its NMOS devices are narrowed until the
-# four-high NMOS path (MNR and three series devices) matches the three-high PMOS path by the
-# series resistances of uv_c2r_1, where the two paths give equal edges.
+# four-high NMOS path (MNR and three series devices) gives a mean rise of the three pins
+# within 3 ps of their mean fall (one-point runs of uvring.charz on the extracted cell).
+# Each pin's own edges differ, because its place in the two stacks differs (A is at the
+# rail end of the NMOS stack and at X in the PMOS one, C the other way round).
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
-W_N0, W_P0 = 660, 1240      # block (0): each series device
+W_N0, W_P0 = 610, 1240      # block (0): each series device
 W_K = 300                   # block (2): narrow keeper, N and P (least contacted Activ)
 W_NR = 900                  # MNR: series foot
 W_PR = 740                  # MPR: parallel to X

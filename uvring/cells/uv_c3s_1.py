@@ -29,11 +29,12 @@ SITES = 11
 # Sized for equal rise and fall of Q at 33 ps and 10 fF, tt: the four-high PMOS path (MPS
 # and three series devices) is as wide as the gap plan of uv_c3r_1 lets it be (block (0) to
 # 1.03 um, under the C run; MPS to 0.92 um, under the SET pad), and block (0)'s NMOS is
-# narrowed to match it. MNS is as wide as the NMOS keeper band's reach (0.64 um), so that
-# the band does not widen it, which also makes the preset fast.
+# narrowed until the mean rise of the three pins matches their mean fall (one-point runs
+# of uvring.charz on the extracted cell). MNS is as wide as the NMOS keeper band's reach
+# (0.64 um), so that the band does not widen it, which also makes the preset fast.
 N, P = kit.NMOS, kit.PMOS
 W_N1, W_P1 = 740, 1120      # block (1): as sg13g2_inv_1
-W_N0, W_P0 = 400, 1030      # block (0): each series device
+W_N0, W_P0 = 420, 1030      # block (0): each series device
 W_K = 300                   # block (2): narrow keeper, N and P (least contacted Activ)
 W_PS = 920                  # MPS: series header
 W_NS = 640                  # MNS: parallel to X
