@@ -196,6 +196,24 @@ def test_side_states_of_clear_and_preset():
         assert len(data) == 4 and all(s.items() >= extra.items() for a in data for s in a.sides)
 
 
+@pytest.mark.parametrize("name, control, active", [("C2R", "RESET_B", 0), ("C2S", "SET", 1),
+                                                   ("C3R", "RESET_B", 0), ("C3S", "SET", 1)])
+def test_clear_preset_and_release_run_from_every_state_they_move(name, control, active):
+    # the builder's side states against every held state from which the edge moves Q
+    function = FUNCTIONS[name]
+    forcing, release = (FALL, RISE) if active == 0 else (RISE, FALL)
+    data = function.inputs[:-1]
+    for arc in (a for a in function.arcs if a.pin == control):
+        every = arcs.every_side(function, control, arc.pin_edge, "Q", arc.out_edge)
+        assert sorted(map(str, arc.sides)) == sorted(map(str, every)), arc.name
+    assert [a.pin_edge for a in function.arcs if a.pin == control] == [forcing, release]
+    assert sorted(a.pin for a in function.arcs if a.pin != control) == sorted(data * 2)
+    assert [(r.pin, r.pin_edge, r.related_pin) for r in function.races] == [
+        (control, release, pin) for pin in data]
+    assert function.pulses == (arcs.Pulse(control, "low" if active == 0 else "high"),)
+    assert len(arcs.held_states(function)) == 2 ** len(data) * 2 + 2 ** len(data) - 2
+
+
 def test_held_states():
     assert len(arcs.held_states(FUNCTIONS["C2"])) == 6
     assert len(arcs.held_states(FUNCTIONS["C2R"])) == 10

@@ -23,6 +23,8 @@ RACES = [
     ("uv_c2s_1", "SET", 1, "B", 1, {"A": 0}, "Q", 1),
     ("uv_drreg_r_1", "RESET_B", 0, "DF", 0, {"DT": 0, "EN": 1}, "QF", 0),
     ("uv_c2r_1", "RESET_B", 0, "B", 0, {"A": 1}, "Q", 0),
+    ("uv_c3s_1", "SET", 1, "A", 1, {"B": 0, "C": 0}, "Q", 1),
+    ("uv_c3r_1", "RESET_B", 0, "A", 0, {"B": 1, "C": 1}, "Q", 0),
 ]
 CASES = [(corner, *race) for corner in ("tt", "ss") for race in RACES]
 

@@ -77,6 +77,22 @@ def test_library_of_the_three_cells(charz):
     release = timing(library, "uv_c2r_1", "RESET_B", "combinational", "A&B")
     assert release.find("cell_rise") and not release.find("cell_fall")
     assert timing(library, "uv_c2s_1", "SET", "combinational", "!A&!B").find("cell_fall")
+
+    # the three-input cells: every arc of the two-input ones, with C
+    for cell, pin, forcing, release, when, storing in (
+            ("uv_c3r_1", "RESET_B", "clear", "cell_rise", "A&B&C", "falling"),
+            ("uv_c3s_1", "SET", "preset", "cell_fall", "!A&!B&!C", "rising")):
+        c3 = library.find("cell", cell)[0]
+        assert c3.simple["area"] == "19.9584"
+        assert len(c3.find("leakage_power")) == 22
+        assert timing(library, cell, pin, forcing)
+        assert timing(library, cell, pin, "combinational", when).find(release)
+        for data in ("A", "B", "C"):
+            assert timing(library, cell, data, "combinational")
+        kinds = sorted((t.simple["timing_type"], t.simple["related_pin"])
+                       for t in c3.find("pin", pin)[0].find("timing"))
+        assert kinds == [("min_pulse_width", pin)] + [
+            (k, d) for k in (f"recovery_{storing}", f"removal_{storing}") for d in "ABC"], kinds
     kinds = sorted(t.simple["timing_type"] for t in c2r.find("pin", "RESET_B")[0].find("timing"))
     assert kinds == ["min_pulse_width"] + ["recovery_falling"] * 2 + ["removal_falling"] * 2
     width = c2r.find("pin", "RESET_B")[0].find("timing")[-1]
@@ -151,7 +167,8 @@ def test_missing_key(charz):
         write(charz)
 
 
-@pytest.mark.parametrize("cell, pin", [("uv_c2r_1", "RESET_B"), ("uv_c2s_1", "SET")])
+@pytest.mark.parametrize("cell, pin", [("uv_c2r_1", "RESET_B"), ("uv_c2s_1", "SET"),
+                                       ("uv_c3r_1", "RESET_B"), ("uv_c3s_1", "SET")])
 @pytest.mark.parametrize("kind", ["recovery", "removal", "min_pulse_width"])
 def test_reset_and_set_need_constraints(charz, cell, pin, kind):
     edit(charz, cell, lambda d: d.update(
@@ -162,7 +179,9 @@ def test_reset_and_set_need_constraints(charz, cell, pin, kind):
 
 
 @pytest.mark.parametrize("cell, pin, edge", [("uv_c2r_1", "RESET_B", "rise"),
-                                             ("uv_c2s_1", "SET", "fall")])
+                                             ("uv_c2s_1", "SET", "fall"),
+                                             ("uv_c3r_1", "RESET_B", "rise"),
+                                             ("uv_c3s_1", "SET", "fall")])
 def test_reset_and_set_need_release(charz, cell, pin, edge):
     edit(charz, cell, lambda d: d["arcs"].remove(arc(d, pin, edge)))
     with pytest.raises(LibertyError, match=f"arc {pin} {edge} -> Q {edge} \\(combinational\\) "

@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------------------
-# test_verilog.py  C2, C2R and C2S models in Icarus Verilog
+# test_verilog.py  C-element models in Icarus Verilog
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
+import random
 import shutil
 import subprocess
+from itertools import product
 
 import pytest
 
+from uvring.charz.arcs import FUNCTIONS as NEXT_STATE
 from uvring.verilog import FUNCTIONS, REGISTERS, udp_model
 
 # Steps: label, input values in the function's pin order, Q 1 ns later
@@ -47,6 +50,28 @@ STEPS = {
         ("down_00", "000", "0"),
         ("x_q0", "00x", "x"),       # SET unknown against Q = 0
     ],
+    "C3R": [
+        ("rst_111", "1110", "0"),   # reset wins against A = B = C = 1
+        ("rel_111", "1111", "1"),
+        ("hold_101", "1011", "1"),
+        ("hold_001", "0011", "1"),
+        ("fall", "0001", "0"),
+        ("hold_110", "1101", "0"),
+        ("x_q0", "011x", "0"),      # RESET_B unknown, C3 holds 0 anyway
+        ("up", "1111", "1"),
+        ("x_q1", "111x", "x"),      # RESET_B unknown against Q = 1
+    ],
+    "C3S": [
+        ("set_000", "0001", "1"),   # set wins against A = B = C = 0
+        ("rel_000", "0000", "0"),
+        ("hold_010", "0100", "0"),
+        ("hold_110", "1100", "0"),
+        ("rise", "1110", "1"),
+        ("hold_001", "0010", "1"),
+        ("x_q1", "100x", "1"),      # SET unknown, C3 holds 1 anyway
+        ("down", "0000", "0"),
+        ("x_q0", "000x", "x"),      # SET unknown against Q = 0
+    ],
 }
 
 
@@ -78,11 +103,57 @@ def test_udp_truth_table(tmp_path, function):
 
 
 def test_reset_and_set_rows_come_first():
-    for function, control, level in (("C2R", "RESET_B", "0"), ("C2S", "SET", "1")):
+    for function, control, level in (("C2R", "RESET_B", "0"), ("C2S", "SET", "1"),
+                                     ("C3R", "RESET_B", "0"), ("C3S", "SET", "1")):
         pins, table = FUNCTIONS[function]
         assert pins[-1] == control
         first = table[0][0].split()
         assert first[-1] == level and set(first[:-1]) == {"?"}, table[0]
+
+
+def expected(function: str, q: str, values: str) -> str:
+    """Q after a step: the next state over every reading of the unknown inputs and state,
+    x where the readings disagree."""
+    pins = FUNCTIONS[function][0]
+    found = set()
+    for state in ((0, 1) if q == "x" else (int(q),)):
+        for bits in product((0, 1), repeat=values.count("x")):
+            fill = iter(bits)
+            levels = {p: next(fill) if v == "x" else int(v) for p, v in zip(pins, values)}
+            found.add(NEXT_STATE[function].next_state(state, **levels))
+    return str(found.pop()) if len(found) == 1 else "x"
+
+
+@pytest.mark.parametrize("function", ["C3R", "C3S"])
+def test_udp_random_walk(tmp_path, function):
+    """600 steps from a fixed seed, each moving one input (to x one time in eight), against
+    the next-state function that the characteriser uses. One input a step, because the
+    primitive takes simultaneous changes one at a time, in an order of the simulator's."""
+    pins = FUNCTIONS[function][0]
+    draw = random.Random(23)
+    values, q, steps = ["0"] * len(pins), "x", []
+    for k in range(600):
+        pin = draw.randrange(len(pins))
+        values[pin] = "x" if draw.random() < 0.125 else str(1 - int(values[pin] == "1"))
+        q = expected(function, q, "".join(values))
+        steps.append((f"s{k}", "".join(values), q))
+    (tmp_path / "dut.v").write_text(udp_model("dut", function, "Q", ["test_verilog"]))
+    saved = STEPS.get(function)
+    STEPS[function] = steps
+    try:
+        (tmp_path / "tb.v").write_text(bench(function))
+    finally:
+        STEPS[function] = saved
+    comp = subprocess.run(["iverilog", "-o", "tb.vvp", "dut.v", "tb.v"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    sim = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert sim.returncode == 0, sim.stdout + sim.stderr
+    got = dict(l.split() for l in sim.stdout.splitlines() if len(l.split()) == 2)
+    wrong = [(label, values, want, got.get(label)) for label, values, want in steps
+             if got.get(label) != want]
+    assert not wrong, wrong[:5]
+    assert {q for _, _, q in steps} == {"0", "1", "x"}
 
 
 # Register bits: DT DF EN and the control pin, then QT QF 1 ns later

@@ -33,4 +33,12 @@ module uv_c3r_1 (A, B, C, RESET_B, Q);
   input A, B, C, RESET_B;
   output Q;
   uv_c3r_1_udp u0 (Q, A, B, C, RESET_B);
+  // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
+  specify
+    (A => Q) = (0.19719, 0.17500);
+    (B => Q) = (0.18807, 0.19148);
+    (C => Q) = (0.17021, 0.19810);
+    (negedge RESET_B => (Q : 1'b0)) = 0.14313;
+    if (A & B & C) (posedge RESET_B => (Q : 1'b1)) = 0.19616;
+  endspecify
 endmodule

@@ -16,6 +16,8 @@ femtofarad), so that a test can tell which side state an energy table came from.
 | uv_c2_1_tt.json | C2: four arcs, six held states, pin capacitance and input energy |
 | uv_c2r_1_tt.json | C2 with RESET_B: the clear arc over three side states, the release arc, recovery, removal and pulse width |
 | uv_c2s_1_tt.json | C2 with SET: the preset arc over three side states, the release arc, recovery, removal and pulse width |
+| uv_c3r_1_tt.json | C3 with RESET_B, written by c3_cases.py from uv_c2r_1_tt.json: C as B 5 ps slower, the clear arc over seven side states, 22 held states, recovery and removal against A, B and C |
+| uv_c3s_1_tt.json | the same with SET, from uv_c2s_1_tt.json |
 | uv_drreg_r_1_tt.json | dual-rail register bit with RESET_B: twelve arcs on QT and QF from every legal side state, 19 held states, recovery and removal against DT, DF and EN, pulse width |
 | uv_drreg_s_1_tt.json | the same with SET |
 | reader.lib | one cell with an A arc, a clear arc and a release arc, for the reader and the model delays |
