@@ -108,11 +108,13 @@ def test_specify_delays_are_liberty_entries(library, cell):
         assert got[key] == tuple(round(v, 5) for v in values), key
 
 
-# The data pin that rises, its partner held at 1, the output it raises, other inputs' levels
+# The data pin that rises, a partner raised before it, the output it raises, other inputs' levels
 RISING = {
     "C2":      ("A", "B", "Q", {}),
     "C2R":     ("A", "B", "Q", {"RESET_B": "1"}),
     "C2S":     ("A", "B", "Q", {"SET": "0"}),
+    "C3R":     ("A", "B", "Q", {"RESET_B": "1", "C": "1"}),
+    "C3S":     ("A", "B", "Q", {"SET": "0", "C": "1"}),
     "DRREG_R": ("DT", "EN", "QT", {"RESET_B": "1", "DF": "0"}),
     "DRREG_S": ("DT", "EN", "QT", {"SET": "0", "DF": "1"}),
 }

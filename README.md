@@ -51,11 +51,13 @@ alone:
 
 ## 1 Cells
 
-The library holds the five central cells of the plan, each with CDL, GDS, LEF, Liberty at tt
-and ss, and a Verilog model with specify delays. drc, lvs, abutment, lef, original, pex, logic
-and liberty pass for each, and arcs passes every item but the removal values, which signoff
-simulates from a long hold only (section 3 and signoff/pending). The delays are A->Q (DT->QT for the register bits), rise / fall
-in ps at 33 ps input transition and 10 fF, from `make charz` at commit 7287f8d.
+The library holds the five central cells of the plan and the three-input cells uv_c3r_1 and
+uv_c3s_1, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog model with specify
+delays. drc, lvs, abutment, lef, original, pex, logic and liberty pass for each, and arcs passes
+every item but the removal values, which signoff simulates from a long hold only (section 3 and
+signoff/pending). The delays are A->Q (DT->QT for the register bits), rise / fall in ps at 33 ps
+input transition and 10 fF, from `make charz` at commit 7287f8d for the five central cells and
+from `make charz lib` at commit 3c0d9e5 for the three-input cells.
 
 | cell | function | sites | area um2 | tt | ss |
 |---|---|---|---|---|---|
@@ -64,6 +66,8 @@ in ps at 33 ps input transition and 10 fF, from `make charz` at commit 7287f8d.
 | uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 | 147.4 / 162.2 | 234.8 / 252.7 |
 | uv_drreg_r_1 | register bit QT = C(DT, EN), QF = C(DF, EN), RESET_B low gives 00, 28 devices | 18 | 32.6592 | 135.0 / 123.9 | 211.7 / 191.4 |
 | uv_drreg_s_1 | register bit as above, SET high gives 11, 28 devices | 19 | 34.4736 | 140.3 / 160.8 | 223.5 / 250.9 |
+| uv_c3r_1 | C3, Q = ABC + Q(A+B+C), with RESET_B (low: Q = 0), 18 devices | 11 | 19.9584 | 197.2 / 175.0 | 316.2 / 274.1 |
+| uv_c3s_1 | C3 with SET (high: Q = 1), 18 devices | 11 | 19.9584 | 217.6 / 247.1 | 357.0 / 386.8 |
 
 The reset and set cells are one site under their locked goal of 10 sites. Each network is one
 Activ strip with seven gates and no break (gate order A, A, B, Q, B, RESET_B or SET, X), 3.88 um
@@ -74,16 +78,26 @@ of its own at the cell's side, so that EN (one Metal1 run) and RESET_B or SET (o
 can cross between the rails; the two main strips share the rail contact in the middle. Both
 are at or under the locked goal of 19 sites. The register bits declare their legal inputs to
 signoff (return-to-zero: DT and DF never both 1; return-to-one: never both 0), and the
-characteriser applies no other input. Six more cells of the plan (other forms, x2, C3,
-asymmetric C2) are listed as not built in signoff/pending under brief:cell:..., with their
-locked area goals under uvring:goals:....
+characteriser applies no other input.
+
+The three-input cells are one site under their locked goal of 12 sites. Each network is one
+Activ strip with nine gates and no break, in the gate order B, A, A, B, C, Q, C, RESET_B or SET,
+X: the order of the reset cell with a keeper device added at the left and a third device in
+block (0)'s stacks. The middle device of a three-high stack has no neighbour to share a
+GatPoly bridge with, so B takes a contact on its own gate, 0.18 um wider than two series gaps.
+The prediction from the column budget is 5.00 um (11 sites), and the Euler path and the
+arithmetic are in uv_c3r_1.py. uv_c3s_1 is the same plan mirrored about the middle of the row,
+with the NMOS and PMOS networks exchanged, as the two graphs are the same with sp for rn.
+Four more cells of the plan (other forms, x2, asymmetric C2) are listed as not built in
+signoff/pending under brief:cell:..., with their locked area goals under uvring:goals:....
 
 ## 2 Sizing
 
 Blocks (0) and (2) are sized for equal rise and fall of Q at 33 ps input transition and 10 fF,
 tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell, and each register
 bit's rails take the sizes of the reset or set cell. The table gives the widths in um and the
-delays in ps at that point, from `make charz` at commit 1dfc090.
+delays in ps at that point, from `make charz` at commit 1dfc090 for the two-input cells and
+from `make charz lib` at commit 3c0d9e5 for the three-input cells.
 
 | cell | block (0) N | block (0) P | keepers N, P | reset or set devices | corner | A->Q rise | A->Q fall | B->Q rise | B->Q fall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -93,6 +107,10 @@ delays in ps at that point, from `make charz` at commit 1dfc090.
 | uv_c2r_1 | 0.74 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 213.3 | 194.4 | 195.0 | 208.0 |
 | uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | tt | 147.4 | 162.2 | 161.3 | 147.0 |
 | uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | ss | 234.8 | 252.7 | 257.3 | 231.1 |
+| uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | tt | 197.2 | 175.0 | 188.1 | 191.5 |
+| uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 316.2 | 274.1 | 303.3 | 301.1 |
+| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | tt | 217.6 | 247.1 | 235.7 | 238.2 |
+| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | ss | 357.0 | 386.8 | 386.9 | 376.7 |
 
 In uv_c2_1 each pin's edges meet within 2.6 ps at both corners. In uv_c2r_1 and uv_c2s_1 they
 do not, and the row height is not what stops them: the one gate order that both networks share
@@ -104,6 +122,21 @@ nets in the extracted netlists brings the skew to about 4 ps, which needs a seco
 PMOS is 1.24 um in every cell, the most that NW.c allows under the NWell edge. The reset and
 set devices are widened so that the clear (RESET_B->Q fall, 126.9 ps at tt) and the preset
 (SET->Q rise, 114.3 ps at tt) are no slower than the data arcs.
+
+In the three-input cells each pin sits at a different place in the two stacks (A at the rail
+end of the pull-down stack of uv_c3r_1 and next to X in its pull-up stack, C the other way
+round), so each pin's edges differ, and block (0)'s narrower network was sized until the mean
+rise of the three pins met their mean fall. At tt the means are 185.2 ps and 188.2 ps in
+uv_c3r_1 and 232.2 ps and 232.3 ps in uv_c3s_1. C->Q is 170.2 / 198.1 ps (tt) and 275.5 / 308.0
+ps (ss) in uv_c3r_1, 243.2 / 211.5 ps and 397.4 / 336.0 ps in uv_c3s_1. These widths were found
+by one-point runs of uvring.charz on the extracted cells (33 ps, 10 fF, tt) and confirmed by
+`make charz lib`. In uv_c3s_1, X rises through four PMOS devices in series (MPS and block (0)),
+which the row does not let grow: a block (0) PMOS over 1.03 um would reach the C run in the
+gap, and an MPS over 0.92 um the SET pad, so uv_c3s_1 is slower than uv_c3r_1 by about a
+quarter. For the same reason its release (SET->Q fall, 258.2 ps at tt) is the slowest arc of
+the cell. The clear of uv_c3r_1 (RESET_B->Q fall, 143.1 ps at tt) and the preset of uv_c3s_1
+(SET->Q rise, 108.2 ps at tt) are faster than every data arc. MNS is 0.64 um, as tall as the
+NMOS keeper band reaches, so that the band does not widen it.
 
 ## 3 Characterisation
 
@@ -202,6 +235,16 @@ and the second is EN.
 | uv_drreg_s_1 | tt | 121.4 | 126.7 | -34.5 | -40.3 | SET high 78.4 |
 | uv_drreg_s_1 | ss | 181.2 | 187.4 | -41.7 | -49.6 | SET high 111.9 |
 
+The three-input cells have one race a data pin. Their figures come from `make charz lib` at
+commit 3c0d9e5 and are given in ps in the table below.
+
+| cell | corner | recovery vs A | vs B | vs C | removal vs A | vs B | vs C | least pulse width |
+|---|---|---|---|---|---|---|---|---|
+| uv_c3r_1 | tt | 134.6 | 138.1 | 150.4 | -48.9 | -53.2 | -63.3 | RESET_B low 108.9 |
+| uv_c3r_1 | ss | 212.9 | 216.4 | 234.9 | -69.8 | -74.8 | -91.4 | RESET_B low 154.1 |
+| uv_c3s_1 | tt | 201.5 | 201.5 | 217.3 | -64.8 | -66.2 | -79.9 | SET high 75.5 |
+| uv_c3s_1 | ss | 307.9 | 307.0 | 329.1 | -87.8 | -89.2 | -112.2 | SET high 106.0 |
+
 Removal is taken from the worse of two histories of the pin: held long, and a pulse of the
 stated least width. The node that remembers the pulse is the far node of the stack that the
 set or reset device cuts off: the drain of MPS (node sp, the source of both pull-up stacks of X)
@@ -216,6 +259,10 @@ step, 33 ps edges, 2.5 fF on each output) shows it with the earlier Liberty's lo
 uv_drreg_s_1 at tt, a 77.0 ps SET pulse and DF rising 99.0 ps after its release, loses QF, and
 uv_c2s_1 at ss, 110.5 ps and B rising 156.3 ps after it, loses Q. At the values above, after
 each cell's own least pulse width, the forced level is kept at tt and ss in all four cells.
+The same bench holds uv_c3r_1 and uv_c3s_1 against A, whose removal is the latest of their
+three pins, at tt and ss. In a run of that bench outside the committed tests (uv_c3r_1 and
+uv_c3s_1 at tt, the data edge 60 ps later than the stated removal), both cells lost the forced
+level, so the bench tells the two apart.
 Recovery from a pulse is shorter than from a long hold, so recovery keeps the long hold.
 
 Against the Liberty committed before this characterisation (commit d91221e, from `make charz` at
