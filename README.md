@@ -363,11 +363,17 @@ slowest side state; the releases (RESET_B->Q rise when A&B, SET->Q fall when !A&
 conditional combinational arcs. A register bit has the same forms on each output (DT->QT,
 DF->QF, EN->QT and EN->QF; RESET_B or SET to both; the releases of RESET_B when DT&!DF&EN
 and !DT&DF&EN, of SET when !DT&DF&!EN and DT&!DF&!EN).
+The three-input cells take the same form with C beside A and B. Their clear (preset) is the
+slowest of seven side states, every data vector but the one that holds Q = 0 (Q = 1), and
+their releases are RESET_B->Q rise when A&B&C and SET->Q fall when !A&!B&!C. Their statetables
+hold 16 rows, and each states leakage in its 22 held states. One builder in uvring/charz/arcs.py
+gives the arcs, races and pulses of every reset and set cell, with two or three data pins.
 RESET_B and SET carry recovery, removal and min_pulse_width against each storing pin.
 Leakage is stated for every legal held state with `when` (the outputs named) and counts all
 sources, the input drivers' gate current with VDD's. signoff's liberty check passes for the
-five cells at both corners, and its arcs check passes all but the 20 removal items, which stand
-in signoff/pending as a tool row. The liberty check passes a reset or set cell without recovery, removal or pulse
+seven cells at both corners, and its arcs check passes all but the 32 removal items, which stand
+in signoff/pending as a tool row (`signoff run signoff/uvring.toml` at commit da66046:
+469 items, 32 of them removal, 12 of those of the three-input cells). The liberty check passes a reset or set cell without recovery, removal or pulse
 width, so tests/test_liberty.py requires them. Each verilog/CELL.v holds a specify block with
 the typical Liberty's delays at 33 ps and 10 fF; tests/test_specify.py holds each to its table
 entry.
