@@ -235,7 +235,7 @@ def draw(name: str, sites: int, rows: Rows, mirror: bool, nets: dict[str, str],
     add("ndiff", D5, N_K[0], AR, N_K[1])                   # Q_k, C_k band
 
     # The wider of the rail device and the inverter keeps Act.c beyond g8, and the
-    # narrower starts Gat.d after it.
+    # narrower starts Gat.d after it (uv_c3r_1's MNR is the wider, uv_c3s_1's inverter).
     if rows.n_rail > rows.n_inv:
         add("ndiff", S6, N_Y0, S7N, rows.n_rail)           # rail device
         add("ndiff", S6, N_Y0, AR, rows.n_inv)             # block (1)
@@ -243,11 +243,9 @@ def draw(name: str, sites: int, rows: Rows, mirror: bool, nets: dict[str, str],
         add("ndiff", S6, N_Y0, S7, rows.n_rail)
         add("ndiff", S7, N_Y0, AR, rows.n_inv)
     if rows.p_par < rows.p_inv:
-        add("pdiff", S6, rows.p_par, S7N, P_Y1)            # parallel device
-        add("pdiff", S6, rows.p_inv, AR, P_Y1)             # block (1)
-    else:
-        add("pdiff", S6, rows.p_par, S7, P_Y1)
-        add("pdiff", S7, rows.p_inv, AR, P_Y1)
+        raise TemplateError(f"{name}: the plan has no parallel device wider than the inverter")
+    add("pdiff", S6, rows.p_par, S7, P_Y1)                 # parallel device
+    add("pdiff", S7, rows.p_inv, AR, P_Y1)                 # block (1)
     add("pdiff", S2, rows.p_func, S5, P_Y1)                # block (0)
 
     # A role-P block (0) narrower than the band leaves the band in two parts: the left one

@@ -705,6 +705,17 @@ Under the machine's other load these figures vary by up to a quarter: the setup 
 the same in both, took 368 s of ngspice time in the earlier run and 288 s in this one. At commit
 7287f8d the same five cells took 1,114 s on 2 cores (374 runs, 1,833 s of ngspice time).
 
+`make charz lib` on 2 cores at commit 3c0d9e5 with the seven cells (`taskset -c 3,4 make charz
+lib JOBS=2`, timed by /usr/bin/time) took 826 s of wall time, of which the characterisation
+took 819.2 s: 1,637 s of ngspice time in 550 runs, of which the arcs' setup history 603 s,
+their held history 271 s, constraints 520 s, pins 217 s, static 12 s and the mirror checks
+13 s. The two three-input cells took 508.5 s of it in 172 runs (uv_c3r_1 268.5 s, uv_c3s_1
+240.0 s). The five other cells ran the same 378 decks as at commit 52963f6 and took 1,128.5 s
+of ngspice time against 884 s there, so the machine's other load (other helpers' ngspice,
+signoff and flow runs, a load average of about 10 on its 8 cores) made this run about 28%
+slower than an idle one. Scaled by that, the seven cells would take about 640 s of wall time
+on 2 idle cores.
+
 The cost fell where it lay: the register bits' QF arcs take their mirror images' figures with a
 one-point check (28 arc runs a cell and corner became 16 and the check), the constraint searches
 run a sweep of seven trials and then three runs of four from operating points in place of three
