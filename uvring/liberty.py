@@ -24,8 +24,7 @@ LEAKAGE = "all_pW"                   # every source: VDD and the input drivers
 
 # Reset and set pins: name and the level that forces every output
 CONTROLS = {"C2R": ("RESET_B", 0), "C2S": ("SET", 1), "C3R": ("RESET_B", 0), "C3S": ("SET", 1),
-            "DRREG_R": ("RESET_B", 0),
-            "DRREG_S": ("SET", 1)}
+            "DRREG_R": ("RESET_B", 0), "DRREG_S": ("SET", 1)}
 
 # The kit's Liberty of each process corner, and the units that the writer converts to
 KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}

@@ -66,16 +66,20 @@ def make(cell: str, function_name: str, source: str, control: str) -> dict:
             constraints.append(dict(c, related_pin=pin, side=side))
     data["constraints"] = constraints
 
-    # input energy: each pin's edges with the other data pins at the idle level
+    # input energy in a state that each pin's edges leave still: a data pin with the other
+    # data pins at 0, Q = 0 and the control idle; the control with every data pin and Q at
+    # its active level
     energy = []
     model = data["input_energy"][0]
+    active = 0 if control == "RESET_B" else 1
     for pin in function.inputs:
+        if pin == control:
+            side, q = {p: active for p in function.inputs if p != pin}, active
+        else:
+            side = {p: 1 - active if p == control else 0 for p in function.inputs if p != pin}
+            q = 0
         for edge in ("rise", "fall"):
-            side = {p: model["side"].get(p, 0) if p != control else model["side"][control]
-                    for p in function.inputs if p != pin}
-            if pin == control:
-                side = {p: 0 if control == "SET" else 1 for p in function.inputs if p != pin}
-            energy.append(dict(model, pin=pin, pin_edge=edge, side=side))
+            energy.append(dict(model, pin=pin, pin_edge=edge, side=side, q=q))
     data["input_energy"] = energy
     return data
 
