@@ -260,9 +260,9 @@ uv_drreg_s_1 at tt, a 77.0 ps SET pulse and DF rising 99.0 ps after its release,
 uv_c2s_1 at ss, 110.5 ps and B rising 156.3 ps after it, loses Q. At the values above, after
 each cell's own least pulse width, the forced level is kept at tt and ss in all four cells.
 The same bench holds uv_c3r_1 and uv_c3s_1 against A, whose removal is the latest of their
-three pins, at tt and ss. In a run of that bench outside the committed tests (uv_c3r_1 and
-uv_c3s_1 at tt, the data edge 60 ps later than the stated removal), both cells lost the forced
-level, so the bench tells the two apart.
+three pins, at tt and ss. In a run of that bench outside the committed tests (at commit
+b137ba6, both cells at tt, the data edge 60 ps later than the stated removal), both cells lost
+the forced level, so the bench tells the two apart.
 Recovery from a pulse is shorter than from a long hold, so recovery keeps the long hold.
 
 Against the Liberty committed before this characterisation (commit d91221e, from `make charz` at
