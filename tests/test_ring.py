@@ -78,6 +78,20 @@ def test_window_too_short_refused():
         wordmap.check(wordmap.RING_MAP, 4, measured=2)
 
 
+def test_map_of_3_bits_invertible_with_order_7_and_every_bit_moving_at_n4():
+    assert wordmap.order(wordmap.RING_MAP3) == 7 and 4 % 7
+    seen = wordmap.check(wordmap.RING_MAP3, 4, wordmap.TOKEN3)
+    assert [wordmap.text(w) for w in seen] == ["101", "110", "111", "011", "001"]
+    assert all({w[bit] for w in seen} == {0, 1} for bit in range(3))
+    with pytest.raises(wordmap.MapError, match="N = 7 is a multiple of the map's order 7"):
+        wordmap.check(wordmap.RING_MAP3, 7, wordmap.TOKEN3)
+    with pytest.raises(wordmap.MapError, match="as many each"):
+        wordmap.check(wordmap.RING_MAP3, 4, wordmap.TOKEN)
+    # q_0 ^ q_1, q_1 ^ q_2, q_2 has order 4, which divides N = 4
+    with pytest.raises(wordmap.MapError, match="multiple of the map's order 4"):
+        wordmap.check(((0, 1), (1, 2), (2,)), 4, wordmap.TOKEN3)
+
+
 def test_garbled_map_refused():
     with pytest.raises(wordmap.MapError):
         wordmap.check(((0, 1), (1, 2), (2, 4), (0,)), 4)
@@ -102,6 +116,27 @@ def test_census_of_each_ring(design):
     assert sum(table["rtz"].values()) == sum(table["rto"].values()) == 128
     assert sum(table["twin"].values()) == 416
 
+    # 3-bit stages: one C3 a completion, two DIMS XORs a link
+    bits, xors = 3, 2
+    gates = n * (bits + 2 * xors) + bits
+    assert table["rtz3"] == {"uv_c2_1": 4 * xors * n, "uv_c2r_1": 2 * bits, "uv_c3r_1": n,
+                             "uv_drreg_r_1": (n - 1) * bits, "sg13g2_or2_1": gates,
+                             "sg13g2_inv_4": n}
+    assert table["rto3"] == {"uv_c2_1": 4 * xors * n, "uv_c2s_1": 2 * bits, "uv_c3s_1": n,
+                             "uv_drreg_s_1": (n - 1) * bits, "sg13g2_and2_1": gates,
+                             "sg13g2_inv_4": n}
+    assert sum(table["rtz3"].values()) == sum(table["rto3"].values()) == 86
+
+
+def test_three_bit_completion_is_one_c3_with_the_control(design):
+    for ring, cell, control in (("rtz3", "uv_c3r_1", "RESET_B"), ("rto3", "uv_c3s_1", "SET")):
+        roots = [i for i in design.instances if i.ring == ring and i.cell == cell]
+        assert [i.name for i in roots] == [f"{ring}_stage{k}_c3" for k in range(4)]
+        for k, inst in enumerate(roots):
+            assert inst.pins[control] == f"{ring.upper()}_{control}"
+            assert [inst.pins[p] for p in "ABC"] == [f"{ring}_v{k}_{b}" for b in range(3)]
+            assert inst.pins["Q"] == (f"{ring.upper()}_DONE" if k == 0 else f"{ring}_done{k}")
+
 
 def test_twin_takes_the_kitgate_forms(design):
     twin = rings.census(i for i in design.instances if i.ring == "twin")["twin"]
@@ -116,13 +151,13 @@ def test_twin_takes_the_kitgate_forms(design):
 
 def test_every_ring_has_its_ports(design):
     names = [name for _, name in design.ports]
-    for ring in ("RTZ", "RTO", "TWIN"):
-        control = "SET" if ring == "RTO" else "RESET_B"
-        token = "TOKEN_B" if ring == "RTO" else "TOKEN"
+    for ring, rails in (("RTZ", 8), ("RTO", 8), ("TWIN", 8), ("RTZ3", 6), ("RTO3", 6)):
+        control = "SET" if ring.startswith("RTO") else "RESET_B"
+        token = "TOKEN_B" if ring.startswith("RTO") else "TOKEN"
         assert f"{ring}_{control}" in names and f"{ring}_{token}" in names
         assert f"{ring}_DONE" in names
-        assert sum(n.startswith(f"{ring}_Q") for n in names) == 8
-    assert len(names) == 33
+        assert sum(n.startswith(f"{ring}_Q") for n in names) == rails
+    assert len(names) == 51
 
 
 # ----------------------------------------------------------------------------------------
@@ -149,17 +184,40 @@ def test_acknowledge_inverters_follow_the_load_rule(design):
     """Every inverter is the rule's choice at its loads, and the same with no wire at all."""
     cells = rings.liberty_cells()
     found = {i.name: i for i in design.instances if i.name.endswith("_ack")}
-    assert len(found) == 3 * rings.STAGES
+    assert len(found) == len(rings.RINGS) * rings.STAGES
     for name, inst in found.items():
         root = next(i for i in design.instances if inst.pins["A"] in
                     [net for pin, net in i.pins.items() if pin in rings.OUTPUTS])
         output = next(pin for pin, net in root.pins.items() if net == inst.pins["A"])
         done = enable_pins_ff(design, inst.pins["A"]) - 1000.0 * cells[inst.cell].capacitance["A"]
         enable = enable_pins_ff(design, inst.pins["Y"])
-        for wire_done, wire_enable in ((rings.DONE_WIRE_FF, rings.ENABLE_WIRE_FF), (0.0, 0.0)):
-            assert rings.choose_inverter(cells, root.cell, output, (done + wire_done) / 1000,
-                                         (enable + wire_enable) / 1000) == inst.cell, name
+        assert rings.choose_inverter(cells, root.cell, output,
+                                     (done + rings.DONE_WIRE_FF) / 1000,
+                                     (enable + rings.ENABLE_WIRE_FF) / 1000) == inst.cell, name
         assert inst.cell == "sg13g2_inv_4"
+
+        # With no wire the measured rings keep sg13g2_inv_4; the 3-bit rings' enable nets
+        # hold three register bits, and some of them would take sg13g2_inv_2
+        if inst.ring in rings.MEASURED:
+            assert rings.choose_inverter(cells, root.cell, output, done / 1000,
+                                         enable / 1000) == inst.cell, name
+
+
+@pytest.mark.parametrize("cell, control", [("uv_c3r_1", "RESET_B"), ("uv_c3s_1", "SET")])
+def test_root_step_leaves_out_the_release(cell, control):
+    # uv_c3s_1's release (SET fall, 258 ps at 10 fF) is slower than its data falls, but the
+    # control is idle while the ring runs
+    cells = rings.liberty_cells()
+    data = [a for a in cells[cell].arcs if a.kind == "combinational" and a.related in "ABC"]
+    release = [a for a in cells[cell].arcs if a.related == control and a.kind == "combinational"]
+    assert len(data) == 3 and len(release) == 1
+    rise, fall = rings.slowest_arc(cells[cell], cell, "Q", 0.010)
+    look = {kind: max(libcells.lookup(a.tables[kind], 0.033, 0.010, "x") for a in data)
+            for kind in ("cell_rise", "cell_fall")}
+    assert (rise, fall) == (look["cell_rise"], look["cell_fall"])
+    kind = next(iter(release[0].tables.keys() & {"cell_rise", "cell_fall"}))
+    slower = libcells.lookup(release[0].tables[kind], 0.033, 0.010, "x") > look[kind]
+    assert slower == (cell == "uv_c3s_1")
 
 
 def boundary_ff(cells, root: str, output: str, done: float, smaller: str, larger: str) -> float:
@@ -296,8 +354,9 @@ def test_command_writes_and_prints_census(tmp_path, capsys):
     out = tmp_path / "uv_ringtop.v"
     assert main(["--out", str(out)]) == 0
     text = capsys.readouterr().out
-    assert "| rtz | 60 | 8 | 0 | 12 | 0 |" in text and "| 128 |" in text and "| 416 |" in text
-    assert "1010, 0110, 0010, 0001, 1111" in text
+    assert "| rtz | 60 | 8 | 0 | 0 | 0 | 12 | 0 |" in text and "| 128 |" in text
+    assert "| 416 |" in text and "| rtz3 | 32 | 6 | 0 | 4 | 0 | 9 | 0 |" in text
+    assert "1010, 0110, 0010, 0001, 1111" in text and "101, 110, 111, 011, 001" in text
     assert out.read_text().startswith("// Generated by uvring.ring")
     assert main(["--out", str(out), "--stages", "5"]) == 2
 
@@ -309,8 +368,9 @@ def test_command_writes_and_prints_census(tmp_path, capsys):
 @pytest.mark.parametrize("ring", rings.RINGS, ids=lambda r: r.name)
 def test_rings_run_the_map_sequence(design, ring, seed):
     instances = [i for i in design.instances if i.ring == ring.name]
-    seen = model.run_ring(instances, ring, wordmap.BITS, 10, seed=seed)
-    expected = [wordmap.power(wordmap.RING_MAP, wordmap.TOKEN, rings.STAGES * r) for r in range(10)]
+    word_map, token = rings.ring_map(ring)
+    seen = model.run_ring(instances, ring, len(word_map), 10, seed=seed)
+    expected = [wordmap.power(word_map, token, rings.STAGES * r) for r in range(10)]
     assert seen == expected
 
 

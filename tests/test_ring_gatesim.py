@@ -36,7 +36,7 @@ def test_bench_passes(bench):
     for line in gatesim.report(result, cycles, "tt"):
         print(line)
     assert result.failures == []
-    assert set(result.periods) == {"rtz", "rto", "twin"}
+    assert set(result.periods) == {"rtz", "rto", "twin", "rtz3", "rto3"}
     assert text.strip().splitlines()[-2].startswith("COUNTS REACHED ")
 
 
@@ -131,15 +131,17 @@ def rails(ring, word) -> tuple[str, str]:
 def trace(words=None, period_ps: float = 2000.0, end: str = "COUNTS REACHED",
           stages: int = rings.STAGES) -> list[str]:
     lines = ["TOKEN 2500.0"]
-    sequence = words or [wordmap.power(wordmap.RING_MAP, wordmap.TOKEN, stages * r)
-                         for r in range(gatesim.COUNT)]
     for ring in rings.RINGS:
-        spacer = str(ring.protocol.spacer)
+        word_map, token = rings.ring_map(ring)
+        sequence = [wordmap.power(word_map, token, stages * r) for r in range(gatesim.COUNT)]
+        if words and len(words[0]) == len(word_map):
+            sequence = words
+        spacer = str(ring.protocol.spacer) * len(word_map)
         for r, word in enumerate(sequence):
             t = 3000.0 + r * period_ps
             true, false = rails(ring, word)
             lines.append(f"TRACE {ring.name} {t:.1f} {1 - ring.protocol.spacer} {true} {false}")
-            lines.append(f"TRACE {ring.name} {t + period_ps / 2:.1f} {spacer} {spacer * 4} {spacer * 4}")
+            lines.append(f"TRACE {ring.name} {t + period_ps / 2:.1f} {spacer[0]} {spacer} {spacer}")
     lines.append(f"{end} {3000.0 + gatesim.COUNT * period_ps:.1f}")
     lines.append("bench.v:64: $finish called at 20000 (1ps)")
     return lines
@@ -152,7 +154,7 @@ def judged(lines, **kwargs) -> gatesim.Result:
 def test_judge_passes_a_good_trace():
     result = judged(trace())
     assert result.failures == []
-    assert result.periods == {"rtz": 2.0, "rto": 2.0, "twin": 2.0}
+    assert result.periods == {"rtz": 2.0, "rto": 2.0, "twin": 2.0, "rtz3": 2.0, "rto3": 2.0}
 
 
 def test_non_code_word_fails():

@@ -68,7 +68,7 @@ def patterns(line: str) -> list[str]:
 
 def test_sdc_has_three_groups_of_one_line_a_ring():
     lines = cut_lines()
-    assert len(lines) == 7
+    assert len(lines) == 11
     assert all(len(patterns(line)) in (1, 2) for line in lines)
 
 

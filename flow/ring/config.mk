@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------------------
 UVRING_ROOT                    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 RING_FLOW                      := $(UVRING_ROOT)/flow/ring
-UV_CELLS                       := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1
+UV_CELLS                       := uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 uv_c3r_1 \
+                                  uv_c3s_1
 
 # ----------------------------------------------------------------------------------------
 # Design
@@ -32,9 +33,9 @@ export ADDITIONAL_FAST_LIBS    = $(UVRING_ROOT)/lib/uvring_tt.lib
 # ----------------------------------------------------------------------------------------
 # The platform's pdn.tcl puts its TopMetal rings in a 17.5 um margin round the core, so the
 # die is 1.75 times the core. Core and die are set on the row grid (CoreSite 0.48 um x 3.78
-# um): 242 sites x 30 rows, 116.16 um x 113.40 um, 51.7% filled by the written cells.
-export CORE_AREA               = 17.76 18.90 133.92 132.30
-export DIE_AREA                = 0 0 151.68 151.20
+# um): 280 sites x 35 rows, 134.40 um x 132.30 um, 52.9% filled by the written cells.
+export CORE_AREA               = 17.76 18.90 152.16 151.20
+export DIE_AREA                = 0 0 169.92 170.10
 
 export PRE_FLOORPLAN_TCL       = $(RING_FLOW)/dont_touch.tcl
 export MAKE_TRACKS             = $(RING_FLOW)/make_tracks.tcl

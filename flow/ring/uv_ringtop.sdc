@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# uv_ringtop.sdc  Loop cuts of the three self-timed rings
+# uv_ringtop.sdc  Loop cuts of the self-timed rings
 # ----------------------------------------------------------------------------------------
 # The rings have no clock. Each cut names instance pins; a ring's loops are its C2 state
 # loops (in the twin only), the four pair loops through each acknowledge, and the forward
@@ -12,6 +12,8 @@
 set_disable_timing [get_pins {rtz_stage*_ack/A}]
 set_disable_timing [get_pins {rto_stage*_ack/A}]
 set_disable_timing [get_pins {twin_stage*_ack/A}]
+set_disable_timing [get_pins {rtz3_stage*_ack/A}]
+set_disable_timing [get_pins {rto3_stage*_ack/A}]
 
 # ----------------------------------------------------------------------------------------
 # Stage 0 data inputs
@@ -20,6 +22,8 @@ set_disable_timing [get_pins {twin_stage*_ack/A}]
 set_disable_timing [get_pins {rtz_stage0_c2*/A}]
 set_disable_timing [get_pins {rto_stage0_c2*/A}]
 set_disable_timing [get_pins {twin_stage0_c2*_xnand/A twin_stage0_c2*_xoai/A1}]
+set_disable_timing [get_pins {rtz3_stage0_c2*/A}]
+set_disable_timing [get_pins {rto3_stage0_c2*/A}]
 
 # ----------------------------------------------------------------------------------------
 # Kit-gate C2 state loops

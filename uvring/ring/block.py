@@ -17,7 +17,8 @@ from .rings import RINGS
 
 DUMP_TCL = Path(__file__).resolve().parents[2] / "flow" / "ring" / "block_dump.tcl"
 OPENROAD_TIMEOUT_S = 300
-RING_COLOURS = {"rtz": 0x2f6fd0, "rto": 0xd06a1f, "twin": 0x2e9e48}
+RING_COLOURS = {"rtz": 0x2f6fd0, "rto": 0xd06a1f, "twin": 0x2e9e48, "rtz3": 0x8e44ad,
+                "rto3": 0xc0392b}
 ROUTING = {(10, 0): 0x9a9a9a, (30, 0): 0x7a7a7a, (126, 0): 0xc8c8c8, (134, 0): 0xb4b4b4}
 LABEL = (1011, 0)                        # ring names at each ring's centre
 ROUTE_METRICS = {"wire_um": "detailedroute__route__wirelength",

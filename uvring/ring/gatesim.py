@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------
-# gatesim.py  Gate-level bench of the three rings with SDF delays
+# gatesim.py  Gate-level bench of the rings with SDF delays
 # ----------------------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -112,8 +112,9 @@ def ring_cycle(ring: Ring, instances: list[Instance], delays: sdf.Delays,
     """Forward delay f (minterm C2, OR2 or AND2, register) and backward delay b (validity,
     tree, acknowledge inverter, register EN arc) of the slowest stage, each the mean of its
     two waves, and the largest of the token trip, the bubble trip and the stage loop."""
-    builder = Builder(ring, stages, wordmap.RING_MAP, wordmap.TOKEN)
-    outputs = {k: {builder.q(k, bit, rail) for bit in range(wordmap.BITS) for rail in "tf"}
+    word_map, token = rings.ring_map(ring)
+    builder = Builder(ring, stages, word_map, token)
+    outputs = {k: {builder.q(k, bit, rail) for bit in range(len(word_map)) for rail in "tf"}
                for k in range(stages)}
     stops = set().union(*outputs.values())
     graph = timing_graph([i for i in instances if i.ring == ring.name], delays)
@@ -150,10 +151,10 @@ def slowest(cycles: dict[str, Cycle]) -> Cycle:
 # Testbench
 # ----------------------------------------------------------------------------------------
 def trace_line(ring: Ring) -> str:
-    port = ring.port
-    rails = ", ".join([f"{port}_QT{i}" for i in range(wordmap.BITS)]
-                      + [f"{port}_QF{i}" for i in range(wordmap.BITS)])
-    bits = "%b" * wordmap.BITS
+    port, count = ring.port, len(rings.ring_map(ring)[0])
+    rails = ", ".join([f"{port}_QT{i}" for i in range(count)]
+                      + [f"{port}_QF{i}" for i in range(count)])
+    bits = "%b" * count
     return (f'  always @({port}_DONE) $display("TRACE {ring.name} %0.1f %b {bits} {bits}", '
             f"$realtime * 1000.0, {port}_DONE, {rails});")
 
@@ -214,7 +215,7 @@ class Result:
         return not self.failures
 
 
-TRACE = re.compile(r"^TRACE (\w+) (\d+\.\d) ([01xz]) ([01xz]{4}) ([01xz]{4})$")
+TRACE = re.compile(r"^TRACE (\w+) (\d+\.\d) ([01xz]) ([01xz]{3,4}) ([01xz]{3,4})$")
 KNOWN = (re.compile(r"^\S+: \$finish called at \d+ \(1ps\)$"),)
 
 
@@ -261,6 +262,7 @@ def judge(text: str, cycles: dict[str, Cycle], stages: int = rings.STAGES,
 
 def judge_ring(ring: Ring, trace, token_ps: float, cycle: Cycle | None, stages: int,
                count: int, result: Result) -> None:
+    word_map, token = rings.ring_map(ring)
     spacer = ring.protocol.spacer
     data_level = str(1 - spacer)
     data, words = [], []
@@ -288,19 +290,19 @@ def judge_ring(ring: Ring, trace, token_ps: float, cycle: Cycle | None, stages: 
         result.failures.append(f"{ring.name}: {len(words)} data completions, {count} needed: "
                                f"the ring stopped")
         return
-    if words[0] != tuple(wordmap.TOKEN):
+    if words[0] != token:
         result.failures.append(f"{ring.name}: first word {wordmap.text(words[0])} is not the "
-                               f"token {wordmap.text(wordmap.TOKEN)}")
+                               f"token {wordmap.text(token)}")
         return
     for r in range(1, count):
-        expected = wordmap.power(wordmap.RING_MAP, words[r - 1], stages)
+        expected = wordmap.power(word_map, words[r - 1], stages)
         if words[r] != expected:
             result.failures.append(f"{ring.name}: revolution {r} holds {wordmap.text(words[r])}, "
                                    f"the map's sequence gives {wordmap.text(expected)}")
             return
     first = wordmap.DROPPED + 1
     measured = words[first:first + wordmap.MEASURED]
-    for bit in range(wordmap.BITS):
+    for bit in range(len(word_map)):
         values = {w[bit] for w in measured}
         if values != {0, 1}:
             rail = "F" if values == {1} else "T"
@@ -322,7 +324,8 @@ def judge_ring(ring: Ring, trace, token_ps: float, cycle: Cycle | None, stages: 
 def models() -> list[Path]:
     stdcell = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "verilog"
     return ([REPO / "verilog" / f"{cell}.v" for cell in
-             ("uv_c2_1", "uv_c2r_1", "uv_c2s_1", "uv_drreg_r_1", "uv_drreg_s_1")]
+             ("uv_c2_1", "uv_c2r_1", "uv_c2s_1", "uv_drreg_r_1", "uv_drreg_s_1", "uv_c3r_1",
+              "uv_c3s_1")]
             + [stdcell / "sg13g2_udp.v", stdcell / "sg13g2_stdcell.v"])
 
 
@@ -396,7 +399,7 @@ def report(result: Result, cycles: dict[str, Cycle], corner: str) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m uvring.ring.gatesim",
-                                 description="the three rings at gate level with SDF delays")
+                                 description="the rings at gate level with SDF delays")
     ap.add_argument("--out", type=Path, default=Path("build/gatesim"))
     ap.add_argument("--corner", choices=sorted(sdf.KIT_LIBS), default="tt")
     args = ap.parse_args(argv)

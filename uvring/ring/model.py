@@ -18,12 +18,18 @@ def majority(a: int, b: int, q: int) -> int:
     return (a & b) | (q & (a | b))
 
 
+def c3(a: int, b: int, c: int, q: int) -> int:
+    return (a & b & c) | (q & (a | b | c))
+
+
 # Next output levels of each cell from its pins' present levels (outputs included: a
 # C-element's own Q is its state).
 FUNCTIONS = {
     "uv_c2_1":        lambda p: {"Q": majority(p["A"], p["B"], p["Q"])},
     "uv_c2r_1":       lambda p: {"Q": majority(p["A"], p["B"], p["Q"]) & p["RESET_B"]},
     "uv_c2s_1":       lambda p: {"Q": majority(p["A"], p["B"], p["Q"]) | p["SET"]},
+    "uv_c3r_1":       lambda p: {"Q": c3(p["A"], p["B"], p["C"], p["Q"]) & p["RESET_B"]},
+    "uv_c3s_1":       lambda p: {"Q": c3(p["A"], p["B"], p["C"], p["Q"]) | p["SET"]},
     "uv_drreg_r_1":   lambda p: {"QT": majority(p["DT"], p["EN"], p["QT"]) & p["RESET_B"],
                                  "QF": majority(p["DF"], p["EN"], p["QF"]) & p["RESET_B"]},
     "uv_drreg_s_1":   lambda p: {"QT": majority(p["DT"], p["EN"], p["QT"]) | p["SET"],

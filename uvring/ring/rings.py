@@ -31,10 +31,13 @@ class Protocol:
     stage0: str                       # stage 0's register: single C2 cells
     register: str                     # stages 1 .. N-1: register bits
     token: str                        # TOKEN port suffix: active high in RTZ, low in RTO
+    completion3: str                  # completion of a 3-bit stage: one C3 with the control
 
 
-RTZ = Protocol("rtz", 0, "RESET_B", "sg13g2_or2_1", "uv_c2r_1", "uv_drreg_r_1", "TOKEN")
-RTO = Protocol("rto", 1, "SET", "sg13g2_and2_1", "uv_c2s_1", "uv_drreg_s_1", "TOKEN_B")
+RTZ = Protocol("rtz", 0, "RESET_B", "sg13g2_or2_1", "uv_c2r_1", "uv_drreg_r_1", "TOKEN",
+               "uv_c3r_1")
+RTO = Protocol("rto", 1, "SET", "sg13g2_and2_1", "uv_c2s_1", "uv_drreg_s_1", "TOKEN_B",
+               "uv_c3s_1")
 
 
 @dataclass(frozen=True)
@@ -42,13 +45,27 @@ class Ring:
     name: str                         # instance and net prefix
     protocol: Protocol
     kit: bool = False                 # every uv cell replaced by its kit-gate form
+    word_map: tuple | None = None     # the ring's own map and token, or the block's
+    token: tuple | None = None
 
     @property
     def port(self) -> str:
         return self.name.upper()
 
 
-RINGS = (Ring("rtz", RTZ), Ring("rto", RTO), Ring("twin", RTZ, kit=True))
+# The first three are the measured rings (speed-ups, study); the two rings of 3-bit stages
+# complete each stage with one uv_c3r_1 or uv_c3s_1.
+RINGS = (Ring("rtz", RTZ), Ring("rto", RTO), Ring("twin", RTZ, kit=True),
+         Ring("rtz3", RTZ, word_map=wordmap.RING_MAP3, token=wordmap.TOKEN3),
+         Ring("rto3", RTO, word_map=wordmap.RING_MAP3, token=wordmap.TOKEN3))
+MEASURED = ("rtz", "rto", "twin")
+
+
+def ring_map(ring: Ring, word_map=wordmap.RING_MAP, token=wordmap.TOKEN) -> tuple[tuple, tuple]:
+    """The ring's word map and token: its own, or the ones given."""
+    if ring.word_map is None:
+        return tuple(word_map), tuple(token)
+    return tuple(ring.word_map), tuple(ring.token)
 
 # The kit-gate form of each uv cell, from uvring.kitgates (the netlists it simulates).
 KIT_FORMS = {
@@ -64,6 +81,8 @@ PINS = {
     "uv_c2_1":        ("Q", "A", "B"),
     "uv_c2r_1":       ("Q", "A", "B", "RESET_B"),
     "uv_c2s_1":       ("Q", "A", "B", "SET"),
+    "uv_c3r_1":       ("Q", "A", "B", "C", "RESET_B"),
+    "uv_c3s_1":       ("Q", "A", "B", "C", "SET"),
     "uv_drreg_r_1":   ("QT", "QF", "DT", "DF", "EN", "RESET_B"),
     "uv_drreg_s_1":   ("QT", "QF", "DT", "DF", "EN", "SET"),
     "sg13g2_or2_1":   ("X", "A", "B"),
@@ -78,6 +97,7 @@ PINS = {
     "sg13g2_a21oi_1": ("Y", "A1", "A2", "B1"),
 }
 OUTPUTS = {"Q", "QT", "QF", "X", "Y"}
+CONTROLS = {RTZ.control, RTO.control}
 
 
 @dataclass(frozen=True)
@@ -117,10 +137,11 @@ def liberty_cells(paths: tuple[Path, ...] | None = None) -> dict[str, libcells.C
 
 def slowest_arc(timing: libcells.CellTiming, cell: str, output: str,
                 load_pf: float) -> tuple[float, float]:
-    """Largest rise and fall delay, ns, of CELL's combinational arcs into OUTPUT."""
+    """Largest rise and fall delay, ns, of CELL's combinational arcs into OUTPUT, but the
+    release of a reset or set pin, which is idle while the ring runs."""
     rise, fall = [], []
     for arc in timing.arcs:
-        if arc.output != output or arc.kind != "combinational":
+        if arc.output != output or arc.kind != "combinational" or arc.related in CONTROLS:
             continue
         where = f"{cell} {arc.related}->{output}"
         for kind, found in (("cell_rise", rise), ("cell_fall", fall)):
@@ -224,9 +245,16 @@ class Builder:
 
     def completion(self, stage: int) -> None:
         prefix, net = f"{self.ring.name}_stage{stage}", f"{self.ring.name}_v{stage}_"
-        for bit in range(wordmap.BITS):
+        for bit in range(len(self.map)):
             self.gate(f"{prefix}_valid{bit}", self.q(stage, bit, "t"), self.q(stage, bit, "f"),
                       f"{net}{bit}")
+        if len(self.map) == 3:
+            self.place(f"{prefix}_c3", self.protocol.completion3,
+                       {"A": f"{net}0", "B": f"{net}1", "C": f"{net}2",
+                        self.protocol.control: self.control(), "Q": self.done(stage)})
+            return
+        if len(self.map) != wordmap.BITS:
+            raise RingError(f"a stage of {len(self.map)} bits has no completion")
         low, high = f"{self.ring.name}_c{stage}_low", f"{self.ring.name}_c{stage}_high"
         self.c2(f"{prefix}_tree_low", f"{net}0", f"{net}1", low)
         self.c2(f"{prefix}_tree_high", f"{net}2", f"{net}3", high)
@@ -317,7 +345,7 @@ class Builder:
         """(direction, name): reset or set and TOKEN in, stage-0 rails and completion out."""
         out = [("input", self.control()), ("input", self.token_port())]
         out += [("output", self.q(0, bit, rail)) for rail in ("t", "f")
-                for bit in range(wordmap.BITS)]
+                for bit in range(len(self.map))]
         return out + [("output", self.done(0))]
 
 
@@ -329,7 +357,7 @@ class Block:
     stages: int
     instances: list[Instance]
     ports: list[tuple[str, str]]
-    words: list[tuple[int, ...]]      # stage 0's measured words, the same in every ring
+    words: list[tuple[int, ...]]      # stage 0's measured words in the rings of 4-bit stages
 
 
 def block(stages: int = STAGES, word_map=wordmap.RING_MAP, token=wordmap.TOKEN,
@@ -338,7 +366,10 @@ def block(stages: int = STAGES, word_map=wordmap.RING_MAP, token=wordmap.TOKEN,
     cells = liberty_cells() if cells is None else cells
     instances, ports = [], []
     for ring in rings:
-        builder = Builder(ring, stages, word_map, token, cells)
+        own_map, own_token = ring_map(ring, word_map, token)
+        if ring.word_map is not None:
+            wordmap.check(own_map, stages, own_token)
+        builder = Builder(ring, stages, own_map, own_token, cells)
         instances += builder.build()
         ports += builder.ports()
     check(instances, ports)

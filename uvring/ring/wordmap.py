@@ -13,6 +13,11 @@ RING_MAP = ((0, 1), (1, 2), (2, 3), (0,))
 NILPOTENT_MAP = ((0, 1), (1, 2), (2, 3), (3, 0))     # I + S over GF(2): (I + S)^4 = 0
 
 TOKEN = (0, 0, 1, 0)
+
+# Rings of 3-bit stages: out_0 = q_0 ^ q_1, out_1 = q_1 ^ q_2, out_2 = q_0, of order 7, so
+# that stage 0 holds 101 110 111 011 001 in the measured revolutions of a ring of 4 stages.
+RING_MAP3 = ((0, 1), (1, 2), (0,))
+TOKEN3 = (0, 0, 1)
 DROPPED = 2                   # revolutions dropped after the token is pulsed
 MEASURED = 5                  # revolutions judged after them
 
@@ -77,10 +82,11 @@ def check(word_map, stages: int, token=TOKEN, dropped: int = DROPPED,
     """Refuse a map or stage count whose measured stage-0 words leave a bit at one value.
 
     Returns the measured words."""
-    if len(word_map) != BITS or len(token) != BITS:
-        raise MapError(f"the map and the token must have {BITS} bits")
-    if any(not sources or any(not 0 <= b < BITS for b in sources) for sources in word_map):
-        raise MapError(f"every output bit needs source bits in 0..{BITS - 1}")
+    bits = len(word_map)
+    if bits not in (3, BITS) or len(token) != bits:
+        raise MapError(f"the map and the token must have 3 or {BITS} bits, and as many each")
+    if any(not sources or any(not 0 <= b < bits for b in sources) for sources in word_map):
+        raise MapError(f"every output bit needs source bits in 0..{bits - 1}")
     if stages < 3:
         raise MapError(f"a ring of {stages} stages holds no bubble; give at least 3")
     if invertible(word_map):
@@ -89,7 +95,7 @@ def check(word_map, stages: int, token=TOKEN, dropped: int = DROPPED,
             raise MapError(f"N = {stages} is a multiple of the map's order {period}: stage 0 "
                            f"would see the token word in every revolution")
     seen = stage0_words(word_map, stages, token, dropped, measured)
-    for bit in range(BITS):
+    for bit in range(bits):
         values = {word[bit] for word in seen}
         if values != {0, 1}:
             raise MapError(f"bit {bit} of stage 0 stays at {values.pop()} in revolutions "
