@@ -48,7 +48,7 @@ cells: $(CELLS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: uvring/cells/%.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
 	$(PYTHON) -m uvring views $* --build $(BUILD)
 
-# the three rings of uv_ringtop as structural Verilog, with each ring's census
+# the rings of uv_ringtop as structural Verilog, with each ring's census
 RING_NETLIST := $(BUILD)/ring/uv_ringtop.v
 ring: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring --out $(RING_NETLIST)
@@ -58,7 +58,7 @@ ring: | $(VENV_DONE)
 $(RING_NETLIST): uvring/ring/*.py uvring/*.py lib/uvring_tt.lib | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring --out $@
 
-# the three rings at gate level with SDF delays from the typical Liberty
+# the rings at gate level with SDF delays from the typical Liberty
 gatesim: | $(VENV_DONE)
 	$(PYTHON) -m uvring.ring.gatesim --out $(BUILD)/gatesim --corner tt
 

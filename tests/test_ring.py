@@ -197,10 +197,9 @@ def test_acknowledge_inverters_follow_the_load_rule(design):
         assert inst.cell == "sg13g2_inv_4"
 
         # With no wire the measured rings keep sg13g2_inv_4; the 3-bit rings' enable nets
-        # hold three register bits, and some of them would take sg13g2_inv_2
-        if inst.ring in rings.MEASURED:
-            assert rings.choose_inverter(cells, root.cell, output, done / 1000,
-                                         enable / 1000) == inst.cell, name
+        # hold three register bits (19.4 to 23.0 fF), and with no wire they take sg13g2_inv_2
+        bare = rings.choose_inverter(cells, root.cell, output, done / 1000, enable / 1000)
+        assert bare == (inst.cell if inst.ring in rings.MEASURED else "sg13g2_inv_2"), name
 
 
 @pytest.mark.parametrize("cell, control", [("uv_c3r_1", "RESET_B"), ("uv_c3s_1", "SET")])

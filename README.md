@@ -19,8 +19,8 @@ $PDK_ROOT, the flow scripts in $FLOW_HOME, and Debian's make, patch and python3-
 `.ci/run` installs the Debian packages where missing and runs `make check` with an empty
 HOME, printing each stage's wall time. The steps of `make check` can be run alone:
 
-    make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
-    make gatesim    # the three rings at gate level with SDF delays: periods, or the failure
+    make ring       # build/ring/uv_ringtop.v, the five rings, and each ring's census
+    make gatesim    # the five rings at gate level with SDF delays: periods, or the failure
     make block      # build/block/6_final.odb, .gds and .v: uv_ringtop placed and routed
     make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
     make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
@@ -442,7 +442,8 @@ spacer leakage at tt with hand figures from the kit's typical Liberty, within 30
 The block uv_ringtop holds three self-timed rings side by side, written as structural Verilog
 by uvring/ring (`make ring` writes build/ring/uv_ringtop.v, which is not committed). Each ring
 has N = 4 stages of 4 dual-rail bits, its own reset or set and TOKEN inputs, and its stage-0
-rails and completion on output ports.
+rails and completion on output ports. Two more rings of 3-bit stages, rtz3 and rto3, place the
+three-input cells and are described at the end of this section.
 
 | ring | protocol | stage 0 | stages 1 to 3 | validity, DIMS rails, token merge | ports |
 |---|---|---|---|---|---|
@@ -500,11 +501,33 @@ The census of each ring, instances by cell, was printed by `make ring` at commit
 | rto | 60 | 0 | 8 | 0 | 12 | 0 | 44 | 0 | 4 | 0 | 0 | 0 | 0 | 128 |
 | twin | 0 | 0 | 0 | 0 | 0 | 92 | 0 | 92 | 4 | 92 | 60 | 32 | 44 | 416 |
 
+The two rings of 3-bit stages, rtz3 and rto3, are built as rtz and rto are, with their own
+ports (RTZ3_RESET_B, RTZ3_TOKEN, RTZ3_QT0..2, RTZ3_QF0..2 and RTZ3_DONE, and the same with RTO3,
+SET and TOKEN_B). Stage k's completion is one uv_c3r_1 (uv_c3s_1 in rto3) over its three
+validity gates, on the ring's own RESET_B (SET), so that the completion is forced to the
+spacer's level with the registers. The word map is out_0 = q_0 XOR q_1, out_1 = q_1 XOR q_2
+and out_2 = q_0: two DIMS XORs and one pair of wires a link. It is invertible with order 7,
+which does not divide N = 4, and from token 001 stage 0 holds 101, 110, 111, 011 and 001 in
+revolutions 3 to 7, so both rails of every stage-0 bit switch (tests/test_ring.py, which also
+refuses the map q_0 ^ q_1, q_1 ^ q_2, q_2 of order 4). These rings are not measured: the
+speed-ups, the study and the energy figures keep the three rings above, and the writer leaves
+those three as they were. Their acknowledge inverters follow the same rule, with the release
+arc of the completion root (RESET_B or SET, idle while the ring runs) left out of the root's
+slowest arc. All eight are sg13g2_inv_4 with the wire allowance. Their enable nets hold three
+register bits (19.4 fF to 23.0 fF of pins), and with no wire allowance every one would be
+sg13g2_inv_2 (tests/test_ring.py). The census below was printed by `make ring` at commit
+7f6b53e.
+
+| ring | uv_c2_1 | uv_c2r_1 or uv_c2s_1 | uv_c3r_1 or uv_c3s_1 | uv_drreg_r_1 or uv_drreg_s_1 | sg13g2_or2_1 or sg13g2_and2_1 | sg13g2_inv_4 | total |
+|---|---|---|---|---|---|---|---|
+| rtz3 | 32 | 6 | 4 | 9 | 31 | 4 | 86 |
+| rto3 | 32 | 6 | 4 | 9 | 31 | 4 | 86 |
+
 Every net has one driver and is read by a cell or a port, and no net is named like an
 instance; the writer refuses a netlist that breaks either rule. tests/test_ring.py also runs
 each ring in a timed event model of the written instances (uvring/ring/model.py, gate delays
 drawn from 1 to 2 units with a fixed seed): from reset and one TOKEN pulse, stage 0 holds the
-map's sequence at each of its first ten completions, in all three rings and for two seeds. The
+map's sequence at each of its first ten completions, in all five rings and for two seeds. The
 model has no electrical content; the gate-level and transistor-level runs come later.
 uvring.ring.census compares the instances of two netlists, each read by yosys, fill cells
 (sg13g2_fill_1, sg13g2_fill_2) aside, and fails on a removed, added or resized instance.
