@@ -642,6 +642,22 @@ Every acknowledge inverter is sg13g2_inv_4 there (section 6).
 | rto | 2.074 | 2.091 | bubble trip | 0.421 | 0.523 |
 | twin | 3.106 | 3.196 | bubble trip | 0.603 | 0.799 |
 
+The rings of 3-bit stages pass the same bench, with their own map and token. `make gatesim`
+at commit 6473958 printed the figures below, at tt as above. The three measured rings' periods
+there differ from the table above, which was made with the Liberty of commit ba21d50, and the
+writer's instances of those three rings are the same as before the 3-bit rings were added
+(compared line by line at commit 7f6b53e).
+
+| ring | period ns | Liberty cycle ns | cycle class | f ns | b ns |
+|---|---|---|---|---|---|
+| rtz3 | 1.969 | 1.981 | bubble trip | 0.416 | 0.495 |
+| rto3 | 2.225 | 2.233 | bubble trip | 0.419 | 0.558 |
+| rtz (same run) | 2.053 | 2.058 | bubble trip | 0.419 | 0.515 |
+| rto (same run) | 2.085 | 2.104 | bubble trip | 0.423 | 0.526 |
+
+In rtz3 and rto3 the backward delay b crosses one uv_c3r_1 or uv_c3s_1 in place of two tree
+C2s, and rto3's is the longer because uv_c3s_1 is the slower cell (section 2).
+
 At gate level twin / rtz is 1.520 and twin / rto 1.498. The Liberty cycle of a ring is the
 largest of the token trip N f, the bubble trip 2N b / (N - 2) and the stage loop 2 (f + b),
 with f the slowest stage's forward delay (minterm C2, OR2 or AND2, register data arc) and b its
