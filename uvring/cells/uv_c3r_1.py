@@ -86,7 +86,10 @@ DEVICES = [
 # in uv_c2r_1 (0.06 um more). d2 is 0.06 um wider: rn's Cont sits below the raised keeper
 # band, Cnt.c inside its step, and in uv_c3s_1 the PMOS band reaches past X's Cont there,
 # Gat.d short of g3. Predicted: 4.70 + 0.18 + 0.06 + 0.06 = 5.00 um  ->  11 sites
-# (5.28 um), under the locked goal of 12 sites. Drawn: Activ from 0.27 to 5.06 um.
+# (5.28 um), under the locked goal of 12 sites. g9 stands 0.115 um further from g8 than a
+# contacted pitch, so that X's pad on g9 clears RESET_B's landing and each signal pin has a
+# Metal2 track of its own (C and RESET_B on one track left the router no access pattern).
+# Drawn: 5.00 + 0.115 = 5.115 um, Activ from 0.27 to 5.175 um, 11 sites.
 #
 # Metal1 crossings, in the role of each network (uv_c3s_1 draws this plan mirrored):
 # rn (d0, d2, d7) runs below kn (d1, d6) in the NMOS strip; kn climbs over rn's Cont at d2
@@ -150,7 +153,7 @@ ROWS = Rows(
     b_pin=(545, 1995, 2285, 2205), b_access=(960, 2100),
     c_run=(1580, 1710), q_hi=(1960, 2120),
     c_cont=(2020, 2180), c_pin=(3590, 1995, 4030, 2205), c_access=(3840, 2100),
-    r_cont=(1540, 1700), r_pin=(3695, 1540, 4185, 1785), r_access=(3840, 1680),
+    r_cont=(1540, 1700), r_pin=(4215, 1535, 4425, 1825), r_access=(4320, 1680),
     x_cont=(1880, 2040),
     q_pin=(4655, 1155, 4990, 1365), q_access=(4800, 1260),
 )
@@ -172,15 +175,15 @@ S5 = D5 + H + kit.CNT_C                                # 2990: function -> keepe
 G6 = S5 + kit.GAT_D + HG                               # 3125
 G7 = G6 + kit.CONTACTED_PITCH                          # 3635
 G8 = G7 + kit.CONTACTED_PITCH                          # 4145
-G9 = G8 + kit.CONTACTED_PITCH                          # 4655
+G9 = G8 + kit.CONTACTED_PITCH + 115                    # 4770: X pad clear of RESET_B's landing
 D0 = A0 + kit.CNT_C + H                                # 420
 D1 = (G1 + G2) // 2                                    # 930
 D3 = (G3 + G4) // 2                                    # 1955: kn and kp come down
 D6 = (G6 + G7) // 2                                    # 3380
 D7 = (G7 + G8) // 2                                    # 3890
-D8 = (G8 + G9) // 2                                    # 4400
-D9 = G9 + HG + kit.CNT_F + H                           # 4910
-AR = D9 + H + kit.CNT_C                                # 5060: Activ right edge
+D8 = G8 + 310                                          # 4455
+D9 = G9 + HG + kit.CNT_F + H                           # 5025
+AR = D9 + H + kit.CNT_C                                # 5175: Activ right edge
 S6 = G7 + HG + kit.GAT_D                               # 3770: keeper -> rail and parallel devices
 S7 = G8 + HG + kit.GAT_D                               # 4280: parallel device -> inverter (role P)
 S7N = G8 + HG + kit.ACT_C                              # 4440: rail device -> inverter (role N)
@@ -188,7 +191,7 @@ QX = S5 + kit.CNT_E + H                                # 3210: Q Cont on g6, Cnt
 CX = G7 + 85                                           # 3720: C Cont on g7
 RX = G8 - 90                                           # 4055: RESET_B (SET) Cont on g8, Cnt.e
                                                        # clear of uv_c3s_1's taller inverter
-XX = G9 - 85                                           # 4570: X Cont on g9
+XX = G9 - 85                                           # 4685: X Cont on g9
 
 
 def spaced_rows(low: int, high: int) -> list[tuple[int, int]]:
@@ -365,6 +368,9 @@ def draw(name: str, sites: int, rows: Rows, mirror: bool, nets: dict[str, str],
     pad(G4, rows.b_cont4, "B")
     low, high = sorted((rows.b_cont4[0], rows.b_run[1]))
     m(G4 - H, low, G4 + H, high, "B")
+
+    # RESET_B (SET): the pad on g8 out to the landing, under the C pin
+    m(RX - H - e, rows.r_cont[0], rows.r_pin[2], rows.r_cont[1], "RESET_B")
 
     # pins
     a_pin = m(*rows.a_pin, "A")
