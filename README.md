@@ -544,7 +544,7 @@ netlist as written: a PRE_FLOORPLAN_TCL hook marks the signal nets dont_touch, t
 VDD and VSS, then marks the instances, before eliminate_dead_logic runs; ports are not buffered
 and the repair steps are skipped. MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and
 0.42 um (y) grids, and each ring's ports are placed on one side of the die (rtz left, rto
-right, twin top). The platform's power grid is kept. Its TopMetal rings need a 17.5 um margin
+right, twin top, rtz3 and rto3 bottom). The platform's power grid is kept. Its TopMetal rings need a 17.5 um margin
 round the core, so the core and die are set on the row grid with that margin: core 116.16 um x
 113.40 um (242 sites x 30 rows), die 151.68 um x 151.20 um. After the flow, `make block` sums
 the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
@@ -579,27 +579,28 @@ that block passed 7 of 7 items in 23 s: uses of the five cells, lvs with 4,688 d
 KLayout drc with no violation. It notes that the block's timing, antennas and density are not
 checked there.
 
-The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with seven
+The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with eleven
 set_disable_timing lines at instance pins, in the three groups below, each group with its
 reason. The first two groups hold one line for each ring.
 
 | cut | lines | pins | loops it cuts |
 |---|---|---|---|
-| acknowledge inverter inputs | 3 | 4 a ring | the four pair loops and the backward loop of each ring |
-| stage 0's data inputs | 3 | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1) | the forward loop of the data round each ring |
+| acknowledge inverter inputs | 5 | 4 a ring | the four pair loops and the backward loop of each ring |
+| stage 0's data inputs | 5 | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1), 6 in rtz3 and rto3 | the forward loop of the data round each ring |
 | the twin's feedback inverters | 1 | 92, the feedback pins that the kit-gate forms declare | the state loop of each kit-gate C2 |
 
 uvring.ring.loops reads OpenSTA's timing arcs and disabled edges for the netlist with the SDC
 and both Liberty files, and fails unless the timing graph less the edges the SDC disabled is
 acyclic, or when a cut names no existing pin. It passes at tt and ss on the written netlist
-(tests/test_ring_loops.py) and on 6_final.v (`make block`, 288 edges cut). Each of the seven
-lines, removed alone, leaves a loop at tt, and so does each of the two pin patterns of the
-twin's stage-0 line (tests/test_ring_loops.py reads every line of the SDC). The feedback line
-matches exactly the 92 feedback pins that the kit-gate forms declare. OpenSTA itself still
-reports 456 combinational loops and disables 456 edges for the reason `loop`, as with no SDC at
-all: OpenSTA 3.1.0 levelizes the timing graph without the SDC's disabled edges, which a
-three-gate loop cut at one pin shows (tests/test_ring_loops.py). The plan's gate of no loop in
-OpenSTA's report is kept as a strict xfail and stands in signoff/pending under
+(tests/test_ring_loops.py) and on 6_final.v (`make block`, 340 edges cut with the five rings,
+288 with the three before them). Each of the eleven lines, removed alone, leaves a loop at tt,
+and so does each of the two pin patterns of the twin's stage-0 line (tests/test_ring_loops.py
+reads every line of the SDC). The feedback line matches exactly the 92 feedback pins that the
+kit-gate forms declare. OpenSTA itself still reports 552 combinational loops and disables 552
+edges for the reason `loop` on the block of five rings (456 of each with the three rings), as
+with no SDC at all: OpenSTA 3.1.0 levelizes the timing graph without the SDC's disabled edges,
+which a three-gate loop cut at one pin shows (tests/test_ring_loops.py). The plan's gate of no
+loop in OpenSTA's report is kept as a strict xfail and stands in signoff/pending under
 brief:check:sta_loops.
 
 ## 8 The rings at gate level
