@@ -208,6 +208,12 @@ def nodesets(function: Function, inverse: dict[str, str], q, copy: int, vdd: flo
     return found
 
 
+# Newton iterations of an operating point before ngspice falls back to gmin stepping, which
+# drops the nodesets: with the default of 100, 40 copies of uv_c3r_1 at ss ran out, and the
+# stepping settled copies held at Q = 0 in the other stored state.
+DC_ITERATIONS = 2000
+
+
 def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
     return [
         f"* {cell} {corner.name}: {title}",
@@ -215,6 +221,7 @@ def header(cell: str, corner: Corner, netlist: Path, title: str) -> list[str]:
         f".lib {MODELS} {corner.section}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
+        f".option itl1={DC_ITERATIONS}",
         "",
     ]
 
