@@ -246,6 +246,7 @@ def test_arc_deck_states_its_step_and_gives_each_point_its_own_supply(tmp_path):
     step = f"{deck.STEP_PS:g}p"
     assert re.search(rf"^tran {step} [0-9.]+p 0 {step}$", text, re.MULTILINE)
     assert ".lib cornerMOSlv.lib mos_tt" in text and ".temp 25" in text
+    assert f".option itl1={deck.DC_ITERATIONS}" in text and deck.DC_ITERATIONS > 100
     assert "Vvdd_0 vdd_0 0 1.2" in text and "Vvdd_1 vdd_1 0 1.2" in text
     assert "X1 a_1 b_1 q_1 vdd_1 0 uv_c2_1" in text and "Cload_1 q_1 0 40f" in text
     # A rises last: 0-100% in transition / 0.6 (16.5 ps: 27.5 ps; 66 ps: 110 ps)

@@ -37,8 +37,8 @@ module uv_c3r_1 (A, B, C, RESET_B, Q);
   specify
     (A => Q) = (0.19719, 0.17500);
     (B => Q) = (0.18807, 0.19148);
-    (C => Q) = (0.17021, 0.19810);
-    (negedge RESET_B => (Q : 1'b0)) = 0.14313;
-    if (A & B & C) (posedge RESET_B => (Q : 1'b1)) = 0.19616;
+    (C => Q) = (0.17016, 0.19805);
+    (negedge RESET_B => (Q : 1'b0)) = 0.14311;
+    if (A & B & C) (posedge RESET_B => (Q : 1'b1)) = 0.19615;
   endspecify
 endmodule

@@ -35,10 +35,10 @@ module uv_c3s_1 (A, B, C, SET, Q);
   uv_c3s_1_udp u0 (Q, A, B, C, SET);
   // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
   specify
-    (A => Q) = (0.21761, 0.24714);
-    (B => Q) = (0.23572, 0.23816);
-    (C => Q) = (0.24318, 0.21147);
-    (posedge SET => (Q : 1'b1)) = 0.10823;
-    if (!A & !B & !C) (negedge SET => (Q : 1'b0)) = 0.25819;
+    (A => Q) = (0.21757, 0.24708);
+    (B => Q) = (0.23568, 0.23811);
+    (C => Q) = (0.24307, 0.21134);
+    (posedge SET => (Q : 1'b1)) = 0.10821;
+    if (!A & !B & !C) (negedge SET => (Q : 1'b0)) = 0.25807;
   endspecify
 endmodule

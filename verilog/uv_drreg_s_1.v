@@ -29,11 +29,11 @@ module uv_drreg_s_1 (DT, DF, EN, SET, QT, QF);
   uv_drreg_s_1_rail_udp u1 (QF, DF, EN, SET);
   // Delays in ns: lib/uvring_tt.lib at 33 ps and 10 fF
   specify
-    (DT => QT) = (0.14328, 0.16077);
+    (DT => QT) = (0.14328, 0.16078);
     (EN => QT) = (0.15888, 0.14720);
     (posedge SET => (QT : 1'b1)) = 0.11188;
     if (!DT & DF & !EN) (negedge SET => (QT : 1'b0)) = 0.16722;
-    (DF => QF) = (0.14328, 0.16077);
+    (DF => QF) = (0.14328, 0.16078);
     (EN => QF) = (0.15888, 0.14720);
     (posedge SET => (QF : 1'b1)) = 0.11188;
     if (DT & !DF & !EN) (negedge SET => (QF : 1'b0)) = 0.16722;

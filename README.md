@@ -53,8 +53,8 @@ alone:
 
 The library holds the five central cells of the plan and the three-input cells uv_c3r_1 and
 uv_c3s_1, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog model with specify
-delays. drc, lvs, abutment, lef, original, pex, logic and liberty pass for each, and arcs passes
-every item but the removal values, which signoff simulates from a long hold only (section 3 and
+delays. drc, lvs, abutment, lef, original, pex, logic and liberty pass for each, the routed
+block (section 7) places each, and arcs passes every item but the removal values, which signoff simulates from a long hold only (section 3 and
 signoff/pending). The delays are A->Q (DT->QT for the register bits), rise / fall in ps at 33 ps
 input transition and 10 fF, from `make charz` at commit 7287f8d for the five central cells and
 from `make charz lib` at commit 3c0d9e5 for the three-input cells.
@@ -176,7 +176,11 @@ fF) of each mirrored arc itself in each of its histories (11 runs a register bit
 fails past 0.1%. The largest difference in `make charz` at commit 52963f6 was 0.0208%
 (uv_drreg_s_1 at ss). The two side states whose setup vectors are not mirrored are run on their
 own. Every run folder has its own .spiceinit that names the ihp-sg13g2 paths in full, because
-the kit's own reads $PDK (another kit on this machine). One thread a ngspice run, one run folder
+the kit's own reads $PDK (another kit on this machine). Every deck allows 2,000 Newton
+iterations for its operating point (`.option itl1`). With ngspice's default of 100, the 40
+copies of uv_c3r_1's pin deck at ss ran out, and the gmin stepping that ngspice falls back to
+drops the nodesets, so copies held at Q = 0 settled at Q = 1 and the characteriser's check
+stopped the run (commit d605dc9). One thread a ngspice run, one run folder
 a worker, one pool of jobs for all cells and corners.
 
 A node inside an off stack of a held state drifts through its off device for far longer than a
