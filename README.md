@@ -54,10 +54,11 @@ alone:
 The library holds the five central cells of the plan and the three-input cells uv_c3r_1 and
 uv_c3s_1, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog model with specify
 delays. drc, lvs, abutment, lef, original, pex, logic and liberty pass for each, the routed
-block (section 7) places each, and arcs passes every item but the removal values, which signoff simulates from a long hold only (section 3 and
-signoff/pending). The delays are A->Q (DT->QT for the register bits), rise / fall in ps at 33 ps
-input transition and 10 fF, from `make charz` at commit 7287f8d for the five central cells and
-from `make charz lib` at commit 3c0d9e5 for the three-input cells.
+block (section 7) places each, and arcs passes every item but the removal values, which signoff
+simulates from a long hold only (section 3 and signoff/pending). The delays are A->Q (DT->QT for
+the register bits), rise / fall in ps at 33 ps input transition and 10 fF, from `make charz` at
+commit 7287f8d for the five central cells and from `make charz lib` at commit 3243c91 for the
+three-input cells.
 
 | cell | function | sites | area um2 | tt | ss |
 |---|---|---|---|---|---|
@@ -67,7 +68,7 @@ from `make charz lib` at commit 3c0d9e5 for the three-input cells.
 | uv_drreg_r_1 | register bit QT = C(DT, EN), QF = C(DF, EN), RESET_B low gives 00, 28 devices | 18 | 32.6592 | 135.0 / 123.9 | 211.7 / 191.4 |
 | uv_drreg_s_1 | register bit as above, SET high gives 11, 28 devices | 19 | 34.4736 | 140.3 / 160.8 | 223.5 / 250.9 |
 | uv_c3r_1 | C3, Q = ABC + Q(A+B+C), with RESET_B (low: Q = 0), 18 devices | 11 | 19.9584 | 197.2 / 175.0 | 316.2 / 274.1 |
-| uv_c3s_1 | C3 with SET (high: Q = 1), 18 devices | 11 | 19.9584 | 217.6 / 247.1 | 357.0 / 386.8 |
+| uv_c3s_1 | C3 with SET (high: Q = 1), 18 devices | 11 | 19.9584 | 217.6 / 247.1 | 356.9 / 386.7 |
 
 The reset and set cells are one site under their locked goal of 10 sites. Each network is one
 Activ strip with seven gates and no break (gate order A, A, B, Q, B, RESET_B or SET, X), 3.88 um
@@ -86,7 +87,11 @@ X: the order of the reset cell with a keeper device added at the left and a thir
 block (0)'s stacks. The middle device of a three-high stack has no neighbour to share a
 GatPoly bridge with, so B takes a contact on its own gate, 0.18 um wider than two series gaps.
 The prediction from the column budget is 5.00 um (11 sites), and the Euler path and the
-arithmetic are in uv_c3r_1.py. uv_c3s_1 is the same plan mirrored about the middle of the row,
+arithmetic are in uv_c3r_1.py. The drawn cell is 5.115 um of the 5.28 um: the inverter's gate
+stands 0.115 um further out than a contacted pitch, so that the X pad on it clears the landing
+of RESET_B (SET), and every signal pin lands on a Metal2 track of its own. With C and RESET_B
+on one track (0.42 um apart) the flow's detailed router found no access pattern for the cells
+in uv_ringtop (DRT-0085, `make block` at commit 729addd). uv_c3s_1 is the same plan mirrored about the middle of the row,
 with the NMOS and PMOS networks exchanged, as the two graphs are the same with sp for rn.
 Four more cells of the plan (other forms, x2, asymmetric C2) are listed as not built in
 signoff/pending under brief:cell:..., with their locked area goals under uvring:goals:....
@@ -97,7 +102,7 @@ Blocks (0) and (2) are sized for equal rise and fall of Q at 33 ps input transit
 tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell, and each register
 bit's rails take the sizes of the reset or set cell. The table gives the widths in um and the
 delays in ps at that point, from `make charz` at commit 1dfc090 for the two-input cells and
-from `make charz lib` at commit 3c0d9e5 for the three-input cells.
+from `make charz lib` at commit 3243c91 for the three-input cells.
 
 | cell | block (0) N | block (0) P | keepers N, P | reset or set devices | corner | A->Q rise | A->Q fall | B->Q rise | B->Q fall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -108,9 +113,9 @@ from `make charz lib` at commit 3c0d9e5 for the three-input cells.
 | uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | tt | 147.4 | 162.2 | 161.3 | 147.0 |
 | uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | ss | 234.8 | 252.7 | 257.3 | 231.1 |
 | uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | tt | 197.2 | 175.0 | 188.1 | 191.5 |
-| uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 316.2 | 274.1 | 303.3 | 301.1 |
-| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | tt | 217.6 | 247.1 | 235.7 | 238.2 |
-| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | ss | 357.0 | 386.8 | 386.9 | 376.7 |
+| uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 316.2 | 274.1 | 303.3 | 301.0 |
+| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | tt | 217.6 | 247.1 | 235.7 | 238.1 |
+| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | ss | 356.9 | 386.7 | 386.8 | 376.6 |
 
 In uv_c2_1 each pin's edges meet within 2.6 ps at both corners. In uv_c2r_1 and uv_c2s_1 they
 do not, and the row height is not what stops them: the one gate order that both networks share
@@ -127,13 +132,13 @@ In the three-input cells each pin sits at a different place in the two stacks (A
 end of the pull-down stack of uv_c3r_1 and next to X in its pull-up stack, C the other way
 round), so each pin's edges differ, and block (0)'s narrower network was sized until the mean
 rise of the three pins met their mean fall. At tt the means are 185.2 ps and 188.2 ps in
-uv_c3r_1 and 232.2 ps and 232.3 ps in uv_c3s_1. C->Q is 170.2 / 198.1 ps (tt) and 275.5 / 308.0
-ps (ss) in uv_c3r_1, 243.2 / 211.5 ps and 397.4 / 336.0 ps in uv_c3s_1. These widths were found
+uv_c3r_1 and 232.1 ps and 232.2 ps in uv_c3s_1. C->Q is 170.2 / 198.1 ps (tt) and 275.4 / 307.9
+ps (ss) in uv_c3r_1, 243.1 / 211.3 ps and 397.2 / 335.8 ps in uv_c3s_1. These widths were found
 by one-point runs of uvring.charz on the extracted cells (33 ps, 10 fF, tt) and confirmed by
 `make charz lib`. In uv_c3s_1, X rises through four PMOS devices in series (MPS and block (0)),
 which the row does not let grow: a block (0) PMOS over 1.03 um would reach the C run in the
 gap, and an MPS over 0.92 um the SET pad, so uv_c3s_1 is slower than uv_c3r_1 by about a
-quarter. For the same reason its release (SET->Q fall, 258.2 ps at tt) is the slowest arc of
+quarter. For the same reason its release (SET->Q fall, 258.1 ps at tt) is the slowest arc of
 the cell. The clear of uv_c3r_1 (RESET_B->Q fall, 143.1 ps at tt) and the preset of uv_c3s_1
 (SET->Q rise, 108.2 ps at tt) are faster than every data arc. MNS is 0.64 um, as tall as the
 NMOS keeper band reaches, so that the band does not widen it.
@@ -240,14 +245,14 @@ and the second is EN.
 | uv_drreg_s_1 | ss | 181.2 | 187.4 | -41.7 | -49.6 | SET high 111.9 |
 
 The three-input cells have one race a data pin. Their figures come from `make charz lib` at
-commit 3c0d9e5 and are given in ps in the table below.
+commit 3243c91 and are given in ps in the table below.
 
 | cell | corner | recovery vs A | vs B | vs C | removal vs A | vs B | vs C | least pulse width |
 |---|---|---|---|---|---|---|---|---|
-| uv_c3r_1 | tt | 134.6 | 138.1 | 150.4 | -48.9 | -53.2 | -63.3 | RESET_B low 108.9 |
+| uv_c3r_1 | tt | 134.6 | 138.1 | 150.4 | -49.6 | -53.2 | -63.3 | RESET_B low 108.9 |
 | uv_c3r_1 | ss | 212.9 | 216.4 | 234.9 | -69.8 | -74.8 | -91.4 | RESET_B low 154.1 |
-| uv_c3s_1 | tt | 201.5 | 201.5 | 217.3 | -64.8 | -66.2 | -79.9 | SET high 75.5 |
-| uv_c3s_1 | ss | 307.9 | 307.0 | 329.1 | -87.8 | -89.2 | -112.2 | SET high 106.0 |
+| uv_c3s_1 | tt | 201.5 | 201.5 | 217.3 | -64.8 | -66.2 | -80.6 | SET high 75.5 |
+| uv_c3s_1 | ss | 307.9 | 307.0 | 329.1 | -87.8 | -89.2 | -113.0 | SET high 106.0 |
 
 Removal is taken from the worse of two histories of the pin: held long, and a pulse of the
 stated least width. The node that remembers the pulse is the far node of the stack that the
@@ -265,7 +270,7 @@ uv_c2s_1 at ss, 110.5 ps and B rising 156.3 ps after it, loses Q. At the values 
 each cell's own least pulse width, the forced level is kept at tt and ss in all four cells.
 The same bench holds uv_c3r_1 and uv_c3s_1 against A, whose removal is the latest of their
 three pins, at tt and ss. In a run of that bench outside the committed tests (at commit
-b137ba6, both cells at tt, the data edge 60 ps later than the stated removal), both cells lost
+a5b5f28, both cells at tt, the data edge 60 ps later than the stated removal), both cells lost
 the forced level, so the bench tells the two apart.
 Recovery from a pulse is shorter than from a long hold, so recovery keeps the long hold.
 
@@ -749,16 +754,17 @@ Under the machine's other load these figures vary by up to a quarter: the setup 
 the same in both, took 368 s of ngspice time in the earlier run and 288 s in this one. At commit
 7287f8d the same five cells took 1,114 s on 2 cores (374 runs, 1,833 s of ngspice time).
 
-`make charz lib` on 2 cores at commit 3c0d9e5 with the seven cells (`taskset -c 3,4 make charz
-lib JOBS=2`, timed by /usr/bin/time) took 826 s of wall time, of which the characterisation
-took 819.2 s: 1,637 s of ngspice time in 550 runs, of which the arcs' setup history 603 s,
-their held history 271 s, constraints 520 s, pins 217 s, static 12 s and the mirror checks
-13 s. The two three-input cells took 508.5 s of it in 172 runs (uv_c3r_1 268.5 s, uv_c3s_1
-240.0 s). The five other cells ran the same 378 decks as at commit 52963f6 and took 1,128.5 s
-of ngspice time against 884 s there, so the machine's other load (other helpers' ngspice,
-signoff and flow runs, a load average of about 10 on its 8 cores) made this run about 28%
-slower than an idle one. Scaled by that, the seven cells would take about 640 s of wall time
-on 2 idle cores.
+`make charz lib` on 2 cores at commit 3243c91 with the seven cells (`taskset -c 3,4 make charz
+lib JOBS=2`, timed by /usr/bin/time) took 750 s of wall time, of which the characterisation
+took 746.2 s: 1,490 s of ngspice time in 550 runs, of which the arcs' setup history 544 s,
+their held history 269 s, constraints 445 s, pins 197 s, static 19 s and the mirror checks
+17 s. The two three-input cells took 487.1 s of it in 172 runs (uv_c3r_1 261.4 s, uv_c3s_1
+225.7 s). The five other cells ran the same 378 decks as at commit 52963f6, with the iteration
+limit of section 3 added, and took 1,002.8 s of ngspice time against 884 s there (13% more).
+Other helpers' ngspice, signoff and flow runs shared the machine's other cores during this run,
+and how much of the 13% they caused was not measured apart. The same command at commit
+3c0d9e5, before the iteration limit and under a heavier load (a load average of about 10 on
+the machine's 8 cores), took 826 s and 1,637 s of ngspice time.
 
 The cost fell where it lay: the register bits' QF arcs take their mirror images' figures with a
 one-point check (28 arc runs a cell and corner became 16 and the check), the constraint searches
