@@ -653,7 +653,8 @@ Every acknowledge inverter is sg13g2_inv_4 there (section 6).
 | twin | 3.106 | 3.196 | bubble trip | 0.603 | 0.799 |
 
 The rings of 3-bit stages pass the same bench, with their own map and token. `make gatesim`
-at commit 6473958 printed the figures below, at tt as above. The three measured rings' periods
+printed the figures below at commit 6473958, at tt as above, and the same figures at commit
+9f022cf with the Liberty of the cells as now drawn. The three measured rings' periods
 there differ from the table above, which was made with the Liberty of commit ba21d50, and the
 writer's instances of those three rings are the same as before the 3-bit rings were added
 (compared line by line at commit 7f6b53e).
