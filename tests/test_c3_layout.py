@@ -20,8 +20,14 @@ def test_columns_follow_the_euler_path_and_fit_eleven_sites():
     assert c3r.G4 - c3r.PAD - (c3r.G3 + kit.GAT_A // 2) >= kit.GAT_B
     assert c3r.G5 - kit.GAT_A // 2 - (c3r.G4 + c3r.PAD) >= kit.GAT_B
     width = c3r.AR - c3r.A0 + 2 * kit.ACT_SIDE
-    assert width == 5000                      # the prediction in the file: 5.00 um
+    assert width == 5000 + 115                # the prediction, and g9 set out for RESET_B
     assert 10 * kit.SITE_W < width <= 11 * kit.SITE_W == c3r.SITES * kit.SITE_W
+
+
+def test_every_signal_pin_lands_on_its_own_metal2_track():
+    for cell in (c3r.layout(), c3s.layout()):
+        tracks = [pin.access[0] for pin in cell.pins]
+        assert len(set(tracks)) == len(tracks) == 5, tracks
 
 
 def test_mirrored_cell_swaps_the_networks():
