@@ -381,8 +381,8 @@ RESET_B and SET carry recovery, removal and min_pulse_width against each storing
 Leakage is stated for every legal held state with `when` (the outputs named) and counts all
 sources, the input drivers' gate current with VDD's. signoff's liberty check passes for the
 seven cells at both corners, and its arcs check passes all but the 32 removal items, which stand
-in signoff/pending as a tool row (`signoff run signoff/uvring.toml` at commit da66046:
-469 items, 32 of them removal, 12 of those of the three-input cells). The liberty check passes a reset or set cell without recovery, removal or pulse
+in signoff/pending as a tool row (the CI run at commit 97b3cb1 in section 10: 469 items, 32 of
+them removal, 12 of those of the three-input cells). The liberty check passes a reset or set cell without recovery, removal or pulse
 width, so tests/test_liberty.py requires them. Each verilog/CELL.v holds a specify block with
 the typical Liberty's delays at 33 ps and 10 fF; tests/test_specify.py holds each to its table
 entry.
@@ -554,8 +554,8 @@ VDD and VSS, then marks the instances, before eliminate_dead_logic runs; ports a
 and the repair steps are skipped. MAKE_TRACKS sets Metal1 to Metal5 on the 0.48 um (x) and
 0.42 um (y) grids, and each ring's ports are placed on one side of the die (rtz left, rto
 right, twin top, rtz3 and rto3 bottom). The platform's power grid is kept. Its TopMetal rings need a 17.5 um margin
-round the core, so the core and die are set on the row grid with that margin: core 116.16 um x
-113.40 um (242 sites x 30 rows), die 151.68 um x 151.20 um. After the flow, `make block` sums
+round the core, so the core and die are set on the row grid with that margin: core 134.40 um x
+132.30 um (280 sites x 35 rows), die 169.92 um x 170.10 um. After the flow, `make block` sums
 the tools' time from the flow's logs, compares 6_final.v with the written netlist, checks the
 loop cuts of the SDC on 6_final.v, and writes a report and a picture of the block. In `make
 check` the block runs after the characterisation, as one flow run, so that each stage has the
@@ -564,29 +564,30 @@ cores to itself and is timed alone.
 The block's flow target depends on build/ring/uv_ringtop.v, which it writes again when the
 writer, the kit-gate forms or the typical Liberty is newer, and its census compares 6_final.v
 with that file, the netlist the flow read. The figures below are from doc/ringtop.rst, which
-uvring.ring.block wrote from the run at commit ba21d50 (`taskset -c 3,4 make block JOBS=2`,
-126 s of wall time, of which the tools took 86.5 s). The antenna figure is from the flow's
-route log (ANT-0002) of that run. The report's utilisation, computed from the instance boxes,
-must agree with the flow's own figure within 0.5% or the step fails.
+uvring.ring.block wrote from the block of the CI run in section 10 (commit 97b3cb1, `make
+check` on 2 cores, 109 s of wall time for the block, of which the tools took 78.3 s). The
+antenna figure is from the flow's route log (ANT-0002) of that run. The report's utilisation,
+computed from the instance boxes, must agree with the flow's own figure within 0.5% or the step
+fails.
 
 | figure | value |
 |---|---|
-| die | 151.68 um x 151.20 um |
-| core, utilisation | 116.16 um x 113.40 um, 52.1% (6,865.7 um2 of cells) |
-| instances | 672 (128 rtz, 128 rto, 416 twin) and 1,830 fill cells |
+| die | 169.92 um x 170.10 um |
+| core, utilisation | 134.40 um x 132.30 um, 52.9% (9,404.0 um2 of cells) |
+| instances | 844 (128 rtz, 128 rto, 416 twin, 86 rtz3, 86 rto3) and 2,436 fill cells |
 | 6_final.v against the netlist the flow read | equal (fill aside) |
-| wire length | 10,758 um |
+| wire length | 14,467 um |
 | detailed-route violations, last iteration | 0 |
 | antenna violations | 0 |
 
-![uv_ringtop routed: rtz in blue, rto in orange, twin in green](doc/ringtop.png)
+![uv_ringtop routed: rtz in blue, rto in orange, twin in green, rtz3 in purple, rto3 in red](doc/ringtop.png)
 
 The picture (doc/ringtop.png, drawn by KLayout in batch) shows each ring's cells in its own
 colour under Metal2, Metal3 and the power grid. The twin takes about as much area as the two
-custom rings together. `taskset -c 3,4 signoff run signoff/uvring.toml --only routed -v` on
-that block passed 7 of 7 items in 23 s: uses of the five cells, lvs with 4,688 devices, and
-KLayout drc with no violation. It notes that the block's timing, antennas and density are not
-checked there.
+custom rings together. In the same CI run, signoff's routed check on that block passed 9 of 9
+items in 64 s: uses of the seven cells as now drawn, lvs with 6,660 devices, and KLayout drc
+with no violation. It notes that the block's timing, antennas and density are not checked
+there. With the three rings alone (commit ba21d50) it passed 7 of 7 items, with 4,688 devices.
 
 The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with eleven
 set_disable_timing lines at instance pins, in the three groups below, each group with its
@@ -717,43 +718,33 @@ the wrong edges would give, lie 46% and 34% below it.
 
 ## 10 Runs
 
-CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 1207fea:
+CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 97b3cb1:
 
     d=$(mktemp -d); cp -r ../shared $d; git clone . $d/x; cd $d/x
-    HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+    HOME=$(mktemp -d) taskset -c 3,4 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
 | installs (Debian packages, all present) | 1 s |
-| venv (made by `make check`: pinned klayout and pytest) | 10 s |
-| pytest (347 passed, 2 strict xfails) | 227 s |
-| cells (five cells: Magic, KLayout, access points) | 4 s |
-| ring (the written rings and their census) | 1 s |
-| gatesim (the three rings at gate level) | 1 s |
-| characterisation (extraction, 266 ngspice runs for five cells at two corners, Liberty) | 459 s |
-| block (ORFS floorplan to finish, census, loop cuts, report; tools 153.5 s) | 197 s |
-| signoff run, whole (arcs 133 s, logic 92 s, routed 74 s, in parallel) | 168 s |
-| **total** | **1,068 s (17.8 min)** |
+| venv (made by `make check`: pinned klayout and pytest) | 7 s |
+| pytest (438 passed, 2 strict xfails) | 239 s |
+| cells (seven cells: Magic, KLayout, access points) | 4 s |
+| ring (the five written rings and their census) | 1 s |
+| gatesim (the five rings at gate level) | 2 s |
+| characterisation (extraction, 550 ngspice runs for seven cells at two corners, Liberty) | 694 s |
+| block (ORFS floorplan to finish, census, loop cuts, report; tools 78.3 s) | 109 s |
+| signoff run, whole (arcs 118 s, logic 80 s, routed 64 s, in parallel) | 156 s |
+| **total** | **1,213 s (20.2 min)** |
 
 Verdict of that run: `SIGNOFF OPEN`. drc, lvs, abutment, lef, original, pex, logic, liberty,
-lock, rebuilt, routed (uses of the five cells, lvs of the block with 4,688 devices, drc) and
-faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs passes 305 of 325
-items; the 20 removal items stand in signoff/pending as a tool row (section 3). The four
-binding spec rows and the area goals of the six undrawn cells stand there too.
-
-`make charz lib` alone on 2 cores at commit 52963f6 (`taskset -c 0,1 make charz lib JOBS=2`)
-took 446 s of wall time, of which the characterisation took 442.9 s: 884 s of ngspice time in
-378 runs, of which the arcs' setup history 288 s, their held history 194 s, constraints 295 s,
-pins 83 s, static 10 s and the mirror checks 14 s. Other helpers' ngspice and Magic runs shared
-the machine on its other cores. The held history adds one run of 1.8 ns simulated time for each
-side state whose setup does not start from its operating point (92 runs) and 20 mirror checks.
-The characterisation before it (commit d91221e, `python3 -m uvring charz` on the same cells,
-corners and 2 cores, from an export of that commit, run after this one) took 391.7 s and 783 s
-of ngspice time in 266 runs, and the characterisation in `taskset -c 0-2 make charz lib JOBS=3`
-took 251.1 s at commit d91221e and 326.0 s at commit b0bb378 (the same characteriser).
-Under the machine's other load these figures vary by up to a quarter: the setup history's decks,
-the same in both, took 368 s of ngspice time in the earlier run and 288 s in this one. At commit
-7287f8d the same five cells took 1,114 s on 2 cores (374 runs, 1,833 s of ngspice time).
+lock, rebuilt, routed (uses of the seven cells, lvs of the block with 6,660 devices, drc) and
+faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs passes 437 of 469
+items; the 32 removal items stand in signoff/pending as a tool row (section 3). The four
+binding spec rows and the area goals of the four undrawn cells stand there too. Other helpers'
+runs shared the machine's other cores. The same CI at commit 8eafcd8, before the rings of
+3-bit stages and with the first drawing of the three-input cells, took 1,255 s (characterisation
+774 s, block 100 s with three rings, signoff 164 s), with short test runs of this work on the
+same cores; an earlier run at commit 1207fea, with five cells, took 1,068 s.
 
 `make charz lib` on 2 cores at commit 3243c91 with the seven cells (`taskset -c 3,4 make charz
 lib JOBS=2`, timed by /usr/bin/time) took 750 s of wall time, of which the characterisation
@@ -784,5 +775,5 @@ alone would take less time than the one before it, but the setup history is the 
 The block's flow alone on 2 cores, at commit bcb01fe with `taskset -c 0,1 make block JOBS=2`,
 took 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, the sum of the
 flow's step logs) and make, file copies and the checks after the flow the other 48 s. Detailed
-routing is the longest step (130 s on 2 cores). In the CI run above it took 197 s, the tools
-153.5 s.
+routing is the longest step (130 s on 2 cores). In the CI run at commit 1207fea it took 197 s,
+the tools 153.5 s, and in the CI run above, with five rings, 109 s, the tools 78.3 s.
