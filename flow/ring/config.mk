@@ -39,9 +39,9 @@ export ADDITIONAL_FAST_LIBS    = $(UVRING_ROOT)/lib/uvring_tt.lib
 # 17.5 um leaves room for them. CORE_MARGIN is read only with CORE_UTILIZATION, so core
 # and die are set here on the row grid (CoreSite 0.48 um x 3.78 um). The die is the core
 # plus 17.5 um on each side, rounded up to 37 sites (17.76 um) left and right and 5 rows
-# (18.90 um) below and above. The core is 242 sites x 30 rows, 116.16 um x 113.40 um.
-export CORE_AREA               = 17.76 18.90 133.92 132.30
-export DIE_AREA                = 0 0 151.68 151.20
+# (18.90 um) below and above. The core is 280 sites x 35 rows, 134.40 um x 132.30 um.
+export CORE_AREA               = 17.76 18.90 152.16 151.20
+export DIE_AREA                = 0 0 169.92 170.10
 
 export PRE_FLOORPLAN_TCL       = $(RING_FLOW)/dont_touch.tcl
 export MAKE_TRACKS             = $(RING_FLOW)/make_tracks.tcl

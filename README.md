@@ -20,8 +20,8 @@ $PDK_ROOT, the flow scripts in $FLOW_HOME, and Debian's make, patch and python3-
 HOME, printing each stage's wall time. The steps of `make check` can be run alone:
 
     make cells      # build/gds/CELL.gds and the other views of every cell (what `make` builds)
-    make ring       # build/ring/uv_ringtop.v, the three rings, and each ring's census
-    make gatesim    # the three rings at gate level with SDF delays: periods, or the failure
+    make ring       # build/ring/uv_ringtop.v, the five rings, and each ring's census
+    make gatesim    # the five rings at gate level with SDF delays: periods, or the failure
     make block      # build/block/6_final.odb, .gds and .v: uv_ringtop placed and routed
     make extracted  # build/extracted/CELL.spice, the netlists that `signoff extract` writes
     make charz      # build/charz/CELL_CORNER.json: every cell at tt and ss, one pool of jobs
@@ -88,11 +88,14 @@ pages to the letter.
 
 ## 1 Cells
 
-The library holds the five central cells of the plan, each with CDL, GDS, LEF, Liberty at tt
-and ss, and a Verilog model with specify delays. drc, lvs, abutment, lef, original, pex, logic
-and liberty pass for each, and arcs passes every item but the removal values, which signoff
-simulates from a long hold only (section 3 and signoff/pending). The delays are A->Q (DT->QT for the register bits), rise / fall
-in ps at 33 ps input transition and 10 fF, from `make charz` at commit 7287f8d.
+The library holds the five central cells of the plan and the three-input cells uv_c3r_1 and
+uv_c3s_1, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog model with specify
+delays. drc, lvs, abutment, lef, original, pex, logic and liberty pass for each, the routed
+block (section 7) places each, and arcs passes every item but the removal values, which signoff
+simulates from a long hold only (section 3 and signoff/pending). The delays are A->Q (DT->QT for
+the register bits), rise / fall in ps at 33 ps input transition and 10 fF, from `make charz` at
+commit 7287f8d for the five central cells and from `make charz lib` at commit 3243c91 for the
+three-input cells.
 
 | cell | function | sites | area um2 | tt | ss |
 |---|---|---|---|---|---|
@@ -101,6 +104,8 @@ in ps at 33 ps input transition and 10 fF, from `make charz` at commit 7287f8d.
 | uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 | 147.4 / 162.2 | 234.8 / 252.7 |
 | uv_drreg_r_1 | register bit QT = C(DT, EN), QF = C(DF, EN), RESET_B low gives 00, 28 devices | 18 | 32.6592 | 135.0 / 123.9 | 211.7 / 191.4 |
 | uv_drreg_s_1 | register bit as above, SET high gives 11, 28 devices | 19 | 34.4736 | 140.3 / 160.8 | 223.5 / 250.9 |
+| uv_c3r_1 | C3, Q = ABC + Q(A+B+C), with RESET_B (low: Q = 0), 18 devices | 11 | 19.9584 | 197.2 / 175.0 | 316.2 / 274.1 |
+| uv_c3s_1 | C3 with SET (high: Q = 1), 18 devices | 11 | 19.9584 | 217.6 / 247.1 | 356.9 / 386.7 |
 
 The reset and set cells are one site under their locked goal of 10 sites. Each network is one
 Activ strip with seven gates and no break (gate order A, A, B, Q, B, RESET_B or SET, X), 3.88 um
@@ -111,9 +116,22 @@ of its own at the cell's side, so that EN (one Metal1 run) and RESET_B or SET (o
 can cross between the rails; the two main strips share the rail contact in the middle. Both
 are at or under the locked goal of 19 sites. The register bits declare their legal inputs to
 signoff (return-to-zero: DT and DF never both 1; return-to-one: never both 0), and the
-characteriser applies no other input. Six more cells of the plan (other forms, x2, C3,
-asymmetric C2) are listed as not built in signoff/pending under brief:cell:..., with their
-locked area goals under uvring:goals:....
+characteriser applies no other input.
+
+The three-input cells are one site under their locked goal of 12 sites. Each network is one
+Activ strip with nine gates and no break, in the gate order B, A, A, B, C, Q, C, RESET_B or SET,
+X: the order of the reset cell with a keeper device added at the left and a third device in
+block (0)'s stacks. The middle device of a three-high stack has no neighbour to share a
+GatPoly bridge with, so B takes a contact on its own gate, 0.18 um wider than two series gaps.
+The prediction from the column budget is 5.00 um (11 sites), and the Euler path and the
+arithmetic are in uv_c3r_1.py. The drawn cell is 5.115 um of the 5.28 um: the inverter's gate
+stands 0.115 um further out than a contacted pitch, so that the X pad on it clears the landing
+of RESET_B (SET), and every signal pin lands on a Metal2 track of its own. With C and RESET_B
+on one track (0.42 um apart) the flow's detailed router found no access pattern for the cells
+in uv_ringtop (DRT-0085, `make block` at commit 729addd). uv_c3s_1 is the same plan mirrored about the middle of the row,
+with the NMOS and PMOS networks exchanged, as the two graphs are the same with sp for rn.
+Four more cells of the plan (other forms, x2, asymmetric C2) are listed as not built in
+signoff/pending under brief:cell:..., with their locked area goals under uvring:goals:....
 
 Each of the five cells has a datasheet written from the committed views, with its function,
 pins, area, timing, energy, leakage and constraints at tt and ss, its area, worst delay and
@@ -127,7 +145,8 @@ energy per cycle as ratios to its kit-gate forms, and a picture of its layout:
 Blocks (0) and (2) are sized for equal rise and fall of Q at 33 ps input transition and 10 fF,
 tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell, and each register
 bit's rails take the sizes of the reset or set cell. The table gives the widths in um and the
-delays in ps at that point, from `make charz` at commit 1dfc090.
+delays in ps at that point, from `make charz` at commit 1dfc090 for the two-input cells and
+from `make charz lib` at commit 3243c91 for the three-input cells.
 
 | cell | block (0) N | block (0) P | keepers N, P | reset or set devices | corner | A->Q rise | A->Q fall | B->Q rise | B->Q fall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -137,6 +156,10 @@ delays in ps at that point, from `make charz` at commit 1dfc090.
 | uv_c2r_1 | 0.74 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 213.3 | 194.4 | 195.0 | 208.0 |
 | uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | tt | 147.4 | 162.2 | 161.3 | 147.0 |
 | uv_c2s_1 | 0.48 | 1.24 | 0.30, 0.30 | MPS 1.12, MNS 0.50 | ss | 234.8 | 252.7 | 257.3 | 231.1 |
+| uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | tt | 197.2 | 175.0 | 188.1 | 191.5 |
+| uv_c3r_1 | 0.61 | 1.24 | 0.30, 0.30 | MNR 0.90, MPR 0.74 | ss | 316.2 | 274.1 | 303.3 | 301.0 |
+| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | tt | 217.6 | 247.1 | 235.7 | 238.1 |
+| uv_c3s_1 | 0.42 | 1.03 | 0.30, 0.30 | MPS 0.92, MNS 0.64 | ss | 356.9 | 386.7 | 386.8 | 376.6 |
 
 In uv_c2_1 each pin's edges meet within 2.6 ps at both corners. In uv_c2r_1 and uv_c2s_1 they
 do not, and the row height is not what stops them: the one gate order that both networks share
@@ -148,6 +171,21 @@ nets in the extracted netlists brings the skew to about 4 ps, which needs a seco
 PMOS is 1.24 um in every cell, the most that NW.c allows under the NWell edge. The reset and
 set devices are widened so that the clear (RESET_B->Q fall, 126.9 ps at tt) and the preset
 (SET->Q rise, 114.3 ps at tt) are no slower than the data arcs.
+
+In the three-input cells each pin sits at a different place in the two stacks (A at the rail
+end of the pull-down stack of uv_c3r_1 and next to X in its pull-up stack, C the other way
+round), so each pin's edges differ, and block (0)'s narrower network was sized until the mean
+rise of the three pins met their mean fall. At tt the means are 185.2 ps and 188.2 ps in
+uv_c3r_1 and 232.1 ps and 232.2 ps in uv_c3s_1. C->Q is 170.2 / 198.1 ps (tt) and 275.4 / 307.9
+ps (ss) in uv_c3r_1, 243.1 / 211.3 ps and 397.2 / 335.8 ps in uv_c3s_1. These widths were found
+by one-point runs of uvring.charz on the extracted cells (33 ps, 10 fF, tt) and confirmed by
+`make charz lib`. In uv_c3s_1, X rises through four PMOS devices in series (MPS and block (0)),
+which the row does not let grow: a block (0) PMOS over 1.03 um would reach the C run in the
+gap, and an MPS over 0.92 um the SET pad, so uv_c3s_1 is slower than uv_c3r_1 by about a
+quarter. For the same reason its release (SET->Q fall, 258.1 ps at tt) is the slowest arc of
+the cell. The clear of uv_c3r_1 (RESET_B->Q fall, 143.1 ps at tt) and the preset of uv_c3s_1
+(SET->Q rise, 108.2 ps at tt) are faster than every data arc. MNS is 0.64 um, as tall as the
+NMOS keeper band reaches, so that the band does not widen it.
 
 ## 3 Characterisation
 
@@ -187,7 +225,11 @@ fF) of each mirrored arc itself in each of its histories (11 runs a register bit
 fails past 0.1%. The largest difference in `make charz` at commit 52963f6 was 0.0208%
 (uv_drreg_s_1 at ss). The two side states whose setup vectors are not mirrored are run on their
 own. Every run folder has its own .spiceinit that names the ihp-sg13g2 paths in full, because
-the kit's own reads $PDK (another kit on this machine). One thread a ngspice run, one run folder
+the kit's own reads $PDK (another kit on this machine). Every deck allows 2,000 Newton
+iterations for its operating point (`.option itl1`). With ngspice's default of 100, the 40
+copies of uv_c3r_1's pin deck at ss ran out, and the gmin stepping that ngspice falls back to
+drops the nodesets, so copies held at Q = 0 settled at Q = 1 and the characteriser's check
+stopped the run (commit d605dc9). One thread a ngspice run, one run folder
 a worker, one pool of jobs for all cells and corners.
 
 A node inside an off stack of a held state drifts through its off device for far longer than a
@@ -246,6 +288,16 @@ and the second is EN.
 | uv_drreg_s_1 | tt | 121.4 | 126.7 | -34.5 | -40.3 | SET high 78.4 |
 | uv_drreg_s_1 | ss | 181.2 | 187.4 | -41.7 | -49.6 | SET high 111.9 |
 
+The three-input cells have one race a data pin. Their figures come from `make charz lib` at
+commit 3243c91 and are given in ps in the table below.
+
+| cell | corner | recovery vs A | vs B | vs C | removal vs A | vs B | vs C | least pulse width |
+|---|---|---|---|---|---|---|---|---|
+| uv_c3r_1 | tt | 134.6 | 138.1 | 150.4 | -49.6 | -53.2 | -63.3 | RESET_B low 108.9 |
+| uv_c3r_1 | ss | 212.9 | 216.4 | 234.9 | -69.8 | -74.8 | -91.4 | RESET_B low 154.1 |
+| uv_c3s_1 | tt | 201.5 | 201.5 | 217.3 | -64.8 | -66.2 | -80.6 | SET high 75.5 |
+| uv_c3s_1 | ss | 307.9 | 307.0 | 329.1 | -87.8 | -89.2 | -113.0 | SET high 106.0 |
+
 Removal is taken from the worse of two histories of the pin: held long, and a pulse of the
 stated least width. The node that remembers the pulse is the far node of the stack that the
 set or reset device cuts off: the drain of MPS (node sp, the source of both pull-up stacks of X)
@@ -260,6 +312,10 @@ step, 33 ps edges, 2.5 fF on each output) shows it with the earlier Liberty's lo
 uv_drreg_s_1 at tt, a 77.0 ps SET pulse and DF rising 99.0 ps after its release, loses QF, and
 uv_c2s_1 at ss, 110.5 ps and B rising 156.3 ps after it, loses Q. At the values above, after
 each cell's own least pulse width, the forced level is kept at tt and ss in all four cells.
+The same bench holds uv_c3r_1 and uv_c3s_1 against A, whose removal is the latest of their
+three pins, at tt and ss. In a run of that bench outside the committed tests (at commit
+a5b5f28, both cells at tt, the data edge 60 ps later than the stated removal), both cells lost
+the forced level, so the bench tells the two apart.
 Recovery from a pulse is shorter than from a long hold, so recovery keeps the long hold.
 
 Against the Liberty committed before this characterisation (commit d91221e, from `make charz` at
@@ -360,11 +416,17 @@ slowest side state; the releases (RESET_B->Q rise when A&B, SET->Q fall when !A&
 conditional combinational arcs. A register bit has the same forms on each output (DT->QT,
 DF->QF, EN->QT and EN->QF; RESET_B or SET to both; the releases of RESET_B when DT&!DF&EN
 and !DT&DF&EN, of SET when !DT&DF&!EN and DT&!DF&!EN).
+The three-input cells take the same form with C beside A and B. Their clear (preset) is the
+slowest of seven side states, every data vector but the one that holds Q = 0 (Q = 1), and
+their releases are RESET_B->Q rise when A&B&C and SET->Q fall when !A&!B&!C. Their statetables
+hold 16 rows, and each states leakage in its 22 held states. One builder in uvring/charz/arcs.py
+gives the arcs, races and pulses of every reset and set cell, with two or three data pins.
 RESET_B and SET carry recovery, removal and min_pulse_width against each storing pin.
 Leakage is stated for every legal held state with `when` (the outputs named) and counts all
 sources, the input drivers' gate current with VDD's. signoff's liberty check passes for the
-five cells at both corners, and its arcs check passes all but the 20 removal items, which stand
-in signoff/pending as a tool row. The liberty check passes a reset or set cell without recovery, removal or pulse
+seven cells at both corners, and its arcs check passes all but the 32 removal items, which stand
+in signoff/pending as a tool row (the CI run at commit 97b3cb1 in section 10: 469 items, 32 of
+them removal, 12 of those of the three-input cells). The liberty check passes a reset or set cell without recovery, removal or pulse
 width, so tests/test_liberty.py requires them. Each verilog/CELL.v holds a specify block with
 the typical Liberty's delays at 33 ps and 10 fF; tests/test_specify.py holds each to its table
 entry.
@@ -443,7 +505,8 @@ of a cycle. The figures, their runs and the comparison with the papers are in
 The block uv_ringtop holds three self-timed rings side by side, written as structural Verilog
 by uvring/ring (`make ring` writes build/ring/uv_ringtop.v, which is not committed). Each ring
 has N = 4 stages of 4 dual-rail bits, its own reset or set and TOKEN inputs, and its stage-0
-rails and completion on output ports.
+rails and completion on output ports. Two more rings of 3-bit stages, rtz3 and rto3, place the
+three-input cells and are described at the end of this section.
 
 | ring | protocol | stage 0 | stages 1 to 3 | validity, DIMS rails, token merge | ports |
 |---|---|---|---|---|---|
@@ -501,11 +564,33 @@ The census of each ring, instances by cell, was printed by `make ring` at commit
 | rto | 60 | 0 | 8 | 0 | 12 | 0 | 44 | 0 | 4 | 0 | 0 | 0 | 0 | 128 |
 | twin | 0 | 0 | 0 | 0 | 0 | 92 | 0 | 92 | 4 | 92 | 60 | 32 | 44 | 416 |
 
+The two rings of 3-bit stages, rtz3 and rto3, are built as rtz and rto are, with their own
+ports (RTZ3_RESET_B, RTZ3_TOKEN, RTZ3_QT0..2, RTZ3_QF0..2 and RTZ3_DONE, and the same with RTO3,
+SET and TOKEN_B). Stage k's completion is one uv_c3r_1 (uv_c3s_1 in rto3) over its three
+validity gates, on the ring's own RESET_B (SET), so that the completion is forced to the
+spacer's level with the registers. The word map is out_0 = q_0 XOR q_1, out_1 = q_1 XOR q_2
+and out_2 = q_0: two DIMS XORs and one pair of wires a link. It is invertible with order 7,
+which does not divide N = 4, and from token 001 stage 0 holds 101, 110, 111, 011 and 001 in
+revolutions 3 to 7, so both rails of every stage-0 bit switch (tests/test_ring.py, which also
+refuses the map q_0 ^ q_1, q_1 ^ q_2, q_2 of order 4). These rings are not measured: the
+speed-ups, the study and the energy figures keep the three rings above, and the writer leaves
+those three as they were. Their acknowledge inverters follow the same rule, with the release
+arc of the completion root (RESET_B or SET, idle while the ring runs) left out of the root's
+slowest arc. All eight are sg13g2_inv_4 with the wire allowance. Their enable nets hold three
+register bits (19.4 fF to 23.0 fF of pins), and with no wire allowance every one would be
+sg13g2_inv_2 (tests/test_ring.py). The census below was printed by `make ring` at commit
+7f6b53e.
+
+| ring | uv_c2_1 | uv_c2r_1 or uv_c2s_1 | uv_c3r_1 or uv_c3s_1 | uv_drreg_r_1 or uv_drreg_s_1 | sg13g2_or2_1 or sg13g2_and2_1 | sg13g2_inv_4 | total |
+|---|---|---|---|---|---|---|---|
+| rtz3 | 32 | 6 | 4 | 9 | 31 | 4 | 86 |
+| rto3 | 32 | 6 | 4 | 9 | 31 | 4 | 86 |
+
 Every net has one driver and is read by a cell or a port, and no net is named like an
 instance; the writer refuses a netlist that breaks either rule. tests/test_ring.py also runs
 each ring in a timed event model of the written instances (uvring/ring/model.py, gate delays
 drawn from 1 to 2 units with a fixed seed): from reset and one TOKEN pulse, stage 0 holds the
-map's sequence at each of its first ten completions, in all three rings and for two seeds. The
+map's sequence at each of its first ten completions, in all five rings and for two seeds. The
 model has no electrical content; the gate-level and transistor-level runs come later.
 uvring.ring.census compares the instances of two netlists, each read by yosys, fill cells
 (sg13g2_fill_1, sg13g2_fill_2) aside, and fails on a removed, added or resized instance.
@@ -531,11 +616,11 @@ The configuration turns off port buffering (DONT_BUFFER_PORTS), the tie fan-out 
 (SKIP_REPAIR_TIE_FANOUT), the timing repair after CTS (SKIP_CTS_REPAIR_TIMING) and the design
 and timing repairs after global routing (SKIP_INCREMENTAL_REPAIR). MAKE_TRACKS sets Metal1 to
 Metal5 on the 0.48 um (x) and 0.42 um (y) grids, and each ring's ports are placed on one side
-of the die (rtz left, rto right, twin top). The platform's power grid is kept. Its VDD and VSS
+of the die (rtz left, rto right, twin top, rtz3 and rto3 bottom). The platform's power grid is kept. Its VDD and VSS
 rings on TopMetal1 and TopMetal2 lie round the core, in the platform's CORE_MARGIN of 17.5 um.
 The die is the core plus that margin on each side, rounded up to the row grid (37 sites or
-17.76 um left and right, 5 rows or 18.90 um below and above): core 116.16 um x 113.40 um (242
-sites x 30 rows), die 151.68 um x 151.20 um. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only,
+17.76 um left and right, 5 rows or 18.90 um below and above): core 134.40 um x 132.30 um (280
+sites x 35 rows), die 169.92 um x 170.10 um. Fill uses sg13g2_fill_1 and sg13g2_fill_2 only,
 without the platform's sg13g2_decap_4 and sg13g2_decap_8, because each decap holds an
 sg13_lv_nmos and an sg13_lv_pmos between VDD and VSS that belong to no written instance.
 OR_SEED fixes the detailed router's seed, so that a run of one commit can be repeated. After
@@ -547,51 +632,53 @@ run, so that each stage has the cores to itself and is timed alone.
 The block's flow target depends on build/ring/uv_ringtop.v, which it writes again when the
 writer, the kit-gate forms or the typical Liberty is newer, and its census compares 6_final.v
 with that file, the netlist the flow read. The figures below are from doc/ringtop.rst, which
-uvring.ring.block wrote from the run at commit ba21d50 (`taskset -c 3,4 make block JOBS=2`,
-126 s of wall time, of which the tools took 86.5 s). The antenna figure is from the flow's
-route log (ANT-0002) of that run. The report's utilisation, computed from the instance boxes,
-must agree with the flow's own figure within 0.5% or the step fails.
+uvring.ring.block wrote from the block of the CI run in section 10 (commit 97b3cb1, `make
+check` on 2 cores, 109 s of wall time for the block, of which the tools took 78.3 s). The
+antenna figure is from the flow's route log (ANT-0002) of that run. The report's utilisation,
+computed from the instance boxes, must agree with the flow's own figure within 0.5% or the step
+fails.
 
 | figure | value |
 |---|---|
-| die | 151.68 um x 151.20 um |
-| core, utilisation | 116.16 um x 113.40 um, 52.1% (6,865.7 um2 of cells) |
-| instances | 672 (128 rtz, 128 rto, 416 twin) and 1,830 fill cells |
+| die | 169.92 um x 170.10 um |
+| core, utilisation | 134.40 um x 132.30 um, 52.9% (9,404.0 um2 of cells) |
+| instances | 844 (128 rtz, 128 rto, 416 twin, 86 rtz3, 86 rto3) and 2,436 fill cells |
 | 6_final.v against the netlist the flow read | equal (fill aside) |
-| wire length | 10,758 um |
+| wire length | 14,467 um |
 | detailed-route violations, last iteration | 0 |
 | antenna violations | 0 |
 
-![uv_ringtop routed: rtz in blue, rto in orange, twin in green](doc/ringtop.png)
+![uv_ringtop routed: rtz in blue, rto in orange, twin in green, rtz3 in purple, rto3 in red](doc/ringtop.png)
 
 The picture (doc/ringtop.png, drawn by KLayout in batch) shows each ring's cells in its own
 colour under Metal2, Metal3 and the power grid. The twin takes about as much area as the two
-custom rings together. `taskset -c 3,4 signoff run signoff/uvring.toml --only routed -v` on
-that block passed 7 of 7 items in 23 s: uses of the five cells, lvs with 4,688 devices, and
-KLayout drc with no violation. It notes that the block's timing, antennas and density are not
-checked there.
+custom rings together. In the same CI run, signoff's routed check on that block passed 9 of 9
+items in 64 s: uses of the seven cells as now drawn, lvs with 6,660 devices, and KLayout drc
+with no violation. It notes that the block's timing, antennas and density are not checked
+there. With the three rings alone (commit ba21d50) it passed 7 of 7 items, with 4,688 devices.
 
-The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with seven
+The SDC (flow/ring/uv_ringtop.sdc) has no clock. It cuts the rings' loops with eleven
 set_disable_timing lines at instance pins, in the three groups below, each group with its
 reason. The first two groups hold one line for each ring.
 
 | cut | lines | pins | loops it cuts |
 |---|---|---|---|
-| acknowledge inverter inputs | 3 | 4 a ring | the four pair loops and the backward loop of each ring |
-| stage 0's data inputs | 3 | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1) | the forward loop of the data round each ring |
+| acknowledge inverter inputs | 5 | 4 a ring | the four pair loops and the backward loop of each ring |
+| stage 0's data inputs | 5 | 8 in rtz and rto, 16 in the twin (nand2 A, o21ai A1), 6 in rtz3 and rto3 | the forward loop of the data round each ring |
 | the twin's feedback inverters | 1 | 92, the feedback pins that the kit-gate forms declare | the state loop of each kit-gate C2 |
 
 uvring.ring.loops reads OpenSTA's timing arcs and disabled edges for the netlist with the SDC
 and both Liberty files, and fails unless the timing graph less the edges the SDC disabled is
 acyclic, or when a cut names no existing pin. It passes at tt and ss on the written netlist
-(tests/test_ring_loops.py) and on 6_final.v (`make block`, 288 edges cut). Each of the seven
-lines, removed alone, leaves a loop at tt, and so does each of the two pin patterns of the
-twin's stage-0 line (tests/test_ring_loops.py reads every line of the SDC). The feedback line
-matches exactly the 92 feedback pins that the kit-gate forms declare. OpenSTA itself still
-reports 456 combinational loops and disables 456 edges for the reason `loop`, as with no SDC at
-all: OpenSTA 3.1.0 levelizes the timing graph without the SDC's disabled edges, which a
-three-gate loop cut at one pin shows (tests/test_ring_loops.py). The plan's gate of no loop in
-OpenSTA's report is kept as a strict xfail and stands in signoff/pending under
+(tests/test_ring_loops.py) and on 6_final.v (`make block`, 340 edges cut with the five rings,
+288 with the three before them). Each of the eleven lines, removed alone, leaves a loop at tt,
+and so does each of the two pin patterns of the twin's stage-0 line (tests/test_ring_loops.py
+reads every line of the SDC). The feedback line matches exactly the 92 feedback pins that the
+kit-gate forms declare. OpenSTA itself still reports 552 combinational loops and disables 552
+edges for the reason `loop` on the block of five rings (456 of each with the three rings), as
+with no SDC at all: OpenSTA 3.1.0 levelizes the timing graph without the SDC's disabled edges,
+which a three-gate loop cut at one pin shows (tests/test_ring_loops.py). The plan's gate of no
+loop in OpenSTA's report is kept as a strict xfail and stands in signoff/pending under
 brief:check:sta_loops.
 
 ## 8 The rings at gate level
@@ -634,6 +721,23 @@ Every acknowledge inverter is sg13g2_inv_4 there (section 6).
 | rtz | 2.043 | 2.047 | bubble trip | 0.417 | 0.512 |
 | rto | 2.074 | 2.091 | bubble trip | 0.421 | 0.523 |
 | twin | 3.106 | 3.196 | bubble trip | 0.603 | 0.799 |
+
+The rings of 3-bit stages pass the same bench, with their own map and token. `make gatesim`
+printed the figures below at commit 6473958, at tt as above, and the same figures at commit
+9f022cf with the Liberty of the cells as now drawn. The three measured rings' periods
+there differ from the table above, which was made with the Liberty of commit ba21d50, and the
+writer's instances of those three rings are the same as before the 3-bit rings were added
+(compared line by line at commit 7f6b53e).
+
+| ring | period ns | Liberty cycle ns | cycle class | f ns | b ns |
+|---|---|---|---|---|---|
+| rtz3 | 1.969 | 1.981 | bubble trip | 0.416 | 0.495 |
+| rto3 | 2.225 | 2.233 | bubble trip | 0.419 | 0.558 |
+| rtz (same run) | 2.053 | 2.058 | bubble trip | 0.419 | 0.515 |
+| rto (same run) | 2.085 | 2.104 | bubble trip | 0.423 | 0.526 |
+
+In rtz3 and rto3 the backward delay b crosses one uv_c3r_1 or uv_c3s_1 in place of two tree
+C2s, and rto3's is the longer because uv_c3s_1 is the slower cell (section 2).
 
 At gate level twin / rtz is 1.520 and twin / rto 1.498. The Liberty cycle of a ring is the
 largest of the token trip N f, the bubble trip 2N b / (N - 2) and the stage loop 2 (f + b),
@@ -866,43 +970,45 @@ commit d482de9 with the fixed window (`taskset -c 7 signoff run signoff/uvring.t
 
 ## 11 Runs
 
-CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 1207fea:
+CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 97b3cb1:
 
     d=$(mktemp -d); cp -r ../shared $d; git clone . $d/x; cd $d/x
-    HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+    HOME=$(mktemp -d) taskset -c 3,4 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
 | installs (Debian packages, all present) | 1 s |
-| venv (made by `make check`: pinned klayout and pytest) | 10 s |
-| pytest (347 passed, 2 strict xfails) | 227 s |
-| cells (five cells: Magic, KLayout, access points) | 4 s |
-| ring (the written rings and their census) | 1 s |
-| gatesim (the three rings at gate level) | 1 s |
-| characterisation (extraction, 266 ngspice runs for five cells at two corners, Liberty) | 459 s |
-| block (ORFS floorplan to finish, census, loop cuts, report; tools 153.5 s) | 197 s |
-| signoff run, whole (arcs 133 s, logic 92 s, routed 74 s, in parallel) | 168 s |
-| **total** | **1,068 s (17.8 min)** |
+| venv (made by `make check`: pinned klayout and pytest) | 7 s |
+| pytest (438 passed, 2 strict xfails) | 239 s |
+| cells (seven cells: Magic, KLayout, access points) | 4 s |
+| ring (the five written rings and their census) | 1 s |
+| gatesim (the five rings at gate level) | 2 s |
+| characterisation (extraction, 550 ngspice runs for seven cells at two corners, Liberty) | 694 s |
+| block (ORFS floorplan to finish, census, loop cuts, report; tools 78.3 s) | 109 s |
+| signoff run, whole (arcs 118 s, logic 80 s, routed 64 s, in parallel) | 156 s |
+| **total** | **1,213 s (20.2 min)** |
 
 Verdict of that run: `SIGNOFF OPEN`. drc, lvs, abutment, lef, original, pex, logic, liberty,
-lock, rebuilt, routed (uses of the five cells, lvs of the block with 4,688 devices, drc) and
-faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs passes 305 of 325
-items; the 20 removal items stand in signoff/pending as a tool row (section 3). The four
-binding spec rows and the area goals of the six undrawn cells stand there too.
+lock, rebuilt, routed (uses of the seven cells, lvs of the block with 6,660 devices, drc) and
+faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs passes 437 of 469
+items; the 32 removal items stand in signoff/pending as a tool row (section 3). The four
+binding spec rows and the area goals of the four undrawn cells stand there too. Other helpers'
+runs shared the machine's other cores. The same CI at commit 8eafcd8, before the rings of
+3-bit stages and with the first drawing of the three-input cells, took 1,255 s (characterisation
+774 s, block 100 s with three rings, signoff 164 s), with short test runs of this work on the
+same cores; an earlier run at commit 1207fea, with five cells, took 1,068 s.
 
-`make charz lib` alone on 2 cores at commit 52963f6 (`taskset -c 0,1 make charz lib JOBS=2`)
-took 446 s of wall time, of which the characterisation took 442.9 s: 884 s of ngspice time in
-378 runs, of which the arcs' setup history 288 s, their held history 194 s, constraints 295 s,
-pins 83 s, static 10 s and the mirror checks 14 s. Other helpers' ngspice and Magic runs shared
-the machine on its other cores. The held history adds one run of 1.8 ns simulated time for each
-side state whose setup does not start from its operating point (92 runs) and 20 mirror checks.
-The characterisation before it (commit d91221e, `python3 -m uvring charz` on the same cells,
-corners and 2 cores, from an export of that commit, run after this one) took 391.7 s and 783 s
-of ngspice time in 266 runs, and the characterisation in `taskset -c 0-2 make charz lib JOBS=3`
-took 251.1 s at commit d91221e and 326.0 s at commit b0bb378 (the same characteriser).
-Under the machine's other load these figures vary by up to a quarter: the setup history's decks,
-the same in both, took 368 s of ngspice time in the earlier run and 288 s in this one. At commit
-7287f8d the same five cells took 1,114 s on 2 cores (374 runs, 1,833 s of ngspice time).
+`make charz lib` on 2 cores at commit 3243c91 with the seven cells (`taskset -c 3,4 make charz
+lib JOBS=2`, timed by /usr/bin/time) took 750 s of wall time, of which the characterisation
+took 746.2 s: 1,490 s of ngspice time in 550 runs, of which the arcs' setup history 544 s,
+their held history 269 s, constraints 445 s, pins 197 s, static 19 s and the mirror checks
+17 s. The two three-input cells took 487.1 s of it in 172 runs (uv_c3r_1 261.4 s, uv_c3s_1
+225.7 s). The five other cells ran the same 378 decks as at commit 52963f6, with the iteration
+limit of section 3 added, and took 1,002.8 s of ngspice time against 884 s there (13% more).
+Other helpers' ngspice, signoff and flow runs shared the machine's other cores during this run,
+and how much of the 13% they caused was not measured apart. The same command at commit
+3c0d9e5, before the iteration limit and under a heavier load (a load average of about 10 on
+the machine's 8 cores), took 826 s and 1,637 s of ngspice time.
 
 The cost fell where it lay: the register bits' QF arcs take their mirror images' figures with a
 one-point check (28 arc runs a cell and corner became 16 and the check), the constraint searches
@@ -921,8 +1027,8 @@ alone would take less time than the one before it, but the setup history is the 
 The block's flow alone on 2 cores, at commit bcb01fe with `taskset -c 0,1 make block JOBS=2`,
 took 225 s of wall time, of which the tools took 176.5 s (232.8 s of CPU time, the sum of the
 flow's step logs) and make, file copies and the checks after the flow the other 48 s. Detailed
-routing is the longest step (130 s on 2 cores). In the CI run above it took 197 s, the tools
-153.5 s.
+routing is the longest step (130 s on 2 cores). In the CI run at commit 1207fea it took 197 s,
+the tools 153.5 s, and in the CI run at commit 97b3cb1, with five rings, 109 s, the tools 78.3 s.
 
 CI with the ring bench ran on a clean clone with an empty HOME at commit f119825, on cores 6
 and 7 (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`), while other runs used the machine's
