@@ -245,11 +245,19 @@ def reports():
                      for kind in ("c2", "reset_set", "registers")] for corner in CORNERS}
 
 
+# The C3 cells have no page text or kit-gate comparison yet: listed misses
+NO_PAGE = {"uv_c3r_1", "uv_c3s_1"}
+PAGE_CASES = [pytest.param(name, marks=pytest.mark.xfail(
+                  strict=True, reason="signoff/pending brief:view:datasheets: no page yet"))
+              if name in NO_PAGE else name for name in cells.NAMES]
+
+
 @pytest.fixture(scope="module")
 def pages(tmp_path_factory):
     out = tmp_path_factory.mktemp("datasheets")
-    datasheet.write(list(cells.NAMES), out, REPO)
-    return {name: (out / f"{name}.rst").read_text() for name in cells.NAMES}
+    datasheet.write(list(cells.NAMES), out, REPO, named=False)
+    return {name: (out / f"{name}.rst").read_text() for name in cells.NAMES
+            if (out / f"{name}.rst").is_file()}
 
 
 @pytest.fixture
@@ -284,12 +292,12 @@ def set_point(table, value_ns: float) -> None:
 # ----------------------------------------------------------------------------------------
 # Pages
 # ----------------------------------------------------------------------------------------
-@pytest.mark.parametrize("name", cells.NAMES)
+@pytest.mark.parametrize("name", PAGE_CASES)
 def test_page_matches_the_committed_views(pages, libraries, reports, name):
     check_page(pages[name], name, libraries, reports)
 
 
-@pytest.mark.parametrize("name", cells.NAMES)
+@pytest.mark.parametrize("name", PAGE_CASES)
 def test_committed_page_and_picture(pages, name):
     committed = REPO / "doc" / "datasheets" / f"{name}.rst"
     assert committed.is_file(), f"{committed} is missing; run make datasheets"
@@ -485,6 +493,14 @@ def test_report_of_another_characterisation_is_refused(root, libraries, cell, ki
     path.write_text(json.dumps(report))
     with pytest.raises(datasheet.DatasheetError, match=f"{cell} area"):
         datasheet.write([cell], root / "out", root)
+
+
+def test_cell_without_page_text_fails_where_named_and_is_printed_otherwise(tmp_path, capsys):
+    with pytest.raises(datasheet.DatasheetError, match="uv_c3r_1: no page text"):
+        datasheet.write(["uv_c3r_1"], tmp_path, REPO)
+    written = datasheet.write(["uv_c3r_1", "uv_c2_1"], tmp_path, REPO, named=False)
+    assert [path.name for path in written] == ["uv_c2_1.rst"]
+    assert "uv_c3r_1 (C3R) left out" in capsys.readouterr().out
 
 
 def test_command_exit_status(root, monkeypatch, capsys):

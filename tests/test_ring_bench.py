@@ -19,7 +19,7 @@ LIMIT_NS   = 45.0
 TIMEOUT_S  = 120
 
 # Known periods of the good trace, ps: twin / rtz = 1.5, twin / rto = 1.5625
-PERIODS = {"rtz": 2500, "rto": 2400, "twin": 3750}
+PERIODS = {"rtz": 2500, "rto": 2400, "twin": 3750, "rtz3": 2200, "rto3": 2300}
 
 
 # ----------------------------------------------------------------------------------------
@@ -31,18 +31,19 @@ def ring_trace(ring, period_ps: int, revolutions: int = bench.COUNT,
     token, one data completion each period, the spacer half a period later. BAD_WORD puts
     that revolution's bit 0 on both rails; SILENT ('t1') holds that rail at the spacer."""
     spacer = ring.protocol.spacer
+    word_map, token = rings.ring_map(ring)
     nets = {bench.done(ring): [(0, spacer)]}
-    for bit in range(wordmap.BITS):
+    for bit in range(len(token)):
         for side in "tf":
             nets[bench.rail(ring, bit, side)] = [(0, spacer)]
-    word = tuple(wordmap.TOKEN)
+    word = tuple(token)
     for revolution in range(revolutions):
         data_at = START_PS + revolution * period_ps
         spacer_at = data_at + period_ps // 2
         levels = bench.rail_levels(spacer, word)
         if revolution == bad_word:
             levels[0] = (1 - spacer, 1 - spacer)
-        for bit in range(wordmap.BITS):
+        for bit in range(len(token)):
             for side, value in zip("tf", levels[bit]):
                 if silent == f"{side}{bit}":
                     continue
@@ -51,7 +52,7 @@ def ring_trace(ring, period_ps: int, revolutions: int = bench.COUNT,
                            (spacer_at - 300, value), (spacer_at - 300 + EDGE_PS, spacer)]
         nets[bench.done(ring)] += [(data_at, spacer), (data_at + EDGE_PS, 1 - spacer),
                                    (spacer_at, 1 - spacer), (spacer_at + EDGE_PS, spacer)]
-        word = wordmap.power(wordmap.RING_MAP, word, rings.STAGES)
+        word = wordmap.power(word_map, word, rings.STAGES)
     return nets
 
 
@@ -92,7 +93,11 @@ def fails(figures: dict[str, float]) -> bool:
 # Counting on replayed traces
 # ----------------------------------------------------------------------------------------
 def test_good_trace_passes_with_its_period(tmp_path):
-    figures = bench.figures(replay(tmp_path, good()))
+    text = replay(tmp_path, good())
+    figures = bench.figures(text)
+    for name in ("rtz3", "rto3"):
+        line = next(l for l in text.splitlines() if l.startswith(f"ring {name} period "))
+        assert float(line.split()[3]) == pytest.approx(PERIODS[name] / 1000, abs=0.005)
     assert figures["cycle_rtz_ns"] == pytest.approx(2.5, rel=1e-3)
     assert figures["cycle_rto_ns"] == pytest.approx(2.4, rel=1e-3)
     assert figures["cycle_twin_ns"] == pytest.approx(3.75, rel=1e-3)
@@ -116,7 +121,7 @@ def test_ring_that_stops_runs_to_the_limit(tmp_path):
     assert figures["stop_ns"] == pytest.approx(LIMIT_NS, rel=1e-3)
 
 
-@pytest.mark.parametrize("ring", ["rtz", "rto", "twin"])
+@pytest.mark.parametrize("ring", ["rtz", "rto", "twin", "rtz3", "rto3"])
 def test_one_bad_word_fails(tmp_path, ring):
     figures = bench.figures(replay(tmp_path, good(**{ring: {"bad_word": 5}})))
     assert figures["code_errors"] == 1
@@ -129,7 +134,7 @@ def test_bad_word_outside_the_window_is_not_counted(tmp_path):
     assert figures["code_errors"] == 0 and not fails(figures)
 
 
-@pytest.mark.parametrize("ring, rail", [("twin", "t1"), ("rto", "f3")])
+@pytest.mark.parametrize("ring, rail", [("twin", "t1"), ("rto", "f3"), ("rto3", "f2")])
 def test_rail_that_never_switches_fails(tmp_path, ring, rail):
     figures = bench.figures(replay(tmp_path, good(**{ring: {"silent": rail}})))
     assert figures["silent_rails"] == 1
@@ -146,7 +151,7 @@ def test_ring_that_stops_after_six_revolutions_fails(tmp_path):
     assert fails(figures)
 
 
-@pytest.mark.parametrize("net, errors", [("rto_qf2", 10), ("twin_done", 10)])
+@pytest.mark.parametrize("net, errors", [("rto_qf2", 10), ("twin_done", 10), ("rtz3_done", 10)])
 def test_missing_trace_fails(tmp_path, net, errors):
     text = replay(tmp_path, good(), leave_out=(net,))
     figures = bench.figures(text)
@@ -175,6 +180,8 @@ def test_expected_words_are_the_writers():
     words = bench.expected_words(rings.STAGES)
     assert list(words) == [3, 4, 5, 6, 7]
     assert [wordmap.text(w) for w in words.values()] == ["1010", "0110", "0010", "0001", "1111"]
+    words = bench.expected_words(rings.STAGES, RINGS[3])
+    assert [wordmap.text(w) for w in words.values()] == ["101", "110", "111", "011", "001"]
 
 
 def test_reset_state_holds_the_spacers():
@@ -192,7 +199,7 @@ def test_deck_takes_the_routed_port_order():
                     .splitlines())
     assert card.split()[:len(routed)] == routed
     assert f"tran {bench.STEP_PS}p {bench.LIMIT_NS:g}n 0 {bench.STEP_PS}p" in text
-    with pytest.raises(bench.BenchError, match="lost RTO_DONE"):
+    with pytest.raises(bench.BenchError, match=f"lost {routed[0]}$"):
         bench.deck(design, ["test"], routed[1:])
     with pytest.raises(bench.BenchError, match="added EXTRA"):
         bench.deck(design, ["test"], routed + ["EXTRA"])

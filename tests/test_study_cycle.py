@@ -439,7 +439,7 @@ def test_traced_delays_against_the_sdf(bench):
     each delay to 10 ps; with rise and fall swapped most edges would miss."""
     folder, design, delays, result = bench
     changes, step = traces.read_vcd(folder / gatesim.TRACE_FILE)
-    for ring in rings.RINGS:
+    for ring in rings.MEASURED_RINGS:
         trace = cycle.Trace(ring, N, changes, step)
         shape = cycle.structure(ring, N)
         found = cycle.events(trace, shape, cycle.token_time(trace, shape))
@@ -470,7 +470,7 @@ def test_pair_loops_against_sdf_paths(bench):
     the pair, forward and back, in each wave, summed; within 5%."""
     folder, design, delays, result = bench
     found = gate.results(folder / gatesim.TRACE_FILE, design.stages)
-    for ring in rings.RINGS:
+    for ring in rings.MEASURED_RINGS:
         builder = Builder(ring, N, wordmap.RING_MAP, wordmap.TOKEN)
         outputs = {k: {builder.q(k, bit, r) for bit in range(wordmap.BITS) for r in "tf"}
                    for k in range(N)}

@@ -972,11 +972,26 @@ def picture(gds: Path, png: Path, scale: float = PICTURE_SCALE) -> None:
 # ----------------------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------------------
-def write(names: list[str], out: Path, root: Path = ROOT, gds: Path | None = None) -> list[Path]:
-    """Each cell's page under out, and its picture from gds/CELL.gds where gds is given."""
+def write(names: list[str], out: Path, root: Path = ROOT, gds: Path | None = None,
+          named: bool = True) -> list[Path]:
+    """Each cell's page under out, and its picture from gds/CELL.gds where gds is given.
+
+    A cell of a function that has no page text and no kit-gate comparison yet (the C3 cells)
+    fails where it is named, and is left out with a printed line where NAMED is false (every
+    cell of the library); signoff/pending lists its page under brief:view:datasheets."""
     sources = load(root)
     written = []
-    pages = {name: page(sources, read_cell(sources, name)) for name in names}
+    pages = {}
+    for name in names:
+        cell = read_cell(sources, name)
+        if cell.function not in FUNCTIONS or cell.function not in CYCLES:
+            if named:
+                raise DatasheetError(f"{name}: no page text or kit-gate comparison for "
+                                     f"function {cell.function}")
+            print(f"uvring.datasheet: {name} ({cell.function}) left out: no page text or "
+                  f"kit-gate comparison yet (signoff/pending, brief:view:datasheets)")
+            continue
+        pages[name] = page(sources, cell)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in pages.items():
         path = out / f"{name}.rst"
@@ -1001,7 +1016,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"uvring.datasheet: no cell {' '.join(unknown)}", file=sys.stderr)
         return 2
     try:
-        written = write(names, args.out, ROOT, args.gds)
+        written = write(names, args.out, ROOT, args.gds, named=bool(args.cells))
     except kit.KitMissing as exc:
         print(f"uvring.datasheet: {exc}", file=sys.stderr)
         return 2

@@ -16,8 +16,8 @@ corners are tt (1.2 V, 25 C) and ss (1.08 V, 125 C). Timing and energy figures a
 entries at 33 ps input transition (20% to 80%) and 10 fF load.
 
 The Liberty headers name the characterisation that measured uv_c2_1: ``python3 -m uvring
-charz uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 --corner tt,ss``. They do not name
-its commit.
+charz uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 uv_c3r_1 uv_c3s_1 --corner
+tt,ss``. They do not name its commit.
 
 1 Function
 ----------

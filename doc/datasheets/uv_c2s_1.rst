@@ -17,8 +17,8 @@ Timing and energy figures are Liberty entries at 33 ps input transition (20% to 
 fF load.
 
 The Liberty headers name the characterisation that measured uv_c2s_1: ``python3 -m uvring
-charz uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 --corner tt,ss``. They do not name
-its commit.
+charz uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 uv_c3r_1 uv_c3s_1 --corner
+tt,ss``. They do not name its commit.
 
 1 Function
 ----------

@@ -17,8 +17,8 @@ and ss (1.08 V, 125 C). Timing and energy figures are Liberty entries at 33 ps i
 transition (20% to 80%) and 10 fF load.
 
 The Liberty headers name the characterisation that measured uv_drreg_s_1: ``python3 -m
-uvring charz uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 --corner tt,ss``. They do
-not name its commit.
+uvring charz uv_c2_1 uv_c2r_1 uv_c2s_1 uv_drreg_r_1 uv_drreg_s_1 uv_c3r_1 uv_c3s_1 --corner
+tt,ss``. They do not name its commit.
 
 1 Function
 ----------
@@ -219,7 +219,7 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - DT -> QT
      - fall
      - data
-     - 160.77
+     - 160.78
      - 58.44
      - 250.90
      - 94.08
@@ -273,7 +273,7 @@ data arc is the slowest of its side states. The range is the delay over the whol
    * - DF -> QF
      - fall
      - data
-     - 160.77
+     - 160.78
      - 58.44
      - 250.90
      - 94.08

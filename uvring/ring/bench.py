@@ -68,9 +68,10 @@ def rail_levels(spacer: int, word: tuple[int, ...]) -> list[tuple[int, int]]:
     return levels
 
 
-def expected_words(stages: int) -> dict[int, tuple[int, ...]]:
-    """Stage 0's word in each measured revolution, by the map's sequence."""
-    measured = wordmap.stage0_words(wordmap.RING_MAP, stages)
+def expected_words(stages: int, ring: Ring = RINGS[0]) -> dict[int, tuple[int, ...]]:
+    """Stage 0's word in each measured revolution, by the ring's map and token."""
+    word_map, token = rings.ring_map(ring)
+    measured = wordmap.stage0_words(word_map, stages, token)
     return {FIRST + k: word for k, word in enumerate(measured)}
 
 
@@ -130,7 +131,6 @@ def counting(stages: int = rings.STAGES, ring_set=RINGS) -> list[str]:
     measured completion, the flags and the figures. Every flag and figure is set to its
     failing value first, because a let that reads a failed measure leaves its target as it
     was."""
-    words = expected_words(stages)
     last = FIRST + wordmap.MEASURED - 1
     lines = ["* supply and tolerance",
              "meas tran supply find v(vdd) at=1n",
@@ -141,6 +141,8 @@ def counting(stages: int = rings.STAGES, ring_set=RINGS) -> list[str]:
     flags, silent = [], []
     for ring in ring_set:
         name, spacer = ring.name, ring.protocol.spacer
+        words = expected_words(stages, ring)
+        bits = len(words[FIRST])
         data, back = edges(ring)
         lines += ["", f"* ring {name}: completions after the token, {data} of {done(ring)} "
                   f"for data"]
@@ -156,7 +158,7 @@ def counting(stages: int = rings.STAGES, ring_set=RINGS) -> list[str]:
             k = revolution + 1
             levels = rail_levels(spacer, words[revolution])
             word_terms, spacer_terms = [], []
-            for bit in range(wordmap.BITS):
+            for bit in range(bits):
                 for side, level in zip("tf", levels[bit]):
                     sample = f"{name}_{side}{bit}d{k}"
                     idle = f"{name}_{side}{bit}s{k}"
@@ -180,7 +182,7 @@ def counting(stages: int = rings.STAGES, ring_set=RINGS) -> list[str]:
             flags += [word_flag, spacer_flag]
         lines.append(f"* ring {name}: a rail switched if it is active at a data completion "
                      f"and at the spacer at a completion")
-        for bit in range(wordmap.BITS):
+        for bit in range(bits):
             for side in "tf":
                 flag = f"{name}_silent_{side}{bit}"
                 lines += [f"let {flag} = 1",
@@ -195,6 +197,10 @@ def counting(stages: int = rings.STAGES, ring_set=RINGS) -> list[str]:
                   "let speedup_rtz = twin_period / rtz_period",
                   "let speedup_rto = twin_period / rto_period",
                   "let rto_cycle_ratio = rto_period / rtz_period"]
+    for ring in ring_set:
+        if ring.name not in rings.MEASURED:
+            lines += [f"let {ring.name}_period_ns = {ring.name}_period * 1e9",
+                      f'echo "ring {ring.name} period $&{ring.name}_period_ns ns"']
     lines += [f"let code_errors = {len(flags)}",
               "let code_errors = " + " + ".join(flags),
               f"let silent_rails = {len(silent)}",

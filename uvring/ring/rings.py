@@ -59,6 +59,7 @@ RINGS = (Ring("rtz", RTZ), Ring("rto", RTO), Ring("twin", RTZ, kit=True),
          Ring("rtz3", RTZ, word_map=wordmap.RING_MAP3, token=wordmap.TOKEN3),
          Ring("rto3", RTO, word_map=wordmap.RING_MAP3, token=wordmap.TOKEN3))
 MEASURED = ("rtz", "rto", "twin")
+MEASURED_RINGS = tuple(ring for ring in RINGS if ring.name in MEASURED)
 
 
 def ring_map(ring: Ring, word_map=wordmap.RING_MAP, token=wordmap.TOKEN) -> tuple[tuple, tuple]:

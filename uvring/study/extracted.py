@@ -10,7 +10,7 @@ from pathlib import Path
 from .. import kit
 from ..charz import measure, runner
 from ..ring import rings
-from ..ring.rings import RINGS, Ring
+from ..ring.rings import MEASURED_RINGS as RINGS, Ring
 from . import cycle
 
 TIMEOUT_S = 3600              # stops a hung ngspice only; the run's length is its stop time

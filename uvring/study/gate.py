@@ -6,7 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..ring.rings import RINGS
+from ..ring.rings import MEASURED_RINGS as RINGS
 from . import cycle, traces
 
 AGREEMENT_STEPS = 1           # each period against its figure, in trace time steps

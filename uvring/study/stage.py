@@ -37,7 +37,7 @@ STEP_PS   = 10.0
 # Cycle windows start 100 ps before the first event and end at the stop time.
 LEAD_PS = 100.0
 
-RINGS = {ring.name: ring for ring in rings.RINGS}
+RINGS = {ring.name: ring for ring in rings.MEASURED_RINGS}
 
 
 # ----------------------------------------------------------------------------------------

@@ -34,7 +34,7 @@ def run(folder: Path, corner: str, stages: int):
         raise gatesim.GateSimError(f"N = {stages}: {judged.failures[0]}")
     changes, step = traces.read_vcd(folder / gatesim.TRACE_FILE)
     early, late, margins = {}, {}, {}
-    for ring in rings.RINGS:
+    for ring in rings.MEASURED_RINGS:
         trace = cycle.Trace(ring, stages, changes, step)
         early[ring.name] = cycle.worst_stage(trace)
         late[ring.name] = cycle.worst_stage(trace, last=LATE)
@@ -53,7 +53,7 @@ def sweep_table(runs: dict) -> list[str]:
              f"Liberty cycle ns |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for stages, (judged, cycles, early, found, _) in runs.items():
-        for ring in rings.RINGS:
+        for ring in rings.MEASURED_RINGS:
             before, result, liberty = early[ring.name], found[ring.name], cycles[ring.name]
             lines.append(
                 f"| {stages} | {ring.name} | {judged.periods[ring.name]:.3f} | "
@@ -66,11 +66,11 @@ def sweep_table(runs: dict) -> list[str]:
 
 def margin_table(runs: dict) -> list[str]:
     """Stage 0's acknowledge of the token against the token's first wave at stage N - 1."""
-    lines = ["| N | " + " | ".join(f"{ring.name} ps" for ring in rings.RINGS) + " |",
-             "|---|" + "---|" * len(rings.RINGS)]
+    lines = ["| N | " + " | ".join(f"{ring.name} ps" for ring in rings.MEASURED_RINGS) + " |",
+             "|---|" + "---|" * len(rings.MEASURED_RINGS)]
     for stages, run_found in runs.items():
         margins = run_found[4]
-        cells = [f"{margins[r.name][0] * 1000:.0f} ({margins[r.name][1]})" for r in rings.RINGS]
+        cells = [f"{margins[r.name][0] * 1000:.0f} ({margins[r.name][1]})" for r in rings.MEASURED_RINGS]
         lines.append(f"| {stages} | " + " | ".join(cells) + " |")
     return lines
 
