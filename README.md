@@ -93,17 +93,17 @@ uv_c3s_1, each with CDL, GDS, LEF, Liberty at tt and ss, and a Verilog model wit
 delays. drc, lvs, abutment, lef, original, pex, logic and liberty pass for each, the routed
 block (section 7) places each, and arcs passes every item but the removal values, which signoff
 simulates from a long hold only (section 3 and signoff/pending). The delays are A->Q (DT->QT for
-the register bits), rise / fall in ps at 33 ps input transition and 10 fF, from `make charz` at
-commit 7287f8d for the five central cells and from `make charz lib` at commit 3243c91 for the
-three-input cells.
+the register bits), rise / fall in ps at 33 ps input transition and 10 fF, read from the
+committed lib/uvring_tt.lib and lib/uvring_ss.lib, which `make charz lib` wrote at commit
+3243c91 for all seven cells.
 
 | cell | function | sites | area um2 | tt | ss |
 |---|---|---|---|---|---|
-| uv_c2_1 | C2, Q = AB + Q(A+B), Sutherland form, 12 devices | 8 | 14.5152 | 111.6 / 113.5 | 173.8 / 175.4 |
-| uv_c2r_1 | C2 with RESET_B (low: Q = 0), 14 devices, NMOS foot and PMOS pull-up on X | 9 | 16.3296 | 135.6 / 125.5 | 213.3 / 194.4 |
-| uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 | 147.4 / 162.2 | 234.8 / 252.7 |
-| uv_drreg_r_1 | register bit QT = C(DT, EN), QF = C(DF, EN), RESET_B low gives 00, 28 devices | 18 | 32.6592 | 135.0 / 123.9 | 211.7 / 191.4 |
-| uv_drreg_s_1 | register bit as above, SET high gives 11, 28 devices | 19 | 34.4736 | 140.3 / 160.8 | 223.5 / 250.9 |
+| uv_c2_1 | C2, Q = AB + Q(A+B), Sutherland form, 12 devices | 8 | 14.5152 | 112.8 / 115.0 | 175.0 / 176.8 |
+| uv_c2r_1 | C2 with RESET_B (low: Q = 0), 14 devices, NMOS foot and PMOS pull-up on X | 9 | 16.3296 | 137.0 / 127.4 | 215.1 / 197.7 |
+| uv_c2s_1 | C2 with SET (high: Q = 1), 14 devices, PMOS header and NMOS pull-down on X | 9 | 16.3296 | 150.5 / 162.1 | 240.8 / 252.7 |
+| uv_drreg_r_1 | register bit QT = C(DT, EN), QF = C(DF, EN), RESET_B low gives 00, 28 devices | 18 | 32.6592 | 135.1 / 126.0 | 211.6 / 195.0 |
+| uv_drreg_s_1 | register bit as above, SET high gives 11, 28 devices | 19 | 34.4736 | 143.3 / 160.8 | 229.2 / 250.9 |
 | uv_c3r_1 | C3, Q = ABC + Q(A+B+C), with RESET_B (low: Q = 0), 18 devices | 11 | 19.9584 | 197.2 / 175.0 | 316.2 / 274.1 |
 | uv_c3s_1 | C3 with SET (high: Q = 1), 18 devices | 11 | 19.9584 | 217.6 / 247.1 | 356.9 / 386.7 |
 
@@ -146,7 +146,9 @@ Blocks (0) and (2) are sized for equal rise and fall of Q at 33 ps input transit
 tt; block (1) is the kit's sg13g2_inv_1 (N 0.74 um, P 1.12 um) in every cell, and each register
 bit's rails take the sizes of the reset or set cell. The table gives the widths in um and the
 delays in ps at that point, from `make charz` at commit 1dfc090 for the two-input cells and
-from `make charz lib` at commit 3243c91 for the three-input cells.
+from `make charz lib` at commit 3243c91 for the three-input cells. These are the figures the
+sizing was set by; the data arcs have since taken the worse of two histories (section 3),
+and section 1 gives the committed Liberty's figures.
 
 | cell | block (0) N | block (0) P | keepers N, P | reset or set devices | corner | A->Q rise | A->Q fall | B->Q rise | B->Q fall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -438,7 +440,12 @@ same code at the same points from the kit's SPICE netlists, each first checked f
 C-element truth table in ngspice at tt and ss (19 input vectors). The users' form is Q =
 a21oi(nand2(A, B), inv(Q), nor2(A, B)), four gates; the three-gate form Q = nand2(nand2(A, B),
 o21ai(A, B, Q)). The kit-gate netlists carry no wiring capacitance while uv_c2_1's is extracted
-from its layout, which favours the kit gates. Delays and slews are at 33 ps and 10 fF; energy
+from its layout. Note that the kit's SPICE netlists also give each device a drain and source
+of its own, with no shared diffusion, and leave pre_layout at the model's default of 1: in the
+stage bench (doc/study.rst section 9) these netlists gave the twin's stage 11.7% more energy
+than signoff's extractions of the kit cells' layouts, so which way the netlists bias this
+comparison has not been settled. Delays and
+slews are at 33 ps and 10 fF; energy
 is one whole input cycle from VDD (B rises, A rises, B falls, A falls), less leakage and the
 load's C VDD^2; leakage at 11 is from VDD alone and from all sources. Delays and slews of all
 three come from the worse of the two histories of section 3. Figures from `python3 -m
@@ -472,7 +479,7 @@ return-to-one: DT = DF = 1, EN = 0, QT = QF = 1) and with a data word held. Figu
 b427dde, beside the register bits' figures from `make charz` at commit 52963f6. The kit-gate
 netlists carry no wiring capacitance, and the kit-gate registers' delays come from their own
 bench after input vectors 1200 ps apart, while the register bits' are the worse of the two
-histories of section 3; both favour the kit gates.
+histories of section 3; the second favours the kit gates.
 
 | corner | cell | area um2 | DT->QT rise ps | DT->QT fall ps | leakage spacer pW | leakage data pW |
 |---|---|---|---|---|---|---|
