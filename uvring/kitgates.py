@@ -793,13 +793,18 @@ def register_walks(register: Register, limit: int = WALK_VECTORS) -> list[list[t
 
     Each walk starts at register_start and goes, breadth first, to the nearest change not yet
     made (pins in their declared order), until the next one would not fit."""
-    uncovered = register_edges(register)
+    return cover_walks(register_start(register), lambda state: register_steps(register, state),
+                       register_edges(register), limit, register.form.cell)
+
+
+def cover_walks(start, steps, uncovered: set, limit: int, cell: str) -> list[list[tuple[int, ...]]]:
+    """Walks from start that make each change in uncovered, each going breadth first to the
+    nearest change not yet made, until the next one would not fit limit vectors."""
     walks = []
     while uncovered:
-        state = register_start(register)
-        walk = [state[0]]
+        state, walk = start, [start[0]]
         while True:
-            path = nearest(register, state, uncovered)
+            path = nearest(steps, state, uncovered)
             if path is None or len(walk) + len(path) > limit:
                 break
             for index, following in path:
@@ -807,18 +812,17 @@ def register_walks(register: Register, limit: int = WALK_VECTORS) -> list[list[t
                 state = following
                 walk.append(state[0])
         if len(walk) == 1:
-            raise KitGateError(f"{register.form.cell}: no change left to make fits a walk of "
-                               f"{limit} vectors")
+            raise KitGateError(f"{cell}: no change left to make fits a walk of {limit} vectors")
         walks.append(walk)
     return walks
 
 
-def nearest(register: Register, state, uncovered: set) -> list[tuple[int, tuple]] | None:
+def nearest(steps, state, uncovered: set) -> list[tuple[int, tuple]] | None:
     """The shortest path of changes from state whose last change is in uncovered."""
     queue, seen = [(state, [])], {state}
     while queue:
         here, path = queue.pop(0)
-        for index, following in register_steps(register, here):
+        for index, following in steps(here):
             if (here, index) in uncovered:
                 return path + [(index, following)]
             if following not in seen:
@@ -1401,36 +1405,8 @@ def controlled_walks(item: Controlled, limit: int = WALK_VECTORS) -> list[list[t
             if following not in seen:
                 seen.add(following)
                 queue.append(following)
-    walks = []
-    while uncovered:
-        state, walk = start, [start[0]]
-        while True:
-            path = controlled_path(item, state, uncovered)
-            if path is None or len(walk) + len(path) > limit:
-                break
-            for index, following in path:
-                uncovered.discard((state, index))
-                state = following
-                walk.append(state[0])
-        if len(walk) == 1:
-            raise KitGateError(f"{item.form.cell}: no change left to make fits a walk of "
-                               f"{limit} vectors")
-        walks.append(walk)
-    return walks
-
-
-def controlled_path(item: Controlled, state, uncovered: set) -> list[tuple[int, tuple]] | None:
-    """The shortest path of changes from state whose last change is in uncovered."""
-    queue, seen = [(state, [])], {state}
-    while queue:
-        here, path = queue.pop(0)
-        for index, following in controlled_steps(item, here):
-            if (here, index) in uncovered:
-                return path + [(index, following)]
-            if following not in seen:
-                seen.add(following)
-                queue.append((following, path + [(index, following)]))
-    return None
+    return cover_walks(start, lambda state: controlled_steps(item, state), uncovered, limit,
+                       item.form.cell)
 
 
 def controlled_walk(item: Controlled, netlist: Path, corner_name: str, folder: Path,

@@ -23,13 +23,14 @@ def run(folder: Path, corner: str, stages: int):
     """Bench of the three rings at one N in FOLDER, run to COMPLETIONS data completions and
     judged; worst_stage over the bench's window (revolutions 3 to 7) and over the late window
     (the five revolutions up to LATE)."""
-    design = rings.block(stages=stages)
+    design = rings.block(stages=stages, rings=rings.MEASURED_RINGS)
     _, _, cycles = gatesim.prepare(folder, corner, design)
     limit_ns = (gatesim.TOKEN_AT_NS
                 + gatesim.LIMIT_FACTOR * gatesim.slowest(cycles).period * COMPLETIONS)
     sdf_name = f"{rings.TOP}_{corner}.sdf"
     (folder / "bench.v").write_text(gatesim.bench(design, sdf_name, limit_ns, COMPLETIONS))
-    judged = gatesim.judge(gatesim.simulate(folder), cycles, stages=stages, count=COMPLETIONS)
+    judged = gatesim.judge(gatesim.simulate(folder), cycles, stages=stages, count=COMPLETIONS,
+                           ring_set=rings.MEASURED_RINGS)
     if judged.failures:
         raise gatesim.GateSimError(f"N = {stages}: {judged.failures[0]}")
     changes, step = traces.read_vcd(folder / gatesim.TRACE_FILE)
