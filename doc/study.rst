@@ -10,16 +10,20 @@ uvring study: ring cycles, leakage and energy
 1 Scope and runs
 ================
 
-This report covers the three rings of uv_ringtop (rtz, rto and the kit-gate twin) at gate
-level: their periods, the cycle that limits each period, the worst pair of neighbouring stages,
-the part of each gate class in the forward delay f and the backward delay b, and the periods for
-N = 3, 4, 6 and 7. The periods after extraction, leakage and energy are not yet measured; they
-stand in signoff/pending (brief:study:extracted, brief:study:period_check,
-brief:study:cross_checks).
+This report covers three of the five rings of uv_ringtop (rtz, rto and the kit-gate twin) at
+gate level: their periods, the cycle that limits each period, the worst pair of neighbouring
+stages, the part of each gate class in the forward delay f and the backward delay b, and the
+periods for N = 3, 4 and 6. The two rings of 3-bit stages (rtz3 and rto3) are outside the
+study, and ``make gatesim`` prints only their periods and Liberty cycles. The periods after
+extraction are not yet measured; they stand in signoff/pending (brief:study:extracted,
+brief:study:period_check). Sections 8 and 9 give static power and energy from the runs that
+they name.
 
-Every figure below comes from one of two runs of commit 5bbb8e3 at the typical corner on one
-shared core. Both use the gate-level bench of README section 8: Icarus Verilog with an SDF of
-Liberty delays at each instance's pin load, no wires.
+Every figure of sections 1 to 7 comes from one of two runs of commit 7322c7f at the typical
+corner on one core shared with a CI run. Both use the gate-level bench of README section 8:
+Icarus Verilog with an SDF of Liberty delays at each instance's pin load, no wires. At that
+commit every acknowledge inverter is sg13g2_inv_4, and each arc entry of lib/uvring_tt.lib is
+the worse of the setup and held histories.
 
 .. list-table::
    :header-rows: 1
@@ -29,13 +33,19 @@ Liberty delays at each instance's pin load, no wires.
      - wall time
      - what it gives
    * - gatesim
-     - ``taskset -c 5 make gatesim``
-     - 4.2 s
-     - N = 4, revolutions 3 to 7 (the CI bench)
+     - ``taskset -c 7 make gatesim``
+     - 3.2 s
+     - N = 4, revolutions 3 to 7 and the settled window (the CI bench)
    * - sweep
-     - ``taskset -c 5 make sweep``
-     - 31.7 s
-     - N = 3, 4, 6, 7, each ring run to 20 data completions; revolutions 3 to 7 and 14 to 18
+     - ``taskset -c 7 python3 -m uvring.study.sweep --out build/sweep --corner tt
+       --stages 3,4,6``
+     - 10.1 s
+     - N = 3, 4 and 6, each ring run to 20 data completions, revolutions 3 to 7 and 14 to 18
+
+The sweep is the command of ``make sweep`` limited to N = 3, 4 and 6. ``make sweep`` itself
+stops at N = 7 in this commit with the message that N = 7 is a multiple of the map's order 7,
+because the block that it builds holds the rings of 3-bit stages as well, and their map has
+order 7. No figure for N = 7 is given here.
 
 2 Method
 ========
@@ -97,18 +107,19 @@ time step (1 ps) of the trace:
 - The trace's period over the bench's window equals the bench's own period.
 - The limiting cycle's mean equals the period over the settled window.
 
-It also fails when the trace holds no settled window. In ``make gatesim`` at commit c2712e9,
-rtz and rto repeat from revolution 3. The twin repeats from revolution 6: revolutions 6 to 10
-give 3.104 ns, its limiting cycle, and the bench's window gives 3.106 ns, 2.0 ps of start-up.
-In that trace revolution 5 is 10 ps longer than revolution 10, because stage 0's register bit
-QT2 takes its data wave from its data input, 30 ps after its EN.
+It also fails when the trace holds no settled window. In the run gatesim, rtz and rto repeat
+from revolution 3. The twin repeats from revolution 6: revolutions 6 to 10 give 3.104 ns, its
+limiting cycle, and the bench's window gives 3.106 ns, 2.0 ps of start-up. Read from that run's
+trace.vcd with uvring.study.cycle.completions, the twin's revolution 5 lasts 3.120 ns and
+revolution 10 lasts 3.110 ns. The edge that makes this difference was not traced.
 
 3 Periods at gate level
 =======================
 
 The table gives each ring at N = 4 from the run gatesim. The period is the bench's (revolutions
-3 to 7 of stage 0's data completions). f is the mean forward arc along the token trips of both
-waves and b the mean backward arc along the bubble trip.
+3 to 7 of stage 0's data completions). The other columns come from the settled window
+(revolutions 3 to 7 for rtz and rto, 6 to 10 for the twin). f is the mean forward arc along the
+token trips of both waves and b the mean backward arc along the bubble trip.
 
 .. list-table::
    :header-rows: 1
@@ -124,50 +135,50 @@ waves and b the mean backward arc along the bubble trip.
      - f ps
      - b ps
    * - rtz
-     - 2.219
+     - 2.053
      - bubble trip
-     - 2.219
+     - 2.053
      - 3-0
-     - 1.939
-     - 1.516
-     - 2.219
-     - 364
-     - 555
+     - 1.844
+     - 1.506
+     - 2.053
+     - 352
+     - 513
    * - rto
-     - 2.220
+     - 2.085
      - bubble trip
-     - 2.220
+     - 2.085
      - 3-0
-     - 1.977
-     - 1.598
-     - 2.220
-     - 380
-     - 555
+     - 1.890
+     - 1.532
+     - 2.085
+     - 367
+     - 521
    * - twin
-     - 3.420
+     - 3.106
      - bubble trip
-     - 3.420
+     - 3.104
      - 3-0
-     - 2.916
-     - 2.346
-     - 3.420
-     - 554
-     - 855
+     - 2.728
+     - 2.256
+     - 3.104
+     - 527
+     - 776
 
-All three rings are bubble-limited: the period is the bubble trip 2N b / (N - 2), which is
+All three rings are bubble-limited. The period is the bubble trip 2N b / (N - 2), which is
 4 b at N = 4. The limiting cycle holds the validity gates, the tree C2s, the acknowledge
-inverters and the register EN arcs; the minterm C2s, the DIMS gates and the register data arcs
+inverters and the register EN arcs. The minterm C2s, the DIMS gates and the register data arcs
 are off it. The worst pair is the one into stage 0 in every ring, the only pair whose forward
-arc holds a token gate as well. The worst pair's loop is 87% (rtz), 89% (rto) and 85% (twin)
-of the period, so no pair loop limits the rings.
+arc holds a token gate as well. The worst pair's loop is 90% (rtz), 91% (rto) and 88% (twin)
+of the limiting cycle, so no pair loop limits the rings.
 
-At gate level twin / rtz is 1.542 and twin / rto 1.541. The periods after extraction are not
-measured yet (brief:study:extracted).
+At gate level twin / rtz is 1.513 and twin / rto 1.490 (bench periods, as ``make gatesim``
+prints them). The periods after extraction are not measured yet (brief:study:extracted).
 
 4 Gate classes in f and b
 =========================
 
-The table gives the delay of each gate class along one forward arc (f, from the token trips)
+The tables give the delay of each gate class along one forward arc (f, from the token trips)
 and one backward arc (b, from the bubble trip) at N = 4, in ps and as a part of the arc, from
 the run sweep over revolutions 14 to 18.
 
@@ -183,25 +194,25 @@ the run sweep over revolutions 14 to 18.
      - total
    * - rtz
      - f
-     - 105.3 (29%)
+     - 106.2 (30%)
      - 82.2 (23%)
      - 14.5 (4%)
-     - 161.5 (44%)
-     - 363.5
+     - 148.7 (42%)
+     - 351.6
    * - rto
      - f
-     - 105.9 (28%)
-     - 74.8 (20%)
+     - 107.6 (29%)
+     - 74.7 (20%)
      - 14.0 (4%)
-     - 185.6 (49%)
-     - 380.3
+     - 170.5 (46%)
+     - 366.9
    * - twin
      - f
-     - 162.0 (29%)
-     - 106.3 (19%)
-     - 16.3 (3%)
-     - 270.0 (49%)
-     - 554.5
+     - 160.0 (30%)
+     - 106.2 (20%)
+     - 16.2 (3%)
+     - 244.5 (46%)
+     - 527.0
 
 .. list-table::
    :header-rows: 1
@@ -215,38 +226,39 @@ the run sweep over revolutions 14 to 18.
      - total
    * - rtz
      - b
-     - 104.0 (19%)
-     - 187.2 (34%)
-     - 95.0 (17%)
-     - 168.4 (30%)
-     - 554.6
+     - 104.0 (20%)
+     - 210.5 (41%)
+     - 50.0 (10%)
+     - 148.9 (29%)
+     - 513.4
    * - rto
      - b
-     - 95.0 (17%)
-     - 186.7 (34%)
-     - 87.5 (16%)
-     - 185.8 (33%)
-     - 555.0
+     - 95.0 (18%)
+     - 210.0 (40%)
+     - 45.0 (9%)
+     - 171.2 (33%)
+     - 521.2
    * - twin
      - b
-     - 154.0 (18%)
-     - 262.0 (31%)
-     - 162.5 (19%)
-     - 276.5 (32%)
-     - 855.0
+     - 154.0 (20%)
+     - 292.0 (38%)
+     - 85.0 (11%)
+     - 245.0 (32%)
+     - 776.0
 
 The token gate appears once a revolution, so its part of a mean arc is small. The tree C2 entry
-holds two C2s in series. The validity gate (sg13g2_or2_1 in rtz and the twin, sg13g2_and2_1 in
-rto) and the acknowledge inverter are kit cells; in the twin they are slower because they drive
-the larger input capacitance of its kit-gate forms. Set against the twin, the custom rings gain
-least in the tree C2 (262.0 / 187.2 = 1.40 in rtz) and most in the acknowledge inverter (1.71)
-and the register EN arc (1.64).
+holds two C2s in series and is the largest class of b in every ring. The validity gate
+(sg13g2_or2_1 in rtz and the twin, sg13g2_and2_1 in rto) and the acknowledge inverter
+(sg13g2_inv_4) are kit cells. In the twin they are slower because they drive the larger input
+capacitance of its kit-gate forms. Set against the twin along b, the custom rings gain least in
+the tree C2 (292.0 / 210.5 = 1.39 in rtz) and most in the acknowledge inverter (1.70) and the
+register EN arc (1.65).
 
 5 N sweep at gate level
 =======================
 
-The table gives each ring for N = 3, 4, 6 and 7 from the run sweep. The bench period covers
-revolutions 3 to 7, as in CI; the other columns come from worst_stage over revolutions 14 to
+The table gives each ring for N = 3, 4 and 6 from the run sweep. The bench period covers
+revolutions 3 to 7, as in CI. The other columns come from worst_stage over revolutions 14 to
 18. The Liberty cycle is the bench's own first estimate from the SDF's longest paths (README
 section 8).
 
@@ -264,130 +276,106 @@ section 8).
      - Liberty cycle ns
    * - 3
      - rtz
-     - 3.285
-     - 3.285
+     - 3.078
+     - 3.078
      - bubble trip
-     - 1.174
-     - 3.285
-     - 1.956 (2-0)
-     - 3.402
+     - 1.147
+     - 3.078
+     - 1.843 (2-0)
+     - 3.087
    * - 3
      - rto
-     - 3.302
-     - 3.302
+     - 3.123
+     - 3.123
      - bubble trip
-     - 1.212
-     - 3.302
-     - 1.977 (2-0)
-     - 3.382
+     - 1.167
+     - 3.123
+     - 1.885 (2-0)
+     - 3.156
    * - 3
      - twin
-     - 5.072
-     - 5.072
+     - 4.656
+     - 4.656
      - bubble trip
-     - 1.790
-     - 5.072
-     - 2.940 (2-0)
-     - 5.267
+     - 1.704
+     - 4.656
+     - 2.732 (2-0)
+     - 4.795
    * - 4
      - rtz
-     - 2.219
-     - 2.219
+     - 2.053
+     - 2.053
      - bubble trip
-     - 1.516
-     - 2.219
-     - 1.939 (3-0)
-     - 2.268
+     - 1.506
+     - 2.053
+     - 1.843 (3-0)
+     - 2.058
    * - 4
      - rto
-     - 2.220
-     - 2.220
+     - 2.085
+     - 2.085
      - bubble trip
-     - 1.598
-     - 2.220
-     - 1.977 (3-0)
-     - 2.255
+     - 1.532
+     - 2.085
+     - 1.890 (3-0)
+     - 2.104
    * - 4
      - twin
-     - 3.420
-     - 3.420
+     - 3.106
+     - 3.104
      - bubble trip
-     - 2.346
-     - 3.420
-     - 2.916 (3-0)
-     - 3.511
+     - 2.256
+     - 3.104
+     - 2.728 (3-0)
+     - 3.196
    * - 6
      - rtz
-     - 2.118
-     - 2.100
+     - 2.142
+     - 2.126
      - token trip
-     - 2.100
-     - 1.618
-     - 1.906 (5-0)
-     - 2.503
+     - 2.126
+     - 1.519
+     - 1.822 (5-0)
+     - 2.514
    * - 6
      - rto
-     - 2.130
-     - 2.125
+     - 2.157
+     - 2.142
      - token trip
-     - 2.125
-     - 1.627
-     - 1.931 (5-0)
-     - 2.526
+     - 2.142
+     - 1.546
+     - 1.864 (5-0)
+     - 2.536
    * - 6
      - twin
-     - 3.282
-     - 3.280
+     - 3.252
+     - 3.252
      - token trip
-     - 3.280
-     - 2.495
-     - 2.850 (5-0)
-     - 3.627
-   * - 7
-     - rtz
-     - 2.437
-     - 2.437
-     - token trip
-     - 2.437
-     - 1.507
-     - 1.903 (6-0)
-     - 2.921
-   * - 7
-     - rto
-     - 2.477
-     - 2.471
-     - token trip
-     - 2.471
-     - 1.494
-     - 1.906 (6-0)
-     - 2.947
-   * - 7
-     - twin
-     - 3.822
-     - 3.820
-     - token trip
-     - 3.820
-     - 2.338
-     - 2.850 (6-0)
-     - 4.231
+     - 3.252
+     - 2.293
+     - 2.690 (5-0)
+     - 3.618
 
-The rings are bubble-limited at N = 3 and 4 and token-limited from N = 6, as the event model
-predicts (findings R17). In every row the limiting cycle's mean equals the period over the same
-revolutions to 1 ps. At N = 6 and 7 the bench's window (revolutions 3 to 7) is not yet periodic:
-its period lies up to 18 ps (0.9%, rtz at N = 6) above the period of revolutions 14 to 18. At
-N = 4 and below both windows agree to 1 ps. N = 6 gives the shortest period of every ring. The
-ratio twin / rtz is 1.544, 1.542, 1.562 and 1.568 at N = 3, 4, 6 and 7, and twin / rto 1.536,
-1.541, 1.544 and 1.546 (periods of revolutions 14 to 18). The Liberty cycle lies 1.6% to 19.9%
-above the gate-level period; it takes the slowest stage's f and b in every stage, so it is only
-the first estimate that the bench's factor-of-2 check needs.
+The rings are bubble-limited at N = 3 and 4 and token-limited at N = 6, as the event model
+predicts (findings R17). In every row the limiting cycle's mean equals the period over
+revolutions 14 to 18 to 1 ps. The bench's window (revolutions 3 to 7) is not yet periodic in
+three rows: at N = 6 its period lies 16 ps (0.75%) above that of revolutions 14 to 18 in rtz
+and 15 ps (0.70%) in rto, and at N = 4 it lies 2 ps above in the twin (section 2). In the other
+rows both windows agree to 1 ps. Of the three N, N = 4 gives the shortest period of every
+ring. The ratio
+twin / rtz is 1.513, 1.512 and 1.530 at N = 3, 4 and 6, and twin / rto 1.491, 1.489 and 1.518
+(periods of revolutions 14 to 18). The Liberty cycle lies 0.2% to 3.0% above the gate-level
+period at N = 3 and 4 and 11.3% to 18.4% above it at N = 6. It takes the slowest stage's f and
+b in every stage, so it is only the first estimate that the bench's factor-of-2 check needs.
 
 6 Toward 1.6 times the twin
 ===========================
 
-At N = 4 the custom rings would need a period of 3.420 / 1.6 = 2.1375 ns with the twin
-unchanged, 81.1 ps (3.7%) below rtz's 2.2186 ns. The rings are bubble-limited with a period of
-4 b, so b must lose 20.2 ps in rtz (554.6 ps to 534.4 ps) and 20.6 ps in rto. The next cycle,
-the pair loop 3-0 at 1.939 ns (rtz), stays below 2.1375 ns, so the bubble trip stays the
+At N = 4 the custom rings would need a period of 3.104 / 1.6 = 1.940 ns with the twin
+unchanged (its limiting cycle), 113 ps (5.5%) below rtz's 2.053 ns. The rings are
+bubble-limited with a period of 4 b, so b must lose 28.4 ps in rtz (513.4 ps to 485.0 ps) and
+36.2 ps in rto (521.2 ps to 485.0 ps). The next cycle, the pair loop 3-0 at 1.843 ns in rtz
+and 1.890 ns in rto, stays below 1.940 ns (by 97 ps and 50 ps), so the bubble trip stays the
 limiting cycle. Taking the delays of section 4 as additive, any one of the following would be
 enough in rtz:
 
@@ -399,28 +387,29 @@ enough in rtz:
      - needed, ps
      - faster by
    * - tree C2 (uv_c2_1, two in series)
-     - 187.2
-     - 167.0
-     - 10.8%
+     - 210.5
+     - 182.1
+     - 13.5%
    * - register EN arc (uv_drreg_r_1 EN to Q)
-     - 168.4
-     - 148.2
-     - 12.0%
-   * - acknowledge inverter
-     - 95.0
-     - 74.8
-     - 21.3%
+     - 148.9
+     - 120.5
+     - 19.1%
    * - validity gate
      - 104.0
-     - 83.8
-     - 19.4%
+     - 75.6
+     - 27.3%
+   * - acknowledge inverter
+     - 50.0
+     - 21.6
+     - 56.8%
 
 The tree C2 and the register EN arc are uv cells, so they change the custom rings alone. The
-acknowledge inverter and the validity gate are kit cells used by the twin as well; they can be
+acknowledge inverter and the validity gate are kit cells used by the twin as well. They can be
 made faster in the custom rings alone through the capacitance that they drive, which is the EN
-pins of uv_drreg_r_1 and the inputs of uv_c2_1. At N = 6 the token trip limits, and rtz would
-reach 1.6 times the twin (3.280 / 1.6 = 2.050 ns) with f 8.3 ps (2.4%) shorter, if its spacer
-wave, the slower one, gained as much.
+pins of uv_drreg_r_1 and the inputs of uv_c2_1. At N = 6 the token trip of the slower wave
+limits, and rtz would reach 1.6 times the twin (3.252 / 1.6 = 2.0325 ns) with that trip 93.5 ps
+(4.4%) shorter, 15.6 ps on each of its six forward arcs, and the other wave no slower. The
+sweep prints the slower wave's trip only.
 
 7 Limits of these figures
 =========================
@@ -430,11 +419,12 @@ written with a time precision of 10 ps, so Icarus rounds the SDF delay of every 
 10 ps. tests/test_study_cycle.py finds each traced kit-gate delay within 7 ps of the SDF's (the
 rounding and two time steps of the trace) and each uv-cell delay within 2 ps. Two cells of
 rtz's backward arc are kit gates (the validity gate and the acknowledge inverter), so its b can
-be off by up to 10 ps, half the 20 ps of section 6; every cell of the twin is built from kit
-gates. The extracted block is needed to settle it: ``make study`` runs the ring bench's deck,
-with its stimulus and with every ring net written out, on the block that ``signoff extract``
-gives, and reads it with worst_stage. It is written, but it needs the ring bench, which is not
-yet in this tree, and no figure of it is in this report.
+be off by up to 10 ps, about a third of the 28.4 ps of section 6. Every cell of the twin is
+built from kit gates. The extracted block is needed to settle it: ``make study`` runs the ring
+bench's deck, with its stimulus and with every ring net written out, on the block that
+``signoff extract`` gives, and reads it with worst_stage. It needs the routed block of
+``make block``, it has no committed run (brief:study:extracted), and no figure of it is in this
+report.
 
 The token starts each ring from stage 0 while stage N - 1 is still enabled: stage N - 1's EN
 falls only when stage 0's completion and acknowledge inverter have seen the token. The table
@@ -450,31 +440,25 @@ register, from the run sweep (below zero, the data comes first).
      - twin ps
      - first input
    * - 3
-     - -52
-     - -35
-     - -100
-     - stage 1's bit 0 (plain wire into stage 2's bit 3)
+     - -29
+     - 1
+     - -80
+     - stage 1's bit 0, false rail (plain wire into stage 2's bit 3)
    * - 4
-     - 277
-     - 311
-     - 450
-     - stage 2's bit 0 (plain wire into stage 3's bit 3)
+     - 300
+     - 348
+     - 470
+     - stage 2's bit 0, true rail (plain wire into stage 3's bit 3)
    * - 6
-     - 901
-     - 1003
+     - 926
+     - 1044
      - 1520
-     - stage 4's bit 0 (plain wire into stage 5's bit 3)
-   * - 7
-     - 1223
-     - 1349
-     - 2060
-     - stage 5's bit 0 (plain wire into stage 6's bit 3)
+     - stage 4's bit 0, false rail (plain wire into stage 5's bit 3)
 
-At N = 3 the register bit of stage 2 sees its data input 35 ps to 100 ps before its EN falls,
-well within its data delay (143 ps in rtz). The gate-level models resolve the race because a
-C-element model switches as soon as its inputs agree; the transistor-level outcome is not
-known. At N = 4 the margin is 277 ps or more. In the event model, stage 0's validity gates,
-tree and inverter at four times the delay of the other cells (N = 4) stop the ring at start-up.
+At N = 3 the register bit of stage 2 sees its data input from 80 ps before its EN falls (twin)
+to 1 ps after it (rto), which is one time step of the trace. The gate-level models resolve the
+race because a C-element model switches as soon as its inputs agree; the transistor-level
+outcome is not known. At N = 4 the margin is 300 ps or more.
 
 
 8 Static power of the two spacer conventions
