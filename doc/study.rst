@@ -13,14 +13,14 @@ uvring study: ring cycles, leakage and energy
 This report covers three of the five rings of uv_ringtop (rtz, rto and the kit-gate twin) at
 gate level: their periods, the cycle that limits each period, the worst pair of neighbouring
 stages, the part of each gate class in the forward delay f and the backward delay b, and the
-periods for N = 3, 4 and 6. The two rings of 3-bit stages (rtz3 and rto3) are outside the
+periods for N = 3, 4, 6 and 7. The two rings of 3-bit stages (rtz3 and rto3) are outside the
 study, and ``make gatesim`` prints only their periods and Liberty cycles. The periods after
 extraction are not yet measured; they stand in signoff/pending (brief:study:extracted,
 brief:study:period_check). Sections 8 and 9 give static power and energy from the runs that
 they name.
 
-Every figure of sections 1 to 7 comes from one of two runs of commit 7322c7f at the typical
-corner on one core shared with a CI run. Both use the gate-level bench of README section 8:
+Every figure of sections 1 to 7 comes from one of two runs at the typical corner on one core
+shared with a CI run: gatesim at commit 7322c7f and sweep at commit e4293d3. Both use the gate-level bench of README section 8:
 Icarus Verilog with an SDF of Liberty delays at each instance's pin load, no wires. At that
 commit every acknowledge inverter is sg13g2_inv_4, and each arc entry of lib/uvring_tt.lib is
 the worse of the setup and held histories.
@@ -37,15 +37,13 @@ the worse of the setup and held histories.
      - 3.2 s
      - N = 4, revolutions 3 to 7 and the settled window (the CI bench)
    * - sweep
-     - ``taskset -c 7 python3 -m uvring.study.sweep --out build/sweep --corner tt
-       --stages 3,4,6``
-     - 10.1 s
-     - N = 3, 4 and 6, each ring run to 20 data completions, revolutions 3 to 7 and 14 to 18
+     - ``taskset -c 7 make sweep``
+     - 35 s
+     - N = 3, 4, 6 and 7, each ring run to 20 data completions, revolutions 3 to 7 and 14 to 18
 
-The sweep is the command of ``make sweep`` limited to N = 3, 4 and 6. ``make sweep`` itself
-stops at N = 7 in this commit with the message that N = 7 is a multiple of the map's order 7,
-because the block that it builds holds the rings of 3-bit stages as well, and their map has
-order 7. No figure for N = 7 is given here.
+The sweep builds the three measured rings only, because the map of the rings of 3-bit stages
+has order 7 and the writer refuses N = 7 for them. Its figures at N = 3, 4 and 6 are those of
+the same command at commit 7322c7f limited to those N.
 
 2 Method
 ========
@@ -257,7 +255,7 @@ register EN arc (1.65).
 5 N sweep at gate level
 =======================
 
-The table gives each ring for N = 3, 4 and 6 from the run sweep. The bench period covers
+The table gives each ring for N = 3, 4, 6 and 7 from the run sweep. The bench period covers
 revolutions 3 to 7, as in CI. The other columns come from worst_stage over revolutions 14 to
 18. The Liberty cycle is the bench's own first estimate from the SDF's longest paths (README
 section 8).
@@ -355,17 +353,45 @@ section 8).
      - 2.293
      - 2.690 (5-0)
      - 3.618
+   * - 7
+     - rtz
+     - 2.468
+     - 2.468
+     - token trip
+     - 2.468
+     - 1.421
+     - 1.822 (6-0)
+     - 2.933
+   * - 7
+     - rto
+     - 2.497
+     - 2.487
+     - token trip
+     - 2.487
+     - 1.440
+     - 1.864 (6-0)
+     - 2.959
+   * - 7
+     - twin
+     - 3.788
+     - 3.788
+     - token trip
+     - 3.788
+     - 2.142
+     - 2.688 (6-0)
+     - 4.221
 
-The rings are bubble-limited at N = 3 and 4 and token-limited at N = 6, as the event model
-predicts (findings R17). In every row the limiting cycle's mean equals the period over
+The rings are bubble-limited at N = 3 and 4 and token-limited at N = 6 and 7, as the event
+model predicts (findings R17). In every row the limiting cycle's mean equals the period over
 revolutions 14 to 18 to 1 ps. The bench's window (revolutions 3 to 7) is not yet periodic in
-three rows: at N = 6 its period lies 16 ps (0.75%) above that of revolutions 14 to 18 in rtz
-and 15 ps (0.70%) in rto, and at N = 4 it lies 2 ps above in the twin (section 2). In the other
-rows both windows agree to 1 ps. Of the three N, N = 4 gives the shortest period of every
+four rows: at N = 6 its period lies 16 ps (0.75%) above that of revolutions 14 to 18 in rtz
+and 15 ps (0.70%) in rto, at N = 7 10 ps (0.40%) above in rto, and at N = 4 2 ps above in the
+twin (section 2). In the other
+rows both windows agree to 1 ps. Of the four N, N = 4 gives the shortest period of every
 ring. The ratio
-twin / rtz is 1.513, 1.512 and 1.530 at N = 3, 4 and 6, and twin / rto 1.491, 1.489 and 1.518
-(periods of revolutions 14 to 18). The Liberty cycle lies 0.2% to 3.0% above the gate-level
-period at N = 3 and 4 and 11.3% to 18.4% above it at N = 6. It takes the slowest stage's f and
+twin / rtz is 1.513, 1.512, 1.530 and 1.535 at N = 3, 4, 6 and 7, and twin / rto 1.491,
+1.489, 1.518 and 1.523 (periods of revolutions 14 to 18). The Liberty cycle lies 0.2% to 3.0% above the gate-level
+period at N = 3 and 4 and 11.3% to 19.0% above it at N = 6 and 7. It takes the slowest stage's f and
 b in every stage, so it is only the first estimate that the bench's factor-of-2 check needs.
 
 6 Toward 1.6 times the twin
@@ -454,6 +480,11 @@ register, from the run sweep (below zero, the data comes first).
      - 1044
      - 1520
      - stage 4's bit 0, false rail (plain wire into stage 5's bit 3)
+   * - 7
+     - 1249
+     - 1392
+     - 2060
+     - stage 5's bit 0, false rail (plain wire into stage 6's bit 3)
 
 At N = 3 the register bit of stage 2 sees its data input from 80 ps before its EN falls (twin)
 to 1 ps after it (rto), which is one time step of the trace. The gate-level models resolve the
