@@ -782,9 +782,9 @@ that pair's loop, the token trip, the bubble trip, f and b, over the first five 
 from revolution 3 on that repeat five revolutions later, and the bench's period less theirs as
 start-up. It fails unless the trace's period of revolutions 3 to 7 lies within 1 ps of the
 bench's period and each limiting cycle's mean within 1 ps of the period of those repeating
-revolutions (doc/study.rst section 2). At commit 5bbb8e3 all three rings were
-bubble-limited at their bench periods, and the worst pair was stages 3 and 0 in each (loops of
-1.939 ns, 1.977 ns and 2.916 ns). `make sweep`, outside CI, runs the bench for N = 3, 4, 6 and 7.
+revolutions (doc/study.rst section 2). At commit fc7e6b0 (`make gatesim` in .ci/run) all
+three measured rings were bubble-limited at their bench periods, and the worst pair was stages
+3 and 0 in each (loops of 1.844 ns, 1.890 ns and 2.728 ns). `make sweep`, outside CI, runs the bench for N = 3, 4, 6 and 7.
 The method, the gate classes' parts of f and b and the sweep are in doc/study.rst.
 
 ## 9 The rings after extraction
@@ -806,9 +806,11 @@ on a pin that is not connected, a pin that the cell lacks, a constant tie and a 
 subcircuit. The ports are those of the routed module in its own order, which OpenROAD writes
 sorted by name, followed by VDD and VSS. The [[cell]] entry names them, and a test holds that
 list equal to the writer's ports sorted by name. The block has no Liberty function, so its
-verilog is empty and the bench `ring` stands in for logic and arcs. In the whole run below lvs
-matched 4,688 devices and 35 ports, pex found 3,377 fF of wiring, and the lef check passed the
-abstract (151.68 um x 151.20 um, 35 pins, no metal outside a PIN or OBS).
+verilog is empty and the bench `ring` stands in for logic and arcs. On the block of five rings
+(CI run at commit fc7e6b0, section 11) lvs matched 6,660 devices and 53 ports, pex found
+4,729 fF of wiring, and the lef check passed the abstract (169.92 um x 170.10 um, 53 pins, no
+metal outside a PIN or OBS). On the block of three rings (commit 72ecd1c, section 9.2) they
+were 4,688 devices, 35 ports and 3,377 fF.
 
 `[spice] options = "klu"` is set because ngspice's default solver had not finished the block's
 operating point after 13.6 min in the ring flow trial. It applies to every simulation of the
@@ -861,6 +863,36 @@ transient ended at 6 ns (written by the generator of commit dd8e813 with `--stop
 ratio at 0, and signoff voided the run for the errors of the lets that read the failed measures.
 
 ### 9.2 Figures
+
+The block of five rings, with every acknowledge inverter sg13g2_inv_4 (section 6), gave the
+figures below in .ci/run on a clean clone at commit fc7e6b0 (section 11). The bench counts the
+words and rails of all five rings: code_errors and silent_rails cover 50 words and 36 rails,
+and it prints the periods of rtz3 and rto3 beside the locked figures.
+
+| figure | tt | ss |
+|---|---|---|
+| cycle_rtz_ns | 2.4720 | 3.9143 |
+| cycle_rto_ns | 2.5505 | 4.0724 |
+| cycle_twin_ns | 3.7337 | 5.9110 |
+| speedup_rtz | 1.5104 | 1.5101 |
+| speedup_rto | 1.4640 | 1.4515 |
+| rto_cycle_ratio | 1.0317 | 1.0404 |
+| rtz3 period ns | 2.3055 | 3.6658 |
+| rto3 period ns | 2.6350 | 4.2230 |
+| code_errors | 0 | 0 |
+| silent_rails | 0 of 36 | 0 of 36 |
+| stop_ns | 33.04 | 49.08 |
+
+Against the block of three rings below, the load-sized acknowledge inverters shortened the
+extracted periods by 10% (rtz), 7% (rto) and 9% (twin) at tt. speedup_rtz rose from 1.496 to
+1.510 and speedup_rto fell from 1.505 to 1.464, both under the study's goal of 1.6. rto is now
+3% slower than rtz at tt and 4% at ss, so the stretch row rto_cycle_ratio (at most 1) is missed.
+At gate level (section 8) twin / rtz is 1.513 and twin / rto 1.490. The wiring of each ring,
+from `python3 -m uvring.ring.wiring` on signoff's extracted netlist of that run, is rtz 804 fF,
+rto 802 fF, twin 1,230 fF, rtz3 544 fF, rto3 561 fF and 789 fF on supplies and fill, 4,729 fF
+in all. The 5 ps comparison below was not run again on this block.
+
+The figures that follow are those of the block of three rings, before the load rule.
 
 The figures below come from the whole run at commit 72ecd1c (`taskset -c 6,7 signoff run
 signoff/uvring.toml`, cores 6 and 7), on the block from `taskset -c 6,7 make block JOBS=2` at
