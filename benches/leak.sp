@@ -1,4 +1,7 @@
 uvring bench leak: the cells' spacers and data held at DC operating points
+* ----------------------------------------------------------------------------------------
+* leak.sp  Held spacers and data of the cells
+* ----------------------------------------------------------------------------------------
 * Written by uvring.study.leak (python3 -m uvring.study.leak deck); do not edit.
 * One copy of a cell for each held state, with its own VDD and input sources. A stack
 * node between two off devices settles over about 100 us, so each state is a DC

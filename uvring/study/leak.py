@@ -104,6 +104,7 @@ def bench_deck(chosen: list[State] | None = None) -> str:
     chosen = states() if chosen is None else chosen
     lines = [
         "uvring bench leak: the cells' spacers and data held at DC operating points",
+        *power.banner("leak.sp", "Held spacers and data of the cells"),
         "* Written by uvring.study.leak (python3 -m uvring.study.leak deck); do not edit.",
         "* One copy of a cell for each held state, with its own VDD and input sources. A stack",
         "* node between two off devices settles over about 100 us, so each state is a DC",

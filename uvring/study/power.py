@@ -113,6 +113,12 @@ def run_folder() -> Path:
     return Path(folder)
 
 
+def banner(name: str, description: str) -> list[str]:
+    """A deck's ruled banner, placed after its title line."""
+    rule = "* " + "-" * 88
+    return [rule, f"* {name}  {description}", rule]
+
+
 def figure_lines(figures: dict[str, float]) -> str:
     """signoff's form: one "name = number" a line."""
     lines = []

@@ -355,6 +355,7 @@ NOTE = [
 
 def stage_deck(names: tuple[str, ...] = tuple(RINGS)) -> str:
     lines = ["uvring bench stage: one 4-bit stage of each ring held idle and full",
+             *power.banner("stage.sp", "One stage of each ring, idle and full"),
              "* Written by uvring.study.stage (python3 -m uvring.study.stage deck); do not edit.",
              *NOTE,
              "* Two copies of each stage at one DC operating point: idle (spacers) and full (the",
@@ -373,6 +374,7 @@ def stage_deck(names: tuple[str, ...] = tuple(RINGS)) -> str:
 
 def cycle_deck(names: tuple[str, ...] = tuple(RINGS)) -> str:
     lines = ["uvring bench cycle: one 4-bit stage of each ring through a four-phase cycle",
+             *power.banner("cycle.sp", "One stage of each ring through a cycle"),
              "* Written by uvring.study.stage (python3 -m uvring.study.stage deck); do not edit.",
              *NOTE,
              "* One copy of each stage from idle (its operating point is the first point) through",
