@@ -19,10 +19,10 @@ or a study claim. "Covered by" names the
 test, check or run that covers the finding in full, or says "part" and what is still open, or
 "not yet" with the step of the plan's order of work and the key of its row in signoff/pending.
 Each row names the run that covers it. The runs of .ci/run on a clean clone pinned to two
-cores were made at commits 7287f8d, 17f3fd9 and 1207fea (README, Runs); the last gave
-``python3 -m pytest -q tests`` 347 passed with 2 strict xfails and ``signoff run
-signoff/uvring.toml`` SIGNOFF OPEN. Tests named for the rings are in tests/test_ring*.py, run
-by every ``python3 -m pytest -q tests``.
+cores were made at commits 7287f8d, 17f3fd9, 1207fea and 020f0a3 (README, Runs); the last gave
+``python3 -m pytest -q tests`` 656 passed with 6 strict xfails and ``signoff run
+signoff/uvring.toml`` SIGNOFF OPEN in 1,573 s. Tests named for the rings are in
+tests/test_ring*.py and tests/test_study*.py, run by every ``python3 -m pytest -q tests``.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,8 @@ by every ``python3 -m pytest -q tests``.
        stages 1 to 3 from register bits) and merges TOKEN into the rails of token 0010; the event
        model runs each ring through ten stage-0 words (tests/test_ring.py); the ring bench on the
        extracted block counts code_errors over 30 words of revolutions 3 to 7 in each ring and gives
-       0 at tt and ss (signoff run at 72ecd1c on the wip-bench branch; every CI run).
+       0 at tt and ss (signoff run at 72ecd1c; over all five rings in the 2-core CI run at
+       020f0a3).
    * - R2
      - worst_stage picked the stage with the longest mean period, but every stage of a closed
        ring has the same period, so the index is noise.
@@ -59,9 +60,10 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - CI at most 45 min on 2 cores with installs; each stage measured on 2 cores; the sweep
        outside CI.
-     - part: .ci/run and ``make check`` print each stage's wall time; 1,068 s in all on 2
-       cores at 1207fea, the characterisation 459 s and the block 197 s of it (README, Runs).
-       Open: the ring bench's stage with step 6 (brief:budget:stages).
+     - covered so far: .ci/run and ``make check`` print each stage's wall time; 1,573 s in all
+       on 2 cores at 020f0a3 with seven cells, the ring bench on the five-ring block and the
+       leak, stage and cycle benches (pytest 204 s, characterisation 622 s, block 110 s,
+       signoff 623 s; README, Runs); the N sweep and the study run outside CI.
    * - R4
      - Ring leakage had no reachable held state, one VDD served three rings, and the ring bench
        printed neither rto_cycle_ratio nor idle leakage.
@@ -128,8 +130,8 @@ by every ``python3 -m pytest -q tests``.
        counts; each cell's Euler path and width written before drawing.
      - part: Euler path and predicted width in each drawn cell's file; signoff goals pass for
        uv_c2_1 (8 sites), uv_c2r_1 and uv_c2s_1 (9 sites against 10), uv_drreg_r_1 (18
-       against 19) and uv_drreg_s_1 (19 against 19). Open: the six later cells
-       (uvring:goals:CELL.area_um2, brief:cell:CELL).
+       against 19), uv_drreg_s_1 (19 against 19), and uv_c3r_1 and uv_c3s_1 (11 sites against
+       12). Open: the four later cells (uvring:goals:CELL.area_um2, brief:cell:CELL).
    * - R11
      - The make order routed twice, and a fault built with plain make re-characterised and
        re-routed in each copy.
@@ -165,7 +167,8 @@ by every ``python3 -m pytest -q tests``.
        every ring's eighth spacer completion (35.0 ns at tt, 53.1 ns at ss); one thread a corner took
        304 s at tt and 364 s at ss with 676 MB each, and the whole signoff run 502 s on 2 cores
        (taskset -c 6,7 signoff run signoff/uvring.toml at 72ecd1c); a 5 ps run at tt gives periods
-       1.4% to 2.5% shorter (make bench-fine, README section 9).
+       1.4% to 2.5% shorter (make bench-fine, README section 9). On the five-ring block it stopped
+       at 33.0 ns (tt) and 49.1 ns (ss), within the 623 s of the 2-core signoff run at 020f0a3.
    * - R15
      - The DIMS map q_i XOR q_(i+1 mod 4) is nilpotent: every token reaches 0000 within four
        links, so code_errors compares 0000 with 0000 (section 2).
@@ -214,11 +217,10 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - The five within 8 min on 2 cores before the six later cells: copies in one transient,
        searches narrowed by a sweep, side states dropped only where a run shows them equal.
-     - covered: ``make charz lib`` alone took 479.4 s on 2 cores at 3e00d2e and the
-       characterisation stage 459 s in the 2-core CI run at 1207fea, with the register bits'
-       mirrored arcs checked at one point each, narrowed searches and a 10 ps step; every
-       Liberty entry within 0.71% of the one before except the removal and pulse-width
-       entries listed with their cause (README, sections 3 and Runs).
+     - covered for the five central cells: ``make charz lib`` alone took 446 s on 2 cores at
+       52963f6 with each data arc from two histories (README, Runs). With the two three-input
+       cells it took 750 s at 3243c91, within the 15 min of the plan for the characterisation
+       stage; each step 8 issue measures it again (R27).
    * - R20
      - The gate-level SDF holds a zero delay on every edge OpenSTA does not time (a cut edge,
        a loop-breaking edge, an edge reached only through one), so the period and the
@@ -294,16 +296,17 @@ by every ``python3 -m pytest -q tests``.
      - covered: c2s_wakes_at_0 has fails = "logic:uv_c2s_1/\*" and is caught by
        logic:uv_c2s_1/tt/liberty/Q; the faults check took 20 s to 21 s and ran no ring bench, and a
        whole signoff run pays for the bench once, in spec, whose runs logic reads (signoff run at
-       72ecd1c and c10ba5c on the wip-bench branch).
+       72ecd1c and c10ba5c; the faults check took 27 s in the 2-core CI run at 020f0a3).
    * - R27
      - The stage budgets summed to 48 min, the bench's fallback of separate runs costs about twice
        one run, and six more cells were guessed at 200 s.
      - serious
      - Budgets sum to 45 min with 18 for signoff; the bench is cut by window and step only; each
        step 8 issue measures CI on 2 cores.
-     - part: .ci/run on a clean clone pinned to 2 cores with the ring bench at f119825 took
-       1,277 s, signoff 505 s of it, so the bench needed no cut (README, Runs). Open: each step 8
-       issue measures CI on 2 cores again.
+     - part: .ci/run on a clean clone pinned to 2 cores took 1,277 s at f119825 (ring bench on
+       three rings) and 1,573 s at 020f0a3 (seven cells, five rings, signoff 623 s of it), so
+       the bench needed no cut (README, Runs). Open: each later step 8 issue measures CI on 2
+       cores again.
    * - R28
      - uv_c2_2 on the acknowledge fan-out cannot drive EN, and a C3 in the completion tree would
        sit on the limiting cycle with no kit-gate twin, so the speed-ups would stop measuring the
@@ -311,9 +314,10 @@ by every ``python3 -m pytest -q tests``.
      - serious
      - The three measured rings stay as step 6a builds them; later cells go into rings of their
        own.
-     - covered for steps 6a to 7: the three measured rings are as step 6a builds them. Open:
-       the C3 rings of step 8a and the later cells' rings (brief:cell:uv_c3r_1 and the rows
-       after it).
+     - covered for step 8a: the three measured rings keep their instances (rings.MEASURED), and
+       uv_c3r_1 and uv_c3s_1 complete the stages of two rings of their own (rtz3, rto3), which
+       the ring bench counts for code errors and silent rails (0 at tt and ss in the CI run at
+       020f0a3). Open: the rings of the step 8b and 8c cells (brief:cell:CELL).
    * - R29
      - keeper_margin judged one fight at node X, while the NMOS keeper is 1.5 to 1.8 times the
        stronger, so the rising fight could fail while the bench reported 10%.

@@ -782,7 +782,7 @@ that pair's loop, the token trip, the bubble trip, f and b, over the first five 
 from revolution 3 on that repeat five revolutions later, and the bench's period less theirs as
 start-up. It fails unless the trace's period of revolutions 3 to 7 lies within 1 ps of the
 bench's period and each limiting cycle's mean within 1 ps of the period of those repeating
-revolutions (doc/study.rst section 2). At commit fc7e6b0 (`make gatesim` in .ci/run) all
+revolutions (doc/study.rst section 2). At commit 020f0a3 (`make gatesim` in .ci/run) all
 three measured rings were bubble-limited at their bench periods, and the worst pair was stages
 3 and 0 in each (loops of 1.844 ns, 1.890 ns and 2.728 ns). `make sweep`, outside CI, runs the bench for N = 3, 4, 6 and 7.
 The method, the gate classes' parts of f and b and the sweep are in doc/study.rst.
@@ -807,7 +807,7 @@ subcircuit. The ports are those of the routed module in its own order, which Ope
 sorted by name, followed by VDD and VSS. The [[cell]] entry names them, and a test holds that
 list equal to the writer's ports sorted by name. The block has no Liberty function, so its
 verilog is empty and the bench `ring` stands in for logic and arcs. On the block of five rings
-(CI run at commit fc7e6b0, section 11) lvs matched 6,660 devices and 53 ports, pex found
+(CI run at commit 020f0a3, section 11) lvs matched 6,660 devices and 53 ports, pex found
 4,729 fF of wiring, and the lef check passed the abstract (169.92 um x 170.10 um, 53 pins, no
 metal outside a PIN or OBS). On the block of three rings (commit 72ecd1c, section 9.2) they
 were 4,688 devices, 35 ports and 3,377 fF.
@@ -865,7 +865,7 @@ ratio at 0, and signoff voided the run for the errors of the lets that read the 
 ### 9.2 Figures
 
 The block of five rings, with every acknowledge inverter sg13g2_inv_4 (section 6), gave the
-figures below in .ci/run on a clean clone at commit fc7e6b0 (section 11). The bench counts the
+figures below in .ci/run on a clean clone at commit 020f0a3 (section 11). The bench counts the
 words and rails of all five rings: code_errors and silent_rails cover 50 words and 36 rails,
 and it prints the periods of rtz3 and rto3 beside the locked figures.
 
@@ -1009,33 +1009,38 @@ commit d482de9 with the fixed window (`taskset -c 7 signoff run signoff/uvring.t
 
 ## 11 Runs
 
-CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 97b3cb1:
+CI on a clean clone with an empty HOME and no venv, pinned to two cores, at commit 020f0a3, with
+no other run on the machine:
 
     d=$(mktemp -d); cp -r ../shared $d; git clone . $d/x; cd $d/x
-    HOME=$(mktemp -d) taskset -c 3,4 bash .ci/run
+    HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 | stage | wall time, 2 cores |
 |---|---|
 | installs (Debian packages, all present) | 1 s |
-| venv (made by `make check`: pinned klayout and pytest) | 7 s |
-| pytest (438 passed, 2 strict xfails) | 239 s |
+| venv (made by `make check`: pinned klayout, pyvcd and pytest) | 6 s |
+| pytest (656 passed, 6 strict xfails) | 204 s |
 | cells (seven cells: Magic, KLayout, access points) | 4 s |
-| ring (the five written rings and their census) | 1 s |
-| gatesim (the five rings at gate level) | 2 s |
-| characterisation (extraction, 550 ngspice runs for seven cells at two corners, Liberty) | 694 s |
-| block (ORFS floorplan to finish, census, loop cuts, report; tools 78.3 s) | 109 s |
-| signoff run, whole (arcs 118 s, logic 80 s, routed 64 s, in parallel) | 156 s |
-| **total** | **1,213 s (20.2 min)** |
+| datasheets (the five pages under build/datasheets) | 1 s |
+| ring (the five written rings and their census) | 0 s |
+| gatesim (the five rings at gate level, worst_stage of the three measured rings) | 2 s |
+| characterisation (extraction, 550 ngspice runs for seven cells at two corners, Liberty) | 622 s |
+| block (ORFS floorplan to finish, census, loop cuts, report, schematic, bench deck, abstract LEF; tools 76.5 s) | 110 s |
+| signoff run, whole, with the ring bench on the five-ring block and the leak, stage and cycle benches | 623 s |
+| **total** | **1,573 s (26.2 min)** |
 
-Verdict of that run: `SIGNOFF OPEN`. drc, lvs, abutment, lef, original, pex, logic, liberty,
-lock, rebuilt, routed (uses of the seven cells, lvs of the block with 6,660 devices, drc) and
-faults (node_x_cut caught by lvs, c2s_wakes_at_0 caught by logic) pass. arcs passes 437 of 469
-items; the 32 removal items stand in signoff/pending as a tool row (section 3). The four
-binding spec rows and the area goals of the four undrawn cells stand there too. Other helpers'
-runs shared the machine's other cores. The same CI at commit 8eafcd8, before the rings of
-3-bit stages and with the first drawing of the three-input cells, took 1,255 s (characterisation
-774 s, block 100 s with three rings, signoff 164 s), with short test runs of this work on the
-same cores; an earlier run at commit 1207fea, with five cells, took 1,068 s.
+Verdict of that run: `SIGNOFF OPEN`. lock, original, lef, rebuilt (28 items, the datasheet
+pages among them), liberty, lvs (uv_ringtop with 6,660 devices and 53 ports), pex, drc,
+abutment, routed, logic and faults (node_x_cut caught by lvs, c2s_wakes_at_0 by
+logic:uv_c2s_1) pass. arcs passes 437 of 469 items; the 32 removal items stand in
+signoff/pending as a tool row (section 3). spec passes code_errors, speedup_rtz, speedup_rto and
+silent_rails at tt and ss; keeper_margin and the area goals of the four undrawn cells stand in
+signoff/pending. In the signoff run the checks ran side by side: logic 527 s, spec 580 s (the
+ring bench at tt and ss, one thread each, with the leak, stage and cycle benches) and arcs
+594 s, within the 18 min of its budget. The same CI on six cores (`taskset -c 2-7`) at commit
+fc7e6b0 took 1,404 s and gave the same figures. Earlier 2-core runs: 1,213 s at commit 97b3cb1
+(seven cells, no ring bench), 1,277 s at commit f119825 (five cells, ring bench on three
+rings), 1,068 s at commit 1207fea (five cells).
 
 `make charz lib` on 2 cores at commit 3243c91 with the seven cells (`taskset -c 3,4 make charz
 lib JOBS=2`, timed by /usr/bin/time) took 750 s of wall time, of which the characterisation
@@ -1044,7 +1049,7 @@ their held history 269 s, constraints 445 s, pins 197 s, static 19 s and the mir
 17 s. The two three-input cells took 487.1 s of it in 172 runs (uv_c3r_1 261.4 s, uv_c3s_1
 225.7 s). The five other cells ran the same 378 decks as at commit 52963f6, with the iteration
 limit of section 3 added, and took 1,002.8 s of ngspice time against 884 s there (13% more).
-Other helpers' ngspice, signoff and flow runs shared the machine's other cores during this run,
+Other ngspice, signoff and flow runs shared the machine's other cores during this run,
 and how much of the 13% they caused was not measured apart. The same command at commit
 3c0d9e5, before the iteration limit and under a heavier load (a load average of about 10 on
 the machine's 8 cores), took 826 s and 1,637 s of ngspice time.
