@@ -11,6 +11,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 from . import kit
@@ -776,16 +777,21 @@ def register_steps(register: Register, state) -> list[tuple[int, tuple]]:
 
 def register_edges(register: Register) -> set[tuple[tuple, int]]:
     """Every legal single-input change (held state, pin index) of every reachable held state."""
-    start = register_start(register)
-    seen, edges, queue = {start}, set(), [start]
+    return reachable_changes(register_start(register),
+                             lambda state: register_steps(register, state))
+
+
+def reachable_changes(start, steps) -> set[tuple[tuple, int]]:
+    """Every change (held state, pin index) that steps gives from a state reachable from start."""
+    seen, changes, queue = {start}, set(), [start]
     while queue:
         state = queue.pop(0)
-        for index, following in register_steps(register, state):
-            edges.add((state, index))
+        for index, following in steps(state):
+            changes.add((state, index))
             if following not in seen:
                 seen.add(following)
                 queue.append(following)
-    return edges
+    return changes
 
 
 def register_walks(register: Register, limit: int = WALK_VECTORS) -> list[list[tuple[int, ...]]]:
@@ -1397,16 +1403,8 @@ def controlled_walks(item: Controlled, limit: int = WALK_VECTORS) -> list[list[t
     start = controlled_start(item)
     if item.next_state(start[0], 1 - start[1]) != start[1]:
         raise KitGateError(f"{item.form.cell}: {item.label(start[0])} does not force Q")
-    seen, uncovered, queue = {start}, set(), [start]
-    while queue:
-        state = queue.pop(0)
-        for index, following in controlled_steps(item, state):
-            uncovered.add((state, index))
-            if following not in seen:
-                seen.add(following)
-                queue.append(following)
-    return cover_walks(start, lambda state: controlled_steps(item, state), uncovered, limit,
-                       item.form.cell)
+    steps = partial(controlled_steps, item)
+    return cover_walks(start, steps, reachable_changes(start, steps), limit, item.form.cell)
 
 
 def controlled_walk(item: Controlled, netlist: Path, corner_name: str, folder: Path,
