@@ -905,7 +905,9 @@ def page(sources: Sources, cell: Cell) -> str:
             f"energy of {CYCLES[cell.function][1]}, less leakage and the load's C VDD^2. "
             f"{name}'s figures in these ratios are those of the characterisation that the "
             f"kit-gate run read (build/charz at that run), not the Liberty entries above. The "
-            f"kit-gate netlists carry no wiring capacitance, which favours the kit gates.")
+            f"kit-gate netlists carry no wiring capacitance, but they give each device its own "
+            f"diffusion and leave pre_layout at 1, so which way they bias these ratios is not "
+            f"settled.")
         rows = []
         for entry in forms:
             row = [entry["form"], str(entry["gates"]),

@@ -618,8 +618,9 @@ def markdown(table: dict) -> str:
         "",
         f"kitgate_c2_a21oi is the {USERS.title}; kitgate_c2_o21ai is the {THREE.title}.",
         "The kit-gate netlists are the kit's schematic netlists and carry no wiring capacitance, "
-        f"while {REFERENCE}'s netlist is extracted from its layout, so the comparison favours "
-        "the kit gates.",
+        f"while {REFERENCE}'s netlist is extracted from its layout; but they give each device "
+        "its own diffusion and leave pre_layout at 1, so which way they bias the comparison is "
+        "not settled.",
         "Energy per cycle is one input cycle measured whole (B rises, A rises, B falls, A falls; "
         "Q rises and falls once), drawn from VDD, less the held states' leakage and less the "
         f"load's C VDD^2 ({load:.2f} fJ, the same for every cell). The input sources' energy is "

@@ -415,8 +415,9 @@ the slower output edge of A -> Q with SET low at 33 ps and 10 fF. Energy per cyc
 VDD energy of one input cycle (B rises, A rises, B falls, A falls) with SET low, less
 leakage and the load's C VDD^2. uv_c2s_1's figures in these ratios are those of the
 characterisation that the kit-gate run read (build/charz at that run), not the Liberty
-entries above. The kit-gate netlists carry no wiring capacitance, which favours the kit
-gates.
+entries above. The kit-gate netlists carry no wiring capacitance, but they give each device
+its own diffusion and leave pre_layout at 1, so which way they bias these ratios is not
+settled.
 
 .. list-table::
    :header-rows: 1

@@ -661,8 +661,9 @@ delay is the slower output edge of DT -> QT at 33 ps and 10 fF. Energy per cycle
 energy of one data cycle on QT from the spacer (DT rises, EN falls, DT falls, EN rises) with
 RESET_B high, less leakage and the load's C VDD^2. uv_drreg_r_1's figures in these ratios
 are those of the characterisation that the kit-gate run read (build/charz at that run), not
-the Liberty entries above. The kit-gate netlists carry no wiring capacitance, which favours
-the kit gates.
+the Liberty entries above. The kit-gate netlists carry no wiring capacitance, but they give
+each device its own diffusion and leave pre_layout at 1, so which way they bias these ratios
+is not settled.
 
 .. list-table::
    :header-rows: 1
